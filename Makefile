@@ -1,0 +1,57 @@
+RTL      := $(wildcard rtl/*.sv)
+INCLUDES := $(wildcard rtl/*.svh)
+BUILD    := build
+VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
+
+# band 5, fine 100, N 12, pull-in state, then four lsbs of integral each way plus Kp 4
+COSIM_DEMO_EXPECTED := cosim demo: band 5 fine 100 n_div 12 state 6 fine 94 to 106
+
+.PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean
+
+all: rtl-lint rtl-test cosim
+
+# controller
+rtl-lint:
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module dufsarclock_ctrl
+	verilator --lint-only -Wall -Irtl $(RTL) cosim/dufsarclock_cosim.v --top-module dufsarclock_cosim
+
+rtl-synth:
+	mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(RTL); synth -top dufsarclock_ctrl; stat"
+
+rtl-test: $(BUILD)/rtl/testbench.vvp
+	vvp -n $< | tee $(BUILD)/rtl/testbench.log
+	tail -n 1 $(BUILD)/rtl/testbench.log | grep -q ' 0 failed$$'
+
+$(BUILD)/rtl/testbench.vvp: $(RTL) $(INCLUDES) $(wildcard tests/rtl/*.sv)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Irtl -o $@ $(RTL) $(wildcard tests/rtl/*.sv)
+
+# co-simulation library for d_cosim, built by ngspice's own verilator script
+cosim: $(BUILD)/cosim/dufsarclock_cosim.so
+
+$(BUILD)/cosim/dufsarclock_cosim.so: $(RTL) $(INCLUDES) cosim/dufsarclock_cosim.v
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -- $(VLNGGEN) --top-module dufsarclock_cosim \
+	  -I$(CURDIR)/rtl $(abspath $(RTL)) $(CURDIR)/cosim/dufsarclock_cosim.v > vlnggen.log 2>&1
+	sed -n 2,3p $(BUILD)/cosim/dufsarclock_cosim_obj_dir/inputs.h | tr -d '\n' \
+	  | grep -qx 'VL_DATA(,loop_in,19,0)VL_DATA(,bus_in,20,0)'
+	sed -n 2,3p $(BUILD)/cosim/dufsarclock_cosim_obj_dir/outputs.h | tr -d '\n' \
+	  | grep -qx 'VL_DATA(,loop_out,21,0)VL_DATA(,status_out,17,0)'
+	test -f $@
+
+cosim-demo: cosim
+	cd $(BUILD)/cosim && ngspice -b ../../tests/rtl/cosim_demo.cir > cosim_demo.log 2>&1
+	grep 'cosim demo:' $(BUILD)/cosim/cosim_demo.log
+	grep -qx '$(COSIM_DEMO_EXPECTED)' $(BUILD)/cosim/cosim_demo.log
+
+clean:
+	rm -rf $(BUILD)
+
+# closed loop, outside the sign-off tool
+loop-behavioural: cosim
+	python3 benches/loop.py --behavioural all
+
+loop-tt: cosim
+	python3 benches/loop.py --corner tt

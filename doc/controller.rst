@@ -1,0 +1,325 @@
+Controller
+==========
+
+The controller is synthesisable SystemVerilog clocked by the rising edge of the
+50 MHz reference (``clk_ref``). It runs the two-step acquisition (a 5-bit coarse
+SAR on the cycle counter, then an 8-bit fine SAR on the restarted detector sign)
+and then a proportional-integral tracking loop with band handover, lock
+detection and a small register block. Every register is reset asynchronously by
+``rst_n``. Outputs are registered, so each one changes just after a reference
+rising edge and never between edges.
+
+The modules are one a file in ``rtl/``:
+
+================ ======================================================================
+Module           Contents
+================ ======================================================================
+dufsarclock_ctrl top level, ratio override multiplexer
+sequencer        state machine, output timing, count windows, n_div, error, codes-valid
+sar              successive approximation register, used at 5 bits and at 8 bits
+loop_filter      integral code, proportional path, fine output register
+band_handover    band register, handover step, step-scale learning
+lock_detector    lock rule, loss of lock, restart-bias learning
+registers        register block
+================ ======================================================================
+
+``rtl/band_steps.svh`` holds the handover table. Entry ``b`` is the change of
+integral code, in fine LSBs, that moving from band ``b`` to band ``b + 1``
+needs. Entry 31 is never used. The values in the file assume a 4:1 tuning ratio
+and 0.12 % a fine LSB, and must be replaced by values measured on the DCO bench.
+
+Ports
+-----
+
+=============== ===== ===== =====================================================
+Port            Dir   Width Meaning
+=============== ===== ===== =====================================================
+clk_ref         in    1     reference clock, rising edge active
+rst_n           in    1     asynchronous reset, low active
+enable          in    1     high runs the loop, low returns to idle
+standby         in    1     high stops the DCO and keeps the codes
+n_ratio         in    6     division ratio N
+count           in    9     cycle counter output
+bb_late         in    1     retimed detector sign, 1 when feedback is late
+reg_addr        in    4     register address
+reg_wdata       in    16    register write data
+reg_write       in    1     write strobe, taken at a rising edge
+band            out   5     DCO band, 0 is the fastest
+fine            out   8     DCO fine code, 255 is the fastest
+n_div           out   6     divider ratio
+dco_run         out   1     run request to the detector's restart flop
+count_gate      out   1     counter gate
+count_clear     out   1     counter clear
+lock            out   1     lock flag
+error           out   1     N cannot be reached, the loop is stopped
+reg_rdata       out   16    read data of the addressed register, combinational
+=============== ===== ===== =====================================================
+
+``enable``, ``standby``, ``n_ratio`` and the register bus are taken as
+synchronous to ``clk_ref``. The controller has no synchronisers on them.
+
+States
+------
+
+The state is readable in the status register.
+
+==== ========== ========= =========================================================
+Code State      dco_run   Activity
+==== ========== ========= =========================================================
+0    idle       0         waits for enable
+1    stop       0         two cycles, so that n_div can follow a new ratio
+2    init       1         two cycles at band 16 and fine 128
+3    coarse     1         coarse SAR, five bits of ten cycles
+4    fine       pulsed    fine SAR, eight bits (or a wake window) of six cycles
+5    preset     0 then 1  override codes loaded, DCO released as in a fine trial
+6    pull-in    1         tracking, lock not yet found
+7    locked     1         tracking with the lock flag set, handovers allowed
+8    standby    0         codes kept
+9    error      0         error flag set, loop stopped
+10   open loop  1         codes follow the override register, counts kept running
+==== ========== ========= =========================================================
+
+A rising ``enable`` leaves idle for standby when ``standby`` is high, for open
+loop when that control bit is set, for preset when the preset-tracking bit is
+set, and for init otherwise. Three rules
+apply in every state and take priority over the sequence:
+
+* ``enable`` low returns to idle and clears the error flag.
+* A change of the effective ratio clears codes-valid. Outside idle, standby and
+  open loop it also starts a full acquisition through stop.
+* ``standby`` high enters standby from any state except error.
+
+Leaving standby reruns the fine SAR over a window when codes-valid is set, and
+a full acquisition (init) otherwise. Codes-valid is set when lock is found and
+cleared by reset, by the error state, by a ratio change and by the start of any
+full acquisition.
+
+``n_div`` is loaded with the effective ratio only at an edge where ``dco_run``
+has been low for the two previous cycles, because the divider's run follows
+``dco_run`` one edge later. The single low cycle of a fine trial therefore
+never changes ``n_div``, and a retarget goes through the two cycles of stop.
+
+Acquisition timing
+------------------
+
+Edge ``k`` is a rising edge of ``clk_ref``. Outputs change just after it and
+inputs are sampled at it.
+
+A coarse bit takes ten cycles. The trial band and ``count_clear`` are set at
+edge ``c``. ``count_gate`` is high from ``c + 1`` to ``c + 9``, exactly eight
+reference periods, and the count is read at ``c + 10``, where the next trial is
+set. A count above 8N means that the DCO is too fast, so the trial bit is kept.
+
+A fine bit takes six cycles:
+
+===== ======================================================================
+Edge  Action
+===== ======================================================================
+a     ``dco_run`` low (the DCO stops at a + 1)
+a + 1 previous bit decided, trial code applied, ``dco_run`` high, ``count_clear`` high
+a + 2 DCO and divider released, ``count_clear`` low, ``count_gate`` high
+a + 6 ``count_gate`` low, ``dco_run`` low for the next bit (a + 6 is its a)
+a + 7 ``bb_late`` and ``count`` of this trial read, bit decided
+===== ======================================================================
+
+The bit is kept when the DCO is slow. The count decides when it differs from 4N
+by more than one (below 4N is slow), and the sign decides otherwise (late is
+slow). After the last bit the restart bias is subtracted from the SAR result,
+the difference is clamped to 0 to 255 and loaded as both the integral code and
+the fine output, and pull-in starts at the same edge with the DCO still running.
+
+From the edge that samples ``enable``, init ends at edge 2, the coarse SAR at
+edge 52 and the fine SAR at edge 101. The first tracking count is read at edge
+111 and the lock flag can rise at edge 112.
+
+The fine SAR ends in the error state when its result is 0 or 255 in band 0 or
+band 31. A windowed SAR that ends on either edge of its window starts a full
+acquisition and clears codes-valid.
+
+The wake window is ``2**window_bits`` codes wide (64 by default), centred on
+the held integral code plus the restart bias, and moved inward where it would
+pass 0 or 255.
+
+Tracking
+--------
+
+At every edge in pull-in and locked the integral code moves one LSB toward the
+sign read at that edge (late is +1), and the fine output is the new integral
+code plus Kp when late or minus Kp when early, clamped to 0 to 255. The latency
+from ``bb_late`` to ``fine`` is the one register stage. The counter keeps
+counting eight-period windows, ten cycles apart, for the lock rule and loss of
+lock.
+
+Band handover is made only in the locked state, so that pull-in never carries a
+step error. When the integral code is above 191 the band moves to ``band - 1``
+and the integral code drops by the step. When it is below 64 the band moves to
+``band + 1`` and the integral code rises by the step. The step is the table
+entry for the pair of bands, times the learned scale (6 fraction bits, 64 is
+1.0), rounded and limited to 255. Band and fine change at the same edge.
+Nothing moves past band 0 or band 31.
+
+After a handover the scale is relearned. ``settle_cycles`` edges after it, the
+mean integral code over the last eight of them gives the correction that the
+loop added to the applied step. The new scale is the true step (applied step
+plus correction) divided by the table entry, and a serial divider takes 15 more
+cycles to produce it. A second handover in the meantime restarts the
+measurement. Loss of lock is not checked during ``settle_cycles`` after a
+handover, so lock is held through it.
+
+Tracking ends in the error state when the integral code sits at 255 in band 0
+with the sign still late, or at 0 in band 31 with the sign still early.
+
+Lock
+----
+
+Lock is found when all of the following hold, over histories that restart at
+each entry to pull-in:
+
+* The latest count of eight periods taken since tracking began is within 8N
+  plus or minus ``count_tolerance``.
+* The sign has changed at least ``changes_min`` times over the last eight
+  cycle boundaries.
+* The position (integral code less every handover step since the SAR) spans at
+  most ``span_max`` LSBs over the last eight cycles.
+
+Lock is lost when the sign stays the same for ``run_limit`` cycles, or when two
+successive counts are off 8N by more than ``count_tolerance``. Either starts a
+full acquisition. A pull-in that has not found lock within ``lock_timeout``
+cycles clears codes-valid and starts a full acquisition.
+
+When lock is found after a SAR, the restart bias is relearned as the SAR result
+less the middle of the position range over the last eight cycles, clamped to
+plus or minus 8 LSBs.
+
+Preset tracking and open loop
+-----------------------------
+
+Preset tracking is meant for transistor benches that start near lock. On
+``enable`` the band and fine code are loaded from the override register at the
+sampling edge ``e`` with ``dco_run`` low, ``dco_run`` rises at ``e + 1``, the
+DCO and divider are released at ``e + 2``, and pull-in starts at ``e + 3`` with
+the integral code at the override fine code. The first sign is used at
+``e + 4``. The lock detector, handover and loss-of-lock rules then act as after
+a SAR, but the restart bias is not relearned.
+
+In open loop the band and fine code follow the override register at every edge,
+the DCO runs, and the counter windows keep the last count in the status
+register. The ratio is not updated while open loop runs.
+
+Registers
+---------
+
+Writes take effect at the rising edge where ``reg_write`` is high. Reads are
+combinational from ``reg_addr``. A bus write to the calibration register wins
+over a learned value at the same edge. Unlisted addresses read 0.
+
+======= =========== ===== =============== ===== ====================================================
+Address Register    Bits  Field           Reset Meaning
+======= =========== ===== =============== ===== ====================================================
+0x0     control     5:0   ratio_value     0     ratio used when ratio_override is set
+0x0     control     6     ratio_override  0     use ratio_value instead of ``n_ratio``
+0x0     control     7     preset_mode     0     preset-tracking mode
+0x0     control     8     open_loop       0     open-loop mode
+0x1     gain        4:0   kp              4     proportional gain in fine LSBs
+0x1     gain        7:5   window_bits     6     wake window of ``2**window_bits`` codes (0 acts as 1)
+0x1     gain        15:8  lock_timeout    128   pull-in cycles allowed before a new acquisition
+0x2     lock_rule   2:0   count_tolerance 1     allowed count error against 8N
+0x2     lock_rule   6:3   changes_min     2     sign changes needed in eight cycles
+0x2     lock_rule   10:7  span_max        4     largest position span in eight cycles
+0x2     lock_rule   15:11 run_limit       16    same-sign cycles that lose lock
+0x3     handover    7:0   settle_cycles   48    cycles from a handover to the scale update
+0x4     override    7:0   override_fine   128   preset and open-loop fine code
+0x4     override    12:8  override_band   16    preset and open-loop band
+0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed
+0x5     calibration 15:8  step_scale      64    handover step scale, 64 is 1.0
+0x6     status      3:0   state           0     state code (read only)
+0x6     status      4     lock            0     lock flag
+0x6     status      5     error           0     error flag
+0x6     status      6     codes_valid     0     codes-valid
+0x6     status      15:8  integral        128   integral code
+0x7     codes       7:0   fine            128   fine output (read only)
+0x7     codes       12:8  band            16    band output
+0x8     count       8:0   last_count      0     last count read (read only)
+======= =========== ===== =============== ===== ====================================================
+
+The reset values of the whole registers are 0x0000, 0x80C4, 0x8211, 0x0030,
+0x1080 and 0x4000 for addresses 0x0 to 0x5.
+
+Co-simulation
+-------------
+
+``cosim/dufsarclock_cosim.v`` wraps the controller for ngspice's ``d_cosim``
+through Verilator. ``make cosim`` builds ``build/cosim/dufsarclock_cosim.so``
+with ngspice's ``vlnggen`` script. ``d_cosim`` handles ports of at most 32 bits,
+so the wrapper has two inputs and two outputs, each of 17 to 32 bits, which
+Verilator keeps in their declared order. ngspice sees them as one input list of
+41 nodes and one output list of 40 nodes, most significant bit first:
+
+===== ==================================================================
+List  Nodes in order
+===== ==================================================================
+in    clk_ref rst_n enable standby n_ratio[5:0] count[8:0] bb_late
+      reg_write reg_addr[3:0] reg_wdata[15:0]
+out   band[4:0] fine[7:0] n_div[5:0] dco_run count_gate count_clear
+      lock error reg_rdata[15:0]
+===== ==================================================================
+
+An instance reads, for example::
+
+   .model controller d_cosim simulation="./dufsarclock_cosim.so" delay=300p
+   actrl [clk rstn en stby n5 n4 n3 n2 n1 n0 q8 q7 q6 q5 q4 q3 q2 q1 q0 late
+   +      wr a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
+   +     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 m5 m4 m3 m2 m1 m0 run gate clear
+   +      lock err r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] controller
+
+Inputs enter through ``adc_bridge`` and outputs leave through ``dac_bridge``.
+Verilator simulates two states, so an unknown input keeps its previous value,
+and registers start at zero until reset is applied. Hold ``rst_n`` low over at
+least one reference rising edge.
+
+``make cosim-demo`` runs ``tests/rtl/cosim_demo.cir``. It clocks the library
+from a pulse source, writes the override and control registers from a
+``d_source`` vector file, starts preset tracking at band 5 and fine 100 with N
+of 12, and drives a sign that is late for four cycles and early for four. The
+deck prints ``band 5 fine 100 n_div 12 state 6 fine 94 to 106``, the last pair
+being the fine code swinging four integral steps and Kp either way.
+
+Verification
+------------
+
+``make rtl-test`` runs the self-checking testbench in ``tests/rtl/`` on Icarus
+Verilog. It closes the loop around a cycle-based ideal model: the DCO frequency
+is 900 MHz times 9.5 / (9.5 + band), times 1.0012 to the power of
+(fine - 128), the divider and counter are exact, the detector takes the
+reference level at the feedback edge and retimes it on the falling edge, and
+every restart is 150 ps late. The model's band steps (10.5 % to 2.5 %) are 6 %
+to 8 % larger than the table's, so the step scale has something to learn.
+
+==================================================== ===============================
+Case                                                 Result
+==================================================== ===============================
+cold lock at N of 8, 12 and 16                       lock at cycle 113, within 2 LSBs
+restart bias learned at lock                         1 LSB
+tracking 400 cycles                                  peak phase error 0.27 ns
+drift through the first handover                     band 4 to 3, lock held, 0.30 ns
+step scale after the handover                        1.078 against 1.070 in the model
+wake after 3 % drift in standby                      lock 49 cycles after wake
+wake after 6 % more drift in standby                 window edge, full acquisition
+5 % frequency jump in lock                           loss of lock, full acquisition
+retarget from N of 12 to 13                          lock 115 cycles later
+preset tracking from 8 LSBs off                      lock without a SAR
+standby during the coarse SAR                        full acquisition on wake
+lock rule that cannot be met                         new acquisition after each timeout
+N of 24, above the DCO's reach                       error at cycle 102, band 0 fine 255
+tracking pinned at 255 in band 0                     error
+reset, register defaults and read-back               outputs known, defaults read back
+==================================================== ===============================
+
+The model has no noise, no detector offset and no metastable window, so these
+results check the sequence and the arithmetic, not the loop dynamics.
+
+``make rtl-lint`` runs Verilator with ``-Wall`` and gives no warning.
+``make rtl-synth`` synthesises the top with Yosys (``read_slang``) to about
+3,600 generic cells and 380 flip-flops. Slack has not been checked. The
+handover step is registered to keep the multiplier out of the path from
+``bb_late`` to ``fine``.

@@ -1,0 +1,61 @@
+module loop_filter (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [7:0]        load_code,
+  input  logic              track,
+  input  logic              late,
+  input  logic [4:0]        kp,
+  input  logic signed [8:0] shift,
+  output logic [7:0]        integral,
+  output logic [7:0]        fine,
+  output logic [9:0]        position
+);
+
+  logic [9:0]         offset;
+  logic signed [10:0] moved;
+  logic signed [10:0] shifted;
+  logic signed [10:0] proportional;
+  logic [7:0]         moved_code;
+  logic [7:0]         integral_next;
+  logic [7:0]         fine_next;
+
+  function automatic logic [7:0] clamp(input logic signed [10:0] value);
+    if (value < 0)
+      return 8'd0;
+    if (value > 11'sd255)
+      return 8'd255;
+    return value[7:0];
+  endfunction
+
+  // integral path, then the handover shift
+  assign moved         = $signed({3'b000, integral}) + (late ? 11'sd1 : -11'sd1);
+  assign moved_code    = clamp(moved);
+  assign shifted       = $signed({3'b000, moved_code}) + $signed({{2{shift[8]}}, shift});
+  assign integral_next = clamp(shifted);
+
+  // proportional path
+  assign proportional = late ? $signed({3'b000, integral_next}) + $signed({6'b0, kp})
+                             : $signed({3'b000, integral_next}) - $signed({6'b0, kp});
+  assign fine_next    = clamp(proportional);
+
+  // position is the integral code less every handover shift, modulo 1024
+  assign position = {2'b00, integral} - offset;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral <= 8'd128;
+      fine     <= 8'd128;
+      offset   <= '0;
+    end else if (load) begin
+      integral <= load_code;
+      fine     <= load_code;
+      offset   <= '0;
+    end else if (track) begin
+      integral <= integral_next;
+      fine     <= fine_next;
+      offset   <= offset + {2'b00, integral_next} - {2'b00, moved_code};
+    end
+  end
+
+endmodule

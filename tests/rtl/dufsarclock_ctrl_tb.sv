@@ -1,0 +1,395 @@
+`timescale 1ns / 1ps
+
+module dufsarclock_ctrl_tb;
+
+  localparam logic [3:0] CONTROL     = 4'h0;
+  localparam logic [3:0] GAIN        = 4'h1;
+  localparam logic [3:0] LOCK_RULE   = 4'h2;
+  localparam logic [3:0] OVERRIDE    = 4'h4;
+  localparam logic [3:0] CALIBRATION = 4'h5;
+  localparam logic [3:0] STATUS      = 4'h6;
+
+  localparam logic [3:0] COARSE  = 4'd3;
+  localparam logic [3:0] FINE    = 4'd4;
+  localparam logic [3:0] PULL_IN = 4'd6;
+  localparam logic [3:0] LOCKED  = 4'd7;
+
+  logic        clk_ref;
+  logic        rst_n;
+  logic        enable;
+  logic        standby;
+  logic [5:0]  n_ratio;
+  logic [8:0]  count;
+  logic        bb_late;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_write;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [5:0]  n_div;
+  logic        dco_run;
+  logic        count_gate;
+  logic        count_clear;
+  logic        lock;
+  logic        error;
+  logic [15:0] reg_rdata;
+
+  integer passed;
+  integer failed;
+  integer ratio_list [3] = '{8, 12, 16};
+
+  loop_model model (
+    .clk_ref     (clk_ref),
+    .count       (count),
+    .bb_late     (bb_late),
+    .band        (band),
+    .fine        (fine),
+    .n_div       (n_div),
+    .dco_run     (dco_run),
+    .count_gate  (count_gate),
+    .count_clear (count_clear)
+  );
+
+  dufsarclock_ctrl dut (
+    .clk_ref     (clk_ref),
+    .rst_n       (rst_n),
+    .enable      (enable),
+    .standby     (standby),
+    .n_ratio     (n_ratio),
+    .count       (count),
+    .bb_late     (bb_late),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_write   (reg_write),
+    .band        (band),
+    .fine        (fine),
+    .n_div       (n_div),
+    .dco_run     (dco_run),
+    .count_gate  (count_gate),
+    .count_clear (count_clear),
+    .lock        (lock),
+    .error       (error),
+    .reg_rdata   (reg_rdata)
+  );
+
+  // state history
+  logic   saw_coarse;
+  integer coarse_runs;
+  logic   in_coarse;
+  logic   saw_fine;
+  logic   lock_dropped;
+  logic   locked_before;
+  real    worst_phase;
+  integer handovers;
+  logic [4:0] band_before;
+
+  always @(posedge clk_ref) begin
+    #1;
+    if (dut.state_code == COARSE)
+      saw_coarse = 1'b1;
+    if (dut.state_code == COARSE && !in_coarse)
+      coarse_runs = coarse_runs + 1;
+    in_coarse = dut.state_code == COARSE;
+    if (dut.state_code == FINE)
+      saw_fine = 1'b1;
+    if (locked_before && !lock)
+      lock_dropped = 1'b1;
+    locked_before = lock;
+    if (lock && (model.fb_error > worst_phase || -model.fb_error > worst_phase))
+      worst_phase = (model.fb_error > 0.0) ? model.fb_error : -model.fb_error;
+    if (band != band_before && lock)
+      handovers = handovers + 1;
+    band_before = band;
+  end
+
+  task automatic clear_history();
+    saw_coarse    = 1'b0;
+    coarse_runs   = 0;
+    in_coarse     = 1'b0;
+    saw_fine      = 1'b0;
+    lock_dropped  = 1'b0;
+    locked_before = lock;
+    worst_phase   = 0.0;
+    handovers     = 0;
+    band_before   = band;
+  endtask
+
+  task automatic check(input logic ok, input string name);
+    if (ok) begin
+      passed = passed + 1;
+      $display("pass  %s", name);
+    end else begin
+      failed = failed + 1;
+      $display("FAIL  %s", name);
+    end
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_ref);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic reset_loop(input integer ratio);
+    @(negedge clk_ref);
+    rst_n            = 1'b0;
+    enable           = 1'b0;
+    standby          = 1'b0;
+    n_ratio          = 6'(ratio);
+    reg_write        = 1'b0;
+    model.drift      = 0.0;
+    model.drift_rate = 0.0;
+    repeat (2) @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk_ref);
+  endtask
+
+  // cycles from the edge that takes enable to the lock flag
+  task automatic wait_lock(input integer limit, output integer took);
+    took = 0;
+    while (!lock && took < limit) begin
+      @(posedge clk_ref);
+      took = took + 1;
+      #1;
+    end
+  endtask
+
+  function automatic real code_error(input integer ratio);
+    real target;
+    target = 0.05 * ratio;
+    return $ln(model.frequency_at(band, dut.integral) / target) / $ln(1.0 + model.lsb);
+  endfunction
+
+  initial begin
+    integer     took;
+    integer     locked_band;
+    integer     locked_code;
+    integer     ratio;
+    logic [15:0] data;
+    real        expected_scale;
+    real        learned_scale;
+
+    passed    = 0;
+    failed    = 0;
+    rst_n     = 1'b1;
+    enable    = 1'b0;
+    standby   = 1'b0;
+    n_ratio   = 6'd12;
+    reg_addr  = '0;
+    reg_wdata = '0;
+    reg_write = 1'b0;
+
+    // reset
+    #1;
+    rst_n = 1'b0;
+    #2;
+    // a reduction xor is unknown when any bit is
+    check((^{band, fine, n_div, dco_run, count_gate, count_clear, lock, error, reg_rdata}) !== 1'bx
+          && band == 5'd16 && fine == 8'd128 && !dco_run && !lock && !error,
+          "reset gives known outputs, band 16, fine 128, dco stopped");
+
+    // registers
+    reset_loop(12);
+    write_register(GAIN, 16'h80c5);
+    read_register(GAIN, data);
+    check(data == 16'h80c5, "gain register reads back");
+    reset_loop(12);
+    read_register(GAIN, data);
+    check(data == {8'd128, 3'd6, 5'd4}, "gain register defaults: kp 4, window 64, timeout 128");
+
+    // cold lock
+    foreach (ratio_list[i]) begin
+      ratio = ratio_list[i];
+      reset_loop(ratio);
+      clear_history();
+      @(negedge clk_ref);
+      enable = 1'b1;
+      wait_lock(400, took);
+      $display("      N %0d: lock after %0d cycles, band %0d, integral %0d, %0.2f lsb off, bias %0d",
+               ratio, took, band, dut.integral, code_error(ratio), dut.restart_bias);
+      check(lock && took <= 128 && !error && saw_coarse && saw_fine,
+            $sformatf("cold lock at N = %0d within 128 cycles", ratio));
+      check(code_error(ratio) < 3.0 && code_error(ratio) > -3.0 && n_div == 6'(ratio),
+            $sformatf("locked frequency at N = %0d within 3 fine lsbs", ratio));
+    end
+
+    // the model restarts 150 ps late, so the sar lands about 1.6 lsbs fast
+    repeat (4) @(negedge clk_ref);
+    $display("      restart bias learned at lock: %0d", dut.restart_bias);
+    check(dut.restart_bias >= 1 && dut.restart_bias <= 3, "restart bias relearned at lock, 1 to 3 lsbs");
+
+    // tracking, then a slow drift through the first handover
+    reset_loop(12);
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_lock(400, took);
+    repeat (20) @(negedge clk_ref);
+    clear_history();
+    repeat (400) @(negedge clk_ref);
+    $display("      tracking: worst phase %0.3f ns, integral %0d", worst_phase, dut.integral);
+    check(lock && !lock_dropped && worst_phase < 1.0 && dut.state_code == LOCKED,
+          "tracking holds lock for 400 cycles, phase error under 1 ns");
+
+    locked_band = band;
+    expected_scale = model.step_lsbs(locked_band - 1) / real'(dut.band_handover.band_step(5'(locked_band - 1)));
+    clear_history();
+    model.drift_rate = -3.0e-5;
+    took = 0;
+    while (band == 5'(locked_band) && took < 6000) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    model.drift_rate = 0.0;
+    repeat (200) @(negedge clk_ref);
+    learned_scale = dut.step_scale / 64.0;
+    $display("      handover after %0d cycles: band %0d to %0d, worst phase %0.3f ns, scale %0.3f (model %0.3f)",
+             took, locked_band, band, worst_phase, learned_scale, expected_scale);
+    check(band == 5'(locked_band - 1) && lock && !lock_dropped && worst_phase < 3.0,
+          "first handover moves one band faster and holds lock");
+    check(learned_scale - expected_scale < 0.05 && expected_scale - learned_scale < 0.05,
+          "learned step scale within 0.05 of the model");
+
+    // standby and wake after drift while stopped
+    reset_loop(12);
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_lock(400, took);
+    repeat (50) @(negedge clk_ref);
+    standby = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    check(!dco_run && !lock, "standby stops the dco and drops lock");
+    model.drift = model.drift + 0.03;
+    clear_history();
+    @(negedge clk_ref);
+    standby = 1'b0;
+    wait_lock(200, took);
+    $display("      wake: lock after %0d cycles, %0.2f lsb off", took, code_error(12));
+    check(lock && took <= 64 && !saw_coarse && saw_fine, "wake reruns the windowed fine sar and locks within 64 cycles");
+
+    // drift beyond the wake window
+    repeat (50) @(negedge clk_ref);
+    standby = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    model.drift = model.drift + 0.06;
+    clear_history();
+    @(negedge clk_ref);
+    standby = 1'b0;
+    wait_lock(300, took);
+    $display("      wake beyond the window: lock after %0d cycles, %0.2f lsb off", took, code_error(12));
+    check(lock && saw_coarse && code_error(12) < 3.0 && code_error(12) > -3.0,
+          "a windowed sar ending at its window edge falls back to a full acquisition");
+
+    // a frequency jump in lock
+    repeat (50) @(negedge clk_ref);
+    clear_history();
+    model.drift = model.drift - 0.05;
+    took = 0;
+    while (!lock_dropped && took < 100) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    wait_lock(300, took);
+    $display("      frequency jump: lock regained after %0d cycles, %0.2f lsb off", took, code_error(12));
+    check(lock_dropped && lock && saw_coarse && code_error(12) < 3.0 && code_error(12) > -3.0,
+          "loss of lock starts a full acquisition that locks again");
+
+    // retarget
+    clear_history();
+    @(negedge clk_ref);
+    n_ratio     = 6'd13;
+    model.drift = 0.0;
+    @(negedge clk_ref);
+    wait_lock(300, took);
+    took = took + 1;
+    $display("      retarget 12 to 13: lock after %0d cycles, %0.2f lsb off", took, code_error(13));
+    check(lock && took <= 140 && saw_coarse && n_div == 6'd13 && code_error(13) < 3.0 && code_error(13) > -3.0,
+          "a change of n_ratio runs a full acquisition and locks");
+
+    // preset tracking from eight lsbs off
+    repeat (150) @(negedge clk_ref);
+    locked_band = band;
+    locked_code = dut.integral;
+    reset_loop(13);
+    write_register(OVERRIDE, 16'({5'(locked_band), 8'(locked_code + 8)}));
+    write_register(CONTROL, 16'h0080);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    repeat (3) @(negedge clk_ref);
+    check(band == 5'(locked_band) && fine == 8'(locked_code + 8) && dco_run,
+          "preset mode loads the override codes and releases the dco");
+    wait_lock(200, took);
+    $display("      preset: lock after %0d cycles, %0.2f lsb off", took, code_error(13));
+    check(lock && took <= 64 && !saw_coarse && !saw_fine && code_error(13) < 3.0 && code_error(13) > -3.0,
+          "preset tracking locks from eight lsbs off without a sar");
+
+    // standby before lock, then a lock rule that cannot be met
+    reset_loop(12);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    standby = 1'b1;
+    repeat (10) @(negedge clk_ref);
+    standby = 1'b0;
+    wait_lock(300, took);
+    $display("      standby during the coarse sar: lock %0d cycles after wake", took);
+    check(lock && coarse_runs == 2 && code_error(12) < 3.0 && code_error(12) > -3.0,
+          "standby before lock leaves the codes invalid, so wake runs a full acquisition");
+
+    reset_loop(12);
+    write_register(LOCK_RULE, {5'd16, 4'd0, 4'd2, 3'd1});
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    repeat (500) @(negedge clk_ref);
+    $display("      span limit 0: %0d coarse runs in 500 cycles", coarse_runs);
+    check(!lock && coarse_runs == 3 && !dut.codes_valid,
+          "no lock within the pull-in timeout restarts the full acquisition");
+
+    // unreachable ratio
+    reset_loop(24);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    took = 0;
+    while (!error && took < 300) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    repeat (4) @(negedge clk_ref);
+    $display("      N 24: error after %0d cycles, band %0d, fine %0d", took, band, fine);
+    check(error && !lock && !dco_run && took <= 110, "an unreachable N raises error and stops the loop");
+
+    read_register(STATUS, data);
+    check(data[5] == 1'b1 && data[3:0] == 4'd9, "status register shows the error state");
+
+    // tracking pinned at the top of the fastest band
+    reset_loop(24);
+    write_register(OVERRIDE, 16'({5'd0, 8'd240}));
+    write_register(CONTROL, 16'h0080);
+    @(negedge clk_ref);
+    enable = 1'b1;
+    took = 0;
+    while (!error && took < 100) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    $display("      pinned: error after %0d cycles, integral %0d", took, dut.integral);
+    check(error && !dco_run && dut.integral == 8'd255, "tracking pinned at fine 255 in band 0 raises error");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule
