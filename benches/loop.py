@@ -32,12 +32,14 @@ SETTLE_CYCLES = 64
 HOLD_CYCLES = 16
 JITTER_CYCLES = 12
 
-# phase-error window for lock, wider than the limit cycle's swing
-LOCK_WINDOW = 300e-12
-LIMIT_CYCLE_SPAN = 8
+# windows from the loop model's limit cycle: raw phase error in lock, and its
+# average over one limit-cycle period for settling
+LOCK_WINDOW = 1000e-12
+SETTLE_WINDOW = 200e-12
+LIMIT_CYCLE_SPAN = 18
 
 # registers of the controller
-CONTROL, GAIN, OVERRIDE = 0x0, 0x1, 0x4
+CONTROL, OVERRIDE = 0x0, 0x4
 PRESET_MODE = 1 << 7
 
 
@@ -133,10 +135,9 @@ def bits(value, width):
     return [(value >> i) & 1 for i in reversed(range(width))]
 
 
-def register_writes(band, fine, kp):
+def register_writes(band, fine):
     return [
         (OVERRIDE, (band << 8) | fine),
-        (GAIN, (0x80C4 & ~0x1F) | kp),
         (CONTROL, PRESET_MODE),
     ]
 
@@ -254,7 +255,7 @@ def analyse(path, vdd):
     times, errors = measure.phase_errors(reference, feedback)
 
     step_time = STEP_CYCLE * REFERENCE_PERIOD
-    settle = measure.settling_time(times, errors, LOCK_WINDOW, LIMIT_CYCLE_SPAN, start=step_time)
+    settle = measure.settling_time(times, errors, SETTLE_WINDOW, LIMIT_CYCLE_SPAN, start=step_time)
     flag_time, flag = signals["v(lock)"]
     is_locked = measure.locked(flag_time, flag, times, errors, LOCK_WINDOW, HOLD_CYCLES)
 
@@ -294,7 +295,6 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to take from benches/behavioural, or all")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off tool")
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--kp", type=int, default=4)
     args = parser.parse_args()
     blocks = BLOCKS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(BLOCKS)
@@ -324,7 +324,7 @@ def main():
         band, fine = transistor_codes(header, netlist, workdir)
     print(f"preset band {band} fine {fine}", file=sys.stderr)
 
-    bus_file(register_writes(band, fine, args.kp), workdir / "bus.txt")
+    bus_file(register_writes(band, fine), workdir / "bus.txt")
     stop_cycle = STEP_CYCLE + SETTLE_CYCLES
     edges = reference_edges(stop_cycle + 1)
     stop = stop_cycle * REFERENCE_PERIOD + PHASE_STEP + REFERENCE_PERIOD / 4

@@ -108,7 +108,11 @@ inputs are sampled at it.
 A coarse bit takes ten cycles. The trial band and ``count_clear`` are set at
 edge ``c``. ``count_gate`` is high from ``c + 1`` to ``c + 9``, exactly eight
 reference periods, and the count is read at ``c + 10``, where the next trial is
-set. A count above 8N means that the DCO is too fast, so the trial bit is kept.
+set. The trial bit is kept when the count is above 8N - floor(N/4), that is,
+while the trial band at fine code 128 is no more than about 3 % slow. A plain
+8N threshold would always leave the target below code 128 by up to a whole band
+step, and at the fast bands below the handover window. With the margin the fine
+SAR ends between codes 88 and 147 for N of 8 to 16.
 
 A fine bit takes six cycles:
 
@@ -130,7 +134,8 @@ the fine output, and pull-in starts at the same edge with the DCO still running.
 
 From the edge that samples ``enable``, init ends at edge 2, the coarse SAR at
 edge 52 and the fine SAR at edge 101. The first tracking count is read at edge
-111 and the lock flag can rise at edge 112.
+111 and the lock flag can rise at edge 118, once sixteen signs have been
+taken.
 
 The fine SAR ends in the error state when its result is 0 or 255 in band 0 or
 band 31. A windowed SAR that ends on either edge of its window starts a full
@@ -144,11 +149,23 @@ Tracking
 --------
 
 At every edge in pull-in and locked the integral code moves one LSB toward the
-sign read at that edge (late is +1), and the fine output is the new integral
-code plus Kp when late or minus Kp when early, clamped to 0 to 255. The latency
-from ``bb_late`` to ``fine`` is the one register stage. The counter keeps
-counting eight-period windows, ten cycles apart, for the lock rule and loss of
-lock.
+sign read at that edge. With s(n) = +1 for a late sign and -1 for an early
+one, the fine output is::
+
+   fine(n) = clamp(I(n) + s(n) + s(n-1) + s(n-4), 0, 255)
+
+where I(n) is the new integral code. The proportional part is therefore -3,
+-1, +1 or +3 LSBs. A five-stage shift register holds the signs, and signs from
+before the start of tracking count as zero, so the first four edges of
+tracking use fewer terms. The ``taps`` field selects the terms (bit j adds s(n-j)), and its reset
+value 0x13 gives the filter above. The latency from ``bb_late`` to ``fine`` is
+the one register stage. The counter keeps counting eight-period windows, ten
+cycles apart, for the lock rule and loss of lock.
+
+The terms one and four cycles back slow the limit cycle to 17 to 20
+reference cycles, which lowers the tracking bandwidth to about 4 MHz. In lock the
+fine code swings 16 to 17 LSBs peak to peak, of which about 11 are the
+integral, and the phase error swings about 1.2 ns peak to peak.
 
 Band handover is made only in the locked state, so that pull-in never carries a
 step error. When the integral code is above 191 the band moves to ``band - 1``
@@ -176,11 +193,15 @@ Lock is found when all of the following hold, over histories that restart at
 each entry to pull-in:
 
 * The latest count of eight periods taken since tracking began is within 8N
-  plus or minus ``count_tolerance``.
-* The sign has changed at least ``changes_min`` times over the last eight
-  cycle boundaries.
+  plus or minus ``count_tolerance``. A good count is forgotten as soon as a
+  newer one is off.
+* The sign has changed at least ``changes_min`` times over the last sixteen
+  signs.
 * The position (integral code less every handover step since the SAR) spans at
-  most ``span_max`` LSBs over the last eight cycles.
+  most ``span_max`` LSBs over the last sixteen cycles.
+
+The rule is evaluated on the histories up to the previous edge and the flag is
+registered, so it rises 17 edges after tracking starts at the earliest.
 
 Lock is lost when the sign stays the same for ``run_limit`` cycles, or when two
 successive counts are off 8N by more than ``count_tolerance``. Either starts a
@@ -188,8 +209,9 @@ full acquisition. A pull-in that has not found lock within ``lock_timeout``
 cycles clears codes-valid and starts a full acquisition.
 
 When lock is found after a SAR, the restart bias is relearned as the SAR result
-less the middle of the position range over the last eight cycles, clamped to
-plus or minus 8 LSBs.
+less the middle of the position range over the last sixteen cycles, clamped to
+plus or minus 8 LSBs. Because handovers wait for lock and the position leaves
+out their steps, a SAR that ends below code 64 still gives a true bias.
 
 Preset tracking and open loop
 -----------------------------
@@ -220,13 +242,13 @@ Address Register    Bits  Field           Reset Meaning
 0x0     control     6     ratio_override  0     use ratio_value instead of ``n_ratio``
 0x0     control     7     preset_mode     0     preset-tracking mode
 0x0     control     8     open_loop       0     open-loop mode
-0x1     gain        4:0   kp              4     proportional gain in fine LSBs
+0x1     gain        4:0   taps            0x13  proportional terms, bit j adds s(n-j)
 0x1     gain        7:5   window_bits     6     wake window of ``2**window_bits`` codes (0 acts as 1)
 0x1     gain        15:8  lock_timeout    128   pull-in cycles allowed before a new acquisition
-0x2     lock_rule   2:0   count_tolerance 1     allowed count error against 8N
-0x2     lock_rule   6:3   changes_min     2     sign changes needed in eight cycles
-0x2     lock_rule   10:7  span_max        4     largest position span in eight cycles
-0x2     lock_rule   15:11 run_limit       16    same-sign cycles that lose lock
+0x2     lock_rule   1:0   count_tolerance 1     allowed count error against 8N
+0x2     lock_rule   4:2   changes_min     1     sign changes needed in sixteen signs
+0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
+0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
 0x3     handover    7:0   settle_cycles   48    cycles from a handover to the scale update
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
@@ -242,7 +264,7 @@ Address Register    Bits  Field           Reset Meaning
 0x8     count       8:0   last_count      0     last count read (read only)
 ======= =========== ===== =============== ===== ====================================================
 
-The reset values of the whole registers are 0x0000, 0x80C4, 0x8211, 0x0030,
+The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0030,
 0x1080 and 0x4000 for addresses 0x0 to 0x5.
 
 Co-simulation
@@ -281,8 +303,10 @@ least one reference rising edge.
 from a pulse source, writes the override and control registers from a
 ``d_source`` vector file, starts preset tracking at band 5 and fine 100 with N
 of 12, and drives a sign that is late for four cycles and early for four. The
-deck prints ``band 5 fine 100 n_div 12 state 6 fine 94 to 106``, the last pair
-being the fine code swinging four integral steps and Kp either way.
+deck prints ``band 5 fine 100 n_div 12 state 6 fine 97 to 103``. The integral
+swings over four LSBs (98 to 102), and in this eight-cycle pattern s(n-4) is
+always -s(n), so the proportional part reduces to s(n-1) and adds one LSB
+either way.
 
 Verification
 ------------
@@ -293,33 +317,51 @@ is 900 MHz times 9.5 / (9.5 + band), times 1.0012 to the power of
 (fine - 128), the divider and counter are exact, the detector takes the
 reference level at the feedback edge and retimes it on the falling edge, and
 every restart is 150 ps late. The model's band steps (10.5 % to 2.5 %) are 6 %
-to 8 % larger than the table's, so the step scale has something to learn.
+to 8 % larger than the table's, so the step scale has something to learn. The
+fast-band wake case raises the 900 MHz to 1.08 GHz, so that N of 16 locks in
+band 3, whose step is 64 LSBs.
 
-==================================================== ===============================
-Case                                                 Result
-==================================================== ===============================
-cold lock at N of 8, 12 and 16                       lock at cycle 113, within 2 LSBs
-restart bias learned at lock                         1 LSB
-tracking 400 cycles                                  peak phase error 0.27 ns
-drift through the first handover                     band 4 to 3, lock held, 0.30 ns
-step scale after the handover                        1.078 against 1.070 in the model
-wake after 3 % drift in standby                      lock 49 cycles after wake
-wake after 6 % more drift in standby                 window edge, full acquisition
-5 % frequency jump in lock                           loss of lock, full acquisition
-retarget from N of 12 to 13                          lock 115 cycles later
-preset tracking from 8 LSBs off                      lock without a SAR
-standby during the coarse SAR                        full acquisition on wake
-lock rule that cannot be met                         new acquisition after each timeout
-N of 24, above the DCO's reach                       error at cycle 102, band 0 fine 255
-tracking pinned at 255 in band 0                     error
-reset, register defaults and read-back               outputs known, defaults read back
-==================================================== ===============================
+================================================ ==========================================
+Case                                             Result
+================================================ ==========================================
+cold lock at N of 8, 12 and 16                   lock at cycle 119, mean within 0.3 LSB
+restart bias learned at lock                     1 LSB
+tracking 400 cycles                              phase error -0.62 to +0.62 ns, fine swing
+                                                 17 LSBs, limit cycle about 20 cycles
+drift through the first handover                 band 5 to 4, lock held, 0.91 ns
+step scale after the handover                    1.094 against 1.064 in the model
+wake after 3 % drift in standby                  lock 55 cycles after wake
+wake after 6 % more drift in standby             window edge, full acquisition
+5 % frequency jump in lock                       loss of lock, full acquisition
+retarget from N of 12 to 13                      lock 121 cycles later
+preset tracking from 8 LSBs off                  lock 18 cycles later, without a SAR
+wake below code 64 in band 3                     N of 16, standby at code 71, DCO 3 %
+                                                 faster, SAR 52, tracking from 51, lock 17
+                                                 cycles later, bias 1, handover to band 4
+                                                 in lock
+second standby and wake after that               lock 55 cycles after wake
+standby during the coarse SAR                    full acquisition on wake
+lock rule that cannot be met                     new acquisition after each timeout
+N of 24, above the DCO's reach                   error at cycle 102, band 0 fine 255
+tracking pinned at 255 in band 0                 error
+filter on every tracking edge                    fine equals I(n) + s(n) + s(n-1) + s(n-4)
+reset, register defaults and read-back           outputs known, defaults read back
+================================================ ==========================================
+
+The checks on the locked frequency take the integral code's mean over 38
+cycles, about two limit-cycle periods, because the integral alone swings about
+11 LSBs. Their limit of 3 LSBs is unchanged, and so are the phase-error limits
+(1 ns while tracking, 3 ns through the first handover) and the lock times (128
+cycles cold, 64 cycles after a wake or a preset start). The fast-band wake
+case fails when a handover is allowed in pull-in, because the band then changes
+before lock. If in addition the bias is learned unclamped from the integral
+code instead of the position, it comes out at -62 and the second wake fails.
 
 The model has no noise, no detector offset and no metastable window, so these
 results check the sequence and the arithmetic, not the loop dynamics.
 
 ``make rtl-lint`` runs Verilator with ``-Wall`` and gives no warning.
 ``make rtl-synth`` synthesises the top with Yosys (``read_slang``) to about
-3,600 generic cells and 380 flip-flops. Slack has not been checked. The
+4,600 generic cells and 440 flip-flops. Slack has not been checked. The
 handover step is registered to keep the multiplier out of the path from
 ``bb_late`` to ``fine``.

@@ -25,13 +25,13 @@ module dufsarclock_ctrl (
   logic              ratio_override;
   logic              preset_mode;
   logic              open_loop;
-  logic [4:0]        kp;
+  logic [4:0]        taps;
   logic [2:0]        window_bits;
   logic [7:0]        lock_timeout;
-  logic [2:0]        count_tolerance;
-  logic [3:0]        changes_min;
-  logic [3:0]        span_max;
-  logic [4:0]        run_limit;
+  logic [1:0]        count_tolerance;
+  logic [2:0]        changes_min;
+  logic [4:0]        span_max;
+  logic [5:0]        run_limit;
   logic [7:0]        settle_cycles;
   logic [4:0]        override_band;
   logic [7:0]        override_fine;
@@ -102,7 +102,7 @@ module dufsarclock_ctrl (
     .ratio_override  (ratio_override),
     .preset_mode     (preset_mode),
     .open_loop       (open_loop),
-    .kp              (kp),
+    .taps            (taps),
     .window_bits     (window_bits),
     .lock_timeout    (lock_timeout),
     .count_tolerance (count_tolerance),
@@ -196,7 +196,7 @@ module dufsarclock_ctrl (
     .load_code (code_value),
     .track     (tracking),
     .late      (bb_late),
-    .kp        (kp),
+    .taps      (taps),
     .shift     (shift),
     .integral  (integral),
     .fine      (fine),

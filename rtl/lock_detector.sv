@@ -9,10 +9,10 @@ module lock_detector (
   input  logic [8:0]        count,
   input  logic [8:0]        count_target,
   input  logic              settling,
-  input  logic [2:0]        tolerance,
-  input  logic [3:0]        changes_min,
-  input  logic [3:0]        span_max,
-  input  logic [4:0]        run_limit,
+  input  logic [1:0]        tolerance,
+  input  logic [2:0]        changes_min,
+  input  logic [4:0]        span_max,
+  input  logic [5:0]        run_limit,
   input  logic              learn,
   input  logic [7:0]        sar_code,
   output logic              lock,
@@ -21,19 +21,21 @@ module lock_detector (
   output logic signed [7:0] bias_learned
 );
 
-  logic [8:0] signs;
-  logic [9:0] positions [8];
-  logic [3:0] filled;
-  logic [4:0] run;
-  logic [1:0] bad_counts;
-  logic       count_ok;
+  localparam int WINDOW = 16;
+
+  logic [WINDOW-1:0] signs;
+  logic [5:0]        positions [WINDOW-1];
+  logic [4:0]        filled;
+  logic [5:0]        run;
+  logic [1:0]        bad_counts;
+  logic              count_ok;
 
   logic [3:0]        changes;
-  logic signed [4:0] distance;
-  logic signed [4:0] highest;
-  logic signed [4:0] lowest;
-  logic signed [4:0] center;
-  logic [4:0]        span;
+  logic signed [5:0] distance;
+  logic signed [5:0] highest;
+  logic signed [5:0] lowest;
+  logic signed [5:0] center;
+  logic [5:0]        span;
   logic [9:0]        middle;
   logic signed [9:0] bias_raw;
   logic signed [9:0] count_error;
@@ -41,37 +43,38 @@ module lock_detector (
   logic              found;
   logic              losing;
 
-  // sign changes over the last eight cycles
+  // sign changes over the last sixteen signs
   always_comb begin
     changes = '0;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < WINDOW - 1; i++)
       changes = changes + {3'b000, signs[i] ^ signs[i+1]};
   end
 
-  // position span over the last eight cycles, relative to the newest. The
-  // position moves at most one lsb a cycle, so five bits hold every distance.
+  // position span over the last sixteen cycles, the current position and the
+  // fifteen before it, relative to the current one. The position moves at
+  // most one lsb a cycle, so the low six bits give every distance.
   always_comb begin
     distance = '0;
     highest  = '0;
     lowest   = '0;
-    for (int i = 1; i < 8; i++) begin
-      distance = $signed(5'(positions[i] - positions[0]));
+    for (int i = 0; i < WINDOW - 1; i++) begin
+      distance = $signed(positions[i] - position[5:0]);
       if (distance > highest)
         highest = distance;
       if (distance < lowest)
         lowest = distance;
     end
-    span   = 5'(highest - lowest);
+    span   = 6'(highest - lowest);
     center = (highest + lowest) >>> 1;
   end
 
-  assign middle = positions[0] + {{5{center[4]}}, center};
+  assign middle = position + {{4{center[5]}}, center};
 
   assign count_error = $signed({1'b0, count}) - $signed({1'b0, count_target});
-  assign count_off   = (count_error > $signed({7'b0, tolerance}))
-                    || (count_error < -$signed({7'b0, tolerance}));
+  assign count_off   = (count_error > $signed({8'b0, tolerance}))
+                    || (count_error < -$signed({8'b0, tolerance}));
 
-  assign found  = filled == 4'd9 && count_ok && changes >= changes_min
+  assign found  = filled == 5'(WINDOW) && count_ok && changes >= {1'b0, changes_min}
                && span <= {1'b0, span_max};
   assign losing = !settling && (run >= run_limit || bad_counts == 2'd2);
 
@@ -89,7 +92,7 @@ module lock_detector (
       lost         <= 1'b0;
       bias_learn   <= 1'b0;
       bias_learned <= '0;
-      for (int i = 0; i < 8; i++)
+      for (int i = 0; i < WINDOW - 1; i++)
         positions[i] <= '0;
     end else begin
       bias_learn <= 1'b0;
@@ -104,20 +107,20 @@ module lock_detector (
       end else begin
 
         // histories
-        signs <= {signs[7:0], late};
-        for (int i = 7; i > 0; i--)
+        signs <= {signs[WINDOW-2:0], late};
+        for (int i = WINDOW - 2; i > 0; i--)
           positions[i] <= positions[i-1];
-        positions[0] <= position;
-        if (filled != 4'd9)
-          filled <= filled + 4'd1;
+        positions[0] <= position[5:0];
+        if (filled != 5'(WINDOW))
+          filled <= filled + 5'd1;
 
         // sign run and counts
         if (settling)
           run <= '0;
-        else if (late == signs[0] && filled != 4'd0)
-          run <= (run == 5'd31) ? run : run + 5'd1;
+        else if (late == signs[0] && filled != 5'd0)
+          run <= (run == 6'd63) ? run : run + 6'd1;
         else
-          run <= 5'd1;
+          run <= 6'd1;
         if (count_valid)
           count_ok <= !count_off;
         if (settling || (count_valid && !count_off))

@@ -21,13 +21,13 @@ module registers (
   output logic              ratio_override,
   output logic              preset_mode,
   output logic              open_loop,
-  output logic [4:0]        kp,
+  output logic [4:0]        taps,
   output logic [2:0]        window_bits,
   output logic [7:0]        lock_timeout,
-  output logic [2:0]        count_tolerance,
-  output logic [3:0]        changes_min,
-  output logic [3:0]        span_max,
-  output logic [4:0]        run_limit,
+  output logic [1:0]        count_tolerance,
+  output logic [2:0]        changes_min,
+  output logic [4:0]        span_max,
+  output logic [5:0]        run_limit,
   output logic [7:0]        settle_cycles,
   output logic [4:0]        override_band,
   output logic [7:0]        override_fine,
@@ -55,13 +55,13 @@ module registers (
   assign ratio_override  = control[6];
   assign preset_mode     = control[7];
   assign open_loop       = control[8];
-  assign kp              = gain[4:0];
+  assign taps            = gain[4:0];
   assign window_bits     = gain[7:5];
   assign lock_timeout    = gain[15:8];
-  assign count_tolerance = lock_rule[2:0];
-  assign changes_min     = lock_rule[6:3];
-  assign span_max        = lock_rule[10:7];
-  assign run_limit       = lock_rule[15:11];
+  assign count_tolerance = lock_rule[1:0];
+  assign changes_min     = lock_rule[4:2];
+  assign span_max        = lock_rule[9:5];
+  assign run_limit       = lock_rule[15:10];
   assign settle_cycles   = handover;
   assign override_fine   = override[7:0];
   assign override_band   = override[12:8];
@@ -69,8 +69,8 @@ module registers (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control   <= '0;
-      gain      <= {8'd128, 3'd6, 5'd4};
-      lock_rule <= {5'd16, 4'd4, 4'd2, 3'd1};
+      gain      <= {8'd128, 3'd6, 5'b10011};
+      lock_rule <= {6'd32, 5'd12, 3'd1, 2'd1};
       handover  <= 8'd48;
       override  <= {5'd16, 8'd128};
     end else if (write) begin

@@ -103,6 +103,7 @@ module sequencer (
   logic       run_before;
 
   logic              ratio_changed;
+  logic [8:0]        coarse_target;
   logic [8:0]        trial_target;
   logic              trial_off;
   logic              trial_keep;
@@ -130,6 +131,11 @@ module sequencer (
   assign tracking        = state == PULL_IN || state == LOCKED;
   assign tracking_next   = state_n == PULL_IN || state_n == LOCKED;
   assign handover_enable = state == LOCKED;
+
+  // a band bit is kept while the band's mid-code frequency is at most N/4 in
+  // 8N (3 %) slow, so that the fine search ends near mid-range instead of up
+  // to a whole band step below code 128
+  assign coarse_target = count_target - {5'b0, n_div[5:2]};
 
   // fine trial decision, the count overrules an aliased sign
   assign trial_off  = count > trial_target + 9'd1 || count + 9'd1 < trial_target;
@@ -226,7 +232,7 @@ module sequencer (
             4'd10: begin
               last_count_n  = count;
               coarse_decide = 1'b1;
-              coarse_keep   = count > count_target;
+              coarse_keep   = count > coarse_target;
               band_load     = 1'b1;
               band_value    = coarse_trial_next;
               if (coarse_last) begin

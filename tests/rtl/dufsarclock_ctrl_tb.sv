@@ -14,6 +14,8 @@ module dufsarclock_ctrl_tb;
   localparam logic [3:0] PULL_IN = 4'd6;
   localparam logic [3:0] LOCKED  = 4'd7;
 
+  localparam integer AVERAGE = 38;
+
   logic        clk_ref;
   logic        rst_n;
   logic        enable;
@@ -82,6 +84,27 @@ module dufsarclock_ctrl_tb;
   real    worst_phase;
   integer handovers;
   logic [4:0] band_before;
+  integer fine_highest;
+  integer fine_lowest;
+  real    phase_highest;
+  real    phase_lowest;
+  integer sign_changes;
+  integer locked_cycles;
+  logic   late_before;
+  logic   was_tracking;
+  logic   is_tracking;
+  logic [3:0] signs_seen;
+  integer signs_known;
+  integer expected_fine;
+  integer filter_edges;
+  integer filter_misses;
+  logic signed [9:0] bias_raw_pending;
+  integer bias_raw_seen;
+
+  // the learning inputs are registered, so their value before the edge is
+  // the one at the falling edge
+  always @(negedge clk_ref)
+    bias_raw_pending = dut.lock_detector.bias_raw;
 
   always @(posedge clk_ref) begin
     #1;
@@ -100,6 +123,46 @@ module dufsarclock_ctrl_tb;
     if (band != band_before && lock)
       handovers = handovers + 1;
     band_before = band;
+
+    // limit cycle in lock
+    if (lock) begin
+      locked_cycles = locked_cycles + 1;
+      if (fine > fine_highest)
+        fine_highest = fine;
+      if (fine < fine_lowest)
+        fine_lowest = fine;
+      if (model.fb_error > phase_highest)
+        phase_highest = model.fb_error;
+      if (model.fb_error < phase_lowest)
+        phase_lowest = model.fb_error;
+      if (bb_late != late_before)
+        sign_changes = sign_changes + 1;
+    end
+    late_before = bb_late;
+
+    // reference filter, fine = integral + s(n) + s(n-1) + s(n-4)
+    is_tracking = dut.state_code == PULL_IN || dut.state_code == LOCKED;
+    if (was_tracking && is_tracking) begin
+      expected_fine = dut.integral + (bb_late ? 1 : -1);
+      if (signs_known >= 1)
+        expected_fine = expected_fine + (signs_seen[0] ? 1 : -1);
+      if (signs_known >= 4)
+        expected_fine = expected_fine + (signs_seen[3] ? 1 : -1);
+      expected_fine = (expected_fine < 0) ? 0 : (expected_fine > 255) ? 255 : expected_fine;
+      filter_edges = filter_edges + 1;
+      if (fine != 8'(expected_fine))
+        filter_misses = filter_misses + 1;
+    end
+    if (was_tracking) begin
+      signs_seen  = {signs_seen[2:0], bb_late};
+      signs_known = signs_known + 1;
+    end else begin
+      signs_known = 0;
+    end
+    was_tracking = is_tracking;
+
+    if (dut.lock_detector.bias_learn)
+      bias_raw_seen = bias_raw_pending;
   end
 
   task automatic clear_history();
@@ -112,6 +175,13 @@ module dufsarclock_ctrl_tb;
     worst_phase   = 0.0;
     handovers     = 0;
     band_before   = band;
+    fine_highest  = 0;
+    fine_lowest   = 255;
+    phase_highest = 0.0;
+    phase_lowest  = 0.0;
+    sign_changes  = 0;
+    locked_cycles = 0;
+    bias_raw_seen = 999;
   endtask
 
   task automatic check(input logic ok, input string name);
@@ -147,6 +217,7 @@ module dufsarclock_ctrl_tb;
     standby          = 1'b0;
     n_ratio          = 6'(ratio);
     reg_write        = 1'b0;
+    model.top_ghz    = 0.9;
     model.drift      = 0.0;
     model.drift_rate = 0.0;
     repeat (2) @(negedge clk_ref);
@@ -170,6 +241,20 @@ module dufsarclock_ctrl_tb;
     return $ln(model.frequency_at(band, dut.integral) / target) / $ln(1.0 + model.lsb);
   endfunction
 
+  // the integral swings about 11 lsbs in the limit cycle, so the locked
+  // frequency is taken as its mean over two limit-cycle periods
+  task automatic mean_code(input integer ratio, output real error, output real code);
+    error = 0.0;
+    code  = 0.0;
+    repeat (AVERAGE) begin
+      @(negedge clk_ref);
+      error = error + code_error(ratio);
+      code  = code + dut.integral;
+    end
+    error = error / AVERAGE;
+    code  = code / AVERAGE;
+  endtask
+
   initial begin
     integer     took;
     integer     locked_band;
@@ -178,6 +263,10 @@ module dufsarclock_ctrl_tb;
     logic [15:0] data;
     real        expected_scale;
     real        learned_scale;
+    real        error_mean;
+    real        code_mean;
+    integer     sar_result;
+    integer     start_code;
 
     passed    = 0;
     failed    = 0;
@@ -188,6 +277,14 @@ module dufsarclock_ctrl_tb;
     reg_addr  = '0;
     reg_wdata = '0;
     reg_write = 1'b0;
+
+    was_tracking  = 1'b0;
+    late_before   = 1'b0;
+    signs_seen    = '0;
+    signs_known   = 0;
+    filter_edges  = 0;
+    filter_misses = 0;
+    bias_raw_seen = 0;
 
     // reset
     #1;
@@ -205,7 +302,7 @@ module dufsarclock_ctrl_tb;
     check(data == 16'h80c5, "gain register reads back");
     reset_loop(12);
     read_register(GAIN, data);
-    check(data == {8'd128, 3'd6, 5'd4}, "gain register defaults: kp 4, window 64, timeout 128");
+    check(data == {8'd128, 3'd6, 5'b10011}, "gain register defaults: taps 0, 1 and 4, window 64, timeout 128");
 
     // cold lock
     foreach (ratio_list[i]) begin
@@ -215,11 +312,12 @@ module dufsarclock_ctrl_tb;
       @(negedge clk_ref);
       enable = 1'b1;
       wait_lock(400, took);
-      $display("      N %0d: lock after %0d cycles, band %0d, integral %0d, %0.2f lsb off, bias %0d",
-               ratio, took, band, dut.integral, code_error(ratio), dut.restart_bias);
+      mean_code(ratio, error_mean, code_mean);
+      $display("      N %0d: lock after %0d cycles, band %0d, mean integral %0.1f, %0.2f lsb off, bias %0d",
+               ratio, took, band, code_mean, error_mean, dut.restart_bias);
       check(lock && took <= 128 && !error && saw_coarse && saw_fine,
             $sformatf("cold lock at N = %0d within 128 cycles", ratio));
-      check(code_error(ratio) < 3.0 && code_error(ratio) > -3.0 && n_div == 6'(ratio),
+      check(lock && error_mean < 3.0 && error_mean > -3.0 && n_div == 6'(ratio),
             $sformatf("locked frequency at N = %0d within 3 fine lsbs", ratio));
     end
 
@@ -236,7 +334,8 @@ module dufsarclock_ctrl_tb;
     repeat (20) @(negedge clk_ref);
     clear_history();
     repeat (400) @(negedge clk_ref);
-    $display("      tracking: worst phase %0.3f ns, integral %0d", worst_phase, dut.integral);
+    $display("      tracking: phase %0.3f to %0.3f ns, fine %0d to %0d, limit cycle %0.1f cycles",
+             phase_lowest, phase_highest, fine_lowest, fine_highest, 2.0 * locked_cycles / sign_changes);
     check(lock && !lock_dropped && worst_phase < 1.0 && dut.state_code == LOCKED,
           "tracking holds lock for 400 cycles, phase error under 1 ns");
 
@@ -273,8 +372,9 @@ module dufsarclock_ctrl_tb;
     @(negedge clk_ref);
     standby = 1'b0;
     wait_lock(200, took);
-    $display("      wake: lock after %0d cycles, %0.2f lsb off", took, code_error(12));
     check(lock && took <= 64 && !saw_coarse && saw_fine, "wake reruns the windowed fine sar and locks within 64 cycles");
+    mean_code(12, error_mean, code_mean);
+    $display("      wake: lock after %0d cycles, %0.2f lsb off", took, error_mean);
 
     // drift beyond the wake window
     repeat (50) @(negedge clk_ref);
@@ -285,8 +385,9 @@ module dufsarclock_ctrl_tb;
     @(negedge clk_ref);
     standby = 1'b0;
     wait_lock(300, took);
-    $display("      wake beyond the window: lock after %0d cycles, %0.2f lsb off", took, code_error(12));
-    check(lock && saw_coarse && code_error(12) < 3.0 && code_error(12) > -3.0,
+    mean_code(12, error_mean, code_mean);
+    $display("      wake beyond the window: lock after %0d cycles, %0.2f lsb off", took, error_mean);
+    check(lock && saw_coarse && error_mean < 3.0 && error_mean > -3.0,
           "a windowed sar ending at its window edge falls back to a full acquisition");
 
     // a frequency jump in lock
@@ -299,8 +400,9 @@ module dufsarclock_ctrl_tb;
       took = took + 1;
     end
     wait_lock(300, took);
-    $display("      frequency jump: lock regained after %0d cycles, %0.2f lsb off", took, code_error(12));
-    check(lock_dropped && lock && saw_coarse && code_error(12) < 3.0 && code_error(12) > -3.0,
+    mean_code(12, error_mean, code_mean);
+    $display("      frequency jump: lock regained after %0d cycles, %0.2f lsb off", took, error_mean);
+    check(lock_dropped && lock && saw_coarse && error_mean < 3.0 && error_mean > -3.0,
           "loss of lock starts a full acquisition that locks again");
 
     // retarget
@@ -311,14 +413,16 @@ module dufsarclock_ctrl_tb;
     @(negedge clk_ref);
     wait_lock(300, took);
     took = took + 1;
-    $display("      retarget 12 to 13: lock after %0d cycles, %0.2f lsb off", took, code_error(13));
-    check(lock && took <= 140 && saw_coarse && n_div == 6'd13 && code_error(13) < 3.0 && code_error(13) > -3.0,
+    mean_code(13, error_mean, code_mean);
+    $display("      retarget 12 to 13: lock after %0d cycles, %0.2f lsb off", took, error_mean);
+    check(lock && took <= 140 && saw_coarse && n_div == 6'd13 && error_mean < 3.0 && error_mean > -3.0,
           "a change of n_ratio runs a full acquisition and locks");
 
     // preset tracking from eight lsbs off
     repeat (150) @(negedge clk_ref);
+    mean_code(13, error_mean, code_mean);
     locked_band = band;
-    locked_code = dut.integral;
+    locked_code = $rtoi(code_mean + 0.5);
     reset_loop(13);
     write_register(OVERRIDE, 16'({5'(locked_band), 8'(locked_code + 8)}));
     write_register(CONTROL, 16'h0080);
@@ -329,9 +433,70 @@ module dufsarclock_ctrl_tb;
     check(band == 5'(locked_band) && fine == 8'(locked_code + 8) && dco_run,
           "preset mode loads the override codes and releases the dco");
     wait_lock(200, took);
-    $display("      preset: lock after %0d cycles, %0.2f lsb off", took, code_error(13));
-    check(lock && took <= 64 && !saw_coarse && !saw_fine && code_error(13) < 3.0 && code_error(13) > -3.0,
+    mean_code(13, error_mean, code_mean);
+    $display("      preset: lock after %0d cycles, %0.2f lsb off", took, error_mean);
+    check(lock && took <= 64 && !saw_coarse && !saw_fine && error_mean < 3.0 && error_mean > -3.0,
           "preset tracking locks from eight lsbs off without a sar");
+
+    // wake below the handover window: N 16 in band 3, whose step is 64 lsbs,
+    // and the dco 3 % faster after a standby at code 70. Tracking restarts
+    // below 64, where a handover in pull-in would spoil the relearned bias.
+    // The model runs at 1.08 GHz in band 0 so that the cold lock lands in band 3.
+    reset_loop(16);
+    model.top_ghz = 1.08;
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_lock(400, took);
+    locked_band = band;
+    model.drift_rate = 3.0e-5;
+    took = 0;
+    while (dut.integral > 8'd70 && took < 3000) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    model.drift_rate = 0.0;
+    standby = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    locked_code = dut.integral;
+    $display("      fast band: cold lock in band %0d, bias %0d, standby at integral %0d in band %0d",
+             locked_band, dut.restart_bias, locked_code, band);
+    model.drift = model.drift + 0.03;
+    clear_history();
+    @(negedge clk_ref);
+    standby = 1'b0;
+    took = 0;
+    while (dut.state_code != PULL_IN && took < 100) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+    sar_result = dut.sequencer.sar_code;
+    start_code = dut.integral;
+    wait_lock(200, took);
+    check(lock && locked_band == 3 && band == 5'd3 && !saw_coarse && start_code < 64,
+          "wake below code 64 locks in the same band without a handover during pull-in");
+    repeat (2) @(negedge clk_ref);
+    $display("      wake: sar %0d, tracking from %0d, lock after %0d cycles, bias %0d (unclamped %0d)",
+             sar_result, start_code, took, dut.restart_bias, bias_raw_seen);
+    check(bias_raw_seen >= -8 && bias_raw_seen <= 8 && dut.restart_bias == 8'(bias_raw_seen),
+          "restart bias relearned after that wake within 8 lsbs");
+
+    clear_history();
+    repeat (150) @(negedge clk_ref);
+    $display("      after the wake: band %0d, integral %0d, %0d handovers, scale %0.3f",
+             band, dut.integral, handovers, dut.step_scale / 64.0);
+    check(lock && !lock_dropped && band == 5'(locked_band + 1),
+          "the handover into band 4 comes after lock and holds it");
+    standby = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    clear_history();
+    @(negedge clk_ref);
+    standby = 1'b0;
+    wait_lock(200, took);
+    mean_code(16, error_mean, code_mean);
+    $display("      second wake: lock after %0d cycles, %0.2f lsb off", took, error_mean);
+    check(lock && took <= 64 && !saw_coarse && error_mean < 3.0 && error_mean > -3.0,
+          "a second standby and wake locks through the windowed sar");
 
     // standby before lock, then a lock rule that cannot be met
     reset_loop(12);
@@ -343,12 +508,13 @@ module dufsarclock_ctrl_tb;
     repeat (10) @(negedge clk_ref);
     standby = 1'b0;
     wait_lock(300, took);
-    $display("      standby during the coarse sar: lock %0d cycles after wake", took);
-    check(lock && coarse_runs == 2 && code_error(12) < 3.0 && code_error(12) > -3.0,
+    mean_code(12, error_mean, code_mean);
+    $display("      standby during the coarse sar: lock %0d cycles after wake, %0.2f lsb off", took, error_mean);
+    check(lock && coarse_runs == 2 && error_mean < 3.0 && error_mean > -3.0,
           "standby before lock leaves the codes invalid, so wake runs a full acquisition");
 
     reset_loop(12);
-    write_register(LOCK_RULE, {5'd16, 4'd0, 4'd2, 3'd1});
+    write_register(LOCK_RULE, {6'd32, 5'd0, 3'd1, 2'd1});
     clear_history();
     @(negedge clk_ref);
     enable = 1'b1;
@@ -387,6 +553,10 @@ module dufsarclock_ctrl_tb;
     end
     $display("      pinned: error after %0d cycles, integral %0d", took, dut.integral);
     check(error && !dco_run && dut.integral == 8'd255, "tracking pinned at fine 255 in band 0 raises error");
+
+    $display("      filter: %0d tracking edges, %0d differ", filter_edges, filter_misses);
+    check(filter_edges > 2000 && filter_misses == 0,
+          "fine is the integral plus s(n) + s(n-1) + s(n-4) on every tracking edge");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
