@@ -113,20 +113,33 @@ def choose_codes(frequency):
     return best[0], int(round(best[1]))
 
 
-def transistor_codes(header, netlist, workdir):
+def transistor_codes(header, netlist, workdir, vdd):
+    """Search the bands at fine 128 as the coarse SAR does, then interpolate the fine code."""
     sys.path.insert(0, str(ROOT / "benches"))
     import dco
 
-    points = [(band, fine) for band in range(32) for fine in (64, 192)]
-    table = dco.measure_frequencies(points, header, netlist, workdir / "dco")
-    band, fine = choose_codes(lambda b, f: table[(b, f)] * 1e6)
-    close = [(band, fine - 8), (band, fine + 8)]
-    near = dco.measure_frequencies(close, header, netlist, workdir / "dco_near")
-    low, high = near[close[0]] * 1e6, near[close[1]] * 1e6
+    measured = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in measured:
+            folder = workdir / f"dco_{band}_{fine}"
+            measured[(band, fine)] = dco.measure_frequencies([(band, fine)], header, netlist, folder, vdd)[(band, fine)] * 1e6
+        return measured[(band, fine)]
+
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency(trial, 128) > TARGET_HZ:
+            band = trial
+    candidates = [b for b in (band, band + 1) if b < 32]
+    band = min(candidates, key=lambda b: abs(frequency(b, 128) - TARGET_HZ))
+    low, high = frequency(band, 112), frequency(band, 144)
     if not high > low:
-        raise BenchError(f"fine code does not tune band {band} near {fine}")
-    fine = int(round(fine - 8 + (TARGET_HZ - low) / (high - low) * 16))
-    return band, max(0, min(255, fine))
+        raise BenchError(f"fine code does not tune band {band}")
+    fine = int(round(112 + (TARGET_HZ - low) / (high - low) * 32))
+    if not 0 <= fine <= 255:
+        raise BenchError(f"no fine code reaches {TARGET_HZ / 1e6:.0f} MHz in band {band}")
+    return band, fine
 
 
 # stimulus
@@ -321,7 +334,7 @@ def main():
     if "dco" in blocks:
         band, fine = choose_codes(behavioural_frequency)
     else:
-        band, fine = transistor_codes(header, netlist, workdir)
+        band, fine = transistor_codes(header, netlist, workdir, vdd)
     print(f"preset band {band} fine {fine}", file=sys.stderr)
 
     bus_file(register_writes(band, fine), workdir / "bus.txt")
