@@ -25,9 +25,9 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 
 # reference cycles of the run
-RESET_CYCLES = 3
-ENABLE_CYCLE = 12
-STEP_CYCLE = 28
+RESET_CYCLES = 1
+ENABLE_CYCLE = 4
+STEP_CYCLE = 8
 SETTLE_CYCLES = 64
 HOLD_CYCLES = 16
 JITTER_CYCLES = 12
@@ -162,9 +162,9 @@ def bus_file(writes, path):
     for address, data in writes:
         states = [1] + bits(address, 4) + bits(data, 16)
         lines.append(f"{(cycle + 0.5) * REFERENCE_PERIOD:.6e} {' '.join(f'{s}s' for s in states)}")
-        lines.append(f"{(cycle + 1.5) * REFERENCE_PERIOD:.6e} {' '.join(['0s'] * 21)}")
-        cycle += 2
-    if cycle + 1 > ENABLE_CYCLE:
+        cycle += 1
+    lines.append(f"{(cycle + 0.5) * REFERENCE_PERIOD:.6e} {' '.join(['0s'] * 21)}")
+    if cycle > ENABLE_CYCLE:
         raise BenchError("register writes run into the enable")
     path.write_text("\n".join(lines) + "\n")
 
