@@ -1,0 +1,2 @@
+.param MC_MM_SWITCH=0
+.param vdd=1.71
