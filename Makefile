@@ -9,7 +9,7 @@ COSIM_DEMO_EXPECTED := cosim demo: band 5 fine 100 n_div 12 state 6 fine 97 to 1
 
 .PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean
 
-all: rtl-lint rtl-test cosim
+all: rtl-lint cosim
 
 # controller
 rtl-lint:
@@ -56,3 +56,7 @@ loop-behavioural: cosim
 
 loop-tt: cosim
 	python3 benches/loop.py --corner tt
+
+# the project's own tests: measurement code, bench figures and the controller smoke test
+test: rtl-test
+	python3 -m pytest -q tests

@@ -28,7 +28,7 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 RESET_CYCLES = 1
 ENABLE_CYCLE = 4
 STEP_CYCLE = 8
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 48
 HOLD_CYCLES = 16
 JITTER_CYCLES = 12
 
@@ -183,7 +183,7 @@ def reference_source(edges, vdd):
     return "vref_source ref_n 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def deck(header, netlist, workdir, vdd, edges, stop, step):
+def deck(header, netlist, workdir, vdd, edges, stop, step, probes):
     count_nodes = " ".join(f"~d_count_n{i}" for i in reversed(range(9)))
     analog_counts = " ".join(f"count_n{i}" for i in reversed(range(9)))
     digital_counts = " ".join(f"d_count_n{i}" for i in reversed(range(9)))
@@ -226,11 +226,11 @@ aoutputs [{' '.join('d_' + n for n in controls)} d_lock] [{' '.join(controls)} l
 .options method=trap
 .control
 set num_threads=1
-save v(ref) v(xpll.fb) v(xpll.dco_out) v(xpll.run_local) v(lock) i(vdd) {' '.join(f'v({n})' for n in fine + band)}
+save {' '.join(probes)}
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata {workdir / 'loop.txt'} v(ref) v(xpll.fb) v(xpll.dco_out) v(xpll.run_local) v(lock) i(vdd) {' '.join(f'v({n})' for n in fine + band)}
+wrdata {workdir / 'loop.txt'} {' '.join(probes)}
 .endc
 .end
 """
@@ -247,15 +247,21 @@ def code_value(signals, names, vdd):
     return time_axis, total
 
 
-def analyse(path, vdd):
-    fine_names = [f"fine_n{i}" for i in reversed(range(8))]
-    band_names = [f"band_n{i}" for i in reversed(range(5))]
-    names = ["v(ref)", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)", "i(vdd)"]
-    names += [f"v({n})" for n in fine_names + band_names]
-    signals = measure.read_wrdata(path, names)
+FINE_NAMES = [f"fine_n{i}" for i in reversed(range(8))]
+BAND_NAMES = [f"band_n{i}" for i in reversed(range(5))]
+
+
+def probes(compared):
+    names = ["v(ref)", f"v({compared})", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)", "i(vdd)"]
+    return list(dict.fromkeys(names + [f"v({n})" for n in FINE_NAMES + BAND_NAMES]))
+
+
+def analyse(path, vdd, compared):
+    """Figures of one run; the phase error is taken where the sampling flop compares."""
+    signals = measure.read_wrdata(path, probes(compared))
     half = vdd / 2
 
-    reference = measure.crossings(*signals["v(ref)"], half, "rising")
+    reference = measure.crossings(*signals[f"v({compared})"], half, "rising")
     feedback = measure.crossings(*signals["v(xpll.fb)"], half, "rising")
     release = measure.crossings(*signals["v(xpll.run_local)"], half, "rising")
     dco = measure.crossings(*signals["v(xpll.dco_out)"], half, "rising")
@@ -272,11 +278,13 @@ def analyse(path, vdd):
     flag_time, flag = signals["v(lock)"]
     is_locked = measure.locked(flag_time, flag, times, errors, LOCK_WINDOW, HOLD_CYCLES)
 
-    # restart latency left after the replica: first feedback edge against its reference edge
-    released_by = reference[reference <= release][-1]
+    # restart latency left after the replica: the first feedback edge against the
+    # compared edge of the reference edge that released the DCO, less N periods
+    pins = measure.crossings(*signals["v(ref)"], half, "rising")
+    released_by = pins[pins <= release][-1]
+    compared_edge = reference[reference >= released_by][0]
     first_periods = measure.periods(dco[(dco > feedback[0]) & (dco <= feedback[1])])
-    dco_period = float(first_periods.mean())
-    latency = feedback[0] - released_by - RATIO * dco_period
+    residual = feedback[0] - compared_edge - RATIO * float(first_periods.mean())
 
     # lock interval: last JITTER_CYCLES reference cycles
     stop = reference[-1]
@@ -286,21 +294,51 @@ def analyse(path, vdd):
     inside = (time_axis >= start) & (time_axis <= stop)
     supply = -float(sum((current[inside][1:] + current[inside][:-1]) / 2 * (time_axis[inside][1:] - time_axis[inside][:-1])) / (stop - start))
 
-    fine_time, fine_code = code_value(signals, fine_names, vdd)
-    _, band_code = code_value(signals, band_names, vdd)
+    fine_time, fine_code = code_value(signals, FINE_NAMES, vdd)
+    _, band_code = code_value(signals, BAND_NAMES, vdd)
     last = fine_time >= start
     return {
         "locked": int(is_locked),
-        "settle_ns": -1.0 if settle is None else settle * 1e9,
+        "settled": int(settle is not None),
         "phase_error_last_ps": float(errors[-1] * 1e12),
         "phase_error_pp_lock_ps": float((errors[-HOLD_CYCLES:].max() - errors[-HOLD_CYCLES:].min()) * 1e12),
         "period_jitter_pp_ps": jitter * 1e12,
         "power_mw": supply * vdd * 1e3,
-        "restart_latency_ps": latency * 1e12,
+        "restart_residual_ps": residual * 1e12,
         "fine_min": int(fine_code[last].min()),
         "fine_max": int(fine_code[last].max()),
         "band": int(band_code[-1]),
-    }
+    } | ({} if settle is None else {"settle_ns": settle * 1e9})
+
+
+def plot(path, vdd, compared, figure):
+    """Phase error and fine code of one run, for the datasheet."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    signals = measure.read_wrdata(path, probes(compared))
+    reference = measure.crossings(*signals[f"v({compared})"], vdd / 2, "rising")
+    feedback = measure.crossings(*signals["v(xpll.fb)"], vdd / 2, "rising")
+    release = measure.crossings(*signals["v(xpll.run_local)"], vdd / 2, "rising")[-1]
+    times, errors = measure.phase_errors(reference, feedback[feedback > release])
+    fine_time, fine_code = code_value(signals, FINE_NAMES, vdd)
+    flag_time, flag = signals["v(lock)"]
+
+    axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))[1]
+    axes[0].plot(times * 1e6, errors * 1e12, ".-")
+    axes[0].set_ylabel("phase error (ps)")
+    axes[1].plot(fine_time * 1e6, fine_code, label="fine code")
+    axes[1].plot(flag_time * 1e6, 128 + 8 * (flag > vdd / 2), label="lock flag")
+    axes[1].set_ylabel("fine code")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(loc="lower right")
+    axes[1].set_xlim((release - REFERENCE_PERIOD) * 1e6, flag_time[-1] * 1e6)
+    shown = fine_time >= release
+    axes[1].set_ylim(fine_code[shown].min() - 12, fine_code[shown].max() + 12)
+    axes[0].set_title("closed loop, transistors, tt, N 16, 500 ps phase step (generated by benches/loop.py)", fontsize=8)
+    plt.tight_layout()
+    plt.savefig(figure, dpi=90)
 
 
 def main():
@@ -308,6 +346,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to take from benches/behavioural, or all")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off tool")
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--plot", default=None, help="figure of the run, written as PNG")
     args = parser.parse_args()
     blocks = BLOCKS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(BLOCKS)
@@ -342,13 +381,16 @@ def main():
     edges = reference_edges(stop_cycle + 1)
     stop = stop_cycle * REFERENCE_PERIOD + PHASE_STEP + REFERENCE_PERIOD / 4
     step = 1 / TARGET_HZ / 50
-    (workdir / "loop.cir").write_text(deck(header, netlist, workdir, vdd, edges, stop, step))
+    compared = "ref" if "detector" in blocks else "xpll.xdetector.replica_out"
+    (workdir / "loop.cir").write_text(deck(header, netlist, workdir, vdd, edges, stop, step, probes(compared)))
     with open(workdir / "loop.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(workdir / "loop.cir")], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=workdir)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed, see {workdir / 'loop.log'}")
-    figures = analyse(workdir / "loop.txt", vdd)
+    figures = analyse(workdir / "loop.txt", vdd, compared)
+    if args.plot:
+        plot(workdir / "loop.txt", vdd, compared, args.plot)
     figures["preset_band"] = band
     figures["preset_fine"] = fine
     figures["cpu_minutes"] = (time.time() - started) / 60
