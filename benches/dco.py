@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""DCO tuning bench: frequency against band and fine code, from one ngspice run."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+BANDS = 32
+FINES = 256
+BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
+FINE_PINS = [f"fine{bit}" for bit in range(7, -1, -1)]
+CODE_PINS = BAND_PINS + FINE_PINS
+
+# edges skipped after run rises, cycles measured after them, least time steps a cycle
+SKIP_EDGES = 3
+MEASURED_CYCLES = 20
+STEPS_PER_CYCLE = 50
+
+# the transient step and length follow the previous point's period with some margin,
+# because the next point may be a few percent faster or slower
+STEP_DIVISOR = 56
+RUN_CYCLES = SKIP_EDGES + MEASURED_CYCLES + 3
+RUN_DELAY = 0.5e-9
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def code_bits(band, fine):
+    if not (0 <= band < BANDS and 0 <= fine < FINES):
+        raise ValueError(f"code out of range: band {band}, fine {fine}")
+    bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
+    bits += [(fine >> bit) & 1 for bit in range(7, -1, -1)]
+    return dict(zip(CODE_PINS, bits))
+
+
+def sweep_order(points):
+    """Fastest first, so that each point is close in frequency to the one before.
+
+    The order comes from a rough tuning law (fixed current of 450 fine LSBs, a band unit of
+    10% of the node capacitance); where it is wrong a point is only run again.
+    """
+    def speed(point):
+        band, fine = point
+        return (450 + fine) / (1 + 0.1 * band)
+    return sorted(set(points), key=speed, reverse=True)
+
+
+def rising_crossings(time, voltage, level):
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2:
+        raise MeasurementError("waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasurementError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("waveform time does not increase")
+    below = voltage[:-1] < level
+    above = voltage[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure_wave(time, voltage, current, vdd,
+                 skip=SKIP_EDGES, cycles=MEASURED_CYCLES, steps=STEPS_PER_CYCLE):
+    """Frequency in Hz and mean supply current in A over the measured cycles."""
+    time = np.asarray(time, dtype=float)
+    edges = rising_crossings(time, voltage, vdd / 2)
+    if len(edges) < skip + cycles + 1:
+        raise MeasurementError(f"only {len(edges)} rising edges, {skip + cycles + 1} needed")
+    edges = edges[skip:skip + cycles + 1]
+    span = edges[-1] - edges[0]
+    window = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(window) < steps * cycles:
+        raise MeasurementError(f"fewer than {steps} time steps a cycle")
+    current = np.asarray(current, dtype=float)
+    if current.shape != np.asarray(time).shape or not np.all(np.isfinite(current)):
+        raise MeasurementError("supply current is missing or not a number")
+    charge = np.trapezoid(current[window], time[window])
+    return cycles / span, charge / span
+
+
+def read_wave(path):
+    """Columns of ngspice wrdata for v(out) and the supply current: time, v, time, i."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise MeasurementError(f"{path} does not hold four columns of data")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def tuning_figures(mhz):
+    """The four sign-off figures from f(band, fine) in MHz at fine 0, 128 and 255 of every band."""
+    def f(band, fine):
+        try:
+            value = float(mhz[(band, fine)])
+        except KeyError:
+            raise MeasurementError(f"no frequency for band {band}, fine {fine}") from None
+        if not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"bad frequency {value} for band {band}, fine {fine}")
+        return value
+
+    overlap = []
+    span = []
+    for band in range(BANDS - 1):
+        overlap.append(f(band + 1, 255) - f(band, 0))
+        step = f(band, 128) - f(band + 1, 128)
+        if step <= 0:
+            raise MeasurementError(f"band {band + 1} is not slower than band {band} at fine 128")
+        span.append((f(band, 255) - f(band, 0)) / step)
+    return {
+        "fmin_mhz": f(BANDS - 1, 0),
+        "fmax_mhz": f(0, 255),
+        "overlap_min_mhz": min(overlap),
+        "fine_span_steps": min(span),
+    }
+
+
+def signoff_points():
+    return [(band, fine) for band in range(BANDS) for fine in (0, 128, 255)]
+
+
+def build_deck(points, header, netlist, vdd, wave_prefix, periods=None):
+    """periods: known periods in s for some points, which then need no estimate."""
+    periods = periods or {}
+    lines = [
+        "dco tuning against band and fine code",
+        f".include {header}",
+        f".include {STD_CELLS}",
+        f".include {netlist}",
+        "",
+        f"vsup vdd 0 {vdd}",
+        "vmeas vdd vdco 0",
+        "xbias vdd 0 ibias bias",
+        "xdut vdco 0 run ibias " + " ".join(CODE_PINS) + " out dco",
+        "",
+        f"vrun run_n 0 pulse({vdd} 0 {RUN_DELAY:g} 100p 100p 1 2)",
+        "xirun run_n 0 0 vdd vdd run sky130_fd_sc_hd__inv_2",
+    ]
+    for pin in CODE_PINS:
+        lines.append(f"vcode_{pin} {pin}_n 0 {vdd}")
+        lines.append(f"xi_{pin} {pin}_n 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_2")
+    lines += [
+        "",
+        "* divider, counter and buffer inputs",
+        "xload0 out 0 0 vdd vdd load0 sky130_fd_sc_hd__inv_1",
+        "xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1",
+        "xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1",
+        "cw_out out 0 10f",
+        "",
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set period = 2e-9",
+    ]
+    level = vdd / 2
+
+    def set_codes(point):
+        bits = code_bits(*point)
+        return [f"alter vcode_{pin} dc = {0 if bits[pin] else vdd}" for pin in CODE_PINS]
+
+    if points[0] not in periods:
+        lines += ["", "* first period estimate at a fine fixed step"]
+        lines += set_codes(points[0])
+        lines += [
+            "tran 8p 8n",
+            f"meas tran edge_a when v(out)={level:g} rise=1",
+            f"meas tran edge_b when v(out)={level:g} rise=3",
+            "let estimate = (edge_b - edge_a) / 2",
+            'set period = "$&estimate"',
+            "destroy all",
+        ]
+    for index, point in enumerate(points):
+        lines += ["", f"* band {point[0]}, fine {point[1]}"]
+        lines += set_codes(point)
+        if point in periods:
+            period = periods[point]
+            step = period / STEP_DIVISOR
+            lines.append(f"tran {step:.4g} {period * RUN_CYCLES + RUN_DELAY:.4g} 0 {step:.4g}")
+        else:
+            lines += [
+                f"let step = $period / {STEP_DIVISOR}",
+                f"let stop = $period * {RUN_CYCLES} + {RUN_DELAY:g}",
+                "tran $&step $&stop 0 $&step",
+            ]
+        lines += [
+            f"wrdata {wave_prefix}{index}.txt v(out) i(vmeas)",
+            f"meas tran edge_a when v(out)={level:g} rise={SKIP_EDGES + 1}",
+            f"meas tran edge_b when v(out)={level:g} rise={SKIP_EDGES + 11}",
+            "let estimate = (edge_b - edge_a) / 10",
+            'set period = "$&estimate"',
+            "destroy all",
+        ]
+    lines += ["", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rough_period(time, voltage, vdd):
+    """Period from whatever rising edges a short or coarse run gave, else None."""
+    try:
+        edges = rising_crossings(time, voltage, vdd / 2)
+    except MeasurementError:
+        return None
+    edges = edges[1:]
+    if len(edges) < 2:
+        return None
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def run_ngspice(points, header, netlist, workdir, vdd, name, periods=None):
+    prefix = f"{name}_wave_"
+    for old in workdir.glob(prefix + "*.txt"):
+        old.unlink()
+    deck = workdir / f"{name}.spice"
+    deck.write_text(build_deck(points, Path(header).resolve(), Path(netlist).resolve(), vdd, prefix, periods))
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasurementError(f"ngspice exited with {status}, see {log}")
+    return [workdir / f"{prefix}{index}.txt" for index in range(len(points))]
+
+
+def measure_points(points, header, netlist, workdir, vdd=1.8):
+    """Run every (band, fine) point in one ngspice process; return {point: (MHz, supply uA)}.
+
+    A point whose period moved too far from the one before it for the step estimate is
+    run again in a second process with the period that its first run showed.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    ordered = sweep_order(points)
+    if not ordered:
+        raise ValueError("no code points to measure")
+    results = {}
+    retry = {}
+    files = run_ngspice(ordered, header, netlist, workdir, vdd, "dco_tuning")
+    for point, path in zip(ordered, files):
+        try:
+            time, voltage, current = read_wave(path)
+        except MeasurementError as error:
+            raise MeasurementError(f"band {point[0]}, fine {point[1]}: {error}") from None
+        try:
+            hz, amps = measure_wave(time, voltage, current, vdd)
+            results[point] = (hz / 1e6, amps * 1e6)
+        except MeasurementError as error:
+            period = rough_period(time, voltage, vdd)
+            if period is None:
+                raise MeasurementError(f"band {point[0]}, fine {point[1]}: {error}") from None
+            retry[point] = period
+    if retry:
+        again = list(retry)
+        files = run_ngspice(again, header, netlist, workdir, vdd, "dco_retry", retry)
+        for point, path in zip(again, files):
+            try:
+                hz, amps = measure_wave(*read_wave(path), vdd)
+            except MeasurementError as error:
+                raise MeasurementError(f"band {point[0]}, fine {point[1]}: {error}") from None
+            results[point] = (hz / 1e6, amps * 1e6)
+    return results
+
+
+def measure_frequencies(points, header, netlist, workdir, vdd=1.8):
+    """Frequency in MHz for each (band, fine)."""
+    return {point: mhz for point, (mhz, _) in measure_points(points, header, netlist, workdir, vdd).items()}
+
+
+def signoff_main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"dco bench: sign-off environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        mhz = measure_frequencies(signoff_points(), header, netlist, workdir, vdd)
+        figures = tuning_figures(mhz)
+    except MeasurementError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        return 1
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_mhz", "fine_span_steps"):
+        print(f"{name} = {figures[name]:.4g}")
+    return 0
+
+
+def typical_header(path):
+    # same model set as the sign-off tool's typical corner
+    combined = PDK_ROOT / "sky130A/libs.tech/combined"
+    parts = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/{part}.spice" for part in parts]
+    lines += [f".include {combined}/corners/tt.spice",
+              f".include {combined}/corners/tt/specialized_cells.spice",
+              f".include {combined}/rescap/res_typical__cap_typical.spice",
+              f".include {combined}/rescap/res_typical__cap_typical__lin.spice",
+              ".param vdd=1.8", ".temp 27", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def plot_main(figure, netlist, workdir):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "tt_27.spice"
+    typical_header(header)
+    # the sign-off tool's own ngspice settings; without ng_nomodcheck the model checks
+    # clamp some parameters and the ring runs about 6% faster
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                        "set numdgt=10\nset ngbehavior=hsa\n")
+    if netlist is None:
+        netlist = workdir / "cells.spice"
+        netlist.write_text((ROOT / "spice/dco.spice").read_text() + (ROOT / "spice/bias.spice").read_text())
+    fines = [0, 32, 64, 96, 128, 160, 191, 224, 255]
+    results = measure_points([(b, f) for b in range(BANDS) for f in fines], header, netlist, workdir)
+    with open(workdir / "tuning.csv", "w") as table:
+        table.write("band,fine,mhz,supply_ua\n")
+        for (band, fine), (mhz, supply) in sorted(results.items()):
+            table.write(f"{band},{fine},{mhz:.3f},{supply:.1f}\n")
+    draw_tuning({point: value for point, (value, _) in results.items()}, figure)
+
+
+def draw_tuning(mhz, figure):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fines = sorted({fine for _, fine in mhz})
+    fig, ax = plt.subplots(figsize=(7, 5))
+    colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
+    for band in range(BANDS):
+        ax.plot(fines, [mhz[(band, f)] for f in fines], color=colours[band], lw=1)
+        if band % 4 == 0 or band == BANDS - 1:
+            ax.annotate(f"band {band}", (255, mhz[(band, 255)]), fontsize=7, xytext=(4, 0),
+                        textcoords="offset points", va="center")
+    for level in (400, 800):
+        ax.axhline(level, color="0.5", lw=0.8, ls="--")
+    for code in (64, 191):
+        ax.axvline(code, color="0.5", lw=0.8, ls=":")
+    ax.set_xlim(0, 295)
+    ax.set_xticks([0, 64, 128, 191, 255])
+    ax.set_xlabel("fine code (dotted: middle half)")
+    ax.set_ylabel("frequency (MHz), dashed: 400 and 800")
+    ax.set_title("DCO tuning, schematic with bias block, tt 1.8 V 27 C", fontsize=10)
+    fig.text(0.01, 0.01, "generated by benches/dco.py --plot", fontsize=6, color="0.4")
+    fig.tight_layout()
+    fig.savefig(figure, dpi=120)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", metavar="PNG", help="write the tuning curves at tt, 27 C")
+    parser.add_argument("--netlist", help="dco and bias subcircuits, by default from spice/")
+    parser.add_argument("--workdir", default="build/dco_plot")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot_main(args.plot, args.netlist, args.workdir)
+        return 0
+    return signoff_main()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "dco.py"
+spec = importlib.util.spec_from_file_location("dco_bench", BENCH)
+dco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dco)
+
+
+def sine(freq, cycles=30, steps=64, vdd=1.8, phase=0.0):
+    time = np.arange(cycles * steps + 1) / (freq * steps)
+    voltage = vdd / 2 * (1 + np.sin(2 * np.pi * freq * time + phase))
+    return time, voltage
+
+
+def grid(f0=1200.0, fixed=500.0, unit=0.1):
+    """f(band, fine) = f0 (fixed + fine) / (fixed + 128) / (1 + unit band), in MHz."""
+    return {(band, fine): f0 * (fixed + fine) / (fixed + 128) / (1 + unit * band)
+            for band in range(32) for fine in (0, 128, 255)}
+
+
+# edges and frequency
+
+def test_rising_crossings_interpolate_and_ignore_falling_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    voltage = np.array([0.0, 1.0, 0.0, 0.0, 2.0, 0.0])
+    edges = dco.rising_crossings(time, voltage, 0.5)
+    assert edges == pytest.approx([0.5, 3.25])
+
+
+def test_measure_wave_known_frequency_and_current():
+    time, voltage = sine(800e6)
+    current = np.full_like(time, 500e-6)
+    hz, amps = dco.measure_wave(time, voltage, current, 1.8)
+    assert hz == pytest.approx(800e6, rel=1e-4)
+    assert amps == pytest.approx(500e-6, rel=1e-3)
+
+
+def test_measure_wave_skips_start_up_edges():
+    slow_time, slow_voltage = sine(400e6, cycles=3)
+    fast_time, fast_voltage = sine(1000e6, cycles=30, phase=0.0)
+    time = np.concatenate([slow_time, slow_time[-1] + fast_time[1:]])
+    voltage = np.concatenate([slow_voltage, fast_voltage[1:]])
+    hz, _ = dco.measure_wave(time, voltage, np.zeros_like(time), 1.8)
+    assert hz == pytest.approx(1000e6, rel=1e-3)
+
+
+def test_measure_wave_current_sign_and_scale():
+    time, voltage = sine(500e6)
+    current = 1e-3 * (1 + np.sin(2 * np.pi * 500e6 * time))
+    _, amps = dco.measure_wave(time, voltage, current, 1.8)
+    assert amps == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_measure_wave_too_few_edges_raises():
+    time, voltage = sine(800e6, cycles=12)
+    with pytest.raises(dco.MeasurementError):
+        dco.measure_wave(time, voltage, np.zeros_like(time), 1.8)
+
+
+def test_measure_wave_coarse_steps_raise():
+    time, voltage = sine(800e6, steps=30)
+    with pytest.raises(dco.MeasurementError):
+        dco.measure_wave(time, voltage, np.zeros_like(time), 1.8)
+
+
+@pytest.mark.parametrize("damage", ["nan", "time", "current"])
+def test_measure_wave_garbled_input_raises(damage):
+    time, voltage = sine(800e6)
+    current = np.zeros_like(time)
+    if damage == "nan":
+        voltage[100] = np.nan
+    elif damage == "time":
+        time[200] = time[199]
+    else:
+        current = current[:-5]
+    with pytest.raises(dco.MeasurementError):
+        dco.measure_wave(time, voltage, current, 1.8)
+
+
+def test_read_wave_rejects_wrong_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0\n1 1 1\n")
+    with pytest.raises(dco.MeasurementError):
+        dco.read_wave(path)
+    path.write_text("0 0 0 x\n1 1 1 2\n")
+    with pytest.raises(dco.MeasurementError):
+        dco.read_wave(path)
+    with pytest.raises(dco.MeasurementError):
+        dco.read_wave(tmp_path / "missing.txt")
+
+
+def test_read_wave_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1 0 -1e-4\n1e-12 0.2 1e-12 -2e-4\n")
+    time, voltage, current = dco.read_wave(path)
+    assert list(time) == [0, 1e-12]
+    assert list(voltage) == [0.1, 0.2]
+    assert list(current) == [-1e-4, -2e-4]
+
+
+# figures
+
+def test_tuning_figures_known_answer():
+    figures = dco.tuning_figures(grid())
+    f = grid()
+    assert figures["fmin_mhz"] == pytest.approx(1200 * 500 / 628 / 4.1)
+    assert figures["fmax_mhz"] == pytest.approx(1200 * 755 / 628)
+    # the fine span shrinks with frequency, so the slowest pair overlaps least
+    assert figures["overlap_min_mhz"] == pytest.approx(f[(31, 255)] - f[(30, 0)])
+    # span over step is 255 (1 + unit (b + 1)) / (628 unit), least at band 0
+    assert figures["fine_span_steps"] == pytest.approx(255 * 1.1 / 62.8)
+
+
+def test_tuning_figures_worst_band_in_both_orders():
+    for worse, better in ((5, 20), (20, 5)):
+        f = grid()
+        f[(worse + 1, 255)] = f[(worse, 0)] - 7.0
+        f[(better + 1, 255)] = f[(better, 0)] - 3.0
+        assert dco.tuning_figures(f)["overlap_min_mhz"] == pytest.approx(-7.0)
+
+        f = grid()
+        for band, ratio in ((worse, 2.0), (better, 3.0)):
+            step = f[(band, 128)] - f[(band + 1, 128)]
+            middle = f[(band, 128)]
+            f[(band, 0)], f[(band, 255)] = middle - ratio * step / 2, middle + ratio * step / 2
+        assert dco.tuning_figures(f)["fine_span_steps"] == pytest.approx(2.0)
+
+
+def test_tuning_figures_missing_point_raises():
+    f = grid()
+    del f[(17, 128)]
+    with pytest.raises(dco.MeasurementError):
+        dco.tuning_figures(f)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -5.0, 0.0])
+def test_tuning_figures_bad_value_raises(value):
+    f = grid()
+    f[(3, 255)] = value
+    with pytest.raises(dco.MeasurementError):
+        dco.tuning_figures(f)
+
+
+def test_tuning_figures_band_out_of_order_raises():
+    f = grid()
+    f[(9, 128)] = f[(8, 128)] + 1.0
+    with pytest.raises(dco.MeasurementError):
+        dco.tuning_figures(f)
+
+
+# codes and deck
+
+def test_code_bits_msb_first():
+    bits = dco.code_bits(0b10010, 0b10000001)
+    assert [bits[pin] for pin in dco.BAND_PINS] == [1, 0, 0, 1, 0]
+    assert [bits[pin] for pin in dco.FINE_PINS] == [1, 0, 0, 0, 0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        dco.code_bits(32, 0)
+    with pytest.raises(ValueError):
+        dco.code_bits(0, 256)
+
+
+def test_sweep_order_runs_fastest_first():
+    points = [(band, fine) for band in (31, 0, 7) for fine in (255, 0, 128)]
+    order = dco.sweep_order(points + [(0, 255)])
+    assert len(order) == 9
+    assert order[0] == (0, 255)
+    assert order[-1] == (31, 0)
+    assert order.index((0, 0)) > order.index((0, 128)) > order.index((0, 255))
+    assert order.index((7, 0)) > order.index((0, 0))
+
+
+def test_deck_drives_codes_through_inverters():
+    deck = dco.build_deck([(1, 2)], "header.spice", "cells.spice", 1.8, "w_", {(1, 2): 1e-9})
+    assert "set num_threads=1" in deck
+    assert "method=trap" in deck
+    assert "xbias vdd 0 ibias bias" in deck
+    # a code bit of 1 is a low source, inverted by its kit inverter
+    assert "alter vcode_band0 dc = 0" in deck
+    assert "alter vcode_band1 dc = 1.8" in deck
+    assert "alter vcode_fine1 dc = 0" in deck
+    assert "alter vcode_fine0 dc = 1.8" in deck
+    assert deck.count("sky130_fd_sc_hd__inv_1") == 3
