@@ -29,7 +29,7 @@ Every figure is from the schematic with the wire estimate, measured by the block
 |---|---|---|---|
 | Delay, rising / falling | 189 / 193 ps | 247 / 246 ps | 149 / 156 ps |
 | Rise / fall time, 10 to 90% | 84 / 69 ps | 101 / 95 ps | 69 / 53 ps |
-| Duty-cycle distortion | 4.0 ps | -0.8 ps | 7.4 ps |
+| Duty-cycle distortion | 4.0 ps | -0.7 ps | 7.6 ps |
 | Power | 0.71 mW | 0.66 mW | 0.78 mW |
 | Input capacitance | 3.0 fF | 3.0 fF | 3.0 fF |
 

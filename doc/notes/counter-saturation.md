@@ -10,4 +10,4 @@ The all-ones term reached the gate latch through a NAND3 on the outputs and four
 
 ## Fix
 
-Bits 1 to 8 are combined in advance (they settle a cycle before the count reaches 511), and bit 0 is taken from the first stage's output node straight into a NAND4 whose output drives a latch input of two pfets in series. At tt the gate now closes 165 ps before the next edge at 1.6 GHz, and at ss, 125 C, 144 ps before it at 1.25 GHz.
+Bits 1 to 8 are combined in advance (they settle a cycle before the count reaches 511), and bit 0 is taken from the first stage's output node straight into a NAND4 whose output drives a latch input of two pfets in series. At tt the gate now closes 140 ps before the next edge at 1.6031 GHz, and at ss and 125 C, 106 ps before it at 1.2531 GHz.

@@ -18,4 +18,4 @@ Each stage was given keepers that are enabled only when they agree with the eval
 
 Two first attempts at the input-node keeper failed. An always-on long-channel nfet behind the clock nfet took charge from the input node at every rising clock edge, so the first stage never toggled. A keeper tied into the precharge node's evaluate path gave that node a path to ground around the clock nfet, so it could not precharge. The keeper now has a clock nfet of its own.
 
-With the keepers, counts of 0, 2 and 3 (which between them put every stage in all four idle states) held for 3 us at ff, 1.89 V and 125 C, with the clock stopped high and stopped low.
+With the keepers, counts of 0, 2 and 3 (which between them put every stage in all four idle states) held for 3 us at ff and 125 C, at 1.89 V and at 1.71 V, with the clock stopped high and stopped low.
