@@ -129,7 +129,9 @@ will.
      - serious
      - Handovers happen only in lock, the learned bias leaves out handover
        steps made since the SAR, and it is clamped to plus or minus 8 LSBs.
-     - Not yet covered by its own case. The logic bench will carry it.
+     - Controller smoke test, fast-band wake at N 16: after the wake the
+       loop locks, the learned bias stays within 8 LSBs and a second wake
+       locks. The case fails when handovers are allowed in pull-in.
    * - S2
      - With the DCO more than about 3% off after a supply step the sign
        still flips every few cycles, so loss of lock is never flagged.

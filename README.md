@@ -29,7 +29,46 @@ model (model/) is a sampled z-domain model in Python.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of the project's CI on this
+commit, at the corners of the locked limits (tt 1.8 V 27 C; ss 1.71 V 125 C with
+high resistors and capacitors; ff 1.89 V -40 C with low ones), on schematics
+with junction areas and estimated wire loads. Nothing is extracted yet. Rows
+that are not built yet are listed in signoff/pending and printed by CI.
+
+| Row | Limit | Result | Source and run |
+|---|---|---|---|
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | 162 to 334 MHz | schematic, dco bench, every corner at -40 and 125 C |
+| Highest frequency, band 0 fine 255 | at least 800 MHz | 833 MHz (ss, -40 C) to 1471 MHz | schematic, dco bench, same runs |
+| Least overlap of adjacent bands | at least 0 MHz | 58.7 MHz (ss, -40 C) | schematic, dco bench, same runs |
+| Fine span in band steps | at least 3 | 3.33 (ss, 125 C) | schematic, dco bench, same runs |
+| Lock, typical corner | locked | LOCK_TT | schematic, loop bench at tt |
+| Lock, every corner | locked | LOCK_CORNERS | schematic, loop bench at tt, ss and ff |
+| Noiseless period jitter in lock | at most 50 ps | JITTER | schematic, loop bench, last 12 reference cycles at 50 steps a DCO cycle |
+| Power at 800 MHz | at most 9 mW | POWER | schematic, loop bench at tt, analog supply over the last 12 reference cycles |
+| Detector static offset | at most 30 ps | not judged yet | the detector bench with mismatch samples is not built |
+| Cold lock, relock, ramp, random jitter, bandwidth, headrooms | see the specification | not judged yet | the model bench is not built |
+| Model against transistors | within 20% | not judged yet | runs A and B are not built |
+| Logic bench and flow slack | see the specification | not judged yet | not built |
+
+The loop bench starts the loop from the band and fine code that its own DCO runs
+find for 800 MHz (N = 16), with the controller in its preset-tracking mode, and
+steps the reference by 500 ps at the first feedback edge. It runs 48 reference
+cycles after the step, at 50 steps a DCO cycle. locked is 1 when the lock flag is
+up at the end and the phase error at the sampling flop has stayed within
+plus or minus 1 ns (the loop model's limit cycle swings about 1.2 ns peak to
+peak) for the last 16 cycles. LOOP_DETAIL
+
+Other figures, not gated: the bias block holds 20.0 uA within 1.6% from -40 to
+125 C at every corner (schematic, benches/blocks/bias.spice). The DCO's own
+coefficient at fixed codes is about 0.09% per degree, under the 0.15% budget
+(schematic, benches/dco.py with an ideal 20 uA). The detector's systematic offset
+is -3.3 to 1.5 ps over the three corners, and five fixed-seed mismatch samples
+moved it by at most 6.8 ps (schematic, benches/blocks/detector.py, not the
+sign-off bench). The divider counts correctly to 2.14 GHz at tt and 1.60 GHz at
+ss (schematic, benches/blocks/divider.py). The loop model puts the tracking
+bandwidth at 4.2 MHz with the chosen filter (model, `python3 -m model`). The
+tuning curves at tt are in doc/figures/dco_tuning.png and the lock transient in
+doc/figures/lock_transient.png.
 
 ## Tools
 
