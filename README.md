@@ -41,10 +41,10 @@ that are not built yet are listed in signoff/pending and printed by CI.
 | Highest frequency, band 0 fine 255 | at least 800 MHz | 833 MHz (ss, -40 C) to 1471 MHz | schematic, dco bench, same runs |
 | Least overlap of adjacent bands | at least 0 MHz | 58.7 MHz (ss, -40 C) | schematic, dco bench, same runs |
 | Fine span in band steps | at least 3 | 3.33 (ss, 125 C) | schematic, dco bench, same runs |
-| Lock, typical corner | locked | LOCK_TT | schematic, loop bench at tt |
-| Lock, every corner | locked | LOCK_CORNERS | schematic, loop bench at tt, ss and ff |
-| Noiseless period jitter in lock | at most 50 ps | JITTER | schematic, loop bench, last 12 reference cycles at 50 steps a DCO cycle |
-| Power at 800 MHz | at most 9 mW | POWER | schematic, loop bench at tt, analog supply over the last 12 reference cycles |
+| Lock, typical corner | locked | locked (development run, see below) | schematic, loop bench at tt |
+| Lock, every corner | locked | judged by the sign-off run of CI | schematic, loop bench at tt, ss and ff |
+| Noiseless period jitter in lock | at most 50 ps | 27.8 ps at tt (development run) | schematic, loop bench, last 12 reference cycles at 50 steps a DCO cycle |
+| Power at 800 MHz | at most 9 mW | 2.13 mW at tt without the output buffer (development run) | schematic, loop bench at tt, analog supply over the last 12 reference cycles |
 | Detector static offset | at most 30 ps | not judged yet | the detector bench with mismatch samples is not built |
 | Cold lock, relock, ramp, random jitter, bandwidth, headrooms | see the specification | not judged yet | the model bench is not built |
 | Model against transistors | within 20% | not judged yet | runs A and B are not built |
@@ -56,7 +56,20 @@ steps the reference by 500 ps at the first feedback edge. It runs 48 reference
 cycles after the step, at 50 steps a DCO cycle. locked is 1 when the lock flag is
 up at the end and the phase error at the sampling flop has stayed within
 plus or minus 1 ns (the loop model's limit cycle swings about 1.2 ns peak to
-peak) for the last 16 cycles. LOOP_DETAIL
+peak) for the last 16 cycles.
+
+The loop figures in the table come from a development run of benches/loop.py at
+tt, outside the sign-off tool, with every block on transistors except the output
+buffer, which was still behavioural (run folder of that session, not kept). It
+locked, with the lock flag up 18 cycles after the release, a restart residual
+of -278 ps, the fine code between 130 and 148 in band 5, and took 34 minutes of
+one core. That run lacked the sign-off tool's ngspice settings (ng_nomodcheck,
+ngbehavior=hsa), with which the ring runs about 6% slower. The sign-off run of
+the same bench on the final blocks, started by CI, took more than 43 minutes of
+one core at tt and had not ended when this page was written, so its figures are
+in CI's log and not here. Both are over the 30 minutes a corner after which the
+specification asks for the two-run substitute, which is not built yet (see
+signoff/pending).
 
 Other figures, not gated: the bias block holds 20.0 uA within 1.6% from -40 to
 125 C at every corner (schematic, benches/blocks/bias.spice). The DCO's own
@@ -67,8 +80,7 @@ moved it by at most 6.8 ps (schematic, benches/blocks/detector.py, not the
 sign-off bench). The divider counts correctly to 2.14 GHz at tt and 1.60 GHz at
 ss (schematic, benches/blocks/divider.py). The loop model puts the tracking
 bandwidth at 4.2 MHz with the chosen filter (model, `python3 -m model`). The
-tuning curves at tt are in doc/figures/dco_tuning.png and the lock transient in
-doc/figures/lock_transient.png.
+tuning curves at tt are in doc/figures/dco_tuning.png.
 
 ## Tools
 
@@ -83,7 +95,7 @@ signoff/pending lists as not met or not built yet.
 ## Running
 
 Build the co-simulation library and run the closed loop on transistors at the
-typical corner (about CPU_MINUTES minutes on one core):
+typical corner (more than 40 minutes of one core):
 
 ```
 make all
