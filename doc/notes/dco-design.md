@@ -53,7 +53,7 @@ While run is low the NAND holds n3 high, so n1 is low and n2 is high, and no sta
 
 ## Results
 
-All figures are schematic simulations with the bias block (spice/bias.spice) unless stated, from benches/dco.py (run as the sign-off tool runs it, or with --plot for the typical table and the figure doc/figures/dco_tuning.png).
+All figures are schematic simulations with the bias block unless stated. The typical table and doc/figures/dco_tuning.png come from `python3 benches/dco.py --plot`, the corner figures from the same bench run by the sign-off tool. The temperature coefficient, restart and carry figures come from development decks built on the bench's deck, with the same sources and loads, which are not kept in the project.
 
 Frequency in MHz at tt, 1.8 V and 27 C:
 
@@ -86,7 +86,20 @@ The band step in fine LSBs, from band b to band b + 1 at fine 128, with the LSB 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | step | 27.5 | 26.6 | 25.7 | 24.6 | 24.1 | 23.2 | 22.6 | 22.0 | 21.3 | 20.8 | 20.2 | 19.6 | 19.3 | 18.7 | 18.3 |
 
-CORNER_TABLE
+The sign-off bench (96 codes, both temperature ends at each corner) gave the four figures below. The last two columns are the reach at the edges of the middle half, interpolated from fine 0, 128 and 255 of the same runs, and are aimed at no less than 840 MHz and no more than 380 MHz.
+
+| Corner | fmin_mhz | fmax_mhz | overlap_min_mhz | fine_span_steps | band 0, fine 191 | band 31, fine 64 |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 224 | 1066 | 85.1 | 4.19 | 1000 | 248 |
+| tt, 1.8 V, 125 C | 256 | 1214 | 91.0 | 3.98 | not extracted | not extracted |
+| ss, 1.71 V, -40 C | 162 | 833 | 58.7 | 3.70 | 783 | 179 |
+| ss, 1.71 V, 125 C | 195 | 991 | 63.2 | 3.33 | 940 | 214 |
+| ff, 1.89 V, -40 C | 309 | 1360 | 123.2 | 4.83 | 1273 | 343 |
+| ff, 1.89 V, 125 C | 334 | 1471 | 128.5 | 4.76 | 1382 | 371 |
+
+The fine LSB at fine 128 stays between 0.104% (ss, 125 C, band 0) and 0.136% (ff, -40 C, band 31). The DCO supply current at band 0 and fine 128 is 0.62 mA at ss and -40 C and 1.25 mA at ff and 125 C.
+
+After run rises, out rises first, 470 ps later at band 0, 500 ps at band 4 and 690 ps at band 31 (tt, 27 C, fine 128, from the 50% point of run).
 
 Temperature coefficient at fixed codes, tt, with an ideal 20 uA in place of the bias block:
 
@@ -103,6 +116,6 @@ Restart and code changes, tt 27 C: after run rises the ring runs fast for about 
 ## Limits
 
 - At low bands most bank units are off and their bottom plates float on the switch's junction and leakage. After a restart these plates settle over many cycles, so between about 10 and 40 cycles after a restart the ring runs up to 0.2% slow at band 0 and less at higher bands. The bench measures cycles 4 to 23.
-- The DCO slows by about 7% from 27 C to -40 C at fixed codes. REACH_NOTE
+- The DCO slows by about 7% from 27 C to -40 C at fixed codes, so at ss and -40 C band 0 reaches only 783 MHz at fine 191, short of the 840 MHz aimed for, although fmax_mhz (833 MHz) meets its row. A bias current falling by about 0.1% per degree would roughly flatten the DCO over temperature and recover that margin. This estimate comes from the coefficient above and was not simulated.
 - Mismatch of the unit arrays was not simulated.
 - The bank switches, the DAC's switching and the wire estimates are schematic values. An extracted ring typically runs slower than its schematic.

@@ -4,4 +4,4 @@ With core devices at 0.3 um and the sinks fed 1.6 times the source current, the 
 
 The sink current was triangular rather than flat: the pull-down was limited by the core nfet following its slow input ramp, not by the sink. The core switches were too weak for the starving current they had to pass.
 
-The core switches are now minimum length (nfet 20 um, pfet 30 um, the NAND's series pair 40 um) and the sinks carry the same current as the sources. The pull-down and pull-up currents are flat during each edge, the fine LSB varies by about 12% from band 0 to band 31, and the fine span at ss and 125 C is within a few percent of tt. The core pfet is a regular-threshold device, so that the core pair conducts together over a narrower input range and draws less crowbar current. Flicker noise is left to the sources and sinks, which stay at 0.5 um.
+The core switches are now minimum length (nfet 20 um, pfet 30 um, the NAND's series pair 40 um) and the sinks are sized for the same current as the sources. Both currents now have a flat top during each edge (about 0.57 mA up and 0.70 mA down at band 4, fine 128), the fine LSB varies by 11% from band 0 to band 31, and the least fine span at ss and 125 C is 3.3 band steps. The core pfet is a regular-threshold device, so that the core pair conducts together over a narrower input range and draws less crowbar current. Flicker noise is left to the sources and sinks, which stay at 0.5 um.
