@@ -1,0 +1,386 @@
+import bisect
+import math
+import random
+
+REFERENCE_HZ = 50e6
+REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
+BANDS = 32
+FINE_MAX = 255
+COUNT_MAX = 511
+
+KEYS = ("corner", "vdd", "temp_c", "dco", "restart_residual", "counter_max_hz", "divider_max_hz",
+        "detector_offset_s", "detector_window_s", "phase_noise", "cpu_seconds")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name}: not a finite number ({value!r})")
+    return float(value)
+
+
+def require(parameters, *keys):
+    """Raises ParameterError unless every key is present and not None."""
+    if not isinstance(parameters, dict):
+        raise ParameterError("the parameters are not a dictionary")
+    missing = [key for key in keys if parameters.get(key) is None]
+    if missing:
+        raise ParameterError(f"corner {parameters.get('corner', '?')}: missing {', '.join(missing)}")
+
+
+def _records(parameters, key, fields):
+    require(parameters, key)
+    records = parameters[key]
+    if not isinstance(records, list) or not records:
+        raise ParameterError(f"{key}: not a list of records")
+    rows = []
+    for index, record in enumerate(records):
+        if not isinstance(record, dict):
+            raise ParameterError(f"{key}[{index}]: not a record")
+        try:
+            rows.append(tuple(_number(record[field], f"{key}[{index}].{field}") for field in fields))
+        except KeyError as error:
+            raise ParameterError(f"{key}[{index}]: no field {error}") from None
+    return rows
+
+
+def _interpolate(xs, ys, x):
+    # linear, held at the ends
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    i = bisect.bisect_right(xs, x)
+    return ys[i - 1] + (x - xs[i - 1]) / (xs[i] - xs[i - 1]) * (ys[i] - ys[i - 1])
+
+
+class Dco:
+    """DCO frequency against band, fine code and temperature, from measured records.
+
+    At each measured temperature, band b at fine code c runs at its own fine-128
+    frequency times the fine law's ratio f(c) / f(128), the ratio taken from the
+    measured fine-law bands on either side of b, weighted by band. Between
+    temperatures the frequency is linear, and beyond the outer ones it is
+    extrapolated from the nearest pair.
+    """
+
+    def __init__(self, records):
+        by_temperature = {}
+        for band, fine, temp_c, hz in records:
+            if hz <= 0:
+                raise ParameterError(f"dco: frequency {hz} at band {band:g} fine {fine:g} is not positive")
+            if band != int(band) or not 0 <= band < BANDS or fine != int(fine) or not 0 <= fine <= FINE_MAX:
+                raise ParameterError(f"dco: band {band:g} or fine code {fine:g} out of range")
+            by_temperature.setdefault(temp_c, {}).setdefault(int(band), {})[int(fine)] = hz
+        self.temperatures = sorted(by_temperature)
+        self.tables = [self._table(temp_c, by_temperature[temp_c]) for temp_c in self.temperatures]
+
+        # per-segment slope, so that a lookup is two list reads
+        if len(self.temperatures) == 1:
+            self.slopes = [[[0.0] * (FINE_MAX + 1) for _ in range(BANDS)]]
+        else:
+            self.slopes = []
+            for i in range(len(self.temperatures) - 1):
+                span = self.temperatures[i + 1] - self.temperatures[i]
+                low, high = self.tables[i], self.tables[i + 1]
+                self.slopes.append([[(h - l) / span for l, h in zip(low[b], high[b])] for b in range(BANDS)])
+
+    @staticmethod
+    def _table(temp_c, bands):
+        missing = [b for b in range(BANDS) if 128 not in bands.get(b, {})]
+        if missing:
+            raise ParameterError(f"dco: no fine-128 record at {temp_c:g} C for bands {missing}")
+        centre = [bands[b][128] for b in range(BANDS)]
+        for b in range(BANDS - 1):
+            if not centre[b] > centre[b + 1]:
+                raise ParameterError(f"dco: band {b + 1} is not slower than band {b} at fine 128 and {temp_c:g} C")
+
+        laws = {}
+        for b, codes in bands.items():
+            if len(codes) >= 3 and min(codes) == 0 and max(codes) == FINE_MAX:
+                fines = sorted(codes)
+                ratios = [codes[c] / codes[128] for c in fines]
+                if any(y <= x for x, y in zip(ratios, ratios[1:])):
+                    raise ParameterError(f"dco: fine law of band {b} at {temp_c:g} C is not rising")
+                laws[b] = [_interpolate(fines, ratios, c) for c in range(FINE_MAX + 1)]
+        if not laws:
+            raise ParameterError(f"dco: no fine law from code 0 to 255 at {temp_c:g} C")
+
+        law_bands = sorted(laws)
+        table = []
+        for b in range(BANDS):
+            i = bisect.bisect_left(law_bands, b)
+            if i < len(law_bands) and law_bands[i] == b:
+                shape = laws[b]
+            elif i == 0:
+                shape = laws[law_bands[0]]
+            elif i == len(law_bands):
+                shape = laws[law_bands[-1]]
+            else:
+                lower, upper = law_bands[i - 1], law_bands[i]
+                weight = (b - lower) / (upper - lower)
+                shape = [x + weight * (y - x) for x, y in zip(laws[lower], laws[upper])]
+            table.append([centre[b] * ratio for ratio in shape])
+        return table
+
+    @classmethod
+    def from_parameters(cls, parameters):
+        return cls(_records(parameters, "dco", ("band", "fine", "temp_c", "hz")))
+
+    def segment(self, temp_c):
+        """Index of the temperature pair used at temp_c."""
+        if len(self.temperatures) == 1:
+            return 0
+        i = bisect.bisect_right(self.temperatures, temp_c) - 1
+        return min(max(i, 0), len(self.temperatures) - 2)
+
+    def frequency(self, band, fine, temp_c):
+        i = self.segment(temp_c)
+        return self.tables[i][band][fine] + (temp_c - self.temperatures[i]) * self.slopes[i][band][fine]
+
+    def frequency_at(self, band, code, temp_c):
+        """Frequency at a fractional fine code, linear between codes."""
+        code = min(max(code, 0.0), float(FINE_MAX))
+        low = min(int(code), FINE_MAX - 1)
+        a = self.frequency(band, low, temp_c)
+        return a + (code - low) * (self.frequency(band, low + 1, temp_c) - a)
+
+    def code_for(self, frequency_hz, band, temp_c):
+        """Fractional fine code that gives frequency_hz in band, extrapolated beyond 0 and 255."""
+        codes = [self.frequency(band, c, temp_c) for c in (0, FINE_MAX)]
+        if frequency_hz <= codes[0] or frequency_hz >= codes[1]:
+            edge = 0 if frequency_hz <= codes[0] else FINE_MAX - 1
+            a, b = self.frequency(band, edge, temp_c), self.frequency(band, edge + 1, temp_c)
+            return edge + (frequency_hz - a) / (b - a)
+        low, high = 0, FINE_MAX
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.frequency(band, middle, temp_c) <= frequency_hz:
+                low = middle
+            else:
+                high = middle
+        a, b = self.frequency(band, low, temp_c), self.frequency(band, high, temp_c)
+        return low + (frequency_hz - a) / (b - a)
+
+    def fine_lsb(self, band, code, temp_c):
+        """Relative frequency change of one fine LSB at a code."""
+        low = min(max(int(code), 0), FINE_MAX - 1)
+        a, b = self.frequency(band, low, temp_c), self.frequency(band, low + 1, temp_c)
+        return (b - a) / self.frequency_at(band, code, temp_c)
+
+    def settle_point(self, frequency_hz, temp_c):
+        """Band and fine code nearest the middle of the fine range for a frequency."""
+        _, band = min((abs(self.code_for(frequency_hz, b, temp_c) - 128), b) for b in range(BANDS))
+        return band, min(FINE_MAX, max(0, round(self.code_for(frequency_hz, band, temp_c))))
+
+
+class RestartResidual:
+    """Residual restart latency, linear in band between measured bands.
+
+    At each measured band the record nearest in ratio, then in fine code, is
+    used.
+    """
+
+    def __init__(self, records):
+        best = {}
+        for band, fine, ratio, seconds in records:
+            if abs(seconds) > REFERENCE_PERIOD / 2:
+                raise ParameterError(f"restart_residual: {seconds} s at band {band:g} is over half a reference period")
+            best.setdefault(int(band), []).append((ratio, fine, seconds))
+        self.bands = sorted(best)
+        self.records = best
+
+    @classmethod
+    def from_parameters(cls, parameters):
+        return cls(_records(parameters, "restart_residual", ("band", "fine", "ratio", "seconds")))
+
+    def __call__(self, band, fine, ratio):
+        values = [min(self.records[b], key=lambda r: (abs(r[0] - ratio), abs(r[1] - fine)))[2] for b in self.bands]
+        return _interpolate(self.bands, values, band)
+
+
+def white_jitter(parameters):
+    """rms time error that the free-running DCO gathers over one reference period, seconds.
+
+    Sums the white-FM terms a / f^2 of every noise source at the carrier. A
+    phase random walk with one-sided spectrum a / f^2 has a variance of
+    2 pi^2 a t after t, so the time error is sqrt(a T / 2) / f0.
+    """
+    require(parameters, "phase_noise")
+    noise = parameters["phase_noise"]
+    try:
+        carrier = _number(noise["carrier_hz"], "phase_noise.carrier_hz")
+        white = sum(_number(source["white"], f"phase_noise.sources.{name}.white")
+                    for name, source in noise["sources"].items())
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ParameterError(f"phase_noise: garbled ({error})") from None
+    if carrier <= 0 or white < 0:
+        raise ParameterError("phase_noise: carrier must be positive and white terms not negative")
+    return math.sqrt(white * REFERENCE_PERIOD / 2.0) / carrier
+
+
+class Analog:
+    """DCO, divider, counter and detector, advanced one reference period at a time.
+
+    Reference edge k is at k T as the sampling flop sees it. A release of the
+    restart flop at edge k starts the DCO phase from zero at k T plus the
+    restart residual, and the divider gives its first feedback edge N DCO
+    cycles later.
+    """
+
+    def __init__(self, parameters, n, seed=1, dco=None, jitter=True):
+        require(parameters, "detector_offset_s", "detector_window_s", "counter_max_hz", "divider_max_hz")
+        self.dco = dco or Dco.from_parameters(parameters)
+        self.residual = RestartResidual.from_parameters(parameters)
+        self.offset_s = _number(parameters["detector_offset_s"], "detector_offset_s")
+        self.window_s = _number(parameters["detector_window_s"], "detector_window_s")
+        self.counter_max_hz = _number(parameters["counter_max_hz"], "counter_max_hz")
+        self.divider_max_hz = _number(parameters["divider_max_hz"], "divider_max_hz")
+        self.jitter_s = white_jitter(parameters) if jitter and parameters.get("phase_noise") else 0.0
+        self.n = n
+        self.random = random.Random(seed)
+        self.temp_c = _number(parameters.get("temp_c", 27.0), "temp_c")
+        self.phase = 0.0
+        self.next_fb = n
+        self.running = False
+        self.run_local = False
+        self.run_pending = False
+        self.sample = 0
+        self.retimed = 0
+        self.count = 0
+        self.shift_s = 0.0
+        self.shift_from = math.inf
+        self.counter_overruns = 0
+        self.divider_overruns = 0
+        self.fastest_counted_hz = 0.0
+        self.fastest_divided_hz = 0.0
+
+    def start(self, phase_error_s, band, fine):
+        """Running, with the feedback edge near reference edge 1 late by phase_error_s."""
+        frequency = self.dco.frequency(band, fine, self.temp_c)
+        self.running = self.run_local = self.run_pending = True
+        self.next_fb = self.n
+        self.phase = self.n - (REFERENCE_PERIOD + phase_error_s) * frequency
+        self.sample = self.retimed = 1 if phase_error_s > self.offset_s else 0
+
+    def step_reference(self, step_s, edge):
+        """Moves every reference edge from edge on later by step_s."""
+        self.shift_s = step_s
+        self.shift_from = (edge - 0.5) * REFERENCE_PERIOD
+
+    def reference_level(self, time):
+        position = (time - self.offset_s) % REFERENCE_PERIOD
+        margin = min(position, abs(position - REFERENCE_PERIOD / 2), REFERENCE_PERIOD - position)
+        if margin < self.window_s / 2:
+            return self.random.getrandbits(1)
+        return 1 if position < REFERENCE_PERIOD / 2 else 0
+
+    def cycle(self, k, band, fine, dco_run, gate, clear):
+        """Runs reference period k with the controller's outputs from edge k.
+
+        Returns bb_late and the count as read at edge k + 1, and the feedback
+        edges of the period as (nearest reference edge, phase error) pairs.
+        """
+        start = k * REFERENCE_PERIOD
+        stop = start + REFERENCE_PERIOD
+
+        # restart flop
+        was_running = self.run_local
+        self.run_local, self.run_pending = self.run_pending, dco_run
+        if self.run_local and not was_running:
+            self.running = True
+            self.phase = 0.0
+            self.next_fb = self.n
+            start += self.residual(band, fine, self.n)
+        elif not self.run_local:
+            self.running = False
+
+        if clear:
+            self.count = 0
+
+        # dco, divider and counter
+        times = []
+        if self.running:
+            frequency = self.dco.frequency(band, fine, self.temp_c)
+            if frequency > self.fastest_divided_hz:
+                self.fastest_divided_hz = frequency
+                if frequency > self.divider_max_hz:
+                    self.divider_overruns += 1
+            span = stop - start
+            advance = frequency * span
+            if self.jitter_s:
+                advance += frequency * self.jitter_s * self.random.gauss(0.0, 1.0)
+            before = self.phase
+            self.phase += advance
+            while self.next_fb <= self.phase:
+                times.append(start + (self.next_fb - before) / advance * span)
+                self.next_fb += self.n
+            if gate:
+                if frequency > self.fastest_counted_hz:
+                    self.fastest_counted_hz = frequency
+                    if frequency > self.counter_max_hz:
+                        self.counter_overruns += 1
+                self.count = min(COUNT_MAX, self.count + math.floor(self.phase) - math.floor(before))
+
+        # sampling flop on fb, retiming flop on the falling reference edge
+        middle = k * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+        retimed = False
+        edges = []
+        for time in times:
+            if time >= middle and not retimed:
+                self.retimed = self.sample
+                retimed = True
+            relative = time - self.shift_s if time >= self.shift_from else time
+            self.sample = self.reference_level(relative)
+            nearest = round(relative / REFERENCE_PERIOD)
+            edges.append((nearest, relative - nearest * REFERENCE_PERIOD))
+        if not retimed:
+            self.retimed = self.sample
+        return self.retimed, self.count, edges
+
+
+def design_parameters(corner="tt", temp_c=27.0):
+    """Design defaults for tests, not measured.
+
+    The DCO follows the typical schematic's law (band 0 at fine 128 and 27 C
+    runs at 1017 MHz, band steps of 65 to 18 LSBs, 0.12 % a fine LSB, +0.09 % a
+    degree), and the other blocks take round figures from their notes.
+    """
+    steps = [65.2, 59.9, 55.6, 51.8, 48.4, 45.6, 43.0, 40.7, 38.6, 36.9, 35.1, 33.4, 32.3, 30.6, 29.7, 28.5,
+             27.5, 26.6, 25.7, 24.6, 24.1, 23.2, 22.6, 22.0, 21.3, 20.8, 20.2, 19.6, 19.3, 18.7, 18.3]
+    lsb = 0.0012
+    centre = [1017e6]
+    for step in steps:
+        centre.append(centre[-1] / (1.0 + step * lsb))
+
+    records = []
+    temperatures = sorted({-40.0, float(temp_c), 125.0})
+    for temperature in temperatures:
+        scale = 1.0 + 0.0009 * (temperature - 27.0)
+        for band in range(BANDS):
+            fines = range(0, 256, 32) if band in (0, 8, 16, 24, 31) else (128,)
+            for fine in list(fines) + ([FINE_MAX] if band in (0, 8, 16, 24, 31) else []):
+                hz = centre[band] * scale * (1.0 + lsb * (fine - 128))
+                records.append({"band": band, "fine": fine, "temp_c": temperature, "hz": hz})
+
+    # 3 ps rms gathered over a reference period at 800 MHz, flicker corner near 1 MHz
+    white = 2.0 * (3e-12 * 800e6) ** 2 / REFERENCE_PERIOD
+    return {
+        "corner": corner,
+        "vdd": 1.8,
+        "temp_c": float(temp_c),
+        "dco": records,
+        "restart_residual": [{"band": band, "fine": 128, "ratio": 16, "seconds": 50e-12} for band in (0, 16, 31)],
+        "counter_max_hz": 1.6e9,
+        "divider_max_hz": 2.14e9,
+        "detector_offset_s": 0.0,
+        "detector_window_s": 2e-12,
+        "phase_noise": {"carrier_hz": 800e6, "band": 4, "fine": 157,
+                        "sources": {"ring": {"white": 0.75 * white, "flicker": 0.75 * white * 1e6},
+                                    "bias": {"white": 0.25 * white, "flicker": 0.25 * white * 1e6}}},
+        "cpu_seconds": 0.0,
+        "generated_by": "model.plant.design_parameters: design defaults for tests, not measured",
+    }
