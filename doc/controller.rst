@@ -5,9 +5,13 @@ The controller is synthesisable SystemVerilog clocked by the rising edge of the
 50 MHz reference (``clk_ref``). It runs the two-step acquisition (a 5-bit coarse
 SAR on the cycle counter, then an 8-bit fine SAR on the restarted detector sign)
 and then a proportional-integral tracking loop with band handover, lock
-detection and a small register block. Every register is reset asynchronously by
-``rst_n``. Outputs are registered, so each one changes just after a reference
-rising edge and never between edges.
+detection and a small register block. Outputs are registered, so each one
+changes just after a reference rising edge and never between edges.
+
+Every register is reset by the output of a two-flop synchroniser. A low
+``rst_n`` resets the whole controller at once, and its rise is passed on at the
+second rising edge of ``clk_ref`` after it, so a register write must come at
+least three rising edges after ``rst_n`` rises.
 
 The modules are one a file in ``rtl/``:
 
@@ -15,6 +19,7 @@ The modules are one a file in ``rtl/``:
 Module           Contents
 ================ ======================================================================
 dufsarclock_ctrl top level, ratio override multiplexer
+reset_sync       reset synchroniser
 sequencer        state machine, output timing, count windows, n_div, error, codes-valid
 sar              successive approximation register, used at 5 bits and at 8 bits
 loop_filter      integral code, proportional path, fine output register
@@ -35,7 +40,7 @@ Ports
 Port            Dir   Width Meaning
 =============== ===== ===== =====================================================
 clk_ref         in    1     reference clock, rising edge active
-rst_n           in    1     asynchronous reset, low active
+rst_n           in    1     reset, low active, asserted asynchronously
 enable          in    1     high runs the loop, low returns to idle
 standby         in    1     high stops the DCO and keeps the codes
 n_ratio         in    6     division ratio N
@@ -67,7 +72,7 @@ The state is readable in the status register.
 Code State      dco_run   Activity
 ==== ========== ========= =========================================================
 0    idle       0         waits for enable
-1    stop       0         two cycles, so that n_div can follow a new ratio
+1    stop       0         two cycles, so that n_div can take a new ratio
 2    init       1         two cycles at band 16 and fine 128
 3    coarse     1         coarse SAR, five bits of ten cycles
 4    fine       pulsed    fine SAR, eight bits (or a wake window) of six cycles
@@ -81,23 +86,28 @@ Code State      dco_run   Activity
 
 A rising ``enable`` leaves idle for standby when ``standby`` is high, for open
 loop when that control bit is set, for preset when the preset-tracking bit is
-set, and for init otherwise. Three rules
-apply in every state and take priority over the sequence:
-
-* ``enable`` low returns to idle and clears the error flag.
-* A change of the effective ratio clears codes-valid. Outside idle, standby and
-  open loop it also starts a full acquisition through stop.
-* ``standby`` high enters standby from any state except error.
-
-Leaving standby reruns the fine SAR over a window when codes-valid is set, and
-a full acquisition (init) otherwise. Codes-valid is set when lock is found and
-cleared by reset, by the error state, by a ratio change and by the start of any
-full acquisition.
+set, and for init otherwise. Leaving standby reruns the fine SAR over a window
+when codes-valid is set, and a full acquisition (init) otherwise. Codes-valid
+is set when lock is found and cleared by reset, by the error state, by a
+pending retarget and by the start of any full acquisition.
 
 ``n_div`` is loaded with the effective ratio only at an edge where ``dco_run``
 has been low for the two previous cycles, because the divider's run follows
 ``dco_run`` one edge later. The single low cycle of a fine trial therefore
-never changes ``n_div``, and a retarget goes through the two cycles of stop.
+never changes ``n_div``. A pending retarget is an effective ratio that differs
+from ``n_div``, and it is cleared only by a stop of two cycles. Three rules
+apply in every state and take priority over the sequence:
+
+* ``enable`` low returns to idle and clears the error flag.
+* A pending retarget leads through stop. In a running state and in error it
+  starts a full acquisition. Leaving idle (except for standby) or standby with
+  a retarget pending passes through stop and then goes on as it would have
+  without one, except that codes-valid is clear. Open loop keeps its ratio.
+* ``standby`` high enters standby from any state except error.
+
+Lock and codes-valid are therefore never set while a retarget is pending, even
+when ``enable`` or ``standby`` toggles for a single cycle as the ratio
+changes.
 
 Acquisition timing
 ------------------
@@ -142,8 +152,11 @@ band 31. A windowed SAR that ends on either edge of its window starts a full
 acquisition and clears codes-valid.
 
 The wake window is ``2**window_bits`` codes wide (64 by default), centred on
-the held integral code plus the restart bias, and moved inward where it would
-pass 0 or 255.
+the wake code plus the restart bias, and moved inward where it would pass 0 or
+255. The wake code is the mean integral code of the last sixteen tracking
+cycles, rounded, taken at every tracking edge and held once tracking ends. A
+single sample is not used, because the integral swings about 11 LSBs in the
+limit cycle.
 
 Tracking
 --------
@@ -175,13 +188,20 @@ entry for the pair of bands, times the learned scale (6 fraction bits, 64 is
 1.0), rounded and limited to 255. Band and fine change at the same edge.
 Nothing moves past band 0 or band 31.
 
-After a handover the scale is relearned. ``settle_cycles`` edges after it, the
-mean integral code over the last eight of them gives the correction that the
+After a handover the scale is relearned from two means of the integral code
+over sixteen cycles, kept in sixteenths of an LSB. The first is taken at the
+handover edge over the cycles before it and moved by the applied step. The
+second is taken ``settle_cycles`` edges later (at least 16, so that it holds no
+cycle from before the handover). Their difference is the correction that the
 loop added to the applied step. The new scale is the true step (applied step
 plus correction) divided by the table entry, and a serial divider takes 15 more
 cycles to produce it. A second handover in the meantime restarts the
 measurement. Loss of lock is not checked during ``settle_cycles`` after a
 handover, so lock is held through it.
+
+Both means come from the lock detector's position history, so a handover
+inside the sixteen cycles does not disturb them. Cycles not yet seen since
+tracking began count as the current position.
 
 Tracking ends in the error state when the integral code sits at 255 in band 0
 with the sign still late, or at 0 in band 31 with the sign still early.
@@ -252,7 +272,7 @@ Address Register    Bits  Field           Reset Meaning
 0x3     handover    7:0   settle_cycles   48    cycles from a handover to the scale update
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
-0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed
+0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed (see below)
 0x5     calibration 15:8  step_scale      64    handover step scale, 64 is 1.0
 0x6     status      3:0   state           0     state code (read only)
 0x6     status      4     lock            0     lock flag
@@ -266,6 +286,11 @@ Address Register    Bits  Field           Reset Meaning
 
 The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0030,
 0x1080 and 0x4000 for addresses 0x0 to 0x5.
+
+The reset value of ``restart_bias`` is the constant ``RESTART_BIAS_RESET`` in
+``rtl/registers.sv``. It is 0 until the restart residual at tt is measured on
+the detector's restart bench, and it is then set to that residual in fine
+LSBs, so that the first fine SAR after reset carries no restart bias.
 
 Co-simulation
 -------------
@@ -329,7 +354,7 @@ restart bias learned at lock                     1 LSB
 tracking 400 cycles                              phase error -0.62 to +0.62 ns, fine swing
                                                  17 LSBs, limit cycle about 20 cycles
 drift through the first handover                 band 5 to 4, lock held, 0.91 ns
-step scale after the handover                    1.094 against 1.064 in the model
+step scale after the handover                    1.047 against 1.064 in the model
 wake after 3 % drift in standby                  lock 55 cycles after wake
 wake after 6 % more drift in standby             window edge, full acquisition
 5 % frequency jump in lock                       loss of lock, full acquisition
@@ -337,8 +362,8 @@ retarget from N of 12 to 13                      lock 121 cycles later
 preset tracking from 8 LSBs off                  lock 18 cycles later, without a SAR
 wake below code 64 in band 3                     N of 16, standby at code 71, DCO 3 %
                                                  faster, SAR 52, tracking from 51, lock 17
-                                                 cycles later, bias 1, handover to band 4
-                                                 in lock
+                                                 cycles later, bias 2, handover to band 4
+                                                 in lock, scale 1.078 against 1.070
 second standby and wake after that               lock 55 cycles after wake
 standby during the coarse SAR                    full acquisition on wake
 lock rule that cannot be met                     new acquisition after each timeout
@@ -346,6 +371,11 @@ N of 24, above the DCO's reach                   error at cycle 102, band 0 fine
 tracking pinned at 255 in band 0                 error
 filter on every tracking edge                    fine equals I(n) + s(n) + s(n-1) + s(n-4)
 reset, register defaults and read-back           outputs known, defaults read back
+one cycle of enable low, N 12 to 13 as it starts lock at N of 13 after 121 cycles
+one cycle of standby, N 12 to 13 as it starts    lock at N of 13 after 120 cycles
+one cycle of standby, N 12 to 13 as it ends      lock at N of 13 after 121 cycles
+wake at N of 9 after 3 % and 3.3 % drift, from   lock 55 cycles after wake in both
+the low extreme of the swing
 ================================================ ==========================================
 
 The checks on the locked frequency take the integral code's mean over 38
@@ -357,11 +387,17 @@ case fails when a handover is allowed in pull-in, because the band then changes
 before lock. If in addition the bias is learned unclamped from the integral
 code instead of the position, it comes out at -62 and the second wake fails.
 
+The one-cycle retarget cases lock at N of 12 when a ratio change can pass
+without a stop. The wake cases take standby where the integral sample lies 5
+LSBs below its mean, and the 3.3 % case falls back to a full acquisition (lock
+after 156 cycles) when the window is centred on that sample. The scale limit
+is 0.03.
+
 The model has no noise, no detector offset and no metastable window, so these
 results check the sequence and the arithmetic, not the loop dynamics.
 
 ``make rtl-lint`` runs Verilator with ``-Wall`` and gives no warning.
 ``make rtl-synth`` synthesises the top with Yosys (``read_slang``) to about
-4,600 generic cells and 440 flip-flops. Slack has not been checked. The
+5,500 generic cells and 440 flip-flops. Slack has not been checked. The
 handover step is registered to keep the multiplier out of the path from
 ``bb_late`` to ``fine``.

@@ -8,9 +8,11 @@ module band_handover (
   input  logic [7:0]        integral,
   input  logic [7:0]        scale,
   input  logic [7:0]        settle_cycles,
+  input  logic signed [9:0] distance_sum,
   output logic [4:0]        band,
   output logic signed [8:0] shift,
   output logic              settling,
+  output logic [7:0]        mean_code,
   output logic              scale_learn,
   output logic [7:0]        scale_learned
 );
@@ -36,18 +38,19 @@ module band_handover (
   logic        raised;
   logic [7:0]  applied;
   logic [7:0]  divisor;
-  logic [7:0]  settled_from;
-  logic [10:0] sum;
+  logic [11:0] settled_from;
   logic [14:0] dividend;
   logic [14:0] quotient;
   logic [7:0]  remainder;
   logic [3:0]  iteration;
 
-  logic signed [9:0]  correction;
-  logic signed [10:0] measured;
-  logic [8:0]         measured_step;
+  logic signed [14:0] mean_shifted;
+  logic [11:0]        mean_fraction;
+  logic [8:0]         mean_rounded;
+  logic signed [13:0] correction;
+  logic signed [14:0] measured;
+  logic [12:0]        measured_step;
   logic [8:0]         trial_remainder;
-  logic [8:0]         timer_ahead;
 
   // step for the window side of the integral code, registered to keep the
   // multiplier off the path from bb_late to fine. The code moves one lsb a
@@ -68,18 +71,28 @@ module band_handover (
       shift = '0;
   end
 
-  // the averaging window is the last eight cycles of the settling time
-  assign settle_end = (settle_cycles < 8'd9) ? 8'd9 : settle_cycles;
+  // mean integral code of the last sixteen cycles in sixteenths of an lsb,
+  // in the band after this edge, so that a reference taken on a handover
+  // edge already holds the step
+  assign mean_shifted  = $signed({3'b000, integral, 4'b0000}) + $signed({shift[8], shift[8], shift, 4'b0000})
+                       + $signed({{5{distance_sum[9]}}, distance_sum});
+  assign mean_fraction = (mean_shifted < 0) ? 12'd0
+                       : (mean_shifted > 15'sd4095) ? 12'd4095
+                       : mean_shifted[11:0];
+  assign mean_rounded  = 9'(({1'b0, mean_fraction} + 13'd8) >> 4);
+  assign mean_code     = mean_rounded[8] ? 8'd255 : mean_rounded[7:0];
+
+  // the mean after a handover must hold no cycle from before it
+  assign settle_end = (settle_cycles < 8'd16) ? 8'd16 : settle_cycles;
   assign settling   = (learn == SETTLE);
 
-  // true step seen by the loop, rounded average of the last eight integral codes
-  assign correction = $signed({2'b00, sum[10:3]} + {9'b0, sum[2]}) - $signed({2'b00, settled_from});
-  assign measured   = raised ? $signed({3'b000, applied}) + correction
-                             : $signed({3'b000, applied}) - correction;
+  // true step seen by the loop, from the means before and after the handover
+  assign correction = $signed({2'b00, mean_fraction}) - $signed({2'b00, settled_from});
+  assign measured   = raised ? $signed({3'b000, applied, 4'b0000}) + correction
+                             : $signed({3'b000, applied, 4'b0000}) - correction;
 
-  assign measured_step   = (measured > 11'sd510) ? 9'd510 : measured[8:0];
+  assign measured_step = (measured > 15'sd8191) ? 13'd8191 : measured[12:0];
   assign trial_remainder = {remainder, dividend[14]};
-  assign timer_ahead     = {1'b0, timer} + 9'd8;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -112,7 +125,6 @@ module band_handover (
       applied       <= '0;
       divisor       <= '0;
       settled_from  <= '0;
-      sum           <= '0;
       dividend      <= '0;
       quotient      <= '0;
       remainder     <= '0;
@@ -126,21 +138,17 @@ module band_handover (
         learn   <= SETTLE;
         timer   <= '0;
         raised  <= up;
-        applied <= step;
-        divisor <= entry;
-        sum     <= '0;
+        applied      <= step;
+        divisor      <= entry;
+        settled_from <= mean_fraction;
       end else begin
         case (learn)
           SETTLE: begin
             timer <= timer + 8'd1;
-            if (timer == 8'd0)
-              settled_from <= integral;
-            if (timer_ahead >= {1'b0, settle_end} && timer < settle_end)
-              sum <= sum + {3'b000, integral};
             if (timer == settle_end) begin
               if (measured > 0 && divisor != 8'd0) begin
                 learn     <= DIVIDE;
-                dividend  <= {measured_step, 6'b0} + {7'b0, divisor[7:1]};
+                dividend  <= {measured_step, 2'b00} + {7'b0, divisor[7:1]};
                 quotient  <= '0;
                 remainder <= '0;
                 iteration <= '0;

@@ -76,12 +76,22 @@ module dufsarclock_ctrl (
   logic              bias_learn;
   logic signed [7:0] bias_learned;
   logic [5:0]        ratio;
+  logic signed [9:0] distance_sum;
+  logic [7:0]        mean_code;
+  logic              reset_n;
+
+  // reset asserts at once and releases two reference edges after rst_n rises
+  reset_sync reset_sync (
+    .clk      (clk_ref),
+    .rst_n    (rst_n),
+    .reset_n  (reset_n)
+  );
 
   assign ratio = ratio_override ? ratio_value : n_ratio;
 
   registers registers (
     .clk             (clk_ref),
-    .rst_n           (rst_n),
+    .rst_n           (reset_n),
     .address         (reg_addr),
     .write_data      (reg_wdata),
     .write           (reg_write),
@@ -118,7 +128,7 @@ module dufsarclock_ctrl (
 
   sequencer sequencer (
     .clk               (clk_ref),
-    .rst_n             (rst_n),
+    .rst_n             (reset_n),
     .enable            (enable),
     .standby           (standby),
     .ratio             (ratio),
@@ -136,6 +146,7 @@ module dufsarclock_ctrl (
     .fine_trial_next   (fine_trial_next),
     .fine_last         (fine_last),
     .integral          (integral),
+    .mean_code         (mean_code),
     .band              (band),
     .lock              (lock),
     .lost              (lost),
@@ -169,7 +180,7 @@ module dufsarclock_ctrl (
 
   sar #(.WIDTH(5)) coarse_sar (
     .clk        (clk_ref),
-    .rst_n      (rst_n),
+    .rst_n      (reset_n),
     .start      (coarse_start),
     .bits       (3'd5),
     .decide     (coarse_decide),
@@ -180,7 +191,7 @@ module dufsarclock_ctrl (
 
   sar #(.WIDTH(8)) fine_sar (
     .clk        (clk_ref),
-    .rst_n      (rst_n),
+    .rst_n      (reset_n),
     .start      (fine_start),
     .bits       (fine_bits),
     .decide     (fine_decide),
@@ -191,7 +202,7 @@ module dufsarclock_ctrl (
 
   loop_filter loop_filter (
     .clk       (clk_ref),
-    .rst_n     (rst_n),
+    .rst_n     (reset_n),
     .load      (code_load),
     .load_code (code_value),
     .track     (tracking),
@@ -205,7 +216,7 @@ module dufsarclock_ctrl (
 
   band_handover band_handover (
     .clk           (clk_ref),
-    .rst_n         (rst_n),
+    .rst_n         (reset_n),
     .load          (band_load),
     .load_band     (band_value),
     .enable        (handover_enable),
@@ -213,16 +224,18 @@ module dufsarclock_ctrl (
     .integral      (integral),
     .scale         (step_scale),
     .settle_cycles (settle_cycles),
+    .distance_sum  (distance_sum),
     .band          (band),
     .shift         (shift),
     .settling      (settling),
+    .mean_code     (mean_code),
     .scale_learn   (scale_learn),
     .scale_learned (scale_learned)
   );
 
   lock_detector lock_detector (
     .clk          (clk_ref),
-    .rst_n        (rst_n),
+    .rst_n        (reset_n),
     .active       (tracking),
     .active_next  (tracking_next),
     .late         (bb_late),
@@ -239,6 +252,7 @@ module dufsarclock_ctrl (
     .sar_code     (sar_code),
     .lock         (lock),
     .lost         (lost),
+    .distance_sum (distance_sum),
     .bias_learn   (bias_learn),
     .bias_learned (bias_learned)
   );

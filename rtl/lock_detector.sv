@@ -17,6 +17,7 @@ module lock_detector (
   input  logic [7:0]        sar_code,
   output logic              lock,
   output logic              lost,
+  output logic signed [9:0] distance_sum,
   output logic              bias_learn,
   output logic signed [7:0] bias_learned
 );
@@ -54,15 +55,19 @@ module lock_detector (
   // fifteen before it, relative to the current one. The position moves at
   // most one lsb a cycle, so the low six bits give every distance.
   always_comb begin
-    distance = '0;
-    highest  = '0;
-    lowest   = '0;
+    distance     = '0;
+    highest      = '0;
+    lowest       = '0;
+    distance_sum = '0;
     for (int i = 0; i < WINDOW - 1; i++) begin
       distance = $signed(positions[i] - position[5:0]);
       if (distance > highest)
         highest = distance;
       if (distance < lowest)
         lowest = distance;
+      // cycles not yet seen count as the current position
+      if (5'(i) < filled)
+        distance_sum = distance_sum + 10'(distance);
     end
     span   = 6'(highest - lowest);
     center = (highest + lowest) >>> 1;

@@ -45,6 +45,10 @@ module registers (
   localparam logic [3:0] CODES       = 4'h7;
   localparam logic [3:0] COUNT       = 4'h8;
 
+  // restart bias at reset, in fine lsbs, to be set to the restart residual
+  // that the detector's restart bench measures at tt
+  localparam logic signed [7:0] RESTART_BIAS_RESET = 8'sd0;
+
   logic [8:0]  control;
   logic [15:0] gain;
   logic [15:0] lock_rule;
@@ -88,7 +92,7 @@ module registers (
   // a bus write wins over a learned value on the same edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      restart_bias <= '0;
+      restart_bias <= RESTART_BIAS_RESET;
       step_scale   <= 8'd64;
     end else begin
       if (write && address == CALIBRATION)

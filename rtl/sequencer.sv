@@ -18,6 +18,7 @@ module sequencer (
   input  logic [7:0]        fine_trial_next,
   input  logic              fine_last,
   input  logic [7:0]        integral,
+  input  logic [7:0]        mean_code,
   input  logic [4:0]        band,
   input  logic              lock,
   input  logic              lost,
@@ -99,10 +100,13 @@ module sequencer (
   logic [7:0] pull_in_cycles_n;
   logic       sar_pending_n;
   logic [7:0] sar_code_n;
-  logic [5:0] ratio_last;
   logic       run_before;
+  entry_t     resume;
+  entry_t     resume_n;
+  entry_t     idle_exit;
+  logic [7:0] wake_code;
 
-  logic              ratio_changed;
+  logic              retarget;
   logic [8:0]        coarse_target;
   logic [8:0]        trial_target;
   logic              trial_off;
@@ -127,7 +131,7 @@ module sequencer (
   assign state_code      = state;
   assign count_target    = {n_div, 3'b000};
   assign trial_target    = {1'b0, n_div, 2'b00};
-  assign ratio_changed   = ratio != ratio_last;
+  assign retarget        = ratio != n_div;
   assign tracking        = state == PULL_IN || state == LOCKED;
   assign tracking_next   = state_n == PULL_IN || state_n == LOCKED;
   assign handover_enable = state == LOCKED;
@@ -147,7 +151,7 @@ module sequencer (
   assign debiased     = clamp($signed({2'b00, sar_end_code}) - $signed({{2{restart_bias[7]}}, restart_bias}));
 
   // wake window centred where the sar is expected to land
-  assign center    = clamp($signed({2'b00, integral}) + $signed({{2{restart_bias[7]}}, restart_bias}));
+  assign center    = clamp($signed({2'b00, wake_code}) + $signed({{2{restart_bias[7]}}, restart_bias}));
   assign wake_bits = (window_bits == 3'd0) ? 3'd1 : window_bits;
   assign wake_span = 9'd1 << wake_bits;
   assign wake_low  = ({1'b0, center} < {1'b0, wake_span[8:1]}) ? 8'd0
@@ -170,9 +174,10 @@ module sequencer (
     count_gate_n     = count_gate;
     count_clear_n    = count_clear;
     error_n          = error;
-    codes_valid_n    = codes_valid && !ratio_changed;
+    codes_valid_n    = codes_valid && !retarget;
     last_count_n     = last_count;
     pull_in_cycles_n = pull_in_cycles;
+    resume_n         = resume;
     sar_pending_n    = sar_pending;
     sar_code_n       = sar_code;
     coarse_start     = 1'b0;
@@ -187,29 +192,40 @@ module sequencer (
     code_value       = integral;
     count_valid      = 1'b0;
 
-    // mode changes first
+    if (standby)
+      idle_exit = TO_STANDBY;
+    else if (open_loop)
+      idle_exit = TO_OPEN_LOOP;
+    else if (preset_mode)
+      idle_exit = TO_PRESET;
+    else
+      idle_exit = TO_INIT;
+
+    // mode changes first. A ratio that n_div has not taken yet is a pending
+    // retarget, and every way out to a running dco goes through stop for it,
+    // because n_div only loads after two low dco_run edges.
     if (!enable) begin
       if (state != IDLE)
         entry = TO_IDLE;
     end else if (state == IDLE) begin
-      if (standby)
-        entry = TO_STANDBY;
-      else if (open_loop)
-        entry = TO_OPEN_LOOP;
-      else if (preset_mode)
-        entry = TO_PRESET;
-      else
-        entry = TO_INIT;
-    end else if (ratio_changed && state != STANDBY && state != OPEN_LOOP) begin
-      entry = TO_STOP;
+      if (retarget && idle_exit != TO_STANDBY) begin
+        entry    = TO_STOP;
+        resume_n = idle_exit;
+      end else begin
+        entry = idle_exit;
+      end
+    end else if (retarget && state != STANDBY && state != OPEN_LOOP && state != STOP) begin
+      entry    = TO_STOP;
+      resume_n = TO_INIT;
     end else if (standby && state != STANDBY && state != ERROR) begin
       entry = TO_STANDBY;
     end else begin
       case (state)
 
+        // n_div takes the ratio at step 2, the second low dco_run edge
         STOP:
-          if (step == 4'd2)
-            entry = TO_INIT;
+          if (step >= 4'd2)
+            entry = resume;
 
         INIT:
           if (step == 4'd2) begin
@@ -339,12 +355,18 @@ module sequencer (
 
         STANDBY:
           if (!standby) begin
-            if (open_loop)
+            if (retarget) begin
+              entry    = TO_STOP;
+              resume_n = TO_INIT;
+              if (open_loop)
+                resume_n = TO_OPEN_LOOP;
+            end else if (open_loop) begin
               entry = TO_OPEN_LOOP;
-            else if (codes_valid_n)
+            end else if (codes_valid_n) begin
               entry = TO_WINDOW_FINE;
-            else
+            end else begin
               entry = TO_INIT;
+            end
           end
 
         default: ;
@@ -461,8 +483,9 @@ module sequencer (
       pull_in_cycles <= '0;
       sar_pending    <= 1'b0;
       sar_code       <= '0;
-      ratio_last     <= '0;
       run_before     <= 1'b0;
+      resume         <= TO_INIT;
+      wake_code      <= 8'd128;
       n_div          <= 6'd8;
     end else begin
       state          <= state_n;
@@ -480,8 +503,12 @@ module sequencer (
       pull_in_cycles <= pull_in_cycles_n;
       sar_pending    <= sar_pending_n;
       sar_code       <= sar_code_n;
-      ratio_last     <= ratio;
       run_before     <= dco_run;
+      resume         <= resume_n;
+
+      // wake centre, the mean code of the last sixteen cycles, held once tracking ends
+      if (tracking)
+        wake_code <= mean_code;
 
       // the divider sees run one edge after dco_run, so n_div moves only after two low cycles
       if (!dco_run && !run_before)

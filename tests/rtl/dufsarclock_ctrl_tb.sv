@@ -39,6 +39,7 @@ module dufsarclock_ctrl_tb;
   integer passed;
   integer failed;
   integer ratio_list [3] = '{8, 12, 16};
+  real    drift_list [2] = '{0.03, 0.033};
 
   loop_model model (
     .clk_ref     (clk_ref),
@@ -355,8 +356,8 @@ module dufsarclock_ctrl_tb;
              took, locked_band, band, worst_phase, learned_scale, expected_scale);
     check(band == 5'(locked_band - 1) && lock && !lock_dropped && worst_phase < 3.0,
           "first handover moves one band faster and holds lock");
-    check(learned_scale - expected_scale < 0.05 && expected_scale - learned_scale < 0.05,
-          "learned step scale within 0.05 of the model");
+    check(learned_scale - expected_scale < 0.03 && expected_scale - learned_scale < 0.03,
+          "learned step scale within 0.03 of the model");
 
     // standby and wake after drift while stopped
     reset_loop(12);
@@ -483,10 +484,14 @@ module dufsarclock_ctrl_tb;
 
     clear_history();
     repeat (150) @(negedge clk_ref);
-    $display("      after the wake: band %0d, integral %0d, %0d handovers, scale %0.3f",
-             band, dut.integral, handovers, dut.step_scale / 64.0);
+    expected_scale = model.step_lsbs(locked_band) / real'(dut.band_handover.band_step(5'(locked_band)));
+    repeat (100) @(negedge clk_ref);
+    $display("      after the wake: band %0d, integral %0d, %0d handovers, scale %0.3f (model %0.3f)",
+             band, dut.integral, handovers, dut.step_scale / 64.0, expected_scale);
     check(lock && !lock_dropped && band == 5'(locked_band + 1),
           "the handover into band 4 comes after lock and holds it");
+    check(dut.step_scale / 64.0 - expected_scale < 0.03 && expected_scale - dut.step_scale / 64.0 < 0.03,
+          "step scale learned on a slower handover within 0.03 of the model");
     standby = 1'b1;
     repeat (20) @(negedge clk_ref);
     clear_history();
@@ -553,6 +558,67 @@ module dufsarclock_ctrl_tb;
     end
     $display("      pinned: error after %0d cycles, integral %0d", took, dut.integral);
     check(error && !dco_run && dut.integral == 8'd255, "tracking pinned at fine 255 in band 0 raises error");
+
+    // a retarget hidden in one cycle of enable low or of standby, the new N
+    // set as the cycle begins or, for standby, as it ends
+    for (integer trial = 0; trial < 3; trial++) begin
+      reset_loop(12);
+      @(negedge clk_ref);
+      enable = 1'b1;
+      wait_lock(400, took);
+      repeat (50) @(negedge clk_ref);
+      clear_history();
+      @(negedge clk_ref);
+      if (trial != 2)
+        n_ratio = 6'd13;
+      if (trial == 0)
+        enable = 1'b0;
+      else
+        standby = 1'b1;
+      @(negedge clk_ref);
+      n_ratio = 6'd13;
+      enable  = 1'b1;
+      standby = 1'b0;
+      wait_lock(300, took);
+      mean_code(13, error_mean, code_mean);
+      $display("      one-cycle %0s, N 13 set at its %0s: lock after %0d cycles, n_div %0d, %0.2f lsb off",
+               (trial == 0) ? "enable low" : "standby", (trial == 2) ? "end" : "start", took, n_div, error_mean);
+      check(lock && took <= 140 && saw_coarse && n_div == 6'd13 && error_mean < 3.0 && error_mean > -3.0,
+            $sformatf("one-cycle %0s with N 13 set at its %0s locks at N = 13",
+                      (trial == 0) ? "enable low" : "standby", (trial == 2) ? "end" : "start"));
+    end
+
+    // wakes after 3 % and 3.3 % drift, standby taken at the low extreme of
+    // the swing, where one integral sample would centre the window 5 to 6
+    // lsbs low and put the target at or past its edge
+    foreach (drift_list[i]) begin
+      reset_loop(9);
+      @(negedge clk_ref);
+      enable = 1'b1;
+      wait_lock(400, took);
+      repeat (20) @(negedge clk_ref);
+      mean_code(9, error_mean, code_mean);
+      took = 0;
+      while (!(dut.integral <= code_mean - 5.0 && bb_late) && took < 200) begin
+        @(negedge clk_ref);
+        took = took + 1;
+      end
+      locked_code = dut.integral;
+      start_code  = $rtoi(code_mean + 0.5);
+      standby = 1'b1;
+      repeat (20) @(negedge clk_ref);
+      model.drift = -drift_list[i];
+      clear_history();
+      @(negedge clk_ref);
+      standby = 1'b0;
+      wait_lock(200, took);
+      mean_code(9, error_mean, code_mean);
+      $display("      wake at %0.1f %% drift, standby at integral %0d with mean %0d: lock after %0d cycles, %0.2f lsb off",
+               -100.0 * drift_list[i], locked_code, start_code, took, error_mean);
+      check(lock && took <= 64 && !saw_coarse && error_mean < 3.0 && error_mean > -3.0,
+            $sformatf("wake after %0.1f %% drift from the low extreme of the swing locks within 64 cycles",
+                      -100.0 * drift_list[i]));
+    end
 
     $display("      filter: %0d tracking edges, %0d differ", filter_edges, filter_misses);
     check(filter_edges > 2000 && filter_misses == 0,
