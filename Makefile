@@ -9,7 +9,7 @@ COSIM_DEMO_EXPECTED := cosim demo: band 5 fine 100 n_div 12 state 6 fine 97 to 1
 
 .PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean
 
-all: rtl-lint cosim
+all: rtl-lint cosim model
 
 # controller
 rtl-lint:
@@ -46,6 +46,21 @@ cosim-demo: cosim
 	cd $(BUILD)/cosim && ngspice -b ../../tests/rtl/cosim_demo.cir > cosim_demo.log 2>&1
 	grep 'cosim demo:' $(BUILD)/cosim/cosim_demo.log
 	grep -qx '$(COSIM_DEMO_EXPECTED)' $(BUILD)/cosim/cosim_demo.log
+
+# loop model's controller: the RTL itself, as a shared library for model/controller.py
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+
+.PHONY: model
+model: $(BUILD)/model/controller.so
+
+$(BUILD)/model/controller.so: $(RTL) $(INCLUDES) model/controller.cpp
+	rm -rf $(BUILD)/model/obj
+	mkdir -p $(BUILD)/model
+	verilator --cc -O3 --x-assign fast --x-initial fast --noassert -I$(dir $(firstword $(RTL))) --top-module dufsarclock_ctrl \
+	  --Mdir $(BUILD)/model/obj -CFLAGS "-fPIC -O2" --build -j 1 $(RTL) > $(BUILD)/model/verilator.log 2>&1
+	g++ -shared -fPIC -O2 -std=c++17 -I$(BUILD)/model/obj -I$(VERILATOR_ROOT_DIR)/include \
+	  -I$(VERILATOR_ROOT_DIR)/include/vltstd model/controller.cpp $(BUILD)/model/obj/libVdufsarclock_ctrl.a \
+	  $(BUILD)/model/obj/libverilated.a -pthread -latomic -o $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,76 @@
+import pytest
+
+from model import controller as registers
+from model.controller import Controller, ControllerError, decode
+
+
+def released():
+    controller = Controller()
+    controller.set(rst_n=1)
+    for _ in range(3):
+        controller.edge(0, 0)
+    return controller
+
+
+def test_reset_values():
+    controller = released()
+    outputs = controller.outputs()
+    assert (outputs.band, outputs.fine) == (16, 128)
+    assert outputs.dco_run == outputs.lock == outputs.error == 0
+    assert outputs.state == registers.IDLE
+    assert controller.read(registers.GAIN) & 0x1F == 0b10011
+    assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
+    assert controller.read(registers.CALIBRATION) >> 8 == registers.SCALE_ONE
+    assert controller.read(registers.CONTROL) == 0
+
+
+def test_register_write_taken_at_the_next_edge():
+    controller = released()
+    controller.write(registers.OVERRIDE, (5 << 8) | 77)
+    assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
+    controller.edge(0, 0)
+    assert controller.read(registers.OVERRIDE) == (5 << 8) | 77
+    controller.write(registers.GAIN, 0x8003)
+    controller.edge(0, 0)
+    controller.edge(0, 0)
+    assert controller.read(registers.GAIN) == 0x8003
+    assert controller.read(registers.OVERRIDE) == (5 << 8) | 77
+
+
+def test_reset_clears_a_written_register():
+    controller = released()
+    controller.write(registers.OVERRIDE, 0x0101)
+    controller.edge(0, 0)
+    controller.set(rst_n=0)
+    assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
+
+
+def test_two_instances_are_independent():
+    first, second = released(), released()
+    first.write(registers.OVERRIDE, 0x0203)
+    first.edge(0, 0)
+    second.edge(0, 0)
+    assert first.read(registers.OVERRIDE) == 0x0203
+    assert second.read(registers.OVERRIDE) == (16 << 8) | 128
+
+
+def test_acquisition_sequence():
+    controller = released()
+    controller.set(enable=1)
+    states = [decode(controller.edge(0, 0)).state for _ in range(60)]
+    assert states[0] == states[1] == registers.INIT
+    assert states[2] == states[51] == registers.COARSE
+    assert states[52] == registers.FINE
+
+
+def test_decode_fields():
+    packed = 21 | 200 << 5 | 13 << 13 | 1 << 19 | 1 << 22 | (0xAB << 8 | 1 << 6 | 7) << 32
+    outputs = decode(packed)
+    assert (outputs.band, outputs.fine, outputs.n_div) == (21, 200, 13)
+    assert (outputs.dco_run, outputs.count_gate, outputs.count_clear, outputs.lock, outputs.error) == (1, 0, 0, 1, 0)
+    assert (outputs.state, outputs.codes_valid, outputs.integral) == (7, 1, 0xAB)
+
+
+def test_ratio_out_of_range_fails():
+    with pytest.raises(ControllerError):
+        released().set(n_ratio=64)
