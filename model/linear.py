@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .loop import REFERENCE_PERIOD
+from .plant import REFERENCE_PERIOD
 
 
 def detector_gain(sigma_s):
@@ -49,14 +49,33 @@ def bandwidth(gain, lsb_phase_s, taps, latency, points=4000):
     return float(corner), peaking
 
 
-def integrated_jitter(gain, lsb_phase_s, taps, latency, accumulated_s, low_hz=100e3, high_hz=25e6, points=20000):
-    """rms time jitter of the DCO's random walk after the loop, between low_hz and high_hz.
+def free_running_noise(frequency_hz, sources, carrier_hz, at_hz=800e6):
+    """Single-sided S_phi of the free-running DCO in rad^2/Hz, the sources summed and scaled to at_hz."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    scale = (at_hz / carrier_hz) ** 2
+    total = np.zeros_like(frequency)
+    for source in sources.values():
+        total = total + source["white"] / frequency ** 2 + source["flicker"] / frequency ** 3
+    return scale * total
 
-    accumulated_s is the free-running DCO's rms time error gathered over one
-    reference period. Its one-sided spectrum is accumulated_s^2 / (Tref 2 pi^2 f^2).
+
+def integrated_jitter(spectrum, error_transfer, carrier_hz, low_hz=100e3, high_hz=25e6, points=4000):
+    """rms time jitter in seconds of a phase spectrum shaped by |error_transfer|^2 between low_hz and high_hz.
+
+    Both arguments are functions of frequency. The integral is taken in
+    log frequency, where the spectra of interest are smooth.
     """
+    if not 0 < low_hz < high_hz:
+        raise ValueError("the band must have 0 < low_hz < high_hz")
     frequency = np.geomspace(low_hz, high_hz, points)
-    error = 1.0 - jitter_transfer(frequency, gain, lsb_phase_s, taps, latency)
-    spectrum = accumulated_s ** 2 / (REFERENCE_PERIOD * 2.0 * math.pi ** 2 * frequency ** 2)
-    density = np.abs(error) ** 2 * spectrum
-    return math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2.0 * np.diff(frequency))))
+    density = np.abs(error_transfer(frequency)) ** 2 * spectrum(frequency) * frequency
+    logs = np.log(frequency)
+    variance = float(np.sum((density[1:] + density[:-1]) / 2.0 * np.diff(logs)))
+    if not math.isfinite(variance) or variance < 0:
+        raise ValueError(f"integrated phase variance {variance} is not a positive number")
+    return math.sqrt(variance) / (2.0 * math.pi * carrier_hz)
+
+
+def error_transfer(gain, lsb_phase_s, taps, latency):
+    """1 - H(z), the loop's high-pass on the DCO's own noise, as a function of frequency."""
+    return lambda frequency_hz: 1.0 - jitter_transfer(frequency_hz, gain, lsb_phase_s, taps, latency)

@@ -12,6 +12,10 @@ KEYS = ("corner", "vdd", "temp_c", "dco", "restart_residual", "counter_max_hz", 
         "detector_offset_s", "detector_window_s", "phase_noise", "cpu_seconds")
 
 
+# what the plant cannot run without; the counter's and divider's limits only flag overruns
+ANALOG_KEYS = ("dco", "restart_residual", "detector_offset_s", "detector_window_s")
+
+
 class ParameterError(ValueError):
     pass
 
@@ -20,6 +24,10 @@ def _number(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ParameterError(f"{name}: not a finite number ({value!r})")
     return float(value)
+
+
+def _optional(parameters, key):
+    return math.inf if parameters.get(key) is None else _number(parameters[key], key)
 
 
 def require(parameters, *keys):
@@ -232,13 +240,13 @@ class Analog:
     """
 
     def __init__(self, parameters, n, seed=1, dco=None, jitter=True):
-        require(parameters, "detector_offset_s", "detector_window_s", "counter_max_hz", "divider_max_hz")
+        require(parameters, *ANALOG_KEYS)
         self.dco = dco or Dco.from_parameters(parameters)
         self.residual = RestartResidual.from_parameters(parameters)
         self.offset_s = _number(parameters["detector_offset_s"], "detector_offset_s")
         self.window_s = _number(parameters["detector_window_s"], "detector_window_s")
-        self.counter_max_hz = _number(parameters["counter_max_hz"], "counter_max_hz")
-        self.divider_max_hz = _number(parameters["divider_max_hz"], "divider_max_hz")
+        self.counter_max_hz = _optional(parameters, "counter_max_hz")
+        self.divider_max_hz = _optional(parameters, "divider_max_hz")
         self.jitter_s = white_jitter(parameters) if jitter and parameters.get("phase_noise") else 0.0
         self.n = n
         self.random = random.Random(seed)

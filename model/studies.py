@@ -1,31 +1,30 @@
-import math
-import random
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import linear
-from .loop import REFERENCE_HZ, REFERENCE_PERIOD, Filter, Loop, Settings
+from . import controller as registers
+from . import linear, measure
+from .loop import Loop
+from .plant import REFERENCE_HZ, REFERENCE_PERIOD
+from .rows import LOCK_LIMIT, RowError, taps_from_register
 
-FRACTIONS = [i / 8 for i in range(8)]
-
-
-@dataclass
-class LimitCycle:
-    pattern: str
-    period: float
-    code_swing: int
-    integral_swing: int
-    phase_swing_s: float
-    phase_peak_s: float
-    sigma_s: float
+CHOSEN_TAPS = 0b10011
+CANDIDATE_TAPS = [0b00001, 0b00011, 0b00101, 0b01001, 0b10001, 0b00111, 0b01011, 0b10011, 0b10101, 0b11111]
 
 
-def locked_loop(settings, dco, fraction=0.0, seed=1, detector=None):
-    """Loop started in tracking at band 2, its lock point fraction of an LSB above code 128."""
-    dco = replace(dco, frequency_error=-dco.fine_lsb * fraction)
-    loop = Loop(settings, dco, detector, seed=seed)
-    loop.track_from(dco.anchor_band, 128, 0.0)
+def describe_taps(taps):
+    return "+".join(f"s(n-{j})" if j else "s(n)" for j in range(5) if taps >> j & 1)
+
+
+def locked_loop(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=True, settle=600):
+    """A loop after a cold lock, with the gain register's taps set before enable."""
+    loop = Loop(parameters, n, seed=seed, temp_c=temp_c, jitter=jitter)
+    gain = loop.read(registers.GAIN)
+    loop.write(registers.GAIN, gain & ~0x1F | taps).step()
+    loop.enable()
+    if not loop.run_until(lambda run: run.lock, LOCK_LIMIT):
+        raise RowError(f"taps {taps:#07b}: N {n} at {temp_c:g} C never locked")
+    loop.run(settle)
     return loop
 
 
@@ -37,237 +36,72 @@ def sign_period(signs):
     return 2.0 * (changes[-1] - changes[0]) / (len(changes) - 1)
 
 
-def limit_cycle(settings, dco, fraction=0.0, seed=1, settle=1500, span=600, detector=None):
-    loop = locked_loop(settings, dco, fraction, seed, detector)
-    loop.run(settle + span)
-    first = settle
-    errors = np.array(loop.errors(first, loop.k - 1))
-    offset = loop.detector.offset_s
-    signs = loop.signs[first:]
-    period = sign_period(signs)
-    shown = signs[-int(round(2 * period)):] if period else signs[-24:]
+@dataclass
+class LimitCycle:
+    taps: int
+    period: float
+    code_swing: int
+    integral_swing: int
+    phase_swing_s: float
+    phase_peak_s: float
+    sigma_s: float
+    lsb: float
+    locked: bool
+
+
+def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=True, span=3000):
+    loop = locked_loop(parameters, n, temp_c, taps, seed, jitter)
+    first = loop.k
+    loop.run(span)
+    errors = np.array(loop.errors(first + 1, loop.k - 1)) - loop.analog.offset_s
     codes = loop.codes[first:]
     integrals = loop.integrals[first:]
-    return LimitCycle(
-        pattern="".join("+" if s > 0 else "-" for s in rotate_to_rise(shown)[:max(1, round(period))]),
-        period=period,
-        code_swing=max(codes) - min(codes),
-        integral_swing=max(integrals) - min(integrals),
-        phase_swing_s=float(np.ptp(errors)),
-        phase_peak_s=float(np.max(np.abs(errors - offset))),
-        sigma_s=float(np.sqrt(np.mean((errors - offset) ** 2))),
-    )
+    lsb = loop.dco.fine_lsb(loop.bands[-1], float(np.mean(integrals)), temp_c)
+    return LimitCycle(taps, sign_period(loop.signs[first:]), max(codes) - min(codes),
+                      max(integrals) - min(integrals), float(np.ptp(errors)), float(np.max(np.abs(errors))),
+                      float(np.sqrt(np.mean(errors ** 2))), lsb, all(loop.locks[first:]))
 
 
-def rotate_to_rise(signs):
-    # start the pattern at its first late sign after an early one
-    for i in range(1, len(signs)):
-        if signs[i] > 0 and signs[i - 1] < 0:
-            return signs[i:]
-    return signs
+def corner(cycle):
+    gain = linear.detector_gain(cycle.sigma_s)
+    return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, taps_from_register(cycle.taps), 1)
 
 
-def worst_limit_cycle(settings, dco, seed=1, detector=None):
-    cycles = [limit_cycle(settings, dco, f, seed, detector=detector) for f in FRACTIONS]
-    return cycles
+def period_jitter(cycle, carrier_hz=800e6):
+    """Period change from the code swing at the carrier, seconds."""
+    return cycle.code_swing * cycle.lsb / carrier_hz
 
 
-def tracking_bandwidth(settings, dco, seed=1, detector=None):
-    """Worst linearised corner over the lock point's fraction of an LSB, with its sigma."""
-    taps = settings.filter.proportional_taps
-    latency = settings.filter.latency
-    worst = None
-    for fraction in FRACTIONS:
-        cycle = limit_cycle(settings, dco, fraction, seed, settle=1000, span=3000, detector=detector)
-        gain = linear.detector_gain(cycle.sigma_s)
-        corner, peaking = linear.bandwidth(gain, dco.lsb_phase(), taps, latency)
-        if worst is None or corner > worst[0]:
-            worst = (corner, peaking, cycle.sigma_s, fraction)
-    return worst
+def phase_step(parameters, step_s=500e-12, n=16, temp_c=27.0, seed=1, window_s=200e-12, span=18, cycles=64):
+    """Settling in reference cycles after a reference step at the first early sign after a late one."""
+    loop = locked_loop(parameters, n, temp_c, seed=seed)
+    while not (loop.signs[-2] > 0 and loop.signs[-1] < 0):
+        loop.step()
+    edge = loop.k
+    loop.step_reference(step_s, edge)
+    loop.run(cycles)
+    edges = [k for k in range(edge - span, loop.k - 1) if k in loop.phase_error]
+    times = [k * REFERENCE_PERIOD + loop.phase_error[k] for k in edges]
+    errors = [loop.phase_error[k] for k in edges]
+    settled = measure.settling_time(times, errors, window_s, span, start=(edge - 0.5) * REFERENCE_PERIOD)
+    return None if settled is None else settled / REFERENCE_PERIOD
 
 
-@dataclass
-class LockStatistics:
-    starts: int
-    locked: int
-    times: list
-    early: int
-    dropped: int
+def false_lock(parameters, error, n=16, temp_c=27.0, seeds=(1, 2, 3), cycles=2000, limit=0.02):
+    """Lock flags raised while the integral code's frequency is more than limit off target.
 
-
-def near_lock_starts(settings, dco, starts=1000, seed=7, code_range=4.0, phase_range_s=1e-9,
-                     cycles=160, hold=400, window_s=None, detector=None):
-    """Tracking from random near-lock states, lock-detection time and the quality of each flag.
-
-    early counts flags raised while the phase error of the last few cycles was
-    outside window_s, dropped counts flags lost during the hold that follows.
-    """
-    draw = random.Random(seed)
-    times, early, dropped = [], 0, 0
-    for start in range(starts):
-        fraction = draw.uniform(-code_range, code_range)
-        phase = draw.uniform(-phase_range_s, phase_range_s)
-        loop = locked_loop(settings, dco, fraction, seed=seed * 1000 + start, detector=detector)
-        loop.analog.start(phase, dco.anchor_band, 128)
-        loop.bb_late = loop.analog.retimed
-        loop.run(cycles)
-        lock_edge = loop.controller.lock_edge
-        if lock_edge is None:
-            continue
-        times.append(lock_edge - loop.controller.tracking_edge)
-        if window_s is not None:
-            recent = loop.errors(max(0, lock_edge - 4), lock_edge + 1)
-            if any(abs(e) > window_s for e in recent):
-                early += 1
-        loop.run(hold)
-        if not all(loop.locks[lock_edge:]):
-            dropped += 1
-    return LockStatistics(starts, len(times), times, early, dropped)
-
-
-def false_lock(settings, dco, error=0.2, seeds=range(1, 11), cycles=2000, limit=0.02, detector=None):
-    """Lock flags raised while the DCO is more than limit off its target.
-
-    The DCO starts error away, where the phase wraps every few cycles and the
-    sign aliases. Handovers may pull the loop in later, and the flags of a true
-    lock are not counted. Returns the false flags and all flags.
+    The loop starts in preset tracking at codes error away from the target,
+    where the phase wraps every few cycles and the sign aliases. Returns the
+    false flags and all flags.
     """
     false, flags = 0, 0
     for seed in seeds:
-        loop = Loop(settings, replace(dco, frequency_error=error), detector, seed=seed)
-        loop.track_from(dco.anchor_band, 128, 0.0)
+        loop = Loop(parameters, n, seed=seed, temp_c=temp_c)
+        band, fine = loop.dco.settle_point(n * REFERENCE_HZ * (1.0 + error), temp_c)
+        loop.preset(band, fine)
         loop.run(cycles)
-        for k in range(1, loop.k):
+        for k in range(1, len(loop.locks)):
             if loop.locks[k] and not loop.locks[k - 1]:
                 flags += 1
                 false += abs(loop.frequency_error(k)) > limit
     return false, flags
-
-
-def cold_lock(settings, dco, ratios=range(8, 17), seeds=(1, 2, 3), cycles=200, detector=None):
-    """Enable to lock flag over N and a spread of DCO anchors, with each run's details."""
-    runs = []
-    for n in ratios:
-        for seed in seeds:
-            anchor = random.Random(seed).uniform(-0.03, 0.03)
-            run_dco = replace(dco, frequency_error=anchor)
-            loop = Loop(replace(settings, n=n), run_dco, detector, seed=seed).enable()
-            loop.run(cycles)
-            runs.append((n, seed, loop.controller.lock_edge, loop.controller.tracking_edge,
-                         loop.controller.sar_code, loop.controller.handovers))
-    return runs
-
-
-def settle_point(dco, target_hz, temp_c):
-    """Band and code nearest the middle of the fine range for a frequency."""
-    codes = [(abs(dco.code_for(target_hz, band, temp_c) - 128), band) for band in range(len(dco.band_factor))]
-    _, band = min(codes)
-    return band, round(dco.code_for(target_hz, band, temp_c))
-
-
-@dataclass
-class Ramp:
-    peak_error_s: float
-    slips: int
-    lock_drops: int
-    handovers: int
-    locked_at_start: bool
-    scale: float
-
-
-def ramp(settings, dco, start_c=-40.0, stop_c=125.0, rate_c_per_s=1e4, seed=1, settle=2000, detector=None):
-    target = settings.n * REFERENCE_HZ
-    band, code = settle_point(dco, target, start_c)
-    loop = Loop(settings, dco, detector, seed=seed)
-    loop.record = False
-    loop.analog.temp_c = start_c
-    loop.temperature = lambda time: start_c
-    loop.track_from(band, code, 0.0)
-    loop.run(settle)
-    locked_at_start = loop.controller.lock
-
-    begin = loop.k * REFERENCE_PERIOD
-    duration = abs(stop_c - start_c) / rate_c_per_s
-    direction = 1.0 if stop_c > start_c else -1.0
-    loop.temperature = lambda time: start_c + direction * rate_c_per_s * min(duration, time - begin)
-    handovers = loop.controller.handovers
-    peak, slips, drops = 0.0, 0, 0
-    last = None
-    was_locked = loop.controller.lock
-    for _ in range(int(round(duration / REFERENCE_PERIOD))):
-        for nearest, error in loop.step():
-            peak = max(peak, abs(error))
-            if last is not None and nearest != last + 1:
-                slips += 1
-            last = nearest
-        locked = loop.controller.lock
-        drops += was_locked and not locked
-        was_locked = locked
-    return Ramp(peak, slips, drops, loop.controller.handovers - handovers, locked_at_start,
-                loop.controller.scale)
-
-
-def phase_step(settings, dco, step_s=500e-12, window_s=250e-12, span=20, fraction=0.0, seed=1,
-               settle=1500, cycles=64, detector=None):
-    """Settling after a reference phase step at the first early sign after a late one.
-
-    Returns the settling time in reference cycles, measured on the phase error
-    averaged over span cycles, or None when it has not settled.
-    """
-    from . import measure
-
-    loop = locked_loop(settings, dco, fraction, seed, detector)
-    loop.run(settle)
-    while not (loop.signs[-2] > 0 and loop.signs[-1] < 0):
-        loop.step()
-    begin = loop.k
-    moment = (begin - 0.5) * REFERENCE_PERIOD
-    loop.analog.reference_shift = lambda time: step_s if time >= moment else 0.0
-    loop.run(cycles)
-    edges = [k for k in range(begin - span, loop.k - 1) if k in loop.phase_error]
-    times = [k * REFERENCE_PERIOD + loop.phase_error[k] for k in edges]
-    errors = [loop.phase_error[k] for k in edges]
-    settled = measure.settling_time(times, errors, window_s, span, start=moment)
-    return None if settled is None else settled / REFERENCE_PERIOD
-
-
-def simulated_transfer(settings, dco, frequencies_hz, amplitude_s, seed=1, settle=1000, periods=12,
-                       detector=None):
-    """Jitter transfer from a sinusoidal reference phase modulation, magnitude at each frequency."""
-    gains = []
-    for frequency in frequencies_hz:
-        loop = locked_loop(settings, dco, 0.0, seed, detector)
-        loop.analog.reference_shift = lambda time: amplitude_s * math.sin(2 * math.pi * frequency * time)
-        cycles = int(round(max(periods, 4000 * REFERENCE_PERIOD * frequency) / frequency / REFERENCE_PERIOD))
-        loop.run(settle + cycles)
-        ks = [k for k in range(settle, settle + cycles) if k in loop.phase_error]
-        times = np.array([k * REFERENCE_PERIOD for k in ks])
-        output = np.array([loop.phase_error[k] for k in ks]) + amplitude_s * np.sin(2 * np.pi * frequency * times)
-        probe = np.exp(-2j * np.pi * frequency * times)
-        response = 2 * np.mean(output * probe)
-        gains.append(abs(response) / amplitude_s)
-    return gains
-
-
-@dataclass
-class Candidate:
-    latency: int
-    taps: tuple
-    bandwidth_hz: float
-    noiseless_bandwidth_hz: float
-    peaking_db: float
-    sigma_s: float
-    code_swing: int
-    period: float
-    phase_peak_s: float
-
-
-def candidate(latency, taps, dco, detector=None):
-    settings = Settings(filter=Filter(latency=latency, proportional_taps=taps))
-    quiet = replace(dco, jitter_s=0.0)
-    corner, peaking, sigma, _ = tracking_bandwidth(settings, dco, detector=detector)
-    quiet_corner = tracking_bandwidth(settings, quiet, detector=detector)[0]
-    cycles = worst_limit_cycle(settings, quiet, detector=detector)
-    return Candidate(latency, taps, corner, quiet_corner, peaking, sigma,
-                     max(c.code_swing for c in cycles), max(c.period for c in cycles),
-                     max(c.phase_peak_s for c in cycles))

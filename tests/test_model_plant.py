@@ -95,13 +95,19 @@ def test_dco_bad_tables_fail(change):
 
 # parameter dictionary
 
-@pytest.mark.parametrize("key", ["dco", "restart_residual", "detector_offset_s", "detector_window_s",
-                                 "counter_max_hz", "divider_max_hz"])
+@pytest.mark.parametrize("key", plant.ANALOG_KEYS)
 def test_missing_key_fails(key):
     broken = parameters()
     del broken[key]
     with pytest.raises(ParameterError, match=key):
         Analog(broken, 16)
+
+
+def test_missing_block_limits_only_stop_the_overrun_flags():
+    analog, _ = open_run(0.0, 3, counter_max_hz=None, divider_max_hz=None)
+    assert analog.counter_overruns == analog.divider_overruns == 0
+    with pytest.raises(ParameterError, match="counter_max_hz"):
+        Analog(parameters(counter_max_hz="1.6 GHz"), 16)
 
 
 def test_garbled_records_fail():
