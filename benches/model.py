@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Model bench: the blocks measured at the corner, then the loop model's rows."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import linear, plant, rows  # noqa: E402
+from model.plant import ParameterError  # noqa: E402
+from model.rows import RowError  # noqa: E402
+
+ESTIMATE = "estimate from .noise and the impulse sensitivity function"
+
+
+class Bench:
+    def __init__(self, parameters):
+        self.parameters = parameters
+        self.failed = []
+
+    def needs(self, row, *keys):
+        try:
+            plant.require(self.parameters, *plant.ANALOG_KEYS, *keys)
+        except ParameterError as error:
+            self.refuse(row, f"not judged, {error}")
+            return False
+        return True
+
+    def refuse(self, row, reason):
+        self.failed.append(row)
+        print(f"{row}: {reason}", file=sys.stderr)
+
+    def cold_lock(self):
+        if not self.needs("cold_lock_cycles"):
+            return
+        worst = None
+        for temp_c in rows.corner_temperatures(self.parameters):
+            results = [(rows.cold_lock(self.parameters, n, temp_c), n) for n in rows.RATIOS]
+            shown = " ".join(f"{n}:{'none' if c is None else c}" for c, n in results)
+            print(f"cold lock at {temp_c:g} C, N:cycles {shown}")
+            for cycles, n in results:
+                cycles = rows.LOCK_LIMIT if cycles is None else cycles
+                if worst is None or cycles > worst[0]:
+                    worst = (cycles, n, temp_c)
+        print(f"cold_lock_cycles = {worst[0]}")
+        print(f"  worst at N {worst[1]}, {worst[2]:g} C (model, {rows.LOCK_LIMIT} means no lock)")
+
+    def relock(self):
+        if not self.needs("relock_cycles"):
+            return
+        worst = None
+        for start_c, stop_c in rows.drift_pairs(self.parameters):
+            results = [(rows.relock(self.parameters, n, start_c, stop_c), n) for n in rows.RATIOS]
+            shown = " ".join(f"{n}:{'none' if c is None else c}" for c, n in results)
+            print(f"relock from {start_c:g} C to {stop_c:g} C, N:cycles {shown}")
+            for cycles, n in results:
+                cycles = rows.LOCK_LIMIT if cycles is None else cycles
+                if worst is None or cycles > worst[0]:
+                    worst = (cycles, n, start_c, stop_c)
+        print(f"relock_cycles = {worst[0]}")
+        print(f"  worst at N {worst[1]}, {worst[2]:g} to {worst[3]:g} C (model)")
+
+    def ramp(self):
+        if not self.needs("ramp"):
+            return
+        results = []
+        print("ramp at 10 C/ms, N, direction, start codes, peak |e| ns, slips, lock drops, handovers, scale at end")
+        for n in rows.RATIOS:
+            for start_c, stop_c in ((rows.TEMPERATURE_LOW, rows.TEMPERATURE_HIGH),
+                                    (rows.TEMPERATURE_HIGH, rows.TEMPERATURE_LOW)):
+                result = rows.ramp(self.parameters, n, start_c, stop_c)
+                results.append(result)
+                print(f"  {n:2d} {start_c:4g} to {stop_c:4g} C  band {result.band:2d} fine {result.fine:3d}  "
+                      f"{result.peak_error_s * 1e9:6.3f} {result.slips:3d} {result.lock_drops:3d} "
+                      f"{result.handovers:3d} {result.scale / 64:6.3f}")
+        print(f"ramp_phase_error_ns = {max(r.peak_error_s for r in results) * 1e9:.4g}")
+        print(f"ramp_cycle_slips = {max(r.slips for r in results)}")
+        print(f"ramp_lock_drops = {max(r.lock_drops for r in results)}")
+        empty = [r for r in results if r.handovers == 0]
+        if empty:
+            self.refuse("ramp", f"{len(empty)} ramps held no handover (first at N {empty[0].n}, "
+                                f"{empty[0].start_c:g} to {empty[0].stop_c:g} C)")
+
+    def tracking(self):
+        if not self.needs("bandwidth_mhz and rj_ps", "phase_noise"):
+            return None
+        states = [rows.tracking(self.parameters, temp_c) for temp_c in rows.corner_temperatures(self.parameters)]
+        for state in states:
+            print(f"in lock at 800 MHz, {state.temp_c:g} C: sigma at the detector {state.sigma_s * 1e12:.0f} ps, "
+                  f"fine lsb {state.lsb:.3%}, code swing {state.code_swing}, corner {state.corner_hz / 1e6:.2f} MHz, "
+                  f"peaking {state.peaking_db:.1f} dB, random jitter {rows.random_jitter(self.parameters, state) * 1e12:.2f} "
+                  f"ps ({ESTIMATE})")
+        widest = max(states, key=lambda state: state.corner_hz)
+        print(f"bandwidth_mhz = {widest.corner_hz / 1e6:.4g}")
+        print(f"bandwidth_peaking_db = {max(state.peaking_db for state in states):.3g}")
+        jitters = [rows.random_jitter(self.parameters, state) for state in states]
+        print(f"random jitter, {ESTIMATE}, 100 kHz to 25 MHz at 800 MHz, worst of the temperatures above")
+        print(f"rj_ps = {max(jitters) * 1e12:.4g}")
+        return widest
+
+    def headroom(self):
+        counter = self.needs("counter_headroom_pct", "counter_max_hz")
+        divider = self.needs("divider_headroom_pct", "divider_max_hz")
+        if not (counter or divider):
+            return
+        found = rows.search_frequencies(self.parameters, rows.temperature_grid())
+        if counter:
+            n, temp_c, band, fine = found.counted_at
+            print(f"fastest counted {found.counted_hz / 1e6:.1f} MHz (N {n}, {temp_c:g} C, band {band}, fine {fine}), "
+                  f"counter correct to {self.parameters['counter_max_hz'] / 1e6:.1f} MHz")
+            print(f"counter_headroom_pct = {rows.headroom_pct(self.parameters['counter_max_hz'], found.counted_hz):.4g}")
+        if divider:
+            n, temp_c, band, fine = found.divided_at
+            print(f"fastest divided {found.divided_hz / 1e6:.1f} MHz (N {n}, {temp_c:g} C, band {band}, fine {fine}), "
+                  f"divider correct to {self.parameters['divider_max_hz'] / 1e6:.1f} MHz")
+            print(f"divider_headroom_pct = {rows.headroom_pct(self.parameters['divider_max_hz'], found.divided_hz):.4g}")
+
+    def run(self):
+        parts = (self.cold_lock, self.relock, self.ramp, self.tracking, self.headroom)
+        for part in parts:
+            try:
+                part()
+            except (RowError, ParameterError) as error:
+                self.refuse(part.__name__, str(error))
+        return self.failed
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def measure_corner():
+    from model import blocks
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        raise ParameterError(f"sign-off environment incomplete: {error}") from None
+    parameters = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1)
+    parameters["generated_by"] = f"benches/model.py under signoff sim, corner {corner}, model.blocks.measure"
+    (Path(workdir) / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def load(path):
+    try:
+        parameters = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    plant.require(parameters, "corner", "temp_c")
+    return parameters
+
+
+def plot(parameters, state, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    plant.require(parameters, "phase_noise")
+    noise = parameters["phase_noise"]
+    sources = noise["sources"]
+    carrier = float(noise["carrier_hz"])
+    frequency = np.geomspace(1e4, 25e6, 400)
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for name in sorted(sources):
+        spectrum = linear.free_running_noise(frequency, {name: sources[name]}, carrier)
+        axes.semilogx(frequency, 10 * np.log10(spectrum / 2), label=name)
+    total = linear.free_running_noise(frequency, sources, carrier)
+    axes.semilogx(frequency, 10 * np.log10(total / 2), "k", label="free-running DCO, all sources")
+    if state is not None:
+        shaping = linear.error_transfer(linear.detector_gain(state.sigma_s), state.lsb * plant.REFERENCE_PERIOD,
+                                        state.taps, 1)
+        axes.semilogx(frequency, 10 * np.log10(np.abs(shaping(frequency)) ** 2 * total / 2), "k--",
+                      label=f"in the loop at {state.temp_c:g} C (linearised)")
+    axes.axvspan(rows.JITTER_LOW_HZ, rows.JITTER_HIGH_HZ, color="0.92", zorder=0)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
+    axes.set_title(f"DCO phase noise by source, {parameters['corner']} (estimate, generated by benches/model.py)",
+                   fontsize=9)
+    axes.grid(True, which="both", color="0.85")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--parameters", metavar="JSON", help="run the model on a saved parameter dictionary")
+    parser.add_argument("--save", metavar="JSON", help="write the parameter dictionary")
+    parser.add_argument("--plot", metavar="PNG", help="write the phase noise by source at 800 MHz")
+    args = parser.parse_args(argv)
+
+    started = time.time()
+    try:
+        parameters = load(args.parameters) if args.parameters else measure_corner()
+    except ParameterError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    measured_own, _ = cpu_seconds()
+    if args.save:
+        Path(args.save).write_text(json.dumps(parameters, indent=1) + "\n")
+
+    print(f"model bench at corner {parameters['corner']}, {parameters.get('vdd')} V, {parameters['temp_c']:g} C")
+    bench = Bench(parameters)
+    state = None
+    failed = bench.run()
+    if args.plot:
+        try:
+            state = rows.tracking(parameters, float(parameters["temp_c"]))
+        except (RowError, ParameterError):
+            state = None
+        try:
+            plot(parameters, state, args.plot)
+        except ParameterError as error:
+            bench.refuse("plot", str(error))
+
+    own, _ = cpu_seconds()
+    spice = parameters.get("cpu_seconds")
+    spice = "not given" if spice is None else f"{spice:.0f} s"
+    where = f"from {args.parameters}" if args.parameters else "here"
+    print(f"CPU time: measurement {spice} of ngspice ({where}), model {own - measured_own:.0f} s, "
+          f"wall {time.time() - started:.0f} s")
+    print(f"model_cpu_s = {own - measured_own:.4g}")
+    if failed:
+        print(f"model bench: not judged or failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
