@@ -191,9 +191,14 @@ Nothing moves past band 0 or band 31.
 After a handover the scale is relearned from two means of the integral code
 over sixteen cycles, kept in sixteenths of an LSB. The first is taken at the
 handover edge over the cycles before it and moved by the applied step. The
-second is taken ``settle_cycles`` edges later (at least 16, so that it holds no
-cycle from before the handover). Their difference is the correction that the
-loop added to the applied step. The new scale is the true step (applied step
+second is taken at the first edge, at least ``settle_cycles`` edges later (and
+at least 16, so that it holds no cycle from before the handover), where the
+sign turns the same way as the integral turns at a handover: from early to
+late after a move to a slower band, from late to early after a move to a
+faster one. Both means then end at the same point of the limit cycle, whose
+period of 16 to 20 cycles would otherwise put either mean up to an LSB off.
+Without such a turn the second mean is taken 32 edges later. The difference of
+the two means is the correction that the loop added to the applied step. The new scale is the true step (applied step
 plus correction) divided by the table entry, and a serial divider takes 15 more
 cycles to produce it. A second handover in the meantime restarts the
 measurement. Loss of lock is not checked during ``settle_cycles`` after a
@@ -354,7 +359,7 @@ restart bias learned at lock                     1 LSB
 tracking 400 cycles                              phase error -0.62 to +0.62 ns, fine swing
                                                  17 LSBs, limit cycle about 20 cycles
 drift through the first handover                 band 5 to 4, lock held, 0.91 ns
-step scale after the handover                    1.047 against 1.064 in the model
+step scale after the handover                    1.062 against 1.064 in the model
 wake after 3 % drift in standby                  lock 55 cycles after wake
 wake after 6 % more drift in standby             window edge, full acquisition
 5 % frequency jump in lock                       loss of lock, full acquisition
@@ -363,7 +368,7 @@ preset tracking from 8 LSBs off                  lock 18 cycles later, without a
 wake below code 64 in band 3                     N of 16, standby at code 71, DCO 3 %
                                                  faster, SAR 52, tracking from 51, lock 17
                                                  cycles later, bias 2, handover to band 4
-                                                 in lock, scale 1.078 against 1.070
+                                                 in lock, scale 1.062 against 1.070
 second standby and wake after that               lock 55 cycles after wake
 standby during the coarse SAR                    full acquisition on wake
 lock rule that cannot be met                     new acquisition after each timeout

@@ -5,6 +5,7 @@ module band_handover (
   input  logic [4:0]        load_band,
   input  logic              enable,
   input  logic              track,
+  input  logic              late,
   input  logic [7:0]        integral,
   input  logic [7:0]        scale,
   input  logic [7:0]        settle_cycles,
@@ -33,9 +34,12 @@ module band_handover (
   logic [7:0]  step;
 
   learn_t      learn;
-  logic [7:0]  timer;
+  logic [8:0]  timer;
   logic [7:0]  settle_end;
   logic        raised;
+  logic        late_before;
+  logic        turned;
+  logic        measure;
   logic [7:0]  applied;
   logic [7:0]  divisor;
   logic [11:0] settled_from;
@@ -84,7 +88,15 @@ module band_handover (
 
   // the mean after a handover must hold no cycle from before it
   assign settle_end = (settle_cycles < 8'd16) ? 8'd16 : settle_cycles;
-  assign settling   = (learn == SETTLE);
+  assign settling   = learn == SETTLE && timer <= {1'b0, settle_end};
+
+  // A handover comes where the integral turns back from the window limit, so
+  // the second mean is taken where it turns the same way. A sixteen-cycle mean
+  // of the 17 to 20 cycle limit cycle is off by up to an lsb with its phase,
+  // and this way both means are off alike.
+  assign turned  = raised ? (late && !late_before) : (!late && late_before);
+  assign measure = timer >= {1'b0, settle_end}
+                && (turned || timer == {1'b0, settle_end} + 9'd32);
 
   // true step seen by the loop, from the means before and after the handover
   assign correction = $signed({2'b00, mean_fraction}) - $signed({2'b00, settled_from});
@@ -122,6 +134,7 @@ module band_handover (
       learn         <= QUIET;
       timer         <= '0;
       raised        <= 1'b0;
+      late_before   <= 1'b0;
       applied       <= '0;
       divisor       <= '0;
       settled_from  <= '0;
@@ -132,6 +145,7 @@ module band_handover (
       scale_learn   <= 1'b0;
     end else begin
       scale_learn <= 1'b0;
+      late_before <= late;
       if (!track || load) begin
         learn <= QUIET;
       end else if (up || down) begin
@@ -144,8 +158,8 @@ module band_handover (
       end else begin
         case (learn)
           SETTLE: begin
-            timer <= timer + 8'd1;
-            if (timer == settle_end) begin
+            timer <= timer + 9'd1;
+            if (measure) begin
               if (measured > 0 && divisor != 8'd0) begin
                 learn     <= DIVIDE;
                 dividend  <= {measured_step, 2'b00} + {7'b0, divisor[7:1]};

@@ -221,6 +221,7 @@ module dufsarclock_ctrl (
     .load_band     (band_value),
     .enable        (handover_enable),
     .track         (tracking),
+    .late          (bb_late),
     .integral      (integral),
     .scale         (step_scale),
     .settle_cycles (settle_cycles),
