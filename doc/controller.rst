@@ -406,3 +406,74 @@ results check the sequence and the arithmetic, not the loop dynamics.
 5,500 generic cells and 440 flip-flops. Slack has not been checked. The
 handover step is registered to keep the multiplier out of the path from
 ``bb_late`` to ``fine``.
+
+Logic bench
+-----------
+
+``benches/logic.py`` runs the controller on Icarus Verilog under cocotb, closed
+around the loop model's plant (``Analog`` and ``Dco`` of ``model/plant.py``). It
+builds and runs through cocotb's Python runner, and its cases are in
+``benches/logic/logic_cases.py``. The plant takes the model's design
+parameters, or a measured parameter dictionary given with ``--parameters``.
+Each reference period the bench raises ``clk_ref``, reads the outputs, advances
+the plant by one period with ``n_div`` as its divider ratio, and drives
+``bb_late`` and ``count`` back at the falling edge, where the detector's
+retiming flop changes. The counter is read by the controller at the next rising
+edge. ``signoff sim signoff/dufsarclock.toml logic`` or ``python3
+benches/logic.py`` runs it in about 40 s of one core, and ``--case`` runs some
+cases only.
+
+Every case is judged on the plant's figures and the controller's ports, never
+on internal signals. The learned bias and scale are read through the
+calibration register. A lock window is 128 reference periods with the lock flag
+up, no cycle slip (each feedback edge belongs to the reference edge after the
+one before it), every feedback edge within 1 ns of its reference edge, and the
+plant's mean DCO frequency within 0.1 % of N times 50 MHz. Lock must come
+within 128 cycles of ``enable`` and within 64 cycles of a wake. A learned bias
+must lie within 1.5 LSBs of the plant's restart residual divided by four
+reference periods and by the relative fine LSB, and a learned step within 1 LSB of the plant's step at the handover,
+because the applied step is rounded to whole LSBs. The ramp runs
+at 200 C/ms, twenty times the specification's rate, to keep the run short.
+
+==================== ================================================ ==========================================
+Case                 Stimulus                                         Result
+==================== ================================================ ==========================================
+cold_start           N of 8, 12 and 16 at 27 C, and N of 8 and 16     lock after 119 cycles, peak phase error
+                     with the DCO 15 % slower and 15 % faster         0.47 to 0.68 ns, frequency within 0.03 %
+restart_bias         N of 12, restarts 300 ps late                    bias 2 learned at lock, 3.08 LSBs in the
+                                                                      plant
+retarget             N from 12 to 13 in lock                          lock after 121 cycles at N of 13
+standby_wake         N of 12, 20 C warmer, then 20 C cooler, during   lock 55 cycles after each wake
+                     standby
+temperature_ramp     N of 8, -40 C to 125 C and back                  5 handovers (bands 19 to 22), lock held,
+                                                                      no slip, peak phase error 0.90 ns,
+                                                                      learned steps within 0.83 LSB of the
+                                                                      plant's
+unreachable_n        N of 24 and of 5                                 error after 102 cycles, no lock
+calibration_fails    a DCO that does not oscillate, and one 4 times   error after 102 cycles, no lock
+                     too fast or too slow at every band
+one_cycle_enable_low N from 12 to 13 in one cycle of enable low       lock at N of 13 after 121 cycles
+one_cycle_standby    N from 12 to 13 as one cycle of standby starts,  lock at N of 13 after 120 and 121 cycles
+                     and as it ends
+wake_window_edge     N of 9, standby at the low extreme of the fine   lock 55 cycles after both wakes
+                     code, 3.0 % and 3.3 % slower on wake
+frequency_step       DCO 5 % faster in lock                           lock lost after 20 cycles, lock again
+                                                                      119 cycles later at N of 12
+reset                reset asserted at an edge, a cold lock while     no unknown output bit
+                     every register is read, reset asserted again
+                     between edges
+==================== ================================================ ==========================================
+
+The reset case counts every output bit that is neither 0 nor 1, twice a
+cycle, from the assertion of reset on. The bench prints ``failures``,
+``passed`` and ``reset_unknowns``, and names each failing case on stderr.
+
+With the retarget hidden in one cycle of ``enable`` or ``standby`` handled as
+before the pending-retarget rule, the two one-cycle cases lock at 600 MHz
+(7.7 % low). With the wake window centred on one integral sample, the 3.3 %
+wake takes 156 cycles. With the scale learned from one sample, the ramp's
+learned steps come out up to 8.2 LSBs long (a scale of 1.188 against the
+plant's 0.929). With the fault
+``tests/faults/logic_SLIP.patch`` (the handover moves the integral code the
+same way as the band), the ramp loses lock and slips 51 cycles, and the other
+cases pass. Leaving the fine register out of reset gives 64 unknown bits.
