@@ -124,10 +124,12 @@ class Bench:
     def run(self):
         parts = (self.cold_lock, self.relock, self.ramp, self.tracking, self.headroom)
         for part in parts:
+            started = time.process_time()
             try:
                 part()
             except (RowError, ParameterError) as error:
                 self.refuse(part.__name__, str(error))
+            print(f"  {part.__name__.replace('_', ' ')}: {time.process_time() - started:.1f} s of CPU")
         return self.failed
 
 

@@ -1,187 +1,178 @@
 Loop model
 ==========
 
-The loop model is a Python package (``model/``) that advances the whole loop once a reference period. It holds the DCO, divider, counter and detector as sampled equations (``model/loop.py``), a cycle model of the controller with both searches, the loop filter, the band handover and the lock detector, the linearised loop (``model/linear.py``) and the measurement library that the transistor testbenches share with it (``model/measure.py``). The controller's loop filter and lock rule below were chosen with it. Every figure in this document comes from the model, labelled as such, and was printed by ``python3 -m model`` at the default parameters (about 2.5 minutes on one core).
+The loop model advances the whole loop once a reference period. Its plant (``model/plant.py``) is the DCO, divider, counter and detector as sampled equations whose every parameter comes from block simulations at the corner, read from one parameter dictionary. Its controller is the RTL itself (``rtl/``, top ``dufsarclock_ctrl``), compiled by Verilator into a shared library that ``model/controller.py`` loads with ctypes, so the model runs exactly the logic that is signed off. ``model/loop.py`` closes the two, ``model/linear.py`` holds the linearised loop, ``model/rows.py`` the runs behind the model bench, and ``model/studies.py`` the studies that chose the filter taps. The measurement library that the transistor testbenches share with the model is ``model/measure.py``.
 
-Sampled equations
------------------
+Every figure in this document is a model figure. Figures marked "design defaults" were taken on ``plant.design_parameters()``, a dictionary typed in from the typical schematic's notes for tests, and not on a measured corner.
 
-The reference period is T = 20 ns. The controller is clocked by reference edge k, and its outputs hold from edge k to edge k+1.
+Plant
+-----
 
-DCO frequency at band b, fine code c and temperature θ:
+The reference period is T = 20 ns. Reference edge k lies at kT as the sampling flop sees it. The controller is clocked by edge k, and its outputs hold from edge k to edge k+1.
 
-.. math::
+DCO. The frequency f(b, c, θ) at band b, fine code c and temperature θ is read from the measured records. At each measured temperature, band b runs at its own fine-128 frequency times the fine law's ratio f(c)/f(128). The ratio is taken from the measured fine-law bands on either side of b, weighted linearly by band, or from the nearest one outside them, and is linear in c between measured codes. Between measured temperatures the frequency is linear in θ, and beyond the outer ones it is extrapolated from the nearest pair. The plant refuses a table in which a band is missing at fine 128, a fine law does not rise, or a band is not slower than the one before it.
 
-   f(b, c, \theta) = f_0 \, \beta_b \, (1 + \lambda (c - 128)) \, (1 + \alpha (\theta - 27))
+The DCO phase φ (in DCO cycles) advances by f T in each reference period, plus a Gaussian term f σ\ :sub:`acc` for the accumulated random jitter. σ\ :sub:`acc` comes from the white-FM terms of the measured noise sources. A phase random walk with the one-sided spectrum a/f\ :sup:`2` gathers a time error of √(aT/2)/f\ :sub:`0` over one period at the carrier f\ :sub:`0`. The divider's feedback edge falls where φ crosses a multiple of N, interpolated within the period. N follows the controller's ``n_div``.
 
-where λ is the fine LSB as a fraction, α the temperature coefficient at fixed codes, β\ :sub:`0` = 1 and β\ :sub:`b+1` = β\ :sub:`b` / (1 + s\ :sub:`b`), with the band step s\ :sub:`b` geometric from the fastest band to the slowest. The DCO phase φ (in DCO cycles) advances by f T in each reference period, plus a Gaussian term f σ_acc for the accumulated random jitter. The divider's feedback edge falls where φ crosses a multiple of N, interpolated within the period.
+Phase error e is the feedback edge time less the nearest reference edge, positive when the feedback is late.
 
-Phase error e is the feedback edge time less the nearest reference edge, positive when the feedback is late. One LSB held for one reference period moves the phase by g = λ T (24 ps at 0.12%).
+Restart. Stopping the DCO freezes φ. The restart flop takes ``dco_run`` at one edge and releases the ring at the next. The release at edge k restarts φ from zero at kT + r, where r is the measured restart residual, so the fourth feedback edge falls at kT + r + 4N/f. r is interpolated linearly in band between the measured bands, and at each measured band the record nearest in ratio, then in fine code, is used.
 
-Detector. The sampling flop takes the reference level at each feedback edge, shifted by the offset, and returns a random bit when the edge lies inside the metastable window. The retiming flop takes that on the falling reference edge, so the sign read at edge k reflects the feedback edge near k-1. Stopping the DCO freezes φ. A release restarts it from φ = 0 on the reference edge, late by the residual restart latency, so the first feedback edge comes N cycles later.
+Detector. The sampling flop takes the reference level at each feedback edge, shifted by the measured static offset, and returns a random bit when the edge lies inside the measured metastable window. The retiming flop takes that on the falling reference edge, so the sign read at edge k reflects the feedback edge near k-1.
 
-Counter. The count is the number of DCO rising edges (integer crossings of φ) while the gate is high, cleared by clear and held at 511. A window of 8 periods therefore reads 8N exactly at lock when the phase error stays within one DCO period, and 8N plus or minus 1 in the limit cycle.
+Counter. The count is the number of DCO rising edges (integer crossings of φ) while the gate is high, cleared by clear and held at 511. The plant records every period in which the counter counts above its measured highest frequency, or the divider runs above its own.
 
-Loop filter. With s\ :sub:`n` = +1 for a late sign and -1 for an early one, taken at the edge that the latency allows:
+Controller
+----------
 
-.. math::
+``make model`` compiles ``rtl/*.sv`` with Verilator (``-O3``, no assertions) and links it with ``model/controller.cpp`` into ``build/model/controller.so``. ``model/controller.py`` runs ``make model`` when the library is missing. Rebuild after every change of the RTL.
 
-   I_n = I_{n-1} + s_n, \qquad c_n = \mathrm{clamp}_{0..255}\Big(I_n + \sum_j a_j s_{n-j}\Big)
+============================================  =====================================================================
+C function                                    Action
+============================================  =====================================================================
+``controller_create()``                       new instance, reset asserted
+``controller_inputs(h, rst_n, enable, ...)``  levels of ``rst_n``, ``enable``, ``standby`` and ``n_ratio``
+``controller_write(h, address, data)``        bus write taken at the next rising edge
+``controller_read(h, address)``               combinational read of a register
+``controller_edge(h, bb_late, count)``        one reference period (rising and falling edge), packed outputs
+``controller_destroy(h)``                     frees the instance
+============================================  =====================================================================
 
-and Kp is the sum of the taps a\ :sub:`j`. Linearised with the detector gain K = √(2/π)/σ, where σ is the rms phase error at the detector in lock (limit cycle and random jitter together):
+The packed result holds ``band`` in bits 4:0, ``fine`` in 12:5, ``n_div`` in 18:13, ``dco_run`` in 19, ``count_gate`` in 20, ``count_clear`` in 21, ``lock`` in 22, ``error`` in 23 and the status register in 47:32, so a period costs one call.
 
-.. math::
+The registers are reset on a falling ``rst_n``, so a new instance is created with ``rst_n`` high and then pulled low. The reset synchroniser releases the logic two edges after ``rst_n`` rises, and a bus write at either of those edges is lost. ``Loop`` therefore clocks three edges after the release before the first step.
 
-   A(z) = \frac{K g \, z^{-L} \big(\sum_j a_j z^{-j} + 1/(1 - z^{-1})\big)}{z - 1}, \qquad H(z) = \frac{A}{1 + A}
+Loop interface
+--------------
 
-with L the register stages from bb_late to the fine code. The tracking bandwidth is the -3 dB corner of \|H\| at 800 MHz.
+``Loop(parameters, n, seed=1, temp_c=None, jitter=True, hold_reset=False)`` builds the plant from the dictionary and a controller instance, released from reset.
 
-Model parameters
-----------------
+===========================================  ============================================================================
+Member                                       Use
+===========================================  ============================================================================
+``set(rst_n, enable, standby, n_ratio)``     input levels, taken at the next edge
+``write(address, data)``, ``read(address)``  register bus (addresses in ``model/controller.py``)
+``enable()``                                 raises ``enable``
+``preset(band, fine)``                       writes OVERRIDE and CONTROL (preset mode) at the next two edges, then enables
+``step_reference(size_s, edge)``             moves every reference edge from ``edge`` on later by ``size_s``
+``temp_c``, ``temperature``                  plant temperature, or a function of the step number
+``step()``, ``run(n)``, ``run_until(f, n)``  one reference period, n periods, or until ``f(loop)`` holds
+``phase_error``                              {reference edge: phase error of the nearest feedback edge}
+``signs``, ``codes``, ``bands``, ``locks``   each step's retimed sign (+1 late), fine code, band and lock flag
+``integrals``, ``states``                    integral code and state from the status register
+``hook``                                     called as ``hook(loop, edges)`` after every step
+===========================================  ============================================================================
 
-These are placeholders until the block testbenches supply each corner's values.
+A run of the transistor loop bench maps onto ``Loop`` edge for edge, as its docstring sets out. The settling time of both is measured by ``model/measure.py``.
 
-========================================  ==================  ==========================================
-Parameter                                 Default             Source later
-========================================  ==================  ==========================================
-frequency at band 2, fine 128, 27 C       800 MHz             DCO testbench
-fine LSB                                  0.12%               DCO testbench
-band step, fastest to slowest band        10% to 3%           DCO testbench
-temperature coefficient at fixed codes    -0.15% per degree   DCO testbench at both temperature ends
-accumulated random jitter a period        3 ps rms            DCO .noise and impulse sensitivity
-detector offset                           0 ps                detector testbench
-metastable window                         2 ps                detector testbench
-residual restart latency                  50 ps               restart testbench
-========================================  ==================  ==========================================
+Parameter dictionary
+--------------------
 
-Chosen loop filter and acquisition settings
--------------------------------------------
+``model/blocks.py`` measures the blocks at one corner and returns one JSON-serialisable dictionary, which the plant reads. The model bench saves it with ``--save``, and ``tests/cases/model_tt.json`` holds the typical corner's.
 
-=====================================  =========================================================
-Setting                                Value
-=====================================  =========================================================
-latency, bb_late to fine               1 register stage
-integral path                          1 LSB a cycle toward the sign
-proportional path                      s_n + s_{n-1} + s_{n-4} LSBs (taps 1, 1, 0, 0, 1; Kp 3)
-proportional values                    -3, -1, +1, +3
-coarse search, keep a band bit when    count > 8N - floor(N/4)
-=====================================  =========================================================
+=========================================  ==========================================================================
+Key                                        Contents
+=========================================  ==========================================================================
+``corner``, ``vdd``, ``temp_c``            corner name, supply in volts, the corner's own temperature in C
+``dco``                                    records {band, fine, temp_c, hz}: every band at fine 128 at -40 C, the
+                                           corner's temperature and 125 C, and the fine law (codes 0 to 255) at a
+                                           few bands at each temperature
+``restart_residual``                       records {band, fine, ratio, seconds}: fourth feedback edge after a
+                                           release, less the release edge as the sampling flop sees it, less 4N DCO
+                                           periods
+``counter_max_hz``, ``divider_max_hz``     highest correct input frequency (the counter's saturation included)
+``detector_offset_s``                      static offset of the sampling flop, positive when fb must be late
+``detector_window_s``                      metastable window
+``phase_noise``                            {carrier_hz, band, fine, sources: {name: {white, flicker}}}, the free-
+                                           running DCO's S\ :sub:`φ`\ (f) = a/f\ :sup:`2` + b/f\ :sup:`3` in rad\ :sup:`2`/Hz
+``cpu_seconds``                            CPU time of the measurement's ngspice runs
+=========================================  ==========================================================================
 
-The proportional path needs a five-stage shift register of signs. The sign s_n is the one that the integral takes at the same edge.
+A missing or garbled key raises ``ParameterError``. The plant cannot run without ``dco``, ``restart_residual`` and the detector's two keys. The bench refuses each row whose keys are missing, prints why, and exits 1, so the row fails.
 
-A plain proportional path cannot meet the bandwidth row. The bang-bang gain is set by the loop's own limit cycle, whose phase swing grows with Kp, so the corner stays near 1.6 times the limit-cycle frequency whatever Kp is. The corner is lowered only by slowing the limit cycle, and each filter that does so raises the code swing. The comparison below (model, ``python3 -m model``, worst of eight lock points between two codes) shows the trade. "quiet" is the corner with no random jitter, an upper bound for a quieter DCO at another corner.
-
-=======  ================  ==  ======  =====  =======  ========  =======  ======  ======  ======
-latency  taps              Kp  bw MHz  quiet  peak dB  sigma ps  code pp  jit ps  period  \|e\| ps
-=======  ================  ==  ======  =====  =======  ========  =======  ======  ======  ======
-1        1                 1   --      --     --       --        --       --      --      --
-1        2                 2   8.43    9.10   16.9     116       11       16.5    12.0    270
-1        3                 3   10.60   12.62  14.5     117       11       16.5    8.5     249
-1        4                 4   11.39   12.76  14.0     134       13       19.5    8.0     297
-1        5                 5   12.34   12.80  17.8     141       14       21.0    8.0     326
-1        6                 6   12.73   12.79  19.9     156       16       24.0    8.0     381
-1        7                 7   12.88   12.81  20.0     176       18       27.0    8.0     419
-1        8                 8   12.98   12.96  20.0     197       20       30.0    8.0     468
-2        3                 3   3.78    3.88   20.5     396       21       31.5    28.0    915
-2        4                 4   5.47    6.16   17.1     301       18       27.0    18.0    598
-1        1, 1              2   5.94    6.06   19.5     184       14       21.0    18.0    460
-1        0, 2              2   4.56    5.37   20.0     285       17       25.5    22.9    708
-1        1, 0, 0, 1        2   3.46    3.59   23.1     391       19       28.5    28.0    915
-1        1, 0, 0, 2        3   3.94    3.99   21.4     390       18       27.0    22.1    792
-1        1, 1, 0, 0, 1     3   4.17    4.35   20.9     324       17       25.5    19.9    656
-=======  ================  ==  ======  =====  =======  ========  =======  ======  ======  ======
-
-With Kp 1 the integral dominates and the loop has no bounded limit cycle. Of the filters tried, the chosen one has the least code swing (17 LSBs, shared with taps 2, 0, 0, 2 at a 4.8 MHz corner) among those whose corner stays under 5 MHz without random jitter. It also holds the smallest phase error through the temperature ramp of those filters, and keeps one register stage of latency. The 3 MHz target is not reached without a code swing of 19 LSBs or more.
-
-Limit cycle
+Model bench
 -----------
 
-Model, ``python3 -m model``, no random jitter, lock point at code 128 plus each eighth of an LSB.
+``benches/model.py`` is the sign-off bench ``model``. It calls ``model.blocks.measure`` on the corner's header and netlist, writes the dictionary to ``parameters.json`` in the run folder, and runs the rows below. ``--parameters FILE`` runs the model on a saved dictionary instead, and ``--plot FILE`` writes the phase noise by source (``doc/figures/phase_noise.png``).
 
-==========  ======  =======  ===========  ===========  ==========  =====================
-fraction    period  code pp  integral pp  phase pp ps  \|e\| ps    one period
-==========  ======  =======  ===========  ===========  ==========  =====================
-0           18.1    16       10           984          552         ++++++++--------++
-1/8         18.0    16       10           1075         566         ++++++++++--------
-1/4         19.9    17       11           1228         656         ++++++++++---------+
-3/8         19.0    17       11           1208         605         +++++++++---------+
-1/2         17.0    17       11           1161         622         +++++++++--------
-5/8         19.2    17       11           1210         606         +++++++++---------+
-3/4         19.9    17       11           1237         656         +++++++++---------++
-7/8         18.1    16       10           1081         568         ++++++++---------+
-==========  ======  =======  ===========  ===========  ==========  =====================
+======================  ======================================================================================
+Figure                  Run
+======================  ======================================================================================
+cold_lock_cycles        enable to lock flag, every N from 8 to 16, at -40 C, the corner's temperature and 125 C
+relock_cycles           wake to lock flag, every N, after 20 C of drift each way in standby (kept within -40 to
+                        125 C), cold lock and 200 locked cycles before standby
+ramp_phase_error_ns     peak \|e\| through a 10 C/ms ramp over -40 to 125 C (825,000 cycles), every N, both ways
+ramp_cycle_slips        feedback edges that skip or repeat a reference edge in the same ramps
+ramp_lock_drops         falls of the lock flag in the same ramps
+bandwidth_mhz           linearised jitter-transfer corner at N 16 with K = √(2/π)/σ, widest of the three temperatures
+rj_ps                   estimate, 100 kHz to 25 MHz at 800 MHz, worst of the three temperatures
+counter_headroom_pct    counter's highest frequency over the fastest it counts in a search
+divider_headroom_pct    divider's highest frequency over the fastest the fine search can visit
+======================  ======================================================================================
 
-The loop settles into runs of eight to ten equal signs, a period of 17 to 20 reference cycles (2.5 to 2.9 MHz), with at most 12 equal signs in a row once random jitter is added. The code sent to the DAC swings 17 LSBs peak to peak, of which 11 are the integral. As a period change at 800 MHz this is 17 × 0.12% × 1250 ps = 25.5 ps, above the 23 ps share of the period-jitter budget. A fine LSB of 0.1% would bring it to 21 ps without moving the bandwidth, because the loop's behaviour in LSBs does not depend on the LSB.
+Each ramp starts in preset tracking at the corner's -40 C or 125 C code, in the band whose code for N × 50 MHz lies nearest the handover edge that the ramp drives toward, but at least 12 LSBs inside it. It runs until lock and 200 cycles more, and the handover scale is then written back to 1.0 with the restart bias kept. The bench fails when a ramp holds no handover.
 
-Tracking bandwidth
-------------------
+σ is the rms phase error at the detector over 4,000 locked cycles, limit cycle and random jitter together, less the detector offset. The fine LSB is taken at the mean integral code of the same cycles.
 
-Model, ``python3 -m model``, 3 ps rms accumulated DCO jitter a reference period.
+The random jitter is an estimate. The measured noise sources, scaled to 800 MHz, are shaped by \|1 - H\|\ :sup:`2` of the linearised loop and integrated in log frequency:
 
-====================================  ===========================
-Figure                                Value
-====================================  ===========================
-rms phase error at the detector       324 ps (297 ps without random jitter)
-detector gain                         2.46 per ns
--3 dB corner                          4.17 MHz (4.35 MHz without random jitter)
-linearised peaking                    20.9 dB
-====================================  ===========================
+.. math::
 
-The corner is the same at every N, because one LSB moves the phase by λT whatever the DCO frequency. Simulated with the reference phase modulated sinusoidally, the transfer is +0.7, +3.5, +10.5, +5.2, +0.8, -4.6 and -18.2 dB at 0.5, 1, 2, 3, 4, 5 and 7 MHz with 200 ps of modulation, and peaks at +14.6 dB near 2 MHz with 50 ps, where the modulation falls inside the limit cycle. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
+   \sigma_t = \frac{1}{2\pi f_0} \sqrt{\int_{100\,\mathrm{kHz}}^{25\,\mathrm{MHz}} |1 - H(f)|^2 \, S_\phi(f) \, df}
+
+For the headrooms the acquisition is run at every N from -40 to 125 C in 5 C steps. Every period in which the counter's gate is high before tracking counts for the counter. The fine search can visit any code of the band that the coarse search chose, so code 255 of that band at that temperature counts for both blocks.
+
+The model's own runs take about 90 s of one core at a corner, of which the ramps take 80 s.
+
+Results at design defaults (model, ``python3 benches/model.py --parameters`` on ``plant.design_parameters()``):
+
+======================  ===========  ============================================
+Figure                  Limit        Design defaults
+======================  ===========  ============================================
+cold_lock_cycles        128          118 at every N and temperature
+relock_cycles           64           54
+ramp_phase_error_ns     3            1.27 (N 15, -40 to 125 C)
+ramp_cycle_slips        0            0
+ramp_lock_drops         0            0
+bandwidth_mhz           5            4.19, with 21.1 dB of linearised peaking
+rj_ps                   15           17.0 (estimate on a made-up noise level)
+counter_headroom_pct    0            68
+divider_headroom_pct    0            125
+======================  ===========  ============================================
+
+Loop filter
+-----------
+
+The proportional path is set by the ``taps`` field of the gain register (bit j adds s(n-j)), and its latency is one register stage. The filter ``s(n) + s(n-1) + s(n-4)`` (taps 0x13) was chosen with the model. A plain proportional path cannot meet the bandwidth row. The bang-bang gain is set by the loop's own limit cycle, whose phase swing grows with Kp, so the corner stays near 1.6 times the limit-cycle frequency whatever Kp is. The corner is lowered only by slowing the limit cycle, and each filter that does so raises the code swing.
+
+Design defaults, ``python3 -m model``, N 16 at 27 C. "bw" and "sigma" include random jitter (3 ps a reference period), and "quiet" is the corner without it. The other columns are taken without random jitter.
+
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
+Taps                                Kp  bw MHz  quiet  peak dB  sigma ps  code pp  jit ps  period  \|e\| ps
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
+s(n)                                1   1.24    1.31   58.4     2004      64       98.9    43.1    9758
+s(n)+s(n-1)                         2   5.58    5.88   18.5     207       12       18.6    14.0    348
+s(n)+s(n-2)                         2   4.26    4.16   20.9     298       16       24.7    19.0    616
+s(n)+s(n-3)                         2   3.42    3.45   22.9     411       18       27.8    22.3    810
+s(n)+s(n-4)                         2   2.89    2.84   24.9     533       20       30.9    27.0    1030
+s(n)+s(n-1)+s(n-2)                  3   5.70    5.74   17.9     246       14       21.7    14.0    447
+s(n)+s(n-1)+s(n-3)                  3   4.68    4.50   18.1     307       16       24.7    17.8    590
+s(n)+s(n-1)+s(n-4)                  3   4.16    4.20   20.8     336       16       24.7    18.0    578
+s(n)+s(n-2)+s(n-4)                  3   3.76    3.77   20.2     419       18       27.8    20.4    789
+all five                            5   4.44    4.37   18.5     433       20       30.9    17.8    788
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
+
+With Kp 1 the integral dominates and the phase error is not bounded by a limit cycle. The chosen filter has the least code swing (16 LSBs) among those whose corner stays under 5 MHz with some margin, and holds lock through the ramp. Filters with a longer tap reach a lower corner at a larger code swing. "jit" is the period change from the code swing at 800 MHz, the swing times the fine LSB times 1250 ps.
+
+Limit cycle and bandwidth
+-------------------------
+
+Design defaults, ``python3 -m model``, N 16 at 27 C. Without random jitter the loop settles into a limit cycle of 18 reference cycles (2.8 MHz). The code sent to the DAC swings 16 LSBs peak to peak, of which 10 are the integral, and the phase error swings 1125 ps peak to peak, 578 ps at most from zero. With random jitter σ is 336 ps, the detector gain 2.37 per ns and the corner 4.16 MHz, with 20.8 dB of linearised peaking. The corner is nearly the same at every N, because one LSB moves the phase by the fine LSB times T whatever the DCO frequency. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
 
 Lock rule
 ---------
 
-The lock flag rises when all of these hold at an edge:
-
-- the latest count over eight periods lies within 8N plus or minus 1;
-- the sign changed at least once in the last 16 cycles;
-- the integral code, less the handover steps applied in that time, spans at most 12 LSBs over the last 16 cycles.
-
-Lock is lost after 32 equal signs in a row, or two successive counts off 8N by more than one. The count test is what rejects a false lock. A DCO 20% off wraps its phase every four to five cycles, the signs then alternate and the integral stays put, and without the count the flag rose about 9,300 times in 20,000 cycles.
-
-Model, ``python3 -m model``, 1,000 starts for each row (seed 7), N 16:
-
-===============================  ======  ==========================  ====================  ========================
-Start                            Locked  Detection, cycles from      Flagged with \|e\|    Lost within 400 cycles
-                                         tracking start (median,     above 1 ns
-                                         max)
-===============================  ======  ==========================  ====================  ========================
-±2 LSB, ±0.3 ns                  1000    16, 16                      0                     0
-±4 LSB, ±1 ns                    1000    16, 19                      83                    0
-±8 LSB, ±1 ns                    1000    16, 48                      148                   0
-===============================  ======  ==========================  ====================  ========================
-
-The first row is the spread that the fine search leaves. From wider starts the flag can rise while the phase error still exceeds 1 ns. The loop pulls in without a slip, and none of those flags was lost.
-
-With the DCO 20% fast or 20% slow, ten runs of 2,000 cycles each flagged no false lock (a flag raised more than 2% off target). In the slow case handovers later brought the loop within 2% and it locked truly five times.
-
-Cold lock
----------
-
-Model, ``python3 -m model``, N from 8 to 16, three DCO anchors within ±3%: tracking starts at cycle 101 (2 of initialisation, 50 of coarse search and 49 of fine search) and the lock flag rises by cycle 117 at worst, against the specification's 128. The fine search ended between codes 88 and 147, and no handover was needed before lock.
-
-Temperature ramp
-----------------
-
-Model, ``python3 -m model``, N 16, 10 C/ms over -40 to 125 C at -0.15% per degree. The table error is the error of the handover step table before the learned scale corrects it.
-
-===========  ============  ==========  =====  ==========  =========  ============
-Table error  Direction     Peak \|e\|  Slips  Lock drops  Handovers  Learned scale
-===========  ============  ==========  =====  ==========  =========  ============
-0            -40 to 125    790 ps      0      0           2          0.971
-0            125 to -40    959 ps      0      0           3          0.973
--10%         -40 to 125    1933 ps     0      0           2          1.103
--10%         125 to -40    2151 ps     0      0           3          1.092
-+10%         -40 to 125    727 ps      0      0           2          0.888
-+10%         125 to -40    832 ps      0      0           3          0.876
--20%         -40 to 125    4353 ps     0      1           2          1.231
--20%         125 to -40    5096 ps     0      1           3          1.222
-+20%         -40 to 125    1009 ps     0      0           2          0.809
-+20%         125 to -40    1257 ps     0      0           3          0.836
-===========  ============  ==========  =====  ==========  =========  ============
-
-A handover is made when the integral leaves 64..191, which happens at the peak of its limit-cycle swing, about 5 LSBs past its mean. A step that is too short adds to that offset and a step that is too long cancels it, so the table must not be short by more than about 10% (8 LSBs at a 9% band step) to hold the ramp row's 3 ns. A short step of 20% breaks it.
+The lock rule, loss of lock, band handover and the learning of the restart bias and handover scale are the RTL's and are described in the controller document (sections Tracking and Lock). With the DCO started 20% fast or 20% slow in preset tracking, three runs of 2,000 cycles each flagged no lock while the integral code's frequency was more than 2% off target (design defaults, ``python3 -m model``).
 
 Windows for the transistor testbenches
 --------------------------------------
@@ -189,11 +180,11 @@ Windows for the transistor testbenches
 ==========================================  ==========================================================
 Use                                         Window
 ==========================================  ==========================================================
-in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 656 ps)
+in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 578 ps at design defaults)
 settling (phase error averaged)             ±200 ps, averaged over 18 cycles (one limit-cycle period)
 ==========================================  ==========================================================
 
-The averaged phase error in lock stays within about 190 ps. A 500 ps phase step is smaller than the limit cycle's swing, so the settling time depends on where the step falls and on the lock point's fraction of an LSB. Model, ``python3 -m model``: a 500 ps step applied at the first early sign after a late one settled in 18.0 to 23.0 cycles at seven of the eight lock points, and at the eighth (3/8 of an LSB) the averaged error never left the window. A comparison with the transistors must therefore start the model from the transistor run's own state.
+A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 5.9 to 30.4 cycles (design defaults, ``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
 
 Measurement library
 -------------------
@@ -216,9 +207,22 @@ Function                           Result
 ``period_jitter(edges, a, b)``     peak-to-peak spread of the periods inside [a, b]
 =================================  =================================================================
 
-The tests are ``tests/test_measure.py`` and ``tests/test_loop_model.py``, with their input files in ``tests/cases/``.
+Tests
+-----
+
+================================  ================================================================================
+File                              Contents
+================================  ================================================================================
+tests/test_model_plant.py         DCO interpolation on known tables (a factor of 2, a swapped band order), restart
+                                  residual, white jitter, detector, counter and missing or garbled dictionaries
+tests/test_model_controller.py    the compiled RTL: reset values, register writes read back, the acquisition's
+                                  state sequence
+tests/test_model_rows.py          the rows' arithmetic (lock cycles, slips, headroom, the jitter integral of a
+                                  white-FM source through a first-order high-pass against its closed form)
+tests/test_loop_model.py          loop timing, cold lock and wake, the studies and the linear equations
+================================  ================================================================================
 
 Limitations
 -----------
 
-The parameters are placeholders. The random-jitter figure of the specification is not estimated here, because it needs the DCO's noise from .noise and its impulse sensitivity. ``linear.integrated_jitter`` holds the equation for it. The controller model stands in for the RTL only in the model's own runs.
+The DCO's temperature law is linear between the measured temperatures, and the fine law's shape at a band between measured bands is interpolated. The restart residual is measured at the corner's own temperature and used at every temperature. The phase noise is measured at one code near 800 MHz and scaled to 800 MHz for the jitter estimate. The linearised corner rests on the bang-bang gain at the rms phase error in lock, which is only an approximation for a loop whose phase error is a limit cycle. ngspice has no periodic noise analysis, so the random-jitter figure is an estimate from .noise and the impulse sensitivity function and is labelled so wherever it is printed.

@@ -10,7 +10,7 @@ def ps(seconds):
 
 
 def candidates(parameters, temp_c):
-    print("Proportional taps of the gain register, N 16, worst of the lock with and without random jitter")
+    print("Proportional taps of the gain register at N 16 (bw MHz and sigma with random jitter, the other columns without)")
     print(f"{'taps':<34} {'Kp':>2} {'bw MHz':>7} {'quiet':>6} {'peak dB':>7} {'sigma ps':>8} {'code pp':>7} "
           f"{'jit ps':>6} {'period':>6} {'|e| ps':>6}")
     for taps in studies.CANDIDATE_TAPS:

@@ -53,6 +53,8 @@ class Loop:
         self.lock_drops = 0
         self.first_lock = None
         self.packed = self.controller.packed
+        self._edge = self.controller.edge_function
+        self._handle = self.controller.handle
         if not hold_reset:
             self.controller.set(rst_n=1)
             for _ in range(RESET_EDGES):
@@ -98,7 +100,7 @@ class Loop:
     def step(self):
         k = self.k
         bb_late = self.bb_late
-        packed = self.controller.edge(bb_late, self.count)
+        packed = self._edge(self._handle, bb_late, self.count)
         band = packed & 0x1F
         fine = packed >> 5 & 0xFF
         lock = packed >> 22 & 1

@@ -95,6 +95,7 @@ class Dco:
                 span = self.temperatures[i + 1] - self.temperatures[i]
                 low, high = self.tables[i], self.tables[i + 1]
                 self.slopes.append([[(h - l) / span for l, h in zip(low[b], high[b])] for b in range(BANDS)])
+        self._select(self.temperatures[0])
 
     @staticmethod
     def _table(temp_c, bands):
@@ -145,9 +146,20 @@ class Dco:
         i = bisect.bisect_right(self.temperatures, temp_c) - 1
         return min(max(i, 0), len(self.temperatures) - 2)
 
-    def frequency(self, band, fine, temp_c):
+    def _select(self, temp_c):
         i = self.segment(temp_c)
-        return self.tables[i][band][fine] + (temp_c - self.temperatures[i]) * self.slopes[i][band][fine]
+        last = len(self.slopes) - 1
+        self._low = -math.inf if i == 0 else self.temperatures[i]
+        self._high = math.inf if i == last else self.temperatures[i + 1]
+        self._base = self.temperatures[i]
+        self._table = self.tables[i]
+        self._slope = self.slopes[i]
+
+    def frequency(self, band, fine, temp_c):
+        # the segment is kept between calls, because a run moves the temperature slowly
+        if not self._low <= temp_c < self._high:
+            self._select(temp_c)
+        return self._table[band][fine] + (temp_c - self._base) * self._slope[band][fine]
 
     def frequency_at(self, band, code, temp_c):
         """Frequency at a fractional fine code, linear between codes."""
