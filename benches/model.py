@@ -140,8 +140,10 @@ def cpu_seconds():
 
 
 def measure_corner():
-    from model import blocks
-
+    try:
+        from model import blocks
+    except ImportError as error:
+        raise ParameterError(f"the block measurement cannot be loaded: {error}") from None
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
