@@ -455,6 +455,9 @@ calibration_fails    a DCO that does not oscillate, and one 4 times   error afte
 one_cycle_enable_low N from 12 to 13 in one cycle of enable low       lock at N of 13 after 121 cycles
 one_cycle_standby    N from 12 to 13 as one cycle of standby starts,  lock at N of 13 after 120 and 121 cycles
                      and as it ends
+mode_toggles         40 bursts of one to four random events (enable   every lock at the last N asked for, at
+                     low or standby for 1 to 3 cycles, a new N of 8   most 120 cycles after the burst
+                     to 16), each event ended with the loop enabled
 wake_window_edge     N of 9, standby at the low extreme of the fine   lock 55 cycles after both wakes
                      code, 3.0 % and 3.3 % slower on wake
 frequency_step       DCO 5 % faster in lock                           lock lost after 20 cycles, lock again
@@ -470,7 +473,7 @@ cycle, from the assertion of reset on. The bench prints ``failures``,
 
 With the retarget hidden in one cycle of ``enable`` or ``standby`` handled as
 before the pending-retarget rule, the two one-cycle cases lock at 600 MHz
-(7.7 % low). With the wake window centred on one integral sample, the 3.3 %
+(7.7 % low), and one of the 40 bursts ends in lock at 500 MHz for N of 9. With the wake window centred on one integral sample, the 3.3 %
 wake takes 156 cycles. With the scale learned from one sample, the ramp's
 learned steps come out up to 8.2 LSBs long (a scale of 1.188 against the
 plant's 0.929). With the fault

@@ -1,5 +1,6 @@
 import json
 import os
+import random
 from pathlib import Path
 
 import cocotb
@@ -351,6 +352,40 @@ async def one_cycle_standby(dut):
     case = Case("one_cycle_standby")
     await one_cycle_retarget(dut, case, "standby", at_end=False)
     await one_cycle_retarget(dut, case, "standby", at_end=True)
+    case.finish()
+
+
+@cocotb.test()
+async def mode_toggles(dut):
+    # bursts of short enable, standby and ratio changes at random, each ended
+    # with the loop enabled, which must then lock at the last ratio asked for
+    case = Case("mode_toggles")
+    draw = random.Random(7)
+    loop = Loop(dut)
+    n = 12
+    took = await loop.cold_lock(n)
+    case.check(took is not None, "no lock at N 12")
+    times = []
+    for trial in range(40):
+        await loop.run(draw.randrange(20, 60))
+        for _ in range(draw.randrange(1, 5)):
+            event = draw.choice(("enable", "standby", "ratio"))
+            if event == "ratio":
+                n = draw.randrange(8, 17)
+                loop.drive(n_ratio=n)
+            else:
+                loop.drive(**{event: 0 if event == "enable" else 1})
+            await loop.run(draw.randrange(1, 4))
+            loop.drive(enable=1, standby=0)
+            await loop.run(draw.randrange(0, 3))
+        took = await loop.until(lambda out: out["lock"], 400)
+        times.append(took)
+        if not case.check(took is not None, f"trial {trial}: no lock at N {n}"):
+            break
+        window = await loop.window(n, cycles=64)
+        case.check(window["ok"], f"trial {trial}: lock window at N {n} {window}")
+    locked = [took for took in times if took is not None]
+    case.figures.update(trials=len(times), longest_lock_cycles=max(locked, default=None))
     case.finish()
 
 
