@@ -222,3 +222,29 @@ def period_jitter(edges, start=None, stop=None):
         raise MeasureError("period jitter needs at least two periods in the span")
     spread = periods(span)
     return float(spread.max() - spread.min())
+
+
+def mean_value(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop], its ends interpolated."""
+    time, value = _waveform(time, value)
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasureError("stop must be after start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the span reaches outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
+def limit_cycle_span(errors):
+    """Limit-cycle period in whole cycles, twice the mean length of the complete runs of equal signs."""
+    errors = _series(errors, "errors")
+    late = errors > 0
+    changes = np.nonzero(late[1:] != late[:-1])[0]
+    if changes.size < 3:
+        raise MeasureError(f"{changes.size} sign changes, too few for a limit-cycle period")
+    # whole periods only, so that a run pulled long by an offset is paired with its short neighbour
+    runs = np.diff(changes)
+    runs = runs[:runs.size // 2 * 2]
+    return int(round(2 * float(runs.mean())))

@@ -133,6 +133,54 @@ def test_settling_time_known_answer(sign):
     assert measure.settling_time(times, errors, 0.3 * NS, 4, start=50 * NS) == pytest.approx(90 * NS)
 
 
+def phase_step_case(sign):
+    # an 18-cycle triangle swing of about 1 ns peak to peak, then a 500 ps step at cycle
+    # 40 that decays in a straight line over 30 cycles, so its span average
+    # reaches 200 ps exactly 18 cycles after the step
+    k = np.arange(110)
+    swing = 0.6 - 1.2 * np.abs(((k + 4.5) % 18) - 9) / 9
+    decay = np.where(k >= 40, np.maximum(0.0, 1 - (k - 40) / 30), 0.0)
+    return k * 20 * NS, (swing + sign * 0.5 * decay) * NS
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_settling_after_a_phase_step_in_the_limit_cycle(sign):
+    times, errors = phase_step_case(sign)
+    assert measure.settling_time(times, errors, 0.2 * NS, 18, start=800 * NS) == pytest.approx(360 * NS)
+    assert measure.settling_time(times, errors, 0.15 * NS, 18, start=800 * NS) == pytest.approx(420 * NS)
+
+
+def test_settling_needs_the_whole_limit_cycle_in_the_average():
+    times, errors = phase_step_case(-1.0)
+    # half a period leaves the swing in the average, which then never stays inside
+    assert measure.settling_time(times, errors, 0.2 * NS, 9, start=800 * NS) is None
+
+
+@pytest.mark.parametrize("pattern, span", [
+    ([1, 1, 1, 1, -1, -1, -1, -1], 8),
+    ([-1, -1, -1, -1, 1, 1, 1, 1], 8),
+    ([1] * 9 + [-1] * 9, 18),
+    ([1] * 7 + [-1] * 8, 15),
+])
+def test_limit_cycle_span(pattern, span):
+    errors = np.tile(np.array(pattern, dtype=float), 6)[3:] * 0.4 * NS
+    assert measure.limit_cycle_span(errors) == span
+
+
+def test_limit_cycle_span_of_the_triangle_case():
+    _, errors = phase_step_case(1.0)
+    assert measure.limit_cycle_span(errors[:40]) == 18
+
+
+def test_limit_cycle_span_needs_sign_changes():
+    with pytest.raises(MeasureError):
+        measure.limit_cycle_span(np.r_[np.ones(20), -np.ones(20)])
+    with pytest.raises(MeasureError):
+        measure.limit_cycle_span([])
+    with pytest.raises(MeasureError):
+        measure.limit_cycle_span([1.0, -1.0, float("nan"), 1.0, -1.0])
+
+
 def test_settling_time_inside_from_the_start_and_never():
     times, errors = settling_case()
     assert measure.settling_time(times, errors, 2 * NS, 4) == 0.0
@@ -183,6 +231,25 @@ def test_locked_rejects_bad_input():
         measure.locked([], [], times, errors, 1.0 * NS, 8)
     with pytest.raises(MeasureError):
         measure.locked(*flag, times, errors, -1.0, 8)
+
+
+# mean value
+
+def test_mean_value_of_a_ramp_and_a_pulse():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.mean_value(time, [0.0, 1.0, 2.0, 3.0, 4.0], 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.mean_value(time, [0.0, 1.0, 2.0, 3.0, 4.0], 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.mean_value([0.0, 4.0], [-2.0, -2.0], 1.0, 2.5) == pytest.approx(-2.0)
+    assert measure.mean_value(time, [0.0, 0.0, 4.0, 0.0, 0.0], 0.0, 4.0) == pytest.approx(1.0)
+
+
+def test_mean_value_rejects_a_bad_span():
+    with pytest.raises(MeasureError):
+        measure.mean_value([0.0, 1.0], [1.0, 1.0], 0.5, 0.5)
+    with pytest.raises(MeasureError):
+        measure.mean_value([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+    with pytest.raises(MeasureError):
+        measure.mean_value([0.0, 1.0], [1.0, float("nan")], 0.0, 1.0)
 
 
 # ngspice wrdata
