@@ -274,7 +274,7 @@ Address Register    Bits  Field           Reset Meaning
 0x2     lock_rule   4:2   changes_min     1     sign changes needed in sixteen signs
 0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
 0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
-0x3     handover    7:0   settle_cycles   48    cycles from a handover to the scale update
+0x3     handover    7:0   settle_cycles   48    least cycles from a handover to the scale update
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
 0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed (see below)
