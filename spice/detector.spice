@@ -35,17 +35,15 @@ xrun_local_pfet run_local restart_slave vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.
 xrun_local_nfet run_local restart_slave vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 60 fF of run inputs and wire
 
 * replica of the restart flop in its release state
-xreplica_slave_pdata replica_slave_pstack vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of restart_slave
-xreplica_slave_pclock replica_slave ref_buf_n replica_slave_pstack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of restart_slave
+* its input is tied high, so the slave's pull-up half and the keeper's pull-down half
+* never conduct and are left out
 xreplica_slave_nclock replica_slave ref_buf replica_slave_nstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of restart_slave
 xreplica_slave_ndata replica_slave_nstack vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of restart_slave
 xreplica_slave_keep_pdata replica_slave_keep_pstack vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of restart_slave_keep
 xreplica_slave_keep_pclock replica_slave ref_buf replica_slave_keep_pstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of restart_slave_keep
-xreplica_slave_keep_nclock replica_slave ref_buf_n replica_slave_keep_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of restart_slave_keep
-xreplica_slave_keep_ndata replica_slave_keep_nstack vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of restart_slave_keep
 xreplica_run_pfet replica_run replica_slave vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the run_local driver
 xreplica_run_nfet replica_run replica_slave vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the run_local driver
-xreplica_run_load_dco vss replica_run vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ copy of the dco run nfet gate
+xreplica_run_load_dco vss replica_run vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ as the dco run nfet
 xreplica_run_load_divider_nfet vss replica_run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the divider run input
 xreplica_run_load_divider_pfet vdd replica_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the divider run input
 cw_replica_run replica_run vss 10f $ wire estimate, as the run_local route
@@ -53,7 +51,6 @@ cw_replica_run replica_run vss 10f $ wire estimate, as the run_local route
 * replica of the dco stop nand, released with its ring input high
 xreplica_nand_pstarve replica_nand_pstack vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving device of a ring stage, resets only
 xreplica_nand_prun replica_nand replica_run replica_nand_pstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring stage nand
-xreplica_nand_pring replica_nand vdd replica_nand_pstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring input, off in the stop state
 xreplica_nand_nrun replica_nand replica_run replica_nand_nstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring stage nand
 xreplica_nand_nring replica_nand_nstack vdd replica_nand_starve vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring input, on in the stop state
 xreplica_nand_nstarve replica_nand_starve vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches the dco release at band 16, fine 128
@@ -71,8 +68,7 @@ xreplica_clock_load_pfet vdd replica_clock vdd vdd sky130_fd_pr__pfet_01v8 w=13.
 cw_replica_clock replica_clock vss 10f $ wire estimate, as the dco out route
 
 * replica of the divider retiming flop output and fb inverter
-xreplica_divider_pfet replica_divider replica_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the divider output pfet, off before the clock edge
-xreplica_divider_hold replica_divider replica_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the divider hold pfet on run
+xreplica_divider_pfet replica_divider replica_run vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the divider output and hold pfets, both off once run is high
 xreplica_divider_ndata replica_divider vdd replica_divider_nstack vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as the divider output stack
 xreplica_divider_nclock replica_divider_nstack replica_clock vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as the divider output stack
 xreplica_out_pfet replica_out replica_divider vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the divider fb inverter
@@ -87,12 +83,12 @@ xsample_data_nfet sample_data sample_data_n vss vss sky130_fd_pr__nfet_01v8 w=0.
 
 * sampling flop clock path
 * fb_stage copies the master data stage so that the clock reaches the master as late as
-* the flop's own decision point. Its devices are 0.95 um against the master's 1 um, which
-* trims the systematic offset to near zero at every corner.
-xfb_stage_pdata fb_stage_pstack fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ copy of sample_master, trimmed
-xfb_stage_pclock fb_stage vss fb_stage_pstack vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ copy of sample_master, trimmed
-xfb_stage_nclock fb_stage vdd fb_stage_nstack vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ copy of sample_master, trimmed
-xfb_stage_ndata fb_stage_nstack fb vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ copy of sample_master, trimmed
+* the flop's own decision point. Its devices are 1.4 um against the master's 1 um, a trim
+* made with the 7 fF fb route on the pin, which brings the systematic offset within 5 ps.
+xfb_stage_pdata fb_stage_pstack fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of sample_master, trimmed
+xfb_stage_pclock fb_stage vss fb_stage_pstack vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of sample_master, trimmed
+xfb_stage_nclock fb_stage vdd fb_stage_nstack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of sample_master, trimmed
+xfb_stage_ndata fb_stage_nstack fb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of sample_master, trimmed
 xfb_stage_hold_pfet fb_stage_n fb_stage vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of sample_hold as load
 xfb_stage_hold_nfet fb_stage_n fb_stage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of sample_hold as load
 xfb_stage_slave_pfet vdd fb_stage vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the sample_slave gate as load
