@@ -7,28 +7,29 @@
 + late_n clk_out
 
 * controller outputs, through the logic's own inverters
+* inv_2 only where the load is over 20 fF (band4 and band3 switch 48 and 24 bank units)
 xib4 band_n4 vss vss vddl vddl band4 sky130_fd_sc_hd__inv_2
 xib3 band_n3 vss vss vddl vddl band3 sky130_fd_sc_hd__inv_2
-xib2 band_n2 vss vss vddl vddl band2 sky130_fd_sc_hd__inv_2
-xib1 band_n1 vss vss vddl vddl band1 sky130_fd_sc_hd__inv_2
-xib0 band_n0 vss vss vddl vddl band0 sky130_fd_sc_hd__inv_2
-xif7 fine_n7 vss vss vddl vddl fine7 sky130_fd_sc_hd__inv_2
-xif6 fine_n6 vss vss vddl vddl fine6 sky130_fd_sc_hd__inv_2
-xif5 fine_n5 vss vss vddl vddl fine5 sky130_fd_sc_hd__inv_2
-xif4 fine_n4 vss vss vddl vddl fine4 sky130_fd_sc_hd__inv_2
-xif3 fine_n3 vss vss vddl vddl fine3 sky130_fd_sc_hd__inv_2
-xif2 fine_n2 vss vss vddl vddl fine2 sky130_fd_sc_hd__inv_2
-xif1 fine_n1 vss vss vddl vddl fine1 sky130_fd_sc_hd__inv_2
-xif0 fine_n0 vss vss vddl vddl fine0 sky130_fd_sc_hd__inv_2
-xin5 n_n5 vss vss vddl vddl n5 sky130_fd_sc_hd__inv_2
-xin4 n_n4 vss vss vddl vddl n4 sky130_fd_sc_hd__inv_2
-xin3 n_n3 vss vss vddl vddl n3 sky130_fd_sc_hd__inv_2
-xin2 n_n2 vss vss vddl vddl n2 sky130_fd_sc_hd__inv_2
-xin1 n_n1 vss vss vddl vddl n1 sky130_fd_sc_hd__inv_2
-xin0 n_n0 vss vss vddl vddl n0 sky130_fd_sc_hd__inv_2
-xirun run_n vss vss vddl vddl dco_run sky130_fd_sc_hd__inv_2
-xigate gate_n vss vss vddl vddl count_gate sky130_fd_sc_hd__inv_2
-xiclear clear_n vss vss vddl vddl count_clear sky130_fd_sc_hd__inv_2
+xib2 band_n2 vss vss vddl vddl band2 sky130_fd_sc_hd__inv_1
+xib1 band_n1 vss vss vddl vddl band1 sky130_fd_sc_hd__inv_1
+xib0 band_n0 vss vss vddl vddl band0 sky130_fd_sc_hd__inv_1
+xif7 fine_n7 vss vss vddl vddl fine7 sky130_fd_sc_hd__inv_1
+xif6 fine_n6 vss vss vddl vddl fine6 sky130_fd_sc_hd__inv_1
+xif5 fine_n5 vss vss vddl vddl fine5 sky130_fd_sc_hd__inv_1
+xif4 fine_n4 vss vss vddl vddl fine4 sky130_fd_sc_hd__inv_1
+xif3 fine_n3 vss vss vddl vddl fine3 sky130_fd_sc_hd__inv_1
+xif2 fine_n2 vss vss vddl vddl fine2 sky130_fd_sc_hd__inv_1
+xif1 fine_n1 vss vss vddl vddl fine1 sky130_fd_sc_hd__inv_1
+xif0 fine_n0 vss vss vddl vddl fine0 sky130_fd_sc_hd__inv_1
+xin5 n_n5 vss vss vddl vddl n5 sky130_fd_sc_hd__inv_1
+xin4 n_n4 vss vss vddl vddl n4 sky130_fd_sc_hd__inv_1
+xin3 n_n3 vss vss vddl vddl n3 sky130_fd_sc_hd__inv_1
+xin2 n_n2 vss vss vddl vddl n2 sky130_fd_sc_hd__inv_1
+xin1 n_n1 vss vss vddl vddl n1 sky130_fd_sc_hd__inv_1
+xin0 n_n0 vss vss vddl vddl n0 sky130_fd_sc_hd__inv_1
+xirun run_n vss vss vddl vddl dco_run sky130_fd_sc_hd__inv_1
+xigate gate_n vss vss vddl vddl count_gate sky130_fd_sc_hd__inv_1
+xiclear clear_n vss vss vddl vddl count_clear sky130_fd_sc_hd__inv_1
 
 * analog blocks
 xbias vdd vss ibias bias

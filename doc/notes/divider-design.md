@@ -4,7 +4,7 @@ The feedback divider is a synchronous five-bit down count in true single-phase c
 
 ## Circuit
 
-The count loads N and counts down to 1. A NOR3 and a NAND3 decode count = 2, and two flops with the same input capture it, so both are high while the count is 1. load reloads the count on the next edge. Because count - 1 is 0 in that state, the reload is an OR: each bit's next state is (count - 1) OR (load AND n). The borrow for bits 2 to 4 comes from NOR gates on the lower bits, and each bit's toggle and reload are merged into one AOI222 (AOI21 for bit 0).
+The count loads N and counts down to 1. A NAND4 of count4_n, count1, count0_n and the NOR of count2 and count3 (which the borrow into bit 4 also uses) decodes count = 2, and two flops with the same input capture it, so both are high while the count is 1. load reloads the count on the next edge. Because count - 1 is 0 in that state, the reload is an OR: each bit's next state is (count - 1) OR (load AND n). The borrow for bits 2 to 4 comes from NOR gates on the lower bits, and each bit's toggle and reload are merged into one AOI222 (AOI21 for bit 0).
 
 fire drives the fb path. stretch is fire delayed by one edge, and the retiming flop takes fire OR stretch, so fb stays high for two clk periods. N = 32 loads 0, and the count wraps to 31 on the next edge, so n5 is not connected inside the block.
 
@@ -61,6 +61,6 @@ Every figure is from the schematic with the wire estimates, measured by the bloc
 | fb while high, largest dip | 29 mV (43 mV at ss) | more than 150 ps from an fb edge |
 | Power | 0.28 mW (0.26 mW at ss) | 800 MHz, N = 16 |
 | clk pin | 7.1 fF | charge over a rising clk edge divided by vdd, tt and ss |
-| Devices | 204 MOSFETs (107 nfets, 97 pfets) | |
+| Devices | 200 MOSFETs (105 nfets, 95 pfets) | |
 
 The clk to fb delay moved by less than 0.1 ps with N at any one frequency, and by up to 4 ps between 300 MHz and the highest correct clock. The lead figures for run come from the same deck with its lead parameter reduced, for N = 8 only. A stop of 2 us (hold_time raised, N = 9, 300 MHz) restarted exactly at ss and 125 C and at ff, 1.71 V and 125 C. Mismatch, an extracted layout and a change of n while run is high were not simulated.
