@@ -60,6 +60,7 @@ WINDOW_SPAN = 4e-9
 RUN_DELAY = 0.4e-9
 STEPS_PER_CYCLE = 50
 RESTART_PERIODS = 4
+PROBE_SPAN = 16e-9
 LSB_PHASE = 4 * REFERENCE_PERIOD * 0.0012
 BLOCKS = ("bias", "dco", "divider", "detector")
 
@@ -87,14 +88,18 @@ def run_ngspice(text, workdir, name):
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck}")
-    for marker in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
-        if marker in log:
-            raise BenchError(f"ngspice stopped ({marker.strip()}) on {deck}")
-    failed = sorted(set(re.findall(r"meas\w*\s+tran\s+(\w+)\s+failed", log, re.I)))
-    failed += sorted(set(re.findall(r"measure\s+(\w+)\s*\S*\s*:\s*out of interval", log, re.I)))
-    if failed:
-        raise BenchError(f"measures failed in {deck}: {', '.join(sorted(set(failed)))}")
+    check_log(log, deck)
     return log
+
+
+def check_log(log, deck):
+    for marker in ("Timestep too small", "simulation(s) aborted", "doAnalyses:"):
+        if marker in log:
+            raise BenchError(f"ngspice stopped ({marker}) on {deck}")
+    failed = set(re.findall(r"^\s*meas\w*\s+tran\s+(\w+)\s.*failed", log, re.I | re.M))
+    failed |= set(re.findall(r"measure\s+(\w+)\s*\S*\s*:\s*out of interval", log, re.I))
+    if failed:
+        raise BenchError(f"measures failed in {deck}: {', '.join(sorted(failed))}")
 
 
 def logic_level(value, vdd):
@@ -447,13 +452,14 @@ def restart_residual(header, netlist, workdir, vdd, band, fine, ratio):
     name = f"restart_b{band}_f{fine}_n{ratio}"
 
     # period estimate from the first cycles
-    stop = release_edge + 8e-9
+    stop = release_edge + PROBE_SPAN
     wave = f"{name}_probe.txt"
-    run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 4e-12, wave), workdir, f"{name}_probe")
+    run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 10e-12, wave), workdir, f"{name}_probe")
     signals = measure.read_wrdata(workdir / wave, RESTART_PROBES)
     dco = measure.crossings(*signals["v(dco_out)"], vdd / 2, "rising")
     if dco.size < 4:
-        raise BenchError(f"band {band}, fine {fine}: fewer than four DCO edges in 8 ns after the release")
+        raise BenchError(f"band {band}, fine {fine}: fewer than four DCO edges in "
+                         f"{PROBE_SPAN * 1e9:.0f} ns after the release")
     period = float(np.mean(np.diff(dco[1:])))
 
     stop = release_edge + 1.5e-9 + 1.1 * RESTART_PERIODS * ratio * period
