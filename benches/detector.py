@@ -46,6 +46,8 @@ TRAN_MAX = 10e-12
 REPLICA_TOLERANCE = 1e-12
 SKEW_SPAN = 0.5e-9
 BISECTION_STEPS = 10
+WIDE_SPAN = 2.5e-9
+WIDE_STEPS = 3
 
 # the metastable window is the span of fb skew over which the sampling flop's master node
 # takes longer than WINDOW_FRACTION of the half reference period to leave the band from
@@ -221,16 +223,20 @@ class OffsetBench:
         self.records.append(record)
         return record
 
-    def bisect(self, steps=BISECTION_STEPS, span=SKEW_SPAN, window_steps=0):
+    def bisect(self, steps=BISECTION_STEPS, window_steps=0):
         probe = self.trial(TRIAL_EDGE + 1e-9)
         base = probe["t_replica"] - (probe["t_feedback"] - probe["fall"])
-        early = self.trial(base - span)
-        late = self.trial(base + span)
-        if early["late"] == late["late"]:
-            raise BenchError(f"bb_late is {early['late']} at both ends of +-{span * 1e12:.0f} ps of skew")
+        # the wide span costs two runs, only where the narrow one holds no threshold
+        for span, more in ((SKEW_SPAN, 0), (WIDE_SPAN, WIDE_STEPS)):
+            early = self.trial(base - span)
+            late = self.trial(base + span)
+            if early["late"] != late["late"]:
+                break
+        else:
+            raise BenchError(f"bb_late is {early['late']} at both ends of +-{WIDE_SPAN * 1e12:.0f} ps of skew")
         if late["late"] != 1:
             raise BenchError("fb late by the whole span was reported early")
-        result = bracket(lambda fall, wave: self.trial(fall, wave), early, late, steps, window_steps)
+        result = bracket(lambda fall, wave: self.trial(fall, wave), early, late, steps + more, window_steps)
         result["base"] = base
         return result
 

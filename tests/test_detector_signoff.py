@@ -112,9 +112,17 @@ def test_swapped_decision_raises(monkeypatch):
         fake_bench(monkeypatch, FakeFlop(0.0, late_when_after=False)).bisect()
 
 
-def test_offset_outside_the_span_raises(monkeypatch):
+@pytest.mark.parametrize("offset", [-0.87e-9, 1.3e-9])
+def test_wide_span_finds_a_large_offset(monkeypatch, offset):
+    flop = FakeFlop(offset)
+    result = fake_bench(monkeypatch, flop).bisect()
+    assert result["offset"] == pytest.approx(offset, abs=1e-12)
+    assert flop.calls == 5 + bench.BISECTION_STEPS + bench.WIDE_STEPS
+
+
+def test_offset_outside_the_wide_span_raises(monkeypatch):
     with pytest.raises(bench.BenchError, match="both ends"):
-        fake_bench(monkeypatch, FakeFlop(2 * bench.SKEW_SPAN)).bisect()
+        fake_bench(monkeypatch, FakeFlop(1.2 * bench.WIDE_SPAN)).bisect()
 
 
 def test_deep_steps_narrow_past_the_offset_resolution(monkeypatch):
