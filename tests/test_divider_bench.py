@@ -207,3 +207,93 @@ def test_changed_deck_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "DECK", changed)
     with pytest.raises(bench.BenchError):
         bench.write_deck(tmp_path / "deck.spice", "/x/tt.spice", 27, 1.6e9, [8], 1.8)
+
+
+# short runs of highest_frequency
+
+def fast_signals(ratios, first=None, width=2, release=1e-9):
+    """One release of run, then clk for each copy and fb on the edges given (every multiple of N by default)."""
+    time = np.arange(0, release + (2 * max(ratios) + 6) * PERIOD, 5e-12)
+    edges = release + 0.3e-9 + PERIOD * np.arange(2 * max(ratios) + 4)
+    signals = {"v(run)": (time, pulses(time, [release], [time[-1] + 1]))}
+    for ratio in ratios:
+        fired = (first or {}).get(ratio, list(range(ratio, edges.size, ratio)))
+        rises = [edges[k] + 100e-12 for k in fired]
+        signals[f"v(clk_{ratio})"] = (time, pulses(time, edges, edges + PERIOD / 2))
+        signals[f"v(fb_{ratio})"] = (time, pulses(time, rises, [t + width * PERIOD for t in rises]))
+    return signals
+
+
+def test_fast_run_on_time_has_no_fault():
+    assert bench.fast_faults(fast_signals((16, 8)), (16, 8), VDD) == []
+
+
+def test_fast_run_with_one_copy_late_names_it():
+    faults = bench.fast_faults(fast_signals((16, 8), first={16: [17, 33]}), (16, 8), VDD)
+    assert len(faults) == 1 and faults[0].startswith("N = 16:")
+    faults = bench.fast_faults(fast_signals((8, 16), first={8: [8, 16, 32]}), (8, 16), VDD)
+    assert len(faults) == 1 and faults[0].startswith("N = 8:")
+
+
+def test_fast_run_with_narrow_fb_fails():
+    assert bench.fast_faults(fast_signals((8,), width=1), (8,), VDD)
+
+
+def test_fast_run_without_a_copy_raises():
+    signals = fast_signals((16,))
+    with pytest.raises(MeasureError):
+        bench.fast_faults(signals, (16, 8), VDD)
+
+
+def test_fast_run_without_release_raises():
+    signals = fast_signals((8,))
+    time, _ = signals["v(run)"]
+    signals["v(run)"] = (time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        bench.fast_faults(signals, (8,), VDD)
+
+
+def test_bisect_of_a_known_edge():
+    # 1, 16: 4 passes, 8 fails, 5.657 fails, 4.757 passes
+    assert bench.bisect(lambda f: f < 5.0, 1.0, 16.0, 4) == pytest.approx(4.7568, rel=1e-4)
+
+
+def test_bisect_stays_within_its_resolution():
+    edge = 1.83e9
+    found = bench.bisect(lambda f: f <= edge, bench.FAST_LOWEST, bench.FAST_HIGHEST, bench.FAST_STEPS)
+    step = (bench.FAST_HIGHEST / bench.FAST_LOWEST) ** (1 / 2 ** bench.FAST_STEPS)
+    assert edge / step <= found <= edge
+
+
+def test_bisect_raises_when_the_lowest_fails():
+    with pytest.raises(bench.BenchError):
+        bench.bisect(lambda f: False, 1.0, 16.0, 4)
+
+
+def test_failed_log_is_seen():
+    assert bench.failed_log("Error: unknown subckt: xdiv_16 divider\n")
+    assert bench.failed_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not bench.failed_log("Note: Simulation executed from .control section\n")
+
+
+def test_fast_deck_has_a_copy_for_each_ratio(tmp_path):
+    path = tmp_path / "deck.spice"
+    bench.fast_deck(path, "/x/ff.spice", "/x/cells.spice", 1.89, 2e9, (16, 8))
+    text = path.read_text()
+    assert ".include /x/ff.spice\n" in text and ".include /x/cells.spice\n" in text
+    assert "xdiv_16 vdd_div 0 clk_16 run n5_16 n4_16 n3_16 n2_16 n1_16 n0_16 fb_16 divider" in text
+    # 16 is 010000 and 8 is 001000, through inverting drivers
+    assert "vn4_16 n4_src_16 0 0.0\n" in text and "vn3_16 n3_src_16 0 1.89\n" in text
+    assert "vn3_8 n3_src_8 0 0.0\n" in text and "vn4_8 n4_src_8 0 1.89\n" in text
+
+
+def test_corner_header_swaps_the_passives(tmp_path):
+    path = bench.corner_header(tmp_path / "ss.spice", "ss", 125, 1.71, "high")
+    text = path.read_text()
+    assert "parameters_fet_ss.spice" in text and "res_high__cap_high.spice" in text
+    assert "res_typical" not in text and text.endswith(".temp 125\n.param vdd=1.71\n")
+
+
+def test_corner_header_of_an_unknown_process_raises(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.corner_header(tmp_path / "x.spice", "nokit", 27, 1.8)

@@ -2,6 +2,8 @@
 """Development measurements of the divider block on benches/blocks/divider.spice."""
 
 import argparse
+import math
+import os
 import re
 import subprocess
 import sys
@@ -17,17 +19,20 @@ from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "divider.spice"
 NETLIST = ROOT / "spice" / "divider.spice"
-HEADERS = Path("/tmp/dufsar_headers")
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 RATIOS = [8, 9, 12, 13, 16, 17, 32]
 SIGNALS = ["v(clk)", "v(fb)", "v(run)", "i(vdd_div)", "i(vclk_meter)"]
 
-# corner: header, temperature, lowest frequency every ratio must pass
+# corner: process, temperature, passives, lowest frequency every ratio must pass
 CORNERS = {
-    "tt": ("tt", 27, 1.6e9),
-    "ss": ("ss", 125, 1.25e9),
-    "ff": ("ff", -40, 1.6e9),
+    "tt": ("tt", 27, "typical", 1.6e9),
+    "ss": ("ss", 125, "high", 1.25e9),
+    "ff": ("ff", -40, "low", 1.6e9),
 }
+CORNER_VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 FREQUENCY_STEP = 1.05
 MAX_STEPS = 16
 
@@ -37,6 +42,16 @@ POWER_RATIO = 16
 # fb edges looked at in each run of the deck: two before the stop, three after the restart
 EDGES_BEFORE_STOP = 2
 EDGES_AFTER_RESTART = 3
+
+# highest_frequency: 16 sets the slowest path (bit 4 borrows on the edge after the load)
+FAST_RATIOS = (16, 8)
+FAST_PERIODS = 2
+FAST_LOWEST = 0.8e9
+FAST_HIGHEST = 4.0e9
+FAST_STEPS = 6
+FAST_STEPS_PER_PERIOD = 30
+FAST_LEAD = 0.3e-9
+FAST_START = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -208,6 +223,33 @@ def highest_correct(results):
 
 # simulation
 
+def library_section(path, name):
+    """Cards of one section of the kit's model library, with the sections it calls written out."""
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", Path(path).read_text(), re.S | re.M)
+    if not match:
+        raise BenchError(f"no section {name} in {path}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(Path(path).parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {Path(path).parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def corner_header(path, process, temperature, vdd, passives="typical"):
+    """Writes a corner header as the sign-off tool builds it: models, passives, .temp and vdd."""
+    text = "\n".join(library_section(PDK / "libs.tech/combined/sky130.lib.spice", process))
+    if passives != "typical":
+        if "res_nom" not in text:
+            raise BenchError(f"section {process} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    Path(path).write_text(f"{text}\n.temp {temperature}\n.param vdd={vdd}\n")
+    return Path(path)
+
+
 def header_vdd(header):
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", Path(header).read_text(), re.M)
     if not match:
@@ -234,6 +276,7 @@ def write_deck(path, header, temperature, frequency, ratios, vdd):
 
 def start_run(folder, header, temperature, frequency, ratios, vdd):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     for old in folder.glob("divider_*.txt"):
         old.unlink()
     write_deck(folder / "deck.spice", header, temperature, frequency, ratios, vdd)
@@ -256,13 +299,13 @@ def finish_run(process, log, folder, ratios, vdd):
 
 
 def run_frequencies(workdir, header, temperature, frequencies, ratios, vdd):
-    """Runs up to two frequencies at once and returns {frequency: {ratio: (signals, analysis)}}."""
-    runs = []
+    """Runs each frequency in turn and returns {frequency: {ratio: (signals, analysis)}}."""
+    results = {}
     for frequency in frequencies:
         folder = workdir / f"f{frequency / 1e6:.0f}"
-        runs.append((frequency, folder, *start_run(folder, header, temperature, frequency, ratios, vdd)))
-    return {frequency: finish_run(process, log, folder, ratios, vdd)
-            for frequency, folder, process, log in runs}
+        results[frequency] = finish_run(*start_run(folder, header, temperature, frequency, ratios, vdd),
+                                        folder, ratios, vdd)
+    return results
 
 
 def report_frequency(frequency, results):
@@ -277,7 +320,7 @@ def report_frequency(frequency, results):
 
 
 def search(workdir, header, temperature, vdd, start):
-    """Steps up from start in steps of 5% until a ratio fails, two frequencies at a time."""
+    """Steps up from start in steps of 5% until a ratio fails."""
     outcome = {}
     frequency = start
     for _ in range(MAX_STEPS // 2):
@@ -317,24 +360,157 @@ def power_run(workdir, header, temperature, vdd):
     return power, capacitance, analysis
 
 
+# highest correct frequency, short runs
+
+def fast_deck(path, header, netlist, vdd, frequency, ratios):
+    """One release of run with a copy of the divider for each ratio, all clocked from one source."""
+    period = 1 / frequency
+    stop = FAST_START + (FAST_PERIODS * max(ratios) + 3) * period
+    lines = [
+        "divider highest frequency, one copy for each ratio",
+        f".include {header}",
+        f".include {CELLS}",
+        f".include {netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"vdd_div vdd_div 0 {vdd}",
+        f"vclk clk_src 0 pulse({vdd} 0 {FAST_START - 50e-12:.6g} 100p 100p {0.5 * period - 100e-12:.6g} {period:.6g})",
+        f"vrun run_src 0 pwl(0 {vdd} {FAST_START - FAST_LEAD - 50e-12:.6g} {vdd} {FAST_START - FAST_LEAD + 50e-12:.6g} 0)",
+        "xrun run_src 0 0 vdd vdd run sky130_fd_sc_hd__inv_2",
+        "crun_wire run 0 10f",
+    ]
+    for ratio in ratios:
+        bits = [(ratio >> k) & 1 for k in range(6)]
+        lines += [
+            "",
+            f"xclk_{ratio} clk_src 0 0 vdd vdd clk_{ratio} sky130_fd_sc_hd__inv_2",
+            f"cclk_wire_{ratio} clk_{ratio} 0 5f",
+        ]
+        lines += [f"vn{k}_{ratio} n{k}_src_{ratio} 0 {vdd * (1 - bit)}" for k, bit in enumerate(bits)]
+        lines += [f"xn{k}_{ratio} n{k}_src_{ratio} 0 0 vdd vdd n{k}_{ratio} sky130_fd_sc_hd__inv_1" for k in range(6)]
+        lines += [
+            f"xdiv_{ratio} vdd_div 0 clk_{ratio} run " + " ".join(f"n{k}_{ratio}" for k in reversed(range(6)))
+            + f" fb_{ratio} divider",
+            f"cfb_{ratio} fb_{ratio} 0 15f",
+        ]
+    step = period / FAST_STEPS_PER_PERIOD
+    lines += [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "wrdata divider_fast.txt v(run) " + " ".join(f"v(clk_{r}) v(fb_{r})" for r in ratios),
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fast_faults(signals, ratios, vdd):
+    """Faults of a short run: fb of each copy must rise on clk edges N, 2N and 3N only, two edges wide."""
+    names = ["v(run)"] + [f"v({kind}_{r})" for r in ratios for kind in ("clk", "fb")]
+    missing = [name for name in names if name not in signals]
+    if missing:
+        raise MeasureError(f"no signal {', '.join(missing)}")
+    time, run = signals["v(run)"]
+    release = crossings(time, run, vdd / 2)
+    if release.size != 1:
+        raise MeasureError(f"run rose {release.size} times, the deck releases it once")
+    faults = []
+    for ratio in ratios:
+        _, clk = signals[f"v(clk_{ratio})"]
+        _, fb = signals[f"v(fb_{ratio})"]
+        edges = crossings(time, clk, vdd / 2)
+        edges = edges[edges > release[0]]
+        if edges.size < FAST_PERIODS * ratio + 1:
+            raise MeasureError(f"N = {ratio}: only {edges.size} clk edges after the release")
+        rises = edge_numbers(edges, crossings(time, fb, vdd / 2))
+        falls = edge_numbers(edges, crossings(time, fb, vdd / 2, "falling"))
+        faults += [f"N = {ratio}: {fault}" for fault in check_segment(rises, falls, ratio, edges.size - 1)]
+    return faults
+
+
+def failed_log(text):
+    """True when an ngspice log reports an error or an analysis that gave up."""
+    lowered = text.lower()
+    return any(line.lstrip().startswith("error") for line in lowered.splitlines()) or "timestep too small" in lowered
+
+
+def fast_run(header, netlist, folder, vdd, frequency, ratios=FAST_RATIOS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    wave = folder / "divider_fast.txt"
+    if wave.exists():
+        wave.unlink()
+    fast_deck(folder / "deck.spice", Path(header).resolve(), Path(netlist).resolve(), vdd, frequency, ratios)
+    with open(folder / "ngspice.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    if code != 0 or failed_log((folder / "ngspice.log").read_text(errors="replace")):
+        raise BenchError(f"ngspice failed at {frequency / 1e9:.3f} GHz, see {folder / 'ngspice.log'}")
+    names = ["v(run)"] + [f"v({kind}_{r})" for r in ratios for kind in ("clk", "fb")]
+    return fast_faults(read_wrdata(wave, names), ratios, vdd)
+
+
+def bisect(passes, low, high, steps):
+    """Highest frequency found to pass, by geometric bisection between low and high.
+
+    low must pass. The answer lies within a factor (high / low) ** (1 / 2 ** steps) below the true edge.
+    """
+    if not passes(low):
+        raise BenchError(f"fails already at {low / 1e9:.3f} GHz")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def highest_frequency(header, netlist, workdir, vdd):
+    """Highest clk frequency in Hz at which the divider fires on exactly the right edges for N = 16 and 8."""
+    workdir = Path(workdir)
+
+    def passes(frequency):
+        return not fast_run(header, netlist, workdir / f"fast{frequency / 1e6:.0f}", vdd, frequency)
+
+    return bisect(passes, FAST_LOWEST, FAST_HIGHEST, FAST_STEPS)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--header", type=Path, help="corner header to use instead of one written for --corner")
     parser.add_argument("--temp", type=float, help="temperature, instead of the corner's own")
-    parser.add_argument("--vdd", type=float, help="supply, instead of the header's")
+    parser.add_argument("--vdd", type=float, help="supply, instead of the corner's")
     parser.add_argument("--frequency", type=float, help="run once at this clock frequency, no search")
+    parser.add_argument("--fast", action="store_true", help="only the short search of highest_frequency")
     parser.add_argument("--no-power", action="store_true", help="skip the 800 MHz power run")
     parser.add_argument("--workdir", type=Path, help="run folder (default: a new temporary folder)")
     args = parser.parse_args()
 
-    name, temperature, start = CORNERS[args.corner]
-    header = HEADERS / f"{name}.spice"
+    process, temperature, passives, start = CORNERS[args.corner]
     if args.temp is not None:
         temperature = args.temp
-    vdd = args.vdd if args.vdd is not None else header_vdd(header)
-    workdir = args.workdir or Path(tempfile.mkdtemp(prefix="divider_"))
+    workdir = (args.workdir or Path(tempfile.mkdtemp(prefix="divider_"))).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if args.header:
+        header = args.header.resolve()
+        vdd = args.vdd if args.vdd is not None else header_vdd(header)
+    else:
+        vdd = args.vdd if args.vdd is not None else CORNER_VDD[args.corner]
+        header = corner_header(workdir / f"{args.corner}.spice", process, temperature, vdd, passives)
     print(f"corner {args.corner}, {temperature:g} C, {vdd:g} V, run folder {workdir}")
 
+    if args.fast:
+        best = highest_frequency(header, NETLIST, workdir, vdd)
+        print(f"highest correct frequency, N = {' and '.join(map(str, FAST_RATIOS))}: {best / 1e9:.3f} GHz")
+        return 0
     if args.frequency:
         results = run_frequencies(workdir, header, temperature, [args.frequency], RATIOS, vdd)
         passed = report_frequency(args.frequency, results[args.frequency])

@@ -1,0 +1,159 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+import counter as bench  # noqa: E402
+from model.measure import MeasureError, read_wrdata  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+PERIOD = 0.5e-9
+RAMP = 20e-12
+
+
+def square(time, rises, falls):
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += VDD * np.clip((time - rise) / RAMP + 0.5, 0, 1)
+        value -= VDD * np.clip((time - fall) / RAMP + 0.5, 0, 1)
+    return value
+
+
+def copy(time, start, edges, limit=None, extra=0):
+    """clk, gate and the code of one copy that counts the clk edges inside its gate from start."""
+    clk_rises = 1e-9 + PERIOD * np.arange(40)
+    clk = square(time, clk_rises, clk_rises + PERIOD / 2)
+    opens = clk_rises[0] + 0.65 * PERIOD
+    closes = opens + (edges - 0.15) * PERIOD
+    gate = square(time, [opens], [closes])
+    counted = [edge for edge in clk_rises if opens < edge < closes]
+    assert len(counted) == edges
+    code = np.full_like(time, float(start))
+    for number, edge in enumerate(counted, start=1):
+        value = start + number + extra
+        if limit is not None:
+            value = min(value, limit)
+        code[time >= edge + 0.1e-9] = value % 512
+    return clk, gate, code
+
+
+def run_signals(count_extra=0, saturate_limit=511, count_start=None, saturate_edges=bench.SATURATE_EDGES):
+    time = np.arange(0, 30e-9, 5e-12)
+    clk, gate, count = copy(time, count_start or bench.COUNT_START, bench.COUNT_EDGES, extra=count_extra)
+    sclk, sgate, saturate = copy(time, bench.SATURATE_START, saturate_edges, limit=saturate_limit)
+    return {"v(clk_count)": (time, clk), "v(gate_count)": (time, gate), "count": (time, count),
+            "v(clk_saturate)": (time, sclk), "v(gate_saturate)": (time, sgate), "saturate": (time, saturate)}
+
+
+# preset state
+
+def test_stage_state_of_a_known_count():
+    # 240 = 0 1111 0000: stage 1 has bit 0 low below it, so its clock is high and its master holds bit 1
+    state = bench.stage_state(240)
+    assert state["s0"] == 0
+    assert (state["sl1"], state["m1"]) == (1, 0)
+    assert (state["sl4"], state["m4"]) == (0, 1)
+    assert (state["sl5"], state["m5"]) == (0, 0)
+    assert (state["sl8"], state["m8"]) == (1, 1)
+
+
+def test_stage_state_outside_the_range_raises():
+    with pytest.raises(MeasureError):
+        bench.stage_state(512)
+
+
+# judging one run
+
+def test_correct_run_has_no_fault():
+    assert bench.judge(run_signals(), VDD) == []
+
+
+def test_count_one_off_is_allowed_and_two_off_is_not():
+    assert bench.judge(run_signals(count_extra=1), VDD) == []
+    assert bench.judge(run_signals(count_extra=-1), VDD) == []
+    faults = bench.judge(run_signals(count_extra=2), VDD)
+    assert len(faults) == 1 and "counted" in faults[0]
+
+
+def test_count_that_wraps_past_511_fails():
+    faults = bench.judge(run_signals(saturate_limit=None), VDD)
+    assert faults == [f"saturating copy read {(bench.SATURATE_START + bench.SATURATE_EDGES) % 512}, expected 511"]
+
+
+def test_count_that_stops_short_of_511_fails():
+    assert bench.judge(run_signals(saturate_limit=510), VDD)
+
+
+def test_preset_that_did_not_take_raises():
+    with pytest.raises(MeasureError, match="started at 200"):
+        bench.judge(run_signals(count_start=200), VDD)
+
+
+def test_window_too_short_to_saturate_raises():
+    with pytest.raises(MeasureError):
+        bench.judge(run_signals(saturate_edges=10), VDD)
+
+
+def test_missing_signal_raises():
+    signals = run_signals()
+    del signals["saturate"]
+    with pytest.raises(MeasureError):
+        bench.judge(signals, VDD)
+
+
+def test_gate_that_never_closes_raises():
+    signals = run_signals()
+    time, _ = signals["v(gate_count)"]
+    signals["v(gate_count)"] = (time, square(time, [2e-9], [time[-1] + 1]))
+    with pytest.raises(MeasureError):
+        bench.judge(signals, VDD)
+
+
+def test_code_that_is_not_a_whole_number_raises():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        bench.code_at(time, np.full_like(time, 12.5), 0.5e-9)
+
+
+def test_garbled_waveform_file_raises():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "counter_garbled.txt", bench.SIGNALS)
+
+
+# search and logs
+
+def test_bisect_of_a_known_edge():
+    # 1, 16: 4 passes, 8 fails, 5.657 fails, 4.757 passes
+    found = bench.bisect(lambda f: f < 5.0, 1.0, 16.0, 4)
+    assert found == pytest.approx(4.7568, rel=1e-4)
+
+
+def test_bisect_stays_within_its_resolution():
+    edge = 1.7e9
+    found = bench.bisect(lambda f: f <= edge, bench.LOWEST, bench.HIGHEST, bench.STEPS)
+    step = (bench.HIGHEST / bench.LOWEST) ** (1 / 2 ** bench.STEPS)
+    assert edge / step <= found <= edge
+
+
+def test_bisect_raises_when_the_lowest_fails():
+    with pytest.raises(bench.BenchError):
+        bench.bisect(lambda f: False, 1.0, 16.0, 4)
+
+
+def test_failed_log_is_seen():
+    assert bench.failed_log("Circuit: x\nError: no such vector v(q0)\n")
+    assert bench.failed_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not bench.failed_log("Circuit: x\nNote: Simulation executed from .control section\n")
+
+
+def test_deck_carries_presets_and_corner(tmp_path):
+    path = tmp_path / "deck.spice"
+    bench.write_deck(path, "/x/ss.spice", "/x/cells.spice", 1.71, 1.5e9)
+    text = path.read_text()
+    assert ".include /x/ss.spice\n" in text and ".include /x/cells.spice\n" in text
+    assert "vdd vdd 0 1.71\n" in text
+    assert "v(xcount.s0)=0 " in text and "v(xsaturate.s0)=1.71 " in text
+    assert "set num_threads=1" in text
