@@ -25,14 +25,14 @@ REFERENCE_PERIOD = 20e-9
 EDGE = 100e-12
 
 # offset run: a warm-up reference pulse at REF_START and the trial edge WARMUP_PERIOD
-# later, held high for half a reference period. fb rises early once, just after the
-# warm-up edge and long before its replica edge, so the sampling flop starts from an
-# early decision, then once near the replica edge of the trial edge. bb_late is read
-# after the trial's falling reference edge. The warm-up cycle is half a reference period
-# long to save run time, and every node has settled long before the trial edge.
+# later, held high for half a reference period. fb rises once before the warm-up edge,
+# while every data input is low, so the sampling flop starts from an early decision, then
+# once near the replica edge of the trial edge. bb_late is read after the trial's falling
+# reference edge. The warm-up cycle is half a reference period long to save run time,
+# and every node has settled long before the trial edge.
 REF_START = 2e-9
 WARMUP_PERIOD = REFERENCE_PERIOD / 2
-PRECONDITION_FB = REF_START + 0.1e-9
+PRECONDITION_FB = 1e-9
 PRECONDITION_WIDTH = 3e-9
 FB_WIDTH = 5e-9
 TRIAL_EDGE = REF_START + WARMUP_PERIOD
