@@ -521,6 +521,11 @@ CORNERS = {
     "tt": ("tt", "nom", "nom", "res_typical__cap_typical", 1.8, 27),
     "ss": ("ss", "high", "high", "res_high__cap_high", 1.71, 125),
     "ff": ("ff", "low", "low", "res_low__cap_low", 1.89, -40),
+    # crossings of the ranges, outside the sign-off corners
+    "ss_cold": ("ss", "high", "high", "res_high__cap_high", 1.71, -40),
+    "ff_hot_low": ("ff", "low", "low", "res_low__cap_low", 1.71, 125),
+    "ff_rc_high": ("ff", "high", "high", "res_high__cap_high", 1.89, -40),
+    "ss_rc_low": ("ss", "low", "low", "res_low__cap_low", 1.71, 125),
 }
 
 

@@ -306,3 +306,27 @@ def test_signoff_failure_exits_non_zero(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(bench, "measure_offset", broken)
     assert bench.signoff_main() == 1
     assert "both ends" in capsys.readouterr().err
+
+
+def test_static_offset_from_synthetic_deep_runs(monkeypatch, tmp_path):
+    tau, intercept, threshold = 35e-12, -600e-12, 22.9e-9
+    deep = []
+    for k, distance in enumerate([3e-14, 5e-15, 4e-16, 2e-17, 1e-18]):
+        start = 12.5e-9
+        settle = intercept - tau * math.log(distance)
+        times = np.linspace(12e-9, 18e-9, 6001)
+        # master node held at mid-supply until it resolves, then at the low rail
+        values = np.where(times < start + settle, VDD / 2, 0.0)
+        path = tmp_path / f"master_{k}.txt"
+        np.savetxt(path, np.column_stack([times, values]))
+        deep.append({"wave": path, "t_feedback": start, "fall": threshold + (distance if k % 2 else -distance)})
+
+    def bisect(self, window_steps=0):
+        assert window_steps == bench.WINDOW_STEPS
+        return {"offset": -1.4e-12, "deep": deep, "threshold": threshold}
+
+    monkeypatch.setattr(bench.OffsetBench, "bisect", bisect)
+    offset, window = bench.static_offset("header.spice", "cells.spice", tmp_path, VDD)
+    limit = bench.WINDOW_FRACTION * bench.REFERENCE_PERIOD / 2
+    assert offset == -1.4e-12
+    assert window == pytest.approx(2 * math.exp((intercept - limit) / tau), rel=0.05)
