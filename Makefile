@@ -69,8 +69,9 @@ clean:
 loop-behavioural: cosim
 	python3 benches/loop.py --behavioural all
 
+# whole transistor loop at tt, longer than CI allows a corner
 loop-tt: cosim
-	python3 benches/loop.py --corner tt
+	python3 benches/loop.py --corner tt --plot $(BUILD)/loop/tt-transistors/lock_transient.png
 
 # the project's own tests: measurement code, bench figures and the controller smoke test
 test: rtl-test

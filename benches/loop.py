@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import subprocess
 import sys
-import time
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -17,20 +18,31 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 500e-12
+FREQUENCY_STEP_LSB = 8
 EDGE = 100e-12
 BLOCKS = ("bias", "dco", "divider", "counter", "detector", "buffer")
+SUBSTITUTE = ("dco", "divider", "counter", "buffer")
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "cosim" / "dufsarclock_cosim.so"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
+# reference edges of the stimulus. The reference runs at FAST_PERIOD up to the
+# edge that releases the DCO, because a cycle with the DCO stopped costs as many
+# time steps as one in lock.
+FAST_PERIOD = 5e-9
+RESET_RELEASE = 1.5
+FIRST_WRITE_EDGE = 5
+RELEASE_DELAY = 2
 
-# reference cycles of the run
-RESET_CYCLES = 1
-ENABLE_CYCLE = 4
-STEP_CYCLE = 8
-SETTLE_CYCLES = 48
-HOLD_CYCLES = 16
+# reference cycles of the runs
+PART_CYCLES = 64
+TURN_CYCLES = 18
 JITTER_CYCLES = 12
+RUN_C_CYCLES = 14
+HOLD_CYCLES = 16
+STEPS_SETTLING = 50
+STEPS_JITTER = 200
 
 # windows from the loop model's limit cycle: raw phase error in lock, and its
 # average over one limit-cycle period for settling
@@ -38,13 +50,38 @@ LOCK_WINDOW = 1000e-12
 SETTLE_WINDOW = 200e-12
 LIMIT_CYCLE_SPAN = 18
 
+# retimed signs inside the detector's offset limit may go either way
+SIGN_DEAD_ZONE = 30e-12
+COUNT_TOLERANCE = 1
+
 # registers of the controller
 CONTROL, OVERRIDE = 0x0, 0x4
 PRESET_MODE = 1 << 7
 
+FINE_NAMES = [f"fine_n{i}" for i in reversed(range(8))]
+BAND_NAMES = [f"band_n{i}" for i in reversed(range(5))]
+COUNT_NAMES = [f"count_n{i}" for i in reversed(range(9))]
+BUS_NAMES = ["bus_write"] + [f"bus_addr{i}" for i in reversed(range(4))] + [f"bus_data{i}" for i in reversed(range(16))]
+
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    netlist: Path
+    band: int
+    fine: int
+    writes: list
+    steps: int
+    stop_edge: int
+    arm_edge: int | None = None
+    compared: str = "xpll.xdetector.replica_out"
+    top: Path = ROOT / "spice" / "dufsarclock.spice"
+    figures: dict = field(default_factory=dict)
 
 
 def setting(name):
@@ -52,6 +89,36 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+def enable_edge(writes):
+    return FIRST_WRITE_EDGE + len(writes)
+
+
+def release_edge(writes):
+    return enable_edge(writes) + RELEASE_DELAY
+
+
+def edge_time(k, fast_edges):
+    if k <= fast_edges:
+        return k * FAST_PERIOD
+    return fast_edges * FAST_PERIOD + (k - fast_edges) * REFERENCE_PERIOD
+
+
+def half_before(k, fast_edges):
+    """Time of the falling reference edge before rising edge k."""
+    return edge_time(k, fast_edges) - (FAST_PERIOD if k <= fast_edges else REFERENCE_PERIOD) / 2
+
+
+def spiceinit(folder):
+    # run folders below the sign-off tool's own get its settings too, because
+    # without ngbehavior=hsa the ring runs about 6% fast
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = SPICEINIT
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    if signoff_dir and (Path(signoff_dir) / ".spiceinit").exists():
+        lines = (Path(signoff_dir) / ".spiceinit").read_text().splitlines()
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def standalone_header(corner, workdir):
@@ -79,23 +146,46 @@ def standalone_header(corner, workdir):
     return header, vdd
 
 
-def behavioural_netlist(blocks, workdir):
-    text = []
-    for block in BLOCKS:
-        if block in blocks:
-            source = (BEHAVIOURAL / f"{block}.spice").read_text()
-            text.append(source)
-        else:
-            text.append((ROOT / "spice" / f"{block}.spice").read_text())
-    netlist = workdir / "cells.spice"
-    netlist.write_text("\n".join(text))
-    return netlist
+def cell_netlist(blocks, path, transistors=None, dco_law=None):
+    """Netlist of the leaf cells, with the named blocks taken from benches/behavioural.
+
+    transistors is a netlist of every leaf cell, such as the sign-off tool's. The
+    cells that a stand-in replaces keep their text under another name, so any
+    subcircuit that they share stays defined.
+    """
+    if transistors is None:
+        text = [(ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS]
+    else:
+        text = [Path(transistors).read_text()]
+    text = [retire(source, blocks) for source in text]
+    for block in blocks:
+        source = (BEHAVIOURAL / f"{block}.spice").read_text()
+        if block == "dco" and dco_law is not None:
+            fast, step, lsb = dco_law
+            fitted = f".param f_fast={fast / 1e9:.6f} band_step={step:.6f} fine_lsb={lsb:.7f}"
+            source = source.replace(".param f_fast=1.44 band_step=0.10 fine_lsb=0.0012", fitted)
+            if fitted not in source:
+                raise BenchError("the behavioural DCO's parameter line has changed")
+        text.append(source)
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def retire(text, blocks):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".subckt", ".ends") and words[1].lower() in blocks:
+            line = line.replace(words[1], f"{words[1]}_replaced", 1)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 # codes for the target
 
-def behavioural_frequency(band, fine):
-    return 1.44e9 / (1 + 0.10 * band) * (1 + 0.0012 * (fine - 128))
+def behavioural_frequency(band, fine, law=(1.44e9, 0.10, 0.0012)):
+    fast, step, lsb = law
+    return fast / (1 + step * band) * (1 + lsb * (fine - 128))
 
 
 def choose_codes(frequency):
@@ -120,11 +210,17 @@ def transistor_codes(header, netlist, workdir, vdd):
 
     measured = {}
 
+    def frequencies(points):
+        missing = [point for point in points if point not in measured]
+        if missing:
+            folder = workdir / "dco_{}_{}".format(*missing[0])
+            spiceinit(folder)
+            for point, mhz in dco.measure_frequencies(missing, header, netlist, folder, vdd).items():
+                measured[point] = mhz * 1e6
+        return [measured[point] for point in points]
+
     def frequency(band, fine):
-        if (band, fine) not in measured:
-            folder = workdir / f"dco_{band}_{fine}"
-            measured[(band, fine)] = dco.measure_frequencies([(band, fine)], header, netlist, folder, vdd)[(band, fine)] * 1e6
-        return measured[(band, fine)]
+        return frequencies([(band, fine)])[0]
 
     band = 0
     for bit in reversed(range(5)):
@@ -133,13 +229,28 @@ def transistor_codes(header, netlist, workdir, vdd):
             band = trial
     candidates = [b for b in (band, band + 1) if b < 32]
     band = min(candidates, key=lambda b: abs(frequency(b, 128) - TARGET_HZ))
-    low, high = frequency(band, 112), frequency(band, 144)
+    low, high = frequencies([(band, 112), (band, 144)])
     if not high > low:
         raise BenchError(f"fine code does not tune band {band}")
     fine = int(round(112 + (TARGET_HZ - low) / (high - low) * 32))
     if not 0 <= fine <= 255:
         raise BenchError(f"no fine code reaches {TARGET_HZ / 1e6:.0f} MHz in band {band}")
-    return band, fine
+    return band, fine, measured
+
+
+def fitted_law(band, measured):
+    """Behavioural DCO law through the transistor DCO's points at the preset band and its neighbour."""
+    middle = measured[(band, 128)]
+    lsb = (measured[(band, 144)] - measured[(band, 112)]) / 32 / middle
+    neighbours = [b for b in (band + 1, band - 1) if (b, 128) in measured and b != band]
+    if not neighbours:
+        raise BenchError(f"no neighbour of band {band} was measured")
+    other = neighbours[0]
+    ratio = middle / measured[(other, 128)]
+    step = (ratio - 1) / (other - ratio * band)
+    if not (step > 0 and lsb > 0):
+        raise BenchError(f"fit of band {band} gives band step {step:.4f} and LSB {lsb:.5f}")
+    return middle * (1 + step * band), step, lsb
 
 
 # stimulus
@@ -155,82 +266,139 @@ def register_writes(band, fine):
     ]
 
 
-def bus_file(writes, path):
-    """d_source vectors: reg_write, reg_addr[3:0], reg_wdata[15:0], changed at falling reference edges."""
-    lines = [f"0 {' '.join(['0s'] * 21)}"]
-    cycle = RESET_CYCLES + 1
-    for address, data in writes:
-        states = [1] + bits(address, 4) + bits(data, 16)
-        lines.append(f"{(cycle + 0.5) * REFERENCE_PERIOD:.6e} {' '.join(f'{s}s' for s in states)}")
-        cycle += 1
-    lines.append(f"{(cycle + 0.5) * REFERENCE_PERIOD:.6e} {' '.join(['0s'] * 21)}")
-    if cycle > ENABLE_CYCLE:
-        raise BenchError("register writes run into the enable")
-    path.write_text("\n".join(lines) + "\n")
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def reference_edges(stop_cycle):
-    """Rising edges of the reference, with the phase step from STEP_CYCLE on."""
-    return [k * REFERENCE_PERIOD + (PHASE_STEP if k >= STEP_CYCLE else 0.0) for k in range(1, stop_cycle + 1)]
+def level_source(name, node, changes, vdd):
+    """A logic level from a PWL source, changed at the given (time, bit) pairs with EDGE ramps."""
+    points, level = [(0.0, 0.0)], 0
+    for time, bit in changes:
+        if bit != level:
+            points += [(time, level * vdd), (time + EDGE, bit * vdd)]
+            level = bit
+    return f"{name} {node} 0 {pwl(points)}"
 
 
-def reference_source(edges, vdd):
+def bus_sources(writes, vdd):
+    """Register bus as PWL levels, each write held from the falling edge before its sampling edge."""
+    if FIRST_WRITE_EDGE - RESET_RELEASE < 3:
+        raise BenchError("the first register write must come three cycles after reset")
+    slots = [[1] + bits(address, 4) + bits(data, 16) for address, data in writes]
+    fast = release_edge(writes)
+    lines = []
+    for index, node in enumerate(BUS_NAMES):
+        changes = [(half_before(FIRST_WRITE_EDGE + k, fast), slot[index]) for k, slot in enumerate(slots)]
+        changes.append((half_before(FIRST_WRITE_EDGE + len(slots), fast), 0))
+        lines.append(level_source(f"v{node}", node, changes, vdd))
+    return lines
+
+
+def reference_source(name, node, count, fast_edges, vdd, delay=0.0):
     # the source drives the inverted reference into a kit inverter
     points = [(0.0, vdd)]
-    for rise in edges:
-        fall = rise + REFERENCE_PERIOD / 2
+    for k in range(1, count + 1):
+        rise = edge_time(k, fast_edges) + delay
+        fall = half_before(k + 1, fast_edges) + delay
         points += [(rise, vdd), (rise + EDGE, 0.0), (fall, 0.0), (fall + EDGE, vdd)]
-    return "vref_source ref_n 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    return f"{name} {node} 0 {pwl(points)}"
 
 
-def deck(header, netlist, workdir, vdd, edges, stop, step, probes):
-    count_nodes = " ".join(f"~d_count_n{i}" for i in reversed(range(9)))
-    analog_counts = " ".join(f"count_n{i}" for i in reversed(range(9)))
-    digital_counts = " ".join(f"d_count_n{i}" for i in reversed(range(9)))
-    band = [f"band_n{i}" for i in reversed(range(5))]
-    fine = [f"fine_n{i}" for i in reversed(range(8))]
+def step_stimulus(run, vdd):
+    """Two references PHASE_STEP apart and the flops that move from the first to the second.
+
+    The select flop is set at the first reference edge after the retimed sign
+    turns from late to early with the lock flag up and the arm level high, so
+    the next reference edge is the first one delayed.
+    """
+    fast = release_edge(run.writes)
+    arm_time = half_before(run.arm_edge, fast)
+    edges = run.stop_edge + 1
+    return f"""* phase step
+{reference_source("vref_early", "ref_early_n", edges, fast, vdd)}
+{reference_source("vref_late", "ref_late_n", edges, fast, vdd, PHASE_STEP)}
+{level_source("varm", "arm", [(arm_time, 1)], vdd)}
+bref ref_n 0 v = v(ref_early_n) + v(select) / {vdd} * (v(ref_late_n) - v(ref_early_n))
+astep_in [arm] [d_arm] to_digital
+aprevious ~d_late_n d_ref null null d_late_previous null step_flop
+aturn [d_lock d_arm d_late_previous d_late_n] d_turn step_and
+aset [d_turn d_selected] d_select_next step_or
+aselect d_select_next d_ref null null d_selected null select_flop
+astep_out [d_selected] [select] to_analog
+.model step_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model step_and d_and(rise_delay=10p fall_delay=10p)
+.model step_or d_or(rise_delay=10p fall_delay=10p)
+* the selection moves a quarter period after the edge, while both references are high
+.model select_flop d_dff(clk_delay={REFERENCE_PERIOD / 4:.3e} set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+"""
+
+
+def probes(run):
+    names = ["v(ref)", f"v({run.compared})", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)",
+             "v(late_n)", "v(xpll.count_gate)", "i(vdd)"]
+    names += [f"v({n})" for n in FINE_NAMES + BAND_NAMES + COUNT_NAMES]
+    if run.arm_edge is not None:
+        names.append("v(select)")
+    return list(dict.fromkeys(names))
+
+
+def deck(run, header, vdd):
+    count_nodes = " ".join(f"~d_{n}" for n in COUNT_NAMES)
+    analog_counts = " ".join(COUNT_NAMES)
+    digital_counts = " ".join(f"d_{n}" for n in COUNT_NAMES)
     ratio = [f"n_n{i}" for i in reversed(range(6))]
-    controls = band + fine + ratio + ["run_n", "gate_n", "clear_n"]
-    bus = ["d_write"] + [f"d_addr{i}" for i in reversed(range(4))] + [f"d_data{i}" for i in reversed(range(16))]
+    controls = BAND_NAMES + FINE_NAMES + ratio + ["run_n", "gate_n", "clear_n"]
+    bus = " ".join(f"d_{n}" for n in BUS_NAMES)
     rdata = [f"d_rdata{i}" for i in reversed(range(16))]
     ratio_inputs = " ".join("d_high" if b else "d_low" for b in bits(RATIO, 6))
     top_ports = " ".join(controls) + " " + analog_counts + " late_n clk_out"
-    return f"""dufsarclock closed loop at one corner
+    fast = release_edge(run.writes)
+    enable_time = half_before(enable_edge(run.writes), fast)
+    stop = edge_time(run.stop_edge, fast) + PHASE_STEP + REFERENCE_PERIOD / 4
+    step = 1 / TARGET_HZ / run.steps
+    if run.arm_edge is None:
+        reference = reference_source("vref_source", "ref_n", run.stop_edge + 1, fast, vdd)
+    else:
+        reference = step_stimulus(run, vdd)
+    return f"""dufsarclock closed loop, {run.name}
 .include {header}
 .include {KIT_CELLS}
-.include {netlist}
-.include {ROOT / 'spice' / 'dufsarclock.spice'}
+.include {run.netlist}
+.include {run.top}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-{reference_source(edges, vdd)}
 xreference ref_n 0 0 vddl vddl ref sky130_fd_sc_hd__inv_2
 xpll vdd vddl 0 ref {top_ports} dufsarclock
 cclock_root clk_out 0 150f
 
+{reference}
 * controller
-vreset reset 0 pwl(0 0 {RESET_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2:.6e} 0 {RESET_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + EDGE:.6e} {vdd})
-venable enable 0 pwl(0 0 {(ENABLE_CYCLE + 0.5) * REFERENCE_PERIOD:.6e} 0 {(ENABLE_CYCLE + 0.5) * REFERENCE_PERIOD + EDGE:.6e} {vdd})
+{level_source("vreset", "reset", [(RESET_RELEASE * FAST_PERIOD, 1)], vdd)}
+{level_source("venable", "enable", [(enable_time, 1)], vdd)}
 vlow low 0 0
 vhigh high 0 {vdd}
-ainputs [ref reset enable low high late_n {analog_counts}] [d_ref d_reset d_enable d_low d_high d_late_n {digital_counts}] to_digital
-abus [{' '.join(bus)}] bus
-actrl [d_ref d_reset d_enable d_low {ratio_inputs} {count_nodes} ~d_late_n {' '.join(bus)}]
+{chr(10).join(bus_sources(run.writes, vdd))}
+
+* the bus enters like reset and enable, because d_source events are lost when
+* ngspice falls back to a transient operating point
+ainputs [ref reset enable low high late_n {analog_counts} {' '.join(BUS_NAMES)}]
++ [d_ref d_reset d_enable d_low d_high d_late_n {digital_counts} {bus}] to_digital
+actrl [d_ref d_reset d_enable d_low {ratio_inputs} {count_nodes} ~d_late_n {bus}]
 + [{' '.join('~d_' + n for n in controls)} d_lock d_error {' '.join(rdata)}] controller
 aoutputs [{' '.join('d_' + n for n in controls)} d_lock] [{' '.join(controls)} lock] to_analog
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model controller d_cosim(simulation="{COSIM}" delay=300p)
-.model bus d_source(input_file="{workdir / 'bus.txt'}")
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
-save {' '.join(probes)}
+save {' '.join(probes(run))}
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata {workdir / 'loop.txt'} {' '.join(probes)}
+wrdata {run.folder / 'loop.txt'} {' '.join(probes(run))}
 .endc
 .end
 """
@@ -238,164 +406,336 @@ wrdata {workdir / 'loop.txt'} {' '.join(probes)}
 
 # figures
 
-def code_value(signals, names, vdd):
-    total = None
+def code_at(signals, names, vdd, times):
+    """Code on inverted pins (most significant first) at each of the given times."""
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    total = np.zeros(times.size, dtype=int)
     for weight, name in zip(reversed(range(len(names))), names):
         time_axis, value = signals[f"v({name})"]
-        bit = (value < vdd / 2).astype(int) << weight
-        total = bit if total is None else total + bit
-    return time_axis, total
+        index = np.clip(np.searchsorted(time_axis, times, side="right") - 1, 0, time_axis.size - 1)
+        total += (value[index] < vdd / 2).astype(int) << weight
+    return total
 
 
-FINE_NAMES = [f"fine_n{i}" for i in reversed(range(8))]
-BAND_NAMES = [f"band_n{i}" for i in reversed(range(5))]
+def edges(signals, name, vdd, edge="rising"):
+    return measure.crossings(*signals[name], vdd / 2, edge)
 
 
-def probes(compared):
-    names = ["v(ref)", f"v({compared})", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)", "i(vdd)"]
-    return list(dict.fromkeys(names + [f"v({n})" for n in FINE_NAMES + BAND_NAMES]))
-
-
-def analyse(path, vdd, compared):
-    """Figures of one run; the phase error is taken where the sampling flop compares."""
-    signals = measure.read_wrdata(path, probes(compared))
-    half = vdd / 2
-
-    reference = measure.crossings(*signals[f"v({compared})"], half, "rising")
-    feedback = measure.crossings(*signals["v(xpll.fb)"], half, "rising")
-    release = measure.crossings(*signals["v(xpll.run_local)"], half, "rising")
-    dco = measure.crossings(*signals["v(xpll.dco_out)"], half, "rising")
-    if release.size == 0:
+def release_time(signals, vdd):
+    released = edges(signals, "v(xpll.run_local)", vdd)
+    if released.size == 0:
         raise BenchError("the DCO was never released")
-    release = release[-1]
+    return float(released[-1])
+
+
+def check_preset(signals, vdd, release, band, fine):
+    """The codes at the release must be the preset, or the register writes were lost."""
+    seen_band = int(code_at(signals, BAND_NAMES, vdd, release)[0])
+    seen_fine = int(code_at(signals, FINE_NAMES, vdd, release)[0])
+    if (seen_band, seen_fine) != (band, fine):
+        raise BenchError(f"codes at the release are band {seen_band} fine {seen_fine}, not the preset band {band} "
+                         f"fine {fine}: the controller did not take the register writes")
+
+
+def restart_residual(signals, vdd, compared, release, feedback):
+    """First feedback edge against the compared edge of the reference edge that released the DCO, less N periods."""
+    reference = edges(signals, f"v({compared})", vdd)
+    pins = edges(signals, "v(ref)", vdd)
+    dco = edges(signals, "v(xpll.dco_out)", vdd)
+    released_by = pins[pins <= release]
+    if released_by.size == 0 or feedback.size < 2:
+        return None
+    compared_edge = reference[reference >= released_by[-1]][0]
+    first = dco[(dco > feedback[0]) & (dco <= feedback[1])]
+    if first.size < 2:
+        return None
+    return float(feedback[0] - compared_edge - RATIO * measure.periods(first).mean())
+
+
+def mean_peak(times, errors, span, start):
+    """Largest magnitude of the span-averaged phase error from start on."""
+    mean_times, means = measure.averaged(times, errors, span)
+    after = means[mean_times >= start]
+    return float(np.abs(after).max()) if after.size else 0.0
+
+
+def settling_figures(signals, vdd, compared, band, fine, armed):
+    """Runs B and A of one transient: settling from the release, then from the phase step."""
+    release = release_time(signals, vdd)
+    check_preset(signals, vdd, release, band, fine)
+    reference = edges(signals, f"v({compared})", vdd)
+    feedback = edges(signals, "v(xpll.fb)", vdd)
     feedback = feedback[feedback > release]
-    if feedback.size < SETTLE_CYCLES:
-        raise BenchError(f"only {feedback.size} feedback edges after the release")
+    figures = {"feedback_edges": int(feedback.size)}
+    if feedback.size < HOLD_CYCLES:
+        return figures | {"locked": 0}
     times, errors = measure.phase_errors(reference, feedback)
 
-    step_time = STEP_CYCLE * REFERENCE_PERIOD
-    settle = measure.settling_time(times, errors, SETTLE_WINDOW, LIMIT_CYCLE_SPAN, start=step_time)
     flag_time, flag = signals["v(lock)"]
-    is_locked = measure.locked(flag_time, flag, times, errors, LOCK_WINDOW, HOLD_CYCLES)
+    flag_rises = measure.crossings(flag_time, flag, vdd / 2, "rising")
+    flag_rises = flag_rises[flag_rises > release]
+    if flag_rises.size:
+        figures["lock_flag_cycles"] = float((flag_rises[0] - release) / REFERENCE_PERIOD)
+    is_locked = measure.locked(flag_time, flag, times, errors, LOCK_WINDOW, HOLD_CYCLES, threshold=vdd / 2)
 
-    # restart latency left after the replica: the first feedback edge against the
-    # compared edge of the reference edge that released the DCO, less N periods
-    pins = measure.crossings(*signals["v(ref)"], half, "rising")
-    released_by = pins[pins <= release][-1]
-    compared_edge = reference[reference >= released_by][0]
-    first_periods = measure.periods(dco[(dco > feedback[0]) & (dco <= feedback[1])])
-    residual = feedback[0] - compared_edge - RATIO * float(first_periods.mean())
+    step = None
+    if armed:
+        selected = edges(signals, "v(select)", vdd)
+        later = reference[reference > selected[0]] if selected.size else reference[:0]
+        if later.size:
+            step = float(later[0])
+            figures["step_cycles"] = float((step - release) / REFERENCE_PERIOD)
+        figures["stepped"] = int(step is not None)
+        is_locked = is_locked and step is not None
 
-    # lock interval: last JITTER_CYCLES reference cycles
+    # settling on the phase error averaged over the limit cycle seen in lock before the step
+    before = times < step if step is not None else np.ones(times.size, dtype=bool)
+    span = None
+    if flag_rises.size:
+        try:
+            span = measure.limit_cycle_span(errors[before & (times > flag_rises[0])])
+            figures["limit_cycle_cycles"] = span
+        except measure.MeasureError:
+            pass
+    if span is not None and np.count_nonzero(before) > span:
+        figures["mean_peak_b_ps"] = mean_peak(times[before], errors[before], span, release) * 1e12
+        settle = measure.settling_time(times[before], errors[before], SETTLE_WINDOW, span, start=release)
+        figures["settled_b"] = int(settle is not None)
+        if settle is not None:
+            figures["settle_b_ns"] = settle * 1e9
+    if span is not None and step is not None and np.count_nonzero(times >= step) > span:
+        figures["mean_peak_a_ps"] = mean_peak(times, errors, span, step) * 1e12
+        settle = measure.settling_time(times, errors, SETTLE_WINDOW, span, start=step)
+        figures["settled_a"] = int(settle is not None)
+        if settle is not None:
+            figures["settle_a_ns"] = settle * 1e9
+
+    residual = restart_residual(signals, vdd, compared, release, feedback)
+    last = errors[-HOLD_CYCLES:]
+    codes = code_at(signals, FINE_NAMES, vdd, times[-HOLD_CYCLES:])
+    figures |= {
+        "locked": int(is_locked),
+        "phase_error_last_ps": float(errors[-1] * 1e12),
+        "phase_error_pp_lock_ps": float((last.max() - last.min()) * 1e12),
+        "fine_min": int(codes.min()),
+        "fine_max": int(codes.max()),
+        "band": int(code_at(signals, BAND_NAMES, vdd, times[-1])[0]),
+    }
+    if residual is not None:
+        figures["restart_residual_ps"] = residual * 1e12
+    return figures
+
+
+def lock_check_figures(signals, vdd, compared, band, fine):
+    """Run C: period jitter and power in lock, the count, and the sign of the correction."""
+    release = release_time(signals, vdd)
+    check_preset(signals, vdd, release, band, fine)
+    reference = edges(signals, f"v({compared})", vdd)
+    feedback = edges(signals, "v(xpll.fb)", vdd)
+    feedback = feedback[feedback > release]
+    dco = edges(signals, "v(xpll.dco_out)", vdd)
+    if feedback.size < 3 or dco.size < 3:
+        raise BenchError(f"run C has {feedback.size} feedback edges after the release")
+    times, errors = measure.phase_errors(reference, feedback)
+
+    # lock interval: the last JITTER_CYCLES reference cycles
     stop = reference[-1]
     start = stop - JITTER_CYCLES * REFERENCE_PERIOD
     jitter = measure.period_jitter(dco, start, stop)
-    time_axis, current = signals["i(vdd)"]
-    inside = (time_axis >= start) & (time_axis <= stop)
-    supply = -float(sum((current[inside][1:] + current[inside][:-1]) / 2 * (time_axis[inside][1:] - time_axis[inside][:-1])) / (stop - start))
+    power = -measure.mean_value(*signals["i(vdd)"], start, stop) * vdd
 
-    fine_time, fine_code = code_value(signals, FINE_NAMES, vdd)
-    _, band_code = code_value(signals, BAND_NAMES, vdd)
-    last = fine_time >= start
+    # count of the first gate window after the release
+    closed = edges(signals, "v(xpll.count_gate)", vdd, "falling")
+    closed = closed[closed > release]
+    if closed.size == 0:
+        raise BenchError("run C ended before the counter's gate closed")
+    count = int(code_at(signals, COUNT_NAMES, vdd, closed[0] + REFERENCE_PERIOD / 2)[0])
+
+    # the retimed sign at the next reference edge against the measured phase error
+    late = code_at(signals, ["late_n"], vdd, times + 0.75 * REFERENCE_PERIOD) == 1
+    clear = np.abs(errors) > SIGN_DEAD_ZONE
+    wrong = int(np.count_nonzero(late[clear] != (errors[clear] > 0)))
+
+    # dco period against fine code over the tracking cycles: it must shorten as the code rises
+    periods = measure.periods(dco)
+    middles = (dco[1:] + dco[:-1]) / 2
+    tracked = middles > release + 2 * REFERENCE_PERIOD
+    codes = code_at(signals, FINE_NAMES, vdd, middles[tracked] - 2e-9)
+    if tracked.sum() < 2 or np.ptp(codes) == 0:
+        raise BenchError("the fine code did not move in run C, so the sign of the correction is undecided")
+    slope = np.polyfit(codes, periods[tracked], 1)[0]
+    right = wrong == 0 and slope < 0 and int(np.count_nonzero(clear)) > 0
     return {
-        "locked": int(is_locked),
-        "settled": int(settle is not None),
-        "phase_error_last_ps": float(errors[-1] * 1e12),
-        "phase_error_pp_lock_ps": float((errors[-HOLD_CYCLES:].max() - errors[-HOLD_CYCLES:].min()) * 1e12),
         "period_jitter_pp_ps": jitter * 1e12,
-        "power_mw": supply * vdd * 1e3,
-        "restart_residual_ps": residual * 1e12,
-        "fine_min": int(fine_code[last].min()),
-        "fine_max": int(fine_code[last].max()),
-        "band": int(band_code[-1]),
-    } | ({} if settle is None else {"settle_ns": settle * 1e9})
+        "power_mw": power * 1e3,
+        "count": count,
+        "count_ok": int(abs(count - 8 * RATIO) <= COUNT_TOLERANCE),
+        "sign_errors": wrong,
+        "signs_judged": int(np.count_nonzero(clear)),
+        "period_per_lsb_fs": float(slope * 1e15),
+        "correction_ok": int(right),
+        "phase_error_pp_ps": float((errors.max() - errors.min()) * 1e12),
+    }
 
 
-def plot(path, vdd, compared, figure):
-    """Phase error and fine code of one run, for the datasheet."""
+def plot(signals, vdd, run, figure, label, span=LIMIT_CYCLE_SPAN, step=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    signals = measure.read_wrdata(path, probes(compared))
-    reference = measure.crossings(*signals[f"v({compared})"], vdd / 2, "rising")
-    feedback = measure.crossings(*signals["v(xpll.fb)"], vdd / 2, "rising")
-    release = measure.crossings(*signals["v(xpll.run_local)"], vdd / 2, "rising")[-1]
+    release = release_time(signals, vdd)
+    reference = edges(signals, f"v({run.compared})", vdd)
+    feedback = edges(signals, "v(xpll.fb)", vdd)
     times, errors = measure.phase_errors(reference, feedback[feedback > release])
-    fine_time, fine_code = code_value(signals, FINE_NAMES, vdd)
+    codes = code_at(signals, FINE_NAMES, vdd, times)
     flag_time, flag = signals["v(lock)"]
+    shown = flag_time >= release - REFERENCE_PERIOD
 
     axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))[1]
-    axes[0].plot(times * 1e6, errors * 1e12, ".-")
+    axes[0].plot(times * 1e6, errors * 1e12, ".-", markersize=3)
+    if len(times) > span:
+        mean_times, means = measure.averaged(times, errors, span)
+        axes[0].plot(mean_times * 1e6, means * 1e12, label=f"mean over {span} cycles")
+        axes[0].legend(loc="lower right", fontsize=7)
+    if step is not None:
+        for axis in axes:
+            axis.axvline(step * 1e6, color="grey", linewidth=0.8)
     axes[0].set_ylabel("phase error (ps)")
-    axes[1].plot(fine_time * 1e6, fine_code, label="fine code")
-    axes[1].plot(flag_time * 1e6, 128 + 8 * (flag > vdd / 2), label="lock flag")
+    axes[1].step(times * 1e6, codes, where="post", label="fine code")
+    axes[1].plot(flag_time[shown] * 1e6, codes.min() - 4 + 3 * (flag[shown] > vdd / 2), label="lock flag")
     axes[1].set_ylabel("fine code")
     axes[1].set_xlabel("time (us)")
-    axes[1].legend(loc="lower right")
-    axes[1].set_xlim((release - REFERENCE_PERIOD) * 1e6, flag_time[-1] * 1e6)
-    shown = fine_time >= release
-    axes[1].set_ylim(fine_code[shown].min() - 12, fine_code[shown].max() + 12)
-    axes[0].set_title("closed loop, transistors, tt, N 16, 500 ps phase step (generated by benches/loop.py)", fontsize=8)
+    axes[1].legend(loc="upper right", fontsize=7)
+    axes[0].set_title(f"{label} (generated by benches/loop.py)", fontsize=8)
     plt.tight_layout()
     plt.savefig(figure, dpi=90)
 
 
+# runs
+
+def start(run, header, vdd):
+    spiceinit(run.folder)
+    (run.folder / "loop.cir").write_text(deck(run, header, vdd))
+    log = open(run.folder / "loop.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "loop.cir"], stdout=log, stderr=subprocess.STDOUT, cwd=run.folder)
+    return process, log
+
+
+def finish(run, process, log):
+    """Waits for one ngspice run and keeps its own CPU time."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.close()
+    run.figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed in {run.name}, see {run.folder / 'loop.log'}")
+    signals = measure.read_wrdata(run.folder / "loop.txt")
+    run.figures["points"] = int(next(iter(signals.values()))[0].size)
+    return signals
+
+
+def report(prefix, figures):
+    for name, value in figures.items():
+        text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
+        print(f"{prefix}{name} = {text}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="blocks to take from benches/behavioural, or all")
+    parser.add_argument("--behavioural", default="", help="blocks from benches/behavioural in every run, or all")
+    parser.add_argument("--substitute", action="store_true",
+                        help="settling run on the behavioural DCO, divider and counter fitted at the corner")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off tool")
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--plot", default=None, help="figure of the run, written as PNG")
+    parser.add_argument("--part-cycles", type=int, default=PART_CYCLES, help="reference cycles of runs B and A")
+    parser.add_argument("--plot", default=None, help="figure of the settling run, written as PNG")
+    parser.add_argument("--runs", default="settling,c", help="runs to make while developing: settling, c or both")
     args = parser.parse_args()
     blocks = BLOCKS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         raise BenchError(f"unknown blocks {sorted(unknown)}")
 
-    inside_signoff = "SIGNOFF_DIR" in os.environ
-    if inside_signoff:
-        workdir = Path(setting("SIGNOFF_DIR"))
-        header = Path(setting("SIGNOFF_HEADER"))
-        netlist = Path(setting("SIGNOFF_NETLIST"))
+    runs = set(args.runs.split(","))
+    if not runs or runs - {"settling", "c"}:
+        raise BenchError(f"unknown runs {args.runs}")
+    top = ROOT / "spice" / "dufsarclock.spice"
+    if "SIGNOFF_DIR" in os.environ:
+        workdir = Path(setting("SIGNOFF_DIR")).resolve()
+        header = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
         vdd = float(setting("SIGNOFF_VDD"))
-        if blocks:
-            raise BenchError("behavioural blocks are never used under the sign-off tool")
+        corner = setting("SIGNOFF_CORNER")
+        if blocks or runs != {"settling", "c"}:
+            raise BenchError("the sign-off tool runs every run on the blocks it names")
     else:
-        workdir = Path(args.workdir or ROOT / "build" / "loop" / (args.behavioural.replace(",", "_") or "transistors"))
+        corner = args.corner
+        workdir = Path(args.workdir or ROOT / "build" / "loop" / f"{corner}-{args.behavioural or 'transistors'}").resolve()
         workdir.mkdir(parents=True, exist_ok=True)
-        header, vdd = standalone_header(args.corner, workdir)
-        netlist = behavioural_netlist(blocks, workdir)
+        header, vdd = standalone_header(corner, workdir)
+        netlist = cell_netlist(blocks, workdir / "cells.spice")
+        top = workdir / "dufsarclock.spice"
+        top.write_text((ROOT / "spice" / "dufsarclock.spice").read_text())
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run make cosim")
 
-    started = time.time()
+    # preset codes
+    usage = os.times()
+    law = None
     if "dco" in blocks:
         band, fine = choose_codes(behavioural_frequency)
     else:
-        band, fine = transistor_codes(header, netlist, workdir, vdd)
-    print(f"preset band {band} fine {fine}", file=sys.stderr)
+        band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
+        if args.substitute:
+            law = fitted_law(band, measured)
+            band, fine = choose_codes(lambda b, f: behavioural_frequency(b, f, law))
+    dco_minutes = (os.times().children_user + os.times().children_system
+                   - usage.children_user - usage.children_system) / 60
 
-    bus_file(register_writes(band, fine), workdir / "bus.txt")
-    stop_cycle = STEP_CYCLE + SETTLE_CYCLES
-    edges = reference_edges(stop_cycle + 1)
-    stop = stop_cycle * REFERENCE_PERIOD + PHASE_STEP + REFERENCE_PERIOD / 4
-    step = 1 / TARGET_HZ / 50
+    # run B, then A at the first late-to-early turn after lock; run C in lock
+    settling_blocks = tuple(sorted(set(blocks) | set(SUBSTITUTE))) if args.substitute else blocks
+    on = "behavioural " + ", ".join(settling_blocks) if settling_blocks else "transistors"
+    short = "behavioural DCO and dividers" if args.substitute else ("behavioural" if blocks else "transistors")
+    settling_netlist = netlist
+    if args.substitute:
+        settling_netlist = cell_netlist(settling_blocks, workdir / "settling_cells.spice", netlist, law)
+    parts = args.part_cycles
+    settle_fine = fine + FREQUENCY_STEP_LSB
+    writes_settling = register_writes(band, settle_fine)
+    writes_lock = register_writes(band, fine)
     compared = "ref" if "detector" in blocks else "xpll.xdetector.replica_out"
-    (workdir / "loop.cir").write_text(deck(header, netlist, workdir, vdd, edges, stop, step, probes(compared)))
-    with open(workdir / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(workdir / "loop.cir")], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=workdir)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed, see {workdir / 'loop.log'}")
-    figures = analyse(workdir / "loop.txt", vdd, compared)
-    if args.plot:
-        plot(workdir / "loop.txt", vdd, compared, args.plot)
-    figures["preset_band"] = band
-    figures["preset_fine"] = fine
-    figures["cpu_minutes"] = (time.time() - started) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    settling = Run("runs B and A", workdir / "settling", settling_netlist, band, settle_fine, writes_settling,
+                   STEPS_SETTLING, release_edge(writes_settling) + 2 * parts + TURN_CYCLES,
+                   release_edge(writes_settling) + parts, compared, top)
+    check = Run("run C", workdir / "run_c", netlist, band, fine, writes_lock, STEPS_JITTER,
+                release_edge(writes_lock) + RUN_C_CYCLES, None, compared, top)
+    chosen = [run for run, key in ((settling, "settling"), (check, "c")) if key in runs]
+    started = [(run, *start(run, header, vdd)) for run in chosen]
+    signals = {run.name: finish(run, process, log) for run, process, log in started}
+
+    if "settling" in runs:
+        settling.figures |= settling_figures(signals[settling.name], vdd, compared, band, settle_fine, armed=True)
+    if "c" in runs:
+        check.figures |= lock_check_figures(signals[check.name], vdd, compared, band, fine)
+    if args.plot and "settling" in runs:
+        step = None
+        if "step_cycles" in settling.figures:
+            step = release_time(signals[settling.name], vdd) + settling.figures["step_cycles"] * REFERENCE_PERIOD
+        plot(signals[settling.name], vdd, settling, args.plot,
+             f"runs B and A, {short}, {corner}, N {RATIO}, {FREQUENCY_STEP_LSB} LSBs off, then a 500 ps step",
+             settling.figures.get("limit_cycle_cycles", LIMIT_CYCLE_SPAN), step)
+
+    print(f"# settling run (B then A): {on}; run C: "
+          + ("behavioural " + ", ".join(blocks) if blocks else "transistors, output buffer included"))
+    figures = {"preset_band": band, "preset_fine": fine, "cpu_minutes_dco": round(dco_minutes, 3),
+               "cpu_minutes": dco_minutes + sum(run.figures["cpu_minutes"] for run in chosen)}
+    if runs == {"settling", "c"}:
+        locked = settling.figures["locked"] and check.figures["count_ok"] and check.figures["correction_ok"]
+        figures |= {"locked": int(locked), "period_jitter_pp_ps": check.figures["period_jitter_pp_ps"],
+                    "power_mw": check.figures["power_mw"]}
+    report("", figures)
+    report("b_a_", settling.figures)
+    report("c_", check.figures)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,178 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import loop  # noqa: E402
+import loop_waveforms as waves  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+COMPARED = "xpll.xdetector.replica_out"
+NS = 1e-9
+
+
+# runs B and A
+
+def test_settling_figures_known_answers():
+    signals, errors, release, step = waves.settling_run()
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    assert figures["locked"] == 1
+    assert figures["stepped"] == 1
+    assert figures["limit_cycle_cycles"] == 18
+    assert figures["step_cycles"] == pytest.approx((step - release) / waves.PERIOD)
+    # run B reaches 200 ps 40 cycles after cycle 10, run A 18 cycles after its step
+    assert figures["settle_b_ns"] == pytest.approx((50 * waves.PERIOD + waves.REPLICA - release) / NS, abs=0.5)
+    assert figures["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
+    # the first whole average after each start is centred 8.5 cycles on
+    assert figures["mean_peak_a_ps"] == pytest.approx(500 * (1 - 8.5 / 30), abs=1)
+    assert figures["mean_peak_b_ps"] == pytest.approx(1000 * (1 - 8.5 / 50), abs=1)
+    assert figures["lock_flag_cycles"] == pytest.approx((62 * waves.PERIOD + 0.4e-9 - release) / waves.PERIOD)
+    assert figures["restart_residual_ps"] == pytest.approx(errors[0] * 1e12, abs=0.01)
+    assert figures["phase_error_pp_lock_ps"] == pytest.approx(np.ptp(errors[-16:]) * 1e12)
+    assert (figures["fine_min"], figures["fine_max"], figures["band"]) == (132, 132, 5)
+
+
+def test_settling_figures_without_a_step():
+    signals, *_ = waves.settling_run(stepped=False)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    assert figures["stepped"] == 0
+    assert figures["locked"] == 0
+    assert "settle_a_ns" not in figures
+    assert figures["settled_b"] == 1
+
+
+def test_settling_figures_flag_down_at_the_end():
+    signals, *_ = waves.settling_run(flag_drop=150)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    assert figures["locked"] == 0
+    assert figures["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
+
+
+@pytest.mark.parametrize("band, fine", [(16, 128), (5, 135), (4, 136)])
+def test_codes_at_release_must_be_the_preset(band, fine):
+    signals, *_ = waves.settling_run()
+    with pytest.raises(loop.BenchError, match="not the preset"):
+        loop.settling_figures(signals, waves.VDD, COMPARED, band, fine, armed=True)
+
+
+def test_a_loop_that_dies_gives_locked_zero():
+    signals, *_ = waves.settling_run()
+    time, value = signals["v(xpll.fb)"]
+    keep = time < 15 * waves.PERIOD
+    signals["v(xpll.fb)"] = (time[keep], value[keep])
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    assert figures["locked"] == 0
+    assert figures["feedback_edges"] < loop.HOLD_CYCLES
+
+
+def test_never_released_fails():
+    signals, *_ = waves.settling_run()
+    signals["v(xpll.run_local)"] = waves.levels([], 3e-6)
+    with pytest.raises(loop.BenchError, match="never released"):
+        loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+
+
+# run C
+
+def window_jitter(edges, codes, compared):
+    stop = compared[-1]
+    start = stop - loop.JITTER_CYCLES * waves.PERIOD
+    inside = edges[(edges >= start) & (edges <= stop)]
+    return np.ptp(np.diff(inside))
+
+
+def test_lock_check_known_answers():
+    signals, edges, codes, compared = waves.lock_run()
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["count"] == 128
+    assert figures["count_ok"] == 1
+    assert figures["sign_errors"] == 0
+    assert figures["signs_judged"] == 14
+    assert figures["correction_ok"] == 1
+    # 0.15% of 1250 ps a code step
+    assert figures["period_per_lsb_fs"] == pytest.approx(-1875, rel=0.05)
+    assert figures["period_jitter_pp_ps"] == pytest.approx(window_jitter(edges, codes, compared) * 1e12)
+    assert figures["period_jitter_pp_ps"] == pytest.approx(4 * 1.875, rel=0.01)
+    assert figures["power_mw"] == pytest.approx(1.5 * 1.8)
+
+
+def test_lock_check_dco_of_the_wrong_sense():
+    signals, *_ = waves.lock_run(sign=-1.0)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["period_per_lsb_fs"] > 0
+    assert figures["correction_ok"] == 0
+
+
+def test_lock_check_swapped_sign():
+    signals, *_ = waves.lock_run(swapped=True)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["sign_errors"] == 14
+    assert figures["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("count, ok", [(127, 1), (129, 1), (130, 0), (64, 0), (256, 0)])
+def test_lock_check_count(count, ok):
+    signals, *_ = waves.lock_run(count=count)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["count"] == count
+    assert figures["count_ok"] == ok
+
+
+def test_lock_check_power_sign():
+    signals, *_ = waves.lock_run(current=-3e-3)
+    assert loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["power_mw"] == pytest.approx(5.4)
+
+
+def test_lock_check_undecided_without_code_movement():
+    signals, *_ = waves.lock_run()
+    still = waves.code_pins("fine_n", 8, [(8 * waves.PERIOD, 136)], 1e-6)
+    signals |= still
+    with pytest.raises(loop.BenchError, match="undecided"):
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+
+
+def test_lock_check_missing_probe():
+    signals, *_ = waves.lock_run()
+    del signals["v(xpll.count_gate)"]
+    with pytest.raises(KeyError):
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+
+
+def test_garbled_run_file_fails():
+    with pytest.raises(MeasureError):
+        loop.measure.read_wrdata(ROOT / "tests" / "cases" / "loop_garbled.txt")
+
+
+# stimulus
+
+def test_bus_levels_carry_each_write():
+    writes = loop.register_writes(5, 144)
+    lines = loop.bus_sources(writes, 1.8)
+    assert len(lines) == 21
+    first = (loop.FIRST_WRITE_EDGE - 0.5) * loop.FAST_PERIOD
+    assert lines[0].startswith(f"vbus_write bus_write 0 pwl(0.000000e+00 0 {first:.6e} 0")
+    # override data 0x0590: bit 8 high in the first slot only, bit 7 high in both
+    data8 = next(line for line in lines if line.startswith("vbus_data8 "))
+    data7 = next(line for line in lines if line.startswith("vbus_data7 "))
+    assert data8.count(" 1.8") == 2
+    assert data7.count(" 1.8") == 2 and f"{first + loop.FAST_PERIOD:.6e} 1.8" not in data7
+
+
+def test_writes_come_three_cycles_after_reset(monkeypatch):
+    monkeypatch.setattr(loop, "FIRST_WRITE_EDGE", 4)
+    with pytest.raises(loop.BenchError):
+        loop.bus_sources(loop.register_writes(5, 144), 1.8)
+
+
+def test_fitted_law_reproduces_its_points():
+    law = (1.5e9, 0.08, 0.0013)
+    measured = {(b, f): loop.behavioural_frequency(b, f, law) for b in (6, 7) for f in (112, 128, 144)}
+    fast, step, lsb = loop.fitted_law(6, measured)
+    assert (fast, step, lsb) == pytest.approx(law, rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.fitted_law(6, {k: v for k, v in measured.items() if k[0] == 6})
