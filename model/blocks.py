@@ -653,15 +653,19 @@ def phase_steps(times, offsets, kicks, guard):
 def isf_points(reference, kicked, kicks, charge, guard_cycles=KICK_GUARD):
     """(phase in cycles after the kicked run's last edge, rad per coulomb) of each kick.
 
-    Edges are matched by count, so both runs must hold the same number. A kick that makes
-    the edges come earlier advances the phase, so its sensitivity is positive.
+    reference holds the unkicked edges over the kicks, and each is matched with the
+    nearest kicked edge. A kick that makes the edges come earlier advances the phase, so
+    its sensitivity is positive.
     """
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
-    if reference.size != kicked.size or reference.size < 3:
-        raise BlockError(f"{kicked.size} kicked edges against {reference.size} unkicked ones")
+    if reference.size < 3 or kicked.size < 2:
+        raise BlockError("too few edges for the impulse sensitivity")
     period = float(np.median(np.diff(reference)))
-    offsets = kicked - reference
+    index = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
+    nearest = np.where(np.abs(kicked[index] - reference) < np.abs(kicked[index - 1] - reference),
+                       kicked[index], kicked[index - 1])
+    offsets = nearest - reference
     if np.abs(offsets).max() > period / 4:
         raise BlockError("the kicked run moved by more than a quarter cycle, edges no longer match")
     steps = phase_steps(reference, offsets, kicks, guard_cycles * period)
@@ -871,7 +875,7 @@ def phase_noise(runner, header, netlist, found, vdd, temp_c, records):
 
     # carrier and bias points from the unkicked cycles
     base = plan["base"]
-    carrier = window_frequency(time, reference, level, base[0], base[1], cycles=BASE_CYCLES - 1)
+    carrier = window_frequency(time, reference, level, base[0], base[1], cycles=BASE_CYCLES - 2)
     edges = rising_edges(time, reference, level)
     start = edges[(edges >= base[0]) & (edges <= base[1])][-2]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
@@ -881,7 +885,6 @@ def phase_noise(runner, header, netlist, found, vdd, temp_c, records):
     # impulse sensitivity of each ring node
     span = (base[0], plan["kicked_stop"])
     kicked_edges = rising_edges(kicked_run[0], kicked_run[1][probes[0]], level)
-    kicked_edges = kicked_edges[(kicked_edges >= span[0]) & (kicked_edges < span[1])]
     unkicked_edges = edges[(edges >= span[0]) & (edges < span[1])]
     every = sorted(kick for node in RING_NODES for kick in plan["kicks"][node])
     _, points = isf_points(unkicked_edges, kicked_edges, every, KICK_CHARGE)
@@ -893,7 +896,7 @@ def phase_noise(runner, header, netlist, found, vdd, temp_c, records):
     nets = {net: columns[f"v(xdut.{net})"] for net in STARVING_NETS}
     second = plan["second_base"]
     means = window_means(time, nets, second[0], second[1])
-    base_point = (window_frequency(time, reference, level, second[0], second[1], cycles=BASE_CYCLES - 1),
+    base_point = (window_frequency(time, reference, level, second[0], second[1], cycles=BASE_CYCLES - 2),
                   means[STARVING_NETS[0]], means[STARVING_NETS[1]])
     windows = []
     for _, settle, stop in plan["injections"]:
@@ -1070,6 +1073,36 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
     return parameters
 
 
+def table_figures(records, temp_c):
+    """Span, band steps, fine LSB and temperature coefficient at fine 128, from the table."""
+    at = {(record["band"], record["fine"], record["temp_c"]): record["hz"] for record in records}
+    temperatures = sorted({record["temp_c"] for record in records})
+    try:
+        fine128 = np.array([at[(band, TABLE_FINE, temp_c)] for band in range(BANDS)])
+        spans = [(at[(BANDS - 1, 0, temperature)], at[(0, FINES - 1, temperature)]) for temperature in temperatures]
+        steps = fine128[:-1] / fine128[1:] - 1
+        lsb = [(at[(band, 192, temp_c)] - at[(band, 64, temp_c)]) / 128 / at[(band, TABLE_FINE, temp_c)]
+               for band in FINE_LAW_BANDS]
+        low, high = temperatures[0], temperatures[-1]
+        drift = [(at[(band, TABLE_FINE, high)] - at[(band, TABLE_FINE, low)]) / (high - low)
+                 / at[(band, TABLE_FINE, temp_c)] for band in range(BANDS)]
+    except KeyError as error:
+        raise BlockError(f"table has no record for {error}") from None
+    return {
+        "lowest_hz": min(low for low, _ in spans),
+        "highest_hz": max(high for _, high in spans),
+        "band_step": (float(steps.min()), float(steps.max())),
+        "fine_lsb": (min(lsb), max(lsb)),
+        "per_degree": (min(drift), max(drift)),
+    }
+
+
+def noise_at(phase_noise, offset_hz=1e6):
+    """S_phi of each source at offset_hz, in rad^2/Hz."""
+    return {name: source["white"] / offset_hz ** 2 + source["flicker"] / offset_hz ** 3
+            for name, source in phase_noise["sources"].items()}
+
+
 def main(argv=None):
     import argparse
     import json
@@ -1085,6 +1118,16 @@ def main(argv=None):
     parameters = measure(header, netlist, workdir, vdd, temp_c, args.corner, jobs=args.jobs)
     text = json.dumps(parameters, indent=1) + "\n"
     Path(args.output or workdir / "parameters.json").write_text(text)
+    figures = table_figures(parameters["dco"], temp_c)
+    print(f"dco table, {args.corner} (schematic): {figures['lowest_hz'] / 1e6:.1f} to "
+          f"{figures['highest_hz'] / 1e6:.1f} MHz, band steps {figures['band_step'][0]:.2%} to "
+          f"{figures['band_step'][1]:.2%}, fine lsb {figures['fine_lsb'][0]:.3%} to {figures['fine_lsb'][1]:.3%}, "
+          f"{figures['per_degree'][0]:.3%} to {figures['per_degree'][1]:.3%} a degree at fine 128")
+    noise = parameters["phase_noise"]
+    for name, density in noise_at(noise).items():
+        print(f"phase noise at 1 MHz, {name}: {density:.3g} rad^2/Hz ({10 * math.log10(density / 2):.1f} dBc/Hz) "
+              f"at {noise['carrier_hz'] / 1e6:.1f} MHz, estimate from .noise and the ISF")
+    print(f"cpu seconds {parameters['cpu_seconds']:.0f}")
     return 0
 
 

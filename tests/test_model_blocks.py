@@ -277,10 +277,19 @@ def test_isf_of_a_known_sinusoid():
 
 def test_isf_points_refuse_unmatched_edges():
     reference = np.arange(20) * NS
-    with pytest.raises(BlockError):
-        blocks.isf_points(reference, reference[1:], [5.5 * NS], 1e-15)
     with pytest.raises(BlockError, match="quarter"):
         blocks.isf_points(reference, reference + 0.3 * NS, [5.5 * NS], 1e-15)
+    with pytest.raises(BlockError):
+        blocks.isf_points(reference, reference[:1], [5.5 * NS], 1e-15)
+
+
+def test_isf_points_match_edges_across_the_span_ends():
+    reference = np.arange(1, 20) * NS
+    kicked = np.arange(0, 21) * NS
+    kicked[kicked > 5.5 * NS] += 2 * PS
+    _, points = blocks.isf_points(reference, kicked, [5.5 * NS], 1e-15)
+    assert points[0][0] == pytest.approx(0.5)
+    assert points[0][1] == pytest.approx(-2 * math.pi * 2e-3 / 1e-15)
 
 
 def test_periodic_interpolation_wraps():
@@ -397,3 +406,29 @@ def test_measure_refuses_a_netlist_without_the_blocks(tmp_path):
     netlist.write_text((ROOT / "spice" / "bias.spice").read_text())
     with pytest.raises(BlockError):
         blocks.measure(tmp_path / "header.spice", netlist, tmp_path / "run", 1.8, 27.0, "tt")
+
+
+# figures
+
+def test_table_figures():
+    records = []
+    for temperature, scale in ((-40.0, 1.1), (27.0, 1.0), (125.0, 0.89)):
+        for band in range(32):
+            for fine in ((0, 64, 128, 192, 255) if band in (0, 16, 31) else (128,)):
+                hz = scale * 1e9 / (1 + 0.05 * band) * (1 + 0.001 * (fine - 128))
+                records.append({"band": band, "fine": fine, "temp_c": temperature, "hz": hz})
+    figures = blocks.table_figures(records, 27.0)
+    assert figures["lowest_hz"] == pytest.approx(0.89e9 / 2.55 * 0.872)
+    assert figures["highest_hz"] == pytest.approx(1.1e9 * 1.127)
+    assert figures["band_step"][0] == pytest.approx(0.05 / (1 + 0.05 * 30))
+    assert figures["band_step"][1] == pytest.approx(0.05)
+    assert figures["fine_lsb"] == pytest.approx((0.001, 0.001))
+    assert figures["per_degree"][0] == pytest.approx((0.89 - 1.1) / 165)
+    with pytest.raises(BlockError):
+        blocks.table_figures([r for r in records if (r["band"], r["temp_c"]) != (5, 125.0)], 27.0)
+
+
+def test_noise_at():
+    noise = {"sources": {"white": {"white": 1e3, "flicker": 0.0}, "flicker": {"white": 0.0, "flicker": 1e9}}}
+    assert blocks.noise_at(noise) == pytest.approx({"white": 1e-9, "flicker": 1e-9})
+    assert blocks.noise_at(noise, 1e5)["flicker"] == pytest.approx(1e-6)
