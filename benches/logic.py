@@ -29,7 +29,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(folder, cases, parameters):
+def run(folder, cases, parameters, ramp):
     from cocotb_tools.runner import get_runner
 
     folder.mkdir(parents=True, exist_ok=True)
@@ -46,6 +46,8 @@ def run(folder, cases, parameters):
     environment = {"LOGIC_FIGURES": str(figures)}
     if parameters:
         environment["LOGIC_PARAMETERS"] = str(Path(parameters).resolve())
+    if ramp:
+        environment["LOGIC_RAMP_C_PER_MS"] = str(ramp)
     runner.test(test_module="logic_cases", hdl_toplevel=TOP, test_dir=folder, build_dir=folder / "sim",
                 testcase=list(cases), seed=1, extra_env=environment, results_xml=str(results),
                 log_file=folder / "test.log")
@@ -57,13 +59,14 @@ def main():
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR or build/logic)")
     parser.add_argument("--parameters", help="model parameter dictionary (JSON) in place of the design defaults")
     parser.add_argument("--case", action="append", choices=EXPECTED, help="run only these cases")
+    parser.add_argument("--ramp", type=float, help="temperature ramp in C/ms (default 200)")
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     cases = args.case or EXPECTED
     start = time.monotonic()
     try:
-        results, figures = run(folder, cases, args.parameters)
+        results, figures = run(folder, cases, args.parameters, args.ramp)
         missing = [name for name in cases if name not in results]
         if missing:
             raise BenchError(f"cases that did not run: {', '.join(missing)}")

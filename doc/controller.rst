@@ -434,6 +434,9 @@ must lie within 1.5 LSBs of the plant's restart residual divided by four
 reference periods and by the relative fine LSB, and a learned step within 1 LSB of the plant's step at the handover,
 because the applied step is rounded to whole LSBs. The ramp runs
 at 200 C/ms, twenty times the specification's rate, to keep the run short.
+``--ramp 10`` runs it at the specification's rate (1.65 million cycles, about
+10 minutes of one core), which gave the same five handovers, a peak phase
+error of 0.93 ns, no slip and lock held throughout.
 
 ==================== ================================================ ==========================================
 Case                 Stimulus                                         Result

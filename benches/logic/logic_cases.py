@@ -24,8 +24,8 @@ WINDOW_CYCLES = 128
 LOCKED_PHASE_S = 1e-9
 FREQUENCY_LIMIT = 1e-3
 
-# twenty times the specification's 10 C/ms, to keep the run short
-RAMP_C_PER_CYCLE = 200.0 * 1e3 / REFERENCE_HZ
+# twenty times the specification's 10 C/ms by default, to keep the run short
+RAMP_C_PER_CYCLE = float(os.environ.get("LOGIC_RAMP_C_PER_MS", "200")) * 1e3 / REFERENCE_HZ
 
 # the applied step is rounded to whole lsbs, so the learned one is held to one lsb
 STEP_LIMIT_LSB = 1.0
