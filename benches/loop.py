@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -119,6 +121,9 @@ def spiceinit(folder):
     if signoff_dir and (Path(signoff_dir) / ".spiceinit").exists():
         lines = (Path(signoff_dir) / ".spiceinit").read_text().splitlines()
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+CORNER_TEMPERATURES = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
 
 def standalone_header(corner, workdir):
@@ -611,6 +616,107 @@ def plot(signals, vdd, run, figure, label, span=LIMIT_CYCLE_SPAN, step=None):
     plt.savefig(figure, dpi=90)
 
 
+# the model on the same stimulus
+
+def model_run(parameters, temp_c, writes, arm_edge, stop_edge):
+    """The loop model driven edge for edge as the settling run, its phase step made by the same rule."""
+    from model.loop import Loop
+
+    loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True)
+    step_edge = None
+    for k in range(stop_edge + 1):
+        if k == math.floor(RESET_RELEASE) + 1:
+            loop.set(rst_n=1)
+        if 0 <= k - FIRST_WRITE_EDGE < len(writes):
+            loop.write(*writes[k - FIRST_WRITE_EDGE])
+        if k == enable_edge(writes):
+            loop.set(enable=1)
+
+        # the bench's flops see the lock flag and sign of edge k - 1 and the sign of edge k
+        turned = loop.signs and loop.signs[-1] > 0 and not loop.bb_late
+        if step_edge is None and k >= arm_edge and loop.locks and loop.locks[-1] and turned:
+            step_edge = k + 1
+            loop.step_reference(PHASE_STEP, step_edge)
+        loop.step()
+    return loop, step_edge
+
+
+def model_figures(loop, step_edge, writes):
+    """Settling of the model's runs B and A, measured as the bench measures the transistors."""
+    release = release_edge(writes)
+    edges = np.array(sorted(k for k in loop.phase_error if k > release))
+    errors = np.array([loop.phase_error[k] for k in edges])
+    times = edges * REFERENCE_PERIOD + errors
+    figures = {"locked": int(bool(loop.lock))}
+    if loop.first_lock is None:
+        return figures
+    figures["lock_flag_cycles"] = loop.first_lock - release
+    step = None if step_edge is None else step_edge * REFERENCE_PERIOD + PHASE_STEP
+    figures["stepped"] = int(step is not None)
+    if step is not None:
+        figures["step_cycles"] = step_edge - release
+    before = times < step if step is not None else np.ones(times.size, dtype=bool)
+    try:
+        span = measure.limit_cycle_span(errors[before & (edges > loop.first_lock)])
+    except measure.MeasureError:
+        return figures
+    figures["limit_cycle_cycles"] = span
+    if np.count_nonzero(before) > span:
+        start = release * REFERENCE_PERIOD
+        figures["mean_peak_b_ps"] = mean_peak(times[before], errors[before], span, start) * 1e12
+        settle = measure.settling_time(times[before], errors[before], SETTLE_WINDOW, span, start=start)
+        figures["settled_b"] = int(settle is not None)
+        if settle is not None:
+            figures["settle_b_ns"] = settle * 1e9
+    if step is not None and np.count_nonzero(times >= step) > span:
+        figures["mean_peak_a_ps"] = mean_peak(times, errors, span, step) * 1e12
+        settle = measure.settling_time(times, errors, SETTLE_WINDOW, span, start=step)
+        figures["settled_a"] = int(settle is not None)
+        if settle is not None:
+            figures["settle_a_ns"] = settle * 1e9
+    return figures
+
+
+def agreement(transistors, model):
+    """Model against transistors on settling, in percent of the transistor figure.
+
+    A transistor figure of 0 (the average never left the window) gives no
+    percentage, and neither does a part that either side did not settle.
+    """
+    figures = {}
+    for part, name in (("a", "settle_error_phase_pct"), ("b", "settle_error_frequency_pct")):
+        measured = transistors.get(f"settle_{part}_ns")
+        modelled = model.get(f"settle_{part}_ns")
+        if measured is not None and modelled is not None and measured > 0:
+            figures[name] = 100 * abs(modelled - measured) / measured
+    return figures
+
+
+class Parameters(threading.Thread):
+    """The model's parameters at the corner, measured from the blocks beside the loop runs."""
+
+    def __init__(self, source, header, netlist, workdir, vdd, temp_c, corner):
+        super().__init__()
+        self.arguments = (source, header, netlist, workdir, vdd, temp_c, corner)
+        self.result = None
+        self.error = None
+        self.cpu_minutes = 0.0
+
+    def run(self):
+        source, header, netlist, workdir, vdd, temp_c, corner = self.arguments
+        try:
+            if source == "design":
+                from model.plant import design_parameters
+                self.result = design_parameters(corner, temp_c)
+            else:
+                from model import blocks
+                workdir.mkdir(parents=True, exist_ok=True)
+                spiceinit(workdir)
+                self.result = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1)
+        except Exception as error:  # noqa: BLE001  the loop figures stand without the model
+            self.error = error
+
+
 # runs
 
 def start(run, header, vdd):
@@ -650,6 +756,8 @@ def main():
     parser.add_argument("--part-cycles", type=int, default=PART_CYCLES, help="reference cycles of runs B and A")
     parser.add_argument("--plot", default=None, help="figure of the settling run, written as PNG")
     parser.add_argument("--runs", default="settling,c", help="runs to make while developing: settling, c or both")
+    parser.add_argument("--model", default="measured", choices=("measured", "design", "none"),
+                        help="parameters of the model compared with the settling run")
     args = parser.parse_args()
     blocks = BLOCKS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(BLOCKS)
@@ -666,10 +774,12 @@ def main():
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
         vdd = float(setting("SIGNOFF_VDD"))
         corner = setting("SIGNOFF_CORNER")
-        if blocks or runs != {"settling", "c"}:
+        temp_c = float(setting("SIGNOFF_TEMP"))
+        if blocks or runs != {"settling", "c"} or args.model != "measured":
             raise BenchError("the sign-off tool runs every run on the blocks it names")
     else:
         corner = args.corner
+        temp_c = CORNER_TEMPERATURES[corner]
         workdir = Path(args.workdir or ROOT / "build" / "loop" / f"{corner}-{args.behavioural or 'transistors'}").resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header, vdd = standalone_header(corner, workdir)
@@ -710,11 +820,28 @@ def main():
     check = Run("run C", workdir / "run_c", netlist, band, fine, writes_lock, STEPS_JITTER,
                 release_edge(writes_lock) + RUN_C_CYCLES, None, compared, top)
     chosen = [run for run, key in ((settling, "settling"), (check, "c")) if key in runs]
+    usage = os.times()
     started = [(run, *start(run, header, vdd)) for run in chosen]
+    parameters = None
+    if args.model != "none" and "settling" in runs:
+        parameters = Parameters(args.model, header, netlist, workdir / "model", vdd, temp_c, corner)
+        parameters.start()
     signals = {run.name: finish(run, process, log) for run, process, log in started}
 
+    model = {}
     if "settling" in runs:
         settling.figures |= settling_figures(signals[settling.name], vdd, compared, band, settle_fine, armed=True)
+    if parameters is not None:
+        parameters.join()
+        if parameters.error is not None:
+            print(f"loop bench: no model comparison, the model's parameters failed: {parameters.error}", file=sys.stderr)
+        else:
+            loop, step_edge = model_run(parameters.result, temp_c, writes_settling, settling.arm_edge, settling.stop_edge)
+            model = model_figures(loop, step_edge, writes_settling)
+            # the measurement's own children, less the loop runs reaped in the meantime
+            children = os.times().children_user + os.times().children_system - usage.children_user - usage.children_system
+            parameters.cpu_minutes = children / 60 - sum(run.figures["cpu_minutes"] for run in chosen)
+            model["cpu_minutes_parameters"] = parameters.cpu_minutes
     if "c" in runs:
         check.figures |= lock_check_figures(signals[check.name], vdd, compared, band, fine)
     if args.plot and "settling" in runs:
@@ -727,15 +854,19 @@ def main():
 
     print(f"# settling run (B then A): {on}; run C: "
           + ("behavioural " + ", ".join(blocks) if blocks else "transistors, output buffer included"))
-    figures = {"preset_band": band, "preset_fine": fine, "cpu_minutes_dco": round(dco_minutes, 3),
-               "cpu_minutes": dco_minutes + sum(run.figures["cpu_minutes"] for run in chosen)}
+    figures = {"settling_on_transistors": int(not settling_blocks), "run_c_on_transistors": int(not blocks),
+               "preset_band": band, "preset_fine": fine, "cpu_minutes_dco": round(dco_minutes, 3),
+               "cpu_minutes": dco_minutes + sum(run.figures["cpu_minutes"] for run in chosen)
+               + (parameters.cpu_minutes if parameters is not None else 0.0)}
     if runs == {"settling", "c"}:
         locked = settling.figures["locked"] and check.figures["count_ok"] and check.figures["correction_ok"]
         figures |= {"locked": int(locked), "period_jitter_pp_ps": check.figures["period_jitter_pp_ps"],
                     "power_mw": check.figures["power_mw"]}
+    figures |= agreement(settling.figures, model)
     report("", figures)
     report("b_a_", settling.figures)
     report("c_", check.figures)
+    report("model_", model)
 
 
 if __name__ == "__main__":

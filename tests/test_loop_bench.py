@@ -176,3 +176,34 @@ def test_fitted_law_reproduces_its_points():
     assert (fast, step, lsb) == pytest.approx(law, rel=1e-6)
     with pytest.raises(loop.BenchError):
         loop.fitted_law(6, {k: v for k, v in measured.items() if k[0] == 6})
+
+
+# model on the same stimulus
+
+def test_model_step_follows_the_bench_rule():
+    from model.plant import design_parameters
+
+    writes = loop.register_writes(4, 140)
+    release = loop.release_edge(writes)
+    arm = release + 64
+    model, step = loop.model_run(design_parameters(), 27.0, writes, arm, arm + 82)
+    assert step is not None and step > arm
+    assert model.signs[step - 2] == 1 and model.signs[step - 1] == -1
+    assert model.locks[step - 2] == 1
+    assert min(model.phase_error) == release + 1
+    figures = loop.model_figures(model, step, writes)
+    assert figures["stepped"] == 1 and figures["step_cycles"] == step - release
+    assert figures["limit_cycle_cycles"] > 4
+
+
+@pytest.mark.parametrize("transistor, model, expected", [(400.0, 460.0, 15.0), (400.0, 340.0, 15.0), (200.0, 500.0, 150.0)])
+def test_agreement_in_either_direction(transistor, model, expected):
+    figures = loop.agreement({"settle_a_ns": transistor, "settle_b_ns": model}, {"settle_a_ns": model, "settle_b_ns": transistor})
+    assert figures["settle_error_phase_pct"] == pytest.approx(expected)
+    assert figures["settle_error_frequency_pct"] == pytest.approx(100 * abs(transistor - model) / model)
+
+
+def test_agreement_needs_both_sides_and_a_nonzero_transistor_figure():
+    assert loop.agreement({"settle_a_ns": 0.0}, {"settle_a_ns": 0.0}) == {}
+    assert loop.agreement({"settle_a_ns": 300.0}, {}) == {}
+    assert loop.agreement({}, {"settle_b_ns": 300.0}) == {}
