@@ -1,109 +1,95 @@
 .subckt dco vdd vss run ibias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
 
 * current reference
-xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=160 m=160 $ 160 units share 20 uA, 125 nA each
-xmn_fix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=470 m=470 $ 470 units against the dac's 255 set the lsb
-xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=24.68 l=0.15 nf=4 ad=3.5786 as=5.3679 pd=25.84 ps=38.76 $ same current density as the dac cascodes
+xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=152 m=152 $ 152 units share 20 uA, 132 nA each
+xmn_fix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=430 m=430 $ 430 units against the dac's 255 set the lsb and the fine span
+xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=75.28 l=0.5 nf=8 ad=10.915 as=13.644 pd=77.6 ps=97.0 $ same current density as the dac cascodes
 xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/10 of a source, low impedance for restart
 xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the sum, to save current
 xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1/20 of a sink, low impedance for restart
 
 * cascode bias, from ibias alone
-xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=20 m=20 $ 20 units, 2.5 uA for the cascode bias
+xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=20 m=20 $ 20 units, 2.6 uA for the cascode bias
 xmp_cb cbp cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input, any size
 xmp_cbcopy vcas cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
 xmn_casb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, vcas near 1.05 V
 
-cw_vbp vbp vss 5f $ wire estimate
-cw_vbn vbn vss 5f $ wire estimate
+* wire loads are estimated for the planned cell: three stages in a row at about 35 um
+* pitch, each beside its bank of 31 mim units (about 21 um square), the dac and mirrors
+* at one end; about 0.1 fF/um of routed wire
+cw_vbp vbp vss 12f $ about 120 um along the row to the three sources
+cw_vbn vbn vss 12f $ about 120 um along the row to the three sinks
 
 * fine dac
 * each bit is cascoded so that its switched node is small, because the array's drain
 * capacitance swinging between vbp and the dump level kicked vbp on every code change.
 * the dump diode keeps that swing small too, and each dummy takes back on vbp the gate
-* charge of its steering switch.
+* charge of its steering switch. the steering gates take the fine pins directly.
 xmp_dump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near vbp for the dumped current at mid code
-xmn_dac7 src7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128 $ 128 units, binary weight
-xmn_cas7 dac7 vcas src7 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9744 as=1.9488 pd=7.3 ps=14.6 $ 8 units a minimum width
-xmn_steer7 vbp on7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac7 src7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128 $ 128 units, binary weight; l=16 holds a unit's spread near 1.5%, so the 127 to 128 step stays positive
+xmn_cas7 dac7 vcas src7 vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 8 units to 1.4 um, l=0.5 so that a cascode's threshold spread cannot starve its units
+xmn_steer7 vbp fine7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump7 dump off7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy7 vbp off7 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac6 src6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units, binary weight
-xmn_cas6 dac6 vcas src6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 units a minimum width
-xmn_steer6 vbp on6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac6 src6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units, binary weight
+xmn_cas6 dac6 vcas src6 vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56 $ 8 units to 1.4 um
+xmn_steer6 vbp fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump6 dump off6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy6 vbp off6 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac5 src5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ 32 units, binary weight
-xmn_cas5 dac5 vcas src5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 8 units a minimum width
-xmn_steer5 vbp on5 dac5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac5 src5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ 32 units, binary weight
+xmn_cas5 dac5 vcas src5 vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 8 units to 1.4 um
+xmn_steer5 vbp fine5 dac5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump5 dump off5 dac5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy5 vbp off5 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac4 src4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16 $ 16 units, binary weight
-xmn_cas4 dac4 vcas src4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 units a minimum width
-xmn_steer4 vbp on4 dac4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac4 src4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16 $ 16 units, binary weight
+xmn_cas4 dac4 vcas src4 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 8 units to 1.4 um
+xmn_steer4 vbp fine4 dac4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump4 dump off4 dac4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy4 vbp off4 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac3 src3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8 $ 8 units, binary weight
-xmn_cas3 dac3 vcas src3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units a minimum width
-xmn_steer3 vbp on3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac3 src3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8 $ 8 units, binary weight
+xmn_cas3 dac3 vcas src3 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 8 units to 1.4 um
+xmn_steer3 vbp fine3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump3 dump off3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy3 vbp off3 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac2 src2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4 $ 4 units, binary weight
-xmn_cas2 dac2 vcas src2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xmn_steer2 vbp on2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac2 src2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4 $ 4 units, binary weight
+xmn_cas2 dac2 vcas src2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as bit 3, for its matching
+xmn_steer2 vbp fine2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump2 dump off2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy2 vbp off2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac1 src1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2 $ 2 units, binary weight
-xmn_cas1 dac1 vcas src1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xmn_steer1 vbp on1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac1 src1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2 $ 2 units, binary weight
+xmn_cas1 dac1 vcas src1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as bit 3, for its matching
+xmn_steer1 vbp fine1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump1 dump off1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy1 vbp off1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
-xmn_dac0 src0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, binary weight
-xmn_cas0 dac0 vcas src0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xmn_steer0 vbp on0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 16 uA
+xmn_dac0 src0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, binary weight
+xmn_cas0 dac0 vcas src0 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as bit 3, for its matching
+xmn_steer0 vbp fine0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
 xmn_dump0 dump off0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy0 vbp off0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
 
 * steering drive
-xmp_off7 off7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off7 off7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on7 on7 off7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on7 on7 off7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off6 off6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off6 off6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on6 on6 off6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on6 on6 off6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off5 off5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off5 off5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on5 on5 off5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on5 on5 off5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off4 off4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off4 off4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on4 on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off3 off3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off3 off3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on3 on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off2 off2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off2 off2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on2 on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off1 off1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off1 off1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on1 on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
-xmp_off0 off0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives two gates
-xmn_off0 off0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives two gates
-xmp_on0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one gate
-xmn_on0 on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one gate
+xmp_off7 off7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off7 off7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off6 off6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off6 off6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off5 off5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off5 off5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off4 off4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off4 off4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off3 off3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off3 off3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off2 off2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off2 off2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off1 off1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off1 off1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
+xmp_off0 off0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives the dump switch and the dummy
+xmn_off0 off0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
 
 * stage 1
 xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
 xmp_core1 n1 n3 up1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core1 n1 n3 dn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 20x the copy, equal to the source
-xc1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ band step against fine span, n3 has the buffer instead
 xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
 xmn_band1_4 cb1_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
 xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
@@ -114,14 +100,13 @@ xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generato
 xmn_band1_1 cb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
 xc1_0 n1 cb1_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
 xmn_band1_0 cb1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n1 n1 vss 8f $ wire estimate
+cw_n1 n1 vss 8f $ about 75 um, over the bank to stage 2
 
 * stage 2
 xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
 xmp_core2 n2 n1 up2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core2 n2 n1 dn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 20x the copy, equal to the source
-xc2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ band step against fine span, n3 has the buffer instead
 xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
 xmn_band2_4 cb2_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
 xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
@@ -132,7 +117,7 @@ xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generato
 xmn_band2_1 cb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
 xc2_0 n2 cb2_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
 xmn_band2_0 cb2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n2 n2 vss 8f $ wire estimate
+cw_n2 n2 vss 8f $ about 75 um, over the bank to stage 3
 
 * stage 3, nand with run
 xmp_src3 up3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
@@ -151,7 +136,7 @@ xc3_1 n3 cb3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generato
 xmn_band3_1 cb3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
 xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
 xmn_band3_0 cb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n3 n3 vss 8f $ wire estimate
+cw_n3 n3 vss 14f $ about 140 um, over the bank and back along the row to stage 1 and the buffer
 
 * output buffer, three stages so that out is low when stopped
 xmp_buf1 buf1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load on the ring
