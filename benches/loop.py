@@ -556,9 +556,11 @@ def lock_check_figures(signals, vdd, compared, band, fine):
         raise BenchError("run C ended before the counter's gate closed")
     count = int(code_at(signals, COUNT_NAMES, vdd, closed[0] + REFERENCE_PERIOD / 2)[0])
 
-    # the retimed sign at the next reference edge against the measured phase error
-    late = code_at(signals, ["late_n"], vdd, times + 0.75 * REFERENCE_PERIOD) == 1
-    clear = np.abs(errors) > SIGN_DEAD_ZONE
+    # the retimed sign at the next reference edge against the measured phase error,
+    # leaving out a last edge whose sign is retimed after the run ends
+    retimed = times + 0.75 * REFERENCE_PERIOD
+    late = code_at(signals, ["late_n"], vdd, retimed) == 1
+    clear = (np.abs(errors) > SIGN_DEAD_ZONE) & (retimed <= signals["v(late_n)"][0][-1])
     wrong = int(np.count_nonzero(late[clear] != (errors[clear] > 0)))
 
     # dco period against fine code over the tracking cycles: it must shorten as the code rises

@@ -115,6 +115,19 @@ def test_lock_check_swapped_sign():
     assert figures["correction_ok"] == 0
 
 
+def test_lock_check_leaves_out_a_sign_retimed_after_the_end():
+    signals, *_ = waves.lock_run(swapped=True)
+    end = 23 * waves.PERIOD + 5e-9
+    for name, (time, value) in list(signals.items()):
+        if name == "i(vdd)":
+            continue
+        keep = time < end
+        signals[name] = (np.append(time[keep], end), np.append(value[keep], value[keep][-1]))
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["signs_judged"] == 13
+    assert figures["sign_errors"] == 13
+
+
 @pytest.mark.parametrize("count, ok", [(127, 1), (129, 1), (130, 0), (64, 0), (256, 0)])
 def test_lock_check_count(count, ok):
     signals, *_ = waves.lock_run(count=count)
