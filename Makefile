@@ -47,6 +47,11 @@ cosim-demo: cosim
 	grep 'cosim demo:' $(BUILD)/cosim/cosim_demo.log
 	grep -qx '$(COSIM_DEMO_EXPECTED)' $(BUILD)/cosim/cosim_demo.log
 
+# cocotb bench of the controller closed around the loop model, about a minute
+.PHONY: logic
+logic:
+	python3 benches/logic.py --out $(BUILD)/logic
+
 # loop model's controller: the RTL itself, as a shared library for model/controller.py
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 
