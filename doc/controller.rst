@@ -419,9 +419,9 @@ Each reference period the bench raises ``clk_ref``, reads the outputs, advances
 the plant by one period with ``n_div`` as its divider ratio, and drives
 ``bb_late`` and ``count`` back at the falling edge, where the detector's
 retiming flop changes. The counter is read by the controller at the next rising
-edge. ``signoff sim signoff/dufsarclock.toml logic`` or ``python3
-benches/logic.py`` runs it in about 40 s of one core, and ``--case`` runs some
-cases only.
+edge. ``make logic``, ``python3 benches/logic.py`` or ``signoff sim
+signoff/dufsarclock.toml logic`` runs it in about 40 s of one core, and
+``--case`` runs some cases only.
 
 Every case is judged on the plant's figures and the controller's ports, never
 on internal signals. The learned bias and scale are read through the
