@@ -34,3 +34,16 @@ Every figure is from the schematic with the wire estimate, measured by the block
 | Input capacitance | 3.0 fF | 3.0 fF | 3.0 fF |
 
 The load alone accounts for 0.39 mW at 1.8 V. The ss and ff columns come from the same deck with the corner header and temperature changed.
+
+## Crossings
+
+The same deck was run once at the crossings of the ranges, with the kit's passive corners swapped into the process corner as the sign-off tool does.
+
+| Crossing | Delay, rising / falling | Rise / fall time | Duty-cycle distortion | Power |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 C, high resistors and capacitors | 234 / 238 ps | 106 / 73 ps | 4.5 ps | 0.63 mW |
+| ff, 1.71 V, 125 C, low resistors and capacitors | 187 / 191 ps | 81 / 74 ps | 4.0 ps | 0.66 mW |
+| ff, 1.89 V, -40 C, high resistors and capacitors | 148 / 156 ps | 69 / 53 ps | 7.6 ps | 0.78 mW |
+| ss, 1.71 V, 125 C, low resistors and capacitors | 247 / 246 ps | 101 / 95 ps | -0.8 ps | 0.66 mW |
+
+The buffer holds no resistor or capacitor of the kit, so the passive corners leave it as at the process corner alone.

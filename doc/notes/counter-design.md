@@ -40,11 +40,25 @@ benches/blocks/counter.spice drives clk from a 100 ps edge source through sky130
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
 |---|---|---|---|
-| Largest count error, 398.7 and 801.9 MHz | 1 | | |
+| Largest count error, four frequencies (counter.spice) | 1 | 1 | |
+| Count after the long window, then after clear | 511 at 1.6031 GHz, then 0 | 511 at 1.2531 GHz, then 0 | |
 | Highest frequency, count and saturation (highest_frequency) | 2.38 GHz | 1.66 GHz | 3.19 GHz |
-| Power, counting at 801.9 MHz | 88 uW | | |
-| Power, gate low at 801.9 MHz | below 1 uW | | |
-| clk pin (charge over a rising edge / vdd) | 3.0 fF | | |
-| Devices | 198 MOSFETs, 23 wire estimates | | |
+| Power, counting at 801.9 MHz | 88 uW | 82 uW | |
+| Power, gate low at 801.9 MHz | below 1 uW | below 1 uW | |
+| clk pin (charge over a rising edge / vdd) | 3.0 fF | 3.0 fF | |
+| Devices | 198 MOSFETs (104 nfets, 94 pfets), 23 wire estimates | | |
 
 At every corner the saturating copy fails first. Above the limit it reads a wrapped count, because the latch does not close before the edge after 511.
+
+Counts of 341 and 170 held for 3 us at ff and 125 C, at 1.89 V and at 1.71 V, with the clock pin stopped high and stopped low after the gate had closed. Mismatch and an extracted layout were not simulated.
+
+## Crossings
+
+highest_frequency was run once at the crossings of the ranges, with the kit's passive corners swapped into the process corner as the sign-off tool does.
+
+| Crossing | Highest frequency |
+|---|---|
+| ss, 1.71 V, -40 C, high resistors and capacitors | 1.66 GHz |
+| ff, 1.71 V, 125 C, low resistors and capacitors | 2.68 GHz |
+| ff, 1.89 V, -40 C, high resistors and capacitors | 3.19 GHz |
+| ss, 1.71 V, 125 C, low resistors and capacitors | 1.66 GHz |

@@ -46,21 +46,31 @@ A pfet of 0.42 um on run pulls retime_n high while run is low.
 
 ## Results
 
-Every figure is from the schematic with the wire estimates, measured by the block testbench (benches/blocks/divider.py on benches/blocks/divider.spice). clk comes from a 100 ps edge source through sky130_fd_sc_hd__inv_2 and 5 fF of wire, and fb drives 10 fF plus 5 fF of wire. Each run releases run, counts two fb periods, stops the clock low for about 5 ns with run low, releases run again and counts three more. A frequency passes when every N of 8, 9, 12, 13, 16, 17 and 32 fires on exactly the right edges in both parts.
+Every figure is from the schematic with the wire estimates. The block testbench (benches/blocks/divider.py on benches/blocks/divider.spice) drives clk from a 100 ps edge source through sky130_fd_sc_hd__inv_2 and 5 fF of wire, and fb drives 10 fF plus 5 fF of wire. Each run releases run, counts two fb periods, stops the clock low for about 5 ns with run low, releases run again and counts three more. A frequency passes when every N of 8, 9, 12, 13, 16, 17 and 32 fires on exactly the right edges in both parts.
 
-| Figure | Value | Condition |
-|---|---|---|
-| Highest correct clock | 2.14 GHz (2.25 GHz fails N = 32) | tt, 1.8 V, 27 C, steps of 5% from 1.6 GHz |
-| Highest correct clock | 1.60 GHz (1.68 GHz fails N = 32) | ss, 1.71 V, 125 C, steps of 5% from 1.25 GHz |
-| Correct at 1.6 GHz | every N | ff at 1.89 V and -40 C, and ff at 1.71 V and 125 C |
-| Correct at 1.25 GHz | every N | ss, 1.71 V, -40 C |
-| Correct at 300 MHz | every N | ss at 125 C, and ff at 1.71 V and 125 C |
-| clk to fb | 132 ps, 170 ps, 108 ps | tt, ss (125 C), ff (-40 C), mid-supply crossings |
-| fb rise time, 10 to 90% | 139 ps (164 ps at ss) | 800 MHz |
-| fb while low, highest | 5 mV (9 mV at ss) | more than 150 ps from an fb edge |
-| fb while high, largest dip | 29 mV (43 mV at ss) | more than 150 ps from an fb edge |
-| Power | 0.28 mW (0.26 mW at ss) | 800 MHz, N = 16 |
-| clk pin | 7.1 fF | charge over a rising clk edge divided by vdd, tt and ss |
-| Devices | 200 MOSFETs (105 nfets, 95 pfets) | |
+`highest_frequency` in the same file finds the highest clk frequency for the loop model. It runs one copy of the divider for N = 16 and one for N = 8 from the same source, each through its own sky130_fd_sc_hd__inv_2 and 5 fF of wire, with n through sky130_fd_sc_hd__inv_1 and fb into 15 fF. run is released 0.3 ns before edge 0, and each copy must fire on edges N and 2N only, two edges wide. N = 16 is the slowest ratio up to 16, because bit 4 borrows on the edge after the load. Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes about 70 s of one core.
 
-The clk to fb delay moved by less than 0.1 ps with N at any one frequency, and by up to 4 ps between 300 MHz and the highest correct clock. The lead figures for run come from the same deck with its lead parameter reduced, for N = 8 only. A stop of 2 us (hold_time raised, N = 9, 300 MHz) restarted exactly at ss and 125 C and at ff, 1.71 V and 125 C. Mismatch, an extracted layout and a change of n while run is high were not simulated.
+| Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
+|---|---|---|---|
+| Highest frequency, N = 16 and 8 (highest_frequency) | 2.42 GHz | 1.83 GHz | 3.11 GHz |
+| Every N correct, with stop and restart | at 2.14 GHz (N = 32 fails at 2.25 GHz) | at 1.60 GHz | |
+| clk to fb at 800 MHz, mid-supply crossings | 133 ps | 171 ps | 107 ps |
+| fb rise time, 10 to 90%, 800 MHz | 139 ps | 164 ps | 124 ps |
+| fb while low, highest | 5 mV | 9 mV | 5 mV |
+| fb while high, largest dip | 29 mV | 43 mV | 12 mV |
+| Power, 800 MHz, N = 16 | 0.28 mW | 0.26 mW | 0.31 mW |
+| clk pin (charge over a rising clk edge / vdd) | 7.1 fF | 7.1 fF | 7.2 fF |
+| Devices | 200 MOSFETs (105 nfets, 95 pfets) | | |
+
+The fb levels are taken more than 150 ps from an fb edge. The clk to fb delay moved by less than 0.1 ps with N at any one frequency. The lead figures for run come from the same deck with its lead parameter reduced, for N = 8 only. A stop of 2 us (hold_time raised, N = 9, 300 MHz) restarted exactly at ss and 125 C and at ff, 1.71 V and 125 C. These three checks were made on the 204-device netlist, whose only difference is the count = 2 decode. Mismatch, an extracted layout and a change of n while run is high were not simulated.
+
+## Crossings
+
+highest_frequency was run once at the crossings of the ranges, with the kit's passive corners swapped into the process corner as the sign-off tool does.
+
+| Crossing | Highest frequency |
+|---|---|
+| ss, 1.71 V, -40 C, high resistors and capacitors | 1.74 GHz |
+| ff, 1.71 V, 125 C, low resistors and capacitors | 2.61 GHz |
+| ff, 1.89 V, -40 C, high resistors and capacitors | 3.11 GHz |
+| ss, 1.71 V, 125 C, low resistors and capacitors | 1.83 GHz |
