@@ -493,7 +493,7 @@ KICK_WIDTH = 1 / 25
 BASE_CYCLES = 6
 ISF_STEPS_PER_CYCLE = 60
 INJECTED = 1e-6
-NOISE_FREQUENCIES = (1e3, 3e7, 3)
+NOISE_FREQUENCIES = (1e5, 3e7, 5)
 
 
 def netlist_devices(text, cell):
@@ -933,6 +933,11 @@ def phase_noise(runner, header, netlist, found, vdd, temp_c, records):
         groups["bias" if device.startswith("xbias.") else "starving"] += density
     starving = fit_noise(vectors["frequency"], groups["starving"])
     bias = fit_noise(vectors["frequency"], groups["bias"])
+    for name, fit in (("starving", starving), ("bias", bias)):
+        model = fit[0] + fit[1] / vectors["frequency"]
+        worst = np.max(np.abs(model / np.maximum(groups[name], 1e-300) - 1))
+        print(f"model.blocks: {name} noise fit within {worst:.0%} from {NOISE_FREQUENCIES[0]:g} to "
+              f"{vectors['frequency'][-1]:.3g} Hz", file=sys.stderr)
 
     sources = {
         "ring_thermal": {"white": ring_white, "flicker": 0.0},
