@@ -80,6 +80,19 @@ The DCO's frequency at fixed codes also depends on temperature through its own d
 | m = 4, xr_core l = 100.3 um in series with res_high_po w 1 um, l 16.9 um | +8.2% |
 | m = 4, xr_core l = 75.6 um in series with res_high_po w 1 um, l 25.9 um | +12.0% |
 
+## Crossings
+
+The block testbench was run once at the crossings of the ranges, with the kit's passive corners swapped into the process corner as the sign-off tool does. It sweeps -40, 27 and 125 C itself, so each row covers both temperature ends, and start-up passed in every row (95% of the final current within 1.30 to 1.72 us of a 1 us ramp and 63 to 83 us of a 100 us ramp).
+
+| Devices, passives, supply | ibias at -40 C | at 27 C | at 125 C | spread over -40 to 125 C |
+|---|---|---|---|---|
+| ss, high, 1.71 V | 18.16 uA | 18.44 uA | 18.21 uA | 1.5% |
+| ff, low, 1.71 V | 21.43 uA | 21.78 uA | 21.61 uA | 1.6% |
+| ff, high, 1.89 V | 16.15 uA | 16.14 uA | 15.64 uA | 3.2% |
+| ss, low, 1.71 V | 24.66 uA | 25.52 uA | 25.97 uA | 5.1% |
+
+Where the resistor corner runs against the transistor corner, the current at 27 C moves by -19% and +28% from its value at tt, and the balance between the threshold and overdrive terms shifts, so the current leans with temperature. The DCO with this block (the committed dco and bias netlists, band 0 and band 31 at fine 128) then moves by 0.004 to 0.077% per degree from -40 to 125 C, against 0.063 to 0.081% per degree at ss with high passives and 0.021 to 0.030% at ff with low ones. The steepest part, from -40 to 27 C, is at most 0.099% per degree at the crossings and 0.107% at ss with high passives, so the crossings stay inside the DCO's budget of 0.15% per degree.
+
 ## Mismatch and what was not simulated
 
 A mismatch run of 40 samples (the kit's mismatch switch on, tt, seeds 1 to 40) gave 19.96 uA mean at 27 C with a spread of 2.0% (one sigma), mostly from the threshold of xn_diode (1.9 mV one sigma). The change from -40 to 125 C stayed between -0.3% and +1.0% in every sample. Supply rejection above DC and the noise of ibias were not simulated.
