@@ -432,3 +432,39 @@ def test_noise_at():
     noise = {"sources": {"white": {"white": 1e3, "flicker": 0.0}, "flicker": {"white": 0.0, "flicker": 1e9}}}
     assert blocks.noise_at(noise) == pytest.approx({"white": 1e-9, "flicker": 1e-9})
     assert blocks.noise_at(noise, 1e5)["flicker"] == pytest.approx(1e-6)
+
+
+# decks
+
+def cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in blocks.CELLS))
+    return netlist, blocks.check_netlist(netlist)
+
+
+def test_decks_set_the_temperature_after_the_header(tmp_path):
+    netlist, found = cells(tmp_path)
+    header = tmp_path / "header.spice"
+    law = blocks.PeriodLaw()
+    windows, step = blocks.table_schedule([(0, 128), (1, 128)], law, 1.0)
+    table = blocks.table_deck(header, netlist, found, 1.8, -40.0, windows, step, "wave.txt").splitlines()
+    assert table.index(".temp -40") == table.index(f".include {header.resolve()}") + 1
+    assert "set num_threads=1" in table and ".options method=trap" in table
+    assert any(line.startswith("xdivider vdd 0 out run ") for line in table)
+    assert any(line.startswith("xcounter vdd 0 out ") for line in table)
+    assert any(line.startswith("xbuffer vdd 0 out ") for line in table)
+
+
+def test_noise_decks_keep_the_default_solver(tmp_path):
+    netlist, found = cells(tmp_path)
+    forced = [{"n1": 0.9, "n2": 1.8, "n3": 0.0}, {"n1": 1.2, "n2": 0.3, "n3": 1.7}]
+    text, runs = blocks.noise_deck(tmp_path / "h.spice", netlist, found, 1.8, 27.0, 4, 110, forced, None, "ring")
+    assert not [line for line in text.lower().splitlines() if line.startswith(".option") and "klu" in line]
+    assert len(runs) == 6 and len({name for _, _, name in runs}) == 6
+    # each noise run leaves its spectra in the odd plots
+    assert [line for line in text.splitlines() if line.startswith("setplot")] == [
+        f"setplot noise{plot}" for plot in range(1, 12, 2)]
+    text, runs = blocks.noise_deck(tmp_path / "h.spice", netlist, found, 1.8, 27.0, 4, 110, None, (-7e8, 2.5e9), "bias")
+    assert not [line for line in text.lower().splitlines() if line.startswith(".option") and "klu" in line]
+    assert "bproxy proxy 0 v = -7.000000e+08 * v(xdut.vbp) + 2.500000e+09 * v(xdut.vbn)" in text
+    assert "vrun run_n 0 1.8" in text
