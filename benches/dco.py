@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -31,7 +35,7 @@ RUN_CYCLES = SKIP_EDGES + MEASURED_CYCLES + 3
 RUN_DELAY = 0.5e-9
 
 
-class MeasurementError(RuntimeError):
+class MeasurementError(measure.MeasureError):
     pass
 
 
@@ -55,27 +59,20 @@ def sweep_order(points):
     return sorted(set(points), key=speed, reverse=True)
 
 
-def rising_crossings(time, voltage, level):
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2:
-        raise MeasurementError("waveform is empty or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise MeasurementError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("waveform time does not increase")
-    below = voltage[:-1] < level
-    above = voltage[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def rising_edges(time, voltage, level):
+    try:
+        return measure.crossings(time, voltage, level, "rising")
+    except measure.MeasureError as error:
+        raise MeasurementError(f"waveform: {error}") from None
 
 
 def measure_wave(time, voltage, current, vdd,
                  skip=SKIP_EDGES, cycles=MEASURED_CYCLES, steps=STEPS_PER_CYCLE):
     """Frequency in Hz and mean supply current in A over the measured cycles."""
     time = np.asarray(time, dtype=float)
-    edges = rising_crossings(time, voltage, vdd / 2)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("waveform time does not increase")
+    edges = rising_edges(time, voltage, vdd / 2)
     if len(edges) < skip + cycles + 1:
         raise MeasurementError(f"only {len(edges)} rising edges, {skip + cycles + 1} needed")
     edges = edges[skip:skip + cycles + 1]
@@ -91,14 +88,15 @@ def measure_wave(time, voltage, current, vdd,
 
 
 def read_wave(path):
-    """Columns of ngspice wrdata for v(out) and the supply current: time, v, time, i."""
+    """time, v(out) and the supply current from the bench's wrdata file."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        raise MeasurementError(f"{path} does not hold four columns of data")
-    return data[:, 0], data[:, 1], data[:, 3]
+        signals = measure.read_wrdata(path, ["out", "supply"])
+    except (OSError, measure.MeasureError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    (time, voltage), (current_time, current) = signals["out"], signals["supply"]
+    if len(time) < 2 or not np.array_equal(time, current_time):
+        raise MeasurementError(f"{path} does not hold one time column for both signals")
+    return time, voltage, current
 
 
 def tuning_figures(mhz):
@@ -210,7 +208,7 @@ def build_deck(points, header, netlist, vdd, wave_prefix, periods=None):
 def rough_period(time, voltage, vdd):
     """Period from whatever rising edges a short or coarse run gave, else None."""
     try:
-        edges = rising_crossings(time, voltage, vdd / 2)
+        edges = rising_edges(time, voltage, vdd / 2)
     except MeasurementError:
         return None
     edges = edges[1:]
@@ -314,7 +312,8 @@ def typical_header(path):
     Path(path).write_text("\n".join(lines))
 
 
-def plot_main(figure, netlist, workdir):
+def typical_setup(workdir, netlist=None):
+    """Header, ngspice settings and cells for a run at tt, 27 C outside the sign-off tool."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "tt_27.spice"
@@ -326,9 +325,33 @@ def plot_main(figure, netlist, workdir):
     if netlist is None:
         netlist = workdir / "cells.spice"
         netlist.write_text((ROOT / "spice/dco.spice").read_text() + (ROOT / "spice/bias.spice").read_text())
+    return header, netlist
+
+
+def measure_typical(points, workdir, netlist=None, workers=1):
+    """measure_points at tt, 27 C, the sweep split into one ngspice process a worker."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    ordered = sweep_order(points)
+    size = -(-len(ordered) // max(1, workers))
+    parts = [ordered[start:start + size] for start in range(0, len(ordered), size)]
+
+    def run(index):
+        folder = Path(workdir) / f"part{index}"
+        header, cells = typical_setup(folder, netlist)
+        return measure_points(parts[index], header, cells, folder)
+
+    results = {}
+    with ThreadPoolExecutor(len(parts)) as pool:
+        for part in pool.map(run, range(len(parts))):
+            results.update(part)
+    return results
+
+
+def plot_main(figure, netlist, workdir, workers=1):
     fines = [0, 32, 64, 96, 128, 160, 191, 224, 255]
-    results = measure_points([(b, f) for b in range(BANDS) for f in fines], header, netlist, workdir)
-    with open(workdir / "tuning.csv", "w") as table:
+    results = measure_typical([(b, f) for b in range(BANDS) for f in fines], workdir, netlist, workers)
+    with open(Path(workdir) / "tuning.csv", "w") as table:
         table.write("band,fine,mhz,supply_ua\n")
         for (band, fine), (mhz, supply) in sorted(results.items()):
             table.write(f"{band},{fine},{mhz:.3f},{supply:.1f}\n")
@@ -367,9 +390,10 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="PNG", help="write the tuning curves at tt, 27 C")
     parser.add_argument("--netlist", help="dco and bias subcircuits, by default from spice/")
     parser.add_argument("--workdir", default="build/dco_plot")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice processes at once")
     args = parser.parse_args(argv)
     if args.plot:
-        plot_main(args.plot, args.netlist, args.workdir)
+        plot_main(args.plot, args.netlist, args.workdir, args.workers)
         return 0
     return signoff_main()
 
