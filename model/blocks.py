@@ -329,8 +329,13 @@ TABLE_GROUPS = ((0, 4), (5, 10), (11, 17), (18, 24), (25, 31))
 START_SETTLE = 14e-9
 FINE_SETTLE = 10e-9
 BAND_SETTLE_CYCLES = 2
-FIRST_MARGIN = 1.25
 MARGIN = 1.15
+
+# the first run of a chain is timed by a short run of the fastest code, which is
+# long enough for a period but not for the start to settle
+PROBE_SKIP = 3e-9
+PROBE_STOP = 8e-9
+PROBE_STEP = 8e-12
 
 
 def group_points(low, high):
@@ -441,15 +446,29 @@ def table_temperatures(temp_c):
     return sorted({TEMPERATURE_LOW, float(temp_c), TEMPERATURE_HIGH})
 
 
+def probe_period(runner, header, netlist, found, vdd, temperature):
+    """Rough period of the fastest code, from a short run at a fine fixed step."""
+    windows = [(0, FINES - 1, 0.0, PROBE_SKIP, PROBE_STOP)]
+    name = f"probe_{temperature:g}C"
+    folder, text = runner.run(name, table_deck(header, netlist, found, vdd, temperature, windows, PROBE_STEP,
+                                               "wave.txt"), "dco_table")
+    check_temperature(text, temperature, name)
+    time, columns = read_columns(folder / "wave.txt", ["v(out)"])
+    edges = rising_edges(time, columns["v(out)"], vdd / 2)
+    edges = edges[edges >= PROBE_SKIP]
+    if edges.size < 3:
+        raise BlockError(f"{name}: {edges.size} rising edges after {PROBE_SKIP:g} s, the DCO does not run")
+    return float(np.mean(np.diff(edges)))
+
+
 def table_chain(runner, header, netlist, found, vdd, temperature):
     """Every table point at one temperature, group by group, each run timed by the one before."""
-    law = PeriodLaw()
+    law = PeriodLaw(fastest=probe_period(runner, header, netlist, found, vdd, temperature))
     results = {}
-    for index, (low, high) in enumerate(TABLE_GROUPS):
-        margin = FIRST_MARGIN if index == 0 else MARGIN
+    for low, high in TABLE_GROUPS:
         name = f"table_{temperature:g}C_bands{low}to{high}"
         results.update(table_run(runner, name, header, netlist, found, vdd, temperature,
-                                 group_points(low, high), law, margin))
+                                 group_points(low, high), law, MARGIN))
     return [{"band": band, "fine": fine, "temp_c": float(temperature), "hz": float(hz)}
             for (band, fine), hz in sorted(results.items())]
 
