@@ -199,7 +199,7 @@ def plot(parameters, state, path):
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=90)
 
 
 def main(argv=None):
