@@ -3,7 +3,7 @@ Loop model
 
 The loop model advances the whole loop once a reference period. Its plant (``model/plant.py``) is the DCO, divider, counter and detector as sampled equations whose every parameter comes from block simulations at the corner, read from one parameter dictionary. Its controller is the RTL itself (``rtl/``, top ``dufsarclock_ctrl``), compiled by Verilator into a shared library that ``model/controller.py`` loads with ctypes, so the model runs exactly the logic that is signed off. ``model/loop.py`` closes the two, ``model/linear.py`` holds the linearised loop, ``model/rows.py`` the runs behind the model bench, and ``model/studies.py`` the studies that chose the filter taps. The measurement library that the transistor testbenches share with the model is ``model/measure.py``.
 
-Every figure in this document is a model figure. Figures marked "design defaults" were taken on ``plant.design_parameters()``, a dictionary typed in from the typical schematic's notes for tests, and not on a measured corner.
+Every figure in this document is a model figure. Unless marked otherwise it was taken on ``tests/cases/model_tt.json``, the parameters that ``model.blocks.measure`` gave on the schematics at tt (1.8 V, 27 C). ``plant.design_parameters()`` is a dictionary typed in from the typical schematic's notes, which the tests use and no figure here.
 
 Plant
 -----
@@ -122,57 +122,61 @@ The random jitter is an estimate. The measured noise sources, scaled to 800 MHz,
 
 For the headrooms the acquisition is run at every N from -40 to 125 C in 5 C steps. Every period in which the counter's gate is high before tracking counts for the counter. The fine search can visit any code of the band that the coarse search chose, so code 255 of that band at that temperature counts for both blocks.
 
-The model's own runs take about 90 s of one core at a corner, of which the ramps take 80 s.
+The model's own runs take about 2 minutes of one core at a corner, nearly all of it in the ramps. The block measurement took 37 minutes of CPU at tt (``cpu_seconds`` of the tt dictionary), so the bench is allowed an hour.
 
-Results at design defaults (model, ``python3 benches/model.py --parameters`` on ``plant.design_parameters()``):
+Results at tt (model, ``python3 benches/model.py --parameters tests/cases/model_tt.json``):
 
-======================  ===========  ============================================
-Figure                  Limit        Design defaults
-======================  ===========  ============================================
+======================  ===========  ==========================================================
+Figure                  Limit        tt
+======================  ===========  ==========================================================
 cold_lock_cycles        128          118 at every N and temperature
-relock_cycles           64           54
-ramp_phase_error_ns     3            1.27 (N 15, -40 to 125 C)
+relock_cycles           64           54 at every N, both ways (the stretch row's 48 is missed)
+ramp_phase_error_ns     3            1.38 (N 13, -40 to 125 C)
 ramp_cycle_slips        0            0
 ramp_lock_drops         0            0
-bandwidth_mhz           5            4.19, with 21.1 dB of linearised peaking
-rj_ps                   15           17.0 (estimate on a made-up noise level)
-counter_headroom_pct    0            68
-divider_headroom_pct    0            125
-======================  ===========  ============================================
+bandwidth_mhz           5            4.07 (-40 C), with 19.8 dB of linearised peaking
+rj_ps                   15           57.6 (estimate, -40 C), not met
+counter_headroom_pct    0            147 (2359 MHz against band 3 at fine 255, -35 C)
+divider_headroom_pct    0            154 (2419 MHz against the same code)
+======================  ===========  ==========================================================
+
+Every ramp made one or two handovers. The learned scale (the true step over the table's entry) ended between 0.73 and 0.92, so the RTL's handover table is longer than the steps of the measured DCO. The ramp still holds its peak phase error under half the limit, because each handover starts from a scale of 1.0 and the error of the first step is taken up by the integral.
+
+The random jitter misses its row. The starving sources of the DCO dominate: alone, their thermal noise gives 45 ps and their flicker noise 34 ps of the 57 ps, the ring's own devices 9 and 3 ps and the bias 7 ps. The free-running DCO integrates to 144 ps over the band. A first-order high-pass at the same 4 MHz would leave 13 ps, so the loop's linearised peaking near the limit-cycle frequency (a factor of 4.3 on \|1 - H\| at 2.5 MHz) takes the rest. No setting of the taps brings the estimate under 44 ps (see Loop filter below). The DCO's noise must fall by about 12 dB, or the peaking by a filter that the register does not offer.
 
 Loop filter
 -----------
 
 The proportional path is set by the ``taps`` field of the gain register (bit j adds s(n-j)), and its latency is one register stage. The filter ``s(n) + s(n-1) + s(n-4)`` (taps 0x13) was chosen with the model. A plain proportional path cannot meet the bandwidth row. The bang-bang gain is set by the loop's own limit cycle, whose phase swing grows with Kp, so the corner stays near 1.6 times the limit-cycle frequency whatever Kp is. The corner is lowered only by slowing the limit cycle, and each filter that does so raises the code swing.
 
-Design defaults, ``python3 -m model``, N 16 at 27 C. "bw" and "sigma" include random jitter (3 ps a reference period), and "quiet" is the corner without it. The other columns are taken without random jitter.
+``python3 -m model --parameters tests/cases/model_tt.json``, N 16 at 27 C. "bw", "sigma" and "rj" include the DCO's random jitter, and "quiet" is the corner without it. The other columns are taken without random jitter.
 
-==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
-Taps                                Kp  bw MHz  quiet  peak dB  sigma ps  code pp  jit ps  period  \|e\| ps
-==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
-s(n)                                1   1.24    1.31   58.4     2004      64       98.9    43.1    9758
-s(n)+s(n-1)                         2   5.58    5.88   18.5     207       12       18.6    14.0    348
-s(n)+s(n-2)                         2   4.26    4.16   20.9     298       16       24.7    19.0    616
-s(n)+s(n-3)                         2   3.42    3.45   22.9     411       18       27.8    22.3    810
-s(n)+s(n-4)                         2   2.89    2.84   24.9     533       20       30.9    27.0    1030
-s(n)+s(n-1)+s(n-2)                  3   5.70    5.74   17.9     246       14       21.7    14.0    447
-s(n)+s(n-1)+s(n-3)                  3   4.68    4.50   18.1     307       16       24.7    17.8    590
-s(n)+s(n-1)+s(n-4)                  3   4.16    4.20   20.8     336       16       24.7    18.0    578
-s(n)+s(n-2)+s(n-4)                  3   3.76    3.77   20.2     419       18       27.8    20.4    789
-all five                            5   4.44    4.37   18.5     433       20       30.9    17.8    788
-==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
+Taps                                Kp  bw MHz  quiet  peak dB  sigma ps  code pp  jit ps  period  \|e\| ps  rj ps
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
+s(n)                                1   1.31    1.38   58.1     1910      64       104.8   30.4    9996    1141
+s(n)+s(n-1)                         2   5.58    5.95   18.5     220       13       21.3    13.5    406     47.2
+s(n)+s(n-2)                         2   4.17    4.45   20.5     327       15       24.6    17.7    573     60.6
+s(n)+s(n-3)                         2   3.34    3.37   22.4     452       17       27.9    23.1    793     75.6
+s(n)+s(n-4)                         2   2.98    2.96   25.9     532       19       31.1    25.8    1008    97.4
+s(n)+s(n-1)+s(n-2)                  3   5.55    5.44   16.9     273       15       24.6    15.1    529     44.3
+s(n)+s(n-1)+s(n-3)                  3   4.77    4.84   18.9     313       15       24.6    16.1    544     51.7
+s(n)+s(n-1)+s(n-4)                  3   4.09    4.21   20.0     368       17       27.9    17.9    687     58.0
+s(n)+s(n-2)+s(n-4)                  3   3.84    3.88   21.2     426       17       27.9    19.9    726     66.1
+all five                            5   4.48    4.50   19.2     450       19       31.1    17.0    753     53.6
+==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
 
-With Kp 1 the integral dominates and the phase error is not bounded by a limit cycle. The chosen filter has the least code swing (16 LSBs) among those whose corner stays under 5 MHz with some margin, and holds lock through the ramp. Filters with a longer tap reach a lower corner at a larger code swing. "jit" is the period change from the code swing at 800 MHz, the swing times the fine LSB times 1250 ps.
+With Kp 1 the integral dominates and the phase error is not bounded by a limit cycle. The chosen filter keeps the corner 0.9 MHz under 5 MHz with random jitter, with the least code swing of those that do (17 LSBs, shared with three others), and holds lock through the ramp. The estimated random jitter falls as the corner rises, so the bandwidth row and the random-jitter row pull the taps in opposite directions. Filters with a longer tap reach a lower corner at a larger code swing. "jit" is the period change from the code swing at 800 MHz, the swing times the fine LSB times 1250 ps.
 
 Limit cycle and bandwidth
 -------------------------
 
-Design defaults, ``python3 -m model``, N 16 at 27 C. Without random jitter the loop settles into a limit cycle of 18 reference cycles (2.8 MHz). The code sent to the DAC swings 16 LSBs peak to peak, of which 10 are the integral, and the phase error swings 1125 ps peak to peak, 578 ps at most from zero. With random jitter σ is 336 ps, the detector gain 2.37 per ns and the corner 4.16 MHz, with 20.8 dB of linearised peaking. The corner is nearly the same at every N, because one LSB moves the phase by the fine LSB times T whatever the DCO frequency. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
+``python3 -m model --parameters tests/cases/model_tt.json``, N 16 at 27 C. Without random jitter the loop settles into a limit cycle of 18 reference cycles (2.8 MHz). The code sent to the DAC swings 17 LSBs peak to peak, of which 11 are the integral, and the phase error swings 1353 ps peak to peak, 687 ps at most from the offset. As a period change at 800 MHz the code swing is 27.9 ps. With random jitter σ is 368 ps, the detector gain 2.17 per ns and the corner 4.09 MHz, with 20.0 dB of linearised peaking. The corner is nearly the same at every N, because one LSB moves the phase by the fine LSB times T whatever the DCO frequency. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
 
 Lock rule
 ---------
 
-The lock rule, loss of lock, band handover and the learning of the restart bias and handover scale are the RTL's and are described in the controller document (sections Tracking and Lock). With the DCO started 20% fast or 20% slow in preset tracking, three runs of 2,000 cycles each flagged no lock while the integral code's frequency was more than 2% off target (design defaults, ``python3 -m model``).
+The lock rule, loss of lock, band handover and the learning of the restart bias and handover scale are the RTL's and are described in the controller document (sections Tracking and Lock). With the DCO started 20% fast or 20% slow in preset tracking, three runs of 2,000 cycles each flagged no lock while the integral code's frequency was more than 2% off target (``python3 -m model``).
 
 Windows for the transistor testbenches
 --------------------------------------
@@ -180,11 +184,11 @@ Windows for the transistor testbenches
 ==========================================  ==========================================================
 Use                                         Window
 ==========================================  ==========================================================
-in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 578 ps at design defaults)
+in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 687 ps)
 settling (phase error averaged)             ±200 ps, averaged over 18 cycles (one limit-cycle period)
 ==========================================  ==========================================================
 
-A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 5.9 to 30.4 cycles (design defaults, ``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
+A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 21 to 35 cycles, and in two of the eight the averaged error never left the window (``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
 
 Measurement library
 -------------------

@@ -10,9 +10,10 @@ def ps(seconds):
 
 
 def candidates(parameters, temp_c):
-    print("Proportional taps of the gain register at N 16 (bw MHz and sigma with random jitter, the other columns without)")
+    print("Proportional taps of the gain register at N 16 (bw, sigma and the estimated rj with random jitter, "
+          "the other columns without)")
     print(f"{'taps':<34} {'Kp':>2} {'bw MHz':>7} {'quiet':>6} {'peak dB':>7} {'sigma ps':>8} {'code pp':>7} "
-          f"{'jit ps':>6} {'period':>6} {'|e| ps':>6}")
+          f"{'jit ps':>6} {'period':>6} {'|e| ps':>6} {'rj ps':>6}")
     for taps in studies.CANDIDATE_TAPS:
         try:
             noisy = studies.limit_cycle(parameters, temp_c=temp_c, taps=taps)
@@ -24,7 +25,8 @@ def candidates(parameters, temp_c):
         quiet_corner, _ = studies.corner(quiet)
         print(f"{studies.describe_taps(taps):<34} {bin(taps).count('1'):>2} {corner / 1e6:7.2f} "
               f"{quiet_corner / 1e6:6.2f} {peaking:7.1f} {ps(noisy.sigma_s):>8} {quiet.code_swing:>7} "
-              f"{studies.period_jitter(quiet) * 1e12:6.1f} {quiet.period:6.1f} {ps(quiet.phase_peak_s):>6}")
+              f"{studies.period_jitter(quiet) * 1e12:6.1f} {quiet.period:6.1f} {ps(quiet.phase_peak_s):>6} "
+              f"{studies.random_jitter(parameters, noisy) * 1e12:6.1f}")
     print()
 
 

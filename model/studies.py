@@ -6,7 +6,8 @@ from . import controller as registers
 from . import linear, measure
 from .loop import Loop
 from .plant import REFERENCE_HZ, REFERENCE_PERIOD
-from .rows import LOCK_LIMIT, RowError, taps_from_register
+from . import rows
+from .rows import LOCK_LIMIT, RowError, Tracking, taps_from_register
 
 CHOSEN_TAPS = 0b10011
 CANDIDATE_TAPS = [0b00001, 0b00011, 0b00101, 0b01001, 0b10001, 0b00111, 0b01011, 0b10011, 0b10101, 0b11111]
@@ -38,6 +39,7 @@ def sign_period(signs):
 
 @dataclass
 class LimitCycle:
+    temp_c: float
     taps: int
     period: float
     code_swing: int
@@ -57,7 +59,7 @@ def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=
     codes = loop.codes[first:]
     integrals = loop.integrals[first:]
     lsb = loop.dco.fine_lsb(loop.bands[-1], float(np.mean(integrals)), temp_c)
-    return LimitCycle(taps, sign_period(loop.signs[first:]), max(codes) - min(codes),
+    return LimitCycle(temp_c, taps, sign_period(loop.signs[first:]), max(codes) - min(codes),
                       max(integrals) - min(integrals), float(np.ptp(errors)), float(np.max(np.abs(errors))),
                       float(np.sqrt(np.mean(errors ** 2))), lsb, all(loop.locks[first:]))
 
@@ -65,6 +67,14 @@ def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=
 def corner(cycle):
     gain = linear.detector_gain(cycle.sigma_s)
     return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, taps_from_register(cycle.taps), 1)
+
+
+def random_jitter(parameters, cycle):
+    """Estimated rms jitter from 100 kHz to 25 MHz at 800 MHz, on the limit cycle's own sigma."""
+    corner_hz, peaking = corner(cycle)
+    state = Tracking(cycle.temp_c, cycle.sigma_s, cycle.lsb, taps_from_register(cycle.taps), cycle.code_swing,
+                     corner_hz, peaking)
+    return rows.random_jitter(parameters, state)
 
 
 def period_jitter(cycle, carrier_hz=800e6):
