@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -89,3 +91,12 @@ def test_ramp_records_handovers():
     assert result.cycles == round(165 / 1e5 / REFERENCE_PERIOD)
     assert result.handovers >= 1
     assert result.slips == 0
+
+
+def test_measured_tt_parameters_lock():
+    path = Path(__file__).resolve().parent / "cases" / "model_tt.json"
+    parameters = json.loads(path.read_text())
+    assert "model.blocks" in parameters["generated_by"]
+    dco = plant.Dco.from_parameters(parameters)
+    assert dco.frequency(0, 255, -40.0) > 800e6 > dco.frequency(31, 0, 125.0)
+    assert rows.cold_lock(parameters, 16, 27.0) <= 128
