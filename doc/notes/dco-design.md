@@ -6,11 +6,11 @@ The DCO is a three-stage current-starved ring whose third stage is a NAND with r
 
 ### Current reference and fine DAC
 
-ibias enters a diode of 160 units (nfet 0.5/2 um), so each unit carries 125 nA at 20 uA. The fixed part has 470 units and the DAC bits have 1 to 128 units. Every unit array sits under a cascode whose gate is vcas (1.01 to 1.11 V over the corners), made by a separate 2.5 uA branch from ibias. The bit cascodes are sized for 8 units a minimum width, and the fixed part's cascode for the same current density, so the fixed and DAC units all see one drain voltage.
+ibias enters a diode of 152 units (nfet 0.5/16 um), so each unit carries 132 nA at 20 uA. The fixed part has 430 units and the DAC bits have 1 to 128 units. The units are long so that one unit's current spreads by only about 1.6% under mismatch, which keeps the 127 to 128 step positive (see dco-dac-monotonic.md). Every unit array sits under a cascode whose gate is vcas (about 1.0 to 1.15 V over the corners), made by a separate 2.6 uA branch from ibias. The cascodes are 0.5 um long and sized for 8 units to 1.4 um, and the fixed part's cascode for the same current density, so the fixed and DAC units all see one drain voltage.
 
-A fine bit that is high steers its current into vbp, the drain of the pfet diode mp_sum. A bit that is low dumps it into a second pfet diode (xmp_dump). Each bit's two phases come from two local inverters, and a dummy nfet on vbp, driven by the opposite phase, cancels the steering switch's gate charge. The current into mp_sum runs from 59 uA at fine 0 to 91 uA at fine 255.
+A fine bit that is high steers its current into vbp, the drain of the pfet diode mp_sum. A bit that is low dumps it into a second pfet diode (xmp_dump). The steering switch takes its gate from the fine pin, and one local inverter per bit drives the dump switch and a dummy nfet on vbp, which cancels the steering switch's gate charge. The current into mp_sum runs from about 57 uA at fine 0 to 90 uA at fine 255.
 
-mp_copy passes half of that current to the nfet diode mn_copy, which sets vbn. The ring's sources are 10 times mp_sum and its sinks 20 times mn_copy, so each stage pulls up and down with 0.59 to 0.91 mA.
+mp_copy passes half of that current to the nfet diode mn_copy, which sets vbn. The ring's sources are 10 times mp_sum and its sinks 20 times mn_copy, so each stage pulls up and down with about 0.57 to 0.90 mA.
 
 ### Ring
 
@@ -23,9 +23,10 @@ mp_copy passes half of that current to the nfet diode mn_copy, which sets vbn. T
 | mp_run | 0.42/0.15 | holds n3 high while stopped |
 | mn_sink1 to 3 | 36/0.5, nfet_01v8 | current sink, gate on vbn |
 | bank units | 2 x 2 um MIM and nfet 0.84/0.15 | 1, 2, 4, 8 and 16 units on each node |
-| fixed load | one 2 x 2 um MIM on n1 and n2 | sets the band step against the fine span |
 
-The core switches are at minimum length so that the sources and sinks, not the switches, set the delay (see dco-tuning-law.md). The core pfet is a regular-threshold device, which narrows the input range over which both switches conduct. The sources and sinks are at 0.5 um for flicker noise. Each ring node has an 8 fF wire estimate and vbp and vbn have 5 fF each. The MIM top plate is on the ring node and the bottom plate on the switch.
+The core switches are at minimum length so that the sources and sinks, not the switches, set the delay (see dco-tuning-law.md). The core pfet is a regular-threshold device, which narrows the input range over which both switches conduct. The sources and sinks are at 0.5 um for flicker noise. The MIM top plate is on the ring node and the bottom plate on the switch.
+
+The wire loads are estimated for the planned cell, with the three stages in a row about 35 um apart, each beside its bank of 31 units (about 21 um square), and the DAC and mirrors at one end, at about 0.1 fF per um. n1 and n2 each run about 75 um over their bank to the next stage (8 fF). n3 runs over its bank and back along the row to stage 1 and the output buffer, about 140 um (14 fF). vbp and vbn each run about 120 um to the three sources or sinks (12 fF).
 
 ### Output buffer
 
@@ -59,63 +60,56 @@ Frequency in MHz at tt, 1.8 V and 27 C:
 
 | Band | fine 0 | fine 64 | fine 128 | fine 191 | fine 255 |
 |---|---|---|---|---|---|
-| 0 | 858 | 940 | 1017 | 1088 | 1156 |
-| 1 | 794 | 871 | 943 | 1010 | 1075 |
-| 4 | 647 | 712 | 773 | 831 | 885 |
-| 8 | 519 | 573 | 623 | 670 | 715 |
-| 16 | 372 | 411 | 448 | 482 | 516 |
-| 24 | 290 | 321 | 350 | 377 | 404 |
-| 31 | 244 | 269 | 294 | 317 | 339 |
+| 0 | 908 | 1002 | 1090 | 1171 | 1247 |
+| 1 | 837 | 925 | 1008 | 1084 | 1156 |
+| 4 | 676 | 750 | 820 | 884 | 946 |
+| 8 | 538 | 599 | 655 | 708 | 759 |
+| 16 | 383 | 426 | 468 | 506 | 543 |
+| 24 | 297 | 331 | 364 | 394 | 423 |
+| 31 | 249 | 277 | 305 | 330 | 355 |
 
 | Figure, tt 27 C | Value |
 |---|---|
-| Fine LSB at fine 128 | 0.114% (band 0) to 0.127% (band 31) |
-| 800 MHz | band 3 at fine 105, or band 4 at fine 157 |
-| Fine LSB at 800 MHz | 0.119 to 0.120% |
-| DCO supply current at 800 MHz | 829 uA (1.49 mW) at band 3, 868 uA (1.56 mW) at band 4 |
-| Least fine span, band 0 | 4.04 band steps |
-| Least overlap of adjacent bands | 89 MHz |
+| Fine LSB at fine 128 | 0.122% (band 0) to 0.136% (band 31) |
+| 800 MHz | band 4 at fine 110, or band 5 at fine 157 |
+| Fine LSB at 800 MHz | 0.134% (band 4) and 0.123% (band 5) |
+| DCO supply current at 800 MHz | 851 uA (1.53 mW) at band 4, 891 uA (1.60 mW) at band 5 |
+| Least fine span, band 0 | 4.12 band steps |
+| Least overlap of adjacent bands | 100 MHz |
 
-The band step in fine LSBs, from band b to band b + 1 at fine 128, with the LSB taken as the mean of both bands' slopes between fine 96 and 160:
+The band step in fine LSBs, from band b to band b + 1 at fine 128, with the LSB taken as the mean of both bands' slopes between fine 96 and 160, is written into the controller's handover table (rtl/band_steps.svh) by `python3 benches/band_steps.py`, which runs the DCO at tt and 27 C. It falls from 63.9 LSBs at band 0 to 17.2 at band 30.
 
-| b | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| step | 65.2 | 59.9 | 55.6 | 51.8 | 48.4 | 45.6 | 43.0 | 40.7 | 38.6 | 36.9 | 35.1 | 33.4 | 32.3 | 30.6 | 29.7 | 28.5 |
-
-| b | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| step | 27.5 | 26.6 | 25.7 | 24.6 | 24.1 | 23.2 | 22.6 | 22.0 | 21.3 | 20.8 | 20.2 | 19.6 | 19.3 | 18.7 | 18.3 |
-
-The sign-off bench (96 codes, both temperature ends at each corner) gave the four figures below. The last two columns are the reach at the edges of the middle half, interpolated from fine 0, 128 and 255 of the same runs, and are aimed at no less than 840 MHz and no more than 380 MHz.
+The sign-off bench (96 codes, both temperature ends at each corner) gave the four figures below. The last two columns are the reach at the edges of the middle half, aimed at no less than 840 MHz and no more than 380 MHz, measured by the same deck at those codes.
 
 | Corner | fmin_mhz | fmax_mhz | overlap_min_mhz | fine_span_steps | band 0, fine 191 | band 31, fine 64 |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 224 | 1066 | 85.1 | 4.19 | 1000 | 248 |
-| tt, 1.8 V, 125 C | 256 | 1214 | 91.0 | 3.98 | not extracted | not extracted |
-| ss, 1.71 V, -40 C | 162 | 833 | 58.7 | 3.70 | 783 | 179 |
-| ss, 1.71 V, 125 C | 195 | 991 | 63.2 | 3.33 | 940 | 214 |
-| ff, 1.89 V, -40 C | 309 | 1360 | 123.2 | 4.83 | 1273 | 343 |
-| ff, 1.89 V, 125 C | 334 | 1471 | 128.5 | 4.76 | 1382 | 371 |
+| tt, 1.8 V, -40 C | 235.1 | 1178 | 97.7 | 4.28 | 1102 | 263 |
+| tt, 1.8 V, 125 C | 254.5 | 1285 | 100.0 | 4.06 | 1209 | 284 |
+| ss, 1.71 V, -40 C | 174.6 | 948 | 68.5 | 3.75 | 890 | 194 |
+| ss, 1.71 V, 125 C | 196.3 | 1066 | 70.0 | 3.36 | 1009 | 217 |
+| ff, 1.89 V, -40 C | 316.2 | 1462 | 138.5 | 4.98 | 1365 | 355 |
+| ff, 1.89 V, 125 C | 327.9 | 1532 | 140.2 | 4.91 | 1434 | 368 |
 
-The fine LSB at fine 128 stays between 0.104% (ss, 125 C, band 0) and 0.136% (ff, -40 C, band 31). The DCO supply current at band 0 and fine 128 is 0.62 mA at ss and -40 C and 1.25 mA at ff and 125 C.
+The fine LSB at fine 128 stays between 0.110% (ss, 125 C, band 0) and 0.146% (ff, -40 C, band 31). The DCO supply current at band 0 and fine 128 is 0.68 mA at ss and -40 C and 1.25 mA at ff and 125 C.
+
+The fine DAC's least step over codes 64 to 191 (the row dac_monotonic, 20 fixed-seed mismatch samples at tt, ring stopped) is 0.58 to 0.93 LSB.
 
 After run rises, out rises first, 470 ps later at band 0, 500 ps at band 4 and 690 ps at band 31 (tt, 27 C, fine 128, from the 50% point of run).
 
-Temperature coefficient at fixed codes, tt, with an ideal 20 uA in place of the bias block:
+Frequency at fixed codes over temperature, tt, with the bias block:
 
 | Code | -40 C | 27 C | 125 C | -40 to 27 C | 27 to 125 C |
 |---|---|---|---|---|---|
-| band 0, fine 191 | 1009 MHz | 1087 MHz | 1153 MHz | 0.106%/C | 0.062%/C |
-| band 16, fine 128 | 417 MHz | 447 MHz | 474 MHz | 0.102%/C | 0.060%/C |
-| band 31, fine 64 | 251 MHz | 269 MHz | 285 MHz | 0.102%/C | 0.061%/C |
+| band 0, fine 191 | 1102 MHz | 1171 MHz | 1209 MHz | 0.088%/C | 0.033%/C |
+| band 31, fine 64 | 263 MHz | 277 MHz | 284 MHz | 0.079%/C | 0.024%/C |
 
-The bias block's current is flat within 1.5% over temperature, so the DCO's own coefficient (about 0.086% per degree from -40 to 125 C) is what the loop sees.
-
-Restart and code changes, tt 27 C: after run rises the ring runs fast for about 10 cycles and is 170 ps ahead at band 0 after 8 cycles, 80 ps after 64 cycles. A fine-code carry near 800 MHz lengthens one period by at most 7 ps (see dco-dac-glitch.md).
+Restart and code changes, tt 27 C: after run rises the ring runs fast for about 10 cycles and was 170 ps ahead at band 0 after 8 cycles, 80 ps after 64 cycles (measured before the DAC units were lengthened, not repeated since). A fine-code carry at band 4 (about 770 MHz) lengthens the periods that follow by at most 12 ps (127 to 128) and 6.5 ps (128 to 127), see dco-dac-monotonic.md.
 
 ## Limits
 
 - At low bands most bank units are off and their bottom plates float on the switch's junction and leakage. After a restart these plates settle over many cycles, so between about 10 and 40 cycles after a restart the ring runs up to 0.2% slow at band 0 and less at higher bands. The bench measures cycles 4 to 23.
-- The DCO slows by about 7% from 27 C to -40 C at fixed codes, so at ss and -40 C band 0 reaches only 783 MHz at fine 191, short of the 840 MHz aimed for, although fmax_mhz (833 MHz) meets its row. A bias current falling by about 0.1% per degree would roughly flatten the DCO over temperature and recover that margin. This estimate comes from the coefficient above and was not simulated.
-- Mismatch of the unit arrays was not simulated.
-- The bank switches, the DAC's switching and the wire estimates are schematic values. An extracted ring typically runs slower than its schematic.
+- The reach margin before layout is 6% at the top (890 MHz at ss and -40 C against 840 MHz) and 3% at the bottom (368 MHz at ff and 125 C against 380 MHz). The wire loads are estimates, and an extracted ring runs slower than its schematic if they are short.
+- The fine span at ss and 125 C is 3.36 band steps, above the 3 of the row but short of the 4 aimed for.
+- The LSB grows toward low codes, where the total current is smallest. At tt it is about 0.15% of frequency at fine 64 and 0.17% near fine 0, so the 0.15% aimed for holds at fine 128 at every corner but not over the whole middle half.
+- The longer DAC units settle more slowly after a carry, and the 127 to 128 carry lengthens the next periods by up to 12 ps at band 4, against 10 ps allowed for DAC glitches in the period-jitter budget.
+- The bank switches, the DAC's switching and the wire estimates are schematic values.
