@@ -594,6 +594,7 @@ def isf_plan(period):
             phase = (index + 0.5 * RING_NODES.index(node) / len(RING_NODES)) / KICKS_PER_NODE
             kicks[node].append(time + phase * period)
             time += KICK_SPACING * period
+    time += KICK_SPACING * period
     kicked_stop = time
     second_base = (time, time + BASE_CYCLES * period)
     time = second_base[1]

@@ -468,3 +468,15 @@ def test_noise_decks_keep_the_default_solver(tmp_path):
     assert not [line for line in text.lower().splitlines() if line.startswith(".option") and "klu" in line]
     assert "bproxy proxy 0 v = -7.000000e+08 * v(xdut.vbp) + 2.500000e+09 * v(xdut.vbn)" in text
     assert "vrun run_n 0 1.8" in text
+
+
+def test_isf_plan_leaves_edges_after_every_kick():
+    period = 1.25 * NS
+    plan = blocks.isf_plan(period)
+    every = sorted(kick for node in blocks.RING_NODES for kick in plan["kicks"][node])
+    assert len(every) == 3 * blocks.KICKS_PER_NODE
+    assert plan["base"][1] < every[0]
+    # at least one whole cycle after the guard of each kick, the last one included
+    gaps = np.diff(every + [plan["kicked_stop"]])
+    assert np.all(gaps >= (blocks.KICK_GUARD + 1) * period)
+    assert plan["kicked_stop"] <= plan["second_base"][0] < plan["injections"][0][0]
