@@ -100,13 +100,15 @@ def dco_instance(found):
     return "xdut " + " ".join(named[port] for port in ports) + " dco"
 
 
-def load_cards(vdd):
-    """Divider, counter and buffer on the DCO output, as the top level connects them."""
+def load_cards(vdd, full=True):
+    """The output buffer and its clock root on the DCO output, and with full the divider and
+    counter too, as the top level connects them."""
+    lines = ["xbuffer vdd 0 out clk_out buffer", f"cclock_root clk_out 0 {CLOCK_ROOT:g}"]
+    if not full:
+        return lines
     ratio_bits = [(LOAD_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
-    lines = ["xdivider vdd 0 out run " + " ".join(f"ratio{bit}" for bit in range(5, -1, -1)) + " fb divider",
-             "xcounter vdd 0 out gate clear " + " ".join(f"q{bit}" for bit in range(8, -1, -1)) + " counter",
-             "xbuffer vdd 0 out clk_out buffer",
-             f"cclock_root clk_out 0 {CLOCK_ROOT:g}"]
+    lines += ["xdivider vdd 0 out run " + " ".join(f"ratio{bit}" for bit in range(5, -1, -1)) + " fb divider",
+              "xcounter vdd 0 out gate clear " + " ".join(f"q{bit}" for bit in range(8, -1, -1)) + " counter"]
     for bit, value in zip(range(5, -1, -1), ratio_bits):
         lines.append(f"vratio{bit} ratio{bit}_n 0 {0 if value else vdd:g}")
         lines.append(f"xiratio{bit} ratio{bit}_n 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__inv_2")
@@ -336,6 +338,8 @@ MARGIN = 1.15
 PROBE_SKIP = 3e-9
 PROBE_STOP = 8e-9
 PROBE_STEP = 8e-12
+LOAD_CHECK_POINTS = ((0, TABLE_FINE), (4, TABLE_FINE))
+LOAD_TOLERANCE = 2e-3
 
 
 def group_points(low, high):
@@ -379,11 +383,11 @@ def table_schedule(points, law, margin, settle_scale=1.0):
     return windows, step
 
 
-def table_deck(header, netlist, found, vdd, temp_c, windows, step, wave):
+def table_deck(header, netlist, found, vdd, temp_c, windows, step, wave, full_load=False):
     schedule = [(start, band, fine) for band, fine, start, _, _ in windows]
     lines = deck_head(f"dco table at {temp_c:g} C", header, netlist, temp_c, vdd, found)
     lines += run_source(vdd) + code_sources(schedule, vdd)
-    lines += ["", "* divider, counter and buffer on the output"] + load_cards(vdd)
+    lines += ["", "* loads on the output"] + load_cards(vdd, full_load)
     lines += [
         "",
         ".options method=trap",
@@ -471,6 +475,43 @@ def table_chain(runner, header, netlist, found, vdd, temperature):
                                  group_points(low, high), law, MARGIN))
     return [{"band": band, "fine": fine, "temp_c": float(temperature), "hz": float(hz)}
             for (band, fine), hz in sorted(results.items())]
+
+
+def load_difference(records, checked, temp_c):
+    """Largest relative difference of the full-load frequencies from the table's."""
+    at = {(record["band"], record["fine"]): record["hz"] for record in records if record["temp_c"] == temp_c}
+    try:
+        return max(abs(hz / at[point] - 1) for point, hz in checked.items())
+    except KeyError as error:
+        raise BlockError(f"no table record at {error} for the load check") from None
+    except ValueError:
+        raise BlockError("the load check measured no point") from None
+
+
+def load_check(runner, header, netlist, found, vdd, temp_c, records):
+    """Frequencies with the divider and counter on the output as well, against the table.
+
+    The table runs carry the output buffer alone, because the divider and counter cost
+    four times the CPU of the rest and, behind the DCO's own output stages, move the ring
+    by less than a hundredth of a fine LSB. This run keeps that true for each netlist.
+    """
+    law = PeriodLaw(fastest=1 / max(record["hz"] for record in records if record["temp_c"] == temp_c))
+    windows, step = table_schedule(list(LOAD_CHECK_POINTS), law, MARGIN)
+    name = "load_check"
+    folder, text = runner.run(name, table_deck(header, netlist, found, vdd, temp_c, windows, step, "wave.txt",
+                                               full_load=True), "load_check")
+    check_temperature(text, float(temp_c), name)
+    time, columns = read_columns(folder / "wave.txt", ["v(out)"])
+    measured, _, failed = window_periods(time, columns["v(out)"], vdd / 2, windows)
+    if failed:
+        point, reason = next(iter(failed.items()))
+        raise BlockError(f"load check, band {point[0]} fine {point[1]}: {reason}")
+    difference = load_difference(records, measured, float(temp_c))
+    print(f"model.blocks: divider and counter move the DCO by {difference:.3%} at most", file=sys.stderr)
+    if difference > LOAD_TOLERANCE:
+        raise BlockError(f"the divider and counter move the DCO by {difference:.3%}, over {LOAD_TOLERANCE:.1%}; "
+                         f"the table must carry them")
+    return difference
 
 
 def table_frequency(records, band, fine, temp_c):
@@ -615,7 +656,7 @@ def isf_deck(header, netlist, found, vdd, temp_c, band, fine, period, plan, kick
     lines = deck_head(f"dco impulse sensitivity, {what}, band {band} fine {fine}", header, netlist, temp_c,
                       vdd, found)
     lines += run_source(vdd) + code_sources([(0.0, band, fine)], vdd)
-    lines += ["", "* divider, counter and buffer on the output"] + load_cards(vdd)
+    lines += ["", "* output buffer on the output"] + load_cards(vdd, full=False)
 
     # the unkicked run keeps the kick sources at zero, so both runs break at the same times
     lines += ["", "* charge kicks and bias injections"]
@@ -1071,6 +1112,7 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
         others = {key: pool.submit(call, key) for key in ("static_offset", "counter", "divider") if functions[key]}
         own = chains[float(temp_c)].result()
 
+        checked = pool.submit(load_check, runner, header, netlist, found, vdd, temp_c, own)
         noise = pool.submit(phase_noise, runner, header, netlist, found, vdd, temp_c, own)
         residuals = []
         if functions["restart_residual"]:
@@ -1086,6 +1128,7 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
             offset, window = others["static_offset"].result()
             parameters["detector_offset_s"], parameters["detector_window_s"] = float(offset), float(window)
         parameters["phase_noise"] = noise.result()
+        checked.result()
 
     total = children() - started
     own = dict(runner.cpu)

@@ -450,9 +450,26 @@ def test_decks_set_the_temperature_after_the_header(tmp_path):
     table = blocks.table_deck(header, netlist, found, 1.8, -40.0, windows, step, "wave.txt").splitlines()
     assert table.index(".temp -40") == table.index(f".include {header.resolve()}") + 1
     assert "set num_threads=1" in table and ".options method=trap" in table
-    assert any(line.startswith("xdivider vdd 0 out run ") for line in table)
-    assert any(line.startswith("xcounter vdd 0 out ") for line in table)
     assert any(line.startswith("xbuffer vdd 0 out ") for line in table)
+    assert not any(line.startswith(("xdivider", "xcounter")) for line in table)
+    full = blocks.table_deck(header, netlist, found, 1.8, -40.0, windows, step, "wave.txt", full_load=True)
+    full = full.splitlines()
+    assert any(line.startswith("xdivider vdd 0 out run ") for line in full)
+    assert any(line.startswith("xcounter vdd 0 out ") for line in full)
+    assert any(line.startswith("xbuffer vdd 0 out ") for line in full)
+
+
+def test_load_difference():
+    records = [{"band": 0, "fine": 128, "temp_c": 27.0, "hz": 1.0e9}, {"band": 4, "fine": 128, "temp_c": 27.0,
+                                                                         "hz": 0.8e9},
+               {"band": 0, "fine": 128, "temp_c": 125.0, "hz": 0.9e9}]
+    checked = {(0, 128): 1.001e9, (4, 128): 0.7996e9}
+    assert blocks.load_difference(records, checked, 27.0) == pytest.approx(1e-3)
+    assert blocks.load_difference(records, {(4, 128): 0.7996e9, (0, 128): 1.0e9}, 27.0) == pytest.approx(5e-4)
+    with pytest.raises(BlockError):
+        blocks.load_difference(records, {(5, 128): 1e9}, 27.0)
+    with pytest.raises(BlockError):
+        blocks.load_difference(records, {}, 27.0)
 
 
 def test_noise_decks_keep_the_default_solver(tmp_path):
