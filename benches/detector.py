@@ -126,7 +126,8 @@ def run_local_load(node="run_local"):
 
 
 def offset_deck(header, netlist, vdd, fall, wave=None):
-    """One trial: fb rises early once, to leave bb_late low, then when fb_source falls at fall."""
+    """One trial: fb rises before the warm-up edge, which leaves the sampling flop early, then when
+    fb_source falls at fall."""
     half = vdd / 2
     edges = [(0, vdd), (PRECONDITION_FB, vdd), (PRECONDITION_FB + EDGE, 0),
              (PRECONDITION_FB + PRECONDITION_WIDTH, 0), (PRECONDITION_FB + PRECONDITION_WIDTH + EDGE, vdd),
@@ -328,8 +329,8 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
-def static_offset(header, netlist, workdir, vdd):
-    """Nominal offset and metastable window in s, from the header's corner without mismatch.
+def metastability(header, netlist, workdir, vdd):
+    """Offset, regeneration time constant and metastable window, all in s.
 
     The bisection goes on far below the offset's resolution, and the resolution time of
     the master node at each of those runs gives the window by the fit above.
@@ -345,7 +346,14 @@ def static_offset(header, netlist, workdir, vdd):
             distances.append(distance)
             resolutions.append(settled)
     tau, window = fit_window(distances, resolutions, WINDOW_FRACTION * REFERENCE_PERIOD / 2)
-    return result["offset"], window
+    return {"offset": result["offset"], "tau": tau, "window": window, "slowest": max(resolutions),
+            "closest": min(distances)}
+
+
+def static_offset(header, netlist, workdir, vdd):
+    """Nominal offset and metastable window in s, from the header's corner without mismatch."""
+    result = metastability(header, netlist, workdir, vdd)
+    return result["offset"], result["window"]
 
 
 # restart residual
@@ -586,9 +594,11 @@ def main(argv=None):
                       f" ({residual / LSB_PHASE:+.2f} fine lsb at n 16)", flush=True)
     elif args.static:
         header, netlist, vdd = standalone(args.corner, workdir, ["detector"])
-        offset, window = static_offset(header, netlist, workdir, vdd)
-        print(f"offset_ps = {offset * 1e12:.3f}")
-        print(f"window_s = {window:.3g}")
+        result = metastability(header, netlist, workdir, vdd)
+        print(f"offset_ps = {result['offset'] * 1e12:.3f}")
+        print(f"window_s = {result['window']:.3g}")
+        print(f"tau_ps = {result['tau'] * 1e12:.1f}")
+        print(f"slowest_resolution_ps = {result['slowest'] * 1e12:.0f} at {result['closest']:.2g} s")
     else:
         header, netlist, vdd = standalone(args.corner, workdir, ["detector"], args.seed)
         result = measure_offset(header, netlist, workdir, vdd)
