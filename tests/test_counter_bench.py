@@ -156,4 +156,5 @@ def test_deck_carries_presets_and_corner(tmp_path):
     assert ".include /x/ss.spice\n" in text and ".include /x/cells.spice\n" in text
     assert "vdd vdd 0 1.71\n" in text
     assert "v(xcount.s0)=0 " in text and "v(xsaturate.s0)=1.71 " in text
+    assert "xclk_count clk_src 0 0 vdd vdd clk_count sky130_fd_sc_hd__inv_4\ncclk_count clk_count 0 2e-14\n" in text
     assert "set num_threads=1" in text

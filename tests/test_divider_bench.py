@@ -282,6 +282,7 @@ def test_fast_deck_has_a_copy_for_each_ratio(tmp_path):
     text = path.read_text()
     assert ".include /x/ff.spice\n" in text and ".include /x/cells.spice\n" in text
     assert "xdiv_16 vdd_div 0 clk_16 run n5_16 n4_16 n3_16 n2_16 n1_16 n0_16 fb_16 divider" in text
+    assert "xclk_8 clk_src 0 0 vdd vdd clk_8 sky130_fd_sc_hd__inv_4\ncclk_wire_8 clk_8 0 1.6e-14\n" in text
     # 16 is 010000 and 8 is 001000, through inverting drivers
     assert "vn4_16 n4_src_16 0 0.0\n" in text and "vn3_16 n3_src_16 0 1.89\n" in text
     assert "vn3_8 n3_src_8 0 0.0\n" in text and "vn4_8 n4_src_8 0 1.89\n" in text

@@ -27,6 +27,9 @@ COUNT_EDGES = 22
 SATURATE_START = 495
 SATURATE_EDGES = 26
 
+# inv_4 is about the DCO's output stage, and the divider and buffer pins and the wire share its net
+CLOCK_LOAD = 20e-15
+
 LOWEST = 0.8e9
 HIGHEST = 4.0e9
 STEPS = 6
@@ -78,7 +81,8 @@ def write_deck(path, header, netlist, vdd, frequency):
         closes = opens + (edges - 0.15) * period
         lines += [
             "",
-            f"xclk_{name} clk_src 0 0 vdd vdd clk_{name} sky130_fd_sc_hd__inv_2",
+            f"xclk_{name} clk_src 0 0 vdd vdd clk_{name} sky130_fd_sc_hd__inv_4",
+            f"cclk_{name} clk_{name} 0 {CLOCK_LOAD:g}",
             f"vgate_{name} gate_src_{name} 0 pwl(0 {vdd} {opens - 50e-12:.6g} {vdd} {opens + 50e-12:.6g} 0"
             f" {closes - 50e-12:.6g} 0 {closes + 50e-12:.6g} {vdd})",
             f"xgate_{name} gate_src_{name} 0 0 vdd vdd gate_{name} sky130_fd_sc_hd__inv_1",

@@ -46,6 +46,8 @@ EDGES_AFTER_RESTART = 3
 # highest_frequency: 16 sets the slowest path (bit 4 borrows on the edge after the load)
 FAST_RATIOS = (16, 8)
 FAST_PERIODS = 2
+# inv_4 is about the DCO's output stage, and the counter and buffer pins and the wire share its net
+FAST_CLOCK_LOAD = 16e-15
 FAST_LOWEST = 0.8e9
 FAST_HIGHEST = 4.0e9
 FAST_STEPS = 6
@@ -383,8 +385,8 @@ def fast_deck(path, header, netlist, vdd, frequency, ratios):
         bits = [(ratio >> k) & 1 for k in range(6)]
         lines += [
             "",
-            f"xclk_{ratio} clk_src 0 0 vdd vdd clk_{ratio} sky130_fd_sc_hd__inv_2",
-            f"cclk_wire_{ratio} clk_{ratio} 0 5f",
+            f"xclk_{ratio} clk_src 0 0 vdd vdd clk_{ratio} sky130_fd_sc_hd__inv_4",
+            f"cclk_wire_{ratio} clk_{ratio} 0 {FAST_CLOCK_LOAD:g}",
         ]
         lines += [f"vn{k}_{ratio} n{k}_src_{ratio} 0 {vdd * (1 - bit)}" for k, bit in enumerate(bits)]
         lines += [f"xn{k}_{ratio} n{k}_src_{ratio} 0 0 vdd vdd n{k}_{ratio} sky130_fd_sc_hd__inv_1" for k in range(6)]

@@ -36,13 +36,13 @@ Every figure is from the schematic with the wire estimates. Two testbenches are 
 
 benches/blocks/counter.spice drives clk from a 100 ps edge source through sky130_fd_sc_hd__inv_2, and gate and clear the same way. It opens three windows of 160 ns at random phases to clk at each of 398.7 MHz, 801.9 MHz, 1.2531 GHz and 1.6031 GHz, clears between windows, and compares the count read 2 ns after the gate falls with the rising clk edges between the gate's mid-supply crossings. The frequencies lie off multiples of 6.25 MHz, so a window closes at a different phase from the one at which it opens. A window of 440 ns then saturates the count, which is read 5 ns before and 2 ns after the gate falls, and again after a clear.
 
-`highest_frequency` in benches/blocks/counter.py finds the highest clk frequency at which the counter still works, for the loop model. It runs two copies of the counter side by side, each with its clock through sky130_fd_sc_hd__inv_2 and its outputs into sky130_fd_sc_hd__inv_1. One starts from 240 (set by .ic on the stage nodes) and counts 22 edges across the carry into bit 8, and must read within one of 262 at 2 ns after its gate falls. The other starts from 495, sees 26 edges and must hold 511. A frequency passes when both do. Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes about 70 s of one core.
+`highest_frequency` in benches/blocks/counter.py finds the highest clk frequency at which the counter still works, for the loop model. It runs two copies of the counter side by side, each with its clock through sky130_fd_sc_hd__inv_4 (about the DCO's output stage) with 20 fF for the other pins and the wire on that net, and its outputs into sky130_fd_sc_hd__inv_1. One starts from 240 (set by .ic on the stage nodes) and counts 22 edges across the carry into bit 8, and must read within one of 262 at 2 ns after its gate falls. The other starts from 495, sees 26 edges and must hold 511. A frequency passes when both do. Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes 90 to 110 s of one core.
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
 |---|---|---|---|
 | Largest count error, four frequencies (counter.spice) | 1 | 1 | |
 | Count after the long window, then after clear | 511 at 1.6031 GHz, then 0 | 511 at 1.2531 GHz, then 0 | |
-| Highest frequency, count and saturation (highest_frequency) | 2.38 GHz | 1.66 GHz | 3.19 GHz |
+| Highest frequency, count and saturation (highest_frequency) | 2.24 GHz | 1.62 GHz | 3.03 GHz |
 | Power, counting at 801.9 MHz | 88 uW | 82 uW | |
 | Power, gate low at 801.9 MHz | below 1 uW | below 1 uW | |
 | clk pin (charge over a rising edge / vdd) | 3.0 fF | 3.0 fF | |
@@ -58,7 +58,7 @@ highest_frequency was run once at the crossings of the ranges, with the kit's pa
 
 | Crossing | Highest frequency |
 |---|---|
-| ss, 1.71 V, -40 C, high resistors and capacitors | 1.66 GHz |
-| ff, 1.71 V, 125 C, low resistors and capacitors | 2.68 GHz |
-| ff, 1.89 V, -40 C, high resistors and capacitors | 3.19 GHz |
-| ss, 1.71 V, 125 C, low resistors and capacitors | 1.66 GHz |
+| ss, 1.71 V, -40 C, high resistors and capacitors | 1.54 GHz |
+| ff, 1.71 V, 125 C, low resistors and capacitors | 2.61 GHz |
+| ff, 1.89 V, -40 C, high resistors and capacitors | 3.03 GHz |
+| ss, 1.71 V, 125 C, low resistors and capacitors | 1.62 GHz |

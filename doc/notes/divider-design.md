@@ -48,7 +48,7 @@ A pfet of 0.42 um on run pulls retime_n high while run is low.
 
 Every figure is from the schematic with the wire estimates. The block testbench (benches/blocks/divider.py on benches/blocks/divider.spice) drives clk from a 100 ps edge source through sky130_fd_sc_hd__inv_2 and 5 fF of wire, and fb drives 10 fF plus 5 fF of wire. Each run releases run, counts two fb periods, stops the clock low for about 5 ns with run low, releases run again and counts three more. A frequency passes when every N of 8, 9, 12, 13, 16, 17 and 32 fires on exactly the right edges in both parts.
 
-`highest_frequency` in the same file finds the highest clk frequency for the loop model. It runs one copy of the divider for N = 16 and one for N = 8 from the same source, each through its own sky130_fd_sc_hd__inv_2 and 5 fF of wire, with n through sky130_fd_sc_hd__inv_1 and fb into 15 fF. run is released 0.3 ns before edge 0, and each copy must fire on edges N and 2N only, two edges wide. N = 16 is the slowest ratio up to 16, because bit 4 borrows on the edge after the load (at 1.88 GHz at ss it was the only one of 8 to 16 to fail). Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes about 70 s of one core.
+`highest_frequency` in the same file finds the highest clk frequency for the loop model. It runs one copy of the divider for N = 16 and one for N = 8 from the same source, each through its own sky130_fd_sc_hd__inv_4 (about the DCO's output stage) with 16 fF for the other pins and the wire on that net, with n through sky130_fd_sc_hd__inv_1 and fb into 15 fF. run is released 0.3 ns before edge 0, and each copy must fire on edges N and 2N only, two edges wide. N = 16 is the slowest ratio up to 16, because bit 4 borrows on the edge after the load (at 1.88 GHz at ss it was the only one of 8 to 16 to fail). Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes 100 to 115 s of one core.
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
 |---|---|---|---|
@@ -71,6 +71,6 @@ highest_frequency was run once at the crossings of the ranges, with the kit's pa
 | Crossing | Highest frequency |
 |---|---|
 | ss, 1.71 V, -40 C, high resistors and capacitors | 1.74 GHz |
-| ff, 1.71 V, 125 C, low resistors and capacitors | 2.61 GHz |
+| ff, 1.71 V, 125 C, low resistors and capacitors | 2.68 GHz |
 | ff, 1.89 V, -40 C, high resistors and capacitors | 3.11 GHz |
 | ss, 1.71 V, 125 C, low resistors and capacitors | 1.83 GHz |
