@@ -20,3 +20,5 @@ The longer units have a larger drain capacitance near saturation, so a cascode's
 |---|---|---|
 | 127 to 128 | 8.9 ps, 29 ps | 12.1 ps, 36 ps |
 | 128 to 127 | 1.8 ps, 2 ps | 6.5 ps, 23 ps |
+| 63 to 64 | 8.9 ps, 25 ps | 6.3 ps, 17 ps |
+| 64 to 63 | 4.7 ps, -16 ps | 4.6 ps, -14 ps |

@@ -92,6 +92,15 @@ The sign-off bench (96 codes, both temperature ends at each corner) gave the fou
 
 The fine LSB at fine 128 stays between 0.110% (ss, 125 C, band 0) and 0.146% (ff, -40 C, band 31). The DCO supply current at band 0 and fine 128 is 0.68 mA at ss and -40 C and 1.25 mA at ff and 125 C.
 
+The bench was also run once at the crossings of the ranges, outside the sign-off configuration. The reach columns come from the same deck at those codes.
+
+| Crossing | fmin_mhz | fmax_mhz | overlap_min_mhz | fine_span_steps | band 0, fine 191 | band 31, fine 64 | Fine LSB, band 31 |
+|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, high R and C | 174.6 | 948 | 68.5 | 3.75 | 890 | 194 | 0.134% |
+| ff, 1.71 V, 125 C, low R and C | 334.5 | 1439 | 121.9 | 4.49 | 1361 | 371 | 0.125% |
+| ff, 1.89 V, 125 C, high R and C | 180.0 | 1205 | 85.1 | 3.66 | 1116 | 204 | 0.155% |
+| ss, 1.71 V, -40 C, low R and C | 298.4 | 1148 | 104.6 | 5.16 | 1086 | 330 | 0.121% |
+
 The fine DAC's least step over codes 64 to 191 (the row dac_monotonic, 20 fixed-seed mismatch samples at tt, ring stopped) is 0.58 to 0.93 LSB.
 
 After run rises, out rises first, 470 ps later at band 0, 500 ps at band 4 and 690 ps at band 31 (tt, 27 C, fine 128, from the 50% point of run).
@@ -103,13 +112,13 @@ Frequency at fixed codes over temperature, tt, with the bias block:
 | band 0, fine 191 | 1102 MHz | 1171 MHz | 1209 MHz | 0.088%/C | 0.033%/C |
 | band 31, fine 64 | 263 MHz | 277 MHz | 284 MHz | 0.079%/C | 0.024%/C |
 
-Restart and code changes, tt 27 C: after run rises the ring runs fast for about 10 cycles and was 170 ps ahead at band 0 after 8 cycles, 80 ps after 64 cycles (measured before the DAC units were lengthened, not repeated since). A fine-code carry at band 4 (about 770 MHz) lengthens the periods that follow by at most 12 ps (127 to 128) and 6.5 ps (128 to 127), see dco-dac-monotonic.md.
+Restart and code changes, tt 27 C: after run rises the ring runs fast for about 10 cycles and is 226 ps ahead at band 0 and fine 128 after 8 cycles, 83 ps after 64 cycles, against its own steady period (the previous sizing gave 215 and 69 ps by the same measure). A fine-code carry at band 4 (about 770 MHz) lengthens the periods that follow by at most 12 ps (127 to 128) and 6.5 ps (128 to 127), see dco-dac-monotonic.md.
 
 ## Limits
 
 - At low bands most bank units are off and their bottom plates float on the switch's junction and leakage. After a restart these plates settle over many cycles, so between about 10 and 40 cycles after a restart the ring runs up to 0.2% slow at band 0 and less at higher bands. The bench measures cycles 4 to 23.
 - The reach margin before layout is 6% at the top (890 MHz at ss and -40 C against 840 MHz) and 3% at the bottom (368 MHz at ff and 125 C against 380 MHz). The wire loads are estimates, and an extracted ring runs slower than its schematic if they are short.
 - The fine span at ss and 125 C is 3.36 band steps, above the 3 of the row but short of the 4 aimed for.
-- The LSB grows toward low codes, where the total current is smallest. At tt it is about 0.15% of frequency at fine 64 and 0.17% near fine 0, so the 0.15% aimed for holds at fine 128 at every corner but not over the whole middle half.
+- The LSB grows toward low codes, where the total current is smallest. At tt it is about 0.15% of frequency at fine 64 and 0.17% near fine 0, so the 0.15% aimed for holds at fine 128 at every corner but not over the whole middle half. At the crossing of fast devices with high R and C (1.89 V, 125 C) the LSB at fine 128 of band 31 is 0.155%.
 - The longer DAC units settle more slowly after a carry, and the 127 to 128 carry lengthens the next periods by up to 12 ps at band 4, against 10 ps allowed for DAC glitches in the period-jitter budget.
 - The bank switches, the DAC's switching and the wire estimates are schematic values.
