@@ -40,12 +40,12 @@ benches/blocks/counter.spice drives clk from a 100 ps edge source through sky130
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
 |---|---|---|---|
-| Largest count error, four frequencies (counter.spice) | 1 | 1 | |
-| Count after the long window, then after clear | 511 at 1.6031 GHz, then 0 | 511 at 1.2531 GHz, then 0 | |
+| Largest count error, four frequencies (counter.spice) | 1 | 1 | 1 |
+| Count after the long window, then after clear | 511 at 1.6031 GHz, then 0 | 511 at 1.2531 GHz, then 0 | 511 at 1.6031 GHz, then 0 |
 | Highest frequency, count and saturation (highest_frequency) | 2.24 GHz | 1.62 GHz | 3.03 GHz |
-| Power, counting at 801.9 MHz | 88 uW | 82 uW | |
-| Power, gate low at 801.9 MHz | below 1 uW | below 1 uW | |
-| clk pin (charge over a rising edge / vdd) | 3.0 fF | 3.0 fF | |
+| Power, counting at 801.9 MHz | 88 uW | 82 uW | 94 uW |
+| Power, gate low at 801.9 MHz | below 1 uW | below 1 uW | below 1 uW |
+| clk pin (charge over a rising edge / vdd) | 3.0 fF | 3.0 fF | 3.0 fF |
 | Devices | 198 MOSFETs (104 nfets, 94 pfets), 23 wire estimates | | |
 
 At every corner the saturating copy fails first. Above the limit it reads a wrapped count, because the latch does not close before the edge after 511.
