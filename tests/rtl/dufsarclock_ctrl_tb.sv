@@ -218,7 +218,6 @@ module dufsarclock_ctrl_tb;
     standby          = 1'b0;
     n_ratio          = 6'(ratio);
     reg_write        = 1'b0;
-    model.top_ghz    = 0.9;
     model.drift      = 0.0;
     model.drift_rate = 0.0;
     repeat (2) @(negedge clk_ref);
@@ -322,7 +321,7 @@ module dufsarclock_ctrl_tb;
             $sformatf("locked frequency at N = %0d within 3 fine lsbs", ratio));
     end
 
-    // the model restarts 150 ps late, so the sar lands about 1.6 lsbs fast
+    // the model restarts 150 ps late, so the sar lands about 1.5 lsbs fast
     repeat (4) @(negedge clk_ref);
     $display("      restart bias learned at lock: %0d", dut.restart_bias);
     check(dut.restart_bias >= 1 && dut.restart_bias <= 3, "restart bias relearned at lock, 1 to 3 lsbs");
@@ -439,12 +438,10 @@ module dufsarclock_ctrl_tb;
     check(lock && took <= 64 && !saw_coarse && !saw_fine && error_mean < 3.0 && error_mean > -3.0,
           "preset tracking locks from eight lsbs off without a sar");
 
-    // wake below the handover window: N 16 in band 3, whose step is 64 lsbs,
-    // and the dco 3 % faster after a standby at code 70. Tracking restarts
-    // below 64, where a handover in pull-in would spoil the relearned bias.
-    // The model runs at 1.08 GHz in band 0 so that the cold lock lands in band 3.
+    // wake below the handover window: N 16 in band 4 near fine 110, and the
+    // dco 3 % faster after a standby at code 70. Tracking restarts below 64,
+    // where a handover in pull-in would spoil the relearned bias.
     reset_loop(16);
-    model.top_ghz = 1.08;
     clear_history();
     @(negedge clk_ref);
     enable = 1'b1;
@@ -474,7 +471,7 @@ module dufsarclock_ctrl_tb;
     sar_result = dut.sequencer.sar_code;
     start_code = dut.integral;
     wait_lock(200, took);
-    check(lock && locked_band == 3 && band == 5'd3 && !saw_coarse && start_code < 64,
+    check(lock && locked_band == 4 && band == 5'd4 && !saw_coarse && start_code < 64,
           "wake below code 64 locks in the same band without a handover during pull-in");
     repeat (2) @(negedge clk_ref);
     $display("      wake: sar %0d, tracking from %0d, lock after %0d cycles, bias %0d (unclamped %0d)",
@@ -489,7 +486,7 @@ module dufsarclock_ctrl_tb;
     $display("      after the wake: band %0d, integral %0d, %0d handovers, scale %0.3f (model %0.3f)",
              band, dut.integral, handovers, dut.step_scale / 64.0, expected_scale);
     check(lock && !lock_dropped && band == 5'(locked_band + 1),
-          "the handover into band 4 comes after lock and holds it");
+          "the handover into band 5 comes after lock and holds it");
     check(dut.step_scale / 64.0 - expected_scale < 0.03 && expected_scale - dut.step_scale / 64.0 < 0.03,
           "step scale learned on a slower handover within 0.03 of the model");
     standby = 1'b1;
@@ -528,8 +525,8 @@ module dufsarclock_ctrl_tb;
     check(!lock && coarse_runs == 3 && !dut.codes_valid,
           "no lock within the pull-in timeout restarts the full acquisition");
 
-    // unreachable ratio
-    reset_loop(24);
+    // unreachable ratio, 1.4 GHz against the model's 1.29 GHz at band 0, fine 255
+    reset_loop(28);
     clear_history();
     @(negedge clk_ref);
     enable = 1'b1;
@@ -539,14 +536,16 @@ module dufsarclock_ctrl_tb;
       took = took + 1;
     end
     repeat (4) @(negedge clk_ref);
-    $display("      N 24: error after %0d cycles, band %0d, fine %0d", took, band, fine);
+    $display("      N 28: error after %0d cycles, band %0d, fine %0d", took, band, fine);
     check(error && !lock && !dco_run && took <= 110, "an unreachable N raises error and stops the loop");
 
     read_register(STATUS, data);
     check(data[5] == 1'b1 && data[3:0] == 4'd9, "status register shows the error state");
 
-    // tracking pinned at the top of the fastest band
-    reset_loop(24);
+    // tracking pinned at the top of the fastest band. N 26 is 1 % beyond the
+    // model's reach, so the sign stays late and the code climbs to the rail.
+    // From further off the sign aliases and the climb can outlast the check.
+    reset_loop(26);
     write_register(OVERRIDE, 16'({5'd0, 8'd240}));
     write_register(CONTROL, 16'h0080);
     @(negedge clk_ref);

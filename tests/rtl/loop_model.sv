@@ -15,10 +15,13 @@ module loop_model (
   localparam real PERIOD = 20.0;
   localparam real SETTLE = 0.5;
 
-  // dco: a band adds capacitance, a fine lsb adds 0.12 % of current
-  real top_ghz    = 0.9;
-  real band_units = 9.5;
-  real lsb        = 0.0012;
+  // dco fitted to the tt 27 C table of doc/notes/dco-design.md. Band 0 runs
+  // at 1090 MHz and band 31 at 305 MHz at fine 128, which puts the fixed load
+  // at 12 band units. A fine lsb of 0.13 % then gives band steps of 0.96 to
+  // 1.07 times rtl/band_steps.svh and 800 MHz at band 4, fine 110.
+  real top_ghz    = 1.09;
+  real band_units = 12.0;
+  real lsb        = 0.0013;
   real latency    = 0.15;
   real drift      = 0.0;
   real drift_rate = 0.0;
