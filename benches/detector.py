@@ -47,7 +47,7 @@ REPLICA_TOLERANCE = 1e-12
 SKEW_SPAN = 0.5e-9
 BISECTION_STEPS = 10
 WIDE_SPAN = 2.5e-9
-WIDE_STEPS = 3
+WIDE_STEPS = 8
 
 # the metastable window is the span of fb skew over which the sampling flop's master node
 # takes longer than WINDOW_FRACTION of the half reference period to leave the band from
@@ -227,8 +227,9 @@ class OffsetBench:
     def bisect(self, steps=BISECTION_STEPS, window_steps=0):
         probe = self.trial(TRIAL_EDGE + 1e-9)
         base = probe["t_replica"] - (probe["t_feedback"] - probe["fall"])
-        # the wide span costs two runs, only where the narrow one holds no threshold
-        for span, more in ((SKEW_SPAN, 0), (WIDE_SPAN, WIDE_STEPS)):
+        # the wide span is tried only where the narrow one holds no threshold, and an offset
+        # that large needs no 1 ps bracket to fail its limit
+        for span, halvings in ((SKEW_SPAN, steps), (WIDE_SPAN, WIDE_STEPS)):
             early = self.trial(base - span)
             late = self.trial(base + span)
             if early["late"] != late["late"]:
@@ -237,7 +238,7 @@ class OffsetBench:
             raise BenchError(f"bb_late is {early['late']} at both ends of +-{WIDE_SPAN * 1e12:.0f} ps of skew")
         if late["late"] != 1:
             raise BenchError("fb late by the whole span was reported early")
-        result = bracket(lambda fall, wave: self.trial(fall, wave), early, late, steps + more, window_steps)
+        result = bracket(lambda fall, wave: self.trial(fall, wave), early, late, halvings, window_steps)
         result["base"] = base
         return result
 

@@ -116,8 +116,9 @@ def test_swapped_decision_raises(monkeypatch):
 def test_wide_span_finds_a_large_offset(monkeypatch, offset):
     flop = FakeFlop(offset)
     result = fake_bench(monkeypatch, flop).bisect()
-    assert result["offset"] == pytest.approx(offset, abs=1e-12)
-    assert flop.calls == 5 + bench.BISECTION_STEPS + bench.WIDE_STEPS
+    assert result["offset"] == pytest.approx(offset, abs=2 * bench.WIDE_SPAN / 2 ** bench.WIDE_STEPS)
+    assert abs(result["offset"]) > bench.SKEW_SPAN
+    assert flop.calls == 5 + bench.WIDE_STEPS
 
 
 def test_offset_outside_the_wide_span_raises(monkeypatch):

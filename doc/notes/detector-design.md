@@ -101,7 +101,7 @@ The figures below come from the development testbench on the revision before the
 
 ## Testbenches
 
-benches/detector.py is the sign-off bench. It drives ref and fb from 100 ps sources through sky130_fd_sc_hd__inv_2, puts the 7 fF fb route on the fb pin, holds run_in high through a kit inverter, and loads run_local with copies of the DCO's and divider's run input devices and 11 fF of wire, and bb_late with one sky130_fd_sc_hd__inv_1 and 2 fF. Each trial is one ngspice run of 24 ns with a time step of at most 10 ps. A warm-up reference pulse comes first, and fb rises once before it, which leaves the sampling flop with an early decision. fb then rises near the replica edge of the next reference edge, and bb_late is read 1.5 ns after that edge's falling edge. A probe run places replica_out, two runs at plus and minus 500 ps of skew must decide differently, and ten halvings leave a bracket of about 1 ps whose middle is the offset. Where the 500 ps bracket holds no change, a 2.5 ns one is tried with three more halvings. Every run of a sample must put replica_out within 1 ps of the probe run, which catches a run whose mismatch draw differs.
+benches/detector.py is the sign-off bench. It drives ref and fb from 100 ps sources through sky130_fd_sc_hd__inv_2, puts the 7 fF fb route on the fb pin, holds run_in high through a kit inverter, and loads run_local with copies of the DCO's and divider's run input devices and 11 fF of wire, and bb_late with one sky130_fd_sc_hd__inv_1 and 2 fF. Each trial is one ngspice run of 24 ns with a time step of at most 10 ps. A warm-up reference pulse comes first, and fb rises once before it, which leaves the sampling flop with an early decision. fb then rises near the replica edge of the next reference edge, and bb_late is read 1.5 ns after that edge's falling edge. A probe run places replica_out, two runs at plus and minus 500 ps of skew must decide differently, and ten halvings leave a bracket of about 1 ps whose middle is the offset. Where the 500 ps bracket holds no change, a 2.5 ns one is tried and halved eight times, to about 20 ps, which is enough for an offset that far out. Every run of a sample must put replica_out within 1 ps of the probe run, which catches a run whose mismatch draw differs.
 
 The same file gives the loop model its detector figures. `static_offset(header, netlist, workdir, vdd)` returns the offset and the metastable window, and `restart_residual(header, netlist, workdir, vdd, band, fine, ratio)` the residual restart latency. `python3 benches/detector.py --corner tt` runs the bench outside the sign-off tool, and `--static`, `--residual` and `--seed N` select the other runs.
 
