@@ -45,9 +45,9 @@ module registers (
   localparam logic [3:0] CODES       = 4'h7;
   localparam logic [3:0] COUNT       = 4'h8;
 
-  // restart bias at reset, in fine lsbs, to be set to the restart residual
-  // that the detector's restart bench measures at tt
-  localparam logic signed [7:0] RESTART_BIAS_RESET = 8'sd0;
+  // restart bias at reset, in fine lsbs: the restart residual at tt, -289 ps at
+  // the 800 MHz codes (benches/detector.py --residual), over 96 ps a lsb at N 16
+  localparam logic signed [7:0] RESTART_BIAS_RESET = -8'sd3;
 
   logic [8:0]  control;
   logic [15:0] gain;

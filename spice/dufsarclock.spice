@@ -39,6 +39,7 @@ xdivider vdd vss dco_out run_local n5 n4 n3 n2 n1 n0 fb divider
 xcounter vdd vss dco_out count_gate count_clear q8 q7 q6 q5 q4 q3 q2 q1 q0 counter
 xdetector vdd vss ref fb dco_run bb_late run_local detector
 xbuffer vdd vss dco_out clk_out buffer
+cw_fb fb vss 7f $ wire estimate, divider output to the sampling flop, as the detector's replica route
 
 * block outputs into the controller
 xoq8 q8 vss vss vddl vddl count_n8 sky130_fd_sc_hd__inv_1

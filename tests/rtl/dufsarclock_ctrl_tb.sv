@@ -321,10 +321,10 @@ module dufsarclock_ctrl_tb;
             $sformatf("locked frequency at N = %0d within 3 fine lsbs", ratio));
     end
 
-    // the model restarts 150 ps late, so the sar lands about 1.5 lsbs fast
+    // the model restarts 290 ps early, so the sar lands about 2.8 lsbs slow
     repeat (4) @(negedge clk_ref);
     $display("      restart bias learned at lock: %0d", dut.restart_bias);
-    check(dut.restart_bias >= 1 && dut.restart_bias <= 3, "restart bias relearned at lock, 1 to 3 lsbs");
+    check(dut.restart_bias >= -4 && dut.restart_bias <= -2, "restart bias relearned at lock, -4 to -2 lsbs");
 
     // tracking, then a slow drift through the first handover
     reset_loop(12);

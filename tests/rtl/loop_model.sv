@@ -22,7 +22,7 @@ module loop_model (
   real top_ghz    = 1.09;
   real band_units = 12.0;
   real lsb        = 0.0013;
-  real latency    = 0.15;
+  real latency    = -0.29;  // restart residual at tt, benches/detector.py --residual
   real drift      = 0.0;
   real drift_rate = 0.0;
 
