@@ -113,39 +113,42 @@ class Ramp:
     cycles: int
 
 
-def handover_start(dco, target_hz, start_c, stop_c, margin=12):
-    """Band and code that put the integral just inside the handover window on the side the ramp drives it to.
+def handover_start(dco, target_hz, start_c, stop_c):
+    """Band and code just outside the handover window, on the side the ramp drives the code to.
 
-    A DCO that speeds up over the ramp drives the code down toward 64, so the
-    lowest code at or above 64 + margin is taken, and the highest at or below
-    191 - margin otherwise.
+    A DCO that speeds up over the ramp drives the code down, so the band whose
+    code lies highest below 64 is taken, and otherwise the one whose code lies
+    lowest above 191. The first handover then comes as soon as lock is found,
+    before any scale has been learned.
     """
     faster = dco.frequency(BANDS // 2, 128, stop_c) > dco.frequency(BANDS // 2, 128, start_c)
     candidates = []
     for band in range(BANDS):
-        code = dco.code_for(target_hz, band, start_c)
-        if 64 + margin <= code <= 191 - margin:
-            candidates.append((code if faster else -code, band, round(code)))
+        code = round(dco.code_for(target_hz, band, start_c))
+        if faster and 0 <= code < 64 and band < BANDS - 1:
+            candidates.append((-code, band, code))
+        elif not faster and 191 < code <= FINE_MAX and band > 0:
+            candidates.append((code, band, code))
     if not candidates:
-        raise RowError(f"no band holds {target_hz / 1e6:.0f} MHz inside the handover window at {start_c:g} C")
+        raise RowError(f"no band holds {target_hz / 1e6:.0f} MHz outside the handover window at {start_c:g} C")
     _, band, code = min(candidates)
     return band, code
 
 
-def ramp(parameters, n, start_c, stop_c, rate_c_per_s=RAMP_RATE_C_PER_S, seed=1, limit=LOCK_LIMIT, hold=200):
+def ramp(parameters, n, start_c, stop_c, rate_c_per_s=RAMP_RATE_C_PER_S, seed=1, limit=LOCK_LIMIT):
+    """Temperature ramp from the first lock in preset tracking, with the handover scale at 1."""
     loop = Loop(parameters, n, seed=seed, temp_c=start_c)
     loop.record = False
     band, fine = handover_start(loop.dco, n * REFERENCE_HZ, start_c, stop_c)
-    loop.preset(band, fine)
-    if not loop.run_until(lambda run: run.lock, limit):
-        raise RowError(f"N {n}: no lock at {start_c:g} C from band {band} fine {fine}")
-    loop.run(hold)
 
-    # handover scale back to 1, restart bias kept
+    # handover scale at 1, restart bias kept
     bias = loop.read(registers.CALIBRATION) & 0xFF
     loop.write(registers.CALIBRATION, registers.SCALE_ONE << 8 | bias).step()
     if loop.read(registers.CALIBRATION) >> 8 != registers.SCALE_ONE:
         raise RowError("the handover scale did not take the write")
+    loop.preset(band, fine)
+    if not loop.run_until(lambda run: run.lock, limit):
+        raise RowError(f"N {n}: no lock at {start_c:g} C from band {band} fine {fine}")
 
     cycles = int(round(abs(stop_c - start_c) / rate_c_per_s / REFERENCE_PERIOD))
     change = (stop_c - start_c) / cycles

@@ -71,13 +71,20 @@ def test_random_jitter_refuses_garbled_noise():
         rows.random_jitter(parameters, state)
 
 
-def test_handover_start_sits_on_the_side_the_ramp_drives():
+def test_handover_start_sits_outside_the_window_on_the_side_the_ramp_drives():
     dco = plant.Dco.from_parameters(plant.design_parameters())
     band, code = rows.handover_start(dco, 800e6, -40.0, 125.0)
-    assert 76 <= code <= 128
+    assert 40 <= code < 64
     assert dco.frequency(band, code, -40.0) == pytest.approx(800e6, rel=0.002)
     band, code = rows.handover_start(dco, 800e6, 125.0, -40.0)
-    assert 128 <= code <= 179
+    assert 191 < code <= 230
+    assert dco.frequency(band, code, 125.0) == pytest.approx(800e6, rel=0.002)
+
+
+def test_handover_start_fails_without_a_band_outside_the_window():
+    dco = plant.Dco.from_parameters(plant.design_parameters())
+    with pytest.raises(rows.RowError):
+        rows.handover_start(dco, 5e9, -40.0, 125.0)
 
 
 def test_cold_lock_at_design_defaults():
