@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import subprocess
@@ -644,6 +645,14 @@ def model_run(parameters, temp_c, writes, arm_edge, stop_edge):
     return loop, step_edge
 
 
+def aligned(parameters, residual_s, fine):
+    """The model's parameters with the restart residual that the settling run showed, so that both start alike."""
+    if residual_s is None:
+        return parameters
+    records = [{"band": band, "fine": fine, "ratio": RATIO, "seconds": residual_s} for band in (0, 31)]
+    return parameters | {"restart_residual": records}
+
+
 def model_figures(loop, step_edge, writes):
     """Settling of the model's runs B and A, measured as the bench measures the transistors."""
     release = release_edge(writes)
@@ -716,6 +725,7 @@ class Parameters(threading.Thread):
                 workdir.mkdir(parents=True, exist_ok=True)
                 spiceinit(workdir)
                 self.result = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1)
+                (workdir / "parameters.json").write_text(json.dumps(self.result, indent=1, default=str))
         except Exception as error:  # noqa: BLE001  the loop figures stand without the model
             self.error = error
 
@@ -839,7 +849,10 @@ def main():
         if parameters.error is not None:
             print(f"loop bench: no model comparison, the model's parameters failed: {parameters.error}", file=sys.stderr)
         else:
-            loop, step_edge = model_run(parameters.result, temp_c, writes_settling, settling.arm_edge, settling.stop_edge)
+            residual = settling.figures.get("restart_residual_ps")
+            residual = None if residual is None else residual * 1e-12
+            loop, step_edge = model_run(aligned(parameters.result, residual, settle_fine), temp_c, writes_settling,
+                                        settling.arm_edge, settling.stop_edge)
             model = model_figures(loop, step_edge, writes_settling)
             # the measurement's own children, less the loop runs reaped in the meantime
             children = os.times().children_user + os.times().children_system - usage.children_user - usage.children_system

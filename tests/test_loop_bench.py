@@ -220,3 +220,16 @@ def test_agreement_needs_both_sides_and_a_nonzero_transistor_figure():
     assert loop.agreement({"settle_a_ns": 0.0}, {"settle_a_ns": 0.0}) == {}
     assert loop.agreement({"settle_a_ns": 300.0}, {}) == {}
     assert loop.agreement({}, {"settle_b_ns": 300.0}) == {}
+
+
+def test_model_starts_from_the_settling_run_residual():
+    from model.plant import design_parameters
+
+    writes = loop.register_writes(4, 140)
+    release = loop.release_edge(writes)
+    parameters = loop.aligned(design_parameters(), -300e-12, 140)
+    assert loop.aligned(parameters, None, 140) is parameters
+    model, _ = loop.model_run(parameters, 27.0, writes, release + 64, release + 70)
+    frequency = model.dco.frequency(4, 140, 27.0)
+    first = model.phase_error[release + 1]
+    assert first - (loop.RATIO / frequency - loop.REFERENCE_PERIOD) == pytest.approx(-300e-12, abs=1e-12)
