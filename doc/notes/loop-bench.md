@@ -59,7 +59,7 @@ A loop that does not lock prints its figures with locked = 0. The bench exits no
 
 ## Model comparison
 
-Beside the two ngspice runs the bench measures the loop model's parameters at the corner with model.blocks.measure, on one core. The model (model.loop.Loop, on the RTL controller) is then driven edge for edge as the settling run was: reset, the same two register writes, enable, and the phase step at the first edge after a late-to-early turn of the sign with the lock flag up and the arm edge passed. Its phase errors are measured with the same functions of model/measure.py, its limit-cycle period taken from its own run. The agreement figures are given only where both sides settled and the transistor figure is above zero, because a percentage of zero means nothing.
+Beside the two ngspice runs the bench measures the loop model's parameters at the corner with model.blocks.measure, on one core. The model (model.loop.Loop, on the RTL controller) is then driven edge for edge as the settling run was: reset, the same two register writes, enable, and the phase step at the first edge after a late-to-early turn of the sign with the lock flag up and the arm edge passed. Its restart residual is set to the one that the settling run showed, so that both sides start from the same phase. Its phase errors are measured with the same functions of model/measure.py, its limit-cycle period taken from its own run. The measured parameters are kept in the run folder as model/parameters.json. The agreement figures are given only where both sides settled and the transistor figure is above zero, because a percentage of zero means nothing.
 
 ## Running
 
