@@ -113,26 +113,35 @@ class Ramp:
     cycles: int
 
 
-def handover_start(dco, target_hz, start_c, stop_c):
-    """Band and code just outside the handover window, on the side the ramp drives the code to.
+def handover_start(dco, target_hz, start_c, stop_c, margin=6, reach=2):
+    """Band and code that make the ramp hand over before any scale has been learned.
 
-    A DCO that speeds up over the ramp drives the code down, so the band whose
-    code lies highest below 64 is taken, and otherwise the one whose code lies
-    lowest above 191. The first handover then comes as soon as lock is found,
-    before any scale has been learned.
+    The band whose code lies nearest inside the edge of the handover window
+    that the ramp drives the code to is taken, at least margin LSBs inside
+    so that the limit cycle does not reach the edge before the ramp, when
+    the ramp will carry its code at least reach LSBs past that edge. Where no
+    band does (a DCO that moves less than a band step over the range), the
+    band whose code lies nearest outside the window is taken, so that the
+    first handover comes at the first lock.
     """
     faster = dco.frequency(BANDS // 2, 128, stop_c) > dco.frequency(BANDS // 2, 128, start_c)
-    candidates = []
+    inside, outside = [], []
     for band in range(BANDS):
-        code = round(dco.code_for(target_hz, band, start_c))
-        if faster and 0 <= code < 64 and band < BANDS - 1:
-            candidates.append((-code, band, code))
-        elif not faster and 191 < code <= FINE_MAX and band > 0:
-            candidates.append((code, band, code))
-    if not candidates:
-        raise RowError(f"no band holds {target_hz / 1e6:.0f} MHz outside the handover window at {start_c:g} C")
-    _, band, code = min(candidates)
-    return band, code
+        code = dco.code_for(target_hz, band, start_c)
+        end = dco.code_for(target_hz, band, stop_c)
+        if 64 + margin <= code <= 191 - margin:
+            if faster and end <= 64 - reach and band < BANDS - 1:
+                inside.append((code, band))
+            elif not faster and end >= 191 + reach and band > 0:
+                inside.append((-code, band))
+        elif 0 <= code < 64 and band < BANDS - 1:
+            outside.append((64 - code, band))
+        elif 191 < code <= FINE_MAX and band > 0:
+            outside.append((code - 191, band))
+    if not (inside or outside):
+        raise RowError(f"no band at {target_hz / 1e6:.0f} MHz and {start_c:g} C can be made to hand over")
+    _, band = min(inside or outside)
+    return band, round(dco.code_for(target_hz, band, start_c))
 
 
 def ramp(parameters, n, start_c, stop_c, rate_c_per_s=RAMP_RATE_C_PER_S, seed=1, limit=LOCK_LIMIT):

@@ -71,14 +71,22 @@ def test_random_jitter_refuses_garbled_noise():
         rows.random_jitter(parameters, state)
 
 
-def test_handover_start_sits_outside_the_window_on_the_side_the_ramp_drives():
+def test_handover_start_nearest_the_edge_the_ramp_drives_to():
     dco = plant.Dco.from_parameters(plant.design_parameters())
     band, code = rows.handover_start(dco, 800e6, -40.0, 125.0)
-    assert 40 <= code < 64
+    assert 70 <= code <= 128
+    assert dco.code_for(800e6, band - 1, -40.0) < 70
     assert dco.frequency(band, code, -40.0) == pytest.approx(800e6, rel=0.002)
     band, code = rows.handover_start(dco, 800e6, 125.0, -40.0)
-    assert 191 < code <= 230
-    assert dco.frequency(band, code, 125.0) == pytest.approx(800e6, rel=0.002)
+    assert 128 <= code <= 185
+    assert dco.code_for(800e6, band + 1, 125.0) > 185
+
+
+def test_handover_start_outside_the_window_when_the_ramp_is_short():
+    dco = plant.Dco.from_parameters(plant.design_parameters())
+    band, code = rows.handover_start(dco, 800e6, 20.0, 30.0)
+    assert code < 64 or code > 191
+    assert dco.frequency(band, code, 20.0) == pytest.approx(800e6, rel=0.002)
 
 
 def test_handover_start_fails_without_a_band_outside_the_window():
