@@ -3,7 +3,7 @@ Loop model
 
 The loop model advances the whole loop once a reference period. Its plant (``model/plant.py``) is the DCO, divider, counter and detector as sampled equations whose every parameter comes from block simulations at the corner, read from one parameter dictionary. Its controller is the RTL itself (``rtl/``, top ``dufsarclock_ctrl``), compiled by Verilator into a shared library that ``model/controller.py`` loads with ctypes, so the model runs exactly the logic that is signed off. ``model/loop.py`` closes the two, ``model/linear.py`` holds the linearised loop, ``model/rows.py`` the runs behind the model bench, and ``model/studies.py`` the studies that chose the filter taps. The measurement library that the transistor testbenches share with the model is ``model/measure.py``.
 
-Every figure in this document is a model figure. Unless marked otherwise it was taken on ``tests/cases/model_tt.json``, the parameters that ``model.blocks.measure`` gave on the schematics at tt (1.8 V, 27 C). ``plant.design_parameters()`` is a dictionary typed in from the typical schematic's notes, which the tests use and no figure here.
+Every figure in this document is a model figure. Unless marked otherwise it was taken on ``tests/cases/model_tt.json``, the parameters that ``model.blocks.measure`` gave on the schematics at tt (1.8 V, 27 C) in the sign-off tool's run of the model bench. ``plant.design_parameters()`` is a dictionary typed in from the typical schematic's notes, which the tests use and no figure here.
 
 Plant
 -----
@@ -110,7 +110,7 @@ counter_headroom_pct    counter's highest frequency over the fastest it counts i
 divider_headroom_pct    divider's highest frequency over the fastest the fine search can visit
 ======================  ======================================================================================
 
-Each ramp starts in preset tracking at the corner's -40 C or 125 C code, in the band whose code for N × 50 MHz lies nearest the handover edge that the ramp drives toward, but at least 12 LSBs inside it. It runs until lock and 200 cycles more, and the handover scale is then written back to 1.0 with the restart bias kept. The bench fails when a ramp holds no handover.
+Each ramp writes the handover scale to 1.0 (the restart bias kept) and starts in preset tracking at -40 C or 125 C, and the ramp begins at the first lock. The band is the one whose code for N × 50 MHz lies nearest inside the edge of the handover window that the ramp drives the code to, at least 6 LSBs inside, among the bands that the ramp carries at least 2 LSBs past that edge. Where no band qualifies (a DCO that moves less than a band step over the range), the band whose code lies nearest outside the window is taken, so that the first handover comes at the first lock. Either way the first handover is made before any scale has been learned. The bench fails when a ramp holds no handover.
 
 σ is the rms phase error at the detector over 4,000 locked cycles, limit cycle and random jitter together, less the detector offset. The fine LSB is taken at the mean integral code of the same cycles.
 
@@ -122,27 +122,29 @@ The random jitter is an estimate. The measured noise sources, scaled to 800 MHz,
 
 For the headrooms the acquisition is run at every N from -40 to 125 C in 5 C steps. Every period in which the counter's gate is high before tracking counts for the counter. The fine search can visit any code of the band that the coarse search chose, so code 255 of that band at that temperature counts for both blocks.
 
-The model's own runs take about 2 minutes of one core at a corner, nearly all of it in the ramps. The block measurement took 37 minutes of CPU at tt (``cpu_seconds`` of the tt dictionary), so the bench is allowed an hour.
+The model's own runs take about 2 minutes of one core at a corner, nearly all of it in the ramps. The block measurement took 35 minutes of CPU at tt (``cpu_seconds`` of the tt dictionary), so the bench is allowed an hour.
 
-Results at tt (model, ``python3 benches/model.py --parameters tests/cases/model_tt.json``):
+Results (model on schematic block measurements). The tt column runs on ``tests/cases/model_tt.json``, which the sign-off tool's run of the bench measured. The ss and ff columns run on dictionaries that ``python3 -m model.blocks --corner ss`` (and ``ff``) measured outside the tool on the standalone headers, which are not kept.
 
-======================  ===========  ==========================================================
-Figure                  Limit        tt
-======================  ===========  ==========================================================
-cold_lock_cycles        128          118 at every N and temperature
-relock_cycles           64           54 at every N, both ways (the stretch row's 48 is missed)
-ramp_phase_error_ns     3            1.38 (N 13, -40 to 125 C)
-ramp_cycle_slips        0            0
-ramp_lock_drops         0            0
-bandwidth_mhz           5            4.07 (-40 C), with 19.8 dB of linearised peaking
-rj_ps                   15           57.6 (estimate, -40 C), not met
-counter_headroom_pct    0            147 (2359 MHz against band 3 at fine 255, -35 C)
-divider_headroom_pct    0            154 (2419 MHz against the same code)
-======================  ===========  ==========================================================
+======================  =====  ===============================  ============================  ===========================
+Figure                  Limit  tt (1.8 V, 27 C)                 ss (1.71 V, 125 C)            ff (1.89 V, -40 C)
+======================  =====  ===============================  ============================  ===========================
+cold_lock_cycles        128    118                              118                           118
+relock_cycles           64     54                               54                            54
+ramp_phase_error_ns     3      1.19 (N 13, -40 to 125 C)        9.95 (N 15, 125 to -40 C)     1.16 (N 11, 125 to -40 C)
+ramp_cycle_slips        0      0                                27                            0
+ramp_lock_drops         0      0                                1                             0
+bandwidth_mhz           5      4.19 (27 C), peaking 21.1 dB     4.14 (125 C), 20.5 dB         4.13 (125 C), 20.4 dB
+rj_ps (estimate)        15     65.4                             47.1                          73.4
+counter_headroom_pct    0      134 (2243 against 957 MHz)       67 (1618 against 968 MHz)     220 (3033 against 948 MHz)
+divider_headroom_pct    0      153                              90                            228
+======================  =====  ===============================  ============================  ===========================
 
-Every ramp made one or two handovers. The learned scale (the true step over the table's entry) ended between 0.73 and 0.92, so the RTL's handover table is longer than the steps of the measured DCO. The ramp still holds its peak phase error under half the limit, because each handover starts from a scale of 1.0 and the error of the first step is taken up by the integral.
+Cold lock and relock take the same number of cycles at every N and temperature, because the acquisition's length is fixed and the lock flag rises after sixteen signs of pull-in. The stretch row's 48 cycles of relock is missed everywhere. Every ramp made one to three handovers. The learned scale (the true step over the table's entry) ended between 0.91 and 1.09 at tt, 1.08 and 1.28 at ss, and 0.77 and 1.00 at ff.
 
-The random jitter misses its row. The starving sources of the DCO dominate: alone, their thermal noise gives 45 ps and their flicker noise 34 ps of the 57 ps, the ring's own devices 9 and 3 ps and the bias 7 ps. The free-running DCO integrates to 144 ps over the band. A first-order high-pass at the same 4 MHz would leave 13 ps, so the loop's linearised peaking near the limit-cycle frequency (a factor of 4.3 on \|1 - H\| at 2.5 MHz) takes the rest. No setting of the taps brings the estimate under 44 ps (see Loop filter below). The DCO's noise must fall by about 12 dB, or the peaking by a filter that the register does not offer.
+The ramp row fails at ss. The handover table was generated from DCO runs at tt, and at ss the band steps are 8 to 28% longer in fine LSBs, so the first handover, made before any learning, is short. In the ramps from 125 C down to -40 C the peak phase error reaches 1.7 to 9.9 ns, and at N 15 the loop slips 27 cycles and drops lock once. The table must hold steps that are never short at any corner, because a short step adds to the integral's offset at the handover while a long one cancels it.
+
+The random jitter misses its row at every corner. At tt the starving sources of the DCO dominate: alone, their thermal noise gives 43 ps and their flicker noise 47 ps of the 65 ps (at 27 C), the ring's own devices 11 and 9 ps and the bias 7 ps. The free-running DCO integrates to 185 ps over the band. A first-order high-pass at the same 4.2 MHz would leave 14 ps, so the loop's linearised peaking near the limit-cycle frequency (a factor of 10 on \|1 - H\| at 2.5 MHz) makes up the rest. No setting of the taps brings the estimate under 48 ps (see Loop filter below). The DCO's noise must fall by about 12 dB, or the peaking by a filter that the register does not offer.
 
 Loop filter
 -----------
@@ -154,24 +156,24 @@ The proportional path is set by the ``taps`` field of the gain register (bit j a
 ==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
 Taps                                Kp  bw MHz  quiet  peak dB  sigma ps  code pp  jit ps  period  \|e\| ps  rj ps
 ==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
-s(n)                                1   1.31    1.38   58.1     1910      64       104.8   30.4    9996    1141
-s(n)+s(n-1)                         2   5.58    5.95   18.5     220       13       21.3    13.5    406     47.2
-s(n)+s(n-2)                         2   4.17    4.45   20.5     327       15       24.6    17.7    573     60.6
-s(n)+s(n-3)                         2   3.34    3.37   22.4     452       17       27.9    23.1    793     75.6
-s(n)+s(n-4)                         2   2.98    2.96   25.9     532       19       31.1    25.8    1008    97.4
-s(n)+s(n-1)+s(n-2)                  3   5.55    5.44   16.9     273       15       24.6    15.1    529     44.3
-s(n)+s(n-1)+s(n-3)                  3   4.77    4.84   18.9     313       15       24.6    16.1    544     51.7
-s(n)+s(n-1)+s(n-4)                  3   4.09    4.21   20.0     368       17       27.9    17.9    687     58.0
-s(n)+s(n-2)+s(n-4)                  3   3.84    3.88   21.2     426       17       27.9    19.9    726     66.1
-all five                            5   4.48    4.50   19.2     450       19       31.1    17.0    753     53.6
+s(n)                                1   1.22    1.30   45.5     2199      64       104.6   31.3    9885    1699
+s(n)+s(n-1)                         2   5.59    6.39   18.5     218       11       18.0    12.8    314     50.2
+s(n)+s(n-2)                         2   4.29    4.27   21.0     313       15       24.5    18.4    588     66.4
+s(n)+s(n-3)                         2   3.40    3.52   22.7     440       17       27.8    21.9    773     84.1
+s(n)+s(n-4)                         2   2.87    2.95   24.7     569       19       31.1    25.8    990     104.8
+s(n)+s(n-1)+s(n-2)                  3   5.67    5.68   17.7     263       15       24.5    14.3    513     48.2
+s(n)+s(n-1)+s(n-3)                  3   4.83    4.82   19.4     306       15       24.5    16.2    547     56.4
+s(n)+s(n-1)+s(n-4)                  3   4.19    4.34   21.2     351       17       27.8    17.2    653     65.6
+s(n)+s(n-2)+s(n-4)                  3   3.84    3.87   21.2     426       17       27.8    20.0    743     72.1
+all five                            5   4.48    4.49   19.2     450       19       31.1    17.1    756     57.6
 ==================================  ==  ======  =====  =======  ========  =======  ======  ======  ======  =====
 
-With Kp 1 the integral dominates and the phase error is not bounded by a limit cycle. The chosen filter keeps the corner 0.9 MHz under 5 MHz with random jitter, with the least code swing of those that do (17 LSBs, shared with three others), and holds lock through the ramp. The estimated random jitter falls as the corner rises, so the bandwidth row and the random-jitter row pull the taps in opposite directions. Filters with a longer tap reach a lower corner at a larger code swing. "jit" is the period change from the code swing at 800 MHz, the swing times the fine LSB times 1250 ps.
+With Kp 1 the integral dominates and the phase error is not bounded by a limit cycle. The chosen filter keeps the corner 0.8 MHz under 5 MHz with random jitter (0.7 MHz without), with the least code swing of those that do (17 LSBs, shared with three others), and holds lock through the ramp. The estimated random jitter falls as the corner rises, so the bandwidth row and the random-jitter row pull the taps in opposite directions. Filters with a longer tap reach a lower corner at a larger code swing. "jit" is the period change from the code swing at 800 MHz, the swing times the fine LSB times 1250 ps.
 
 Limit cycle and bandwidth
 -------------------------
 
-``python3 -m model --parameters tests/cases/model_tt.json``, N 16 at 27 C. Without random jitter the loop settles into a limit cycle of 18 reference cycles (2.8 MHz). The code sent to the DAC swings 17 LSBs peak to peak, of which 11 are the integral, and the phase error swings 1353 ps peak to peak, 687 ps at most from the offset. As a period change at 800 MHz the code swing is 27.9 ps. With random jitter σ is 368 ps, the detector gain 2.17 per ns and the corner 4.09 MHz, with 20.0 dB of linearised peaking. The corner is nearly the same at every N, because one LSB moves the phase by the fine LSB times T whatever the DCO frequency. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
+``python3 -m model --parameters tests/cases/model_tt.json``, N 16 at 27 C. Without random jitter the loop settles into a limit cycle of 17 reference cycles (2.9 MHz). The code sent to the DAC swings 17 LSBs peak to peak, of which 11 are the integral, and the phase error swings 1297 ps peak to peak, 653 ps at most from the offset. As a period change at 800 MHz the code swing is 27.8 ps. With random jitter σ is 351 ps, the detector gain 2.27 per ns and the corner 4.19 MHz, with 21.2 dB of linearised peaking. The corner is nearly the same at every N, because one LSB moves the phase by the fine LSB times T whatever the DCO frequency. The peaking is what a bang-bang loop with this latency shows, and the datasheet must give it.
 
 Lock rule
 ---------
@@ -184,11 +186,11 @@ Windows for the transistor testbenches
 ==========================================  ==========================================================
 Use                                         Window
 ==========================================  ==========================================================
-in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 687 ps)
+in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 653 ps)
 settling (phase error averaged)             ±200 ps, averaged over 18 cycles (one limit-cycle period)
 ==========================================  ==========================================================
 
-A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 21 to 35 cycles, and in two of the eight the averaged error never left the window (``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
+A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 6.2 to 32.8 cycles (``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
 
 Measurement library
 -------------------

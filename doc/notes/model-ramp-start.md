@@ -1,7 +1,7 @@
-# Ramps at ff that made no handover
+# Ramp start codes that force a handover
 
-Seen: on the parameters measured at ff, six of the eighteen ramps of the model bench made no band handover, and the bench failed as it must.
+Seen: with each ramp started 12 LSBs or more inside the handover window, six of the eighteen ramps at ff made no handover, because the DCO there moves only 4.4% from -40 to 125 C, less than a band step. Started instead in the band whose code lay just outside the window, the ramps at tt began as far as 47 LSBs beyond it (code 238 at N 16 and 125 C), made two handovers in two cycles before any learning, and peaked at 3.5 ns, a start that tracking never produces.
 
-Cause: each ramp started 12 LSBs or more inside the handover window, in the band nearest the edge that the ramp drives the code to. At ff the DCO moves only 4.4% from -40 to 125 C, less than one band step, so from a band whose code lay up to a band step inside the window the ramp never reached its edge.
+Cause: the codes for one frequency in adjacent bands lie a band step apart, so neither rule alone keeps the start near the edge of the window.
 
-Fix: each ramp now starts in the band whose code lies just outside the window on that side, so the first handover comes at the first lock with the scale at 1.0, and the ramp starts there.
+Fix: a ramp starts in the band whose code lies nearest inside the edge that the ramp drives it to (at least 6 LSBs inside, clear of the limit cycle), among the bands that the ramp carries past that edge. Only where no band qualifies does it start in the band nearest outside the window.
