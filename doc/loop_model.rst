@@ -142,7 +142,7 @@ divider_headroom_pct    0      153                              90              
 
 Cold lock and relock take the same number of cycles at every N and temperature, because the acquisition's length is fixed and the lock flag rises after sixteen signs of pull-in. The stretch row's 48 cycles of relock is missed everywhere. Every ramp made one to three handovers. The learned scale (the true step over the table's entry) ended between 0.91 and 1.09 at tt, 1.08 and 1.28 at ss, and 0.77 and 1.00 at ff.
 
-The ramp row fails at ss. The handover table was generated from DCO runs at tt, and at ss the band steps are 8 to 28% longer in fine LSBs, so the first handover, made before any learning, is short. In the ramps from 125 C down to -40 C the peak phase error reaches 1.7 to 9.9 ns, and at N 15 the loop slips 27 cycles and drops lock once. The table must hold steps that are never short at any corner, because a short step adds to the integral's offset at the handover while a long one cancels it.
+The ramp row fails at ss. The handover table was generated from DCO runs at tt, and at ss the band steps are 8 to 28% longer in fine LSBs than its entries, so the first handover, made before any learning, is short. In the ramps from 125 C down to -40 C the peak phase error reaches 1.7 to 9.9 ns, and at N 15 the loop slips 27 cycles and drops lock once. The table must hold steps that are never short at any corner, because a short step adds to the integral's offset at the handover while a long one cancels it.
 
 The random jitter misses its row at every corner. At tt the starving sources of the DCO dominate: alone, their thermal noise gives 43 ps and their flicker noise 47 ps of the 65 ps (at 27 C), the ring's own devices 11 and 9 ps and the bias 7 ps. The free-running DCO integrates to 185 ps over the band. A first-order high-pass at the same 4.2 MHz would leave 14 ps, so the loop's linearised peaking near the limit-cycle frequency (a factor of 10 on \|1 - H\| at 2.5 MHz) makes up the rest. No setting of the taps brings the estimate under 48 ps (see Loop filter below). The DCO's noise must fall by about 12 dB, or the peaking by a filter that the register does not offer.
 
