@@ -4,4 +4,6 @@ Seen: at ss, with the band-step table generated from DCO runs at tt, the learned
 
 Cause: at ss the band step is 8 to 28% longer in fine LSBs than the table's entries (the fine LSB at 800 MHz, for one, is 0.10% at ss and 125 C against 0.13% at tt and 27 C), so the first handover, made before any scale is learned, is short. A short step adds to the integral's offset at the handover, and the integral then needs tens of cycles at one LSB a cycle to recover the frequency.
 
-Fix: not in the model. The table in rtl/band_steps.svh must hold steps that are never short at any corner (the longest over the corners, since a long step cancels the offset instead of adding to it), or the first handover must use a scale learned from the SAR.
+Tried: a table of the longest step over tt, ss and ff at -40 C, the corner's own temperature and 125 C (up to 44% above the tt entries), from the standalone parameter dictionaries of each corner. The ss ramps then peaked at 3.76 ns with no slip, but tt peaked at 9.80 ns with 21 slips and one lock drop and ff at 5.14 ns, so a long first step hurts as much as a short one. The spread of the true step over the corners and temperatures is 0.86 to 1.45 times the tt table, and no one table sits within the few LSBs that the integral path recovers in time.
+
+Fix: not made yet. The first handover needs a scale that fits the corner before any handover has been learned from (for example one measured from the counts of the coarse search), or a faster integral path for the cycles that follow a handover.
