@@ -1,4 +1,4 @@
-# Loop bench: phase-step agreement missed at tt
+# Loop bench: phase-step agreement missed
 
 Seen: in the sign-off run at tt the model settled 135 ns after the 500 ps step and the settling run 462 ns after it, 71% apart, while the two agreed within 1.1% from eight LSBs off (255 and 258 ns). An earlier run on the same blocks, before the top level's fb route changed, gave 676 against 464 ns. At ss the model gave 0 ns against 430 ns (100%), and at ff 147 ns against 1016 ns (85%). From eight LSBs off they agreed within 10% at ss and missed by 21% at ff (200 against 255 ns). In the whole transistor run at tt the step gave no settling time at all (0 ns).
 
