@@ -342,38 +342,36 @@ Verification
 ------------
 
 ``make rtl-test`` runs the self-checking testbench in ``tests/rtl/`` on Icarus
-Verilog. It closes the loop around a cycle-based ideal model: the DCO frequency
-is 900 MHz times 9.5 / (9.5 + band), times 1.0012 to the power of
-(fine - 128), the divider and counter are exact, the detector takes the
+Verilog. It closes the loop around a cycle-based ideal model fitted to the DCO
+at tt and 27 C: the frequency is 1.09 GHz times 12 / (12 + band), times 1.0013
+to the power of (fine - 128), so that 800 MHz falls in band 4 near fine 110 as
+on transistors. The divider and counter are exact, the detector takes the
 reference level at the feedback edge and retimes it on the falling edge, and
-every restart is 150 ps late. The model's band steps (10.5 % to 2.5 %) are 6 %
-to 8 % larger than the table's, so the step scale has something to learn. The
-fast-band wake case raises the 900 MHz to 1.08 GHz, so that N of 16 locks in
-band 3, whose step is 64 LSBs.
+every restart is 290 ps early, the restart residual that the detector's restart
+bench measures at tt. The model's band steps lie within 4 % of the table's.
 
 ================================================ ==========================================
 Case                                             Result
 ================================================ ==========================================
-cold lock at N of 8, 12 and 16                   lock at cycle 119, mean within 0.3 LSB
-restart bias learned at lock                     1 LSB
-tracking 400 cycles                              phase error -0.62 to +0.62 ns, fine swing
-                                                 17 LSBs, limit cycle about 20 cycles
-drift through the first handover                 band 5 to 4, lock held, 0.91 ns
-step scale after the handover                    1.062 against 1.064 in the model
+cold lock at N of 8, 12 and 16                   lock at cycle 119, mean within 0.5 LSB
+restart bias learned at lock                     -4 LSBs (reset value -3)
+tracking                                         phase error -0.58 to +0.59 ns, fine 127 to
+                                                 143, limit cycle about 19 cycles
+drift through the first handover                 band 10 to 9, lock held, 0.69 ns
+step scale after the handover                    1.000 against 1.023 in the model
 wake after 3 % drift in standby                  lock 55 cycles after wake
 wake after 6 % more drift in standby             window edge, full acquisition
 5 % frequency jump in lock                       loss of lock, full acquisition
 retarget from N of 12 to 13                      lock 121 cycles later
-preset tracking from 8 LSBs off                  lock 18 cycles later, without a SAR
-wake below code 64 in band 3                     N of 16, standby at code 71, DCO 3 %
-                                                 faster, SAR 52, tracking from 51, lock 17
-                                                 cycles later, bias 2, handover to band 4
-                                                 in lock, scale 1.062 against 1.070
+preset tracking from 8 LSBs off                  lock 20 cycles later, without a SAR
+wake below code 64 in band 4                     N of 16, standby at code 71, SAR 50,
+                                                 tracking from 54, lock 17 cycles later,
+                                                 bias -3, handover to band 5 in lock
 second standby and wake after that               lock 55 cycles after wake
 standby during the coarse SAR                    full acquisition on wake
 lock rule that cannot be met                     new acquisition after each timeout
-N of 24, above the DCO's reach                   error at cycle 102, band 0 fine 255
-tracking pinned at 255 in band 0                 error
+N of 28, above the DCO's reach                   error at cycle 102, band 0 fine 255
+tracking pinned at 255 in band 0 (N of 26)       error after 20 cycles
 filter on every tracking edge                    fine equals I(n) + s(n) + s(n-1) + s(n-4)
 reset, register defaults and read-back           outputs known, defaults read back
 one cycle of enable low, N 12 to 13 as it starts lock at N of 13 after 121 cycles
@@ -382,6 +380,10 @@ one cycle of standby, N 12 to 13 as it ends      lock at N of 13 after 121 cycle
 wake at N of 9 after 3 % and 3.3 % drift, from   lock 55 cycles after wake in both
 the low extreme of the swing
 ================================================ ==========================================
+
+Because the model's steps now lie within 4 % of the table, the two scale checks
+(limit 0.03) would also pass on a scale that learned nothing. The logic bench's
+ramp, whose plant follows the measured DCO, checks the learned steps instead.
 
 The checks on the locked frequency take the integral code's mean over 38
 cycles, about two limit-cycle periods, because the integral alone swings about

@@ -25,93 +25,129 @@ keeps both codes, and a wake reruns only the fine search.
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices
 (spice/). The controller is synthesisable SystemVerilog (rtl/), co-simulated in
 the transistor loop through ngspice's d_cosim and Verilator (cosim/). The loop
-model (model/) is a sampled z-domain model in Python.
+model (model/) is a sampled z-domain model in Python whose controller is the RTL
+itself, compiled by Verilator and loaded with ctypes, and whose plant takes every
+parameter from block simulations at the corner (model/blocks.py).
 
 ## Results
 
-The figures below come from the `signoff run` of the project's CI on this
-commit, at the corners of the locked limits (tt 1.8 V 27 C; ss 1.71 V 125 C with
-high resistors and capacitors; ff 1.89 V -40 C with low ones), on schematics
-with junction areas and estimated wire loads. Nothing is extracted yet. Rows
-that are not built yet are listed in signoff/pending and printed by CI.
+The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
+high resistors and capacitors; ff 1.89 V -40 C with low ones. Every figure is
+from schematics with junction areas and estimated wire loads, or from the loop
+model on parameters measured on those schematics. Nothing is extracted yet. The
+runs named below are `signoff sim` runs of one bench at one corner, made while
+the blocks were designed, on the netlists of this commit or of the commit
+named. The `signoff run` of CI judges every row again. Rows not met or not
+built are listed in signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| Lowest frequency, band 31 fine 0 | at most 400 MHz | 162 to 334 MHz | schematic, dco bench, every corner at -40 and 125 C |
-| Highest frequency, band 0 fine 255 | at least 800 MHz | 833 MHz (ss, -40 C) to 1471 MHz | schematic, dco bench, same runs |
-| Least overlap of adjacent bands | at least 0 MHz | 58.7 MHz (ss, -40 C) | schematic, dco bench, same runs |
-| Fine span in band steps | at least 3 | 3.33 (ss, 125 C) | schematic, dco bench, same runs |
-| Lock, typical corner | locked | locked (development run, see below) | schematic, loop bench at tt |
-| Lock, every corner | locked | judged by the sign-off run of CI | schematic, loop bench at tt, ss and ff |
-| Noiseless period jitter in lock | at most 50 ps | 27.8 ps at tt (development run) | schematic, loop bench, last 12 reference cycles at 50 steps a DCO cycle |
-| Power at 800 MHz | at most 9 mW | 2.13 mW at tt without the output buffer (development run) | schematic, loop bench at tt, analog supply over the last 12 reference cycles |
-| Detector static offset | at most 30 ps | not judged yet | the detector bench with mismatch samples is not built |
-| Cold lock, relock, ramp, random jitter, bandwidth, headrooms | see the specification | not judged yet | the model bench is not built |
-| Model against transistors | within 20% | not judged yet | runs A and B are not built |
-| Logic bench and flow slack | see the specification | not judged yet | not built |
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | 174.6 to 327.9 MHz | schematic, dco bench at tt, ss and ff, -40 and 125 C |
+| Highest frequency, band 0 fine 255 | at least 800 MHz | 948 MHz (ss, -40 C) to 1532 MHz | schematic, same runs |
+| Least overlap of adjacent bands | at least 0 MHz | 68.5 MHz (ss, -40 C) | schematic, same runs |
+| Fine span in band steps | at least 3 | 3.36 (ss, 125 C) | schematic, same runs |
+| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.58 to 0.93 LSB | schematic, dac bench, 20 mismatch samples at tt |
+| Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner |
+| Lock, typical corner and every corner | locked | locked at tt, ss and ff | schematic, loop bench (two-run substitute, see below) |
+| Noiseless period jitter in lock | at most 50 ps | 21.9 (tt), 17.6 (ss), 16.6 ps (ff) | schematic, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
+| Power at 800 MHz, tt | at most 9 mW | 2.75 mW | schematic, loop bench, run C, analog supply with the output buffer |
+| Cold lock | at most 128 cycles | 118 cycles at tt, ss and ff | model, model bench |
+| Relock after 20 C in standby | at most 64 cycles | 54 cycles at tt, ss and ff | model, model bench |
+| Ramp, peak phase error | at most 3 ns | 1.31 ns (tt), 9.95 ns (ss), 1.16 ns (ff) | model, model bench, every N in both directions |
+| Ramp, cycle slips and lock drops | none | none at tt and ff, 27 slips and one drop at ss (N 15) | model, model bench |
+| Integrated random jitter, estimate | at most 15 ps rms | 61.6 (tt), 47.1 (ss), 73.4 ps (ff) | model, estimate from .noise and the impulse sensitivity function |
+| Tracking bandwidth | at most 5 MHz | 4.09 to 4.14 MHz, with about 20 dB of peaking | model, model bench |
+| Counter and divider headroom | at least 0% | 67% and 90% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
+| Model against transistors, frequency step | within 20% | 1.1% (tt), 10.0% (ss), 21.3% (ff) | settling run of the loop bench against the model |
+| Model against transistors, phase step | within 20% | 70.9% (tt), 100% (ss), 85.5% (ff) | same runs |
+| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 13 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
+| Flow slack and violations | see the specification | not built | |
 
-The loop bench starts the loop from the band and fine code that its own DCO runs
-find for 800 MHz (N = 16), with the controller in its preset-tracking mode, and
-steps the reference by 500 ps at the first feedback edge. It runs 48 reference
-cycles after the step, at 50 steps a DCO cycle. locked is 1 when the lock flag is
-up at the end and the phase error at the sampling flop has stayed within
-plus or minus 1 ns (the loop model's limit cycle swings about 1.2 ns peak to
-peak) for the last 16 cycles.
+The DCO, DAC and detector figures come from runs on the DCO of commit b17297d
+and the detector of commit 66bfb54, the loop and model figures from runs on the
+blocks of commit 57f9513. The model figures at ss and ff come from the model
+bench run on parameter dictionaries that model/blocks.py measured outside the
+sign-off tool at those corners. At ss the ramp fails because the handover table,
+generated from DCO runs at tt, is 8 to 45% short there, so the first handover of
+a ramp, made before a scale is learned, leaves the loop far off (see
+doc/notes/model-ss-handover-table.md). The random-jitter estimate is led by the
+DCO's starving mirror and raised by the loop's peaking (see
+doc/notes/model-random-jitter.md). The phase-step agreement is ill-conditioned
+at the 200 ps window (see doc/notes/loop-agreement.md).
 
-The loop figures in the table come from a development run of benches/loop.py at
-tt, outside the sign-off tool, with every block on transistors except the output
-buffer, which was still behavioural (run folder of that session, not kept). It
-locked, with the lock flag up 18 cycles after the release, a restart residual
-of -278 ps, the fine code between 130 and 148 in band 5, and took 34 minutes of
-one core. That run lacked the sign-off tool's ngspice settings (ng_nomodcheck,
-ngbehavior=hsa), with which the ring runs about 6% slower. The sign-off run of
-the same bench on the final blocks, started by CI, took more than 43 minutes of
-one core at tt and had not ended when this page was written, so its figures are
-in CI's log and not here. Both are over the 30 minutes a corner after which the
-specification asks for the two-run substitute, which is not built yet (see
-signoff/pending).
+The whole loop on transistors, with the controller co-simulated, takes about
+58 CPU minutes at tt (one settling run on the blocks of the evening before the
+DCO and top-level changes of commit b17297d and 57f9513: locked 25 cycles after
+the release, 193,156 accepted points), over the 30 CPU minutes a corner that the
+specification allows for it in CI. The loop bench therefore runs the
+specification's two-run substitute at every corner: a settling run with the
+DCO, divider and counter behavioural and fitted to the DCO runs at that corner
+(bias and detector on transistors), which starts eight fine LSBs off lock (run
+B) and takes a 500 ps reference step at a fixed point of the limit cycle once
+locked (run A); and run C, every block on transistors, started in lock, 14
+reference cycles at 200 steps a DCO cycle, which shows the right count (127 in
+the first window of run C at each corner) and corrections of the right sign
+(no wrong sign in 11 to 13 judged). In the sign-off runs the settling run took
+8.1 to 9.8 CPU minutes, run C 7.6 to 10.9 and the model's block measurements
+14.2 to 17.6. `make loop-tt` runs the whole loop on transistors at tt.
 
-Other figures, not gated: the bias block holds 20.0 uA within 1.6% from -40 to
-125 C at every corner (schematic, benches/blocks/bias.spice). The DCO's own
-coefficient at fixed codes is about 0.09% per degree, under the 0.15% budget
-(schematic, benches/dco.py with an ideal 20 uA). The detector's systematic offset
-is -3.3 to 1.5 ps over the three corners, and five fixed-seed mismatch samples
-moved it by at most 6.8 ps (schematic, benches/blocks/detector.py, not the
-sign-off bench). The divider counts correctly to 2.14 GHz at tt and 1.60 GHz at
-ss (schematic, benches/blocks/divider.py). The loop model puts the tracking
-bandwidth at 4.2 MHz with the chosen filter (model, `python3 -m model`). The
-tuning curves at tt are in doc/figures/dco_tuning.png.
+Other figures, not gated: the bias block holds its current within 1.6% from -40
+to 125 C where the passives follow the process, and within 5.1% at the crossed
+corners (schematic, benches/blocks/bias.spice). The DCO's change per degree at
+fine 128 is 0.021 to 0.075% over the three corners, under the 0.15% budget
+(model/blocks.py at each corner). The counter counts and saturates correctly to
+2.24 GHz at tt and 1.62 GHz at ss, and the divider divides correctly to 2.42
+and 1.83 GHz (schematic, highest_frequency of benches/blocks/counter.py and
+divider.py). The DCO draws 0.85 mA at 800 MHz at tt (band 4, fine 110). The
+tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of the
+whole transistor loop in doc/figures/lock_transient.png and the phase noise by
+source at 800 MHz in doc/figures/phase_noise.png (an estimate).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus
-Verilog 12 or later, Python 3.11 with the packages of requirements.txt, the
-SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command of
-the team's flow. `signoff run` judges each configuration in signoff/ against the
-specification's limits, and only a run whose last line is `SIGNOFF PASS` is
-signed off. A run that ends `SIGNOFF OPEN` has failed only on items that
-signoff/pending lists as not met or not built yet.
+Verilog 12 or later, a C++ compiler, Python 3.11 with the packages of
+requirements.txt (numpy, matplotlib, pytest and cocotb), the SKY130 PDK under
+`$PDK_ROOT` (sky130A), and `signoff`, the sign-off command of the team's flow.
+`signoff run` judges each configuration in signoff/ against the specification's
+limits, and only a run whose last line is `SIGNOFF PASS` is signed off. A run
+that ends `SIGNOFF OPEN` has failed only on items that signoff/pending lists as
+not met or not built yet.
 
 ## Running
 
-Build the co-simulation library and run the closed loop on transistors at the
-typical corner (more than 40 minutes of one core):
+`make all` lints the RTL and builds the co-simulation library of the transistor
+loop (build/cosim) and the controller library of the loop model (build/model).
+One bench runs at one corner with, for example:
 
 ```
 make all
-signoff sim signoff/dufsarclock.toml loop --corner tt
+signoff sim signoff/dufsarclock.toml model --corner tt
 ```
 
-Run the tests (measurement code, bench figures, loop model and the controller
-smoke test):
+| Bench | Runs | CPU at one corner |
+|---|---|---|
+| dco | DCO tuning at -40 and 125 C | about 11 minutes |
+| dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
+| detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
+| model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 20 minutes |
+| loop | block measurements, the settling run, run C and the model's rerun | about 35 minutes in three processes |
+| logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
+
+Run the tests (measurement code, bench figures, loop model, logic bench and the
+controller smoke test):
 
 ```
 make test
 ```
 
-`make loop-behavioural` closes the same loop on the behavioural stand-ins of
-benches/behavioural. `bash .ci/run` installs the Python packages, builds, tests
-and runs `signoff run` on every configuration.
+`make logic` runs the logic bench outside the sign-off tool, `make loop-tt`
+closes the whole loop on transistors at tt (about an hour of one core), and
+`make loop-behavioural` closes it on the behavioural stand-ins of
+benches/behavioural. `python3 benches/band_steps.py` regenerates the
+controller's handover table (rtl/band_steps.svh) from DCO runs at tt. `bash
+.ci/run` installs the Python packages, builds, tests and runs `signoff run` on
+every configuration.
 
 ## Contents
 
@@ -120,8 +156,8 @@ and runs `signoff run` on every configuration.
 | spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, and the top level dufsarclock |
 | rtl/ | controller, one module a file |
 | cosim/ | d_cosim wrapper of the controller |
-| model/ | loop model and the measurement code that the benches share |
-| benches/ | sign-off benches (dco, loop), block development benches, behavioural stand-ins |
+| model/ | loop model (plant, the RTL controller through ctypes, rows), block measurements, and the measurement code that the benches share |
+| benches/ | sign-off benches (dco, dac, detector, model, loop, logic), block development benches, behavioural stand-ins |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | controller, loop model, design review, design notes |
-| tests/ | tests of the measurement code and benches, the controller smoke test |
+| doc/ | controller, loop model, design review, design notes, figures |
+| tests/ | tests of the measurement code and benches, the controller smoke test, test inputs (cases) and planted faults (faults) |
