@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -117,12 +121,9 @@ def run(header, netlist, workdir, vdd):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"dac bench: sign-off environment incomplete: {error}", file=sys.stderr)
+        header, netlist, workdir, vdd = measure.signoff_environment()
+    except measure.MeasureError as error:
+        print(f"dac bench: {error}", file=sys.stderr)
         return 2
     try:
         step = run(header, netlist, workdir, vdd)

@@ -278,12 +278,9 @@ def measure_frequencies(points, header, netlist, workdir, vdd=1.8):
 
 def signoff_main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"dco bench: sign-off environment incomplete: {error}", file=sys.stderr)
+        header, netlist, workdir, vdd = measure.signoff_environment()
+    except measure.MeasureError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
         return 2
     try:
         mhz = measure_frequencies(signoff_points(), header, netlist, workdir, vdd)

@@ -496,12 +496,9 @@ def restart_residual(header, netlist, workdir, vdd, band, fine, ratio):
 
 def signoff_main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"detector bench: sign-off environment incomplete: {error}", file=sys.stderr)
+        header, netlist, workdir, vdd = measure.signoff_environment()
+    except measure.MeasureError as error:
+        print(f"detector bench: {error}", file=sys.stderr)
         return 2
     started = time.process_time()
     try:

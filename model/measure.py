@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -248,3 +249,34 @@ def limit_cycle_span(errors):
     runs = np.diff(changes)
     runs = runs[:runs.size // 2 * 2]
     return int(round(2 * float(runs.mean())))
+
+
+def failed_log(text):
+    """True when an ngspice log reports an error or an analysis that gave up."""
+    lowered = text.lower()
+    return any(line.lstrip().startswith("error") for line in lowered.splitlines()) or "timestep too small" in lowered
+
+
+def bisect(passes, low, high, steps):
+    """Highest frequency found to pass, by geometric bisection between low and high.
+
+    low must pass. The answer lies within a factor (high / low) ** (1 / 2 ** steps) below the true edge.
+    """
+    if not passes(low):
+        raise MeasureError(f"fails already at {low / 1e9:.3f} GHz")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def signoff_environment():
+    """Header, netlist, run folder and supply that the sign-off tool gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"sign-off environment incomplete: {error}") from None

@@ -123,30 +123,13 @@ def test_garbled_waveform_file_raises():
         read_wrdata(CASES / "counter_garbled.txt", bench.SIGNALS)
 
 
-# search and logs
-
-def test_bisect_of_a_known_edge():
-    # 1, 16: 4 passes, 8 fails, 5.657 fails, 4.757 passes
-    found = bench.bisect(lambda f: f < 5.0, 1.0, 16.0, 4)
-    assert found == pytest.approx(4.7568, rel=1e-4)
-
+# search
 
 def test_bisect_stays_within_its_resolution():
     edge = 1.7e9
     found = bench.bisect(lambda f: f <= edge, bench.LOWEST, bench.HIGHEST, bench.STEPS)
     step = (bench.HIGHEST / bench.LOWEST) ** (1 / 2 ** bench.STEPS)
     assert edge / step <= found <= edge
-
-
-def test_bisect_raises_when_the_lowest_fails():
-    with pytest.raises(bench.BenchError):
-        bench.bisect(lambda f: False, 1.0, 16.0, 4)
-
-
-def test_failed_log_is_seen():
-    assert bench.failed_log("Circuit: x\nError: no such vector v(q0)\n")
-    assert bench.failed_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
-    assert not bench.failed_log("Circuit: x\nNote: Simulation executed from .control section\n")
 
 
 def test_deck_carries_presets_and_corner(tmp_path):

@@ -253,27 +253,11 @@ def test_fast_run_without_release_raises():
         bench.fast_faults(signals, (8,), VDD)
 
 
-def test_bisect_of_a_known_edge():
-    # 1, 16: 4 passes, 8 fails, 5.657 fails, 4.757 passes
-    assert bench.bisect(lambda f: f < 5.0, 1.0, 16.0, 4) == pytest.approx(4.7568, rel=1e-4)
-
-
 def test_bisect_stays_within_its_resolution():
     edge = 1.83e9
     found = bench.bisect(lambda f: f <= edge, bench.FAST_LOWEST, bench.FAST_HIGHEST, bench.FAST_STEPS)
     step = (bench.FAST_HIGHEST / bench.FAST_LOWEST) ** (1 / 2 ** bench.FAST_STEPS)
     assert edge / step <= found <= edge
-
-
-def test_bisect_raises_when_the_lowest_fails():
-    with pytest.raises(bench.BenchError):
-        bench.bisect(lambda f: False, 1.0, 16.0, 4)
-
-
-def test_failed_log_is_seen():
-    assert bench.failed_log("Error: unknown subckt: xdiv_16 divider\n")
-    assert bench.failed_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
-    assert not bench.failed_log("Note: Simulation executed from .control section\n")
 
 
 def test_fast_deck_has_a_copy_for_each_ratio(tmp_path):

@@ -288,3 +288,40 @@ def test_read_wrdata_failures(tmp_path):
     empty.write_text("\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(empty)
+
+
+def test_bisect_of_a_known_edge():
+    # 1, 16: 4 passes, 8 fails, 5.657 fails, 4.757 passes
+    assert measure.bisect(lambda f: f < 5.0, 1.0, 16.0, 4) == pytest.approx(4.7568, rel=1e-4)
+
+
+def test_bisect_raises_when_the_lowest_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.bisect(lambda f: False, 1.0, 16.0, 4)
+
+
+def test_failed_log_is_seen():
+    assert measure.failed_log("Circuit: x\nError: no such vector v(q0)\n")
+    assert measure.failed_log("Error: unknown subckt: xdiv_16 divider\n")
+    assert measure.failed_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not measure.failed_log("Circuit: x\nNote: Simulation executed from .control section\n")
+
+
+def test_signoff_environment_reads_the_four_settings(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/x/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/x/run")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert measure.signoff_environment() == ("/x/header.spice", "/x/cells.spice", "/x/run", 1.71)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_NETLIST", None), ("SIGNOFF_VDD", "1.8V")])
+def test_signoff_environment_missing_or_garbled(monkeypatch, name, value):
+    for key, text in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", "d"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(key, text)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(measure.MeasureError, match=name if value is None else "could not convert"):
+        measure.signoff_environment()

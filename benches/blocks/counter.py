@@ -2,7 +2,6 @@
 """Highest clock frequency at which the counter still counts and saturates correctly."""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from model.measure import MeasureError, bisect, crossings, failed_log, read_wrdata  # noqa: E402
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -160,28 +159,6 @@ def judge(signals, vdd):
     if held != FULL:
         faults.append(f"saturating copy read {held}, expected {FULL}")
     return faults
-
-
-def failed_log(text):
-    """True when an ngspice log reports an error or an analysis that gave up."""
-    lowered = text.lower()
-    return any(line.lstrip().startswith("error") for line in lowered.splitlines()) or "timestep too small" in lowered
-
-
-def bisect(passes, low, high, steps):
-    """Highest frequency found to pass, by geometric bisection between low and high.
-
-    low must pass. The answer lies within a factor (high / low) ** (1 / 2 ** steps) below the true edge.
-    """
-    if not passes(low):
-        raise BenchError(f"fails already at {low / 1e9:.3f} GHz")
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low
 
 
 def run(header, netlist, folder, vdd, frequency):

@@ -2,7 +2,6 @@
 """Development measurements of the divider block on benches/blocks/divider.spice."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from model.measure import MeasureError, bisect, crossings, failed_log, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "divider.spice"
 NETLIST = ROOT / "spice" / "divider.spice"
@@ -435,12 +434,6 @@ def fast_faults(signals, ratios, vdd):
     return faults
 
 
-def failed_log(text):
-    """True when an ngspice log reports an error or an analysis that gave up."""
-    lowered = text.lower()
-    return any(line.lstrip().startswith("error") for line in lowered.splitlines()) or "timestep too small" in lowered
-
-
 def fast_run(header, netlist, folder, vdd, frequency, ratios=FAST_RATIOS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -456,22 +449,6 @@ def fast_run(header, netlist, folder, vdd, frequency, ratios=FAST_RATIOS):
         raise BenchError(f"ngspice failed at {frequency / 1e9:.3f} GHz, see {folder / 'ngspice.log'}")
     names = ["v(run)"] + [f"v({kind}_{r})" for r in ratios for kind in ("clk", "fb")]
     return fast_faults(read_wrdata(wave, names), ratios, vdd)
-
-
-def bisect(passes, low, high, steps):
-    """Highest frequency found to pass, by geometric bisection between low and high.
-
-    low must pass. The answer lies within a factor (high / low) ** (1 / 2 ** steps) below the true edge.
-    """
-    if not passes(low):
-        raise BenchError(f"fails already at {low / 1e9:.3f} GHz")
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low
 
 
 def highest_frequency(header, netlist, workdir, vdd):
