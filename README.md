@@ -34,11 +34,12 @@ parameter from block simulations at the corner (model/blocks.py).
 The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
 high resistors and capacitors; ff 1.89 V -40 C with low ones. Every figure is
 from schematics with junction areas and estimated wire loads, or from the loop
-model on parameters measured on those schematics. Nothing is extracted yet. The
-runs named below are `signoff sim` runs of one bench at one corner, made while
-the blocks were designed, on the netlists of this commit or of the commit
-named. The `signoff run` of CI judges every row again. Rows not met or not
-built are listed in signoff/pending and printed by CI.
+model on parameters measured on those schematics at the same corner. Nothing is
+extracted yet. The figures are those of the `signoff run` that `.ci/run` made on
+a clean clone of commit eb085f6 (46 minutes of wall time on 8 cores, 296 CPU
+minutes, verdict SIGNOFF OPEN with every failed item on the pending list); the
+netlists, RTL and benches have not changed since. Rows not met or not built are
+listed in signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
@@ -63,13 +64,9 @@ built are listed in signoff/pending and printed by CI.
 | Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 13 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
 | Flow slack and violations | see the specification | not built | |
 
-The DCO, DAC and detector figures come from runs on the DCO of commit b17297d
-and the detector of commit 66bfb54, the loop and model figures from runs on the
-blocks of commit 57f9513. The model figures at ss and ff come from the model
-bench run on parameter dictionaries that model/blocks.py measured outside the
-sign-off tool at those corners. At ss the ramp fails because the handover table,
-generated from DCO runs at tt, is 8 to 45% short there, so the first handover of
-a ramp, made before a scale is learned, leaves the loop far off (see
+At ss the ramp fails because the handover table, generated from DCO runs at
+tt, is 8 to 45% short there, so the first handover of a ramp, made before a
+scale is learned, leaves the loop far off (see
 doc/notes/model-ss-handover-table.md). The random-jitter estimate is led by the
 DCO's starving mirror and raised by the loop's peaking (see
 doc/notes/model-random-jitter.md). The phase-step agreement is ill-conditioned
@@ -87,9 +84,10 @@ B) and takes a 500 ps reference step at a fixed point of the limit cycle once
 locked (run A); and run C, every block on transistors, started in lock, 14
 reference cycles at 200 steps a DCO cycle, which shows the right count (127 in
 the first window of run C at each corner) and corrections of the right sign
-(no wrong sign in 11 to 13 judged). In the sign-off runs the settling run took
-8.1 to 9.8 CPU minutes, run C 7.6 to 10.9 and the model's block measurements
-14.2 to 17.6. `make loop-tt` runs the whole loop on transistors at tt.
+(no wrong sign in 11 to 13 judged). In the CI run the loop bench took 36.6 to
+38.4 CPU minutes a corner: 9.6 to 9.7 for the settling run, 9.5 to 10.3 for run
+C, 0.7 for the DCO runs that find the preset, and the rest for the model's block
+measurements. `make loop-tt` runs the whole loop on transistors at tt.
 
 Other figures, not gated: the bias block holds its current within 1.6% from -40
 to 125 C where the passives follow the process, and within 5.1% at the crossed
