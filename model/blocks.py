@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.measure import MeasureError, crossings
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -249,15 +251,10 @@ def read_columns(path, names):
 # waveform arithmetic
 
 def rising_edges(time, value, level):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BlockError("waveform is empty or its columns differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise BlockError("waveform time does not increase")
-    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return crossings(time, value, level)
+    except MeasureError as error:
+        raise BlockError(f"waveform: {error}") from None
 
 
 def window_frequency(time, value, level, start, stop, cycles=MEASURED_CYCLES,
