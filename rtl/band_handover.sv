@@ -9,16 +9,28 @@ module band_handover (
   input  logic [7:0]        integral,
   input  logic [7:0]        scale,
   input  logic [7:0]        settle_cycles,
-  input  logic signed [9:0] distance_sum,
+  input  logic [2:0]        boost,
+  input  logic [9:0]        position,
+  input  logic signed [11:0] distance_sum,
   output logic [4:0]        band,
   output logic signed [8:0] shift,
   output logic              settling,
+  output logic [2:0]        gain,
+  output logic signed [8:0] recenter,
   output logic [7:0]        mean_code,
   output logic              scale_learn,
   output logic [7:0]        scale_learned
 );
 
 `include "band_steps.svh"
+
+  // The sign reaches the integral two edges after the code that caused it, so
+  // a boosted run ends two boosted moves past its zero crossing. Half of that
+  // is taken off the midpoint.
+  localparam logic signed [9:0] RUN_END_LAG = 10'sd2;
+
+  // a recovery that sees no sign change gives up after this many edges
+  localparam logic [6:0] RECOVERY_LIMIT = 7'd64;
 
   typedef enum logic [1:0] {
     QUIET,
@@ -56,15 +68,34 @@ module band_handover (
   logic [12:0]        measured_step;
   logic [8:0]         trial_remainder;
 
+  logic               recovering;
+  logic               run_seen;
+  logic [9:0]         run_from;
+  logic [6:0]         recovery_timer;
+  logic               flipped;
+  logic               run_end;
+  logic signed [9:0]  run_half;
+
   // step for the window side of the integral code, registered to keep the
   // multiplier off the path from bb_late to fine. The code moves one lsb a
   // cycle, so its side cannot change before a handover uses the step.
   assign candidate = band_step(integral[7] ? band - 5'd1 : band);
   assign scaled    = 10'((candidate * scale + 16'd32) >> 6);
 
-  // handover request
-  assign up   = enable && integral < 8'd64  && band != 5'd31;
-  assign down = enable && integral > 8'd191 && band != 5'd0;
+  // handover request, held off while the last one recovers
+  assign up   = enable && !recovering && integral < 8'd64  && band != 5'd31;
+  assign down = enable && !recovering && integral > 8'd191 && band != 5'd0;
+
+  // Recovery from a step that does not fit the corner. From the handover the
+  // integral moves by the boost gain until the first whole sign run after it
+  // ends, and is then set to the run's midpoint, where the phase error has
+  // turned back and the mean frequency error is near zero. A run that starts
+  // on the handover edge counts as whole.
+  assign flipped  = late != late_before;
+  assign run_end  = recovering && flipped && run_seen;
+  assign gain     = (recovering && !run_end) ? boost : 3'd1;
+  assign run_half = $signed(run_from - position) >>> 1;
+  assign recenter = run_end ? 9'(run_half + (late_before ? -RUN_END_LAG : RUN_END_LAG)) : 9'sd0;
 
   always_comb begin
     if (up)
@@ -79,7 +110,7 @@ module band_handover (
   // in the band after this edge, so that a reference taken on a handover
   // edge already holds the step
   assign mean_shifted  = $signed({3'b000, integral, 4'b0000}) + $signed({shift[8], shift[8], shift, 4'b0000})
-                       + $signed({{5{distance_sum[9]}}, distance_sum});
+                       + $signed({{3{distance_sum[11]}}, distance_sum});
   assign mean_fraction = (mean_shifted < 0) ? 12'd0
                        : (mean_shifted > 15'sd4095) ? 12'd4095
                        : mean_shifted[11:0];
@@ -95,8 +126,8 @@ module band_handover (
   // of the 17 to 20 cycle limit cycle is off by up to an lsb with its phase,
   // and this way both means are off alike.
   assign turned  = raised ? (late && !late_before) : (!late && late_before);
-  assign measure = timer >= {1'b0, settle_end}
-                && (turned || timer == {1'b0, settle_end} + 9'd32);
+  assign measure = !recovering && timer >= {1'b0, settle_end}
+                && (turned || timer >= {1'b0, settle_end} + 9'd32);
 
   // true step seen by the loop, from the means before and after the handover
   assign correction = $signed({2'b00, mean_fraction}) - $signed({2'b00, settled_from});
@@ -125,6 +156,30 @@ module band_handover (
       band <= band + 5'd1;
     end else if (down) begin
       band <= band - 5'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      recovering     <= 1'b0;
+      run_seen       <= 1'b0;
+      run_from       <= '0;
+      recovery_timer <= '0;
+    end else if (!track || load) begin
+      recovering <= 1'b0;
+    end else if (up || down) begin
+      recovering     <= boost > 3'd1;
+      run_seen       <= flipped;
+      run_from       <= position;
+      recovery_timer <= '0;
+    end else if (recovering) begin
+      recovery_timer <= recovery_timer + 7'd1;
+      if (run_end || recovery_timer == RECOVERY_LIMIT) begin
+        recovering <= 1'b0;
+      end else if (flipped) begin
+        run_seen <= 1'b1;
+        run_from <= position;
+      end
     end
   end
 

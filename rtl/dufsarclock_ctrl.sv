@@ -33,6 +33,7 @@ module dufsarclock_ctrl (
   logic [4:0]        span_max;
   logic [5:0]        run_limit;
   logic [7:0]        settle_cycles;
+  logic [2:0]        boost;
   logic [4:0]        override_band;
   logic [7:0]        override_fine;
   logic signed [7:0] restart_bias;
@@ -69,6 +70,8 @@ module dufsarclock_ctrl (
   logic [7:0]        integral;
   logic [9:0]        position;
   logic signed [8:0] shift;
+  logic [2:0]        gain;
+  logic signed [8:0] recenter;
   logic              settling;
   logic              scale_learn;
   logic [7:0]        scale_learned;
@@ -76,7 +79,7 @@ module dufsarclock_ctrl (
   logic              bias_learn;
   logic signed [7:0] bias_learned;
   logic [5:0]        ratio;
-  logic signed [9:0] distance_sum;
+  logic signed [11:0] distance_sum;
   logic [7:0]        mean_code;
   logic              reset_n;
 
@@ -120,6 +123,7 @@ module dufsarclock_ctrl (
     .span_max        (span_max),
     .run_limit       (run_limit),
     .settle_cycles   (settle_cycles),
+    .boost           (boost),
     .override_band   (override_band),
     .override_fine   (override_fine),
     .restart_bias    (restart_bias),
@@ -208,6 +212,8 @@ module dufsarclock_ctrl (
     .track     (tracking),
     .late      (bb_late),
     .taps      (taps),
+    .gain      (gain),
+    .recenter  (recenter),
     .shift     (shift),
     .integral  (integral),
     .fine      (fine),
@@ -225,10 +231,14 @@ module dufsarclock_ctrl (
     .integral      (integral),
     .scale         (step_scale),
     .settle_cycles (settle_cycles),
+    .boost         (boost),
+    .position      (position),
     .distance_sum  (distance_sum),
     .band          (band),
     .shift         (shift),
     .settling      (settling),
+    .gain          (gain),
+    .recenter      (recenter),
     .mean_code     (mean_code),
     .scale_learn   (scale_learn),
     .scale_learned (scale_learned)

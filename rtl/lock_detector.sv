@@ -17,7 +17,7 @@ module lock_detector (
   input  logic [7:0]        sar_code,
   output logic              lock,
   output logic              lost,
-  output logic signed [9:0] distance_sum,
+  output logic signed [11:0] distance_sum,
   output logic              bias_learn,
   output logic signed [7:0] bias_learned
 );
@@ -25,18 +25,18 @@ module lock_detector (
   localparam int WINDOW = 16;
 
   logic [WINDOW-1:0] signs;
-  logic [5:0]        positions [WINDOW-1];
+  logic [7:0]        positions [WINDOW-1];
   logic [4:0]        filled;
   logic [5:0]        run;
   logic [1:0]        bad_counts;
   logic              count_ok;
 
   logic [3:0]        changes;
-  logic signed [5:0] distance;
-  logic signed [5:0] highest;
-  logic signed [5:0] lowest;
-  logic signed [5:0] center;
-  logic [5:0]        span;
+  logic signed [7:0] distance;
+  logic signed [7:0] highest;
+  logic signed [7:0] lowest;
+  logic signed [7:0] center;
+  logic [7:0]        span;
   logic [9:0]        middle;
   logic signed [9:0] bias_raw;
   logic signed [9:0] count_error;
@@ -52,35 +52,36 @@ module lock_detector (
   end
 
   // position span over the last sixteen cycles, the current position and the
-  // fifteen before it, relative to the current one. The position moves at
-  // most one lsb a cycle, so the low six bits give every distance.
+  // fifteen before it, relative to the current one. Even at the recovery gain
+  // the position moves less than 128 lsbs in sixteen cycles, so the low eight
+  // bits give every distance.
   always_comb begin
     distance     = '0;
     highest      = '0;
     lowest       = '0;
     distance_sum = '0;
     for (int i = 0; i < WINDOW - 1; i++) begin
-      distance = $signed(positions[i] - position[5:0]);
+      distance = $signed(positions[i] - position[7:0]);
       if (distance > highest)
         highest = distance;
       if (distance < lowest)
         lowest = distance;
       // cycles not yet seen count as the current position
       if (5'(i) < filled)
-        distance_sum = distance_sum + 10'(distance);
+        distance_sum = distance_sum + 12'(distance);
     end
-    span   = 6'(highest - lowest);
+    span   = 8'(highest - lowest);
     center = (highest + lowest) >>> 1;
   end
 
-  assign middle = position + {{4{center[5]}}, center};
+  assign middle = position + {{2{center[7]}}, center};
 
   assign count_error = $signed({1'b0, count}) - $signed({1'b0, count_target});
   assign count_off   = (count_error > $signed({8'b0, tolerance}))
                     || (count_error < -$signed({8'b0, tolerance}));
 
   assign found  = filled == 5'(WINDOW) && count_ok && changes >= {1'b0, changes_min}
-               && span <= {1'b0, span_max};
+               && span <= {3'b000, span_max};
   assign losing = !settling && (run >= run_limit || bad_counts == 2'd2);
 
   // restart bias, clamped to 8 lsbs
@@ -115,7 +116,7 @@ module lock_detector (
         signs <= {signs[WINDOW-2:0], late};
         for (int i = WINDOW - 2; i > 0; i--)
           positions[i] <= positions[i-1];
-        positions[0] <= position[5:0];
+        positions[0] <= position[7:0];
         if (filled != 5'(WINDOW))
           filled <= filled + 5'd1;
 

@@ -6,6 +6,8 @@ module loop_filter (
   input  logic              track,
   input  logic              late,
   input  logic [4:0]        taps,
+  input  logic [2:0]        gain,
+  input  logic signed [8:0] recenter,
   input  logic signed [8:0] shift,
   output logic [7:0]        integral,
   output logic [7:0]        fine,
@@ -39,8 +41,10 @@ module loop_filter (
     return sign_late ? 4'sd1 : -4'sd1;
   endfunction
 
-  // integral path, then the handover shift
-  assign moved         = $signed({3'b000, integral}) + (late ? 11'sd1 : -11'sd1);
+  // integral path, then the handover shift. The recentring is part of the
+  // integral path, so that position follows it.
+  assign moved         = $signed({3'b000, integral}) + (late ? $signed({8'b0, gain}) : -$signed({8'b0, gain}))
+                       + $signed({{2{recenter[8]}}, recenter});
   assign moved_code    = clamp(moved);
   assign shifted       = $signed({3'b000, moved_code}) + $signed({{2{shift[8]}}, shift});
   assign integral_next = clamp(shifted);

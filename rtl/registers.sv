@@ -29,6 +29,7 @@ module registers (
   output logic [4:0]        span_max,
   output logic [5:0]        run_limit,
   output logic [7:0]        settle_cycles,
+  output logic [2:0]        boost,
   output logic [4:0]        override_band,
   output logic [7:0]        override_fine,
   output logic signed [7:0] restart_bias,
@@ -52,7 +53,7 @@ module registers (
   logic [8:0]  control;
   logic [15:0] gain;
   logic [15:0] lock_rule;
-  logic [7:0]  handover;
+  logic [10:0] handover;
   logic [12:0] override;
 
   assign ratio_value     = control[5:0];
@@ -66,7 +67,8 @@ module registers (
   assign changes_min     = lock_rule[4:2];
   assign span_max        = lock_rule[9:5];
   assign run_limit       = lock_rule[15:10];
-  assign settle_cycles   = handover;
+  assign settle_cycles   = handover[7:0];
+  assign boost           = handover[10:8];
   assign override_fine   = override[7:0];
   assign override_band   = override[12:8];
 
@@ -75,14 +77,14 @@ module registers (
       control   <= '0;
       gain      <= {8'd128, 3'd6, 5'b10011};
       lock_rule <= {6'd32, 5'd12, 3'd1, 2'd1};
-      handover  <= 8'd48;
+      handover  <= {3'd4, 8'd48};
       override  <= {5'd16, 8'd128};
     end else if (write) begin
       case (address)
         CONTROL:   control   <= write_data[8:0];
         GAIN:      gain      <= write_data;
         LOCK_RULE: lock_rule <= write_data;
-        HANDOVER:  handover  <= write_data[7:0];
+        HANDOVER:  handover  <= write_data[10:0];
         OVERRIDE:  override  <= write_data[12:0];
         default: ;
       endcase
@@ -111,7 +113,7 @@ module registers (
       CONTROL:     read_data = {7'b0, control};
       GAIN:        read_data = gain;
       LOCK_RULE:   read_data = lock_rule;
-      HANDOVER:    read_data = {8'b0, handover};
+      HANDOVER:    read_data = {5'b0, handover};
       OVERRIDE:    read_data = {3'b0, override};
       CALIBRATION: read_data = {step_scale, restart_bias};
       STATUS:      read_data = {integral, 1'b0, codes_valid, error, lock, state};

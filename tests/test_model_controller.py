@@ -21,6 +21,7 @@ def test_reset_values():
     assert controller.read(registers.GAIN) & 0x1F == 0b10011
     assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
     assert controller.read(registers.CALIBRATION) >> 8 == registers.SCALE_ONE
+    assert controller.read(registers.HANDOVER) == (4 << 8) | 48
     assert controller.read(registers.CONTROL) == 0
 
 
@@ -35,6 +36,13 @@ def test_register_write_taken_at_the_next_edge():
     controller.edge(0, 0)
     assert controller.read(registers.GAIN) == 0x8003
     assert controller.read(registers.OVERRIDE) == (5 << 8) | 77
+
+
+def test_handover_register_keeps_eleven_bits():
+    controller = released()
+    controller.write(registers.HANDOVER, 0xFFFF)
+    controller.edge(0, 0)
+    assert controller.read(registers.HANDOVER) == 0x07FF
 
 
 def test_reset_clears_a_written_register():
