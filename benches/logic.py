@@ -18,9 +18,9 @@ sys.path[0:1] = [str(CASES), str(ROOT)]
 from loop_checks import BenchError, read_figures, read_results, summary  # noqa: E402
 
 TOP = "dufsarclock_ctrl"
-EXPECTED = ("cold_start", "restart_bias", "retarget", "standby_wake", "temperature_ramp", "unreachable_n",
-            "calibration_fails", "one_cycle_enable_low", "one_cycle_standby", "mode_toggles", "wake_window_edge",
-            "frequency_step", "reset")
+EXPECTED = ("cold_start", "restart_bias", "retarget", "standby_wake", "temperature_ramp", "first_handover",
+            "unreachable_n", "calibration_fails", "one_cycle_enable_low", "one_cycle_standby", "mode_toggles",
+            "wake_window_edge", "frequency_step", "reset")
 
 
 def cpu_seconds():

@@ -40,6 +40,16 @@ def parameters():
     return design_parameters()
 
 
+def stretched(values, factor):
+    """The DCO with each band's fine law compressed about code 128, so that a band step spans factor times the codes."""
+    centre = {(record["band"], record["temp_c"]): record["hz"] for record in values["dco"] if record["fine"] == 128}
+    records = []
+    for record in values["dco"]:
+        base = centre[(record["band"], record["temp_c"])]
+        records.append(dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor)))
+    return dict(values, dco=records)
+
+
 class Stopped:
     """A DCO that does not oscillate."""
 
@@ -67,10 +77,12 @@ class Case:
 class Loop:
     """The controller closed around the plant, one reference period a step."""
 
-    def __init__(self, dut, temp_c=27.0, dco=None, scale=1.0, residual_s=None, seed=1):
+    def __init__(self, dut, temp_c=27.0, dco=None, scale=1.0, residual_s=None, seed=1, stretch=1.0):
         values = parameters()
         if scale != 1.0:
             values = dict(values, dco=[dict(record, hz=record["hz"] * scale) for record in values["dco"]])
+        if stretch != 1.0:
+            values = stretched(values, stretch)
         if residual_s is not None:
             values = dict(values, restart_residual=[dict(record, seconds=residual_s)
                                                     for record in values["restart_residual"]])
@@ -284,6 +296,47 @@ async def temperature_ramp(dut):
     case.check(held, "lock dropped during the ramp")
     case.check(window["slips"] == 0 and window["edges"] >= len(ramp) - 1, f"{window['slips']} cycle slips")
     case.check(window["peak_phase_ns"] <= RAMP_PHASE_S * 1e9, f"peak phase error {window['peak_phase_ns']:.2f} ns")
+    case.finish()
+
+
+@cocotb.test()
+async def first_handover(dut):
+    # band steps 1.45 and 0.8 times the table's in fine codes, as far as the
+    # corners move them, and the step scale at its reset value: warmed from
+    # -40 C and cooled from 125 C through the first handover at N of 16
+    case = Case("first_handover")
+    for name, stretch, start_c, rate in (("long_", 1.45, -40.0, RAMP_C_PER_CYCLE),
+                                         ("short_", 0.8, 125.0, -RAMP_C_PER_CYCLE)):
+        loop = Loop(dut, temp_c=start_c, stretch=stretch)
+        took = await loop.cold_lock(16)
+        case.check(took is not None, f"{name[:-1]}: no lock at N 16 and {start_c:g} C")
+        await loop.run(64)
+        loop.drive(reg_addr=5)
+        first = len(loop.cycles)
+        band = loop.cycles[-1]["band"]
+        while loop.cycles[-1]["band"] == band and -40.0 <= loop.plant.temp_c <= 125.0:
+            loop.plant.temp_c += rate
+            await loop.step()
+        moved = len(loop.cycles) - 1
+        await loop.run(200)
+        ramp = loop.cycles[first:]
+        window = lock_window(ramp, 16, RAMP_PHASE_S, FREQUENCY_LIMIT)
+        held = all(cycle["lock"] for cycle in ramp)
+        scales = handover_scales(ramp, loop.plant.dco, 16, band_steps(TABLE.read_text()))
+        step = scales[0][3] * scales[0][4] if scales else None
+        error = abs(scales[0][2] - scales[0][3]) * scales[0][4] if scales else None
+        case.figures.update({f"{name}handover": f"{band}-{loop.cycles[moved]['band']}",
+                             f"{name}plant_step_lsb": None if step is None else round(step, 1),
+                             f"{name}table_step_lsb": scales[0][4] if scales else None,
+                             f"{name}peak_phase_ns": round(window["peak_phase_ns"], 3),
+                             f"{name}slips": window["slips"],
+                             f"{name}learned_step_error_lsb": None if error is None else round(error, 2)})
+        case.check(loop.cycles[moved]["band"] != band, f"{name[:-1]}: no handover")
+        case.check(held, f"{name[:-1]}: lock dropped at the handover")
+        case.check(window["slips"] == 0, f"{name[:-1]}: {window['slips']} cycle slips")
+        case.check(window["peak_phase_ns"] <= RAMP_PHASE_S * 1e9,
+                   f"{name[:-1]}: peak phase error {window['peak_phase_ns']:.2f} ns")
+        case.check(error is not None and error <= STEP_LIMIT_LSB, f"{name[:-1]}: learned step off by {error} lsb")
     case.finish()
 
 
