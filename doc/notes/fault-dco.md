@@ -34,3 +34,5 @@ Restart-path slips, residual at the fourth feedback edge from the detector bench
 | output buffer on n1 | | out is high while stopped, and the first feedback edge comes about two reference periods late (84.5 ns against 42.8 ns), so the measurement stops |
 
 Tapping the buffer from n2 keeps out low while stopped but delays the first edge by only a third of a period. The model with every residual moved by a third of a period still gives 118 to 122 cycles of cold lock.
+
+The slip kept in tests/faults/dco_SLIP.patch (the 16-unit switch of the third stage on band3) was run through the model bench at tt. The block measurement stopped after 8 CPU minutes, because the table run of bands 11 to 17 at 27 C found 3 rising edges of band 11 where 4 are needed, so no row was judged.
