@@ -141,3 +141,42 @@ def test_deck_carries_presets_and_corner(tmp_path):
     assert "v(xcount.s0)=0 " in text and "v(xsaturate.s0)=1.71 " in text
     assert "xclk_count clk_src 0 0 vdd vdd clk_count sky130_fd_sc_hd__inv_4\ncclk_count clk_count 0 2e-14\n" in text
     assert "set num_threads=1" in text
+
+
+def fake_counter(monkeypatch, edge, garbled_above=None):
+    """Replaces the ngspice run by a counter that is correct up to edge and returns the frequencies run."""
+    calls = []
+
+    def run(header, netlist, folder, vdd, frequency):
+        calls.append(frequency)
+        if garbled_above is not None and frequency > garbled_above:
+            read_wrdata(CASES / "counter_garbled.txt", bench.SIGNALS)
+        return [] if frequency <= edge else ["saturating copy read 9, expected 511"]
+
+    monkeypatch.setattr(bench, "run", run)
+    return calls
+
+
+@pytest.mark.parametrize("edge", [0.55e9, 1.62e9])
+def test_highest_frequency_finds_a_known_edge(monkeypatch, tmp_path, edge):
+    calls = fake_counter(monkeypatch, edge)
+    found = bench.highest_frequency("ss.spice", "counter.spice", tmp_path, 1.71)
+    step = (bench.HIGHEST / bench.LOWEST) ** (1 / 2 ** bench.STEPS)
+    assert edge / step <= found <= edge
+    assert calls[0] == bench.LOWEST and len(calls) == 1 + bench.STEPS
+
+
+def test_highest_frequency_resolution_is_under_three_percent():
+    assert (bench.HIGHEST / bench.LOWEST) ** (1 / 2 ** bench.STEPS) < 1.03
+
+
+def test_counter_that_fails_at_the_floor_raises(monkeypatch, tmp_path):
+    fake_counter(monkeypatch, 0.5 * bench.LOWEST)
+    with pytest.raises(MeasureError, match="fails already"):
+        bench.highest_frequency("ss.spice", "counter.spice", tmp_path, 1.71)
+
+
+def test_garbled_run_during_the_search_raises(monkeypatch, tmp_path):
+    fake_counter(monkeypatch, 1.62e9, garbled_above=1e9)
+    with pytest.raises(MeasureError):
+        bench.highest_frequency("ss.spice", "counter.spice", tmp_path, 1.71)

@@ -29,9 +29,10 @@ SATURATE_EDGES = 26
 # inv_4 is about the DCO's output stage, and the divider and buffer pins and the wire share its net
 CLOCK_LOAD = 20e-15
 
-LOWEST = 0.8e9
+# the floor lies well under the DCO's range, so a counter too slow for the loop still gets its true figure
+LOWEST = 0.2e9
 HIGHEST = 4.0e9
-STEPS = 6
+STEPS = 7
 STEPS_PER_PERIOD = 30
 READ_DELAY = 2e-9
 START = 1e-9
