@@ -1,17 +1,18 @@
 .subckt dco vdd vss run ibias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
 
 * current reference
-xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=152 m=152 $ 152 units share 20 uA, 132 nA each
+xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=91 m=91 $ 91 units share 20 uA, 220 nA each
 xmn_fix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=430 m=430 $ 430 units against the dac's 255 set the lsb and the fine span
 xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=75.28 l=0.5 nf=8 ad=10.915 as=13.644 pd=77.6 ps=97.0 $ same current density as the dac cascodes
-xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/10 of a source, low impedance for restart
-xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the sum, to save current
-xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1/20 of a sink, low impedance for restart
+xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.375 l=0.5 nf=3 ad=1.812 as=1.812 pd=13.66 ps=13.66 $ 3 of a source's 16 fingers, so the dac's noise reaches the ring 5.3x and not 10x
+xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ equal to a source
+xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=1 nf=12 ad=7.308 as=8.526 pd=53.88 ps=62.86 $ a sink's current at l=1, because its noise reaches all three sinks at once
 
 * cascode bias, from ibias alone
-xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=20 m=20 $ 20 units, 2.6 uA for the cascode bias
+xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=10 m=10 $ 10 units, 2.2 uA for the cascode bias
 xmp_cb cbp cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input, any size
 xmp_cbcopy vcas cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
+xc_vcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the cascode bias's noise off vbp above about 1 MHz
 xmn_casb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, vcas near 1.05 V
 
 * wire loads are estimated for the planned cell: three stages in a row at about 35 um
@@ -25,12 +26,12 @@ cw_vbn vbn vss 12f $ about 120 um along the row to the three sinks
 * capacitance swinging between vbp and the dump level kicked vbp on every code change.
 * the dump diode keeps that swing small too, and each dummy takes back on vbp the gate
 * charge of its steering switch. the steering gates take the fine pins directly.
-xmp_dump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near vbp for the dumped current at mid code
+xmp_dump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ near vbp for the dumped current at mid code
 xmn_dac7 src7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128 $ 128 units, binary weight; l=16 holds a unit's spread near 1.5%, so the 127 to 128 step stays positive
 xmn_cas7 dac7 vcas src7 vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 8 units to 1.4 um, l=0.5 so that a cascode's threshold spread cannot starve its units
-xmn_steer7 vbp fine7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
-xmn_dump7 dump off7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
-xmn_dummy7 vbp off7 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
+xmn_steer7 vbp fine7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, at most 34 uA
+xmn_dump7 dump off7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its steering twin
+xmn_dummy7 vbp off7 vbp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the steering switch, cancels its gate charge on vbp
 xmn_dac6 src6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units, binary weight
 xmn_cas6 dac6 vcas src6 vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56 $ 8 units to 1.4 um
 xmn_steer6 vbp fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
@@ -86,10 +87,10 @@ xmp_off0 off0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmn_off0 off0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives the dump switch and the dummy
 
 * stage 1
-xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
+xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ wide for a low vsg, which leaves the dac's cascodes their headroom
 xmp_core1 n1 n3 up1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core1 n1 n3 dn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
-xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 20x the copy, equal to the source
+xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
 xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
 xmn_band1_4 cb1_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
 xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
@@ -103,10 +104,10 @@ xmn_band1_0 cb1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 cw_n1 n1 vss 8f $ about 75 um, over the bank to stage 2
 
 * stage 2
-xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
+xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ wide for a low vsg, which leaves the dac's cascodes their headroom
 xmp_core2 n2 n1 up2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core2 n2 n1 dn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
-xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 20x the copy, equal to the source
+xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
 xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
 xmn_band2_4 cb2_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
 xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
@@ -120,12 +121,12 @@ xmn_band2_0 cb2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 cw_n2 n2 vss 8f $ about 75 um, over the bank to stage 3
 
 * stage 3, nand with run
-xmp_src3 up3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=8 ad=3.625 as=4.5312 pd=27.32 ps=34.15 $ 10x the sum, saturated down to vsd 0.5 V
+xmp_src3 up3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ wide for a low vsg, which leaves the dac's cascodes their headroom
 xmp_core3 n3 n2 up3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmp_run n3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds n3 high when stopped
 xmn_core3 n3 n2 x3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_run x3 run dn3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
-xmn_sink3 dn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 20x the copy, equal to the source
+xmn_sink3 dn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
 xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
 xmn_band3_4 cb3_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
 xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
