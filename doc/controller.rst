@@ -162,7 +162,7 @@ Tracking
 --------
 
 At every edge in pull-in and locked the integral code moves one LSB toward the
-sign read at that edge. With s(n) = +1 for a late sign and -1 for an early
+sign read at that edge, or ``boost`` LSBs while a handover recovers (see below). With s(n) = +1 for a late sign and -1 for an early
 one, the fine output is::
 
    fine(n) = clamp(I(n) + s(n) + s(n-1) + s(n-4), 0, 255)
@@ -188,16 +188,42 @@ entry for the pair of bands, times the learned scale (6 fraction bits, 64 is
 1.0), rounded and limited to 255. Band and fine change at the same edge.
 Nothing moves past band 0 or band 31.
 
+The table is generated at tt, and at the other corners the true step differs
+from it by -14 to +45 %. Before any scale has been learned, a handover can
+therefore leave the loop 20 LSBs or more off, which at one LSB a cycle builds
+several nanoseconds of phase error. Each handover is therefore followed by a
+recovery:
+
+* From the edge after the handover the integral code moves ``boost`` LSBs a
+  cycle instead of one.
+* The first whole sign run after the handover is timed. A run that starts on
+  the handover edge counts, otherwise the run in progress is boosted and the
+  next one is timed.
+* At the edge that ends the timed run, the integral code is set to the
+  midpoint of the run, moved back by 2 LSBs against the run's direction, and
+  the integral gain returns to one.
+
+Over a run that starts and ends at a zero crossing of the phase error the mean
+frequency error is close to zero, and the integral code moves linearly, so
+the midpoint is close to the code that the new band needs. The sign reaches
+the integral two edges after the code that caused it, so the run ends two
+boosted moves past its crossing, which the 2 LSBs remove. No handover is made
+while a recovery runs, and a recovery that sees no sign change ends after 64
+edges. A ``boost`` of 0 or 1 turns the recovery off. The recentring is part of
+the integral path, so the position (below) follows it.
+
 After a handover the scale is relearned from two means of the integral code
 over sixteen cycles, kept in sixteenths of an LSB. The first is taken at the
 handover edge over the cycles before it and moved by the applied step. The
-second is taken at the first edge, at least ``settle_cycles`` edges later (and
-at least 16, so that it holds no cycle from before the handover), where the
+second is taken at the first edge after the recovery, at least
+``settle_cycles`` edges after the handover (and at least 16, so that it holds
+no cycle from before the handover), where the
 sign turns the same way as the integral turns at a handover: from early to
 late after a move to a slower band, from late to early after a move to a
 faster one. Both means then end at the same point of the limit cycle, whose
 period of 16 to 20 cycles would otherwise put either mean up to an LSB off.
-Without such a turn the second mean is taken 32 edges later. The difference of
+Without such a turn the second mean is taken 32 edges later, or at the end
+of the recovery if that comes later. The difference of
 the two means is the correction that the loop added to the applied step. The new scale is the true step (applied step
 plus correction) divided by the table entry, and a serial divider takes 15 more
 cycles to produce it. A second handover in the meantime restarts the
@@ -275,6 +301,7 @@ Address Register    Bits  Field           Reset Meaning
 0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
 0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
 0x3     handover    7:0   settle_cycles   48    least cycles from a handover to the scale update
+0x3     handover    10:8  boost           4     integral gain while a handover recovers (0 and 1 turn it off)
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
 0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed (see below)
@@ -289,7 +316,7 @@ Address Register    Bits  Field           Reset Meaning
 0x8     count       8:0   last_count      0     last count read (read only)
 ======= =========== ===== =============== ===== ====================================================
 
-The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0030,
+The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0430,
 0x1080 and 0x4000 for addresses 0x0 to 0x5.
 
 The reset value of ``restart_bias`` is the constant ``RESTART_BIAS_RESET`` in
@@ -357,8 +384,8 @@ cold lock at N of 8, 12 and 16                   lock at cycle 119, mean within 
 restart bias learned at lock                     -4 LSBs (reset value -3)
 tracking                                         phase error -0.58 to +0.59 ns, fine 127 to
                                                  143, limit cycle about 19 cycles
-drift through the first handover                 band 10 to 9, lock held, 0.69 ns
-step scale after the handover                    1.000 against 1.023 in the model
+drift through the first handover                 band 10 to 9, lock held, 0.84 ns
+step scale after the handover                    1.016 against 1.023 in the model
 wake after 3 % drift in standby                  lock 55 cycles after wake
 wake after 6 % more drift in standby             window edge, full acquisition
 5 % frequency jump in lock                       loss of lock, full acquisition
@@ -405,7 +432,7 @@ results check the sequence and the arithmetic, not the loop dynamics.
 
 ``make rtl-lint`` runs Verilator with ``-Wall`` and gives no warning.
 ``make rtl-synth`` synthesises the top with Yosys (``read_slang``) to about
-5,500 generic cells and 440 flip-flops. Slack has not been checked. The
+6,500 generic cells and 500 flip-flops. Slack has not been checked. The
 handover step is registered to keep the multiplier out of the path from
 ``bb_late`` to ``fine``.
 
@@ -438,7 +465,8 @@ because the applied step is rounded to whole LSBs. The ramp runs
 at 200 C/ms, twenty times the specification's rate, to keep the run short.
 ``--ramp 10`` runs it at the specification's rate (1.65 million cycles, about
 10 minutes of one core), which gave the same five handovers, a peak phase
-error of 0.93 ns, no slip and lock held throughout.
+error of 0.84 ns, no slip, lock held throughout and learned steps within 0.43
+LSB of the plant's.
 
 ==================== ================================================ ==========================================
 Case                 Stimulus                                         Result
@@ -451,9 +479,13 @@ retarget             N from 12 to 13 in lock                          lock after
 standby_wake         N of 12, 20 C warmer, then 20 C cooler, during   lock 55 cycles after each wake
                      standby
 temperature_ramp     N of 8, -40 C to 125 C and back                  5 handovers (bands 19 to 22), lock held,
-                                                                      no slip, peak phase error 0.90 ns,
-                                                                      learned steps within 0.83 LSB of the
+                                                                      no slip, peak phase error 0.86 ns,
+                                                                      learned steps within 0.44 LSB of the
                                                                       plant's
+first_handover       N of 16, band steps 1.45 times the table's       lock held, no slip, peak phase error
+                     warmed from -40 C, and 0.8 times cooled from     1.80 ns (76 LSBs against 54) and
+                     125 C, each through its first handover at the    1.16 ns (39 against 47), learned steps
+                     reset scale                                      within 0.76 LSB of the plant's
 unreachable_n        N of 24 and of 5                                 error after 102 cycles, no lock
 calibration_fails    a DCO that does not oscillate, and one 4 times   error after 102 cycles, no lock
                      too fast or too slow at every band
@@ -478,10 +510,12 @@ cycle, from the assertion of reset on. The bench prints ``failures``,
 
 With the retarget hidden in one cycle of ``enable`` or ``standby`` handled as
 before the pending-retarget rule, the two one-cycle cases lock at 600 MHz
-(7.7 % low), and one of the 40 bursts ends in lock at 500 MHz for N of 9. With the wake window centred on one integral sample, the 3.3 %
-wake takes 156 cycles. With the scale learned from one sample, the ramp's
+(7.7 % low), and one of the 40 bursts ends in lock at 500 MHz for N of 9.
+With the wake window centred on one integral sample, the 3.3 % wake takes 156
+cycles. Without the recovery after a handover, the first handover of the long
+steps peaks at 8.26 ns with 16 slips. With the scale learned from one sample, the ramp's
 learned steps come out up to 8.2 LSBs long (a scale of 1.188 against the
 plant's 0.929). With the fault
 ``tests/faults/logic_SLIP.patch`` (the handover moves the integral code the
-same way as the band), the ramp loses lock and slips 51 cycles, and the other
-cases pass. Leaving the fine register out of reset gives 64 unknown bits.
+same way as the band), the ramp loses lock and slips 243 cycles, the first
+handovers slip 86 and 5 cycles, and the other cases pass. Leaving the fine register out of reset gives 64 unknown bits.
