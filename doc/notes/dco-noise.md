@@ -1,0 +1,42 @@
+# DCO noise: random jitter led by the starving bias
+
+Seen: on the first DCO the model bench estimated 61.6 ps rms (tt), 47.1 ps (ss) and 73.4 ps (ff) from 100 kHz to 25 MHz at 800 MHz, against the specification's 15 ps. Nearly two thirds of the frequency noise that vbp and vbn carried at 1 MHz came from the vbn diode xmn_copy and most of the rest from the current reference (xmn_in, xmn_fix, the bias block and xmp_sum).
+
+Cause: the ring's sources and sinks copy the noise current of small diodes carrying a tenth and a twentieth of their current. A mirror of ratio K adds about K times the output device's own noise, and the vbn diode's noise reaches all three sinks at once. The fixed part and the DAC carry only 57 to 90 uA in all, so their thermal noise is large against their current, and xmp_sum multiplies it by ten. The cascode bias's noise reached vbp through the DAC cascodes above a few MHz, where the loop's 20 dB of peaking weighs most.
+
+Fix: the vbn diode carries a sink's current, the current reference runs at 1.67 times its old unit current, vcas is filtered, and the sources are widened so that the DAC keeps its headroom:
+
+| Device | Before | After |
+|---|---|---|
+| xmp_copy | 1.25/0.5 um, half the sum | 50/0.5 um, equal to a source |
+| xmn_copy | 1.8/0.5 um, 1/20 of a sink | 50.4/1 um, a sink's current |
+| xmn_in | 152 units, 132 nA each | 91 units, 220 nA each |
+| xmp_sum | 2.5/0.5 um, 1/10 of a source | 9.375/0.5 um, 3/16 of a source |
+| xmp_src1 to 3 | 25/0.5 um | 50/0.5 um |
+| xmn_cbref | 20 units | 10 units (2.2 uA) |
+| xc_vcas | none | 30 x 30 um cap_mim_m3_1 on vcas |
+| xmp_dump | 1/0.5 um | 3.75/0.5 um |
+| xmn_steer7, xmn_dump7, xmn_dummy7 | 0.42/0.15 um | 0.84/0.15 um, for 34 uA |
+
+The higher unit current leaves the DAC's units with a larger saturation voltage. The wider sources lower vbp's source-gate voltage by about 0.2 V, which the cascodes take up, and bit 7's switches are doubled because at 34 uA the minimum switches pulled its cascode into triode at ss and 125 C. With 2.5 times the unit current the units and bit 7's cascode left saturation at ss even so, and with 5 times the cascodes were in triode at tt.
+
+## Results
+
+Random jitter is the model bench's estimate from .noise and the impulse sensitivity function, on block parameters measured on the schematic at each corner. Power is the supply current of the bias, DCO and output buffer at band 4 fine 110, tt and 27 C, in a development deck with the bench's sources and loads.
+
+| Attempt | Change | rj tt | rj ss | rj ff | Supply current at 800 MHz |
+|---|---|---|---|---|---|
+| 1 | first DCO | 61.6 ps | 47.1 ps | 73.4 ps | 1.29 mA |
+| 2 | vbn diode at a sink's current | 42.5 ps (39.5 ps) | | | |
+| 2 | and the cap on vcas | 32.7 ps | | 33.0 ps | 1.93 mA |
+| 3 | the above, 1.67 times the unit current, wide sources | 29.0 ps | 29.5 ps | 31.6 ps | 1.93 mA |
+
+Attempt 2 was measured with model/blocks.py's phase-noise measurement on the netlist under test and the rest of the first attempt's parameters at the same corner, with 20 uA bias injections (the figure in parentheses, and the vcas rows) or the bench's 1 uA (see "DCO noise: bias gains read from a 1 uA injection"). Attempt 3 is the model bench at each corner, with its 1 uA injections. The same measurement on identical rings gives ring-only estimates between 7.6 and 12.3 ps, so differences of 2 to 3 ps between runs are not resolved.
+
+At tt the remaining starving noise comes mostly from the fixed part's thermal noise, the vbn diode, xmp_sum and xmn_in. The ring alone gives about 9 to 12 ps through the loop, so 15 ps would need the rest cut by a further factor of about three in power. That needs a larger unit current (or more units) in the fixed part and the DAC, with cascodes and switches resized for it, or a filter with less peaking.
+
+The dco bench at tt, ss and ff (-40 and 125 C) meets every row: lowest frequency 190.1 MHz at most (ss, 125 C), highest 907.3 MHz at least (ss, -40 C), least overlap 74.1 MHz, least fine span 3.66 band steps (ss, 125 C). The DAC bench gives a least step of 0.76 to 0.94 LSB over its 20 samples at tt. The fine LSB at 800 MHz and tt is 0.147% (0.131% before), and the band steps of the handover table fell by 2 to 4 LSBs. Cold lock, relock and ramp are unchanged at tt (118 cycles, 54 cycles, 1.28 ns) and the tracking bandwidth is 4.12 to 4.19 MHz over the corners.
+
+## Restart and code changes
+
+Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. The restart kick is absorbed by the stiffer diodes, so the restart residual measured by the model bench at tt moved from -320 to -101 ps at band 0 and from -201 to -47 ps at band 16 (N 16), and from -53 to +90 ps at band 31. At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
