@@ -3,6 +3,7 @@ import json
 
 from . import plant, studies
 from .plant import REFERENCE_PERIOD
+from .rows import LOCK_LIMIT
 
 
 def ps(seconds):
@@ -56,10 +57,29 @@ def settling(parameters, temp_c):
     print()
 
 
+def filters(parameters, taps):
+    print("Worst figures of the model bench's rows with the taps written after reset "
+          f"(corner {parameters['corner']}, {LOCK_LIMIT} cycles means no lock)")
+    print(f"{'taps':<34} {'cold':>5} {'relock':>6} {'ramp ns':>7} {'slips':>5} {'drops':>5} {'bw MHz':>7} "
+          f"{'peak dB':>7} {'rj ps':>6}")
+    for value in taps:
+        try:
+            figures = studies.filter_rows(parameters, value)
+        except studies.RowError as error:
+            print(f"{studies.describe_taps(value):<34} {error}")
+            continue
+        print(f"{studies.describe_taps(value):<34} {figures.cold_lock:5d} {figures.relock:6d} "
+              f"{figures.ramp_peak_s * 1e9:7.2f} {figures.ramp_slips:5d} {figures.ramp_drops:5d} "
+              f"{figures.bandwidth_hz / 1e6:7.2f} {figures.peaking_db:7.1f} {figures.rj_s * 1e12:6.1f}")
+    print()
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model", description="loop model design figures")
     parser.add_argument("--parameters", metavar="JSON", help="parameter dictionary (default: design defaults)")
     parser.add_argument("--quick", action="store_true", help="leave out the filter candidates")
+    parser.add_argument("--rows", metavar="TAPS", type=lambda text: int(text, 0), nargs="+",
+                        help="also run the model bench's rows with these taps (0b01011 for example)")
     arguments = parser.parse_args()
 
     if arguments.parameters:
@@ -75,6 +95,8 @@ def main():
         candidates(parameters, temp_c)
     chosen(parameters, temp_c)
     settling(parameters, temp_c)
+    if arguments.rows:
+        filters(parameters, arguments.rows)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
@@ -115,3 +116,63 @@ def false_lock(parameters, error, n=16, temp_c=27.0, seeds=(1, 2, 3), cycles=200
                 flags += 1
                 false += abs(loop.frequency_error(k)) > limit
     return false, flags
+
+
+@contextmanager
+def gain_taps(taps):
+    """model.rows run with the gain register's taps written once reset is released.
+
+    The write takes one reference edge before enable, so a run can end one cycle
+    away from the model bench's (cold lock 119 against 118 at tt on the reset taps).
+    """
+
+    class Tapped(Loop):
+        def __init__(self, *args, **kwargs):
+            super().__init__(*args, **kwargs)
+            gain = self.read(registers.GAIN)
+            self.write(registers.GAIN, gain & ~0x1F | taps).step()
+            if self.read(registers.GAIN) & 0x1F != taps:
+                raise RowError(f"taps {taps:#07b}: the gain register did not take the write")
+
+    kept = rows.Loop
+    rows.Loop = Tapped
+    try:
+        yield
+    finally:
+        rows.Loop = kept
+
+
+@dataclass
+class FilterRows:
+    taps: int
+    cold_lock: int
+    relock: int
+    ramp_peak_s: float
+    ramp_slips: int
+    ramp_drops: int
+    bandwidth_hz: float
+    peaking_db: float
+    rj_s: float
+
+
+def worst_cycles(values):
+    return max(LOCK_LIMIT if value is None else value for value in values)
+
+
+def filter_rows(parameters, taps):
+    """The model bench's worst figures with other taps in the gain register."""
+    temperatures = rows.corner_temperatures(parameters)
+    with gain_taps(taps):
+        locks = [rows.cold_lock(parameters, n, temp_c) for temp_c in temperatures for n in rows.RATIOS]
+        relocks = [rows.relock(parameters, n, start_c, stop_c)
+                   for start_c, stop_c in rows.drift_pairs(parameters) for n in rows.RATIOS]
+        ramps = [rows.ramp(parameters, n, start_c, stop_c) for n in rows.RATIOS
+                 for start_c, stop_c in ((rows.TEMPERATURE_LOW, rows.TEMPERATURE_HIGH),
+                                         (rows.TEMPERATURE_HIGH, rows.TEMPERATURE_LOW))]
+        states = [rows.tracking(parameters, temp_c) for temp_c in temperatures]
+    if any(state.taps != taps_from_register(taps) for state in states):
+        raise RowError(f"taps {taps:#07b}: tracking ran on other taps")
+    return FilterRows(taps, worst_cycles(locks), worst_cycles(relocks), max(ramp.peak_error_s for ramp in ramps),
+                      max(ramp.slips for ramp in ramps), max(ramp.lock_drops for ramp in ramps),
+                      max(state.corner_hz for state in states), max(state.peaking_db for state in states),
+                      max(rows.random_jitter(parameters, state) for state in states))

@@ -37,6 +37,18 @@ At tt the remaining starving noise comes mostly from the fixed part's thermal no
 
 The dco bench at tt, ss and ff (-40 and 125 C) meets every row: lowest frequency 190.1 MHz at most (ss, 125 C), highest 907.3 MHz at least (ss, -40 C), least overlap 74.1 MHz, least fine span 3.66 band steps (ss, 125 C). The DAC bench gives a least step of 0.76 to 0.94 LSB over its 20 samples at tt. The fine LSB at 800 MHz and tt is 0.147% (0.131% before), and the band steps of the handover table fell by 2 to 4 LSBs. Cold lock, relock and ramp are unchanged at tt (118 cycles, 54 cycles, 1.28 ns) and the tracking bandwidth is 4.12 to 4.19 MHz over the corners.
 
+## Loop filter
+
+`python3 -m model --rows` reruns the model bench's rows with other taps in the gain register. On the parameters of attempt 3, every set of taps with a corner under 5 MHz keeps at least 18.5 dB of peaking. The best is s(n) + s(n-1) + s(n-3):
+
+| Taps | Corner | rj | Cold lock | Relock | Ramp peak |
+|---|---|---|---|---|---|
+| s(n) + s(n-1) + s(n-4), reset value | 4.12 to 4.19 MHz | 29.0 to 31.6 ps | 118 | 54 | 1.28 to 1.77 ns |
+| s(n) + s(n-1) + s(n-3) | 4.72 to 4.85 MHz | 24.7 to 27.7 ps | 119 | 54 | 1.31 to 1.54 ns |
+| all five taps | 4.45 to 4.49 MHz | 25.5 to 28.3 ps | 119 | 54 | 1.78 to 2.07 ns |
+
+The ranges are over tt, ss and ff. The reset value's row is the model bench's own, and the others come from the study, whose runs take one edge more before enable (119 cycles there for the reset value too). No ramp slipped or dropped lock. s(n) + s(n-1) + s(n-2) gives 22.3 ps at tt but a 5.65 MHz corner.
+
 ## Restart and code changes
 
 Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. The restart kick is absorbed by the stiffer diodes, so the restart residual measured by the model bench at tt moved from -320 to -101 ps at band 0 and from -201 to -47 ps at band 16 (N 16), and from -53 to +90 ps at band 31. At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
