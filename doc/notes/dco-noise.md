@@ -31,9 +31,9 @@ Random jitter is the model bench's estimate from .noise and the impulse sensitiv
 | 2 | and the cap on vcas | 32.7 ps | | 33.0 ps | 1.93 mA |
 | 3 | the above, 1.67 times the unit current, wide sources | 29.0 ps | 29.5 ps | 31.6 ps | 1.93 mA |
 
-Attempt 2 was measured with model/blocks.py's phase-noise measurement on the netlist under test and the rest of the first attempt's parameters at the same corner, with 20 uA bias injections (the figure in parentheses, and the vcas rows) or the bench's 1 uA (see "DCO noise: bias gains read from a 1 uA injection"). Attempt 3 is the model bench at each corner, with its 1 uA injections. The same measurement on identical rings gives ring-only estimates between 7.6 and 12.3 ps, so differences of 2 to 3 ps between runs are not resolved.
+Attempt 2 was measured with model/blocks.py's phase-noise measurement on the netlist under test and the rest of the first attempt's parameters at the same corner, with 20 uA bias injections (the figure in parentheses, and the vcas rows) or the bench's 1 uA (see "DCO noise: bias gains read from a 1 uA injection"). Attempt 3 is the model bench at each corner, with its 1 uA injections. Rings of the same devices at carriers within 2% of each other gave ring-only estimates from 7.6 to 12.3 ps, so differences of 2 to 3 ps between designs are not resolved.
 
-At tt the remaining starving noise comes mostly from the fixed part's thermal noise, the vbn diode, xmp_sum and xmn_in. The ring alone gives about 9 to 12 ps through the loop, so 15 ps would need the rest cut by a further factor of about three in power. That needs a larger unit current (or more units) in the fixed part and the DAC, with cascodes and switches resized for it, or a filter with less peaking.
+At tt the remaining starving noise comes mostly from the fixed part's thermal noise, the vbn diode, xmp_sum and xmn_in. The ring alone gives about 9 to 12 ps through the loop, so 15 ps would need the rest cut by a further factor of about three in power. That needs a larger unit current (or more units) in the fixed part and the DAC, with cascodes and switches resized for it, or a filter with less peaking. A vcas cap four times larger (7.2 pF) moved the estimate at tt from 29.0 to 28.0 ps only, too little for its 3600 um2.
 
 The dco bench at tt, ss and ff (-40 and 125 C) meets every row: lowest frequency 190.1 MHz at most (ss, 125 C), highest 907.3 MHz at least (ss, -40 C), least overlap 74.1 MHz, least fine span 3.66 band steps (ss, 125 C). The DAC bench gives a least step of 0.76 to 0.94 LSB over its 20 samples at tt. The fine LSB at 800 MHz and tt is 0.147% (0.131% before), and the band steps of the handover table fell by 2 to 4 LSBs. Cold lock, relock and ramp are unchanged at tt (118 cycles, 54 cycles, 1.28 ns) and the tracking bandwidth is 4.12 to 4.19 MHz over the corners.
 
