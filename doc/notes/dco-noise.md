@@ -51,4 +51,4 @@ The ranges are over tt, ss and ff. The reset value's row is the model bench's ow
 
 ## Restart and code changes
 
-Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. The restart kick is absorbed by the stiffer diodes, so the restart residual measured by the model bench at tt moved from -320 to -101 ps at band 0 and from -201 to -47 ps at band 16 (N 16), and from -53 to +90 ps at band 31. At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
+Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. After the 127 to 128 carry at band 4 a period differs from its settled value by at most 8.4 ps, and 21.5 ps of phase gathers over the next 12 ns, against 10.7 ps and 29.5 ps before. The restart kick is absorbed by the stiffer diodes, so the restart residual measured by the model bench at tt moved from -320 to -101 ps at band 0 and from -201 to -47 ps at band 16 (N 16), and from -53 to +90 ps at band 31. At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
