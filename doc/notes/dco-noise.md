@@ -51,4 +51,13 @@ The ranges are over tt, ss and ff. The reset value's row is the model bench's ow
 
 ## Restart and code changes
 
-Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. After the 127 to 128 carry at band 4 a period differs from its settled value by at most 8.4 ps, and 21.5 ps of phase gathers over the next 12 ns, against 10.7 ps and 29.5 ps before. The restart kick is absorbed by the stiffer diodes, so the restart residual measured by the model bench at tt moved from -320 to -101 ps at band 0 and from -201 to -47 ps at band 16 (N 16), and from -53 to +90 ps at band 31. At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
+Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns after a code step from 110 to 127, against 6.9 ns (vbp) and 9.6 ns (vbn) before, well inside a reference cycle. After the 127 to 128 carry at band 4 a period differs from its settled value by at most 8.4 ps, and 21.5 ps of phase gathers over the next 12 ns, against 10.7 ps and 29.5 ps before. The stiffer diodes absorb the restart kick sooner, so the restart residual that the model bench measures (N 16, the first DCO in parentheses) moved as follows:
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | -101 ps (-320) | -377 ps (-403) | 30 ps (-199) |
+| 16 | -47 ps (-201) | -57 ps (-140) | 37 ps (-121) |
+| 31 | 90 ps (-53) | -29 ps (-170) | 171 ps (-22) |
+
+The spread over the corners at band 0 grew from 204 to 407 ps, and cold lock stays at 118 cycles at every corner. 
+At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual at tt is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
