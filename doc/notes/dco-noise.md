@@ -59,5 +59,6 @@ Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns 
 | 16 | -47 ps (-201) | -57 ps (-140) | 37 ps (-121) |
 | 31 | 90 ps (-53) | -29 ps (-170) | 171 ps (-22) |
 
-The spread over the corners at band 0 grew from 204 to 407 ps, and cold lock stays at 118 cycles at every corner. 
+The spread over the corners at band 0 grew from 204 to 407 ps, and cold lock stays at 118 cycles at every corner.
+
 At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual at tt is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
