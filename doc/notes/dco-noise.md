@@ -22,7 +22,7 @@ The higher unit current leaves the DAC's units with a larger saturation voltage.
 
 ## Results
 
-Random jitter is the model bench's estimate from .noise and the impulse sensitivity function, on block parameters measured on the schematic at each corner. Power is the supply current of the bias, DCO and output buffer at band 4 fine 110, tt and 27 C, in a development deck with the bench's sources and loads. Of it the DCO alone draws 1.48 mA (2.66 mW) after attempt 3, against 0.83 mA before, most of the rise being the vbn branch's 0.7 mA.
+Random jitter is the model bench's estimate from .noise and the impulse sensitivity function, on block parameters measured on the schematic at each corner. Power is the supply current of the bias, DCO and output buffer at band 4 fine 110, tt and 27 C, in a development deck with the bench's sources and loads. Of it the DCO alone draws 1.48 mA (2.66 mW) after attempt 3, against 0.83 mA before, because the vbn branch now carries about 0.7 mA against 35 uA.
 
 | Attempt | Change | rj tt | rj ss | rj ff | Supply current at 800 MHz |
 |---|---|---|---|---|---|
