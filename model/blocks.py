@@ -549,7 +549,8 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 1 / 25
 BASE_CYCLES = 6
 ISF_STEPS_PER_CYCLE = 60
-INJECTED = 1e-6
+# a few millivolts on the 1:1 vbn diode; 1 uA moved it by 0.2 mV, inside the window's scatter
+INJECTED = 20e-6
 NOISE_FREQUENCIES = (1e5, 3e7, 5)
 
 
