@@ -1,0 +1,746 @@
+drc off
+snap internal
+cellname create dco
+load dco -silent
+box values 0 0 0 0
+
+proc r {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# cut tile and landing pads a side
+set via_sizes {via1 {0.26 m1 0.32 m2 0.32} via2 {0.28 m2 0.37 m3 0.37} via3 {0.32 m3 0.4 m4 0.4} mcon {0.17 li 0.17 m1 0.29}}
+
+proc via {kind x y} {
+    set sizes [dict get $::via_sizes $kind]
+    foreach {layer size} [lrange $sizes 1 end] {
+        set h [expr {$size / 2.0}]
+        r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {[lindex $sizes 0] / 2.0}]
+    r $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    r $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    r $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# tap ring on li and m1, box on the contact centre lines
+proc ring {kind x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    if {$kind eq "ptap"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        r m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        if {$a == $c} {
+            r mcon [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+        } else {
+            r mcon [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+        }
+    }
+}
+
+# substrate tap strip on li, box on the contact centre line
+proc tap_strip {x y1 y2} {
+    box values [expr {$x - 0.085}]um ${y1}um [expr {$x + 0.085}]um ${y2}um
+    sky130::subconn_draw
+}
+
+proc place {device name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$args guard 0
+}
+
+# a transistor with its fingers combed out on m2: even diffusion stripes to a bus above
+# (a), odd ones to a bus below (b), and the gate contacts joined on the left (g)
+proc fet {device name x y w l nf} {
+    place $device $name $x $y w $w l $l nf $nf m 1
+    select cell $name
+    set box [box values]
+    set cx [expr {([lindex $box 0] + [lindex $box 2]) / 400.0}]
+    set cy [expr {([lindex $box 1] + [lindex $box 3]) / 400.0}]
+    set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
+    set offset [expr {[string match *pfet* $device] ? 0.205 : 0.16}]
+    set hw [expr {$w / 2.0}]
+    set pads {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend pads [expr {$cx + ($k - $nf / 2.0) * $pitch}]}
+    set x0 [lindex $pads 0]
+    set xn [lindex $pads end]
+
+    set gx [expr {$x0 - 0.55}]
+    set top [expr {$cy + $hw + $offset}]
+    set bottom [expr {$cy - $hw - $offset}]
+    r m1 [expr {$gx - 0.15}] [expr {$top}] $xn [expr {$top + 0.23}]
+    r m1 [expr {$gx - 0.15}] [expr {$bottom - 0.23}] $xn $bottom
+    r m1 [expr {$gx - 0.15}] [expr {$bottom - 0.23}] [expr {$gx + 0.15}] [expr {$top + 0.23}]
+    via via1 $gx $cy
+
+    set ya [expr {$top + 0.25}]
+    set yb [expr {$bottom - 0.25}]
+    set shift [expr {$w < 1 ? 0 : $hw - 0.2}]
+    set a {}
+    set b {}
+    foreach px $pads k [lsearch -all $pads *] {
+        if {$k % 2 == 0} {
+            via via1 $px [expr {$cy + $shift}]
+            vwire m2 $px [expr {$cy + $shift}] $ya 0.32
+            lappend a $px
+        } else {
+            via via1 $px [expr {$cy - $shift}]
+            vwire m2 $px [expr {$cy - $shift}] $yb 0.32
+            lappend b $px
+        }
+    }
+    hwire m2 $ya [lindex $a 0] [lindex $a end]
+    hwire m2 $yb [lindex $b 0] [lindex $b end]
+    return [dict create a $ya b $yb ax $a bx $b gx $gx gy $cy x0 [expr {$gx - 0.3}] x1 [expr {$xn + 0.3}]]
+}
+
+# terminal to a line: via2 on the m2 terminal, m3 up or down, via3 on the m4 line
+proc drop {x y line} {
+    via via2 $x $y
+    vwire m3 $x $y $line 0.34
+    via via3 $x $line
+}
+
+# unit array
+# 786 units of w 0.5 l 16 in 8 active columns of 99 rows, with a dummy column at each
+# side and a dummy row at top and bottom. every row half of four units carries at most
+# two drain nets, on m3 tracks a and b, and leaves the array on its own side.
+set unit_pitch 18.0
+set row_pitch 1.59
+set rows 101
+set columns 10
+
+for {set column 0} {$column < $columns} {incr column} {
+    place sky130_fd_pr__nfet_01v8 unit$column [expr {$column * $unit_pitch}] 0 w 0.5 l 16 nf 1 m $rows
+}
+
+proc source_x {column} {expr {$column * $::unit_pitch + 0.145}}
+proc drain_x {column} {expr {$column * $::unit_pitch + 16.435}}
+proc row_y {row} {expr {$row * $::row_pitch}}
+
+set unit_counts {fix 430 ibias 91 src7 128 src6 64 src5 32 src4 16 src3 8 src2 4 src1 2 src0 1 cbp 10}
+
+# halves: four units each, pure where the count allows, the rest paired up
+set halves {}
+set rest {}
+foreach {net count} $unit_counts {
+    for {set k 0} {$k < $count / 4} {incr k} {lappend halves [list $net $net $net $net]}
+    if {$count % 4} {lappend rest $net [expr {$count % 4}]}
+}
+set slots {}
+foreach {net count} $rest {
+    for {set k 0} {$k < $count} {incr k} {lappend slots $net}
+}
+while {[llength $slots]} {
+    set first [lindex $slots 0]
+    set nets [lsort -unique [lrange $slots 0 3]]
+    if {[llength $nets] > 2} {
+        set half {}
+        foreach net $slots {
+            if {[llength $half] < 4 && [llength [lsort -unique [concat $half $net]]] <= 2} {lappend half $net}
+        }
+    } else {
+        set half [lrange $slots 0 3]
+    }
+    foreach net $half {
+        set at [lsearch $slots $net]
+        set slots [lreplace $slots $at $at]
+    }
+    while {[llength $half] < 4} {lappend half dummy}
+    lappend halves $half
+}
+set active_halves [expr {($rows - 2) * 2}]
+while {[llength $halves] < $active_halves} {lappend halves {dummy dummy dummy dummy}}
+if {[llength $halves] > $active_halves} {error "unit array: [llength $halves] halves for $active_halves places"}
+
+# interleave: each net's halves spread evenly down the array
+set keyed {}
+set seen [dict create]
+foreach half $halves {
+    set net [lindex $half 0]
+    dict incr seen $net
+}
+set index [dict create]
+set order 0
+foreach half $halves {
+    set net [lindex $half 0]
+    dict incr index $net
+    lappend keyed [list [expr {([dict get $index $net] - 0.5) / [dict get $seen $net]}] $order $half]
+    incr order
+}
+set placed {}
+foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lappend placed [lindex $item 2]}
+
+set bus_nets {ibias fix src7 src6 src5 src4 src3 src2 src1 src0 cbp}
+set top_row [expr {$rows - 1}]
+set array_right [expr {$columns * $unit_pitch}]
+foreach net $bus_nets {
+    set k [lsearch $bus_nets $net]
+    dict set left_bus $net [expr {-1.2 - $k * 0.8}]
+    dict set right_bus $net [expr {$array_right + 0.8 + $k * 0.8}]
+}
+set array_top [expr {[row_y $rows] + 0.3}]
+set band_y [expr {$array_top + 1.6}]
+foreach net $bus_nets {
+    dict set band $net [expr {$band_y + [lsearch $bus_nets $net] * 0.8}]
+}
+
+# taps between the columns, since no n diffusion may lie 15 um from a tap
+set ring_bottom -2.2
+set ring_top [expr {$array_top + 0.9}]
+ring ptap [expr {[dict get $left_bus cbp] - 1.2}] $ring_bottom [expr {[dict get $right_bus cbp] + 1.2}] $ring_top
+for {set column 0} {$column <= $columns} {incr column} {
+    tap_strip [expr {$column * $unit_pitch - 0.71}] $ring_bottom $ring_top
+}
+
+# sources on m2 columns, tied above and below and to the ring
+set vss_lines {}
+for {set column 0} {$column < $columns} {incr column} {lappend vss_lines [source_x $column]}
+lappend vss_lines [drain_x [expr {$columns - 1}]]
+foreach x $vss_lines {
+    vwire m2 $x $ring_bottom $ring_top 0.32
+    for {set row 0} {$row < $rows} {incr row} {via via1 $x [expr {[row_y $row] + 0.69}]}
+    via via1 $x $ring_bottom
+    via via1 $x $ring_top
+}
+hwire m2 -0.5 [source_x 0] $x 0.6
+hwire m2 $array_top [source_x 0] $x 0.6
+
+# gates: one m1 strip a row over the top contacts. the active units take ibias from a
+# column between the two halves; dummies at the ends of a row and the dummy rows are
+# strapped to vss, so that extraction drops them as shorted devices
+proc half_order {half side} {
+    set dummies [lsearch -all -inline $half dummy]
+    set units [lsearch -all -inline -not $half dummy]
+    if {$side == 0} {return [concat $dummies $units]}
+    return [concat $units $dummies]
+}
+set placed_rows {}
+foreach {left right} $placed {lappend placed_rows [concat [half_order $left 0] [half_order $right 1]]}
+
+set ibias_x [expr {4 * $unit_pitch + 17.29}]
+set vss_strap_left [source_x 0]
+set vss_strap_right [drain_x [expr {$columns - 1}]]
+proc gate_strip {first last y} {
+    r m1 [expr {$first * $::unit_pitch + 0.2}] [expr {$y + 1.1}] [expr {$last * $::unit_pitch + 16.38}] [expr {$y + 1.33}]
+}
+
+# a strap from a strip down to the vss pad beside it
+proc vss_strap {x y} {r m1 [expr {$x - 0.16}] [expr {$y + 0.53}] [expr {$x + 0.16}] [expr {$y + 1.33}]}
+
+foreach row [list 0 $top_row] {
+    set y [row_y $row]
+    r m1 [expr {$vss_strap_left - 0.16}] [expr {$y + 1.1}] [expr {$vss_strap_right + 0.16}] [expr {$y + 1.33}]
+    vss_strap $vss_strap_left $y
+    vss_strap $vss_strap_right $y
+}
+for {set row 1} {$row < $top_row} {incr row} {
+    set y [row_y $row]
+    set units [lindex $placed_rows [expr {$row - 1}]]
+    set first [expr {[lsearch -not $units dummy] + 1}]
+    set last [expr {[lindex [lsearch -all -not $units dummy] end] + 1}]
+    set x1 [expr {min($first * $unit_pitch + 0.2, $ibias_x - 0.2)}]
+    set x2 [expr {max($last * $unit_pitch + 16.38, $ibias_x + 0.2)}]
+    r m1 $x1 [expr {$y + 1.1}] $x2 [expr {$y + 1.33}]
+    via via1 $ibias_x [expr {$y + 1.215}]
+    gate_strip 0 [expr {$first - 1}] $y
+    r m1 [expr {$vss_strap_left - 0.16}] [expr {$y + 1.1}] 1.0 [expr {$y + 1.33}]
+    vss_strap $vss_strap_left $y
+    gate_strip [expr {$last + 1}] [expr {$columns - 1}] $y
+    r m1 [expr {$vss_strap_right - 1.0}] [expr {$y + 1.1}] [expr {$vss_strap_right + 0.16}] [expr {$y + 1.33}]
+    vss_strap $vss_strap_right $y
+}
+vwire m2 $ibias_x [expr {[row_y 1] + 1.215}] [expr {$array_top - 0.7}] 0.32
+via via2 $ibias_x [expr {$array_top - 0.7}]
+vwire m3 $ibias_x [expr {$array_top - 0.7}] [dict get $band ibias] 0.34
+
+# dummies: drain to the next column's source
+proc tie_dummy {column row} {
+    set y [expr {[row_y $row] + 0.69}]
+    if {$column == $::columns - 1} return
+    r m1 [expr {[drain_x $column] - 0.16}] [expr {$y - 0.16}] [expr {[source_x [expr {$column + 1}]] + 0.16}] [expr {$y + 0.16}]
+}
+for {set column 0} {$column < $columns} {incr column} {
+    tie_dummy $column 0
+    tie_dummy $column $top_row
+}
+for {set row 1} {$row < $top_row} {incr row} {
+    tie_dummy 0 $row
+}
+
+# drains: via stack up to the half's track, track out to the side column
+for {set row 1} {$row < $top_row} {incr row} {
+    set y [row_y $row]
+    foreach side {0 1} {
+        set half [lrange [lindex $placed_rows [expr {$row - 1}]] [expr {$side * 4}] [expr {$side * 4 + 3}]]
+        set nets {}
+        foreach net $half {if {$net ne "dummy" && $net ni $nets} {lappend nets $net}}
+        foreach net $nets track {0.55 1.25} {
+            if {$net eq ""} continue
+            set ty [expr {$y + $track}]
+            set xs {}
+            foreach net_here $half slot {1 2 3 4} {
+                set column [expr {$side * 4 + $slot}]
+                if {$net_here ne $net} continue
+                set dx [drain_x $column]
+                lappend xs $dx
+                via via1 $dx [expr {$y + 0.69}]
+                vwire m2 $dx [expr {$y + 0.69}] $ty 0.32
+                via via2 $dx $ty
+            }
+            if {$side == 0} {
+                set bx [dict get $left_bus $net]
+                hwire m3 $ty $bx [tcl::mathfunc::max {*}$xs] 0.34
+            } else {
+                set bx [dict get $right_bus $net]
+                hwire m3 $ty [tcl::mathfunc::min {*}$xs] $bx 0.34
+            }
+            via via2 $bx $ty
+        }
+        foreach net_here $half slot {1 2 3 4} {
+            if {$net_here eq "dummy"} {tie_dummy [expr {$side * 4 + $slot}] $row}
+        }
+    }
+}
+
+# side columns up to the band, which joins the two sides
+foreach net $bus_nets {
+    set y [dict get $band $net]
+    vwire m2 [dict get $left_bus $net] -0.5 $y
+    vwire m2 [dict get $right_bus $net] -0.5 $y
+    hwire m3 $y [dict get $left_bus $net] [dict get $right_bus $net]
+    via via2 [dict get $left_bus $net] $y
+    via via2 [dict get $right_bus $net] $y
+}
+
+# steering slices above the array, one a bit, the fixed part's cascode first
+# rows from the bottom: cascodes, steering switches, inverter nfets, inverter pfets
+set slice_width 11.5
+set vcas_y [expr {$band_y + 10 * 0.8 + 1.0}]
+set cascode_y [expr {$vcas_y + 1.2}]
+set dac_y [expr {$cascode_y + 13.6}]
+set steer_y [expr {$dac_y + 1.5}]
+set channel_y [expr {$steer_y + 3.2}]
+foreach {net k} {vbp 0 dump 1 fine 2 off 3} {dict set lane $net [expr {$channel_y + $k * 0.8}]}
+set inverter_y [expr {$channel_y + 4.4}]
+set pmos_y [expr {$inverter_y + 4.0}]
+set vdd_y [expr {$pmos_y + 4.0}]
+set vss_y [expr {$vdd_y + 0.8}]
+
+proc cascode_size {bit} {
+    set width [dict get {7 22.4 6 11.2 5 5.6 4 2.8 3 1.4 2 1.4 1 1.4 0 1.4} $bit]
+    set fingers [expr {$bit >= 6 ? 2 : 1}]
+    list [expr {$width / $fingers}] $fingers
+}
+
+set slices {fix 7 6 5 4 3 2 1 0}
+set vcas_drops {}
+set vbp_drops {}
+foreach bit $slices s [lsearch -all $slices *] {
+    set xs [expr {$s * $slice_width}]
+    if {$bit eq "fix"} {
+        set cas [fet sky130_fd_pr__nfet_01v8 cas_fix [expr {$xs + 1.0}] $cascode_y 9.41 0.5 8]
+        set source fix
+    } else {
+        lassign [cascode_size $bit] w nf
+        set cas [fet sky130_fd_pr__nfet_01v8 cas$bit [expr {$xs + 1.0}] $cascode_y $w 0.5 $nf]
+        set source src$bit
+    }
+    # source straight down to the band on m2, gate to vcas
+    set bx [lindex [dict get $cas bx] 0]
+    vwire m2 $bx [dict get $cas b] [dict get $band $source] 0.32
+    via via2 $bx [dict get $band $source]
+    drop [dict get $cas gx] [dict get $cas gy] $vcas_y
+    lappend vcas_drops [dict get $cas gx]
+    set ax [expr {[lindex [dict get $cas ax] end] + 0.55}]
+    hwire m2 [dict get $cas a] [lindex [dict get $cas ax] end] $ax
+    if {$bit eq "fix"} {
+        drop $ax [dict get $cas a] [dict get $lane vbp]
+        continue
+    }
+    drop $ax [dict get $cas a] $dac_y
+
+    set w [expr {$bit == 7 ? 0.84 : 0.42}]
+    set steer [fet sky130_fd_pr__nfet_01v8 steer$bit [expr {$xs + 3.5}] $steer_y $w 0.15 1]
+    set dump [fet sky130_fd_pr__nfet_01v8 dump$bit [expr {$xs + 5.5}] $steer_y $w 0.15 1]
+    set dummy [fet sky130_fd_pr__nfet_01v8 dummy$bit [expr {$xs + 7.5}] $steer_y $w 0.15 1]
+
+    # dac node: cascode drain to both switches
+    foreach device [list $steer $dump] {
+        set x [dict get $device bx]
+        drop $x [dict get $device b] $dac_y
+    }
+    hwire m4 $dac_y $ax [dict get $dump bx]
+
+    # switch tops and gates up to the channel
+    foreach {device net} [list $steer vbp $dump dump] {
+        set x [expr {[dict get $device ax] + 0.55}]
+        hwire m2 [dict get $device a] [dict get $device ax] $x
+        drop $x [dict get $device a] [dict get $lane $net]
+    }
+    set x [expr {[dict get $dummy bx] + 0.5}]
+    hwire m2 [dict get $dummy a] [dict get $dummy ax] $x
+    hwire m2 [dict get $dummy b] [dict get $dummy bx] $x
+    vwire m2 $x [dict get $dummy b] [dict get $dummy a] 0.32
+    drop $x [dict get $dummy a] [dict get $lane vbp]
+    drop [dict get $steer gx] [dict get $steer gy] [dict get $lane fine]
+    drop [dict get $dump gx] [dict get $dump gy] [dict get $lane off]
+    drop [dict get $dummy gx] [dict get $dummy gy] [dict get $lane off]
+
+    # inverter for the dump side
+    set n [fet sky130_fd_pr__nfet_01v8 off_n$bit [expr {$xs + 1.0}] $inverter_y 0.42 0.15 1]
+    set p [fet sky130_fd_pr__pfet_01v8 off_p$bit [expr {$xs + 9.0}] $pmos_y 0.84 0.15 1]
+    foreach device [list $n $p] supply [list $vss_y $vdd_y] {
+        drop [dict get $device gx] [dict get $device gy] [dict get $lane fine]
+        drop [dict get $device bx] [dict get $device b] [dict get $lane off]
+        drop [dict get $device ax] [dict get $device a] $supply
+    }
+    hwire m4 [dict get $lane fine] [dict get $n gx] [dict get $p gx]
+    hwire m4 [dict get $lane off] [dict get $n bx] [dict get $p bx]
+    dict set fine_pin $bit [list [dict get $p gx] [dict get $lane fine]]
+}
+set slices_right [expr {[llength $slices] * $slice_width}]
+hwire m4 $vcas_y 0 $slices_right
+hwire m4 [dict get $lane vbp] 0 $slices_right
+hwire m4 [dict get $lane dump] $slice_width $slices_right
+
+# taps: substrate ring round the nfet rows, well ring round the pfet row
+set nring [list -0.8 [expr {$cascode_y - 0.8}] [expr {$slices_right - 0.3}] [expr {$inverter_y + 2.0}]]
+ring ptap {*}$nring
+set pring [list -0.8 [expr {$pmos_y - 0.9}] [expr {$slices_right - 0.3}] [expr {$pmos_y + 2.8}]]
+ring ntap {*}$pring
+foreach {ring_box supply x} [list $nring $vss_y 0.2 $pring $vdd_y -0.8] {
+    via via1 $x [lindex $ring_box 3]
+    drop $x [lindex $ring_box 3] $supply
+}
+hwire m4 $vdd_y -0.8 $slices_right
+hwire m4 $vss_y -0.8 $slices_right
+
+# bias devices right of the slices, supply and bias spines at the right edge
+set spine [dict create vbp 190.0 vbn 190.8 vdd 191.6 vss 192.4]
+set bias_x 110.0
+set vbn_y [expr {$cascode_y + 7.0}]
+
+proc riser {x y1 y2} {
+    via via3 $x $y1
+    vwire m3 $x $y1 $y2 0.34
+    via via3 $x $y2
+}
+
+set copy_n [fet sky130_fd_pr__nfet_01v8 copy_n $bias_x $cascode_y 4.2 1 12]
+set casb [fet sky130_fd_pr__nfet_01v8 casb [expr {$bias_x + 19.0}] $cascode_y 0.42 4 1]
+set bias_nring [list [expr {$bias_x - 1.5}] [expr {$cascode_y - 0.8}] [expr {$bias_x + 25.0}] [expr {$cascode_y + 6.0}]]
+ring ptap {*}$bias_nring
+foreach device [list $copy_n $casb] {
+    set x [lindex [dict get $device bx] 0]
+    vwire m2 $x [dict get $device b] [lindex $bias_nring 1] 0.32
+    via via1 $x [lindex $bias_nring 1]
+}
+set x [expr {$bias_x - 0.5}]
+via via1 $x [lindex $bias_nring 1]
+vwire m2 $x [lindex $bias_nring 1] $array_top 0.32
+via via1 0.2 [lindex $nring 1]
+vwire m2 0.2 [lindex $nring 1] $array_top 0.32
+
+# vbn diode and the cascode bias diode
+set x [expr {[lindex [dict get $copy_n ax] end] + 0.55}]
+hwire m2 [dict get $copy_n a] [lindex [dict get $copy_n ax] end] $x
+drop $x [dict get $copy_n a] $vbn_y
+drop [dict get $copy_n gx] [dict get $copy_n gy] $vbn_y
+set x [expr {[dict get $casb ax] + 0.55}]
+hwire m2 [dict get $casb a] [dict get $casb ax] $x
+drop $x [dict get $casb a] $vcas_y
+drop [dict get $casb gx] [dict get $casb gy] $vcas_y
+hwire m4 $vbn_y [dict get $copy_n gx] [dict get $spine vbn]
+via via3 [dict get $spine vbn] $vbn_y
+
+# pfet mirrors in one well
+set copy_p [fet sky130_fd_pr__pfet_01v8_lvt copy_p $bias_x $inverter_y 3.125 0.5 16]
+set sum [fet sky130_fd_pr__pfet_01v8_lvt sum [expr {$bias_x + 15.0}] $inverter_y 3.125 0.5 3]
+set dump_p [fet sky130_fd_pr__pfet_01v8_lvt dump_p [expr {$bias_x + 20.0}] $inverter_y 3.75 0.5 1]
+set cb [fet sky130_fd_pr__pfet_01v8_lvt cb [expr {$bias_x + 24.0}] $inverter_y 1 1 1]
+set cbcopy [fet sky130_fd_pr__pfet_01v8_lvt cbcopy [expr {$bias_x + 28.0}] $inverter_y 1 1 1]
+set bias_pring [list [expr {$bias_x - 1.5}] [expr {$inverter_y - 0.9}] [expr {$bias_x + 32.0}] [expr {$inverter_y + 5.3}]]
+ring ntap {*}$bias_pring
+via via1 [lindex $bias_pring 0] [lindex $bias_pring 3]
+drop [lindex $bias_pring 0] [lindex $bias_pring 3] $vdd_y
+foreach device [list $copy_p $sum $dump_p $cb $cbcopy] {
+    foreach x [lrange [dict get $device ax] 1 end] {drop $x [dict get $device a] $vdd_y}
+    if {[llength [dict get $device ax]] == 1} {
+        set x [expr {[dict get $device ax] + 0.55}]
+        hwire m2 [dict get $device a] [dict get $device ax] $x
+        drop $x [dict get $device a] $vdd_y
+    }
+}
+drop [dict get $copy_p gx] [dict get $copy_p gy] [dict get $lane vbp]
+foreach x [lrange [dict get $copy_p bx] 1 end-1] {drop $x [dict get $copy_p b] $vbn_y}
+drop [dict get $sum gx] [dict get $sum gy] [dict get $lane vbp]
+drop [lindex [dict get $sum bx] end] [dict get $sum b] [dict get $lane vbp]
+drop [dict get $dump_p gx] [dict get $dump_p gy] [dict get $lane dump]
+drop [dict get $dump_p bx] [dict get $dump_p b] [dict get $lane dump]
+drop [dict get $cbcopy bx] [dict get $cbcopy b] $vcas_y
+foreach {x y} [list [dict get $cb gx] [dict get $cb gy] [dict get $cb bx] [dict get $cb b] [dict get $cbcopy gx] [dict get $cbcopy gy]] {
+    via via2 $x $y
+    vwire m3 $x $y [dict get $band cbp] 0.34
+}
+hwire m4 [dict get $lane vbp] $slices_right [dict get $spine vbp]
+via via3 [dict get $spine vbp] [dict get $lane vbp]
+hwire m4 [dict get $lane dump] $slices_right [dict get $dump_p bx]
+hwire m4 $vcas_y $slices_right 200.0
+hwire m4 $vdd_y $slices_right [dict get $spine vdd]
+via via3 [dict get $spine vdd] $vdd_y
+hwire m4 $vss_y $slices_right [dict get $spine vss]
+via via3 [dict get $spine vss] $vss_y
+
+# cascode bias capacitor
+set cap_x 196.0
+box values ${cap_x}um ${cascode_y}um ${cap_x}um ${cascode_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_vcas w 30 l 30 nx 1 ny 1
+r m4 [expr {$cap_x + 1.0}] [expr {$vcas_y - 0.2}] [expr {$cap_x + 4.0}] [expr {$cascode_y + 0.6}]
+set cap_top [expr {$cascode_y + 30.4}]
+set cap_bottom_x [expr {$cap_x + 31.6}]
+vwire m4 $cap_bottom_x [expr {$cap_top - 0.5}] [expr {$cap_top + 1.2}] 0.48
+hwire m4 [expr {$cap_top + 1.2}] [dict get $spine vss] $cap_bottom_x
+via via3 [dict get $spine vss] [expr {$cap_top + 1.2}]
+
+# ring: bands and their switches at the bottom, then the mim banks, the nfets of the
+# three stages, and their pfets in one well at the top
+set ring_y [expr {$vss_y + 2.6}]
+foreach b {0 1 2 3 4} {dict set band_line $b [expr {$ring_y + $b * 0.8}]}
+set switch_vss [expr {$ring_y + 4.0}]
+set switch_y [expr {$ring_y + 6.0}]
+set bank_y [expr {$switch_y + 16.0}]
+set run_y [expr {$bank_y + 4.9}]
+set sink_vbn [expr {$bank_y + 5.7}]
+set sink_vss [expr {$bank_y + 6.5}]
+set sink_y [expr {$bank_y + 8.4}]
+set pmos_ring_y [expr {$sink_y + 19.5}]
+set vbp_y [expr {$pmos_ring_y + 10.5}]
+set vdd_ring_y [expr {$pmos_ring_y + 11.3}]
+set stage_pitch 56.0
+set buffer_x 170.0
+set ring_right 186.0
+
+# mim bank of one stage: bits side by side, tops joined above, bottoms below
+proc bank {stage x node_y} {
+    set left [expr {$x + 2.0}]
+    foreach bit {4 3 2 1 0} {
+        lassign [dict get {4 {4 4} 3 {2 4} 2 {1 4} 1 {1 2} 0 {1 1}} $bit] nx ny
+        set px [expr {$left + ($nx - 1) * 5.06}]
+        box values ${px}um ${::bank_y}um ${px}um ${::bank_y}um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w 2 l 2 nx $nx ny $ny
+        set low [expr {$::bank_y - ($ny - 1) * 3.6}]
+        for {set j 0} {$j < $ny} {incr j} {
+            set y [expr {$::bank_y - $j * 3.6}]
+            r m3 $left $y [expr {$px + 3.86}] [expr {$y + 2.4}]
+        }
+        for {set i 0} {$i < $nx} {incr i} {
+            set ux [expr {$left + $i * 5.06}]
+            r m4 [expr {$ux + 0.395}] [expr {$::bank_y + 1.5}] [expr {$ux + 2.005}] [expr {$::bank_y + 4.1}]
+            r m4 [expr {$ux + 3.34}] [expr {$low - 1.8}] [expr {$ux + 3.86}] [expr {$low + 1.0}]
+        }
+        r m4 $left [expr {$low - 1.8}] [expr {$px + 3.86}] [expr {$low - 1.4}]
+        dict set ::bottom $stage $bit [list $left [expr {$px + 3.86}] [expr {$low - 1.6}]]
+        set left [expr {$px + 3.86 + 1.2}]
+    }
+    r m4 [expr {$x + 2.395}] [expr {$::bank_y + 3.7}] [expr {$left - 1.2 - 1.855}] [expr {$::bank_y + 4.1}]
+}
+
+# m2 jog from a gate pad to a spine, m3 spine
+proc gate_jog {device x} {
+    hwire m2 [dict get $device gy] $x [dict get $device gx] 0.32
+    via via2 $x [dict get $device gy]
+}
+
+foreach stage {1 2 3} {
+    set x [expr {($stage - 1) * $stage_pitch}]
+    bank $stage $x $bank_y
+
+    # band switches
+    foreach {bit sx} {4 4.0 3 23.5 2 33.0 1 38.0 0 43.0} {
+        set sw [fet sky130_fd_pr__nfet_01v8 band${stage}_$bit [expr {$x + $sx}] $switch_y 0.84 0.15 [expr {1 << $bit}]]
+        set ax [expr {[lindex [dict get $sw ax] end] + 0.55}]
+        hwire m2 [dict get $sw a] [lindex [dict get $sw ax] end] $ax
+        drop $ax [dict get $sw a] [lindex [dict get $bottom $stage $bit] 2]
+        drop [dict get $sw gx] [dict get $sw gy] [dict get $band_line $bit]
+        drop [lindex [dict get $sw bx] 0] [dict get $sw b] $switch_vss
+    }
+
+    # stage devices
+    set sink [fet sky130_fd_pr__nfet_01v8 sink$stage [expr {$x + 4.0}] $sink_y 3.0 0.5 12]
+    if {$stage == 3} {
+        set core_n [fet sky130_fd_pr__nfet_01v8 core_n$stage [expr {$x + 4.0}] [expr {$sink_y + 10.0}] 2.857 0.15 14]
+        set run_n [fet sky130_fd_pr__nfet_01v8 run_n [expr {$x + 4.0}] [expr {$sink_y + 5.0}] 2.857 0.15 14]
+        set lower $run_n
+    } else {
+        set core_n [fet sky130_fd_pr__nfet_01v8 core_n$stage [expr {$x + 4.0}] [expr {$sink_y + 10.0}] 3.333 0.15 6]
+        set lower $core_n
+    }
+    set core_p [fet sky130_fd_pr__pfet_01v8 core_p$stage [expr {$x + 4.0}] $pmos_ring_y 3.0 0.15 10]
+    set source [fet sky130_fd_pr__pfet_01v8_lvt source$stage [expr {$x + 4.0}] [expr {$pmos_ring_y + 5.2}] 3.125 0.5 16]
+
+    # source to core pfet, core pfet to core nfet, core nfet down to the sink
+    foreach dx {1.0 3.0 5.0} {
+        set xx [expr {$x + 4.0 + $dx}]
+        via via2 $xx [dict get $core_p a]
+        vwire m3 $xx [dict get $core_p a] [dict get $source b] 0.34
+        via via2 $xx [dict get $source b]
+    }
+    foreach dx {1.5 2.5} {
+        set xx [expr {$x + 4.0 + $dx}]
+        via via2 $xx [dict get $core_n a]
+        vwire m3 $xx [dict get $core_n a] [dict get $core_p b] 0.34
+        via via2 $xx [dict get $core_p b]
+    }
+    set dn_dx [expr {$stage == 3 ? {1.0 3.0 5.0} : {1.0 2.2}}]
+    foreach dx $dn_dx {
+        set xx [expr {$x + 4.0 + $dx}]
+        via via2 $xx [dict get $sink a]
+        vwire m3 $xx [dict get $sink a] [dict get $lower b] 0.34
+        via via2 $xx [dict get $lower b]
+        if {$stage == 3} {
+            via via2 $xx [dict get $run_n a]
+            vwire m3 $xx [dict get $run_n a] [dict get $core_n b] 0.34
+            via via2 $xx [dict get $core_n b]
+        }
+    }
+
+    # node: down to its bank, up to the next stage's gates
+    set node_x [expr {$x + 16.0}]
+    hwire m2 [dict get $core_n a] [lindex [dict get $core_n ax] end] [expr {$stage == 3 ? $x + 22.3 : $node_x}]
+    dict set node_line $stage [expr {$sink_y + 15.2 + $stage * 0.8}]
+    via via2 $node_x [dict get $core_n a]
+    vwire m3 $node_x [expr {$bank_y + 3.9}] [dict get $node_line $stage] 0.34
+    via via3 $node_x [expr {$bank_y + 3.9}]
+    via via3 $node_x [dict get $node_line $stage]
+
+    # gates
+    set gate_x [expr {$x + 2.5}]
+    gate_jog $core_n $gate_x
+    gate_jog $core_p $gate_x
+    vwire m3 $gate_x [dict get $core_n gy] [dict get $core_p gy] 0.34
+    dict set gate_spine $stage $gate_x
+    gate_jog $sink [expr {$x + 1.5}]
+    vwire m3 [expr {$x + 1.5}] [dict get $sink gy] $sink_vbn 0.34
+    via via3 [expr {$x + 1.5}] $sink_vbn
+    gate_jog $source [expr {$x + 1.5}]
+    vwire m3 [expr {$x + 1.5}] [dict get $source gy] $vbp_y 0.34
+    via via3 [expr {$x + 1.5}] $vbp_y
+
+    # supplies
+    foreach k {3 7 11} {drop [lindex [dict get $sink bx] [expr {$k / 2}]] [dict get $sink b] $sink_vss}
+    foreach k {1 3 5 7} {drop [lindex [dict get $source ax] $k] [dict get $source a] $vdd_ring_y}
+}
+
+# stop and restart: run on the series nfet and the small pfet of stage 3
+set x [expr {2 * $stage_pitch}]
+gate_jog $run_n [expr {$x + 2.5}]
+vwire m3 [expr {$x + 2.5}] [dict get $run_n gy] $run_y 0.34
+via via3 [expr {$x + 2.5}] $run_y
+set run_p [fet sky130_fd_pr__pfet_01v8 run_p [expr {$x + 21.0}] $pmos_ring_y 0.42 0.15 1]
+set xx [expr {[dict get $run_p ax] + 0.55}]
+hwire m2 [dict get $run_p a] [dict get $run_p ax] $xx
+drop $xx [dict get $run_p a] $vdd_ring_y
+via via2 [dict get $run_p bx] [dict get $run_p b]
+vwire m3 [dict get $run_p bx] [dict get $run_p b] [dict get $core_n a] 0.34
+via via2 [dict get $run_p bx] [dict get $core_n a]
+gate_jog $run_p [expr {$x + 20.0}]
+vwire m3 [expr {$x + 20.0}] [dict get $run_p gy] $run_y 0.34
+via via3 [expr {$x + 20.0}] $run_y
+
+# each node to the next stage's gates, the last back to the first and the buffer
+foreach stage {1 2 3} next {2 3 1} {
+    set from [expr {($stage - 1) * $stage_pitch + 16.0}]
+    set to [dict get $gate_spine $next]
+    set y [dict get $node_line $stage]
+    hwire m4 $y $from $to
+    via via3 $to $y
+}
+
+# output buffer, three inverters so that out is low while stopped
+set input_line [dict get $node_line 3]
+set buffer_lines [list [dict get $node_line 1] [dict get $node_line 2]]
+foreach k {1 2 3} wn {0.42 0.84 2.0} wp {0.84 1.68 4.0} {
+    set bx [expr {$buffer_x + ($k - 1) * 5.0}]
+    set n [fet sky130_fd_pr__nfet_01v8 buf_n$k $bx [expr {$sink_y + 10.0}] $wn 0.15 1]
+    set p [fet sky130_fd_pr__pfet_01v8 buf_p$k $bx $pmos_ring_y $wp 0.15 1]
+    set gate_x [expr {$bx - 1.0}]
+    gate_jog $n $gate_x
+    gate_jog $p $gate_x
+    vwire m3 $gate_x [dict get $n gy] [dict get $p gy] 0.34
+    via via3 $gate_x $input_line
+    set out_x [expr {$bx + 1.3}]
+    hwire m2 [dict get $n a] [dict get $n ax] $out_x
+    hwire m2 [dict get $p b] [dict get $p bx] $out_x
+    via via2 $out_x [dict get $n a]
+    via via2 $out_x [dict get $p b]
+    vwire m3 $out_x [dict get $n a] [dict get $p b] 0.34
+    drop [dict get $n bx] [dict get $n b] $sink_vss
+    drop [dict get $p ax] [dict get $p a] $vdd_ring_y
+    if {$k < 3} {
+        set input_line [lindex $buffer_lines [expr {$k - 1}]]
+        via via3 $out_x $input_line
+        hwire m4 $input_line $out_x [expr {$bx + 4.0}]
+    }
+}
+set out_x [expr {$buffer_x + 11.3}]
+hwire m4 [dict get $node_line 3] [dict get $gate_spine 3] [expr {$buffer_x - 1.0}]
+
+# lines along the ring
+foreach b {0 1 2 3 4} {hwire m4 [dict get $band_line $b] -1.0 $ring_right}
+hwire m4 $switch_vss -1.0 [dict get $spine vss]
+via via3 [dict get $spine vss] $switch_vss
+hwire m4 $run_y 1.0 [expr {2 * $stage_pitch + 20.0}]
+hwire m4 $sink_vbn 1.0 [dict get $spine vbn]
+via via3 [dict get $spine vbn] $sink_vbn
+hwire m4 $sink_vss -1.0 [dict get $spine vss]
+via via3 [dict get $spine vss] $sink_vss
+hwire m4 $vbp_y 1.0 [dict get $spine vbp]
+via via3 [dict get $spine vbp] $vbp_y
+hwire m4 $vdd_ring_y -1.0 [dict get $spine vdd]
+via via3 [dict get $spine vdd] $vdd_ring_y
+foreach net {vbp vbn vdd vss} bottom [list [dict get $lane vbp] $vbn_y $vdd_y $vss_y] top [list $vbp_y $sink_vbn $vdd_ring_y [expr {$cap_top + 1.2}]] {
+    vwire m3 [dict get $spine $net] $bottom $top 0.34
+}
+vwire m3 [dict get $spine vss] $vss_y $sink_vss 0.34
+
+# taps round the switches, the stage nfets and the stage pfets
+set switch_ring [list -1.0 [expr {$switch_y - 0.9}] $ring_right [expr {$switch_y + 2.7}]]
+set stage_nring [list -1.0 [expr {$sink_y - 0.8}] $ring_right [expr {$sink_y + 15.0}]]
+set stage_pring [list -1.0 [expr {$pmos_ring_y - 0.9}] $ring_right [expr {$pmos_ring_y + 10.0}]]
+ring ptap {*}$switch_ring
+ring ptap {*}$stage_nring
+ring ntap {*}$stage_pring
+via via1 -1.0 [lindex $switch_ring 1]
+drop -1.0 [lindex $switch_ring 1] $switch_vss
+via via1 -1.0 [lindex $stage_nring 1]
+drop -1.0 [lindex $stage_nring 1] $sink_vss
+via via1 -1.0 [lindex $stage_pring 3]
+drop -1.0 [lindex $stage_pring 3] $vdd_ring_y
+
+# ports, in the subcircuit's order
+proc pin {name layer x y index} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+    port make $index
+}
+pin vdd m4 0 $vdd_ring_y 1
+pin vss m4 0 $sink_vss 2
+pin run m4 2.0 $run_y 3
+pin ibias m3 5.0 [dict get $band ibias] 4
+foreach b {4 3 2 1 0} k {5 6 7 8 9} {pin band$b m4 0 [dict get $band_line $b] $k}
+foreach b {7 6 5 4 3 2 1 0} k {10 11 12 13 14 15 16 17} {pin fine$b m4 {*}[dict get $fine_pin $b] $k}
+pin out m3 $out_x [expr {$sink_y + 14.0}] 18
+
+select top cell
+file mkdir build/layout
+gds write build/layout/dco.gds
+quit -noprompt
