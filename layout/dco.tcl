@@ -22,6 +22,12 @@ proc via {kind x y} {
     r $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# net name on metal, for probes into the extracted netlist
+proc name {net layer x y} {
+    box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
+    label $net c $layer
+}
+
 proc hwire {layer y x1 x2 {width 0.4}} {
     set h [expr {$width / 2.0}]
     r $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
@@ -115,18 +121,13 @@ proc drop {x y line} {
 # two drain nets, on m3 tracks a and b, and leaves the array on its own side.
 set unit_pitch 18.0
 set row_pitch 1.59
-set rows 101
 set columns 10
-
-for {set column 0} {$column < $columns} {incr column} {
-    place sky130_fd_pr__nfet_01v8 unit$column [expr {$column * $unit_pitch}] 0 w 0.5 l 16 nf 1 m $rows
-}
 
 proc source_x {column} {expr {$column * $::unit_pitch + 0.145}}
 proc drain_x {column} {expr {$column * $::unit_pitch + 16.435}}
 proc row_y {row} {expr {$row * $::row_pitch}}
 
-set unit_counts {fix 430 ibias 91 src7 128 src6 64 src5 32 src4 16 src3 8 src2 4 src1 2 src0 1 cbp 10}
+set unit_counts {fix 430 ibias 60 src7 128 src6 64 src5 32 src4 16 src3 8 src2 4 src1 2 src0 1 cbp 10}
 
 # halves: four units each, pure where the count allows, the rest paired up
 set halves {}
@@ -157,9 +158,11 @@ while {[llength $slots]} {
     while {[llength $half] < 4} {lappend half dummy}
     lappend halves $half
 }
-set active_halves [expr {($rows - 2) * 2}]
-while {[llength $halves] < $active_halves} {lappend halves {dummy dummy dummy dummy}}
-if {[llength $halves] > $active_halves} {error "unit array: [llength $halves] halves for $active_halves places"}
+set rows [expr {([llength $halves] + 1) / 2 + 2}]
+if {[llength $halves] % 2} {lappend halves {dummy dummy dummy dummy}}
+for {set column 0} {$column < $columns} {incr column} {
+    place sky130_fd_pr__nfet_01v8 unit$column [expr {$column * $unit_pitch}] 0 w 0.5 l 16 nf 1 m $rows
+}
 
 # interleave: each net's halves spread evenly down the array
 set keyed {}
@@ -517,41 +520,50 @@ set ring_y [expr {$vss_y + 2.6}]
 foreach b {0 1 2 3 4} {dict set band_line $b [expr {$ring_y + $b * 0.8}]}
 set switch_vss [expr {$ring_y + 4.0}]
 set switch_y [expr {$ring_y + 6.0}]
-set bank_y [expr {$switch_y + 16.0}]
-set run_y [expr {$bank_y + 4.9}]
-set sink_vbn [expr {$bank_y + 5.7}]
-set sink_vss [expr {$bank_y + 6.5}]
-set sink_y [expr {$bank_y + 8.4}]
-set pmos_ring_y [expr {$sink_y + 19.5}]
+set mim_unit 2.2
+set bank_y [expr {$switch_y + 7 * ($mim_unit + 1.6) + 4.8}]
+set bank_top [expr {$bank_y + $mim_unit + 1.9}]
+set run_y [expr {$bank_top + 1.0}]
+set sink_vbn [expr {$bank_top + 1.8}]
+set sink_vss [expr {$bank_top + 2.6}]
+set sink_y [expr {$bank_top + 4.5}]
+set pmos_ring_y [expr {$sink_y + 21.5}]
 set vbp_y [expr {$pmos_ring_y + 10.5}]
 set vdd_ring_y [expr {$pmos_ring_y + 11.3}]
-set stage_pitch 56.0
-set buffer_x 170.0
-set ring_right 186.0
+set stage_pitch 32.0
+set buffer_x [expr {3 * $stage_pitch + 2.0}]
+set ring_right [expr {$buffer_x + 15.0}]
 
 # mim bank of one stage: bits side by side, tops joined above, bottoms below
-proc bank {stage x node_y} {
+proc bank {stage x} {
+    set u $::mim_unit
+    set column [expr {$u + 3.06}]
+    set row [expr {$u + 1.6}]
     set left [expr {$x + 2.0}]
     foreach bit {4 3 2 1 0} {
-        lassign [dict get {4 {4 4} 3 {2 4} 2 {1 4} 1 {1 2} 0 {1 1}} $bit] nx ny
-        set px [expr {$left + ($nx - 1) * 5.06}]
+        lassign [dict get {4 {2 8} 3 {1 8} 2 {1 4} 1 {1 2} 0 {1 1}} $bit] nx ny
+        set px [expr {$left + ($nx - 1) * $column}]
         box values ${px}um ${::bank_y}um ${px}um ${::bank_y}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w 2 l 2 nx $nx ny $ny
-        set low [expr {$::bank_y - ($ny - 1) * 3.6}]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w $u l $u nx $nx ny $ny
+        set low [expr {$::bank_y - ($ny - 1) * $row}]
         for {set j 0} {$j < $ny} {incr j} {
-            set y [expr {$::bank_y - $j * 3.6}]
-            r m3 $left $y [expr {$px + 3.86}] [expr {$y + 2.4}]
+            set y [expr {$::bank_y - $j * $row}]
+            r m3 $left $y [expr {$px + $u + 1.86}] [expr {$y + $u + 0.4}]
         }
         for {set i 0} {$i < $nx} {incr i} {
-            set ux [expr {$left + $i * 5.06}]
-            r m4 [expr {$ux + 0.395}] [expr {$::bank_y + 1.5}] [expr {$ux + 2.005}] [expr {$::bank_y + 4.1}]
-            r m4 [expr {$ux + 3.34}] [expr {$low - 1.8}] [expr {$ux + 3.86}] [expr {$low + 1.0}]
+            set ux [expr {$left + $i * $column}]
+            r m4 [expr {$ux + 0.395}] [expr {$::bank_y + 1.5}] [expr {$ux + $u + 0.005}] [expr {$::bank_y + $u + 2.1}]
+            r m4 [expr {$ux + $u + 1.34}] [expr {$low - 1.8}] [expr {$ux + $u + 1.86}] [expr {$low + 1.0}]
         }
-        r m4 $left [expr {$low - 1.8}] [expr {$px + 3.86}] [expr {$low - 1.4}]
-        dict set ::bottom $stage $bit [list $left [expr {$px + 3.86}] [expr {$low - 1.6}]]
-        set left [expr {$px + 3.86 + 1.2}]
+        r m4 $left [expr {$low - 1.8}] [expr {$px + $u + 1.86}] [expr {$low - 1.4}]
+        dict set ::bottom $stage $bit [list $left [expr {$px + $u + 1.86}] [expr {$low - 1.6}]]
+        set left [expr {$px + $u + 3.06}]
     }
-    r m4 [expr {$x + 2.395}] [expr {$::bank_y + 3.7}] [expr {$left - 1.2 - 1.855}] [expr {$::bank_y + 4.1}]
+    r m4 [expr {$x + 2.395}] [expr {$::bank_y + $u + 1.7}] [expr {$left - 1.2 - 1.855}] [expr {$::bank_y + $u + 2.1}]
+}
+
+proc nearer {target a b} {
+    expr {abs($a - $target) < abs($b - $target) ? -1 : (abs($a - $target) > abs($b - $target) ? 1 : 0)}
 }
 
 # m2 jog from a gate pad to a spine, m3 spine
@@ -562,14 +574,15 @@ proc gate_jog {device x} {
 
 foreach stage {1 2 3} {
     set x [expr {($stage - 1) * $stage_pitch}]
-    bank $stage $x $bank_y
+    bank $stage $x
 
     # band switches
-    foreach {bit sx} {4 4.0 3 23.5 2 33.0 1 38.0 0 43.0} {
+    foreach {bit sx} {4 2.5 3 12.8 2 18.0 1 23.3 0 28.5} {
         set sw [fet sky130_fd_pr__nfet_01v8 band${stage}_$bit [expr {$x + $sx}] $switch_y 0.84 0.15 [expr {1 << $bit}]]
-        set ax [expr {[lindex [dict get $sw ax] end] + 0.55}]
-        hwire m2 [dict get $sw a] [lindex [dict get $sw ax] end] $ax
-        drop $ax [dict get $sw a] [lindex [dict get $bottom $stage $bit] 2]
+        lassign [dict get $bottom $stage $bit] left right y
+        set middle [expr {($left + $right) / 2.0}]
+        set ax [lindex [lsort -command [list nearer $middle] [dict get $sw ax]] 0]
+        drop $ax [dict get $sw a] $y
         drop [dict get $sw gx] [dict get $sw gy] [dict get $band_line $bit]
         drop [lindex [dict get $sw bx] 0] [dict get $sw b] $switch_vss
     }
@@ -594,6 +607,7 @@ foreach stage {1 2 3} {
         vwire m3 $xx [dict get $core_p a] [dict get $source b] 0.34
         via via2 $xx [dict get $source b]
     }
+    name up$stage m3 [expr {$x + 5.0}] [expr {([dict get $core_p a] + [dict get $source b]) / 2.0}]
     foreach dx {1.5 2.5} {
         set xx [expr {$x + 4.0 + $dx}]
         via via2 $xx [dict get $core_n a]
@@ -613,14 +627,18 @@ foreach stage {1 2 3} {
         }
     }
 
+    name dn$stage m3 [expr {$x + 5.0}] [expr {([dict get $sink a] + [dict get $lower b]) / 2.0}]
+    if {$stage == 3} {name x3 m3 [expr {$x + 5.0}] [expr {([dict get $run_n a] + [dict get $core_n b]) / 2.0}]}
+
     # node: down to its bank, up to the next stage's gates
     set node_x [expr {$x + 16.0}]
     hwire m2 [dict get $core_n a] [lindex [dict get $core_n ax] end] [expr {$stage == 3 ? $x + 22.3 : $node_x}]
-    dict set node_line $stage [expr {$sink_y + 15.2 + $stage * 0.8}]
+    dict set node_line $stage [expr {$sink_y + 15.2 + $stage * 1.4}]
     via via2 $node_x [dict get $core_n a]
-    vwire m3 $node_x [expr {$bank_y + 3.9}] [dict get $node_line $stage] 0.34
-    via via3 $node_x [expr {$bank_y + 3.9}]
+    vwire m3 $node_x $bank_top [dict get $node_line $stage] 0.34
+    via via3 $node_x $bank_top
     via via3 $node_x [dict get $node_line $stage]
+    name n$stage m3 $node_x [expr {$bank_top + 2.0}]
 
     # gates
     set gate_x [expr {$x + 2.5}]
@@ -686,6 +704,7 @@ foreach k {1 2 3} wn {0.42 0.84 2.0} wp {0.84 1.68 4.0} {
     drop [dict get $n bx] [dict get $n b] $sink_vss
     drop [dict get $p ax] [dict get $p a] $vdd_ring_y
     if {$k < 3} {
+        name buf$k m3 $out_x [expr {([dict get $n a] + [dict get $p b]) / 2.0}]
         set input_line [lindex $buffer_lines [expr {$k - 1}]]
         via via3 $out_x $input_line
         hwire m4 $input_line $out_x [expr {$bx + 4.0}]
@@ -698,7 +717,7 @@ hwire m4 [dict get $node_line 3] [dict get $gate_spine 3] [expr {$buffer_x - 1.0
 foreach b {0 1 2 3 4} {hwire m4 [dict get $band_line $b] -1.0 $ring_right}
 hwire m4 $switch_vss -1.0 [dict get $spine vss]
 via via3 [dict get $spine vss] $switch_vss
-hwire m4 $run_y 1.0 [expr {2 * $stage_pitch + 20.0}]
+hwire m4 $run_y [expr {2 * $stage_pitch + 1.0}] [expr {2 * $stage_pitch + 20.0}]
 hwire m4 $sink_vbn 1.0 [dict get $spine vbn]
 via via3 [dict get $spine vbn] $sink_vbn
 hwire m4 $sink_vss -1.0 [dict get $spine vss]
@@ -726,6 +745,12 @@ drop -1.0 [lindex $stage_nring 1] $sink_vss
 via via1 -1.0 [lindex $stage_pring 3]
 drop -1.0 [lindex $stage_pring 3] $vdd_ring_y
 
+foreach {net layer x y} [list vbp m4 5.0 [dict get $lane vbp] dump m4 15.0 [dict get $lane dump] \
+        vcas m4 5.0 $vcas_y vbn m4 [expr {$bias_x + 20.0}] $vbn_y \
+        cbp m3 5.0 [dict get $band cbp] fix m3 5.0 [dict get $band fix]] {
+    name $net $layer $x $y
+}
+
 # ports, in the subcircuit's order
 proc pin {name layer x y index} {
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
@@ -734,7 +759,7 @@ proc pin {name layer x y index} {
 }
 pin vdd m4 0 $vdd_ring_y 1
 pin vss m4 0 $sink_vss 2
-pin run m4 2.0 $run_y 3
+pin run m4 [expr {2 * $stage_pitch + 1.0}] $run_y 3
 pin ibias m3 5.0 [dict get $band ibias] 4
 foreach b {4 3 2 1 0} k {5 6 7 8 9} {pin band$b m4 0 [dict get $band_line $b] $k}
 foreach b {7 6 5 4 3 2 1 0} k {10 11 12 13 14 15 16 17} {pin fine$b m4 {*}[dict get $fine_pin $b] $k}
@@ -743,4 +768,17 @@ pin out m3 $out_x [expr {$sink_y + 14.0}] 18
 select top cell
 file mkdir build/layout
 gds write build/layout/dco.gds
+
+# capacitance-only extraction of the flattened cell, for layout/merge.py
+flatten dco_flat
+load dco_flat
+cd build/layout
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o dco_magic.spice
 quit -noprompt
