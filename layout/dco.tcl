@@ -497,22 +497,12 @@ foreach {x y} [list [dict get $cb gx] [dict get $cb gy] [dict get $cb bx] [dict 
 hwire m4 [dict get $lane vbp] $slices_right [dict get $spine vbp]
 via via3 [dict get $spine vbp] [dict get $lane vbp]
 hwire m4 [dict get $lane dump] $slices_right [dict get $dump_p bx]
-hwire m4 $vcas_y $slices_right 200.0
+set cap_x 150.0
+hwire m4 $vcas_y $slices_right [expr {$cap_x + 2.5}]
 hwire m4 $vdd_y $slices_right [dict get $spine vdd]
 via via3 [dict get $spine vdd] $vdd_y
 hwire m4 $vss_y $slices_right [dict get $spine vss]
 via via3 [dict get $spine vss] $vss_y
-
-# cascode bias capacitor
-set cap_x 196.0
-box values ${cap_x}um ${cascode_y}um ${cap_x}um ${cascode_y}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_vcas w 30 l 30 nx 1 ny 1
-r m4 [expr {$cap_x + 1.0}] [expr {$vcas_y - 0.2}] [expr {$cap_x + 4.0}] [expr {$cascode_y + 0.6}]
-set cap_top [expr {$cascode_y + 30.4}]
-set cap_bottom_x [expr {$cap_x + 31.6}]
-vwire m4 $cap_bottom_x [expr {$cap_top - 0.5}] [expr {$cap_top + 1.2}] 0.48
-hwire m4 [expr {$cap_top + 1.2}] [dict get $spine vss] $cap_bottom_x
-via via3 [dict get $spine vss] [expr {$cap_top + 1.2}]
 
 # ring: bands and their switches at the bottom, then the mim banks, the nfets of the
 # three stages, and their pfets in one well at the top
@@ -533,6 +523,14 @@ set vdd_ring_y [expr {$pmos_ring_y + 11.3}]
 set stage_pitch 32.0
 set buffer_x [expr {3 * $stage_pitch + 2.0}]
 set ring_right [expr {$buffer_x + 15.0}]
+
+# cascode bias capacitor in the corner beside the banks, bottom plate to the switch vss line
+set cap_y [expr {$switch_vss + 3.0}]
+box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_vcas w 30 l 30 nx 1 ny 1
+riser [expr {$cap_x + 2.0}] $vcas_y [expr {$cap_y - 1.6}]
+r m4 [expr {$cap_x + 1.0}] [expr {$cap_y - 1.8}] [expr {$cap_x + 4.0}] [expr {$cap_y + 0.6}]
+vwire m4 [expr {$cap_x + 31.6}] $switch_vss [expr {$cap_y + 1.0}] 0.48
 
 # mim bank of one stage: bits side by side, tops joined above, bottoms below
 proc bank {stage x} {
@@ -726,10 +724,9 @@ hwire m4 $vbp_y 1.0 [dict get $spine vbp]
 via via3 [dict get $spine vbp] $vbp_y
 hwire m4 $vdd_ring_y -1.0 [dict get $spine vdd]
 via via3 [dict get $spine vdd] $vdd_ring_y
-foreach net {vbp vbn vdd vss} bottom [list [dict get $lane vbp] $vbn_y $vdd_y $vss_y] top [list $vbp_y $sink_vbn $vdd_ring_y [expr {$cap_top + 1.2}]] {
+foreach net {vbp vbn vdd vss} bottom [list [dict get $lane vbp] $vbn_y $vdd_y $vss_y] top [list $vbp_y $sink_vbn $vdd_ring_y $sink_vss] {
     vwire m3 [dict get $spine $net] $bottom $top 0.34
 }
-vwire m3 [dict get $spine vss] $vss_y $sink_vss 0.34
 
 # taps round the switches, the stage nfets and the stage pfets
 set switch_ring [list -1.0 [expr {$switch_y - 0.9}] $ring_right [expr {$switch_y + 2.7}]]
