@@ -17,3 +17,5 @@ Results of the model bench on saved parameters (ss and ff measured by `signoff s
 Cold lock (118 cycles), relock (54), bandwidth, random jitter and both headrooms are unchanged at all three corners. A boost of 3 gave 0.98, 2.00 and 1.55 ns, and a boost of 5 gave 1.51, 1.48 and 1.81 ns. A midpoint lag of 1 to 3 LSBs moved the worst figure by less than 0.07 ns.
 
 The ff figure rose because there the first handover comes at the first lock, in the middle of a sign run, and the boosted run amplifies the phase error that it starts from (0.6 ns) into a swing of about 3% in frequency before the timed run ends. Not boosting the run in progress would avoid this, at the cost of the cases where the step error drives that same run.
+
+On the DCO of commit e103849 and the table regenerated from it, `signoff sim` of the model bench with this controller gives ramp peaks of 1.30 ns at tt, 1.77 ns at ss and 1.55 ns at ff, with no slip and no lock drop, and the other rows of the bench are met at all three corners except random jitter.
