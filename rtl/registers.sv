@@ -46,9 +46,9 @@ module registers (
   localparam logic [3:0] CODES       = 4'h7;
   localparam logic [3:0] COUNT       = 4'h8;
 
-  // restart bias at reset, in fine lsbs: the restart residual at tt, -289 ps at
-  // the 800 MHz codes (benches/detector.py --residual), over 96 ps a lsb at N 16
-  localparam logic signed [7:0] RESTART_BIAS_RESET = -8'sd3;
+  // restart bias at reset, in fine lsbs: the restart residual at tt, -108 ps at
+  // the 800 MHz codes (benches/detector.py restart_residual), over 96 ps a lsb at N 16
+  localparam logic signed [7:0] RESTART_BIAS_RESET = -8'sd1;
 
   logic [8:0]  control;
   logic [15:0] gain;
