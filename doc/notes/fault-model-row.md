@@ -16,7 +16,7 @@ The search now starts with a check at 0.2 GHz and takes seven steps of geometric
 
 ## Slips tried
 
-Highest correct frequency from the counter bench alone (schematic, corner temperature), against the fastest frequency that the searches present (967.7 MHz at ss).
+Highest correct frequency from the counter bench alone (schematic, corner temperature), against the fastest frequency that the searches present (984.7 MHz at ss).
 
 | Slip | ss, 125 C | tt, 27 C | ff, -40 C |
 |---|---|---|---|
@@ -25,14 +25,16 @@ Highest correct frequency from the counter bench alone (schematic, corner temper
 | xps0b (pull-up of s0) at l=1.5 | counts nothing from 0.5 to 1.2 GHz | | |
 | xpxs at l=1.5 (kept) | 0.587 GHz | 0.759 GHz | 1.054 GHz |
 
-The slip on xnsats leaves about 3% of headroom at ss, so it is no catch.
+The slip on xnsats leaves about 2% of headroom at ss, so it is no catch.
 
 ## Model bench with the slip
 
-Schematic, `signoff sim` of bench model on a patched copy, one core a corner, 16 to 17 CPU minutes each. Every row computed and the bench exited 0 at each corner. The last column is the row on the unchanged counter with the present search, from the counter's figure and the same fastest frequency.
+Schematic, `signoff sim` of bench model at each corner, one core a run, 15 to 17 CPU minutes each, once on a patched copy and once on a clean copy of the same commit. Every row computed and the bench exited 0 in all six runs. Every row but the counter headroom read the same with and without the slip.
 
-| Corner | Fastest searched | Counter correct to | Counter headroom | Without the slip |
+| Corner | Fastest searched | Counter correct to, with the slip | Counter headroom, with the slip | Without the slip |
 |---|---|---|---|---|
-| ss | 967.7 MHz | 586.9 MHz | -39.4% (fails) | 65.9% |
-| tt | 953.7 MHz | 759.3 MHz | -20.4% (fails) | 139.2% |
-| ff | 947.9 MHz | 1053.6 MHz | 11.2% (met) | 218.7% |
+| ss | 984.7 MHz | 586.9 MHz | -40.4% (fails) | 63.1% |
+| tt | 970.1 MHz | 759.3 MHz | -21.7% (fails) | 135.1% |
+| ff | 970.2 MHz | 1053.6 MHz | 8.6% (met) | 211.3% |
+
+On the DCO before its vbn diode was moved to a sink's current, the slip gave -39.4% (ss), -20.4% (tt) and 11.2% (ff).
