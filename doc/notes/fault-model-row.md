@@ -25,7 +25,7 @@ Highest correct frequency from the counter bench alone (schematic, corner temper
 | xps0b (pull-up of s0) at l=1.5 | counts nothing from 0.5 to 1.2 GHz | | |
 | xpxs at l=1.5 (kept) | 0.587 GHz | 0.759 GHz | 1.054 GHz |
 
-The slip on xnsats leaves about 2% of headroom at ss, so it is no catch.
+The slip on xnsats leaves 2 to 7% of headroom at ss, so it is no catch.
 
 ## Model bench with the slip
 
