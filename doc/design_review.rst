@@ -211,9 +211,10 @@ the item stands in signoff/pending.
      - serious
      - The replica's run load equals the DCO's run device. The residual
        that remains is measured at each corner and read by the model, and
-       the restart-bias register resets to -3 LSBs, the tt residual of
-       -289 ps at the 800 MHz codes. A replica that follows band and corner
-       needs new detector ports and is not built.
+       the restart-bias register resets to -1 LSB, the tt residual of
+       -108 ps at the 800 MHz codes of the DCO with the 1:1 vbn mirror. A
+       replica that follows band and corner needs new detector ports and is
+       not built.
      - benches/detector.py restart_residual at tt, ss and ff, the model's
        cold_lock row, the smoke test's relearned bias (-4 to -2 LSBs) and
        the logic bench's restart_bias case.
@@ -311,6 +312,10 @@ the item stands in signoff/pending.
        N 15. A table of the longest step over the corners fails tt instead
        (9.8 ns, 21 slips).
      - serious
-     - Not made yet. The first handover needs a scale that fits the corner
-       before any is learned, or a faster integral path after a handover.
-     - The model bench's ramp rows at ss, pending.
+     - After each handover the integral moves 4 LSBs a cycle until the
+       first whole sign run ends, and is then set to that run's midpoint
+       (handover register bits 10:8). The ramp starts in preset tracking,
+       so no coarse count is there to scale the first handover from.
+     - The model bench's ramp rows at tt, ss and ff (1.30, 1.77 and
+       1.55 ns, no slip or lock drop), and the logic bench's case
+       first_handover (band steps 1.45 and 0.8 times the table's).

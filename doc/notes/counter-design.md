@@ -36,7 +36,7 @@ Every figure is from the schematic with the wire estimates. Two testbenches are 
 
 benches/blocks/counter.spice drives clk from a 100 ps edge source through sky130_fd_sc_hd__inv_2, and gate and clear the same way. It opens three windows of 160 ns at random phases to clk at each of 398.7 MHz, 801.9 MHz, 1.2531 GHz and 1.6031 GHz, clears between windows, and compares the count read 2 ns after the gate falls with the rising clk edges between the gate's mid-supply crossings. The frequencies lie off multiples of 6.25 MHz, so a window closes at a different phase from the one at which it opens. A window of 440 ns then saturates the count, which is read 5 ns before and 2 ns after the gate falls, and again after a clear.
 
-`highest_frequency` in benches/blocks/counter.py finds the highest clk frequency at which the counter still works, for the loop model. It runs two copies of the counter side by side, each with its clock through sky130_fd_sc_hd__inv_4 (about the DCO's output stage) with 20 fF for the other pins and the wire on that net, and its outputs into sky130_fd_sc_hd__inv_1. One starts from 240 (set by .ic on the stage nodes) and counts 22 edges across the carry into bit 8, and must read within one of 262 at 2 ns after its gate falls. The other starts from 495, sees 26 edges and must hold 511. A frequency passes when both do. Six steps of geometric bisection between 0.8 and 4 GHz follow a check at 0.8 GHz, so the answer lies within 2.5% below the true limit, and a corner takes 90 to 110 s of one core.
+`highest_frequency` in benches/blocks/counter.py finds the highest clk frequency at which the counter still works, for the loop model. It runs two copies of the counter side by side, each with its clock through sky130_fd_sc_hd__inv_4 (about the DCO's output stage) with 20 fF for the other pins and the wire on that net, and its outputs into sky130_fd_sc_hd__inv_1. One starts from 240 (set by .ic on the stage nodes) and counts 22 edges across the carry into bit 8, and must read within one of 262 at 2 ns after its gate falls. The other starts from 495, sees 26 edges and must hold 511. A frequency passes when both do. Seven steps of geometric bisection between 0.2 and 4 GHz follow a check at 0.2 GHz, so the answer lies within 2.4% below the true limit, and a corner takes 75 to 90 s of one core.
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.71 V, 125 C | ff, 1.89 V, -40 C |
 |---|---|---|---|

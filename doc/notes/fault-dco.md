@@ -4,7 +4,7 @@ Seen: no slip on the DCO's lines outside its current mirrors turned a passing ro
 
 Cause: relock is the row that a DCO slip can move, through the drift in fine LSBs over 20 C against the 64-code wake window. On the loop model (tt parameters of tests/cases/model_tt.json, ss and ff parameters of the loop bench's runs) the row only fails once that drift is about 2.2 times the present one, 2.1 times at ss and between 6 and 10 times at ff. Every starving current in the DCO is mirrored from ibias by devices of one kind, so the temperature coefficient and the fine LSB can only be moved by a mirror of mismatched devices or by a squeezed array. Both change the frequency by more than the range margins allow (15% at the top at ss and -40 C, 22% at the bottom at ff and 125 C), and the loop then cannot reach 400 or 800 MHz at some temperature. Cold lock can be moved by a later restart instead. On the model it fails at every corner once each restart is delayed by two thirds of a DCO period, and it refuses rows beyond about 1.2 periods or 3 ns. A slip in the restart path either gives far less or far more than that.
 
-Fix: none yet. The fault stays pending.
+Fix: the circuit fault that moves a model row is a counter slip instead (counter_slip, note "Model fault: a counter slip caught by the headroom row"), which the counter headroom row catches at ss and tt. The band3 patch was removed, because no fault entry used it.
 
 ## Slips tried
 
@@ -35,4 +35,4 @@ Restart-path slips, residual at the fourth feedback edge from the detector bench
 
 Tapping the buffer from n2 keeps out low while stopped but delays the first edge by only a third of a period. The model with every residual moved by a third of a period still gives 118 to 122 cycles of cold lock.
 
-The slip kept in tests/faults/dco_SLIP.patch (the 16-unit switch of the third stage on band3) was run through the model bench at tt. The block measurement stopped after 8 CPU minutes, because the table run of bands 11 to 17 at 27 C found 3 rising edges of band 11 where 4 are needed, so no row was judged.
+The slip of the 16-unit switch of the third stage on band3 was run through the model bench at tt. The block measurement stopped after 8 CPU minutes, because the table run of bands 11 to 17 at 27 C found 3 rising edges of band 11 where 4 are needed, so no row was judged.
