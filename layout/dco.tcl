@@ -532,25 +532,30 @@ riser [expr {$cap_x + 2.0}] $vcas_y [expr {$cap_y - 1.6}]
 r m4 [expr {$cap_x + 1.0}] [expr {$cap_y - 1.8}] [expr {$cap_x + 4.0}] [expr {$cap_y + 0.6}]
 vwire m4 [expr {$cap_x + 31.6}] $switch_vss [expr {$cap_y + 1.0}] 0.48
 
-# mim bank of one stage: bits side by side, tops joined above, bottoms below
+# mim bank of one stage: bits side by side on a common bottom row, tops joined above,
+# bottoms below. the bottoms are aligned so that every bit's switched node has the same
+# short route to its switch; a longer one on the small bits made the band steps uneven
 proc bank {stage x} {
     set u $::mim_unit
     set column [expr {$u + 3.06}]
     set row [expr {$u + 1.6}]
     set left [expr {$x + 2.0}]
+    set low [expr {$::bank_y - 7 * $row}]
     foreach bit {4 3 2 1 0} {
         lassign [dict get {4 {2 8} 3 {1 8} 2 {1 4} 1 {1 2} 0 {1 1}} $bit] nx ny
         set px [expr {$left + ($nx - 1) * $column}]
-        box values ${px}um ${::bank_y}um ${px}um ${::bank_y}um
+        set py [expr {$low + ($ny - 1) * $row}]
+        box values ${px}um ${py}um ${px}um ${py}um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w $u l $u nx $nx ny $ny
-        set low [expr {$::bank_y - ($ny - 1) * $row}]
         for {set j 0} {$j < $ny} {incr j} {
-            set y [expr {$::bank_y - $j * $row}]
+            set y [expr {$py - $j * $row}]
             r m3 $left $y [expr {$px + $u + 1.86}] [expr {$y + $u + 0.4}]
         }
         for {set i 0} {$i < $nx} {incr i} {
             set ux [expr {$left + $i * $column}]
-            r m4 [expr {$ux + 0.395}] [expr {$::bank_y + 1.5}] [expr {$ux + $u + 0.005}] [expr {$::bank_y + $u + 2.1}]
+            set spine [expr {$ux + 0.2 + $u / 2.0}]
+            r m4 [expr {$ux + 0.395}] [expr {$py + 1.5}] [expr {$ux + $u + 0.005}] [expr {$py + $u + 1.0}]
+            r m4 [expr {$spine - 0.2}] [expr {$py + $u}] [expr {$spine + 0.2}] [expr {$::bank_y + $u + 2.1}]
             r m4 [expr {$ux + $u + 1.34}] [expr {$low - 1.8}] [expr {$ux + $u + 1.86}] [expr {$low + 1.0}]
         }
         r m4 $left [expr {$low - 1.8}] [expr {$px + $u + 1.86}] [expr {$low - 1.4}]
