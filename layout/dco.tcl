@@ -515,11 +515,11 @@ set bank_y [expr {$switch_y + 7 * ($mim_unit + 1.6) + 4.8}]
 set bank_top [expr {$bank_y + $mim_unit + 1.9}]
 set run_y [expr {$bank_top + 1.0}]
 set sink_vbn [expr {$bank_top + 1.8}]
-set sink_vss [expr {$bank_top + 2.6}]
+set sink_vss [expr {$bank_top + 2.8}]
 set sink_y [expr {$bank_top + 4.5}]
 set pmos_ring_y [expr {$sink_y + 21.5}]
 set vbp_y [expr {$pmos_ring_y + 10.5}]
-set vdd_ring_y [expr {$pmos_ring_y + 11.3}]
+set vdd_ring_y [expr {$pmos_ring_y + 12.5}]
 set stage_pitch 32.0
 set buffer_x [expr {3 * $stage_pitch + 2.0}]
 set ring_right [expr {$buffer_x + 15.0}]
@@ -723,11 +723,12 @@ via via3 [dict get $spine vss] $switch_vss
 hwire m4 $run_y [expr {2 * $stage_pitch + 1.0}] [expr {2 * $stage_pitch + 20.0}]
 hwire m4 $sink_vbn 1.0 [dict get $spine vbn]
 via via3 [dict get $spine vbn] $sink_vbn
-hwire m4 $sink_vss -1.0 [dict get $spine vss]
+# the ring's supply lines carry the three stages' current from the pins
+hwire m4 $sink_vss -1.0 [dict get $spine vss] 1.0
 via via3 [dict get $spine vss] $sink_vss
 hwire m4 $vbp_y 1.0 [dict get $spine vbp]
 via via3 [dict get $spine vbp] $vbp_y
-hwire m4 $vdd_ring_y -1.0 [dict get $spine vdd]
+hwire m4 $vdd_ring_y -1.0 [dict get $spine vdd] 2.0
 via via3 [dict get $spine vdd] $vdd_ring_y
 foreach net {vbp vbn vdd vss} bottom [list [dict get $lane vbp] $vbn_y $vdd_y $vss_y] top [list $vbp_y $sink_vbn $vdd_ring_y $sink_vss] {
     vwire m3 [dict get $spine $net] $bottom $top 0.34
