@@ -36,40 +36,36 @@ high resistors and capacitors; ff 1.89 V -40 C with low ones. Every figure is
 from schematics with junction areas and estimated wire loads, or from the loop
 model on parameters measured on those schematics at the same corner. Nothing is
 extracted yet. The figures are those of the `signoff run` that `.ci/run` made on
-a clean clone of commit eb085f6 (46 minutes of wall time on 8 cores, 296 CPU
-minutes, verdict SIGNOFF OPEN with every failed item on the pending list); the
-netlists, RTL and benches have not changed since. Rows not met or not built are
+a clean clone of commit b887878 (87 minutes of wall time on 8 cores shared with other runs, 353 CPU minutes, verdict
+SIGNOFF OPEN with every failed item on the pending list). Rows not met or not built are
 listed in signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| Lowest frequency, band 31 fine 0 | at most 400 MHz | 174.6 to 327.9 MHz | schematic, dco bench at tt, ss and ff, -40 and 125 C |
-| Highest frequency, band 0 fine 255 | at least 800 MHz | 948 MHz (ss, -40 C) to 1532 MHz | schematic, same runs |
-| Least overlap of adjacent bands | at least 0 MHz | 68.5 MHz (ss, -40 C) | schematic, same runs |
-| Fine span in band steps | at least 3 | 3.36 (ss, 125 C) | schematic, same runs |
-| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.58 to 0.93 LSB | schematic, dac bench, 20 mismatch samples at tt |
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | 150.4 to 327.4 MHz | schematic, dco bench at tt, ss and ff, -40 and 125 C |
+| Highest frequency, band 0 fine 255 | at least 800 MHz | 907 MHz (ss, -40 C) to 1678 MHz | schematic, same runs |
+| Least overlap of adjacent bands | at least 0 MHz | 74.1 MHz (ss, -40 C) | schematic, same runs |
+| Fine span in band steps | at least 3 | 3.66 (ss, 125 C) | schematic, same runs |
+| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt |
 | Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner |
 | Lock, typical corner and every corner | locked | locked at tt, ss and ff | schematic, loop bench (two-run substitute, see below) |
-| Noiseless period jitter in lock | at most 50 ps | 21.9 (tt), 17.6 (ss), 16.6 ps (ff) | schematic, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
-| Power at 800 MHz, tt | at most 9 mW | 2.75 mW | schematic, loop bench, run C, analog supply with the output buffer |
+| Noiseless period jitter in lock | at most 50 ps | 16.7 (tt), 20.9 (ss), 18.1 ps (ff) | schematic, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
+| Power at 800 MHz, tt | at most 9 mW | 3.90 mW | schematic, loop bench, run C, analog supply with the output buffer |
 | Cold lock | at most 128 cycles | 118 cycles at tt, ss and ff | model, model bench |
 | Relock after 20 C in standby | at most 64 cycles | 54 cycles at tt, ss and ff | model, model bench |
-| Ramp, peak phase error | at most 3 ns | 1.31 ns (tt), 9.95 ns (ss), 1.16 ns (ff) | model, model bench, every N in both directions |
-| Ramp, cycle slips and lock drops | none | none at tt and ff, 27 slips and one drop at ss (N 15) | model, model bench |
-| Integrated random jitter, estimate | at most 15 ps rms | 61.6 (tt), 47.1 (ss), 73.4 ps (ff) | model, estimate from .noise and the impulse sensitivity function |
-| Tracking bandwidth | at most 5 MHz | 4.09 to 4.14 MHz, with about 20 dB of peaking | model, model bench |
-| Counter and divider headroom | at least 0% | 67% and 90% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
-| Model against transistors, frequency step | within 20% | 1.1% (tt), 10.0% (ss), 21.3% (ff) | settling run of the loop bench against the model |
-| Model against transistors, phase step | within 20% | 70.9% (tt), 100% (ss), 85.5% (ff) | same runs |
-| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 13 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
+| Ramp, peak phase error | at most 3 ns | 1.30 ns (tt), 1.79 ns (ss), 1.55 ns (ff) | model, model bench, every N in both directions |
+| Ramp, cycle slips and lock drops | none | none at tt, ss and ff | model, model bench |
+| Integrated random jitter, estimate | at most 15 ps rms | 28.7 (tt), 29.3 (ss), 31.3 ps (ff) | model, estimate from .noise and the impulse sensitivity function |
+| Tracking bandwidth | at most 5 MHz | 4.14 to 4.19 MHz, with about 21 dB of peaking | model, model bench |
+| Counter and divider headroom | at least 0% | 63% and 86% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
+| Model against transistors, frequency step | within 20% | 17.2% (tt), 18.0% (ss), no figure at ff (the settling run read 0 ns) | settling run of the loop bench against the model |
+| Model against transistors, phase step | within 20% | 100% (tt), 92.4% (ss), 100% (ff) | same runs |
+| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
 | Flow slack and violations | see the specification | not built | |
 
-At ss the ramp fails because the handover table, generated from DCO runs at
-tt, is 8 to 45% short there, so the first handover of a ramp, made before a
-scale is learned, leaves the loop far off (see
-doc/notes/model-ss-handover-table.md). The random-jitter estimate is led by the
-DCO's starving mirror and raised by the loop's peaking (see
-doc/notes/model-random-jitter.md). The phase-step agreement is ill-conditioned
+The random-jitter estimate is led by the thermal noise of the DCO's fixed part
+and mirrors and raised by the loop's peaking, after three attempts on the
+starving bias (see doc/notes/dco-noise.md). The phase-step agreement is ill-conditioned
 at the 200 ps window (see doc/notes/loop-agreement.md).
 
 The whole loop on transistors, with the controller co-simulated, takes about
@@ -84,20 +80,23 @@ B) and takes a 500 ps reference step at a fixed point of the limit cycle once
 locked (run A); and run C, every block on transistors, started in lock, 14
 reference cycles at 200 steps a DCO cycle, which shows the right count (127 in
 the first window of run C at each corner) and corrections of the right sign
-(no wrong sign in 11 to 13 judged). In the CI run the loop bench took 36.6 to
-38.4 CPU minutes a corner: 9.6 to 9.7 for the settling run, 9.5 to 10.3 for run
-C, 0.7 for the DCO runs that find the preset, and the rest for the model's block
+(no wrong sign in 12 to 13 judged). In the CI run the loop bench took 38.5 to
+41.2 CPU minutes a corner: 10.2 to 10.6 for the settling run, 10.3 to 11.5 for run
+C, 0.5 to 0.6 for the DCO runs that find the preset, and the rest for the model's block
 measurements. `make loop-tt` runs the whole loop on transistors at tt.
 
 Other figures, not gated: the bias block holds its current within 1.6% from -40
 to 125 C where the passives follow the process, and within 5.1% at the crossed
 corners (schematic, benches/blocks/bias.spice). The DCO's change per degree at
-fine 128 is 0.021 to 0.075% over the three corners, under the 0.15% budget
-(model/blocks.py at each corner). The counter counts and saturates correctly to
-2.24 GHz at tt and 1.62 GHz at ss, and the divider divides correctly to 2.42
+fine 128, averaged from -40 to 125 C, is 0.111 to 0.129% at tt, 0.147 to 0.174%
+at ss and 0.075 to 0.082% at ff over the 32 bands (model/blocks.py tables of the
+CI run), so the plan's 0.15% budget is exceeded at ss since the vbn mirror went
+to 1:1 (see doc/notes/dco-temperature-coefficient.md); relock, which the budget
+serves, is met at every corner. The counter counts and saturates correctly to
+2.28 GHz at tt and 1.61 GHz at ss, and the divider divides correctly to 2.42
 and 1.83 GHz (schematic, highest_frequency of benches/blocks/counter.py and
-divider.py). The DCO draws 0.85 mA at 800 MHz at tt (band 4, fine 110). The
-tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of the
+divider.py). The DCO draws 1.48 mA at 800 MHz at tt (band 4, fine 110), on a
+development deck. The tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of the
 whole transistor loop in doc/figures/lock_transient.png and the phase noise by
 source at 800 MHz in doc/figures/phase_noise.png (an estimate).
 
