@@ -192,8 +192,8 @@ the item stands in signoff/pending.
      - serious
      - DAC units of 0.5 by 16 um and DAC cascodes of 0.5 um length.
      - The row dac_monotonic of the project's configuration: least step
-       over codes 64 to 191, 20 samples at tt, 0.58 to 0.93 LSB against a
-       least of 0.25.
+       over codes 64 to 191, 20 samples at tt, 0.76 to 0.94 LSB against a
+       least of 0.25 (CI run of b887878).
    * - D3
      - Band 0 at fine 191 reached 783 MHz at ss and -40 C against the
        plan's 840 MHz, and ff at 125 C kept 16% of margin at the low end.
