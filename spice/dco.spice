@@ -1,7 +1,7 @@
 .subckt dco vdd vss run ibias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
 
 * current reference
-xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=91 m=91 $ 91 units share 20 uA, 220 nA each
+xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=60 m=60 $ 60 units share 20 uA, 333 nA each, so the drawn ring still reaches 800 MHz at ss and -40 C
 xmn_fix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=430 m=430 $ 430 units against the dac's 255 set the lsb and the fine span
 xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=75.28 l=0.5 nf=8 ad=10.915 as=13.644 pd=77.6 ps=97.0 $ same current density as the dac cascodes
 xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.375 l=0.5 nf=3 ad=1.812 as=1.812 pd=13.66 ps=13.66 $ 3 of a source's 16 fingers, so the dac's noise reaches the ring 5.3x and not 10x
@@ -9,17 +9,11 @@ xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=1 nf=12 ad=7.308 as=8.526 pd=53.88 ps=62.86 $ a sink's current at l=1, because its noise reaches all three sinks at once
 
 * cascode bias, from ibias alone
-xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=10 m=10 $ 10 units, 2.2 uA for the cascode bias
+xmn_cbref cbp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=10 m=10 $ 10 units, 3.3 uA for the cascode bias
 xmp_cb cbp cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input, any size
 xmp_cbcopy vcas cbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
 xc_vcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the cascode bias's noise off vbp above about 1 MHz
 xmn_casb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, vcas near 1.05 V
-
-* wire loads are estimated for the planned cell: three stages in a row at about 35 um
-* pitch, each beside its bank of 31 mim units (about 21 um square), the dac and mirrors
-* at one end; about 0.1 fF/um of routed wire
-cw_vbp vbp vss 12f $ about 120 um along the row to the three sources
-cw_vbn vbn vss 12f $ about 120 um along the row to the three sinks
 
 * fine dac
 * each bit is cascoded so that its switched node is small, because the array's drain
@@ -91,34 +85,32 @@ xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmp_core1 n1 n3 up1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core1 n1 n3 dn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
-xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
+xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=16 m=16 $ 2.2 um, so band 31 stays under 400 MHz at ff and 125 C once drawn
 xmn_band1_4 cb1_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
-xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
+xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=8 m=8 $ same unit as bit 4
 xmn_band1_3 cb1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ 8 ps with its unit
-xc1_2 n1 cb1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4 $ smallest generator unit
+xc1_2 n1 cb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=4 m=4 $ same unit as bit 4
 xmn_band1_2 cb1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ 8 ps with its unit
-xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generator unit
+xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=2 m=2 $ same unit as bit 4
 xmn_band1_1 cb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
-xc1_0 n1 cb1_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
+xc1_0 n1 cb1_0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ same unit as bit 4
 xmn_band1_0 cb1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n1 n1 vss 8f $ about 75 um, over the bank to stage 2
 
 * stage 2
 xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ wide for a low vsg, which leaves the dac's cascodes their headroom
 xmp_core2 n2 n1 up2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core2 n2 n1 dn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
-xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
+xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=16 m=16 $ 2.2 um, so band 31 stays under 400 MHz at ff and 125 C once drawn
 xmn_band2_4 cb2_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
-xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
+xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=8 m=8 $ same unit as bit 4
 xmn_band2_3 cb2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ 8 ps with its unit
-xc2_2 n2 cb2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4 $ smallest generator unit
+xc2_2 n2 cb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=4 m=4 $ same unit as bit 4
 xmn_band2_2 cb2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ 8 ps with its unit
-xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generator unit
+xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=2 m=2 $ same unit as bit 4
 xmn_band2_1 cb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
-xc2_0 n2 cb2_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
+xc2_0 n2 cb2_0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ same unit as bit 4
 xmn_band2_0 cb2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n2 n2 vss 8f $ about 75 um, over the bank to stage 3
 
 * stage 3, nand with run
 xmp_src3 up3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47 $ wide for a low vsg, which leaves the dac's cascodes their headroom
@@ -127,17 +119,16 @@ xmp_run n3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn_core3 n3 n2 x3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_run x3 run dn3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_sink3 dn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ carries the copy's current, equal to the source
-xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16 $ smallest generator unit
+xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=16 m=16 $ 2.2 um, so band 31 stays under 400 MHz at ff and 125 C once drawn
 xmn_band3_4 cb3_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16 $ 8 ps with its unit
-xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ smallest generator unit
+xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=8 m=8 $ same unit as bit 4
 xmn_band3_3 cb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ 8 ps with its unit
-xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4 $ smallest generator unit
+xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=4 m=4 $ same unit as bit 4
 xmn_band3_2 cb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ 8 ps with its unit
-xc3_1 n3 cb3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ smallest generator unit
+xc3_1 n3 cb3_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=2 m=2 $ same unit as bit 4
 xmn_band3_1 cb3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ 8 ps with its unit
-xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ smallest generator unit
+xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ same unit as bit 4
 xmn_band3_0 cb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 ps with its unit
-cw_n3 n3 vss 14f $ about 140 um, over the bank and back along the row to stage 1 and the buffer
 
 * output buffer, three stages so that out is low when stopped
 xmp_buf1 buf1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load on the ring
