@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -276,13 +277,28 @@ def measure_frequencies(points, header, netlist, workdir, vdd=1.8):
     return {point: mhz for point, (mhz, _) in measure_points(points, header, netlist, workdir, vdd).items()}
 
 
-def signoff_main():
+def with_bias(netlist, workdir):
+    """The netlist, with the bias block's schematic added when the sign-off tool gave the DCO alone."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\s*\.subckt\s+bias\s", text, flags=re.M | re.I):
+        return netlist
+    combined = Path(workdir) / "dco_with_bias.spice"
+    combined.write_text(text + "\n" + (ROOT / "spice/bias.spice").read_text())
+    return combined
+
+
+def signoff_main(fmax_only=False):
     try:
         header, netlist, workdir, vdd = measure.signoff_environment()
-    except measure.MeasureError as error:
+        netlist = with_bias(netlist, workdir)
+    except (measure.MeasureError, OSError) as error:
         print(f"dco bench: {error}", file=sys.stderr)
         return 2
     try:
+        if fmax_only:
+            mhz = measure_frequencies([(0, FINES - 1)], header, netlist, workdir, vdd)
+            print(f"fmax_mhz = {mhz[(0, FINES - 1)]:.4g}")
+            return 0
         mhz = measure_frequencies(signoff_points(), header, netlist, workdir, vdd)
         figures = tuning_figures(mhz)
     except MeasurementError as error:
@@ -388,11 +404,12 @@ def main(argv=None):
     parser.add_argument("--netlist", help="dco and bias subcircuits, by default from spice/")
     parser.add_argument("--workdir", default="build/dco_plot")
     parser.add_argument("--workers", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--fmax", action="store_true", help="band 0 at the top fine code only")
     args = parser.parse_args(argv)
     if args.plot:
         plot_main(args.plot, args.netlist, args.workdir, args.workers)
         return 0
-    return signoff_main()
+    return signoff_main(args.fmax)
 
 
 if __name__ == "__main__":
