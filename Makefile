@@ -7,9 +7,9 @@ VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
 # one lsb each way, because s(n-4) cancels s(n) in the eight-cycle sign pattern
 COSIM_DEMO_EXPECTED := cosim demo: band 5 fine 100 n_div 12 state 6 fine 97 to 103
 
-.PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean
+.PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean layout
 
-all: rtl-lint cosim model
+all: rtl-lint cosim model layout
 
 # controller
 rtl-lint:
@@ -69,6 +69,17 @@ $(BUILD)/model/controller.so: $(RTL) $(INCLUDES) model/controller.cpp
 
 clean:
 	rm -rf $(BUILD)
+
+# drawn dco: gds, magic's capacitance extraction and the netlist that sign-off simulates
+layout: $(BUILD)/layout/dco_extracted.spice
+
+$(BUILD)/layout/dco_extracted.spice: layout/dco.tcl layout/merge.py
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/dco.gds
+	python3 layout/merge.py $(BUILD)/layout/dco_magic.spice $@
 
 # closed loop, outside the sign-off tool
 loop-behavioural: cosim
