@@ -116,9 +116,9 @@ proc drop {x y line} {
 }
 
 # unit array
-# 786 units of w 0.5 l 16 in 8 active columns of 99 rows, with a dummy column at each
-# side and a dummy row at top and bottom. every row half of four units carries at most
-# two drain nets, on m3 tracks a and b, and leaves the array on its own side.
+# the units of w 0.5 l 16 in 8 active columns, rows as the counts need, with a dummy
+# column at each side and a dummy row at top and bottom. every row half of four units
+# carries at most two drain nets, on m3 tracks a and b, and leaves on its own side.
 set unit_pitch 18.0
 set row_pitch 1.59
 set columns 10
