@@ -1,0 +1,158 @@
+Controller flow
+===============
+
+The controller (top ``dufsarclock_ctrl``, sources ``rtl/*.sv`` and
+``rtl/*.svh``) is taken from RTL to a routed block on sky130hd by the stock
+OpenROAD flow scripts, used where they are installed (``$FLOW_HOME``).
+``flow/flow.py`` runs the flow from synthesis (Yosys with ``read_slang``)
+through floorplan, placement, clock tree synthesis and detailed routing, and
+then times the routed block in one OpenROAD session a corner
+(``flow/corner.tcl``). ``flow/reports.py`` reads the sessions' reports and the
+router's, and the script prints the figures of the flow bench.
+
+============================ ==========================================================
+File                         Contents
+============================ ==========================================================
+``flow/config.mk``           design, sources, corners, utilisation and repair margins
+``flow/constraint.sdc``      clock, derate, drive, load and port delays
+``flow/flow.py``             flow run and timing sessions, the bench command
+``flow/corner.tcl``          one corner's session on the routed block
+``flow/reports.py``          figures from the reports, failing on a missing or garbled one
+============================ ==========================================================
+
+Every run starts from synthesis in its own folder (``$SIGNOFF_DIR``, or
+``build/flow`` outside the sign-off tool). Yosys runs with ``TMPDIR=/tmp``,
+because its abc hangs under a long temporary path. OpenROAD takes one thread
+unless ``--threads`` says otherwise, and the bench gives it two.
+
+Corners
+-------
+
+The flow reads both corners in every step (``CORNERS = slow fast``) and repairs
+setup and hold at both with 0.1 ns of margin. The cell libraries are the kit's.
+The library set has no slow corner at 1.71 V and 125 C, so the slow corner is
+taken at 1.60 V and 100 C, 0.11 V below the specified supply range. The fast
+corner is at 1.95 V and -40 C.
+
+======== ================================== =================================
+Corner   Library                            Use
+======== ================================== =================================
+slow     sky130_fd_sc_hd__ss_100C_1v60      setup and hold figures
+fast     sky130_fd_sc_hd__ff_n40C_1v95      setup and hold figures
+typical  sky130_fd_sc_hd__tt_025C_1v80      synthesis, area and power
+======== ================================== =================================
+
+The constraint file sets a derate of 5 % on every cell and net delay, early
+and late, so it applies in the flow and in every timing session. Each session
+loads the routed database (``6_final.odb``), one corner's library alone, the
+constraint file and the parasitics that the flow extracted with OpenRCX
+(``6_final.spef``), and propagates the clock. The reader refuses a session
+that loaded another library or more than one, and one with a net whose
+parasitics are partly missing.
+
+Constraints
+-----------
+
+The clock is the 50 MHz reference on ``clk_ref`` (20 ns). The detector and the
+counter take the reference from the same source as the controller and not
+from its clock tree, so every port delay counts from the edge at the
+``clk_ref`` pin. Every input is driven by ``sky130_fd_sc_hd__inv_2``, and every
+output is loaded with 15 fF, a kit inverter and its wire.
+
+================================= ========= ======= ======= ============================================================
+Ports                             Edge      Max     Min     Basis
+================================= ========= ======= ======= ============================================================
+``bb_late`` (input)               falling   1.0 ns  0.1 ns  retiming flop on the falling reference edge, 0.2 ns at tt
+                                                            and 0.26 ns at ss
+``count`` (input)                 rising    10.0 ns 0 ns    counter settles within 2 ns of its gate closing at ss, and
+                                                            the logic bench drives it at the falling edge
+``enable``, ``standby``,          rising    5.0 ns  0 ns    the tile's logic on the same reference edge
+``n_ratio``, register bus (input)
+``band``, ``fine``, ``n_div``,    rising    15.0 ns 0 ns    settled within 5 ns of the edge, so the DAC and band
+``dco_run``, ``count_gate``,                                switches settle before the next edge
+``count_clear`` (output)
+``lock``, ``error``,              rising    5.0 ns  0 ns    ``reg_rdata`` follows ``reg_addr`` without a register,
+``reg_rdata`` (output)                                      so the read shares the period with the tile's logic
+``rst_n`` (input)                 none                      false path, released through the two-flop synchroniser
+================================= ========= ======= ======= ============================================================
+
+An output delay is the time that the taking block needs before the next
+rising edge, so an output delay of 15 ns leaves 5 ns for the controller. A
+minimum output delay of zero lets every output change as soon as the edge has
+passed. The detector's restart flop samples ``dco_run`` about 0.1 ns before
+the edge at its ``ref`` pin, so such a change is taken at the next edge.
+
+Results
+-------
+
+The figures below come from one run of the flow bench (``signoff sim
+signoff/dufsarclock.toml flow -j 2``), which took 36.2 minutes of wall time
+and 69.5 CPU minutes with two threads. The slack and violation rows are the
+specification's (routed with no violation, and no negative slack at slow and
+fast corners with a 5 % derate).
+
+=============================== ============= ===========
+Figure                          Result        Limit
+=============================== ============= ===========
+setup_slack_slow_ns             -35.35        at least 0
+hold_slack_slow_ns              0.300         at least 0
+setup_slack_fast_ns             2.524         at least 0
+hold_slack_fast_ns              0.148         at least 0
+route_violations                0             0
+antenna_violations              0             0
+cell_area_um2                   65,592
+area_um2 (die)                  127,135
+cells                           7,559
+power_mw (tt, 50 MHz)           3.12
+=============================== ============= ===========
+
+Setup fails at the slow corner on 349 endpoints, and at tt on 70 endpoints by
+up to 8.61 ns. Every failing path ends on a register, and most start on the
+integral code, which reaches the lock detector and the band handover through
+the position and the sums over the sixteen-cycle history.
+
+=================================================== =========== ============
+Endpoints                                           Count       Worst slack
+                                                                at slow
+=================================================== =========== ============
+lock detector, learned restart bias                 5           -35.35 ns
+lock detector, lock flag and bias-learn strobe      2           -32.47 ns
+band handover, serial divider                       44          -30.38 ns
+sequencer, wake code                                8           -22.73 ns
+band handover, mean before the handover             12          -20.22 ns
+loop filter, fine code and proportional offset      18          -10.96 ns
+all others                                          260         -10.71 ns
+=================================================== =========== ============
+
+``bb_late`` arrives 1 ns after the falling edge, and 341 of the failing
+endpoints also fail on a path from it. Its longest path, through the loop
+filter's adders into its offset register, takes 21.1 ns at the slow corner
+against the 10.1 ns available. The flow's timing repair grows the block from
+50,286 um2 of cells after synthesis while it works on these paths, so the
+area and power above are those of a block that has not closed timing. No port budget or flow
+setting bears on register-to-register paths, and their closing belongs to
+the RTL.
+
+Area is the area of the logic cells (buffers, inverters, flip-flops and gates,
+without fill and tap cells), and ``area_um2`` is the die. ``cells`` counts the
+same logic cells. Power is from the typical session with the clock at 50 MHz
+and every data pin given an activity of 0.1 and a duty of 0.5, because no
+simulated activity is read. It is an estimate at that activity.
+
+Tests
+-----
+
+``tests/test_flow_reports.py`` checks the reader on report excerpts in
+``tests/cases/flow/``: the slacks of each corner, a report of the other corner
+or library, setup and hold kept apart, area, cell count and power (a factor of
+ten in the total fails), antenna nets and pins added, route report and metrics
+that must agree, and every missing or garbled line. A bench run without the
+flow scripts must fail and print no figure.
+
+Running
+-------
+
+::
+
+   signoff sim signoff/dufsarclock.toml flow --out build/sim/flow
+   python3 flow/flow.py --out build/flow --threads 2
