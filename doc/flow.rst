@@ -59,22 +59,45 @@ from its clock tree, so every port delay counts from the edge at the
 ``clk_ref`` pin. Every input is driven by ``sky130_fd_sc_hd__inv_2``, and every
 output is loaded with 15 fF, a kit inverter and its wire.
 
-================================= ========= ======= ======= ============================================================
-Ports                             Edge      Max     Min     Basis
-================================= ========= ======= ======= ============================================================
-``bb_late`` (input)               falling   1.0 ns  0.1 ns  retiming flop on the falling reference edge, 0.2 ns at tt
-                                                            and 0.26 ns at ss
-``count`` (input)                 rising    10.0 ns 0 ns    counter settles within 2 ns of its gate closing at ss, and
-                                                            the logic bench drives it at the falling edge
-``enable``, ``standby``,          rising    5.0 ns  0 ns    the tile's logic on the same reference edge
-``n_ratio``, register bus (input)
-``band``, ``fine``, ``n_div``,    rising    15.0 ns 0 ns    settled within 5 ns of the edge, so the DAC and band
-``dco_run``, ``count_gate``,                                switches settle before the next edge
-``count_clear`` (output)
-``lock``, ``error``,              rising    5.0 ns  0 ns    ``reg_rdata`` follows ``reg_addr`` without a register,
-``reg_rdata`` (output)                                      so the read shares the period with the tile's logic
-``rst_n`` (input)                 none                      false path, released through the two-flop synchroniser
-================================= ========= ======= ======= ============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 46
+
+   * - Ports
+     - Edge
+     - Max
+     - Min
+     - Basis
+   * - ``bb_late`` (in)
+     - falling
+     - 1.0 ns
+     - 0.1 ns
+     - retiming flop on the falling reference edge, 0.2 ns at tt and 0.26 ns at ss
+   * - ``count`` (in)
+     - rising
+     - 10.0 ns
+     - 0 ns
+     - counter settled within 2 ns of its gate closing at ss, and driven at the falling edge by the logic bench
+   * - ``enable``, ``standby``, ``n_ratio``, ``reg_addr``, ``reg_wdata``, ``reg_write`` (in)
+     - rising
+     - 5.0 ns
+     - 0 ns
+     - the tile's logic on the same reference edge
+   * - ``band``, ``fine``, ``n_div``, ``dco_run``, ``count_gate``, ``count_clear`` (out)
+     - rising
+     - 15.0 ns
+     - 0 ns
+     - settled within 5 ns of the edge, so the DAC and band switches settle before the next edge
+   * - ``lock``, ``error``, ``reg_rdata`` (out)
+     - rising
+     - 5.0 ns
+     - 0 ns
+     - ``reg_rdata`` follows ``reg_addr`` without a register, so the read shares the period with the tile's logic
+   * - ``rst_n`` (in)
+     -
+     -
+     -
+     - false path, released through the two-flop synchroniser
 
 An output delay is the time that the taking block needs before the next
 rising edge, so an output delay of 15 ns leaves 5 ns for the controller. A
