@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -152,6 +153,14 @@ def test_figures_in_order():
     assert values["setup_slack_slow_ns"] == -34.1533
     assert values["hold_slack_fast_ns"] == 0.1677
     assert all(math.isfinite(value) for value in values.values())
+
+
+def test_every_locked_flow_row_is_printed():
+    limits = tomllib.loads((ROOT / "signoff" / "dufsarclock.limits.toml").read_text())
+    wanted = {row["figure"].split(".", 1)[1] for row in limits["spec"] if row["figure"].startswith("flow.")}
+    values = reports.figures(corner_reports(), case("route_clean.rpt"), case("route_clean.json"))
+    assert len(wanted) == 6
+    assert wanted <= set(values)
 
 
 @pytest.mark.parametrize("corner", ["slow", "fast", "typical"])
