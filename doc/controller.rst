@@ -301,7 +301,7 @@ Address Register    Bits  Field           Reset Meaning
 0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
 0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
 0x3     handover    7:0   settle_cycles   48    least cycles from a handover to the scale update
-0x3     handover    10:8  boost           4     integral gain while a handover recovers (0 and 1 turn it off)
+0x3     handover    10:8  boost           5     integral gain while a handover recovers (0 and 1 turn it off)
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
 0x5     calibration 7:0   restart_bias    0     restart bias in fine LSBs, signed (see below)
@@ -316,7 +316,7 @@ Address Register    Bits  Field           Reset Meaning
 0x8     count       8:0   last_count      0     last count read (read only)
 ======= =========== ===== =============== ===== ====================================================
 
-The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0430,
+The reset values of the whole registers are 0x0000, 0x80D3, 0x8185, 0x0530,
 0x1080 and 0x4000 for addresses 0x0 to 0x5.
 
 The reset value of ``restart_bias`` is the constant ``RESTART_BIAS_RESET`` in
@@ -381,7 +381,7 @@ bench measures at tt. The model's band steps lie within 4 % of the table's.
 Case                                             Result
 ================================================ ==========================================
 cold lock at N of 8, 12 and 16                   lock at cycle 119, mean within 0.5 LSB
-restart bias learned at lock                     -4 LSBs (reset value -3)
+restart bias learned at lock                     -4 LSBs (reset value -1)
 tracking                                         phase error -0.58 to +0.59 ns, fine 127 to
                                                  143, limit cycle about 19 cycles
 drift through the first handover                 band 10 to 9, lock held, 0.84 ns

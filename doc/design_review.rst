@@ -312,10 +312,12 @@ the item stands in signoff/pending.
        N 15. A table of the longest step over the corners fails tt instead
        (9.8 ns, 21 slips).
      - serious
-     - After each handover the integral moves 4 LSBs a cycle until the
+     - After each handover the integral moves 5 LSBs a cycle until the
        first whole sign run ends, and is then set to that run's midpoint
        (handover register bits 10:8). The ramp starts in preset tracking,
        so no coarse count is there to scale the first handover from.
      - The model bench's ramp rows at tt, ss and ff (1.30, 1.77 and
-       1.55 ns, no slip or lock drop), and the logic bench's case
-       first_handover (band steps 1.45 and 0.8 times the table's).
+       1.55 ns, no slip or lock drop, schematic DCO, gain 4), and the
+       logic bench's case first_handover (band steps 1.45 and 0.8 times
+       the table's), which needs the gain of 5 on the extracted DCO's
+       uneven table (2.98 ns against 3).

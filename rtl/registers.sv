@@ -77,7 +77,7 @@ module registers (
       control   <= '0;
       gain      <= {8'd128, 3'd6, 5'b10011};
       lock_rule <= {6'd32, 5'd12, 3'd1, 2'd1};
-      handover  <= {3'd4, 8'd48};
+      handover  <= {3'd5, 8'd48};
       override  <= {5'd16, 8'd128};
     end else if (write) begin
       case (address)

@@ -21,7 +21,7 @@ def test_reset_values():
     assert controller.read(registers.GAIN) & 0x1F == 0b10011
     assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
     assert controller.read(registers.CALIBRATION) >> 8 == registers.SCALE_ONE
-    assert controller.read(registers.HANDOVER) == (4 << 8) | 48
+    assert controller.read(registers.HANDOVER) == (5 << 8) | 48
     assert controller.read(registers.CONTROL) == 0
 
 
