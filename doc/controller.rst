@@ -432,9 +432,9 @@ results check the sequence and the arithmetic, not the loop dynamics.
 
 ``make rtl-lint`` runs Verilator with ``-Wall`` and gives no warning.
 ``make rtl-synth`` synthesises the top with Yosys (``read_slang``) to about
-6,500 generic cells and 500 flip-flops. Slack has not been checked. The
-handover step is registered to keep the multiplier out of the path from
-``bb_late`` to ``fine``.
+6,500 generic cells and 500 flip-flops. The flow bench (doc/flow.rst) gives its
+slack. The handover step is registered to keep the multiplier out of the path
+from ``bb_late`` to ``fine``.
 
 Logic bench
 -----------

@@ -34,8 +34,8 @@ parameter from block simulations at the corner (model/blocks.py).
 The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
 high resistors and capacitors; ff 1.89 V -40 C with low ones. Every figure is
 from schematics with junction areas and estimated wire loads, or from the loop
-model on parameters measured on those schematics at the same corner. Nothing is
-extracted yet. The figures are those of the `signoff run` that `.ci/run` made on
+model on parameters measured on those schematics at the same corner, before the
+DCO was drawn. The figures are those of the `signoff run` that `.ci/run` made on
 a clean clone of commit b887878 (87 minutes of wall time on 8 cores shared with other runs, 353 CPU minutes, verdict
 SIGNOFF OPEN with every failed item on the pending list). Rows not met or not built are
 listed in signoff/pending and printed by CI.
@@ -61,12 +61,27 @@ listed in signoff/pending and printed by CI.
 | Model against transistors, frequency step | within 20% | 17.2% (tt), 18.0% (ss), no figure at ff (the settling run read 0 ns) | settling run of the loop bench against the model |
 | Model against transistors, phase step | within 20% | 100% (tt), 92.4% (ss), 100% (ff) | same runs |
 | Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
-| Flow slack and violations | see the specification | not built | |
+| Flow slack and violations | no negative slack, no violation | setup -35.35 ns at the slow corner (missed), +2.52 ns at the fast one; hold +0.30 and +0.15 ns; 0 route and 0 antenna violations | flow bench, stock OpenROAD flow on rtl/ of commit 059cc08, 5% derate (doc/flow.rst) |
 
 The random-jitter estimate is led by the thermal noise of the DCO's fixed part
 and mirrors and raised by the loop's peaking, after three attempts on the
 starving bias (see doc/notes/dco-noise.md). The phase-step agreement is ill-conditioned
 at the 200 ps window (see doc/notes/loop-agreement.md).
+
+The DCO is now drawn (layout/dco.tcl, `make layout`), and from commit 33349fa
+every bench of the models configuration simulates its extracted netlist, with
+capacitance only and the parallel units merged. The cell is 203.5 by 283.9 um
+(57,771 um2) with 5,173 fF of wiring, passes DRC in the kit's KLayout deck and
+Magic's full rules and matches the schematic in LVS, and its configuration of
+kind analog (signoff/dco.toml) gives range_high of 845.5 MHz at worst (ss,
+-40 C). On the extracted DCO at tt the model bench gave cold lock 118, relock
+54, ramp 1.24 ns, bandwidth 4.25 MHz and a random-jitter estimate of 20.1 ps
+(development run before the handover boost went to 5), and the dco bench gave
+168.9 to 362.5 MHz at band 31 fine 0 and 845.5 to 1465 MHz at band 0 fine 255
+over the corners and temperature ends, with a fine span of at least 4.08 band
+steps (see doc/notes/dco-layout.md and the layout plot doc/figures/dco_layout.png,
+which layout/plot.py generates from the script's GDS). The loop bench has not
+yet run on the extracted DCO.
 
 The whole loop on transistors, with the controller co-simulated, takes about
 58 CPU minutes at tt (one settling run on the blocks of the evening before the
@@ -104,8 +119,9 @@ source at 800 MHz in doc/figures/phase_noise.png (an estimate).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus
 Verilog 12 or later, a C++ compiler, Python 3.11 with the packages of
-requirements.txt (numpy, matplotlib, pytest and cocotb), the SKY130 PDK under
-`$PDK_ROOT` (sky130A), and `signoff`, the sign-off command of the team's flow.
+requirements.txt (numpy, matplotlib, pytest and cocotb), Magic and netgen for
+the DCO's layout, the OpenROAD flow scripts (sky130hd) for the controller's flow,
+the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command of the team's flow.
 `signoff run` judges each configuration in signoff/ against the specification's
 limits, and only a run whose last line is `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has failed only on items that signoff/pending lists as
@@ -113,8 +129,9 @@ not met or not built yet.
 
 ## Running
 
-`make all` lints the RTL and builds the co-simulation library of the transistor
-loop (build/cosim) and the controller library of the loop model (build/model).
+`make all` lints the RTL, builds the co-simulation library of the transistor
+loop (build/cosim) and the controller library of the loop model (build/model),
+and draws and extracts the DCO (build/layout).
 One bench runs at one corner with, for example:
 
 ```
@@ -130,6 +147,7 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 | model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 20 minutes |
 | loop | block measurements, the settling run, run C and the model's rerun | about 35 minutes in three processes |
 | logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
+| flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 70 minutes on two threads |
 
 Run the tests (measurement code, bench figures, loop model, logic bench and the
 controller smoke test):
@@ -150,11 +168,13 @@ every configuration.
 
 | Folder | Contents |
 |---|---|
+| layout/ | the DCO's drawing script (Magic), the merge of its extracted units and its plot |
+| flow/ | the controller's OpenROAD configuration, constraints and flow bench |
 | spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, and the top level dufsarclock |
 | rtl/ | controller, one module a file |
 | cosim/ | d_cosim wrapper of the controller |
 | model/ | loop model (plant, the RTL controller through ctypes, rows), block measurements, and the measurement code that the benches share |
 | benches/ | sign-off benches (dco, dac, detector, model, loop, logic), block development benches, behavioural stand-ins |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | controller, loop model, design review, design notes, figures |
+| signoff/ | sign-off configurations (the models one and the drawn DCO's), locked limits and the pending list |
+| doc/ | controller, loop model, flow, design review, design notes, figures |
 | tests/ | tests of the measurement code and benches, the controller smoke test, test inputs (cases) and planted faults (faults) |
