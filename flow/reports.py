@@ -35,13 +35,18 @@ def single(pattern, text, what):
     return found[0]
 
 
-def corner_slacks(text, corner):
-    """Worst setup and hold slack of a session with one corner's library alone."""
+def check_session(text, corner):
+    """Fails unless the report is of the corner, with that corner's library alone."""
     if single(r"corner (\S+)", text, "corner") != corner:
         raise ReportError(f"report is not of corner {corner}")
     libraries = re.findall(r"^library (\S+)\s*$", text, re.MULTILINE)
     if libraries != [LIBRARIES[corner]]:
         raise ReportError(f"corner {corner} loaded {libraries or 'no library'}, not {LIBRARIES[corner]} alone")
+
+
+def corner_slacks(text, corner):
+    """Worst setup and hold slack of a session with one corner's library alone."""
+    check_session(text, corner)
     # drivers with no net (spare adder outputs, tree load cells) are unannotated anyway
     single(r"Found (\d+) unannotated drivers\.", text, "parasitic annotation")
     partial = single(r"Found (\d+) partially unannotated drivers\.", text, "parasitic annotation")
@@ -54,11 +59,7 @@ def corner_slacks(text, corner):
 
 def typical_figures(text):
     """Cell area, die area, cell count, power and antenna violations of the typical session."""
-    if single(r"corner (\S+)", text, "corner") != "typical":
-        raise ReportError("report is not of the typical corner")
-    libraries = re.findall(r"^library (\S+)\s*$", text, re.MULTILINE)
-    if libraries != [LIBRARIES["typical"]]:
-        raise ReportError(f"typical session loaded {libraries or 'no library'}")
+    check_session(text, "typical")
     area = single(rf"Design area {NUMBER} um\^2 {NUMBER}% utilization\.", text, "design area")
     die = single(rf"die area {NUMBER} {NUMBER} {NUMBER} {NUMBER}", text, "die area")
     cells = single(rf"cells (\d+)", text, "cell count")
