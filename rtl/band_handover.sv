@@ -15,8 +15,8 @@ module band_handover (
   output logic [4:0]        band,
   output logic signed [8:0] shift,
   output logic              settling,
-  output logic [2:0]        gain,
-  output logic signed [8:0] recenter,
+  output logic [1:0][2:0]   gain,
+  output logic [1:0][8:0]   recenter,
   output logic [7:0]        mean_code,
   output logic              scale_learn,
   output logic [7:0]        scale_learned
@@ -35,6 +35,7 @@ module band_handover (
   typedef enum logic [1:0] {
     QUIET,
     SETTLE,
+    MEASURE,
     DIVIDE
   } learn_t;
 
@@ -55,6 +56,7 @@ module band_handover (
   logic [7:0]  applied;
   logic [7:0]  divisor;
   logic [11:0] settled_from;
+  logic [11:0] mean_held;
   logic [14:0] dividend;
   logic [14:0] quotient;
   logic [7:0]  remainder;
@@ -62,7 +64,7 @@ module band_handover (
 
   logic signed [14:0] mean_shifted;
   logic [11:0]        mean_fraction;
-  logic [8:0]         mean_rounded;
+  logic [8:0]         held_rounded;
   logic signed [13:0] correction;
   logic signed [14:0] measured;
   logic [12:0]        measured_step;
@@ -74,7 +76,8 @@ module band_handover (
   logic [6:0]         recovery_timer;
   logic               flipped;
   logic               run_end;
-  logic signed [9:0]  run_half;
+  logic [9:0]         run_target;
+  logic signed [8:0]  run_half;
 
   // step for the window side of the integral code, registered to keep the
   // multiplier off the path from bb_late to fine. The code moves one lsb a
@@ -93,9 +96,19 @@ module band_handover (
   // on the handover edge counts as whole.
   assign flipped  = late != late_before;
   assign run_end  = recovering && flipped && run_seen;
-  assign gain     = (recovering && !run_end) ? boost : 3'd1;
-  assign run_half = $signed(run_from - position) >>> 1;
-  assign recenter = run_end ? 9'(run_half + (late_before ? -RUN_END_LAG : RUN_END_LAG)) : 9'sd0;
+
+  // the run-end lag goes in ahead of the halving, so that one subtraction follows position
+  assign run_target = late_before ? run_from - 10'(2 * RUN_END_LAG) : run_from + 10'(2 * RUN_END_LAG);
+  assign run_half   = 9'($signed(run_target - position) >>> 1);
+
+  // gain and recentring for either sign, so that bb_late only selects in the loop filter
+  for (genvar sign = 0; sign < 2; sign++) begin : either_sign
+    logic ending;
+
+    assign ending         = recovering && (sign == 1) != late_before && run_seen;
+    assign gain[sign]     = (recovering && !ending) ? boost : 3'd1;
+    assign recenter[sign] = ending ? 9'(run_half) : 9'sd0;
+  end
 
   always_comb begin
     if (up)
@@ -114,8 +127,11 @@ module band_handover (
   assign mean_fraction = (mean_shifted < 0) ? 12'd0
                        : (mean_shifted > 15'sd4095) ? 12'd4095
                        : mean_shifted[11:0];
-  assign mean_rounded  = 9'(({1'b0, mean_fraction} + 13'd8) >> 4);
-  assign mean_code     = mean_rounded[8] ? 8'd255 : mean_rounded[7:0];
+
+  // The mean of the last tracking cycle is held for the wake window and for
+  // the second mean of a step measurement, to keep the sum off those paths.
+  assign held_rounded = 9'(({1'b0, mean_held} + 13'd8) >> 4);
+  assign mean_code    = held_rounded[8] ? 8'd255 : held_rounded[7:0];
 
   // the mean after a handover must hold no cycle from before it
   assign settle_end = (settle_cycles < 8'd16) ? 8'd16 : settle_cycles;
@@ -130,7 +146,7 @@ module band_handover (
                 && (turned || timer >= {1'b0, settle_end} + 9'd32);
 
   // true step seen by the loop, from the means before and after the handover
-  assign correction = $signed({2'b00, mean_fraction}) - $signed({2'b00, settled_from});
+  assign correction = $signed({2'b00, mean_held}) - $signed({2'b00, settled_from});
   assign measured   = raised ? $signed({3'b000, applied, 4'b0000}) + correction
                              : $signed({3'b000, applied, 4'b0000}) - correction;
 
@@ -165,7 +181,7 @@ module band_handover (
       run_seen       <= 1'b0;
       run_from       <= '0;
       recovery_timer <= '0;
-    end else if (!track || load) begin
+    end else if (!track) begin
       recovering <= 1'b0;
     end else if (up || down) begin
       recovering     <= boost > 3'd1;
@@ -183,7 +199,10 @@ module band_handover (
     end
   end
 
-  // scale learning
+  // Scale learning. A band load while tracking only comes with the edge that
+  // leaves tracking, so recovery and learning stop one edge later, when track
+  // falls, and only the learned scale of that edge is dropped. This keeps the
+  // sequencer's next state off these registers.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       learn         <= QUIET;
@@ -193,6 +212,7 @@ module band_handover (
       applied       <= '0;
       divisor       <= '0;
       settled_from  <= '0;
+      mean_held     <= 12'd2048;
       dividend      <= '0;
       quotient      <= '0;
       remainder     <= '0;
@@ -201,7 +221,9 @@ module band_handover (
     end else begin
       scale_learn <= 1'b0;
       late_before <= late;
-      if (!track || load) begin
+      if (track)
+        mean_held <= mean_fraction;
+      if (!track) begin
         learn <= QUIET;
       end else if (up || down) begin
         learn   <= SETTLE;
@@ -214,18 +236,22 @@ module band_handover (
         case (learn)
           SETTLE: begin
             timer <= timer + 9'd1;
-            if (measure) begin
-              if (measured > 0 && divisor != 8'd0) begin
-                learn     <= DIVIDE;
-                dividend  <= {measured_step, 2'b00} + {7'b0, divisor[7:1]};
-                quotient  <= '0;
-                remainder <= '0;
-                iteration <= '0;
-              end else begin
-                learn <= QUIET;
-              end
-            end
+            if (measure)
+              learn <= MEASURE;
           end
+
+          // the mean of the measuring edge is in mean_held by now
+          MEASURE:
+            if (measured > 0 && divisor != 8'd0) begin
+              learn     <= DIVIDE;
+              dividend  <= {measured_step, 2'b00} + {7'b0, divisor[7:1]};
+              quotient  <= '0;
+              remainder <= '0;
+              iteration <= '0;
+            end else begin
+              learn <= QUIET;
+            end
+
           DIVIDE: begin
             dividend  <= dividend << 1;
             iteration <= iteration + 4'd1;
@@ -238,7 +264,7 @@ module band_handover (
             end
             if (iteration == 4'd14) begin
               learn       <= QUIET;
-              scale_learn <= 1'b1;
+              scale_learn <= !load;
             end
           end
           default: ;

@@ -65,13 +65,13 @@ module dufsarclock_ctrl (
   // datapath
   logic [4:0]        coarse_trial_next;
   logic              coarse_last;
-  logic [7:0]        fine_trial_next;
+  logic [1:0][7:0]   fine_decided;
   logic              fine_last;
   logic [7:0]        integral;
   logic [9:0]        position;
   logic signed [8:0] shift;
-  logic [2:0]        gain;
-  logic signed [8:0] recenter;
+  logic [1:0][2:0]   gain;
+  logic [1:0][8:0]   recenter;
   logic              settling;
   logic              scale_learn;
   logic [7:0]        scale_learned;
@@ -147,10 +147,10 @@ module dufsarclock_ctrl (
     .restart_bias      (restart_bias),
     .coarse_trial_next (coarse_trial_next),
     .coarse_last       (coarse_last),
-    .fine_trial_next   (fine_trial_next),
+    .fine_decided      (fine_decided),
     .fine_last         (fine_last),
     .integral          (integral),
-    .mean_code         (mean_code),
+    .wake_code         (mean_code),
     .band              (band),
     .lock              (lock),
     .lost              (lost),
@@ -182,6 +182,8 @@ module dufsarclock_ctrl (
     .sar_code          (sar_code)
   );
 
+  // the coarse decision takes trial_next, the fine one the decided pair
+  /* verilator lint_off PINCONNECTEMPTY */
   sar #(.WIDTH(5)) coarse_sar (
     .clk        (clk_ref),
     .rst_n      (reset_n),
@@ -190,6 +192,7 @@ module dufsarclock_ctrl (
     .decide     (coarse_decide),
     .keep       (coarse_keep),
     .trial_next (coarse_trial_next),
+    .decided    (),
     .last       (coarse_last)
   );
 
@@ -200,9 +203,11 @@ module dufsarclock_ctrl (
     .bits       (fine_bits),
     .decide     (fine_decide),
     .keep       (fine_keep),
-    .trial_next (fine_trial_next),
+    .trial_next (),
+    .decided    (fine_decided),
     .last       (fine_last)
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   loop_filter loop_filter (
     .clk       (clk_ref),

@@ -8,6 +8,7 @@ module sar #(
   input  logic                       decide,
   input  logic                       keep,
   output logic [WIDTH-1:0]           trial_next,
+  output logic [1:0][WIDTH-1:0]      decided,
   output logic                       last
 );
 
@@ -20,6 +21,10 @@ module sar #(
   assign first = WIDTH'(1) << (bits - 1'b1);
   assign kept  = keep ? trial : (trial & ~mask);
   assign last  = mask[0];
+
+  // trial after a decision either way, index 1 keeping the bit
+  assign decided[1] = trial | (mask >> 1);
+  assign decided[0] = (trial & ~mask) | (mask >> 1);
 
   always_comb begin
     if (start)

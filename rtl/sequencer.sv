@@ -15,10 +15,10 @@ module sequencer (
   input  logic signed [7:0] restart_bias,
   input  logic [4:0]        coarse_trial_next,
   input  logic              coarse_last,
-  input  logic [7:0]        fine_trial_next,
+  input  logic [1:0][7:0]   fine_decided,
   input  logic              fine_last,
   input  logic [7:0]        integral,
-  input  logic [7:0]        mean_code,
+  input  logic [7:0]        wake_code,
   input  logic [4:0]        band,
   input  logic              lock,
   input  logic              lost,
@@ -104,16 +104,19 @@ module sequencer (
   entry_t     resume;
   entry_t     resume_n;
   entry_t     idle_exit;
-  logic [7:0] wake_code;
 
   logic              retarget;
   logic [8:0]        coarse_target;
   logic [8:0]        trial_target;
   logic              trial_off;
   logic              trial_keep;
-  logic [7:0]        sar_end_code;
+  logic [7:0]        fine_first;
+  logic [7:0]        first_code;
   logic [7:0]        window_top;
-  logic [7:0]        debiased;
+  logic [7:0]        trial_code [2];
+  logic [7:0]        debiased [2];
+  logic              window_edge [2];
+  logic              range_end [2];
   logic [7:0]        center;
   logic [2:0]        wake_bits;
   logic [8:0]        wake_span;
@@ -142,13 +145,22 @@ module sequencer (
   assign coarse_target = count_target - {5'b0, n_div[5:2]};
 
   // fine trial decision, the count overrules an aliased sign
-  assign trial_off  = count > trial_target + 9'd1 || count + 9'd1 < trial_target;
+  assign trial_off  = count > trial_target + 9'd1 || (trial_target != 9'd0 && count < trial_target - 9'd1);
   assign trial_keep = trial_off ? count < trial_target : late;
 
-  // fine sar end, restart bias removed
-  assign sar_end_code = window_low + fine_trial_next;
-  assign window_top   = 8'((9'd1 << fine_bits) - 9'd1);
-  assign debiased     = clamp($signed({2'b00, sar_end_code}) - $signed({{2{restart_bias[7]}}, restart_bias}));
+  // Fine trial codes and sar ends for either decision, so that the count and
+  // bb_late only select. Index 1 keeps the bit.
+  assign fine_first = 8'(9'd1 << (fine_bits - 4'd1));
+  assign first_code = window_low + fine_first;
+  assign window_top = 8'((9'd1 << fine_bits) - 9'd1);
+
+  for (genvar keep = 0; keep < 2; keep++) begin : either_decision
+    assign trial_code[keep]  = window_low + fine_decided[keep];
+    assign debiased[keep]    = clamp($signed({2'b00, trial_code[keep]}) - $signed({{2{restart_bias[7]}}, restart_bias}));
+    assign window_edge[keep] = windowed && (fine_decided[keep] == 8'd0 || fine_decided[keep] == window_top);
+    assign range_end[keep]   = !windowed && (trial_code[keep] == 8'd0 || trial_code[keep] == 8'd255)
+                            && (band == 5'd0 || band == 5'd31);
+  end
 
   // wake window centred where the sar is expected to land
   assign center    = clamp($signed({2'b00, wake_code}) + $signed({{2{restart_bias[7]}}, restart_bias}));
@@ -274,7 +286,7 @@ module sequencer (
               end
               first_bit_n   = 1'b0;
               code_load     = 1'b1;
-              code_value    = window_low + fine_trial_next;
+              code_value    = first_bit ? first_code : trial_code[trial_keep];
               dco_run_n     = 1'b1;
               count_clear_n = 1'b1;
             end
@@ -293,17 +305,16 @@ module sequencer (
               fine_decide  = 1'b1;
               fine_keep    = trial_keep;
               last_count_n = count;
-              if (windowed && (fine_trial_next == 8'd0 || fine_trial_next == window_top)) begin
+              if (window_edge[trial_keep]) begin
                 entry = TO_INIT;
-              end else if (!windowed && (sar_end_code == 8'd0 || sar_end_code == 8'd255)
-                           && (band == 5'd0 || band == 5'd31)) begin
+              end else if (range_end[trial_keep]) begin
                 entry = TO_ERROR;
               end else begin
                 entry         = TO_TRACK;
                 code_load     = 1'b1;
-                code_value    = debiased;
+                code_value    = debiased[trial_keep];
                 sar_pending_n = 1'b1;
-                sar_code_n    = sar_end_code;
+                sar_code_n    = trial_code[trial_keep];
               end
             end
             default: ;
@@ -485,7 +496,6 @@ module sequencer (
       sar_code       <= '0;
       run_before     <= 1'b0;
       resume         <= TO_INIT;
-      wake_code      <= 8'd128;
       n_div          <= 6'd8;
     end else begin
       state          <= state_n;
@@ -505,10 +515,6 @@ module sequencer (
       sar_code       <= sar_code_n;
       run_before     <= dco_run;
       resume         <= resume_n;
-
-      // wake centre, the mean code of the last sixteen cycles, held once tracking ends
-      if (tracking)
-        wake_code <= mean_code;
 
       // the divider sees run one edge after dco_run, so n_div moves only after two low cycles
       if (!dco_run && !run_before)
