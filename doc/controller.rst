@@ -151,6 +151,11 @@ The fine SAR ends in the error state when its result is 0 or 255 in band 0 or
 band 31. A windowed SAR that ends on either edge of its window starts a full
 acquisition and clears codes-valid.
 
+``count`` settles about 10 ns after the rising edge and ``bb_late`` about 1 ns
+after the falling one. The sequencer therefore forms the trial code, the SAR
+end code with the restart bias removed and the window and range checks for
+both decisions of a fine bit, and the decision selects among them.
+
 The wake window is ``2**window_bits`` codes wide (64 by default), centred on
 the wake code plus the restart bias, and moved inward where it would pass 0 or
 255. The wake code is the mean integral code of the last sixteen tracking
@@ -174,6 +179,12 @@ tracking use fewer terms. The ``taps`` field selects the terms (bit j adds s(n-j
 value 0x13 gives the filter above. The latency from ``bb_late`` to ``fine`` is
 the one register stage. The counter keeps counting eight-period windows, ten
 cycles apart, for the lock rule and loss of lock.
+
+``bb_late`` arrives about 1 ns after the falling reference edge, so the loop
+filter forms the next integral code, fine code and position for both signs
+from registered values, and the sign only selects one of each. The handover
+gives its gain and recentring for both signs in the same way. The position is
+a register of its own and is never computed from the integral code.
 
 The terms one and four cycles back slow the limit cycle to 17 to 20
 reference cycles, which lowers the tracking bandwidth to about 4 MHz. In lock the
@@ -225,14 +236,22 @@ period of 16 to 20 cycles would otherwise put either mean up to an LSB off.
 Without such a turn the second mean is taken 32 edges later, or at the end
 of the recovery if that comes later. The difference of
 the two means is the correction that the loop added to the applied step. The new scale is the true step (applied step
-plus correction) divided by the table entry, and a serial divider takes 15 more
-cycles to produce it. A second handover in the meantime restarts the
+plus correction) divided by the table entry. The mean of every tracking edge
+is registered, and the division starts one edge after the second mean from
+that register. The serial divider then takes 15 cycles, so the new scale is
+written 16 edges after the second mean. A second handover in the meantime restarts the
 measurement. Loss of lock is not checked during ``settle_cycles`` after a
 handover, so lock is held through it.
 
 Both means come from the lock detector's position history, so a handover
 inside the sixteen cycles does not disturb them. Cycles not yet seen since
 tracking began count as the current position.
+
+The wake code is read from the same register, rounded.
+
+Recovery and scale learning stop at the edge after the one that leaves
+tracking. A scale that would be learned on the edge that leaves tracking is
+dropped.
 
 Tracking ends in the error state when the integral code sits at 255 in band 0
 with the sign still late, or at 0 in band 31 with the sign still early.
@@ -253,6 +272,16 @@ each entry to pull-in:
 
 The rule is evaluated on the histories up to the previous edge and the flag is
 registered, so it rises 17 edges after tracking starts at the earliest.
+
+The detector does not scan the sixteen positions in one cycle. Beside the
+history it registers the highest and lowest distance and the sum of distances
+over the positions that the history will hold after the edge, relative to the
+position of that edge. In the next cycle the last step of the position moves
+these figures to the new position (the sum by the step times the number of
+positions counted), and the current position, at distance zero, completes
+the window. The result equals a scan of the history as long as the position
+moves less than 128 LSBs in sixteen cycles. The histories clear on the first
+edge after tracking, and the lock flag on the last edge of it.
 
 Lock is lost when the sign stays the same for ``run_limit`` cycles, or when two
 successive counts are off 8N by more than ``count_tolerance``. Either starts a
