@@ -1,0 +1,575 @@
+dufsarclock datasheet
+=====================
+
+dufsarclock is an integer-N all-digital PLL on SKY130 that gives one tile of
+an accelerator its own 400 to 800 MHz clock. It multiplies a 50 MHz reference
+by N from 8 to 16 and runs from 1.8 V plus or minus 5 % over -40 to 125 C.
+Because the tiles change frequency often, the loop acquires by a two-step
+successive approximation: a 5-bit search of the DCO band on a cycle counter,
+then an 8-bit search of the fine code on the sign of a bang-bang detector,
+each fine trial read four reference periods after the DCO and the divider are
+restarted together on a reference edge. A proportional-integral digital
+filter then tracks, and a band handover keeps the fine code in the middle half
+of its range. Standby stops the DCO and keeps both codes, and a wake reruns
+only a windowed fine search.
+
+The analog blocks are hand-written SPICE subcircuits on the PDK's devices, and
+the DCO is drawn in Magic and extracted. The controller is synthesisable
+SystemVerilog clocked by the reference.
+
+=========== ============================ =========================================================
+Block       Source                       Contents
+=========== ============================ =========================================================
+DCO         ``spice/dco.spice``,         three-stage current-starved ring whose third stage is a
+            ``layout/dco.tcl``           NAND with run, a 5-bit bank of switched MIM units on each
+                                         node, a fixed starving current plus an 8-bit binary
+                                         current DAC mirrored from ibias
+bias        ``spice/bias.spice``         beta-multiplier reference of 20 uA with a start-up latch
+divider     ``spice/divider.spice``      TSPC divide-by-N, held in its load state while stopped
+counter     ``spice/counter.spice``      9-bit cycle counter behind a clock gate, saturating at 511
+detector    ``spice/detector.spice``     reference buffer, restart flop, replica of the restart
+                                         path, sampling flop and retiming flop
+buffer      ``spice/buffer.spice``       four-stage inverter chain for a 150 fF clock root
+controller  ``rtl/``                     sequencer, SAR, loop filter, band handover, lock
+                                         detector and register block
+=========== ============================ =========================================================
+
+Ports
+-----
+
+The analog macro is the subcircuit ``dufsarclock`` (``spice/dufsarclock.spice``).
+Its digital pins pass through kit inverters that stand for the controller's own
+output and input cells, so each pin carries the complement of the controller
+port of the same name.
+
+=========== ===== ===== ===========================================================
+Pin         Dir   Width Meaning
+=========== ===== ===== ===========================================================
+vdd         power       analog supply, 1.8 V
+vddl        power       supply of the interface inverters
+vss         power       ground
+ref         in    1     50 MHz reference
+band_n      in    5     complement of ``band``
+fine_n      in    8     complement of ``fine``
+n_n         in    6     complement of ``n_div``
+run_n       in    1     complement of ``dco_run``
+gate_n      in    1     complement of ``count_gate``
+clear_n     in    1     complement of ``count_clear``
+count_n     out   9     complement of the counter output, to ``count``
+late_n      out   1     complement of the retimed detector sign, to ``bb_late``
+clk_out     out   1     tile clock, rated for a 150 fF clock root
+=========== ===== ===== ===========================================================
+
+The controller is the module ``dufsarclock_ctrl`` (``rtl/dufsarclock_ctrl.sv``).
+``enable``, ``standby``, ``n_ratio`` and the register bus are taken as
+synchronous to ``clk_ref`` and have no synchronisers.
+
+=============== ===== ===== =====================================================
+Port            Dir   Width Meaning
+=============== ===== ===== =====================================================
+clk_ref         in    1     reference clock, rising edge active
+rst_n           in    1     reset, low active, asserted asynchronously
+enable          in    1     high runs the loop, low returns to idle
+standby         in    1     high stops the DCO and keeps the codes
+n_ratio         in    6     division ratio N, 8 to 16
+count           in    9     cycle counter output
+bb_late         in    1     retimed detector sign, 1 when feedback is late
+reg_addr        in    4     register address
+reg_wdata       in    16    register write data
+reg_write       in    1     write strobe, taken at a rising edge
+band            out   5     DCO band, 0 is the fastest
+fine            out   8     DCO fine code, 255 is the fastest
+n_div           out   6     divider ratio
+dco_run         out   1     run request to the detector's restart flop
+count_gate      out   1     counter gate
+count_clear     out   1     counter clear
+lock            out   1     lock flag
+error           out   1     N cannot be reached, the loop is stopped
+reg_rdata       out   16    read data of the addressed register, combinational
+=============== ===== ===== =====================================================
+
+Registers
+---------
+
+Writes take effect at the rising edge where ``reg_write`` is high, and reads
+are combinational. A bus write to the calibration register wins over a value
+learned at the same edge. Unlisted addresses read 0. The reset release passes
+a two-flop synchroniser, so the first write must come at least three rising
+edges after ``rst_n`` rises.
+
+======= =========== ===== =============== ===== ====================================================
+Address Register    Bits  Field           Reset Meaning
+======= =========== ===== =============== ===== ====================================================
+0x0     control     5:0   ratio_value     0     ratio used when ratio_override is set
+0x0     control     6     ratio_override  0     use ratio_value instead of ``n_ratio``
+0x0     control     7     preset_mode     0     preset tracking, for benches that start near lock
+0x0     control     8     open_loop       0     codes follow the override register
+0x1     gain        4:0   taps            0x13  proportional terms, bit j adds s(n-j)
+0x1     gain        7:5   window_bits     6     wake window of ``2**window_bits`` codes
+0x1     gain        15:8  lock_timeout    128   pull-in cycles allowed before a new acquisition
+0x2     lock_rule   1:0   count_tolerance 1     allowed count error against 8N
+0x2     lock_rule   4:2   changes_min     1     sign changes needed in sixteen signs
+0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
+0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
+0x3     handover    7:0   settle_cycles   48    least cycles from a handover to the scale update
+0x3     handover    10:8  boost           5     integral gain while a handover recovers
+0x4     override    7:0   override_fine   128   preset and open-loop fine code
+0x4     override    12:8  override_band   16    preset and open-loop band
+0x5     calibration 7:0   restart_bias    -1    restart bias in fine LSBs, signed, learned at lock
+0x5     calibration 15:8  step_scale      64    handover step scale, 64 is 1.0, learned
+0x6     status      3:0   state           0     state code (read only)
+0x6     status      4     lock            0     lock flag
+0x6     status      5     error           0     error flag
+0x6     status      6     codes_valid     0     stored codes may be used by a wake
+0x6     status      15:8  integral        128   integral code
+0x7     codes       7:0   fine            128   fine output (read only)
+0x7     codes       12:8  band            16    band output
+0x8     count       8:0   last_count      0     last count read (read only)
+======= =========== ===== =============== ===== ====================================================
+
+As whole words the registers reset to 0x0000, 0x80D3, 0x8185, 0x0530, 0x1080 and
+0x40FF at addresses 0x0 to 0x5. The state codes are 0 idle, 1 stop, 2 init,
+3 coarse, 4 fine, 5 preset, 6 pull-in, 7 locked, 8 standby, 9 error and
+10 open loop.
+
+Operation
+---------
+
+Times are given in reference cycles of 20 ns, counted from the rising edge of
+``clk_ref`` that samples the input.
+
+Enable and acquisition
+~~~~~~~~~~~~~~~~~~~~~~
+
+A rising ``enable`` starts init, which runs the DCO at band 16 and fine 128
+for two cycles. The coarse search then tries each band bit for ten cycles: the
+counter is cleared, counts DCO cycles for exactly eight reference periods, and
+the bit is kept when the count is above 8N - floor(N/4). The margin below 8N
+leaves the fine search ending between codes 88 and 147.
+
+The fine search tries each fine bit for six cycles. ``dco_run`` falls for one
+cycle, the trial code is applied, and the detector's restart flop releases the
+DCO and the divider together on a reference edge. The retimed sign at the
+fourth feedback edge decides the bit (late is slow), unless the count over the
+same four periods differs from 4N by more than one, in which case the count
+decides. The restart-bias register is subtracted from the result, which is
+loaded as the integral code, and pull-in starts with the DCO still running.
+
+The coarse search ends at cycle 52 and the fine search at cycle 101, and the
+lock flag can rise at cycle 118 at the earliest. The acquisition has a fixed
+length, so cold lock takes the same number of cycles at every N.
+
+Tracking and lock
+~~~~~~~~~~~~~~~~~
+
+At every cycle the integral code moves one LSB toward the sign, and the fine
+output is the integral code plus s(n) + s(n-1) + s(n-4), where s is +1 for a
+late sign and -1 for an early one. The loop settles into a limit cycle of 17
+to 20 reference cycles in which the fine code swings 16 to 17 LSBs.
+
+Lock is flagged when the last count is within 8N plus or minus 1, the sign has
+changed in the last sixteen cycles, and the integral code less every handover
+step has spanned at most 12 LSBs over the last sixteen cycles. Lock is lost
+after 32 cycles of the same sign or two successive counts off 8N, and either
+starts a new acquisition. At lock the restart bias is relearned from the SAR
+result, clamped to plus or minus 8 LSBs.
+
+Retarget
+~~~~~~~~
+
+A change of ``n_ratio`` in any running state passes through the stop state for
+two cycles, where ``n_div`` takes the new ratio with the DCO stopped, and then
+starts a full acquisition. Lock and codes-valid stay low while a retarget is
+pending, even when ``enable`` or ``standby`` toggles for one cycle as the
+ratio changes.
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+``standby`` high stops the DCO and keeps band and fine. A wake with
+codes-valid set reruns the fine search over a window of 64 codes centred on
+the mean integral code of the last sixteen tracking cycles plus the restart
+bias, which covers 20 C of drift. A window search that ends on an edge of its
+window, a wake with codes-valid clear, and a pull-in that has not locked
+within ``lock_timeout`` cycles each start a full acquisition.
+
+Band handover
+~~~~~~~~~~~~~
+
+In lock, when the integral code rises above 191, the band moves to the next
+faster band and the integral code drops by the band step, and when it falls
+below 64 the band moves to the next slower band and the integral code rises by
+the step. The step is the entry of a 32-entry table (``rtl/band_steps.svh``, generated by
+``benches/band_steps.py`` from the extracted DCO at tt) times the learned
+scale. Band and fine change at the same edge, and lock is held. After the
+handover the integral moves ``boost`` LSBs a cycle until the first whole sign
+run ends and is then set to that run's midpoint, and the scale is relearned
+from the integral's mean before and after. Nothing moves past band 0 or
+band 31.
+
+Error
+~~~~~
+
+The loop stops with ``error`` high when the fine search ends on code 0 or 255
+in band 0 or band 31, or when tracking pins the fine code at its end in an end
+band. ``enable`` low clears the error.
+
+Results
+-------
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and
+capacitors) and ff (1.89 V, -40 C, low resistors and capacitors), each also
+simulated at -40 and 125 C where the row asks for both temperature ends.
+Every figure names its source: the model (the loop model, on parameters
+measured at the corner), the schematic (transistor blocks with junction areas
+and estimated wire loads), or the extracted layout (the drawn DCO's extracted
+netlist, with the other blocks on their schematics). The DCO has been
+extracted since commit 33349fa, so a schematic figure belongs to the DCO
+before layout.
+
+The runs named are:
+
+=========== ==========================================================================
+Run         Description
+=========== ==========================================================================
+CI b887878  ``signoff run`` on a clean clone of commit b887878, schematic DCO
+CI 062c701  ``signoff run`` on a clean clone of commit 062c701, extracted DCO
+model tt    ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit
+            bd23f30 with one thread, extracted DCO, made for this datasheet
+flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of commit
+            059cc08
+=========== ==========================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 12 20
+
+   * - Figure
+     - Limit
+     - Result
+     - Source
+     - Run
+   * - Output range, band overlap, fine span
+     - see below
+     - met at every corner and both temperature ends (table Output range)
+     - extracted
+     - CI 062c701
+   * - Fine DAC's least step, codes 64 to 191, 20 mismatch samples at tt
+     - at least 0.25 LSB
+     - 0.76 to 0.94 LSB (0.78 to 0.96 LSB on the extracted DCO, development
+       run of the dac bench)
+     - schematic
+     - CI b887878
+   * - Cold lock, every N from 8 to 16
+     - at most 128 cycles
+     - 118 cycles (2.36 us) at every N and at -40, 27 and 125 C (tt), and 118
+       at tt, ss and ff on the schematic DCO
+     - model
+     - model tt, CI b887878
+   * - Retarget to every N
+     -
+     - 120 cycles (2.40 us) at every N, from N - 1 and from N + 1
+     - model
+     - script on the parameters of model tt (Times per N)
+   * - Relock from standby after 20 C of drift
+     - at most 64 cycles (stretch 48)
+     - 54 cycles (1.08 us) at every N (tt), and 54 at tt, ss and ff on the
+       schematic DCO, so the stretch row is missed
+     - model
+     - model tt, CI b887878
+   * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
+     - at most 3 ns
+     - 1.595 ns (tt, N 8). Not judged at ss on the extracted DCO (see Unmet
+       rows). On the schematic DCO 1.30 (tt), 1.79 (ss) and 1.55 ns (ff)
+     - model
+     - model tt, CI 062c701, CI b887878
+   * - Ramp, cycle slips and lock drops
+     - none
+     - none at tt, and none at tt, ss and ff on the schematic DCO
+     - model
+     - model tt, CI b887878
+   * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from .noise and
+       the impulse sensitivity function
+     - at most 15 ps rms (stretch 12)
+     - unmet: 20.1 (tt), 17.8 (ss), 21.1 ps (ff)
+     - model
+     - CI 062c701, where the ss figure was printed by a bench run that failed
+       on the ramp, and model tt (20.11 ps)
+   * - Tracking bandwidth, N 16
+     - at most 5 MHz
+     - 4.25 MHz with 22.1 dB of linearised peaking (tt), and 4.14 to
+       4.19 MHz with about 21 dB on the schematic DCO
+     - model
+     - model tt, CI b887878
+   * - Noiseless period jitter in lock, peak to peak, 800 MHz
+     - at most 50 ps
+     - 31.2 (tt), 20.4 (ss), 23.0 ps (ff)
+     - extracted
+     - CI 062c701, loop bench run C
+   * - Lock of the closed loop on transistors
+     - locked at tt and every corner
+     - locked at tt, ss and ff
+     - extracted
+     - CI 062c701, loop bench: settling run on a behavioural DCO, divider and
+       counter fitted at the corner, and run C on transistors
+   * - Power at 800 MHz, tt, analog supply with the output buffer
+     - at most 9 mW
+     - 5.17 mW (3.90 mW on the schematic DCO)
+     - extracted
+     - CI 062c701, loop bench run C
+   * - Detector static offset, worst of 20 mismatch samples
+     - at most 30 ps
+     - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
+     - schematic
+     - CI b887878
+   * - Counter and divider headroom
+     - at least 0 %
+     - 138.5 % and 153 % at tt, and 63 % and 86 % at ss on the schematic DCO
+     - model
+     - model tt, CI b887878
+   * - Model against transistors, settling from eight fine LSBs off
+     - within 20 %
+     - unmet: 7.8 % (tt), 39.9 % (ss), 44.6 % (ff)
+     - model and extracted
+     - CI 062c701, loop bench run B
+   * - Model against transistors, settling after a 500 ps phase step
+     - within 20 %
+     - unmet: 223.7 % (tt), 0.1 % (ss), 1.9 % (ff)
+     - model and extracted
+     - CI 062c701, loop bench run A
+   * - Logic bench
+     - no failure, no unknown output after reset
+     - 0 failures, 14 passed, 0 unknown bits
+     - RTL
+     - CI 062c701
+   * - Controller setup slack, 5 % derate
+     - at least 0 ns
+     - unmet: -35.35 ns at the slow corner, +2.52 ns at the fast one
+     - RTL, routed
+     - flow
+   * - Controller hold slack, route and antenna violations
+     - at least 0 ns, none
+     - +0.30 ns (slow), +0.15 ns (fast), 0 and 0
+     - RTL, routed
+     - flow
+
+Output range
+~~~~~~~~~~~~
+
+This table holds every figure of the DCO's range, so it is the one place to
+refresh after a change of the DCO. The figures are from the dco bench on the
+extracted DCO with the bias block's schematic (development run of the layout,
+whose worst values CI 062c701 gave again). The limits are at most 400 MHz at
+band 31 and fine 0, at least 800 MHz at band 0 and fine 255, an overlap of at
+least 0 MHz between adjacent bands, and a fine span of at least 3 band steps.
+
+======= =========== ================ ================= ============= =========
+Corner  Temperature Band 31, fine 0  Band 0, fine 255  Least overlap Fine span
+======= =========== ================ ================= ============= =========
+tt      -40 C       234.7 MHz        1074 MHz          105.9 MHz     5.50
+tt      125 C       275.2 MHz        1206 MHz          105.6 MHz     4.79
+ss      -40 C       168.9 MHz        845.5 MHz         74.4 MHz      4.94
+ss      125 C       207.4 MHz        979 MHz           73.6 MHz      4.08
+ff      -40 C       325.0 MHz        1361 MHz          150.0 MHz     6.10
+ff      125 C       362.5 MHz        1465 MHz          148.2 MHz     5.54
+======= =========== ================ ================= ============= =========
+
+At ss and -40 C band 0 reaches 800 MHz only above the middle half of the fine
+range, so at N 16 the loop locks in band 0 with no faster band to hand over
+to. The ramp row at ss fails for this reason (see Unmet rows).
+
+Times per N
+~~~~~~~~~~~
+
+Lock times in reference cycles of 20 ns, from the edge that samples
+``enable``, the new ``n_ratio`` or the fall of ``standby`` to the edge that
+raises the lock flag (model, extracted DCO at tt).
+
+=== ======= ========= ============= ============ ========== ===============
+N   Output  Cold lock Retarget      Retarget     Wake after Ramp peak (ns),
+                      from N - 1    from N + 1   20 C drift up and down
+=== ======= ========= ============= ============ ========== ===============
+8   400 MHz 118       120 (from 16) 120          54         1.595 and 1.405
+9   450 MHz 118       120           120          54         1.432 and 1.204
+10  500 MHz 118       120           120          54         1.319 and 0.926
+11  550 MHz 118       120           120          54         1.324 and 1.274
+12  600 MHz 118       120           120          54         1.390 and 1.370
+13  650 MHz 118       120           120          54         1.446 and 1.021
+14  700 MHz 118       120           120          54         0.998 and 1.264
+15  750 MHz 118       120           120          54         1.357 and 0.922
+16  800 MHz 118       120           120 (from 8) 54         1.289 and 1.448
+=== ======= ========= ============= ============ ========== ===============
+
+Cold lock is the model bench's run at -40 C, 27 C and 125 C, which gave the
+same count at each. Wake is the relock row: cold lock and 200 locked cycles at
+27 C, then 40 cycles of standby with the temperature moved to 47 C or 7 C
+after the first 20, then the wake.
+Retarget is a short script on the model's ``Loop`` (cold lock at the first
+ratio, 200 locked cycles, then the new ratio) run for this datasheet on the
+parameters that model tt measured (0.4 s of CPU). The new ratio passes
+through two cycles of stop, so a retarget takes two cycles more than a cold
+lock. The ramp columns are the model bench's ramps at 10 C/ms, -40 to 125 C
+and back, each with two to five handovers.
+
+Phase noise by source
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so phase noise and random jitter are
+estimates. Each source's noise comes from .noise at points of the DCO's cycle,
+weighted by the impulse sensitivity function from small charge kicks in one
+transient, and the loop shapes the sum through its linearised error transfer.
+The columns give each source alone through the loop from 100 kHz to 25 MHz at
+800 MHz, N 16, and the free-running DCO's level at 1 MHz. The sources add in
+power.
+
+================== ======================== ========================
+Source             Extracted DCO (model tt) Schematic DCO
+================== ======================== ========================
+bias block         2.78 ps, -105.2 dBc/Hz   4.61 ps, -101.0 dBc/Hz
+ring, flicker      4.24 ps, -101.5 dBc/Hz   6.51 ps, -98.0 dBc/Hz
+ring, thermal      6.05 ps, -102.3 dBc/Hz   10.17 ps, -98.1 dBc/Hz
+starving, flicker  11.59 ps, -92.8 dBc/Hz   16.05 ps, -90.2 dBc/Hz
+starving, thermal  11.55 ps, -96.6 dBc/Hz   19.77 ps, -92.3 dBc/Hz
+all sources        18.17 ps, -90.5 dBc/Hz   28.55 ps, -87.2 dBc/Hz
+================== ======================== ========================
+
+The ring sources are the ring's own devices, and the starving sources are the
+fixed part, the DAC and the mirrors that set the ring's current. Both columns
+are model figures at 27 C, computed for this datasheet by a short script that
+settles the loop with ``model.studies.limit_cycle`` and calls
+``model.rows.random_jitter`` with one source at a time (0.1 s of CPU). The
+extracted column takes the parameters that model tt measured, and the
+schematic column ``tests/cases/model_tt.json``, which the phase-noise figure
+shows. The totals differ a little from the model bench's row, which takes the
+worst of three temperatures over a longer run (18.28 ps at 27 C and 20.11 ps
+at 125 C in model tt).
+
+Power by block
+~~~~~~~~~~~~~~
+
+No bench measures the blocks apart inside the loop. The total comes from run C
+of the loop bench, and each block's own figure from its block testbench at
+800 MHz and tt, on the schematic.
+
+=================== ========== ============================================================
+Block               Power      Source and run
+=================== ========== ============================================================
+whole analog macro  5.17 mW    extracted, CI 062c701, loop bench run C (3.90 mW in CI
+                               b887878 on the schematic DCO)
+DCO                 not        the schematic DCO before layout drew 1.48 mA (2.66 mW) at band
+                    measured   4, fine 110 on a development deck. The drawn cell runs its
+                               unit currents 1.52 times higher, and the difference of run C
+                               and the rows below is about 3.9 mW, which is not a measurement
+output buffer       0.71 mW    schematic, buffer block testbench, 150 fF load included
+divider             0.28 mW    schematic, divider block testbench, N 16
+bias                0.11 mW    schematic, bias block testbench, 20 uA delivered included
+counter             0.09 mW    schematic, counter block testbench, counting (below 1 uW with
+                               the gate low)
+detector            0.07 mW    schematic, detector block testbench, 50 MHz reference with a
+                               restart
+controller          3.12 mW    flow, typical library at 50 MHz, an estimate at an activity of
+                               0.1 on every data pin and not from a simulation, on the logic
+                               supply and apart from the macro
+=================== ========== ============================================================
+
+Area
+~~~~
+
+=========== ================================== ================================================
+Block       Area                               Source and run
+=========== ================================== ================================================
+DCO         203.5 x 283.9 um (57,771 um2)      drawn cell (``layout/dco.tcl``), no DRC error
+                                               in the PDK's KLayout deck or Magic's full rules
+                                               and an LVS match (CI 062c701)
+controller  65,592 um2 of cells (7,559 cells)  flow, routed on sky130hd in a die of 127,135 um2,
+                                               before setup is closed at the slow corner
+=========== ================================== ================================================
+
+The bias, divider, counter, detector and buffer are not drawn and have no
+area yet.
+
+Other figures
+~~~~~~~~~~~~~
+
+These are not rows of the specification.
+
+* The bias current moves by at most 1.6 % from -40 to 125 C where the
+  passives follow the process, and by 5.1 % at the crossed corners
+  (schematic, bias block testbench).
+* The DCO's change per degree at fine 128, averaged from -40 to 125 C, is
+  0.111 to 0.129 % at tt, 0.147 to 0.174 % at ss and 0.075 to 0.082 % at ff
+  over the 32 bands (schematic, block measurements of CI b887878), against a
+  design budget of 0.15 %.
+* The counter counts correctly to 2.28 GHz at tt and 1.61 GHz at ss, and the
+  divider to 2.42 and 1.83 GHz (schematic, block testbenches).
+* The output buffer's duty-cycle distortion is -0.7 to 7.6 ps over the corners
+  (schematic, buffer block testbench).
+
+Unmet rows
+~~~~~~~~~~
+
+These rows of the specification are not met, each with its best figure.
+
+* Random jitter: 20.1 ps (tt), 17.8 ps (ss) and 21.1 ps (ff) against 15 ps
+  (model, extracted DCO, CI 062c701), after three recorded attempts on the
+  DCO's starving bias. The thermal noise of the fixed part and the mirrors
+  remains, raised by the loop's peaking.
+* Ramp at ss on the extracted DCO: the model bench refuses the ramp at ss,
+  because no band at 800 MHz and -40 C can be made to hand over, so the bench
+  fails and none of its rows is judged at ss (CI 062c701, and again in the CI
+  run of bd23f30). On the schematic DCO the ramp peaked at 1.79 ns at ss with no slip
+  (CI b887878).
+* Agreement of model and transistors after a 500 ps phase step: 223.7 % apart
+  at tt (CI 062c701). The step moves the phase error averaged over one
+  limit-cycle period by only 170 to 270 ps against the 200 ps window, so the
+  measure is ill-conditioned.
+* Agreement from eight fine LSBs off: 39.9 % at ss and 44.6 % at ff (CI
+  062c701).
+* Controller setup slack at the slow corner (1.60 V, 100 C, 5 % derate):
+  -35.35 ns (flow). Single-cycle paths from the integral code into the lock
+  detector's sixteen-cycle sums and the handover's serial divider, and from
+  ``bb_late`` into the loop filter, must be registered.
+* Stretch relock of 48 cycles: 54 cycles (model, at every corner in CI
+  b887878). The stretch random jitter of 12 ps is missed as above.
+
+Not yet measured
+~~~~~~~~~~~~~~~~
+
+* The retiming flops that take band and fine beside the DCO are not built, so
+  the period jitter across the 127 to 128 crossing with skew between the fine
+  bits is not measured.
+* Model rows at ss on the extracted DCO (cold lock, relock, bandwidth,
+  headrooms), because the bench stops on the ramp there.
+* Power of each block inside the loop, and the area of every block but the DCO
+  and the controller.
+* Timing of the controller after the setup paths are registered.
+
+Figures
+-------
+
+.. figure:: figures/dco_tuning.png
+
+   DCO tuning curves at tt, 1.8 V and 27 C, every band over the fine range.
+   Schematic DCO of commit dabdd64 with the bias block, before layout.
+   Generated by ``python3 benches/dco.py --plot``.
+
+.. figure:: figures/lock_transient.png
+
+   Phase error, fine code and lock flag of the whole loop on transistors at
+   tt, N 16, started eight fine LSBs off lock and then given a 500 ps
+   reference step. Schematic blocks of the development run described in the
+   loop runs note, before the DCO was drawn. Generated by ``python3
+   benches/loop.py --corner tt --plot`` (``make loop-tt``).
+
+.. figure:: figures/phase_noise.png
+
+   Phase noise of the free-running DCO by source at 800 MHz, and the total
+   inside the loop at 27 C, an estimate from .noise and the impulse
+   sensitivity function. Model on the schematic parameters at tt
+   (``tests/cases/model_tt.json``), before the DCO was drawn. Generated by
+   ``python3 benches/model.py --parameters tests/cases/model_tt.json --plot``.
+
+.. figure:: figures/dco_layout.png
+
+   Layout of the DCO cell, 203.5 by 283.9 um. Generated by
+   ``python3 layout/plot.py`` from the GDS that ``layout/dco.tcl`` writes.
