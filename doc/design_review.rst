@@ -203,7 +203,14 @@ the item stands in signoff/pending.
        the planned cell.
      - The dco bench at tt, ss and ff at both temperature ends, and a run
        of the two middle-half codes: 890 MHz at ss and -40 C against 840,
-       368 MHz at ff and 125 C against 380.
+       368 MHz at ff and 125 C against 380 (schematic). The drawn DCO does
+       not keep these margins: with the bias resistor at l=143 the
+       extracted ring gives about 830 MHz at band 0 and fine 191 at ss and
+       -40 C and about 434 MHz at band 31 and fine 64 at ff and 125 C, and
+       3% of margin at both ends (825.1 MHz at fine 185, 388.5 MHz at
+       fine 0), which is what the ramp's first handover needs (study in
+       doc/notes/dco-ramp-top-band.md). Wider margins need a wider ratio
+       of the two corner points, so the cell must be drawn again.
    * - D4
      - The restart replica matched the DCO's release only at band 16 and
        tt, so the first fine search carried a bias of 2 to 3 LSBs at ss,
@@ -317,7 +324,9 @@ the item stands in signoff/pending.
        (handover register bits 10:8). The ramp starts in preset tracking,
        so no coarse count is there to scale the first handover from.
      - The model bench's ramp rows at tt, ss and ff (1.30, 1.77 and
-       1.55 ns, no slip or lock drop, schematic DCO, gain 4), and the
+       1.55 ns, no slip or lock drop, schematic DCO, gain 4; 1.43 ns at ss
+       on the extracted DCO with the bias resistor at l=143, where the CI
+       run of 062c701 found no band to start the ramp in), and the
        logic bench's case first_handover (band steps 1.45 and 0.8 times
        the table's), which needs the gain of 5 on the extracted DCO's
        uneven table (2.98 ns against 3).
