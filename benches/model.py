@@ -188,7 +188,7 @@ def plot(parameters, state, path):
     axes.semilogx(frequency, 10 * np.log10(total / 2), "k", label="free-running DCO, all sources")
     if state is not None:
         shaping = linear.error_transfer(linear.detector_gain(state.sigma_s), state.lsb * plant.REFERENCE_PERIOD,
-                                        state.taps, 1)
+                                        state.taps, linear.LATENCY)
         axes.semilogx(frequency, 10 * np.log10(np.abs(shaping(frequency)) ** 2 * total / 2), "k--",
                       label=f"in the loop at {state.temp_c:g} C (linearised)")
     axes.axvspan(rows.JITTER_LOW_HZ, rows.JITTER_HIGH_HZ, color="0.92", zorder=0)

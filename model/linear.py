@@ -2,7 +2,11 @@ import math
 
 import numpy as np
 
-from .plant import REFERENCE_PERIOD
+from .plant import CODE_DELAY, REFERENCE_PERIOD
+
+# a sign taken at edge k moves the code at edge k + 1, which the retiming flops pass to the dco
+# CODE_DELAY later, so the loop's latency is one period and a fraction
+LATENCY = 1.0 + CODE_DELAY / REFERENCE_PERIOD
 
 
 def detector_gain(sigma_s):
@@ -12,10 +16,17 @@ def detector_gain(sigma_s):
     return math.sqrt(2.0 / math.pi) / sigma_s
 
 
+def delay(z, latency):
+    """Whole periods of latency, and a fraction f as the code held f of a period longer."""
+    whole = math.floor(latency)
+    fraction = latency - whole
+    return z ** -whole * ((1.0 - fraction) + fraction / z)
+
+
 def filter_response(z, taps, latency):
     proportional = sum(tap * z ** -j for j, tap in enumerate(taps))
     integral = 1.0 / (1.0 - 1.0 / z)
-    return z ** -latency * (proportional + integral)
+    return delay(z, latency) * (proportional + integral)
 
 
 def open_loop(frequency_hz, gain, lsb_phase_s, taps, latency):

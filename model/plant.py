@@ -4,6 +4,11 @@ import random
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
+
+# band and fine reach the dco through the retiming flops on the falling reference edge at the ref
+# pin; their clock to output (0.35 ns) less the ref pin's lead on the sampling flop's edge (0.85 ns),
+# both at tt, places the new code 0.5 ns before the half period on the plant's time axis
+CODE_DELAY = REFERENCE_PERIOD / 2 - 0.5e-9
 BANDS = 32
 FINE_MAX = 255
 COUNT_MAX = 511
@@ -265,6 +270,7 @@ class Analog:
         self.temp_c = _number(parameters.get("temp_c", 27.0), "temp_c")
         self.phase = 0.0
         self.next_fb = n
+        self.applied = None
         self.running = False
         self.run_local = False
         self.run_pending = False
@@ -281,6 +287,7 @@ class Analog:
     def start(self, phase_error_s, band, fine):
         """Running, with the feedback edge near reference edge 1 late by phase_error_s."""
         frequency = self.dco.frequency(band, fine, self.temp_c)
+        self.applied = (band, fine)
         self.running = self.run_local = self.run_pending = True
         self.next_fb = self.n
         self.phase = self.n - (REFERENCE_PERIOD + phase_error_s) * frequency
@@ -301,11 +308,15 @@ class Analog:
     def cycle(self, k, band, fine, dco_run, gate, clear):
         """Runs reference period k with the controller's outputs from edge k.
 
-        Returns bb_late and the count as read at edge k + 1, and the feedback
-        edges of the period as (nearest reference edge, phase error) pairs.
+        Band and fine reach the DCO CODE_DELAY after edge k, through the
+        retiming flops, and the codes of edge k - 1 hold until then. Returns
+        bb_late and the count as read at edge k + 1, and the feedback edges of
+        the period as (nearest reference edge, phase error) pairs.
         """
         start = k * REFERENCE_PERIOD
         stop = start + REFERENCE_PERIOD
+        previous = self.applied or (band, fine)
+        self.applied = (band, fine)
 
         # restart flop
         was_running = self.run_local
@@ -314,36 +325,44 @@ class Analog:
             self.running = True
             self.phase = 0.0
             self.next_fb = self.n
-            start += self.residual(band, fine, self.n)
+            start += self.residual(*previous, self.n)
         elif not self.run_local:
             self.running = False
 
         if clear:
             self.count = 0
 
-        # dco, divider and counter
+        # dco, divider and counter, the old codes up to the retiming edge
         times = []
         if self.running:
-            frequency = self.dco.frequency(band, fine, self.temp_c)
-            if frequency > self.fastest_divided_hz:
-                self.fastest_divided_hz = frequency
-                if frequency > self.divider_max_hz:
-                    self.divider_overruns += 1
-            span = stop - start
-            advance = frequency * span
-            if self.jitter_s:
-                advance += frequency * self.jitter_s * self.random.gauss(0.0, 1.0)
-            before = self.phase
-            self.phase += advance
-            while self.next_fb <= self.phase:
-                times.append(start + (self.next_fb - before) / advance * span)
-                self.next_fb += self.n
-            if gate:
-                if frequency > self.fastest_counted_hz:
+            split = min(max(k * REFERENCE_PERIOD + CODE_DELAY, start), stop)
+            segments = [(start, split, previous), (split, stop, (band, fine))]
+            if previous == (band, fine):
+                segments = [(start, stop, previous)]
+            total = stop - start
+            extra = self.jitter_s * self.random.gauss(0.0, 1.0) if self.jitter_s else 0.0
+            before_period = self.phase
+            for begin, end, codes in segments:
+                span = end - begin
+                if span <= 0:
+                    continue
+                frequency = self.dco.frequency(*codes, self.temp_c)
+                if frequency > self.fastest_divided_hz:
+                    self.fastest_divided_hz = frequency
+                    if frequency > self.divider_max_hz:
+                        self.divider_overruns += 1
+                if gate and frequency > self.fastest_counted_hz:
                     self.fastest_counted_hz = frequency
                     if frequency > self.counter_max_hz:
                         self.counter_overruns += 1
-                self.count = min(COUNT_MAX, self.count + math.floor(self.phase) - math.floor(before))
+                advance = frequency * (span + extra * span / total)
+                before = self.phase
+                self.phase += advance
+                while self.next_fb <= self.phase:
+                    times.append(begin + (self.next_fb - before) / advance * span)
+                    self.next_fb += self.n
+            if gate:
+                self.count = min(COUNT_MAX, self.count + math.floor(self.phase) - math.floor(before_period))
 
         # sampling flop on fb, retiming flop on the falling reference edge
         middle = k * REFERENCE_PERIOD + REFERENCE_PERIOD / 2

@@ -211,7 +211,7 @@ def tracking(parameters, temp_c, n=16, seed=1, settle=600, span=4000, limit=LOCK
     lsb = loop.dco.fine_lsb(band, mean_code, temp_c)
     taps = taps_from_register(loop.read(registers.GAIN))
     gain = linear.detector_gain(sigma)
-    corner, peaking = linear.bandwidth(gain, lsb * REFERENCE_PERIOD, taps, 1)
+    corner, peaking = linear.bandwidth(gain, lsb * REFERENCE_PERIOD, taps, linear.LATENCY)
     codes = loop.codes[first:]
     return Tracking(temp_c, sigma, lsb, taps, max(codes) - min(codes), corner, peaking)
 
@@ -229,7 +229,7 @@ def random_jitter(parameters, state, low_hz=JITTER_LOW_HZ, high_hz=JITTER_HIGH_H
     if not sources:
         raise ParameterError("phase_noise: no source")
     gain = linear.detector_gain(state.sigma_s)
-    shaping = linear.error_transfer(gain, state.lsb * REFERENCE_PERIOD, state.taps, 1)
+    shaping = linear.error_transfer(gain, state.lsb * REFERENCE_PERIOD, state.taps, linear.LATENCY)
     return linear.integrated_jitter(lambda f: linear.free_running_noise(f, sources, carrier, at_hz),
                                     shaping, at_hz, low_hz, high_hz)
 

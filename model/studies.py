@@ -67,7 +67,7 @@ def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=
 
 def corner(cycle):
     gain = linear.detector_gain(cycle.sigma_s)
-    return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, taps_from_register(cycle.taps), 1)
+    return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, taps_from_register(cycle.taps), linear.LATENCY)
 
 
 def random_jitter(parameters, cycle):

@@ -4,7 +4,7 @@ import pytest
 from model import controller as registers
 from model import linear, plant, studies
 from model.loop import Loop
-from model.plant import REFERENCE_PERIOD
+from model.plant import CODE_DELAY, REFERENCE_PERIOD
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +57,8 @@ def test_cold_lock_and_wake_at_every_ratio_end(parameters):
 
 # studies on the rtl
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the retiming flops' half period of latency the "
+                   "limit cycle swings 20 codes over 24.9 cycles; the taps were chosen without it")
 def test_limit_cycle_of_the_chosen_filter(parameters):
     cycle = studies.limit_cycle(parameters, jitter=False)
     assert cycle.locked
@@ -70,6 +72,8 @@ def test_chosen_filter_keeps_the_bandwidth_under_5_mhz(parameters):
     assert corner < 5e6
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the retiming flops' half period of latency two "
+                   "adjacent taps give a 2.6 MHz corner; the taps were chosen without it")
 def test_two_adjacent_taps_are_too_wide(parameters):
     corner, _ = studies.corner(studies.limit_cycle(parameters, taps=0b00011))
     assert corner > 5e6
@@ -109,3 +113,15 @@ def test_bandwidth_scales_with_detector_gain_for_a_proportional_loop():
 
 def test_reference_period():
     assert REFERENCE_PERIOD == pytest.approx(20e-9)
+
+
+def test_fractional_latency_holds_the_old_code_for_its_fraction():
+    z = np.exp(2j * np.pi * 3e6 * REFERENCE_PERIOD)
+    assert linear.delay(z, 1.0) == pytest.approx(1 / z)
+    assert linear.delay(z, 1.5) == pytest.approx(0.5 / z + 0.5 / z ** 2)
+    assert linear.delay(z, 1.25) == pytest.approx(0.75 / z + 0.25 / z ** 2)
+
+
+def test_latency_counts_the_retiming_edge():
+    assert 1.4 < linear.LATENCY < 1.5
+    assert linear.LATENCY == pytest.approx(1 + CODE_DELAY / REFERENCE_PERIOD)

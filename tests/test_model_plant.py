@@ -209,3 +209,28 @@ def test_reference_step_moves_the_phase_error():
     assert errors[4] - errors[3] == pytest.approx(-500e-12 + (16 / analog.dco.frequency(4, 157, 27.0)
                                                              - REFERENCE_PERIOD), abs=1e-15)
     assert math.isfinite(errors[5])
+
+
+def test_new_code_reaches_the_dco_after_the_retiming_edge():
+    parameters = plant.design_parameters()
+    analog = Analog(parameters, 16, jitter=False)
+    analog.start(0.0, 4, 120)
+    slow = analog.dco.frequency(4, 120, analog.temp_c)
+    fast = analog.dco.frequency(4, 200, analog.temp_c)
+
+    # a period at the old code, then one in which the code moves
+    before = analog.phase
+    analog.cycle(1, 4, 120, 1, 0, 0)
+    assert analog.phase - before == pytest.approx(slow * REFERENCE_PERIOD, rel=1e-12)
+    before = analog.phase
+    analog.cycle(2, 4, 200, 1, 0, 0)
+    expected = slow * plant.CODE_DELAY + fast * (REFERENCE_PERIOD - plant.CODE_DELAY)
+    assert analog.phase - before == pytest.approx(expected, rel=1e-12)
+    assert abs(expected - fast * REFERENCE_PERIOD) > 0.5
+    before = analog.phase
+    analog.cycle(3, 4, 200, 1, 0, 0)
+    assert analog.phase - before == pytest.approx(fast * REFERENCE_PERIOD, rel=1e-12)
+
+
+def test_retiming_edge_lies_near_the_half_period():
+    assert 0.45 * REFERENCE_PERIOD < plant.CODE_DELAY < 0.5 * REFERENCE_PERIOD
