@@ -23,7 +23,7 @@ TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 500e-12
 FREQUENCY_STEP_LSB = 8
 EDGE = 100e-12
-BLOCKS = ("bias", "dco", "divider", "counter", "detector", "buffer")
+BLOCKS = ("bias", "retime", "dco", "divider", "counter", "detector", "buffer")
 SUBSTITUTE = ("dco", "divider", "counter", "buffer")
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "cosim" / "dufsarclock_cosim.so"
@@ -39,7 +39,7 @@ FIRST_WRITE_EDGE = 5
 RELEASE_DELAY = 2
 
 # reference cycles of the runs
-PART_CYCLES = 64
+PART_CYCLES = 96
 TURN_CYCLES = 18
 JITTER_CYCLES = 12
 RUN_C_CYCLES = 14
@@ -58,12 +58,16 @@ LIMIT_CYCLE_SPAN = 18
 SIGN_DEAD_ZONE = 30e-12
 COUNT_TOLERANCE = 1
 
+# a code at the dco's pins is read this long before the period that it sets
+CODE_SETTLE = 0.2e-9
+
 # registers of the controller
 CONTROL, OVERRIDE = 0x0, 0x4
 PRESET_MODE = 1 << 7
 
 FINE_NAMES = [f"fine_n{i}" for i in reversed(range(8))]
 BAND_NAMES = [f"band_n{i}" for i in reversed(range(5))]
+RETIMED_FINE_NAMES = [f"xpll.fine{i}" for i in reversed(range(8))]
 COUNT_NAMES = [f"count_n{i}" for i in reversed(range(9))]
 BUS_NAMES = ["bus_write"] + [f"bus_addr{i}" for i in reversed(range(4))] + [f"bus_data{i}" for i in reversed(range(16))]
 
@@ -343,7 +347,7 @@ astep_out [d_selected] [select] to_analog
 def probes(run):
     names = ["v(ref)", f"v({run.compared})", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)",
              "v(late_n)", "v(xpll.count_gate)", "i(vdd)"]
-    names += [f"v({n})" for n in FINE_NAMES + BAND_NAMES + COUNT_NAMES]
+    names += [f"v({n})" for n in FINE_NAMES + BAND_NAMES + COUNT_NAMES + RETIMED_FINE_NAMES]
     if run.arm_edge is not None:
         names.append("v(select)")
     return list(dict.fromkeys(names))
@@ -413,14 +417,15 @@ wrdata {run.folder / 'loop.txt'} {' '.join(probes(run))}
 
 # figures
 
-def code_at(signals, names, vdd, times):
-    """Code on inverted pins (most significant first) at each of the given times."""
+def code_at(signals, names, vdd, times, inverted=True):
+    """Code on pins (most significant first) at each of the given times, inverted as the controller drives them."""
     times = np.atleast_1d(np.asarray(times, dtype=float))
     total = np.zeros(times.size, dtype=int)
     for weight, name in zip(reversed(range(len(names))), names):
         time_axis, value = signals[f"v({name})"]
         index = np.clip(np.searchsorted(time_axis, times, side="right") - 1, 0, time_axis.size - 1)
-        total += (value[index] < vdd / 2).astype(int) << weight
+        high = value[index] > vdd / 2
+        total += (~high if inverted else high).astype(int) << weight
     return total
 
 
@@ -565,11 +570,12 @@ def lock_check_figures(signals, vdd, compared, band, fine):
     clear = (np.abs(errors) > SIGN_DEAD_ZONE) & (retimed <= signals["v(late_n)"][0][-1])
     wrong = int(np.count_nonzero(late[clear] != (errors[clear] > 0)))
 
-    # dco period against fine code over the tracking cycles: it must shorten as the code rises
+    # dco period against the retimed fine code at its pins, taken just before each period
+    # starts: the period must shorten as the code rises
     periods = measure.periods(dco)
     middles = (dco[1:] + dco[:-1]) / 2
     tracked = middles > release + 2 * REFERENCE_PERIOD
-    codes = code_at(signals, FINE_NAMES, vdd, middles[tracked] - 2e-9)
+    codes = code_at(signals, RETIMED_FINE_NAMES, vdd, dco[:-1][tracked] - CODE_SETTLE, inverted=False)
     if tracked.sum() < 2 or np.ptp(codes) == 0:
         raise BenchError("the fine code did not move in run C, so the sign of the correction is undecided")
     slope = np.polyfit(codes, periods[tracked], 1)[0]

@@ -143,9 +143,30 @@ def test_lock_check_power_sign():
 
 def test_lock_check_undecided_without_code_movement():
     signals, *_ = waves.lock_run()
-    still = waves.code_pins("fine_n", 8, [(8 * waves.PERIOD, 136)], 1e-6)
+    still = waves.retimed_pins("xpll.fine", 8, [(8 * waves.PERIOD, 136)], 1e-6)
     signals |= still
     with pytest.raises(loop.BenchError, match="undecided"):
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+
+
+def test_lock_check_slope_from_the_codes_at_the_dco():
+    # the controller's pins lead the dco by half a period, so reading them pairs half the
+    # periods with the next code and cuts the slope; the retimed pins give it whole
+    signals, *_ = waves.lock_run()
+    early = waves.retimed_pins("xpll.fine", 8, [], 1e-6)
+    for bit in range(8):
+        early[f"v(xpll.fine{bit})"] = signals[f"v(fine_n{bit})"]
+        time, value = early[f"v(xpll.fine{bit})"]
+        early[f"v(xpll.fine{bit})"] = (time, waves.VDD - value)
+    signals |= early
+    slope = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["period_per_lsb_fs"]
+    assert -1875 * 0.9 < slope < 0
+
+
+def test_lock_check_missing_retimed_pins():
+    signals, *_ = waves.lock_run()
+    del signals["v(xpll.fine7)"]
+    with pytest.raises(KeyError):
         loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
 
 
@@ -198,7 +219,7 @@ def test_model_step_follows_the_bench_rule():
 
     writes = loop.register_writes(4, 140)
     release = loop.release_edge(writes)
-    arm = release + 64
+    arm = release + loop.PART_CYCLES
     model, step = loop.model_run(design_parameters(), 27.0, writes, arm, arm + 82)
     assert step is not None and step > arm
     assert model.signs[step - 2] == 1 and model.signs[step - 1] == -1

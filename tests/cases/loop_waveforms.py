@@ -36,6 +36,15 @@ def code_pins(prefix, width, changes, stop):
     return signals
 
 
+def retimed_pins(prefix, width, changes, stop, delay=PERIOD / 2):
+    """Code at the DCO's pins, true levels, each change delay after the controller's."""
+    signals = {}
+    for bit in range(width):
+        pin = [(time + delay, VDD if (code >> bit) & 1 else 0.0) for time, code in changes]
+        signals[f"v({prefix}{bit})"] = levels(pin, stop)
+    return signals
+
+
 def triangle(k):
     # an 18-cycle limit cycle of about 1 ns peak to peak with zero mean
     return 0.6e-9 - 1.2e-9 * np.abs(((k + 4.5) % 18) - 9) / 9
@@ -73,7 +82,8 @@ def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None
 
 def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-1.5e-3):
     """Run C: released in lock, the fine code stepping through a ++++---- pattern
-    and the DCO period shortening by lsb for each code step up (sign -1 lengthens it)."""
+    and the DCO period shortening by lsb for each code step up (sign -1 lengthens it).
+    The DCO takes each code half a period after the controller sets it."""
     release = 9 * PERIOD + 0.3e-9
     cycles = np.arange(10, 24)
     pattern = np.array([1, 1, 1, 1, -1, -1, -1, -1])
@@ -81,6 +91,7 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     errors = np.where(late, 150e-12, -150e-12)
     codes = fine + np.concatenate([[0], np.cumsum(np.where(late, 1, -1))])
     code_times = np.concatenate([[8 * PERIOD], cycles * PERIOD + 0.5e-9])
+    applied_times = code_times + PERIOD / 2
     compared = np.arange(1, cycles[-1] + 2) * PERIOD + REPLICA
     feedback = cycles * PERIOD + REPLICA + errors
     stop = compared[-1] + PERIOD / 2
@@ -89,7 +100,7 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     edges = [release + 0.3e-9]
     base = 1 / 800e6
     while edges[-1] < stop:
-        code = codes[np.searchsorted(code_times, edges[-1], side="right") - 1]
+        code = codes[np.searchsorted(applied_times, edges[-1], side="right") - 1]
         edges.append(edges[-1] + base * (1 - sign * lsb * (code - fine)))
     edges = np.array(edges[:-1])
 
@@ -106,5 +117,6 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     signals["v(late_n)"] = levels([(t + PERIOD / 2 + 1e-9, 0.0 if s else VDD) for t, s in zip(feedback, shown)], stop, VDD)
     signals |= code_pins("band_n", 5, [(8 * PERIOD, 5)], stop)
     signals |= code_pins("fine_n", 8, list(zip(code_times, codes)), stop)
+    signals |= retimed_pins("xpll.fine", 8, list(zip(code_times, codes)), stop)
     signals |= code_pins("count_n", 9, [(10 * PERIOD, 0), (18 * PERIOD + 1e-9, count)], stop)
     return signals, edges, codes, compared
