@@ -23,7 +23,7 @@ TARGET_HZ = RATIO * REFERENCE_HZ
 PHASE_STEP = 500e-12
 FREQUENCY_STEP_LSB = 8
 EDGE = 100e-12
-BLOCKS = ("bias", "retime", "dco", "divider", "counter", "detector", "buffer")
+BLOCKS = ("bias", "dco", "divider", "counter", "detector", "buffer")
 SUBSTITUTE = ("dco", "divider", "counter", "buffer")
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "cosim" / "dufsarclock_cosim.so"
@@ -39,7 +39,7 @@ FIRST_WRITE_EDGE = 5
 RELEASE_DELAY = 2
 
 # reference cycles of the runs
-PART_CYCLES = 96
+PART_CYCLES = 64
 TURN_CYCLES = 18
 JITTER_CYCLES = 12
 RUN_C_CYCLES = 14
@@ -67,7 +67,7 @@ PRESET_MODE = 1 << 7
 
 FINE_NAMES = [f"fine_n{i}" for i in reversed(range(8))]
 BAND_NAMES = [f"band_n{i}" for i in reversed(range(5))]
-RETIMED_FINE_NAMES = [f"xpll.fine{i}" for i in reversed(range(8))]
+DCO_FINE_NAMES = [f"xpll.fine{i}" for i in reversed(range(8))]
 COUNT_NAMES = [f"count_n{i}" for i in reversed(range(9))]
 BUS_NAMES = ["bus_write"] + [f"bus_addr{i}" for i in reversed(range(4))] + [f"bus_data{i}" for i in reversed(range(16))]
 
@@ -347,7 +347,7 @@ astep_out [d_selected] [select] to_analog
 def probes(run):
     names = ["v(ref)", f"v({run.compared})", "v(xpll.fb)", "v(xpll.dco_out)", "v(xpll.run_local)", "v(lock)",
              "v(late_n)", "v(xpll.count_gate)", "i(vdd)"]
-    names += [f"v({n})" for n in FINE_NAMES + BAND_NAMES + COUNT_NAMES + RETIMED_FINE_NAMES]
+    names += [f"v({n})" for n in FINE_NAMES + BAND_NAMES + COUNT_NAMES + DCO_FINE_NAMES]
     if run.arm_edge is not None:
         names.append("v(select)")
     return list(dict.fromkeys(names))
@@ -570,12 +570,12 @@ def lock_check_figures(signals, vdd, compared, band, fine):
     clear = (np.abs(errors) > SIGN_DEAD_ZONE) & (retimed <= signals["v(late_n)"][0][-1])
     wrong = int(np.count_nonzero(late[clear] != (errors[clear] > 0)))
 
-    # dco period against the retimed fine code at its pins, taken just before each period
+    # dco period against the fine code at the dco's own pins, taken just before each period
     # starts: the period must shorten as the code rises
     periods = measure.periods(dco)
     middles = (dco[1:] + dco[:-1]) / 2
     tracked = middles > release + 2 * REFERENCE_PERIOD
-    codes = code_at(signals, RETIMED_FINE_NAMES, vdd, dco[:-1][tracked] - CODE_SETTLE, inverted=False)
+    codes = code_at(signals, DCO_FINE_NAMES, vdd, dco[:-1][tracked] - CODE_SETTLE, inverted=False)
     if tracked.sum() < 2 or np.ptp(codes) == 0:
         raise BenchError("the fine code did not move in run C, so the sign of the correction is undecided")
     slope = np.polyfit(codes, periods[tracked], 1)[0]

@@ -8,7 +8,7 @@ Every figure in this document is a model figure. Unless marked otherwise it was 
 Plant
 -----
 
-The reference period is T = 20 ns. Reference edge k lies at kT as the sampling flop sees it. The controller is clocked by edge k, and its outputs hold from edge k to edge k+1. Band and fine reach the DCO through the retiming flops, ``CODE_DELAY`` (half a period less 0.5 ns) after edge k, and the codes of edge k-1 hold until then. The linearised loop counts this as a latency of 1.475 periods (see the retiming flops document, section Latency).
+The reference period is T = 20 ns. Reference edge k lies at kT as the sampling flop sees it. The controller is clocked by edge k, and its outputs hold from edge k to edge k+1. Band and fine reach the DCO at edge k, because the top level drives the DCO's code pins through the controller's own inverters. The plant's ``CODE_DELAY`` is zero. A study can set it to hold the codes of edge k-1 that much longer, and the linearised loop then counts a latency of ``1 + CODE_DELAY / T`` periods.
 
 DCO. The frequency f(b, c, θ) at band b, fine code c and temperature θ is read from the measured records. At each measured temperature, band b runs at its own fine-128 frequency times the fine law's ratio f(c)/f(128). The ratio is taken from the measured fine-law bands on either side of b, weighted linearly by band, or from the nearest one outside them, and is linear in c between measured codes. Between measured temperatures the frequency is linear in θ, and beyond the outer ones it is extrapolated from the nearest pair. The plant refuses a table in which a band is missing at fine 128, a fine law does not rise, or a band is not slower than the one before it.
 

@@ -4,9 +4,8 @@ import numpy as np
 
 from .plant import CODE_DELAY, REFERENCE_PERIOD
 
-# a sign taken at edge k moves the code at edge k + 1, which the retiming flops pass to the dco
-# CODE_DELAY later, so the loop's latency is one period and a fraction
-LATENCY = 1.0 + CODE_DELAY / REFERENCE_PERIOD
+# a sign taken at edge k moves the code at edge k + 1, which reaches the dco CODE_DELAY later
+LATENCY = 1 + CODE_DELAY / REFERENCE_PERIOD
 
 
 def detector_gain(sigma_s):
@@ -20,6 +19,8 @@ def delay(z, latency):
     """Whole periods of latency, and a fraction f as the code held f of a period longer."""
     whole = math.floor(latency)
     fraction = latency - whole
+    if not fraction:
+        return z ** -whole
     return z ** -whole * ((1.0 - fraction) + fraction / z)
 
 

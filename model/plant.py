@@ -5,10 +5,10 @@ import random
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
 
-# band and fine reach the dco through the retiming flops on the falling reference edge at the ref
-# pin; their clock to output (0.35 ns) less the ref pin's lead on the sampling flop's edge (0.85 ns),
-# both at tt, places the new code 0.5 ns before the half period on the plant's time axis
-CODE_DELAY = REFERENCE_PERIOD / 2 - 0.5e-9
+# band and fine reach the dco at the reference edge, as the top level wires them through the
+# controller's own inverters. A nonzero delay holds the old codes that long into each period, which
+# is how a retiming stage between the controller and the dco is studied
+CODE_DELAY = 0.0
 BANDS = 32
 FINE_MAX = 255
 COUNT_MAX = 511
@@ -308,14 +308,14 @@ class Analog:
     def cycle(self, k, band, fine, dco_run, gate, clear):
         """Runs reference period k with the controller's outputs from edge k.
 
-        Band and fine reach the DCO CODE_DELAY after edge k, through the
-        retiming flops, and the codes of edge k - 1 hold until then. Returns
-        bb_late and the count as read at edge k + 1, and the feedback edges of
-        the period as (nearest reference edge, phase error) pairs.
+        Band and fine reach the DCO CODE_DELAY after edge k, and the codes of
+        edge k - 1 hold until then. Returns bb_late and the count as read at
+        edge k + 1, and the feedback edges of the period as (nearest reference
+        edge, phase error) pairs.
         """
         start = k * REFERENCE_PERIOD
         stop = start + REFERENCE_PERIOD
-        previous = self.applied or (band, fine)
+        previous = self.applied if CODE_DELAY and self.applied else (band, fine)
         self.applied = (band, fine)
 
         # restart flop
@@ -332,15 +332,15 @@ class Analog:
         if clear:
             self.count = 0
 
-        # dco, divider and counter, the old codes up to the retiming edge
+        # dco, divider and counter, the old codes up to the code delay
         times = []
         if self.running:
-            split = min(max(k * REFERENCE_PERIOD + CODE_DELAY, start), stop)
-            segments = [(start, split, previous), (split, stop, (band, fine))]
-            if previous == (band, fine):
-                segments = [(start, stop, previous)]
+            segments = [(start, stop, previous)]
+            if previous != (band, fine):
+                split = min(max(k * REFERENCE_PERIOD + CODE_DELAY, start), stop)
+                segments = [(start, split, previous), (split, stop, (band, fine))]
             total = stop - start
-            extra = self.jitter_s * self.random.gauss(0.0, 1.0) if self.jitter_s else 0.0
+            noise = self.random.gauss(0.0, 1.0) if self.jitter_s else 0.0
             before_period = self.phase
             for begin, end, codes in segments:
                 span = end - begin
@@ -355,7 +355,11 @@ class Analog:
                     self.fastest_counted_hz = frequency
                     if frequency > self.counter_max_hz:
                         self.counter_overruns += 1
-                advance = frequency * (span + extra * span / total)
+                # the period's one jitter draw is shared by time; a whole period keeps the plain
+                # product, so results at zero delay repeat bit for bit
+                advance = frequency * span
+                if self.jitter_s:
+                    advance += frequency * self.jitter_s * noise * (span / total)
                 before = self.phase
                 self.phase += advance
                 while self.next_fb <= self.phase:

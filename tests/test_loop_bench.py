@@ -143,17 +143,19 @@ def test_lock_check_power_sign():
 
 def test_lock_check_undecided_without_code_movement():
     signals, *_ = waves.lock_run()
-    still = waves.retimed_pins("xpll.fine", 8, [(8 * waves.PERIOD, 136)], 1e-6)
+    still = waves.dco_pins("xpll.fine", 8, [(8 * waves.PERIOD, 136)], 1e-6)
     signals |= still
     with pytest.raises(loop.BenchError, match="undecided"):
         loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
 
 
 def test_lock_check_slope_from_the_codes_at_the_dco():
-    # the controller's pins lead the dco by half a period, so reading them pairs half the
-    # periods with the next code and cuts the slope; the retimed pins give it whole
-    signals, *_ = waves.lock_run()
-    early = waves.retimed_pins("xpll.fine", 8, [], 1e-6)
+    # where the dco takes a code half a period after the controller's pins, reading those pins
+    # pairs half the periods with the next code and cuts the slope; the dco's own pins give it whole
+    signals, *_ = waves.lock_run(dco_delay=waves.PERIOD / 2)
+    whole = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["period_per_lsb_fs"]
+    assert whole == pytest.approx(-1875, rel=0.05)
+    early = waves.dco_pins("xpll.fine", 8, [], 1e-6)
     for bit in range(8):
         early[f"v(xpll.fine{bit})"] = signals[f"v(fine_n{bit})"]
         time, value = early[f"v(xpll.fine{bit})"]
@@ -163,7 +165,7 @@ def test_lock_check_slope_from_the_codes_at_the_dco():
     assert -1875 * 0.9 < slope < 0
 
 
-def test_lock_check_missing_retimed_pins():
+def test_lock_check_missing_dco_pins():
     signals, *_ = waves.lock_run()
     del signals["v(xpll.fine7)"]
     with pytest.raises(KeyError):

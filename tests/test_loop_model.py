@@ -57,8 +57,6 @@ def test_cold_lock_and_wake_at_every_ratio_end(parameters):
 
 # studies on the rtl
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the retiming flops' half period of latency the "
-                   "limit cycle swings 20 codes over 24.9 cycles; the taps were chosen without it")
 def test_limit_cycle_of_the_chosen_filter(parameters):
     cycle = studies.limit_cycle(parameters, jitter=False)
     assert cycle.locked
@@ -72,8 +70,6 @@ def test_chosen_filter_keeps_the_bandwidth_under_5_mhz(parameters):
     assert corner < 5e6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the retiming flops' half period of latency two "
-                   "adjacent taps give a 2.6 MHz corner; the taps were chosen without it")
 def test_two_adjacent_taps_are_too_wide(parameters):
     corner, _ = studies.corner(studies.limit_cycle(parameters, taps=0b00011))
     assert corner > 5e6
@@ -122,6 +118,12 @@ def test_fractional_latency_holds_the_old_code_for_its_fraction():
     assert linear.delay(z, 1.25) == pytest.approx(0.75 / z + 0.25 / z ** 2)
 
 
-def test_latency_counts_the_retiming_edge():
-    assert 1.4 < linear.LATENCY < 1.5
+def test_latency_counts_the_code_delay():
     assert linear.LATENCY == pytest.approx(1 + CODE_DELAY / REFERENCE_PERIOD)
+
+
+def test_codes_at_the_edge_give_one_period_of_latency():
+    z = np.exp(2j * np.pi * 3e6 * REFERENCE_PERIOD)
+    assert CODE_DELAY == 0
+    assert linear.LATENCY == 1
+    assert linear.delay(z, linear.LATENCY) == 1 / z

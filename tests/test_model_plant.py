@@ -211,7 +211,19 @@ def test_reference_step_moves_the_phase_error():
     assert math.isfinite(errors[5])
 
 
-def test_new_code_reaches_the_dco_after_the_retiming_edge():
+def test_new_code_reaches_the_dco_at_the_edge():
+    parameters = plant.design_parameters()
+    analog = Analog(parameters, 16, jitter=False)
+    analog.start(0.0, 4, 120)
+    fast = analog.dco.frequency(4, 200, analog.temp_c)
+    analog.cycle(1, 4, 120, 1, 0, 0)
+    before = analog.phase
+    analog.cycle(2, 4, 200, 1, 0, 0)
+    assert analog.phase - before == pytest.approx(fast * REFERENCE_PERIOD, rel=1e-12)
+
+
+def test_new_code_reaches_the_dco_after_the_code_delay(monkeypatch):
+    monkeypatch.setattr(plant, "CODE_DELAY", 8e-9)
     parameters = plant.design_parameters()
     analog = Analog(parameters, 16, jitter=False)
     analog.start(0.0, 4, 120)
@@ -224,7 +236,7 @@ def test_new_code_reaches_the_dco_after_the_retiming_edge():
     assert analog.phase - before == pytest.approx(slow * REFERENCE_PERIOD, rel=1e-12)
     before = analog.phase
     analog.cycle(2, 4, 200, 1, 0, 0)
-    expected = slow * plant.CODE_DELAY + fast * (REFERENCE_PERIOD - plant.CODE_DELAY)
+    expected = slow * 8e-9 + fast * (REFERENCE_PERIOD - 8e-9)
     assert analog.phase - before == pytest.approx(expected, rel=1e-12)
     assert abs(expected - fast * REFERENCE_PERIOD) > 0.5
     before = analog.phase
@@ -232,5 +244,19 @@ def test_new_code_reaches_the_dco_after_the_retiming_edge():
     assert analog.phase - before == pytest.approx(fast * REFERENCE_PERIOD, rel=1e-12)
 
 
-def test_retiming_edge_lies_near_the_half_period():
-    assert 0.45 * REFERENCE_PERIOD < plant.CODE_DELAY < 0.5 * REFERENCE_PERIOD
+def test_code_delay_keeps_the_jitter_of_a_period(monkeypatch):
+    parameters = plant.design_parameters()
+    advances = []
+    for delay in (0.0, 3e-9):
+        monkeypatch.setattr(plant, "CODE_DELAY", delay)
+        analog = Analog(parameters, 16, seed=7)
+        analog.start(0.0, 4, 120)
+        analog.cycle(1, 4, 120, 1, 0, 0)
+        before = analog.phase
+        analog.cycle(2, 4, 200, 1, 0, 0)
+        advances.append(analog.phase - before)
+    slow = analog.dco.frequency(4, 120, analog.temp_c)
+    fast = analog.dco.frequency(4, 200, analog.temp_c)
+    shift = (slow - fast) * 3e-9
+    assert analog.jitter_s > 0
+    assert advances[1] - advances[0] == pytest.approx(shift, rel=0.05)

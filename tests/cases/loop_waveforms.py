@@ -7,6 +7,9 @@ PERIOD = 20e-9
 REPLICA = 0.85e-9
 RAMP = 10e-12
 
+# the kit inverters between the controller and the dco's pins
+DRIVER = 0.1e-9
+
 
 def levels(changes, stop, start_level=0.0):
     """Waveform of a logic level from (time, level) changes, with RAMP edges."""
@@ -36,7 +39,7 @@ def code_pins(prefix, width, changes, stop):
     return signals
 
 
-def retimed_pins(prefix, width, changes, stop, delay=PERIOD / 2):
+def dco_pins(prefix, width, changes, stop, delay=DRIVER):
     """Code at the DCO's pins, true levels, each change delay after the controller's."""
     signals = {}
     for bit in range(width):
@@ -80,10 +83,10 @@ def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None
     return signals, errors, release, compared[step_cycle - 1]
 
 
-def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-1.5e-3):
+def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-1.5e-3, dco_delay=DRIVER):
     """Run C: released in lock, the fine code stepping through a ++++---- pattern
     and the DCO period shortening by lsb for each code step up (sign -1 lengthens it).
-    The DCO takes each code half a period after the controller sets it."""
+    The DCO takes each code dco_delay after the controller sets it."""
     release = 9 * PERIOD + 0.3e-9
     cycles = np.arange(10, 24)
     pattern = np.array([1, 1, 1, 1, -1, -1, -1, -1])
@@ -91,7 +94,7 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     errors = np.where(late, 150e-12, -150e-12)
     codes = fine + np.concatenate([[0], np.cumsum(np.where(late, 1, -1))])
     code_times = np.concatenate([[8 * PERIOD], cycles * PERIOD + 0.5e-9])
-    applied_times = code_times + PERIOD / 2
+    applied_times = code_times + dco_delay
     compared = np.arange(1, cycles[-1] + 2) * PERIOD + REPLICA
     feedback = cycles * PERIOD + REPLICA + errors
     stop = compared[-1] + PERIOD / 2
@@ -117,6 +120,6 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     signals["v(late_n)"] = levels([(t + PERIOD / 2 + 1e-9, 0.0 if s else VDD) for t, s in zip(feedback, shown)], stop, VDD)
     signals |= code_pins("band_n", 5, [(8 * PERIOD, 5)], stop)
     signals |= code_pins("fine_n", 8, list(zip(code_times, codes)), stop)
-    signals |= retimed_pins("xpll.fine", 8, list(zip(code_times, codes)), stop)
+    signals |= dco_pins("xpll.fine", 8, list(zip(code_times, codes)), stop, dco_delay)
     signals |= code_pins("count_n", 9, [(10 * PERIOD, 0), (18 * PERIOD + 1e-9, count)], stop)
     return signals, edges, codes, compared

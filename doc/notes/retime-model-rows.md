@@ -17,4 +17,4 @@ Three ramps of the second run held no handover (the first at N 14, -40 to 125 C)
 
 Cause: the codes reach the DCO 0.475 of a period later, and the filter taps were chosen for a latency of one period. The limit cycle grows, the rms phase error at the detector rises from 403 to 680 ps, the bang-bang gain falls with it, and the ramps slip.
 
-Fix: none yet. Either the taps are chosen again on the loop with its real latency, or the flops are clocked by an edge closer to the controller's, such as the rising edge delayed by a few nanoseconds, which keeps the codes settled and adds about a tenth of a period instead of a half.
+Fix: the cell is kept out of the loop. The top level drives the DCO's pins from the controller's inverters again, and the plant's code delay is zero. Before the cell goes in, either the taps are chosen again on the loop with its real latency, or the flops are clocked by an edge closer to the controller's, such as the rising edge delayed by a few nanoseconds, which keeps the codes settled and adds about a tenth of a period instead of a half.
