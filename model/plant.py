@@ -4,6 +4,11 @@ import random
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
+
+# band and fine reach the dco at the reference edge, as the top level wires them through the
+# controller's own inverters. A nonzero delay holds the old codes that long into each period, which
+# is how a retiming stage between the controller and the dco is studied
+CODE_DELAY = 0.0
 BANDS = 32
 FINE_MAX = 255
 COUNT_MAX = 511
@@ -265,6 +270,7 @@ class Analog:
         self.temp_c = _number(parameters.get("temp_c", 27.0), "temp_c")
         self.phase = 0.0
         self.next_fb = n
+        self.applied = None
         self.running = False
         self.run_local = False
         self.run_pending = False
@@ -281,6 +287,7 @@ class Analog:
     def start(self, phase_error_s, band, fine):
         """Running, with the feedback edge near reference edge 1 late by phase_error_s."""
         frequency = self.dco.frequency(band, fine, self.temp_c)
+        self.applied = (band, fine)
         self.running = self.run_local = self.run_pending = True
         self.next_fb = self.n
         self.phase = self.n - (REFERENCE_PERIOD + phase_error_s) * frequency
@@ -301,11 +308,15 @@ class Analog:
     def cycle(self, k, band, fine, dco_run, gate, clear):
         """Runs reference period k with the controller's outputs from edge k.
 
-        Returns bb_late and the count as read at edge k + 1, and the feedback
-        edges of the period as (nearest reference edge, phase error) pairs.
+        Band and fine reach the DCO CODE_DELAY after edge k, and the codes of
+        edge k - 1 hold until then. Returns bb_late and the count as read at
+        edge k + 1, and the feedback edges of the period as (nearest reference
+        edge, phase error) pairs.
         """
         start = k * REFERENCE_PERIOD
         stop = start + REFERENCE_PERIOD
+        previous = self.applied if CODE_DELAY and self.applied else (band, fine)
+        self.applied = (band, fine)
 
         # restart flop
         was_running = self.run_local
@@ -314,36 +325,48 @@ class Analog:
             self.running = True
             self.phase = 0.0
             self.next_fb = self.n
-            start += self.residual(band, fine, self.n)
+            start += self.residual(*previous, self.n)
         elif not self.run_local:
             self.running = False
 
         if clear:
             self.count = 0
 
-        # dco, divider and counter
+        # dco, divider and counter, the old codes up to the code delay
         times = []
         if self.running:
-            frequency = self.dco.frequency(band, fine, self.temp_c)
-            if frequency > self.fastest_divided_hz:
-                self.fastest_divided_hz = frequency
-                if frequency > self.divider_max_hz:
-                    self.divider_overruns += 1
-            span = stop - start
-            advance = frequency * span
-            if self.jitter_s:
-                advance += frequency * self.jitter_s * self.random.gauss(0.0, 1.0)
-            before = self.phase
-            self.phase += advance
-            while self.next_fb <= self.phase:
-                times.append(start + (self.next_fb - before) / advance * span)
-                self.next_fb += self.n
-            if gate:
-                if frequency > self.fastest_counted_hz:
+            segments = [(start, stop, previous)]
+            if previous != (band, fine):
+                split = min(max(k * REFERENCE_PERIOD + CODE_DELAY, start), stop)
+                segments = [(start, split, previous), (split, stop, (band, fine))]
+            total = stop - start
+            noise = self.random.gauss(0.0, 1.0) if self.jitter_s else 0.0
+            before_period = self.phase
+            for begin, end, codes in segments:
+                span = end - begin
+                if span <= 0:
+                    continue
+                frequency = self.dco.frequency(*codes, self.temp_c)
+                if frequency > self.fastest_divided_hz:
+                    self.fastest_divided_hz = frequency
+                    if frequency > self.divider_max_hz:
+                        self.divider_overruns += 1
+                if gate and frequency > self.fastest_counted_hz:
                     self.fastest_counted_hz = frequency
                     if frequency > self.counter_max_hz:
                         self.counter_overruns += 1
-                self.count = min(COUNT_MAX, self.count + math.floor(self.phase) - math.floor(before))
+                # the period's one jitter draw is shared by time; a whole period keeps the plain
+                # product, so results at zero delay repeat bit for bit
+                advance = frequency * span
+                if self.jitter_s:
+                    advance += frequency * self.jitter_s * noise * (span / total)
+                before = self.phase
+                self.phase += advance
+                while self.next_fb <= self.phase:
+                    times.append(begin + (self.next_fb - before) / advance * span)
+                    self.next_fb += self.n
+            if gate:
+                self.count = min(COUNT_MAX, self.count + math.floor(self.phase) - math.floor(before_period))
 
         # sampling flop on fb, retiming flop on the falling reference edge
         middle = k * REFERENCE_PERIOD + REFERENCE_PERIOD / 2

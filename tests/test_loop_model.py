@@ -4,7 +4,7 @@ import pytest
 from model import controller as registers
 from model import linear, plant, studies
 from model.loop import Loop
-from model.plant import REFERENCE_PERIOD
+from model.plant import CODE_DELAY, REFERENCE_PERIOD
 
 
 @pytest.fixture(scope="module")
@@ -109,3 +109,21 @@ def test_bandwidth_scales_with_detector_gain_for_a_proportional_loop():
 
 def test_reference_period():
     assert REFERENCE_PERIOD == pytest.approx(20e-9)
+
+
+def test_fractional_latency_holds_the_old_code_for_its_fraction():
+    z = np.exp(2j * np.pi * 3e6 * REFERENCE_PERIOD)
+    assert linear.delay(z, 1.0) == pytest.approx(1 / z)
+    assert linear.delay(z, 1.5) == pytest.approx(0.5 / z + 0.5 / z ** 2)
+    assert linear.delay(z, 1.25) == pytest.approx(0.75 / z + 0.25 / z ** 2)
+
+
+def test_latency_counts_the_code_delay():
+    assert linear.LATENCY == pytest.approx(1 + CODE_DELAY / REFERENCE_PERIOD)
+
+
+def test_codes_at_the_edge_give_one_period_of_latency():
+    z = np.exp(2j * np.pi * 3e6 * REFERENCE_PERIOD)
+    assert CODE_DELAY == 0
+    assert linear.LATENCY == 1
+    assert linear.delay(z, linear.LATENCY) == 1 / z
