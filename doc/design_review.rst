@@ -166,7 +166,13 @@ the item stands in signoff/pending.
      - Retime band and fine in matched flops beside the DCO, clocked by the
        buffered reference, and measure period jitter across the 127 to 128
        crossing.
-     - Not built yet, and listed as pending.
+     - The cell (spice/retime.spice) is built and its bench gives 16.4 ps
+       of skew over the 13 outputs and 11.5 ps over the fine bits at tt
+       (schematic cell into the extracted DCO). It is kept out of the loop,
+       because on the falling reference edge it adds half a period of
+       latency and the model's ramps slip. A model study at tt keeps the
+       ramp rows up to 4 ns of code delay, so a rising reference edge
+       delayed by about 3 ns is next. Listed as pending.
    * - S5
      - The ramp rows can pass at one N while the first handover drops lock
        at another, or hold no handover at all.
@@ -175,8 +181,9 @@ the item stands in signoff/pending.
        reset to 1 and a start that forces a handover, reports the worst
        figure, and fails when no handover happened.
      - The ramp rows of the model bench, which fail when a ramp holds no
-       handover. They hold at tt and ff and fail at ss, where the
-       handover table is short (see the last row).
+       handover. They hold at tt, ss and ff on the schematic DCO (see
+       the last row), and at ss on the extracted DCO once the bias
+       resistor gave band 0 its tracking room (see D3).
    * - D1
      - The kit's FET subcircuits use mult only in the mismatch term, so an
        array written with m= alone drew one unit's deviation for all its
