@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Retiming flops: clock-to-output skew between the 13 code outputs into the DCO's own pins."""
+"""Retiming flops: skew between the 13 code outputs and their delay from the rising reference edge."""
 
 import os
 import subprocess
@@ -23,16 +23,19 @@ OUTPUTS = BAND_PINS + FINE_PINS
 PERIOD = 20e-9
 EDGE = 100e-12
 FIRST_EDGE = 2e-9
-CODE_DELAY = 1e-9
 CYCLES = 4
 STEP = 10e-12
+
+# The controller's codes are allowed to settle up to 2 ns after the rising edge, so
+# the bench changes them that late and the cell must still take them at the same edge.
+CODE_SETTLE = 2e-9
 
 # every bit changes at every edge: fine 127 and 128, band 15 and 16
 FINE_CODES = (127, 128)
 BAND_CODES = (15, 16)
 
-# an output must leave within this of the falling clock edge that retimes it
-LAUNCH_WINDOW = 2e-9
+# codes must reach the dco within 5 ns of the rising edge that set them
+LAUNCH_WINDOW = 5e-9
 
 
 class RetimeError(RuntimeError):
@@ -82,7 +85,7 @@ def build_deck(header, netlist, vdd, output):
     for pin in OUTPUTS:
         points = [(0.0, vdd * start[pin])]
         for cycle in range(CYCLES):
-            change = FIRST_EDGE + cycle * PERIOD + CODE_DELAY
+            change = FIRST_EDGE + cycle * PERIOD + CODE_SETTLE
             before, after = pin_levels(*codes(cycle - 1))[pin], pin_levels(*codes(cycle))[pin]
             points += [(change, vdd * before), (change + EDGE, vdd * after)]
         lines += [f"v{pin}_source {pin}_source 0 pwl({pwl(points)})",
@@ -112,42 +115,43 @@ def build_deck(header, netlist, vdd, output):
 
 
 def launches(signals, vdd, first_cycle=1):
-    """{(output, retiming edge index): delay after the falling clock edge}, checking each new level.
+    """{(output, edge index): code delay after the rising clock edge}, checking each new level.
 
-    The codes of cycle k must reach every output after the falling edge of
-    cycle k, and nowhere else.
+    The codes set at rising edge k must reach every output within the launch
+    window after edge k, and nowhere else.
     """
-    falling = measure.crossings(*signals["v(ref)"], vdd / 2, "falling")
-    falling = falling[falling > FIRST_EDGE + first_cycle * PERIOD]
-    if falling.size < 2:
-        raise RetimeError(f"{falling.size} falling clock edges, too few")
+    time_end = signals["v(ref)"][0][-1]
+    rising = measure.crossings(*signals["v(ref)"], vdd / 2, "rising")
+    rising = rising[(rising > FIRST_EDGE + first_cycle * PERIOD - PERIOD / 4) & (rising + LAUNCH_WINDOW <= time_end)]
+    if rising.size < 2:
+        raise RetimeError(f"{rising.size} rising clock edges, too few")
     delays = {}
     for pin in OUTPUTS:
         time_axis, value = signals[f"v({pin})"]
         changes = np.sort(np.concatenate([measure.crossings(time_axis, value, vdd / 2, edge)
                                           for edge in ("rising", "falling")]))
-        changes = changes[changes > falling[0] - PERIOD / 4]
-        for index, edge in enumerate(falling):
+        changes = changes[(changes > rising[0] - PERIOD / 4) & (changes <= rising[-1] + LAUNCH_WINDOW)]
+        for index, edge in enumerate(rising):
             inside = changes[(changes >= edge) & (changes < edge + LAUNCH_WINDOW)]
             if inside.size != 1:
                 raise RetimeError(f"{pin} changes {inside.size} times within {LAUNCH_WINDOW * 1e9:g} ns "
-                                  f"of the falling edge at {edge * 1e9:.2f} ns")
+                                  f"of the rising edge at {edge * 1e9:.2f} ns")
             delays[(pin, index)] = float(inside[0] - edge)
-        stray = changes[~np.any([(changes >= e) & (changes < e + LAUNCH_WINDOW) for e in falling], axis=0)]
+        stray = changes[~np.any([(changes >= e) & (changes < e + LAUNCH_WINDOW) for e in rising], axis=0)]
         if stray.size:
-            raise RetimeError(f"{pin} changes at {stray[0] * 1e9:.2f} ns, away from a falling clock edge")
+            raise RetimeError(f"{pin} changes at {stray[0] * 1e9:.2f} ns, away from a rising clock edge")
 
-        # the level after each edge is the code set at the rising edge before it
-        for index, edge in enumerate(falling):
-            cycle = int(round((edge - FIRST_EDGE - PERIOD / 2) / PERIOD))
+        # the level after each edge is the code set at that same edge
+        for edge in rising:
+            cycle = int(round((edge - FIRST_EDGE) / PERIOD))
             level = np.interp(edge + LAUNCH_WINDOW, time_axis, value) > vdd / 2
             if level != bool(pin_levels(*codes(cycle))[pin]):
-                raise RetimeError(f"{pin} holds the wrong level after the falling edge at {edge * 1e9:.2f} ns")
+                raise RetimeError(f"{pin} holds the wrong level after the rising edge at {edge * 1e9:.2f} ns")
     return delays
 
 
 def skew_figures(delays):
-    """Worst spread of the outputs' delays at one edge, all outputs and fine alone, and the mean delay."""
+    """Worst spread of the outputs' delays at one edge (all outputs and fine alone), and the code delay."""
     edges = sorted({index for _, index in delays})
     if not edges:
         raise RetimeError("no retiming edges")
@@ -164,8 +168,8 @@ def skew_figures(delays):
     return {
         "skew_ps": float(max(spread)) * 1e12,
         "fine_skew_ps": float(max(fine_spread)) * 1e12,
-        "clock_to_output_ps": float(values.mean()) * 1e12,
-        "clock_to_output_max_ps": float(values.max()) * 1e12,
+        "code_delay_ns": float(values.mean()) * 1e9,
+        "code_delay_max_ns": float(values.max()) * 1e9,
     }
 
 

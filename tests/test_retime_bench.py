@@ -29,8 +29,12 @@ def levels(changes, start_level):
     return np.array(times), np.array(values)
 
 
-def waveforms(delay=300e-12, extra=None, launch="falling"):
-    """Outputs that take each cycle's code a fixed delay after the falling edge, plus extra delay by pin."""
+def waveforms(delay=2.8e-9, extra=None, launch="rising", lag=0):
+    """Outputs that take a cycle's code a fixed delay after its edge, plus extra delay by pin.
+
+    lag 1 gives outputs that carry the code of the cycle before, as flops clocked
+    ahead of the controller's codes would.
+    """
     extra = extra or {}
     reference = []
     for cycle in range(retime.CYCLES + 1):
@@ -44,7 +48,8 @@ def waveforms(delay=300e-12, extra=None, launch="falling"):
         for cycle in range(retime.CYCLES):
             offset = retime.PERIOD / 2 if launch == "falling" else 0.0
             edge = retime.FIRST_EDGE + cycle * retime.PERIOD + offset
-            changes.append((edge + delay + extra.get(pin, 0.0), VDD * retime.pin_levels(*retime.codes(cycle))[pin]))
+            level = retime.pin_levels(*retime.codes(cycle - lag))[pin]
+            changes.append((edge + delay + extra.get(pin, 0.0), VDD * level))
         signals[f"v({pin})"] = levels(changes, VDD * start[pin])
     return signals
 
@@ -52,7 +57,38 @@ def waveforms(delay=300e-12, extra=None, launch="falling"):
 def test_matched_outputs_have_no_skew():
     figures = retime.skew_figures(retime.launches(waveforms(), VDD))
     assert figures["skew_ps"] == pytest.approx(0.0, abs=0.5)
-    assert figures["clock_to_output_ps"] == pytest.approx(300, abs=1)
+    assert figures["code_delay_ns"] == pytest.approx(2.8, abs=0.002)
+    assert figures["code_delay_max_ns"] == pytest.approx(2.8, abs=0.002)
+
+
+@pytest.mark.parametrize("delay", [1.3e-9, 2.6e-9, 4.2e-9])
+def test_code_delay_known_answer(delay):
+    figures = retime.skew_figures(retime.launches(waveforms(delay=delay), VDD))
+    assert figures["code_delay_ns"] == pytest.approx(delay * 1e9, abs=0.002)
+
+
+def test_one_late_output_sets_the_worst_code_delay():
+    figures = retime.skew_figures(retime.launches(waveforms(extra={"band4": 130e-12}), VDD))
+    assert figures["code_delay_max_ns"] == pytest.approx(2.93, abs=0.002)
+    assert figures["code_delay_ns"] == pytest.approx(2.8 + 0.13 / 13, abs=0.002)
+
+
+def test_code_delay_past_the_window_fails():
+    with pytest.raises(retime.RetimeError, match="changes 0 times"):
+        retime.launches(waveforms(delay=retime.LAUNCH_WINDOW + 0.2e-9), VDD)
+
+
+def test_previous_cycle_code_fails():
+    with pytest.raises(retime.RetimeError, match="wrong level"):
+        retime.launches(waveforms(lag=1), VDD)
+
+
+def test_stopped_reference_fails():
+    signals = waveforms()
+    time = signals["v(ref)"][0]
+    signals["v(ref)"] = (time, np.zeros_like(time))
+    with pytest.raises(retime.RetimeError, match="too few"):
+        retime.launches(signals, VDD)
 
 
 @pytest.mark.parametrize("pin, late", [("fine7", 40e-12), ("fine0", -25e-12), ("band4", 60e-12)])
@@ -70,9 +106,9 @@ def test_spread_in_both_orders():
     assert other["fine_skew_ps"] == pytest.approx(40, abs=0.5)
 
 
-def test_output_launched_on_the_rising_edge_fails():
+def test_output_launched_on_the_falling_edge_fails():
     with pytest.raises(retime.RetimeError):
-        retime.launches(waveforms(launch="rising"), VDD)
+        retime.launches(waveforms(delay=360e-12, launch="falling"), VDD)
 
 
 def test_inverted_output_fails():
@@ -102,6 +138,12 @@ def test_missing_output_fails():
     del signals["v(band2)"]
     with pytest.raises(KeyError):
         retime.launches(signals, VDD)
+
+
+def test_codes_change_at_the_settle_time():
+    deck = retime.build_deck(Path("header.spice"), Path("cells.spice"), VDD, Path("out.txt"))
+    change = retime.FIRST_EDGE + retime.PERIOD + retime.CODE_SETTLE
+    assert f"{change:.6e} " in deck.split("vfine7_source")[1].split("\n")[0]
 
 
 def test_power_sign_and_size():
