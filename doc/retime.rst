@@ -3,18 +3,20 @@ Retiming flops
 
 Band and fine leave the controller just after the rising reference edge, each bit through its own routed path, so the bits reach the DCO at different times. In lock the limit cycle crosses fine codes 127 and 128, where all eight fine bits switch, and a bit that arrives early holds the DAC at a far code for the length of its skew. The retiming cell (``spice/retime.spice``) is meant to sit beside the DCO and take all thirteen bits again on one clock edge, so that they reach the DCO's pins together.
 
-The cell is built and benched on its own, but it is not in the loop. The top level (``spice/dufsarclock.spice``) still drives the DCO's band and fine pins from the controller through kit inverters, and neither the loop bench nor the loop model includes the cell. The reason is the latency that the falling clock edge adds (see Latency below).
+The cell is built and benched on its own, but it is not in the loop yet. The top level (``spice/dufsarclock.spice``) still drives the DCO's band and fine pins from the controller through kit inverters, neither the loop bench nor the loop model includes the cell, and the plant's ``CODE_DELAY`` is zero. Wiring it in is described under Latency below.
 
 Design
 ------
 
-Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The flops run on the falling edge of the reference, half a period after the controller sets the codes, so the codes have settled for about 9 ns and there is no hold race against the controller's own clock. The master follows the code while the reference is high, and the slave passes it at the falling edge. Both storage nodes are dynamic and hold for one half period.
+Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The flops take the rising reference edge after a designed delay of about 2.5 ns at the ref pin. The controller sets band and fine on the same rising edge, and its codes must have settled 2.0 ns after it (see Timing below), so the master follows the new code while the delayed clock is low and closes on its rising edge, and the slave passes the code on. Both storage nodes are dynamic and hold for one half period.
+
+The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives a high-resistance poly resistor (``res_xhigh_po``, 0.69 um wide and 4.8 um long, about 15 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The kit's resistors and capacitors do not change with the process corner, but this resistor's temperature coefficient is about -2.5e-3 per kelvin. Its resistance falls by about a fifth at 125 C and rises by about a sixth at -40 C, which offsets the slower FETs at ss (125 C) and the faster ones at ff (-40 C), so the code delay moves by only a few tenths of a nanosecond over the corners.
 
 The two clock phases come from one node (``clk_y``). ``ck_n`` is driven through an inverter and ``ck`` through an always-on transmission gate, so that the slave's pull-up and pull-down paths open within a few picoseconds of each other. With ``ck`` one inverter later than ``ck_n`` the rising and falling outputs were 58 ps apart at tt.
 
-The band bits drive 3 to 48 bank switches. The slave and output stage of each band flop are scaled in proportion to its load (12, 8, 4, 2 and 2 units for band4 to band0), so that every output leaves at the same time. Every output carries the same 2 fF route estimate.
+The band bits drive 3 to 48 bank switches. The master, slave and output stage of each band flop are scaled in proportion to its load (12, 8, 4, 2 and 2 units for band4 to band0), so that every output leaves at the same time. The master must be scaled as well, because it has only the few hundred picoseconds between the code's settling and the delayed edge to turn the slave's gates. Every output carries the same 2 fF route estimate.
 
-The cell has 138 FETs and runs on ``vddl``. Once in the loop it would replace the thirteen kit inverters that drive the DCO's code pins.
+The cell has 144 FETs, one resistor and one capacitor, and runs on ``vddl``. Once in the loop it replaces the thirteen kit inverters that drive the DCO's code pins.
 
 =========  =========  ==============================================
 Port       Direction  Use
@@ -26,55 +28,57 @@ band4:0    out        band at the DCO, retimed
 fine7:0    out        fine code at the DCO, retimed
 =========  =========  ==============================================
 
-Latency
--------
+Timing
+------
 
-A code set at rising edge k would reach the DCO at the falling edge of the same period, plus the flops' clock-to-output delay (0.36 ns at tt). On the loop model's time axis, whose edges are the sampling flop's and lie about 0.85 ns after the ref pin at tt, that is half a period less 0.5 ns after edge k. The loop's latency grows from one reference period to 1.475, and the filter taps were chosen for one.
+The code delay is the time from the rising reference edge at the cell's ``clk`` pin to the 50% crossing at the DCO's pins. It is the delay line, the clock phases and the flops' clock to output. The ramp rows of the loop model (note "Loop model: ramp and jitter rows worse with the retiming latency") held for plant code delays of 0 to 4 ns on the saved tt parameters and broke at 5 ns. The plant counts its delay from the sampling flop's edge, which lies about 0.85 ns after the ref pin at tt, so a code delay of D at the cell is a plant ``CODE_DELAY`` of about D - 0.85 ns.
 
-The loop model was run with that delay (plant ``CODE_DELAY`` of 9.5 ns). On the design parameters its limit cycle swung 20 codes over 24.9 cycles instead of at most 18 over at most 24. On the parameters saved from the schematics at tt (``python3 benches/model.py --parameters tests/cases/model_tt.json``) the rows became:
+The controller's band and fine must have settled 2.0 ns after the rising edge at the ref pin. This is the controller's own clock insertion, clock to output and the top-level wire, which together take about 1 to 2 ns, and it is not yet a constraint of the flow (today band and fine may settle up to 5 ns after the edge). The bench changes the codes at exactly 2.0 ns and checks that every output takes the code of the same edge, at every corner.
 
-=========================  ================  ==================
-Model row                  Codes at edge k   Codes at 9.5 ns
-=========================  ================  ==================
-ramp_phase_error_ns        4.57              9.99
-ramp_cycle_slips           0                 758
-ramp_lock_drops            0                 36
-bandwidth_mhz (peaking)    4.14 (20.5 dB)    3.13 (23.0 dB)
-rj_ps (estimate)           28.8              41.0
-=========================  ================  ==================
+The cell was first built on the falling reference edge. That put the codes half a period less 0.5 ns after the plant's edge (a ``CODE_DELAY`` of 9.5 ns), the loop's latency grew from one period to 1.475, and on the saved tt parameters the ramps slipped 758 cycles with 36 lock drops. The delayed rising edge adds about a tenth of a period instead.
 
-The acquisition rows did not change, because the controller sets every trial code at least one edge before the counter's gate opens or the DCO is released. The cycle-slip and lock-drop rows go from met to failed, and the ramp's phase error and the random jitter, already over their limits on these parameters, get much worse. The cell therefore stays out of the loop until either the flops take a clock closer to the controller's edge or the taps are chosen again on the longer latency. The model's ``CODE_DELAY`` is zero in the design, and the delay is set only in studies.
+Wiring the cell in
+~~~~~~~~~~~~~~~~~~
+
+The following changes go together:
+
+- In ``spice/dufsarclock.spice`` the thirteen kit inverters ``xib4`` to ``xif0`` are replaced by one instance ``xretime vddl vss ref band_n4 band_n3 band_n2 band_n1 band_n0 fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 retime``, and the cell's deck is included.
+- The plant's ``CODE_DELAY`` is set to the measured code delay at tt less 0.85 ns, that is 2.1 ns.
+- In the flow's constraints band and fine leave the analog outputs' group and get their own maximum output delay of 18.0 ns against ``clk_ref`` (settled 2.0 ns after the edge). The minimum stays 0 ns, because the master is open until the delayed edge.
 
 Bench
 -----
 
-``benches/retime.py`` (sign-off bench ``retime``) drives the cell from kit inverters, clocks it from a kit inverter with 100 ps edges, and loads it with the drawn DCO, stopped, and the bias. The code alternates between fine 127 and 128 and band 15 and 16, so every output changes at every falling edge. The bench fails when an output changes away from a falling edge or holds the wrong level after one.
+``benches/retime.py`` (sign-off bench ``retime``) drives the cell from kit inverters, clocks it from a kit inverter with 100 ps edges, and loads it with the drawn DCO, stopped, and the bias. The code alternates between fine 127 and 128 and band 15 and 16, so every output changes at every rising edge, and each new code reaches the cell's inputs 2.0 ns after the edge. The bench fails when an output changes more than 5 ns after a rising edge or away from one, or holds any level other than the code set at that edge.
 
 ==========================  =====================================================================
 Figure                      Meaning
 ==========================  =====================================================================
 skew_ps                     largest spread of the 13 outputs' delays at one edge
 fine_skew_ps                the same over the fine bits alone
-clock_to_output_ps          mean delay from the falling edge at the ref pin to the outputs
-clock_to_output_max_ps      largest of those delays
+code_delay_ns               mean delay from the rising edge at the ``clk`` pin to the outputs
+code_delay_max_ns           largest of those delays
 power_uw                    the cell's own supply, every bit switching every cycle
 ==========================  =====================================================================
 
-Results (schematic of the cell into the extracted DCO):
+Results (schematic of the cell into the extracted DCO, runs ``signoff sim signoff/dufsarclock.toml retime --corner CORNER --out build/sim/retime-CORNER`` on the top level without the cell):
 
 ============================  ==============  ==============  ==============
 Figure                        tt              ss              ff
 ============================  ==============  ==============  ==============
-skew_ps                       16.4            not run         not run
-fine_skew_ps                  11.5            not run         not run
-clock_to_output_ps            361             not run         not run
-clock_to_output_max_ps        369             not run         not run
-power_uw                      86.7            not run         not run
+skew_ps                       20.3            24.8            FF_SKEW
+fine_skew_ps                  16.8            12.6            FF_FINE
+code_delay_ns                 2.97            3.42            FF_DELAY
+code_delay_max_ns             2.98            3.43            FF_MAX
+power_uw                      126             117             FF_POWER
+ngspice CPU (s)               62              65              FF_CPU
 ============================  ==============  ==============  ==============
 
-The tt column is the run ``signoff sim signoff/dufsarclock.toml retime --corner tt`` on the top level without the cell (65 s of ngspice CPU). Before the route estimates were added, the same flops measured 11.9, 21.8 and 17.7 ps of skew at tt, ss and ff in a development deck on the same load, the fine bits within 9, 16 and 17 ps in one transition. By the bench's 19 ps of period change for 100 ps of skew on the fine MSB, 12 ps of skew moves one period by about 2 ps.
+On the falling-edge cell the same bench measured 16.4 ps of skew (11.5 ps over the fine bits) and 86.7 uW at tt. The delayed edge costs about 4 ps of skew, which by the bench's 19 ps of period change for 100 ps of skew on the fine MSB is under 1 ps of period, and the scaled band masters and the capacitor cost about 40 uW.
+
+The code delay stays between 2.40 ns (ff) and 3.42 ns (ss), which is a plant ``CODE_DELAY`` of about 1.6 to 2.6 ns and inside the range over which the model kept its ramp rows. The margin for the controller is thinnest at ff, where the delayed edge comes earliest. There the bench's codes at 2.0 ns were still taken at the same edge, but the margin beyond 2.0 ns has not been measured on this version of the cell.
 
 Limitations
 -----------
 
-The storage nodes are dynamic, so the codes are held only while the reference runs. A stopped reference lets them drift within microseconds. The controller does nothing without the reference, but the DCO's frequency is undefined until the first falling edge after the reference returns.
+The storage nodes are dynamic, so the codes are held only while the reference runs. A stopped reference lets them drift within microseconds. The controller does nothing without the reference, but the DCO's frequency is undefined until the first delayed edge after the reference returns.
