@@ -66,12 +66,12 @@ Results (schematic of the cell into the extracted DCO, runs ``signoff sim signof
 ============================  ==============  ==============  ==============
 Figure                        tt              ss              ff
 ============================  ==============  ==============  ==============
-skew_ps                       20.3            24.8            FF_SKEW
-fine_skew_ps                  16.8            12.6            FF_FINE
-code_delay_ns                 2.97            3.42            FF_DELAY
-code_delay_max_ns             2.98            3.43            FF_MAX
-power_uw                      126             117             FF_POWER
-ngspice CPU (s)               62              65              FF_CPU
+skew_ps                       20.3            24.8            25.4
+fine_skew_ps                  16.8            12.6            22.4
+code_delay_ns                 2.97            3.42            2.40
+code_delay_max_ns             2.98            3.43            2.41
+power_uw                      126             117             136
+ngspice CPU (s)               62              65              64
 ============================  ==============  ==============  ==============
 
 On the falling-edge cell the same bench measured 16.4 ps of skew (11.5 ps over the fine bits) and 86.7 uW at tt. The delayed edge costs about 4 ps of skew, which by the bench's 19 ps of period change for 100 ps of skew on the fine MSB is under 1 ps of period, and the scaled band masters and the capacitor cost about 40 uW.
