@@ -33,10 +33,10 @@ xck_pass_pfet ck vss clk_y vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * output leaves within a few picoseconds of the others
 
 * band4
-xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the master turns within the 0.4 ns before the edge at ff
+xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
+xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
+xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
+xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
 xband4_slave_pdata band4_slave_pstack band4_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_pclock band4_slave ck band4_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_nclock band4_slave ck_n band4_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=12 m=12 $ sets clock to output with the inverter below
@@ -45,10 +45,10 @@ xband4_out_nfet band4 band4_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband4_out_pfet band4 band4_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=12 m=12 $ 12 units for 48 bank switches
 
 * band3
-xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the master turns within the 0.4 ns before the edge at ff
+xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
+xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
+xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
+xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
 xband3_slave_pdata band3_slave_pstack band3_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_pclock band3_slave ck band3_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_nclock band3_slave ck_n band3_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ sets clock to output with the inverter below
@@ -57,10 +57,10 @@ xband3_out_nfet band3 band3_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband3_out_pfet band3 band3_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=8 m=8 $ 8 units for 24 bank switches
 
 * band2
-xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the master turns within the 0.4 ns before the edge at ff
+xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
+xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
+xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
+xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
 xband2_slave_pdata band2_slave_pstack band2_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_pclock band2_slave ck band2_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_nclock band2_slave ck_n band2_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ sets clock to output with the inverter below
@@ -69,10 +69,10 @@ xband2_out_nfet band2 band2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband2_out_pfet band2 band2_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=4 m=4 $ 4 units for 12 bank switches
 
 * band1
-xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
+xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
 xband1_slave_pdata band1_slave_pstack band1_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_pclock band1_slave ck band1_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_nclock band1_slave ck_n band1_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
@@ -81,10 +81,10 @@ xband1_out_nfet band1 band1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband1_out_pfet band1 band1_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=2 m=2 $ 2 units for 6 bank switches
 
 * band0
-xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
-xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the master turns within the 0.4 ns before the edge at ff
+xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
 xband0_slave_pdata band0_slave_pstack band0_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_pclock band0_slave ck band0_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_nclock band0_slave ck_n band0_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
@@ -93,10 +93,10 @@ xband0_out_nfet band0 band0_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband0_out_pfet band0 band0_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=2 m=2 $ 2 units for 3 bank switches, with their wire
 
 * fine7
-xfine7_master_pdata fine7_master_pstack fine_n7 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine7_master_pclock fine7_master ck_n fine7_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine7_master_nclock fine7_master ck fine7_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine7_master_ndata fine7_master_nstack fine_n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine7_master_pdata fine7_master_pstack fine_n7 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine7_master_pclock fine7_master ck_n fine7_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine7_master_nclock fine7_master ck fine7_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine7_master_ndata fine7_master_nstack fine_n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine7_slave_pdata fine7_slave_pstack fine7_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine7_slave_pclock fine7_slave ck fine7_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine7_slave_nclock fine7_slave ck_n fine7_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -105,10 +105,10 @@ xfine7_out_nfet fine7 fine7_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine7_out_pfet fine7 fine7_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ fine pins carry about 3 ff, p at 1.4 um so rising and falling outputs leave together
 
 * fine6
-xfine6_master_pdata fine6_master_pstack fine_n6 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine6_master_pclock fine6_master ck_n fine6_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine6_master_nclock fine6_master ck fine6_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine6_master_ndata fine6_master_nstack fine_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine6_master_pdata fine6_master_pstack fine_n6 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine6_master_pclock fine6_master ck_n fine6_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine6_master_nclock fine6_master ck fine6_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine6_master_ndata fine6_master_nstack fine_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine6_slave_pdata fine6_slave_pstack fine6_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine6_slave_pclock fine6_slave ck fine6_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine6_slave_nclock fine6_slave ck_n fine6_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -117,10 +117,10 @@ xfine6_out_nfet fine6 fine6_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine6_out_pfet fine6 fine6_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine5
-xfine5_master_pdata fine5_master_pstack fine_n5 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine5_master_pclock fine5_master ck_n fine5_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine5_master_nclock fine5_master ck fine5_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine5_master_ndata fine5_master_nstack fine_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine5_master_pdata fine5_master_pstack fine_n5 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine5_master_pclock fine5_master ck_n fine5_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine5_master_nclock fine5_master ck fine5_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine5_master_ndata fine5_master_nstack fine_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine5_slave_pdata fine5_slave_pstack fine5_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine5_slave_pclock fine5_slave ck fine5_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine5_slave_nclock fine5_slave ck_n fine5_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -129,10 +129,10 @@ xfine5_out_nfet fine5 fine5_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine5_out_pfet fine5 fine5_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine4
-xfine4_master_pdata fine4_master_pstack fine_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine4_master_pclock fine4_master ck_n fine4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine4_master_nclock fine4_master ck fine4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine4_master_ndata fine4_master_nstack fine_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine4_master_pdata fine4_master_pstack fine_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine4_master_pclock fine4_master ck_n fine4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine4_master_nclock fine4_master ck fine4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine4_master_ndata fine4_master_nstack fine_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine4_slave_pdata fine4_slave_pstack fine4_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine4_slave_pclock fine4_slave ck fine4_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine4_slave_nclock fine4_slave ck_n fine4_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -141,10 +141,10 @@ xfine4_out_nfet fine4 fine4_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine4_out_pfet fine4 fine4_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine3
-xfine3_master_pdata fine3_master_pstack fine_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine3_master_pclock fine3_master ck_n fine3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine3_master_nclock fine3_master ck fine3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine3_master_ndata fine3_master_nstack fine_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine3_master_pdata fine3_master_pstack fine_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine3_master_pclock fine3_master ck_n fine3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine3_master_nclock fine3_master ck fine3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine3_master_ndata fine3_master_nstack fine_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine3_slave_pdata fine3_slave_pstack fine3_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine3_slave_pclock fine3_slave ck fine3_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine3_slave_nclock fine3_slave ck_n fine3_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -153,10 +153,10 @@ xfine3_out_nfet fine3 fine3_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine3_out_pfet fine3 fine3_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine2
-xfine2_master_pdata fine2_master_pstack fine_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine2_master_pclock fine2_master ck_n fine2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine2_master_nclock fine2_master ck fine2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine2_master_ndata fine2_master_nstack fine_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine2_master_pdata fine2_master_pstack fine_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine2_master_pclock fine2_master ck_n fine2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine2_master_nclock fine2_master ck fine2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine2_master_ndata fine2_master_nstack fine_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine2_slave_pdata fine2_slave_pstack fine2_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine2_slave_pclock fine2_slave ck fine2_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine2_slave_nclock fine2_slave ck_n fine2_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -165,10 +165,10 @@ xfine2_out_nfet fine2 fine2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine2_out_pfet fine2 fine2_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine1
-xfine1_master_pdata fine1_master_pstack fine_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine1_master_pclock fine1_master ck_n fine1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine1_master_nclock fine1_master ck fine1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine1_master_ndata fine1_master_nstack fine_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine1_master_pdata fine1_master_pstack fine_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine1_master_pclock fine1_master ck_n fine1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine1_master_nclock fine1_master ck fine1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine1_master_ndata fine1_master_nstack fine_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine1_slave_pdata fine1_slave_pstack fine1_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine1_slave_pclock fine1_slave ck fine1_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine1_slave_nclock fine1_slave ck_n fine1_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
@@ -177,10 +177,10 @@ xfine1_out_nfet fine1 fine1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xfine1_out_pfet fine1 fine1_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as fine7
 
 * fine0
-xfine0_master_pdata fine0_master_pstack fine_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine0_master_pclock fine0_master ck_n fine0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine0_master_nclock fine0_master ck fine0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
-xfine0_master_ndata fine0_master_nstack fine_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code settles 0.4 ns before the edge at ff
+xfine0_master_pdata fine0_master_pstack fine_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine0_master_pclock fine0_master ck_n fine0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine0_master_nclock fine0_master ck fine0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
+xfine0_master_ndata fine0_master_nstack fine_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it turns one slave unit
 xfine0_slave_pdata fine0_slave_pstack fine0_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine0_slave_pclock fine0_slave ck fine0_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets clock to output with the inverter below
 xfine0_slave_nclock fine0_slave ck_n fine0_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets clock to output with the inverter below
