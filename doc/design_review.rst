@@ -166,13 +166,14 @@ the item stands in signoff/pending.
      - Retime band and fine in matched flops beside the DCO, clocked by the
        buffered reference, and measure period jitter across the 127 to 128
        crossing.
-     - The cell (spice/retime.spice) is built and its bench gives 16.4 ps
-       of skew over the 13 outputs and 11.5 ps over the fine bits at tt
-       (schematic cell into the extracted DCO). It is kept out of the loop,
-       because on the falling reference edge it adds half a period of
-       latency and the model's ramps slip. A model study at tt keeps the
-       ramp rows up to 4 ns of code delay, so a rising reference edge
-       delayed by about 3 ns is next. Listed as pending.
+     - The cell (spice/retime.spice) is built. On the falling reference
+       edge it added half a period of latency and the model's ramps
+       slipped, and a model study at tt kept the ramp rows up to 4 ns of
+       code delay, so it is now clocked on the rising edge delayed by a
+       kit RC line. Its bench gives code delays of 2.97, 3.42 and 2.40 ns
+       and skews of 20.3, 24.8 and 25.4 ps at tt, ss and ff (schematic
+       cell into the extracted DCO). It is not in the loop yet, and the
+       item is listed as pending.
    * - S5
      - The ramp rows can pass at one N while the first handover drops lock
        at another, or hold no handover at all.
