@@ -108,53 +108,36 @@ the edge at its ``ref`` pin, so such a change is taken at the next edge.
 Results
 -------
 
-The figures below come from one run of the flow bench (``signoff sim
-signoff/dufsarclock.toml flow -j 2``), which took 36.2 minutes of wall time
-and 69.5 CPU minutes with two threads. The slack and violation rows are the
+The figures below come from one run of the flow script on the RTL of commit
+950fad2 (``python3 flow/flow.py --threads 2``, the flow bench's command),
+which took 56.5 minutes of wall time and 91.6 CPU minutes with two threads on a
+machine shared with other runs. The slack and violation rows are the
 specification's (routed with no violation, and no negative slack at slow and
 fast corners with a 5 % derate).
 
 =============================== ============= ===========
 Figure                          Result        Limit
 =============================== ============= ===========
-setup_slack_slow_ns             -35.35        at least 0
-hold_slack_slow_ns              0.300         at least 0
-setup_slack_fast_ns             2.524         at least 0
-hold_slack_fast_ns              0.148         at least 0
+setup_slack_slow_ns             0.4225        at least 0
+hold_slack_slow_ns              0.2829        at least 0
+setup_slack_fast_ns             3.538         at least 0
+hold_slack_fast_ns              0.1288        at least 0
 route_violations                0             0
 antenna_violations              0             0
-cell_area_um2                   65,592
-area_um2 (die)                  127,135
-cells                           7,559
+cell_area_um2                   58,415
+area_um2 (die)                  125,692
+cells                           6,297
 power_mw (tt, 50 MHz)           3.12
 =============================== ============= ===========
 
-Setup fails at the slow corner on 349 endpoints, and at tt on 70 endpoints by
-up to 8.61 ns. Every failing path ends on a register, and most start on the
-integral code, which reaches the lock detector and the band handover through
-the position and the sums over the sixteen-cycle history.
-
-=================================================== =========== ============
-Endpoints                                           Count       Worst slack
-                                                                at slow
-=================================================== =========== ============
-lock detector, learned restart bias                 5           -35.35 ns
-lock detector, lock flag and bias-learn strobe      2           -32.47 ns
-band handover, serial divider                       44          -30.38 ns
-sequencer, wake code                                8           -22.73 ns
-band handover, mean before the handover             12          -20.22 ns
-loop filter, fine code and proportional offset      18          -10.96 ns
-all others                                          260         -10.71 ns
-=================================================== =========== ============
-
-``bb_late`` arrives 1 ns after the falling edge, and 341 of the failing
-endpoints also fail on a path from it. Its longest path, through the loop
-filter's adders into its offset register, takes 21.1 ns at the slow corner
-against the 10.1 ns available. The flow's timing repair grows the block from
-50,286 um2 of cells after synthesis while it works on these paths, so the
-area and power above are those of a block that has not closed timing. No port budget or flow
-setting bears on register-to-register paths, and their closing belongs to
-the RTL.
+The first run, on the RTL before commit d946392, failed setup at the slow
+corner by 35.35 ns on 349 endpoints. Its paths were single-cycle paths from
+the integral code through the position into the lock detector's and the band
+handover's sixteen-cycle sums and the handover's serial divider, and from
+``bb_late`` through the loop filter's adders (21.1 ns against 10.1 ns). The RTL
+now keeps those sums registered beside the history, starts the divider from
+registered operands, and forms the next state for both signs ahead of
+``bb_late`` (see the note on the slow-corner setup slack).
 
 Area is the area of the logic cells (buffers, inverters, flip-flops and gates,
 without fill and tap cells), and ``area_um2`` is the die. ``cells`` counts the
