@@ -5,3 +5,5 @@ Seen: with the 1:1 vbn mirror and the 1.67 times reference current, the DCO's fr
 Cause: not yet found. The likeliest is the vbn mirror itself, whose diode is now 1 um long while the sinks are 0.5 um, so the ratio of the sinks' current to the diode's follows the threshold and its roll-off with length, which move with temperature. The bias block was chosen for the old mirror's coefficient.
 
 Fix: not made. Relock, which the budget serves, is still met at every corner (54 cycles). The next change to the DCO should match the diode's length to the sinks', or refit the bias resistor, and check the coefficient at every band.
+
+On the extracted DCO with the bias resistor at l=143, band 16 at fine 128 moves by 0.106% per degree at ss, 0.085% at tt and 0.058% at ff from -40 to 125 C (bias temperature study, extracted DCO with the schematic bias, outside the sign-off tool), inside the plan's 0.15%. The 0.147 to 0.174% above came from the schematic DCO's tables. The bias study found a bias core that lowers the coefficient further and widens the range margins (note on the bias temperature study); it is not yet adopted.
