@@ -211,14 +211,15 @@ the item stands in signoff/pending.
        the planned cell.
      - The dco bench at tt, ss and ff at both temperature ends, and a run
        of the two middle-half codes: 890 MHz at ss and -40 C against 840,
-       368 MHz at ff and 125 C against 380 (schematic). The drawn DCO does
-       not keep these margins: with the bias resistor at l=143 the
-       extracted ring gives about 830 MHz at band 0 and fine 191 at ss and
-       -40 C and about 434 MHz at band 31 and fine 64 at ff and 125 C, and
-       3% of margin at both ends (825.1 MHz at fine 185, 388.5 MHz at
-       fine 0), which is what the ramp's first handover needs (study in
-       doc/notes/dco-ramp-top-band.md). Wider margins need a wider ratio
-       of the two corner points, so the cell must be drawn again.
+       368 MHz at ff and 125 C against 380 (schematic). On the drawn DCO
+       the bias core was changed so that its current falls 9% from -40 to
+       125 C: the extracted ring gives 858.6 MHz at band 0 and fine 185 at
+       ss and -40 C (above 840 from fine 185 up) and 371.7 MHz at band 31
+       and fine 0 at ff and 125 C, 7% clear of both ends, but about 416 MHz
+       at fine 64 against 380 (study runs of the extracted DCO with the bias
+       schematic, doc/notes/dco-ramp-top-band.md and the bias temperature
+       study). The low end's middle-half target needs a wider band span,
+       so the cell must be drawn again.
    * - D4
      - The restart replica matched the DCO's release only at band 16 and
        tt, so the first fine search carried a bias of 2 to 3 LSBs at ss,
@@ -333,8 +334,9 @@ the item stands in signoff/pending.
        so no coarse count is there to scale the first handover from.
      - The model bench's ramp rows at tt, ss and ff (1.30, 1.77 and
        1.55 ns, no slip or lock drop, schematic DCO, gain 4; 1.43 ns at ss
-       on the extracted DCO with the bias resistor at l=143, where the CI
-       run of 062c701 found no band to start the ramp in), and the
+       on the extracted DCO with the bias resistor at l=143 in a development
+       run, where the CI run of 062c701 found no band to start the ramp
+       in), and the
        logic bench's case first_handover (band steps 1.45 and 0.8 times
        the table's), which needs the gain of 5 on the extracted DCO's
        uneven table (2.98 ns against 3).

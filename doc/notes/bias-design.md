@@ -1,6 +1,8 @@
 # Bias
 
-The bias block is a beta-multiplier current reference built from two nfets of different threshold voltage. It sources 20 uA out of ibias at tt, 1.8 V and 27 C, into the DCO's diode-connected input nfet. From -40 to 125 C the current stays within 1.7% at every process corner.
+The bias block is a beta-multiplier current reference built from two nfets of different threshold voltage. It sources ibias into the DCO's diode-connected input nfet.
+
+Since the DCO was drawn, the core is set so that its current falls with temperature against the ring's own rise: xn_degen is one lvt device of 5/2 (W/L 2.5) and xr_core is 96.6 um long (11.4 kohm). It then gives 20.0, 21.7 and 23.9 uA at 27 C at ss, tt and ff, falling 8.3 to 9.0% from -40 to 125 C, and starts in under 2 us (bias temperature study, schematic). The rest of this note describes the first, flat core (W/L 10, l=150), and its tables were not run again for the new one.
 
 ## Circuit
 

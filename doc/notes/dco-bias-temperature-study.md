@@ -4,7 +4,7 @@ Seen: on the extracted DCO with the bias schematic, the ring's frequency rises w
 
 Cause: the bias current is flat over temperature (+1.1 to +2.1% from -40 to 125 C with the DCO's input as its load), so the ring's own rise reaches the frequency in full. A current that falls with temperature cancels part of it, which raises the cold, slow corner and lowers the hot, fast one.
 
-Fix: not made on the branch. The bias block alone can widen the ratio to 2.31 and put both ends about 7% clear. Only xn_degen and xr_core change, as given under Recommendation.
+Fix: the bias block alone widens the ratio to 2.31 and puts both ends about 7% clear. Only xn_degen and xr_core change, as given under Recommendation, and the bias block now has them (the handover table was generated again from the tt runs with them).
 
 ## Runs
 

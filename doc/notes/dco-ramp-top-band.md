@@ -7,3 +7,5 @@ Cause: the ramp at N 16 from -40 C upwards must start in a band whose code for 8
 Both ends of the range are held by the same few devices. At band 31 and fine 0 the ring ran at 362.4 MHz at ff and 125 C, and raising the ring current narrows that margin as fast as it widens the top one. The ratio of the two corner points was 2.16, so a current change alone can put both ends about 3% clear.
 
 Fix: the bias resistor went from l=150 to l=143 (17.7 to 16.9 kohm), which raises the reference current and every ring current by about 5.5%. Measured on the extracted DCO with the bias schematic (a short study of band 0 at fine 185 and 255, band 16 at fine 128, band 31 at fine 0 and 70, at ss, tt and ff and both temperature ends, outside the sign-off tool): band 0 at fine 185 gives 825.1 MHz at ss and -40 C, band 31 at fine 0 gives 388.5 MHz at ff and 125 C, and band 0 at fine 255 gives 887.7 MHz at ss and -40 C. The handover table was generated again from the tt runs (steps one LSB longer in most bands). Wider margins need a wider ratio, either less temperature coefficient in the ring (note on the DCO temperature coefficient) or a larger band span, and both need the cell drawn again.
+
+A second step then widened the ratio itself. The bias core's degenerated device went from W/L 10 to W/L 2.5 and the resistor to l=96.6 (11.4 kohm), so the bias current falls about 9% from -40 to 125 C against the ring's own rise (note on the bias temperature study). The same study run gives 858.6 MHz at band 0 and fine 185 at ss and -40 C and 371.7 MHz at band 31 and fine 0 at ff and 125 C, about 7% clear at both ends.

@@ -6,4 +6,4 @@ Cause: not yet found. The likeliest is the vbn mirror itself, whose diode is now
 
 Fix: not made. Relock, which the budget serves, is still met at every corner (54 cycles). The next change to the DCO should match the diode's length to the sinks', or refit the bias resistor, and check the coefficient at every band.
 
-On the extracted DCO with the bias resistor at l=143, band 16 at fine 128 moves by 0.106% per degree at ss, 0.085% at tt and 0.058% at ff from -40 to 125 C (bias temperature study, extracted DCO with the schematic bias, outside the sign-off tool), inside the plan's 0.15%. The 0.147 to 0.174% above came from the schematic DCO's tables. The bias study found a bias core that lowers the coefficient further and widens the range margins (note on the bias temperature study); it is not yet adopted.
+On the extracted DCO with the bias resistor at l=143, band 16 at fine 128 moves by 0.106% per degree at ss, 0.085% at tt and 0.058% at ff from -40 to 125 C (bias temperature study, extracted DCO with the schematic bias, outside the sign-off tool), inside the plan's 0.15%. The 0.147 to 0.174% above came from the schematic DCO's tables. The bias core of the bias temperature study, now adopted, lowers it to 0.062, 0.036 and 0.006% per degree at ss, tt and ff in the same kind of run, and widens the range margins.
