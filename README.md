@@ -32,56 +32,59 @@ parameter from block simulations at the corner (model/blocks.py).
 ## Results
 
 The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
-high resistors and capacitors; ff 1.89 V -40 C with low ones. Every figure is
-from schematics with junction areas and estimated wire loads, or from the loop
-model on parameters measured on those schematics at the same corner, before the
-DCO was drawn. The figures are those of the `signoff run` that `.ci/run` made on
-a clean clone of commit b887878 (87 minutes of wall time on 8 cores shared with other runs, 353 CPU minutes, verdict
-SIGNOFF OPEN with every failed item on the pending list). Rows not met or not built are
-listed in signoff/pending and printed by CI.
+high resistors and capacitors; ff 1.89 V -40 C with low ones. The DCO is drawn,
+and every bench of the models configuration simulates its extracted netlist
+(capacitance only, parallel units merged); the other analog blocks are
+schematics with junction areas and estimated wire loads. Unless a row names
+another run, its figure comes from a development run of `signoff sim` on commit
+d683ad9 (one bench at one corner, on a machine shared with other runs). The
+loop rows at tt and ff come from the CI run of commit 062c701, on the same drawn
+DCO with the bias core before its change (the bias then held its current flat
+over temperature, with xr_core at l=150). Rows not met or not built are listed in
+signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| Lowest frequency, band 31 fine 0 | at most 400 MHz | 150.4 to 327.4 MHz | schematic, dco bench at tt, ss and ff, -40 and 125 C |
-| Highest frequency, band 0 fine 255 | at least 800 MHz | 907 MHz (ss, -40 C) to 1678 MHz | schematic, same runs |
-| Least overlap of adjacent bands | at least 0 MHz | 74.1 MHz (ss, -40 C) | schematic, same runs |
-| Fine span in band steps | at least 3 | 3.66 (ss, 125 C) | schematic, same runs |
-| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt |
-| Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner |
-| Lock, typical corner and every corner | locked | locked at tt, ss and ff | schematic, loop bench (two-run substitute, see below) |
-| Noiseless period jitter in lock | at most 50 ps | 16.7 (tt), 20.9 (ss), 18.1 ps (ff) | schematic, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
-| Power at 800 MHz, tt | at most 9 mW | 3.90 mW | schematic, loop bench, run C, analog supply with the output buffer |
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | 188.9 to 371.8 MHz (worst ff, 125 C) | extracted, dco bench at tt, ss and ff, -40 and 125 C |
+| Highest frequency, band 0 fine 255 | at least 800 MHz | 921.9 MHz (ss, -40 C) to 1491 MHz | extracted, same runs |
+| Least overlap of adjacent bands | at least 0 MHz | 73.8 MHz (ss, 125 C) | extracted, same runs |
+| Fine span in band steps | at least 3 | 4.01 (ss, 125 C) | extracted, same runs |
+| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt, CI run of b887878 |
+| Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner, CI run of b887878 |
+| Lock, typical corner and every corner | locked | locked at ss; at tt and ff in the CI run of 062c701 | extracted DCO, loop bench (two-run substitute, see below) |
+| Noiseless period jitter in lock | at most 50 ps | 16.3 (ss); 31.2 (tt) and 23.0 ps (ff) in the CI run of 062c701 | extracted DCO, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
+| Power at 800 MHz, tt | at most 9 mW | 5.17 mW (4.59 mW at ss) | extracted DCO, loop bench, run C, analog supply with the output buffer; tt from the CI run of 062c701 |
 | Cold lock | at most 128 cycles | 118 cycles at tt, ss and ff | model, model bench |
 | Relock after 20 C in standby | at most 64 cycles | 54 cycles at tt, ss and ff | model, model bench |
-| Ramp, peak phase error | at most 3 ns | 1.30 ns (tt), 1.79 ns (ss), 1.55 ns (ff) | model, model bench, every N in both directions |
+| Ramp, peak phase error | at most 3 ns | 1.45 ns (tt), 1.45 ns (ss), 2.39 ns (ff) | model, model bench, every N in both directions |
 | Ramp, cycle slips and lock drops | none | none at tt, ss and ff | model, model bench |
-| Integrated random jitter, estimate | at most 15 ps rms | 28.7 (tt), 29.3 (ss), 31.3 ps (ff) | model, estimate from .noise and the impulse sensitivity function |
-| Tracking bandwidth | at most 5 MHz | 4.14 to 4.19 MHz, with about 21 dB of peaking | model, model bench |
-| Counter and divider headroom | at least 0% | 63% and 86% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
-| Model against transistors, frequency step | within 20% | 17.2% (tt), 18.0% (ss), no figure at ff (the settling run read 0 ns) | settling run of the loop bench against the model |
-| Model against transistors, phase step | within 20% | 100% (tt), 92.4% (ss), 100% (ff) | same runs |
-| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench |
-| Flow slack and violations | no negative slack, no violation | setup -35.35 ns at the slow corner (missed), +2.52 ns at the fast one; hold +0.30 and +0.15 ns; 0 route and 0 antenna violations | flow bench, stock OpenROAD flow on rtl/ of commit 059cc08, 5% derate (doc/flow.rst) |
+| Integrated random jitter, estimate | at most 15 ps rms | 18.1 (tt), 15.1 (ss), 19.4 ps (ff), missed | model, estimate from .noise and the impulse sensitivity function |
+| Tracking bandwidth | at most 5 MHz | 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
+| Counter and divider headroom | at least 0% | 70% and 95% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
+| Model against transistors, frequency step | within 20% | 7.2% (ss); 7.8% (tt) and 44.6% (ff) in the CI run of 062c701, missed at ff | settling run of the loop bench against the model |
+| Model against transistors, phase step | within 20% | no figure at ss (the settling run read 0 ns); 223.7% (tt) and 1.9% (ff) in the CI run of 062c701, missed | same runs |
+| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits | RTL on Icarus around the loop model, logic bench on the RTL of commit 950fad2 |
+| Flow slack and violations | no negative slack, no violation | setup +0.42 ns at the slow corner and +3.54 ns at the fast one; hold +0.28 and +0.13 ns; 0 route and 0 antenna violations | flow script on the RTL of commit 950fad2, stock OpenROAD flow, 5% derate (doc/flow.rst) |
 
 The random-jitter estimate is led by the thermal noise of the DCO's fixed part
 and mirrors and raised by the loop's peaking, after three attempts on the
 starving bias (see doc/notes/dco-noise.md). The phase-step agreement is ill-conditioned
 at the 200 ps window (see doc/notes/loop-agreement.md).
 
-The DCO is now drawn (layout/dco.tcl, `make layout`), and from commit 33349fa
-every bench of the models configuration simulates its extracted netlist, with
-capacitance only and the parallel units merged. The cell is 203.5 by 283.9 um
-(57,771 um2) with 5,173 fF of wiring, passes DRC in the kit's KLayout deck and
-Magic's full rules and matches the schematic in LVS, and its configuration of
-kind analog (signoff/dco.toml) gives range_high of 845.5 MHz at worst (ss,
--40 C). On the extracted DCO at tt the model bench gave cold lock 118, relock
-54, ramp 1.24 ns, bandwidth 4.25 MHz and a random-jitter estimate of 20.1 ps
-(development run before the handover boost went to 5), and the dco bench gave
-168.9 to 362.5 MHz at band 31 fine 0 and 845.5 to 1465 MHz at band 0 fine 255
-over the corners and temperature ends, with a fine span of at least 4.08 band
-steps (see doc/notes/dco-layout.md and the layout plot doc/figures/dco_layout.png,
-which layout/plot.py generates from the script's GDS). The loop bench has not
-yet run on the extracted DCO.
+The DCO is drawn by layout/dco.tcl (`make layout`). The cell is 203.5 by 283.9 um
+(57,771 um2) with 5,173 fF of wiring, passed DRC in the kit's KLayout deck and
+Magic's full rules and matched the schematic in LVS in the CI run of 062c701
+(the drawing has not changed since), and its configuration of
+kind analog (signoff/dco.toml) judges range_high on it at every corner and
+both temperature ends (see doc/notes/dco-layout.md and the layout plot
+doc/figures/dco_layout.png, which layout/plot.py generates from the script's
+GDS). On the extracted ring the range held only about 3% of margin at each end,
+and at ss and -40 C band 0 left the loop no tracking room above 800 MHz, so the
+ramp found no band to start in (CI run of 062c701). The bias core now gives a
+current that falls 9% from -40 to 125 C against the ring's own rise, which puts
+band 0 at fine 185 at 858.6 MHz at ss and -40 C and band 31 at fine 0 at
+371.7 MHz at ff and 125 C, about 7% clear of both ends (see
+doc/notes/dco-ramp-top-band.md and doc/notes/dco-bias-temperature-study.md).
 
 The whole loop on transistors, with the controller co-simulated, takes about
 58 CPU minutes at tt (one settling run on the blocks of the evening before the
@@ -93,27 +96,38 @@ DCO, divider and counter behavioural and fitted to the DCO runs at that corner
 (bias and detector on transistors), which starts eight fine LSBs off lock (run
 B) and takes a 500 ps reference step at a fixed point of the limit cycle once
 locked (run A); and run C, every block on transistors, started in lock, 14
-reference cycles at 200 steps a DCO cycle, which shows the right count (127 in
-the first window of run C at each corner) and corrections of the right sign
-(no wrong sign in 12 to 13 judged). In the CI run the loop bench took 38.5 to
-41.2 CPU minutes a corner: 10.2 to 10.6 for the settling run, 10.3 to 11.5 for run
-C, 0.5 to 0.6 for the DCO runs that find the preset, and the rest for the model's block
-measurements. `make loop-tt` runs the whole loop on transistors at tt.
+reference cycles at 200 steps a DCO cycle, which shows the right count (128 in
+the first window of run C at ss) and corrections of the right sign (no wrong
+sign in 13 judged). At ss the loop bench took 79 CPU minutes: 17.5 for the
+settling run, 18.8 for run C, 1.6 for the DCO runs that find the preset, and 41
+for the model's block measurements on the extracted DCO. `make loop-tt` runs the
+whole loop on transistors at tt.
 
-Other figures, not gated: the bias block holds its current within 1.6% from -40
-to 125 C where the passives follow the process, and within 5.1% at the crossed
-corners (schematic, benches/blocks/bias.spice). The DCO's change per degree at
-fine 128, averaged from -40 to 125 C, is 0.111 to 0.129% at tt, 0.147 to 0.174%
-at ss and 0.075 to 0.082% at ff over the 32 bands (model/blocks.py tables of the
-CI run), so the plan's 0.15% budget is exceeded at ss since the vbn mirror went
-to 1:1 (see doc/notes/dco-temperature-coefficient.md); relock, which the budget
-serves, is met at every corner. The counter counts and saturates correctly to
-2.28 GHz at tt and 1.61 GHz at ss, and the divider divides correctly to 2.42
-and 1.83 GHz (schematic, highest_frequency of benches/blocks/counter.py and
-divider.py). The DCO draws 1.48 mA at 800 MHz at tt (band 4, fine 110), on a
-development deck. The tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of the
-whole transistor loop in doc/figures/lock_transient.png and the phase noise by
-source at 800 MHz in doc/figures/phase_noise.png (an estimate).
+The controller closes timing in the stock flow since its sixteen-cycle sums
+are registered beside the history and the next state is formed for both signs
+ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 58,415 um2 of
+cells (6,297 cells) and an estimated 3.1 mW at 50 MHz at one toggle in ten.
+
+The retiming flops for band and fine (spice/retime.spice) are built and benched
+beside the loop but are not yet in the top level. Clocked on the rising
+reference edge delayed by a kit RC line, they place the codes at the DCO's
+pins 2.97, 3.42 and 2.40 ns after the edge at tt, ss and ff, with 20.3, 24.8 and
+25.4 ps of skew over the 13 outputs (schematic cell into the extracted DCO,
+retime bench). The first cell, clocked on the falling edge, added half a period
+of loop latency, and the model's ramps then slipped (doc/retime.rst).
+
+Other figures, not gated: the bias block's current falls 8.3 to 9.0% from -40
+to 125 C at ss, tt and ff, and starts in under 2 us (schematic, bias
+temperature study). With it the DCO's change per degree at band 16 and fine
+128 is 0.062% at ss, 0.036% at tt and 0.006% at ff (extracted DCO, same study),
+inside the plan's 0.15%. The counter counts and saturates correctly to 2.28 GHz
+at tt and 1.61 GHz at ss, and the divider divides correctly to 2.42 and 1.83 GHz
+(schematic, highest_frequency of benches/blocks/counter.py and divider.py). The
+tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of
+the whole transistor loop in doc/figures/lock_transient.png and the phase noise
+by source at 800 MHz in doc/figures/phase_noise.png (an estimate); all three
+were made before the DCO was drawn. The datasheet (doc/datasheet.rst) gives
+ports, registers, operation and every figure with its source.
 
 ## Tools
 
@@ -141,13 +155,14 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 
 | Bench | Runs | CPU at one corner |
 |---|---|---|
-| dco | DCO tuning at -40 and 125 C | about 11 minutes |
+| dco | DCO tuning at -40 and 125 C | about 30 minutes |
+| retime | the retiming flops alone into the DCO, skew and code delay | about 2 minutes |
 | dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
 | detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
-| model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 20 minutes |
-| loop | block measurements, the settling run, run C and the model's rerun | about 35 minutes in three processes |
+| model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 45 minutes |
+| loop | block measurements, the settling run, run C and the model's rerun | about 80 minutes in three processes |
 | logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
-| flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 70 minutes on two threads |
+| flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 90 minutes on two threads |
 
 Run the tests (measurement code, bench figures, loop model, logic bench and the
 controller smoke test):
@@ -170,11 +185,11 @@ every configuration.
 |---|---|
 | layout/ | the DCO's drawing script (Magic), the merge of its extracted units and its plot |
 | flow/ | the controller's OpenROAD configuration, constraints and flow bench |
-| spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, and the top level dufsarclock |
+| spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, retime (not yet in the top level), and the top level dufsarclock |
 | rtl/ | controller, one module a file |
 | cosim/ | d_cosim wrapper of the controller |
 | model/ | loop model (plant, the RTL controller through ctypes, rows), block measurements, and the measurement code that the benches share |
-| benches/ | sign-off benches (dco, dac, detector, model, loop, logic), block development benches, behavioural stand-ins |
+| benches/ | sign-off benches (dco, dac, retime, detector, model, loop, logic), block development benches, behavioural stand-ins |
 | signoff/ | sign-off configurations (the models one and the drawn DCO's), locked limits and the pending list |
-| doc/ | controller, loop model, flow, design review, design notes, figures |
+| doc/ | datasheet, controller, loop model, retiming flops, flow, design review, design notes, figures |
 | tests/ | tests of the measurement code and benches, the controller smoke test, test inputs (cases) and planted faults (faults) |
