@@ -229,16 +229,22 @@ before layout.
 
 The runs named are:
 
-=========== ==========================================================================
-Run         Description
-=========== ==========================================================================
-CI b887878  ``signoff run`` on a clean clone of commit b887878, schematic DCO
-CI 062c701  ``signoff run`` on a clean clone of commit 062c701, extracted DCO
-model tt    ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit
-            bd23f30 with one thread, extracted DCO, made for this datasheet
-flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of commit
-            059cc08
-=========== ==========================================================================
+============ ==========================================================================
+Run          Description
+============ ==========================================================================
+CI b887878   ``signoff run`` on a clean clone of commit b887878, schematic DCO
+CI 062c701   ``signoff run`` on a clean clone of commit 062c701, extracted DCO, bias core
+             before its change (flat current, xr_core at l=150)
+dev d683ad9  ``signoff sim signoff/dufsarclock.toml BENCH --corner C`` on commit d683ad9,
+             one bench at one corner, extracted DCO with the falling-current bias core
+             (dco and model at tt, ss and ff, loop at ss)
+model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit
+             bd23f30 with one thread, extracted DCO, bias core before its change
+flow         ``python3 flow/flow.py --threads 2`` (the flow bench's command) on the RTL
+             of commit 950fad2
+retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
+             on commit 2d25325, schematic cell into the extracted DCO
+============ ==========================================================================
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +259,7 @@ flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of com
      - see below
      - met at every corner and both temperature ends (table Output range)
      - extracted
-     - CI 062c701
+     - dev d683ad9
    * - Fine DAC's least step, codes 64 to 191, 20 mismatch samples at tt
      - at least 0.25 LSB
      - 0.76 to 0.94 LSB (0.78 to 0.96 LSB on the extracted DCO, development
@@ -262,10 +268,9 @@ flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of com
      - CI b887878
    * - Cold lock, every N from 8 to 16
      - at most 128 cycles
-     - 118 cycles (2.36 us) at every N and at -40, 27 and 125 C (tt), and 118
-       at tt, ss and ff on the schematic DCO
+     - 118 cycles (2.36 us) at tt, ss and ff
      - model
-     - model tt, CI b887878
+     - dev d683ad9
    * - Retarget to every N
      -
      - 120 cycles (2.40 us) at every N, from N - 1 and from N + 1
@@ -273,50 +278,47 @@ flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of com
      - script on the parameters of model tt (Times per N)
    * - Relock from standby after 20 C of drift
      - at most 64 cycles (stretch 48)
-     - 54 cycles (1.08 us) at every N (tt), and 54 at tt, ss and ff on the
-       schematic DCO, so the stretch row is missed
+     - 54 cycles (1.08 us) at tt, ss and ff, so the stretch row is missed
      - model
-     - model tt, CI b887878
+     - dev d683ad9
    * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
      - at most 3 ns
-     - 1.595 ns (tt, N 8). Not judged at ss on the extracted DCO (see Unmet
-       rows). On the schematic DCO 1.30 (tt), 1.79 (ss) and 1.55 ns (ff)
+     - 1.45 (tt), 1.45 (ss), 2.39 ns (ff)
      - model
-     - model tt, CI 062c701, CI b887878
+     - dev d683ad9
    * - Ramp, cycle slips and lock drops
      - none
-     - none at tt, and none at tt, ss and ff on the schematic DCO
+     - none at tt, ss and ff
      - model
-     - model tt, CI b887878
+     - dev d683ad9
    * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from .noise and
        the impulse sensitivity function
      - at most 15 ps rms (stretch 12)
-     - unmet: 20.1 (tt), 17.8 (ss), 21.1 ps (ff)
+     - unmet: 18.1 (tt), 15.1 (ss), 19.4 ps (ff)
      - model
-     - CI 062c701, where the ss figure was printed by a bench run that failed
-       on the ramp, and model tt (20.11 ps)
+     - dev d683ad9
    * - Tracking bandwidth, N 16
      - at most 5 MHz
-     - 4.25 MHz with 22.1 dB of linearised peaking (tt), and 4.14 to
-       4.19 MHz with about 21 dB on the schematic DCO
+     - 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20.4 to 21.1 dB of
+       linearised peaking
      - model
-     - model tt, CI b887878
+     - dev d683ad9
    * - Noiseless period jitter in lock, peak to peak, 800 MHz
      - at most 50 ps
-     - 31.2 (tt), 20.4 (ss), 23.0 ps (ff)
+     - 16.3 ps (ss); 31.2 (tt) and 23.0 ps (ff) before the bias change
      - extracted
-     - CI 062c701, loop bench run C
+     - dev d683ad9 and CI 062c701, loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
-     - locked at tt, ss and ff
+     - locked at ss; at tt and ff before the bias change
      - extracted
-     - CI 062c701, loop bench: settling run on a behavioural DCO, divider and
-       counter fitted at the corner, and run C on transistors
+     - dev d683ad9 and CI 062c701, loop bench: settling run on a behavioural
+       DCO, divider and counter fitted at the corner, and run C on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
      - at most 9 mW
-     - 5.17 mW (3.90 mW on the schematic DCO)
+     - 5.17 mW before the bias change (4.59 mW at ss after it)
      - extracted
-     - CI 062c701, loop bench run C
+     - CI 062c701 and dev d683ad9, loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -324,66 +326,80 @@ flow        ``signoff sim signoff/dufsarclock.toml flow -j 2`` on the RTL of com
      - CI b887878
    * - Counter and divider headroom
      - at least 0 %
-     - 138.5 % and 153 % at tt, and 63 % and 86 % at ss on the schematic DCO
+     - 142.9 % and 157.6 % (tt), 70.3 % and 94.6 % (ss), 231.4 % and
+       241.3 % (ff)
      - model
-     - model tt, CI b887878
+     - dev d683ad9
    * - Model against transistors, settling from eight fine LSBs off
      - within 20 %
-     - unmet: 7.8 % (tt), 39.9 % (ss), 44.6 % (ff)
+     - 7.2 % (ss); 7.8 % (tt) and 44.6 % (ff) before the bias change, unmet
      - model and extracted
-     - CI 062c701, loop bench run B
+     - dev d683ad9 and CI 062c701, loop bench run B
    * - Model against transistors, settling after a 500 ps phase step
      - within 20 %
-     - unmet: 223.7 % (tt), 0.1 % (ss), 1.9 % (ff)
+     - no figure at ss (the settling run read 0 ns); 223.7 % (tt) and 1.9 %
+       (ff) before the bias change, unmet
      - model and extracted
-     - CI 062c701, loop bench run A
+     - dev d683ad9 and CI 062c701, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
      - 0 failures, 14 passed, 0 unknown bits
      - RTL
-     - CI 062c701
+     - logic bench on the RTL of commit 950fad2
    * - Controller setup slack, 5 % derate
      - at least 0 ns
-     - unmet: -35.35 ns at the slow corner, +2.52 ns at the fast one
+     - +0.42 ns at the slow corner, +3.54 ns at the fast one
      - RTL, routed
      - flow
    * - Controller hold slack, route and antenna violations
      - at least 0 ns, none
-     - +0.30 ns (slow), +0.15 ns (fast), 0 and 0
+     - +0.28 ns (slow), +0.13 ns (fast), 0 and 0
      - RTL, routed
      - flow
+   * - Retiming flops, skew over the 13 outputs and code delay after the
+       rising reference edge (not yet in the loop)
+     -
+     - 20.3, 24.8 and 25.4 ps; 2.97, 3.42 and 2.40 ns (tt, ss, ff)
+     - schematic cell, extracted DCO as load
+     - retime
 
 Output range
 ~~~~~~~~~~~~
 
 This table holds every figure of the DCO's range, so it is the one place to
 refresh after a change of the DCO. The figures are from the dco bench on the
-extracted DCO with the bias block's schematic (development run of the layout,
-whose worst values CI 062c701 gave again). The limits are at most 400 MHz at
-band 31 and fine 0, at least 800 MHz at band 0 and fine 255, an overlap of at
-least 0 MHz between adjacent bands, and a fine span of at least 3 band steps.
+extracted DCO with the bias block's schematic (dev d683ad9). The limits are at
+most 400 MHz at band 31 and fine 0, at least 800 MHz at band 0 and fine 255, an
+overlap of at least 0 MHz between adjacent bands, and a fine span of at least 3
+band steps.
 
 ======= =========== ================ ================= ============= =========
 Corner  Temperature Band 31, fine 0  Band 0, fine 255  Least overlap Fine span
 ======= =========== ================ ================= ============= =========
-tt      -40 C       234.7 MHz        1074 MHz          105.9 MHz     5.50
-tt      125 C       275.2 MHz        1206 MHz          105.6 MHz     4.79
-ss      -40 C       168.9 MHz        845.5 MHz         74.4 MHz      4.94
-ss      125 C       207.4 MHz        979 MHz           73.6 MHz      4.08
-ff      -40 C       325.0 MHz        1361 MHz          150.0 MHz     6.10
-ff      125 C       362.5 MHz        1465 MHz          148.2 MHz     5.54
+tt      -40 C       262.9 MHz        1174 MHz          113.4 MHz     5.37
+tt      125 C       282.9 MHz        1229 MHz          106.4 MHz     4.72
+ss      -40 C       188.9 MHz        921.9 MHz         78.7 MHz      4.77
+ss      125 C       213.3 MHz        997.2 MHz         73.8 MHz      4.01
+ff      -40 C       364.5 MHz        1489 MHz          161.2 MHz     5.96
+ff      125 C       371.8 MHz        1491 MHz          149.3 MHz     5.46
 ======= =========== ================ ================= ============= =========
 
-At ss and -40 C band 0 reaches 800 MHz only above the middle half of the fine
-range, so at N 16 the loop locks in band 0 with no faster band to hand over
-to. The ramp row at ss fails for this reason (see Unmet rows).
+The loop also needs tracking room at both ends, so that a ramp can start
+inside the handover window. Band 0 at fine 185 gives 858.6 MHz at ss and
+-40 C, and band 31 at fine 0 gives 371.7 MHz at ff and 125 C, about 7% clear
+of 800 and 400 MHz (study run of the extracted DCO with the bias schematic,
+outside the sign-off tool). With the bias core before its change, band 0
+reached 800 MHz at ss and -40 C only above the middle half of the fine range,
+and the ramp at ss found no band to start in (CI 062c701).
 
 Times per N
 ~~~~~~~~~~~
 
 Lock times in reference cycles of 20 ns, from the edge that samples
 ``enable``, the new ``n_ratio`` or the fall of ``standby`` to the edge that
-raises the lock flag (model, extracted DCO at tt).
+raises the lock flag (model, extracted DCO at tt, model tt, with the bias
+core before its change; dev d683ad9 gave the same cold lock and wake counts at
+tt, ss and ff and ramp peaks of at most 1.45, 1.45 and 2.39 ns).
 
 === ======= ========= ============= ============ ========== ===============
 N   Output  Cold lock Retarget      Retarget     Wake after Ramp peak (ns),
@@ -481,8 +497,8 @@ Block       Area                               Source and run
 DCO         203.5 x 283.9 um (57,771 um2)      drawn cell (``layout/dco.tcl``), no DRC error
                                                in the PDK's KLayout deck or Magic's full rules
                                                and an LVS match (CI 062c701)
-controller  65,592 um2 of cells (7,559 cells)  flow, routed on sky130hd in a die of 127,135 um2,
-                                               before setup is closed at the slow corner
+controller  58,415 um2 of cells (6,297 cells)  flow, routed on sky130hd in a die of 125,692 um2,
+                                               timing closed at the slow and fast corners
 =========== ================================== ================================================
 
 The bias, divider, counter, detector and buffer are not drawn and have no
@@ -493,13 +509,11 @@ Other figures
 
 These are not rows of the specification.
 
-* The bias current moves by at most 1.6 % from -40 to 125 C where the
-  passives follow the process, and by 5.1 % at the crossed corners
-  (schematic, bias block testbench).
-* The DCO's change per degree at fine 128, averaged from -40 to 125 C, is
-  0.111 to 0.129 % at tt, 0.147 to 0.174 % at ss and 0.075 to 0.082 % at ff
-  over the 32 bands (schematic, block measurements of CI b887878), against a
-  design budget of 0.15 %.
+* The bias current falls by 8.3 to 9.0 % from -40 to 125 C at ss, tt and ff,
+  against the ring's own rise (schematic, bias temperature study).
+* The DCO's change per degree at band 16 and fine 128, from -40 to 125 C, is
+  0.062 % at ss, 0.036 % at tt and 0.006 % at ff (extracted DCO with the bias
+  schematic, bias temperature study), against a design budget of 0.15 %.
 * The counter counts correctly to 2.28 GHz at tt and 1.61 GHz at ss, and the
   divider to 2.42 and 1.83 GHz (schematic, block testbenches).
 * The output buffer's duty-cycle distortion is -0.7 to 7.6 ps over the corners
@@ -510,39 +524,29 @@ Unmet rows
 
 These rows of the specification are not met, each with its best figure.
 
-* Random jitter: 20.1 ps (tt), 17.8 ps (ss) and 21.1 ps (ff) against 15 ps
-  (model, extracted DCO, CI 062c701), after three recorded attempts on the
+* Random jitter: 18.1 ps (tt), 15.1 ps (ss) and 19.4 ps (ff) against 15 ps
+  (model, extracted DCO, dev d683ad9), after three recorded attempts on the
   DCO's starving bias. The thermal noise of the fixed part and the mirrors
   remains, raised by the loop's peaking.
-* Ramp at ss on the extracted DCO: the model bench refuses the ramp at ss,
-  because no band at 800 MHz and -40 C can be made to hand over, so the bench
-  fails and none of its rows is judged at ss (CI 062c701, and again in the CI
-  run of bd23f30). On the schematic DCO the ramp peaked at 1.79 ns at ss with no slip
-  (CI b887878).
 * Agreement of model and transistors after a 500 ps phase step: 223.7 % apart
-  at tt (CI 062c701). The step moves the phase error averaged over one
-  limit-cycle period by only 170 to 270 ps against the 200 ps window, so the
-  measure is ill-conditioned.
-* Agreement from eight fine LSBs off: 39.9 % at ss and 44.6 % at ff (CI
-  062c701).
-* Controller setup slack at the slow corner (1.60 V, 100 C, 5 % derate):
-  -35.35 ns (flow). Single-cycle paths from the integral code into the lock
-  detector's sixteen-cycle sums and the handover's serial divider, and from
-  ``bb_late`` into the loop filter, must be registered.
-* Stretch relock of 48 cycles: 54 cycles (model, at every corner in CI
-  b887878). The stretch random jitter of 12 ps is missed as above.
+  at tt (CI 062c701), and no settling time from the settling run at ss (dev
+  d683ad9). The step moves the phase error averaged over one limit-cycle
+  period by only 170 to 270 ps against the 200 ps window, so the measure is
+  ill-conditioned.
+* Agreement from eight fine LSBs off: 44.6 % at ff (CI 062c701, bias core
+  before its change), and 7.2 % at ss after it (dev d683ad9).
+* Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
+  d683ad9). The stretch random jitter of 12 ps is missed as above.
 
 Not yet measured
 ~~~~~~~~~~~~~~~~
 
-* The retiming flops that take band and fine beside the DCO are not built, so
-  the period jitter across the 127 to 128 crossing with skew between the fine
-  bits is not measured.
-* Model rows at ss on the extracted DCO (cold lock, relock, bandwidth,
-  headrooms), because the bench stops on the ramp there.
+* The retiming flops that take band and fine beside the DCO are built and
+  benched alone (see the results table) but are not in the loop, so the
+  period jitter across the 127 to 128 crossing with them is not measured.
+* The loop bench at tt and ff with the bias core after its change.
 * Power of each block inside the loop, and the area of every block but the DCO
   and the controller.
-* Timing of the controller after the setup paths are registered.
 
 Figures
 -------
