@@ -10,7 +10,7 @@ Design
 
 Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The flops take the rising reference edge after a designed delay of about 2.5 ns at the ref pin. The controller sets band and fine on the same rising edge, and its codes must have settled 2.0 ns after it (see Timing below), so the master follows the new code while the delayed clock is low and closes on its rising edge, and the slave passes the code on. Both storage nodes are dynamic and hold for one half period.
 
-The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives a high-resistance poly resistor (``res_xhigh_po``, 0.69 um wide and 4.8 um long, about 15 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The kit's resistors and capacitors do not change with the process corner, but this resistor's temperature coefficient is about -2.5e-3 per kelvin. Its resistance falls by about a fifth at 125 C and rises by about a sixth at -40 C, which offsets the slower FETs at ss (125 C) and the faster ones at ff (-40 C), so the code delay moves by only a few tenths of a nanosecond over the corners.
+The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives a high-resistance poly resistor (``res_xhigh_po``, 0.69 um wide and 4.8 um long, about 15 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The model card gives this resistor a coefficient of about -0.25% per degree, but ngspice does not apply it (the bias resistor note found 21.22 kohm at every temperature from -40 to 125 C for the same device), so the simulated code delays at the corners carry no temperature change of the resistor, while silicon would run about a fifth faster through it at 125 C. The resistor must be changed to one whose coefficient the simulator applies (res_generic_po or res_generic_nd) before the cell goes into the loop (note on the retiming delay resistor).
 
 The two clock phases come from one node (``clk_y``). ``ck_n`` is driven through an inverter and ``ck`` through an always-on transmission gate, so that the slave's pull-up and pull-down paths open within a few picoseconds of each other. With ``ck`` one inverter later than ``ck_n`` the rising and falling outputs were 58 ps apart at tt.
 
