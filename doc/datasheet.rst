@@ -343,9 +343,11 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9 and CI 062c701, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
-     - 0 failures, 14 passed, 0 unknown bits
+     - unmet: 1 failure (first_handover's learned step 1.02 LSB off against
+       1.0), 13 passed, 0 unknown bits; 14 passed with the previous handover
+       table
      - RTL
-     - logic bench on the RTL of commit 950fad2
+     - logic bench on commit 2290e97
    * - Controller setup slack, 5 % derate
      - at least 0 ns
      - +0.42 ns at the slow corner, +3.54 ns at the fast one
@@ -535,6 +537,11 @@ These rows of the specification are not met, each with its best figure.
   ill-conditioned.
 * Agreement from eight fine LSBs off: 44.6 % at ff (CI 062c701, bias core
   before its change), and 7.2 % at ss after it (dev d683ad9).
+* Logic bench: the case first_handover learns its first handover's step
+  1.02 LSB off the plant's against 1.0 LSB since the handover table was
+  generated again on the current DCO, because the learning's sixteen-cycle
+  means leave part of the limit cycle in them (logic bench on commit
+  2290e97).
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.
 
