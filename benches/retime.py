@@ -12,13 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
-FINE_PINS = [f"fine{bit}" for bit in range(7, -1, -1)]
-OUTPUTS = BAND_PINS + FINE_PINS
+from dco import BAND_PINS, CODE_PINS as OUTPUTS, STD_CELLS, code_bits as pin_levels  # noqa: E402
 
 PERIOD = 20e-9
 EDGE = 100e-12
@@ -45,12 +39,6 @@ class RetimeError(RuntimeError):
 def codes(cycle):
     """Band and fine that the controller sets at rising edge cycle."""
     return BAND_CODES[(cycle + 1) % 2], FINE_CODES[(cycle + 1) % 2]
-
-
-def pin_levels(band, fine):
-    levels = {pin: band >> (4 - index) & 1 for index, pin in enumerate(BAND_PINS)}
-    levels |= {pin: fine >> (7 - index) & 1 for index, pin in enumerate(FINE_PINS)}
-    return levels
 
 
 def inverted(pin):
