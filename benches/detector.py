@@ -449,11 +449,11 @@ def residual_from_edges(reference, release, replica, feedback, dco, ratio, perio
     return float(last - compared[0] - periods * ratio * period), period
 
 
-def restart_residual(header, netlist, workdir, vdd, band, fine, ratio):
+def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period=None):
     """Residual restart latency in s at the fourth feedback edge after a release.
 
-    A short first run gives the DCO period at the code, so that the second run can stop
-    just after the fourth feedback edge.
+    The run stops just after the fourth feedback edge, so it needs the DCO period at the
+    code: the caller's (from a frequency table of the same netlist) or else a short first run's.
     """
     if not (0 <= band < 32 and 0 <= fine < 256 and 2 <= ratio < 64):
         raise BenchError(f"code out of range: band {band}, fine {fine}, ratio {ratio}")
@@ -467,15 +467,19 @@ def restart_residual(header, netlist, workdir, vdd, band, fine, ratio):
     name = f"restart_b{band}_f{fine}_n{ratio}"
 
     # period estimate from the first cycles
-    stop = release_edge + PROBE_SPAN
-    wave = f"{name}_probe.txt"
-    run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 10e-12, wave), workdir, f"{name}_probe")
-    signals = measure.read_wrdata(workdir / wave, RESTART_PROBES)
-    dco = measure.crossings(*signals["v(dco_out)"], vdd / 2, "rising")
-    if dco.size < 4:
-        raise BenchError(f"band {band}, fine {fine}: fewer than four DCO edges in "
-                         f"{PROBE_SPAN * 1e9:.0f} ns after the release")
-    period = float(np.mean(np.diff(dco[1:])))
+    if period is None:
+        stop = release_edge + PROBE_SPAN
+        wave = f"{name}_probe.txt"
+        run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 10e-12, wave), workdir,
+                    f"{name}_probe")
+        signals = measure.read_wrdata(workdir / wave, RESTART_PROBES)
+        dco = measure.crossings(*signals["v(dco_out)"], vdd / 2, "rising")
+        if dco.size < 4:
+            raise BenchError(f"band {band}, fine {fine}: fewer than four DCO edges in "
+                             f"{PROBE_SPAN * 1e9:.0f} ns after the release")
+        period = float(np.mean(np.diff(dco[1:])))
+    elif not 0.5e-9 < period < 5e-9:
+        raise BenchError(f"band {band}, fine {fine}: a DCO period of {period:g} s is out of range")
 
     stop = release_edge + 1.5e-9 + 1.1 * RESTART_PERIODS * ratio * period
     wave = f"{name}.txt"

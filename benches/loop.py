@@ -730,7 +730,7 @@ class Parameters(threading.Thread):
                 from model import blocks
                 workdir.mkdir(parents=True, exist_ok=True)
                 spiceinit(workdir)
-                self.result = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1)
+                self.result = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1, settling=True)
                 (workdir / "parameters.json").write_text(json.dumps(self.result, indent=1, default=str))
         except Exception as error:  # noqa: BLE001  the loop figures stand without the model
             self.error = error
@@ -852,10 +852,12 @@ def main():
         settling.figures |= settling_figures(signals[settling.name], vdd, compared, band, settle_fine, armed=True)
     if parameters is not None:
         parameters.join()
+        residual = settling.figures.get("restart_residual_ps")
         if parameters.error is not None:
             print(f"loop bench: no model comparison, the model's parameters failed: {parameters.error}", file=sys.stderr)
+        elif residual is None and args.model == "measured":
+            print("loop bench: no model comparison, the settling run gave no restart residual", file=sys.stderr)
         else:
-            residual = settling.figures.get("restart_residual_ps")
             residual = None if residual is None else residual * 1e-12
             loop, step_edge = model_run(aligned(parameters.result, residual, settle_fine), temp_c, writes_settling,
                                         settling.arm_edge, settling.stop_edge)

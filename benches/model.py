@@ -153,7 +153,8 @@ def measure_corner():
         corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         raise ParameterError(f"sign-off environment incomplete: {error}") from None
-    parameters = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1)
+    # three ngspice runs at a time, so that a corner's block runs end in about a third of their CPU time
+    parameters = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=3)
     parameters["generated_by"] = f"benches/model.py under signoff sim, corner {corner}, model.blocks.measure"
     (Path(workdir) / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters

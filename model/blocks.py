@@ -1072,8 +1072,13 @@ def standalone(corner, workdir):
 
 # the model's parameters
 
-def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
-    """The loop model's parameters at one corner, from block simulations."""
+def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1, settling=False):
+    """The loop model's parameters at one corner, from block simulations.
+
+    With settling set, only what a noiseless run at the corner's own temperature needs:
+    the table at that temperature and the detector's offset. The restart residual then
+    comes from the caller, and counter, divider, load check and phase noise are left out.
+    """
     import resource
 
     def children():
@@ -1087,10 +1092,10 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
     parameters = {"corner": corner, "vdd": float(vdd), "temp_c": float(temp_c)}
     notes = []
 
-    def restart(band, fine, ratio):
+    def restart(band, fine, ratio, period):
         folder = workdir / f"restart_b{band}_f{fine}_n{ratio}"
         folder.mkdir(parents=True, exist_ok=True)
-        seconds = functions["restart_residual"](header, netlist, folder, vdd, band, fine, ratio)
+        seconds = functions["restart_residual"](header, netlist, folder, vdd, band, fine, ratio, period)
         return {"band": band, "fine": fine, "ratio": ratio, "seconds": float(seconds)}
 
     def call(key):
@@ -1104,17 +1109,24 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
             notes.append(f"{BLOCK_FUNCTIONS[key][0]} has no {BLOCK_FUNCTIONS[key][1]} yet")
 
     # every task runs one ngspice process at a time, so jobs bounds the processes
+    temperatures = [float(temp_c)] if settling else table_temperatures(temp_c)
+    other_keys = ("static_offset",) if settling else ("static_offset", "counter", "divider")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        # the corner's own chain first, since the restart runs and the noise wait on it
         chains = {temperature: pool.submit(table_chain, runner, header, netlist, found, vdd, temperature)
-                  for temperature in table_temperatures(temp_c)}
-        others = {key: pool.submit(call, key) for key in ("static_offset", "counter", "divider") if functions[key]}
+                  for temperature in sorted(temperatures, key=lambda t: t != float(temp_c))}
+        others = {key: pool.submit(call, key) for key in other_keys if functions[key]}
         own = chains[float(temp_c)].result()
 
-        checked = pool.submit(load_check, runner, header, netlist, found, vdd, temp_c, own)
-        noise = pool.submit(phase_noise, runner, header, netlist, found, vdd, temp_c, own)
+        checked = noise = None
         residuals = []
-        if functions["restart_residual"]:
-            residuals = [pool.submit(restart, *point) for point in restart_points(own, float(temp_c))]
+        if not settling:
+            checked = pool.submit(load_check, runner, header, netlist, found, vdd, temp_c, own)
+            noise = pool.submit(phase_noise, runner, header, netlist, found, vdd, temp_c, own)
+            if functions["restart_residual"]:
+                residuals = [pool.submit(restart, band, fine, ratio,
+                                         1 / table_frequency(own, band, fine, float(temp_c)))
+                             for band, fine, ratio in restart_points(own, float(temp_c))]
         parameters["dco"] = [record for temperature in sorted(chains) for record in chains[temperature].result()]
         if residuals:
             parameters["restart_residual"] = [future.result() for future in residuals]
@@ -1125,8 +1137,9 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1):
         if "static_offset" in others:
             offset, window = others["static_offset"].result()
             parameters["detector_offset_s"], parameters["detector_window_s"] = float(offset), float(window)
-        parameters["phase_noise"] = noise.result()
-        checked.result()
+        if noise is not None:
+            parameters["phase_noise"] = noise.result()
+            checked.result()
 
     total = children() - started
     own = dict(runner.cpu)
