@@ -214,6 +214,22 @@ def choose_codes(frequency):
     return best[0], int(round(best[1]))
 
 
+def lock_code(frequency, band):
+    """Fine code, as a real number, at which the band runs at the target."""
+    values = [frequency(band, fine) for fine in range(256)]
+    for fine in range(255):
+        low, high = values[fine], values[fine + 1]
+        if low <= TARGET_HZ <= high:
+            return fine + (TARGET_HZ - low) / (high - low)
+    raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz at any fine code")
+
+
+def measured_law(band, measured):
+    """Frequency through the transistor DCO's points at fine 112 and 144 of the band."""
+    low, high = measured[(band, 112)], measured[(band, 144)]
+    return lambda b, fine: low + (high - low) * (fine - 112) / 32
+
+
 def transistor_codes(header, netlist, workdir, vdd):
     """Search the bands at fine 128 as the coarse SAR does, then interpolate the fine code."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -813,11 +829,14 @@ def main():
     law = None
     if "dco" in blocks:
         band, fine = choose_codes(behavioural_frequency)
+        settling_frequency = behavioural_frequency
     else:
         band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
+        settling_frequency = measured_law(band, measured)
         if args.substitute:
             law = fitted_law(band, measured)
-            band, fine = choose_codes(lambda b, f: behavioural_frequency(b, f, law))
+            settling_frequency = lambda b, f: behavioural_frequency(b, f, law)  # noqa: E731
+            band, fine = choose_codes(settling_frequency)
     dco_minutes = (os.times().children_user + os.times().children_system
                    - usage.children_user - usage.children_system) / 60
 
@@ -858,10 +877,19 @@ def main():
         elif residual is None and args.model == "measured":
             print("loop bench: no model comparison, the settling run gave no restart residual", file=sys.stderr)
         else:
+            # the model starts as many of its own LSBs off its own lock as the settling run did,
+            # because its table interpolates the fine law between the measured bands
+            from model.plant import Dco
+            model_dco = Dco.from_parameters(parameters.result)
+            model_lock = lock_code(lambda b, f: model_dco.frequency(b, f, temp_c), band)
+            model_fine = int(round(model_lock + settle_fine - lock_code(settling_frequency, band)))
+            model_fine = min(255, max(0, model_fine))
+            writes_model = register_writes(band, model_fine)
             residual = None if residual is None else residual * 1e-12
-            loop, step_edge = model_run(aligned(parameters.result, residual, settle_fine), temp_c, writes_settling,
+            loop, step_edge = model_run(aligned(parameters.result, residual, model_fine), temp_c, writes_model,
                                         settling.arm_edge, settling.stop_edge)
-            model = model_figures(loop, step_edge, writes_settling)
+            model = model_figures(loop, step_edge, writes_model)
+            model |= {"lock_fine": round(model_lock, 2), "start_fine": model_fine}
             # the measurement's own children, less the loop runs reaped in the meantime
             children = os.times().children_user + os.times().children_system - usage.children_user - usage.children_system
             parameters.cpu_minutes = children / 60 - sum(run.figures["cpu_minutes"] for run in chosen)

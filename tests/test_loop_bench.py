@@ -256,3 +256,28 @@ def test_model_starts_from_the_settling_run_residual():
     frequency = model.dco.frequency(4, 140, 27.0)
     first = model.phase_error[release + 1]
     assert first - (loop.RATIO / frequency - loop.REFERENCE_PERIOD) == pytest.approx(-300e-12, abs=1e-12)
+
+
+def test_lock_code_interpolates_between_codes():
+    law = (1.5e9, 0.08, 0.0013)
+    band, fine = loop.choose_codes(lambda b, f: loop.behavioural_frequency(b, f, law))
+    code = loop.lock_code(lambda b, f: loop.behavioural_frequency(b, f, law), band)
+    assert loop.behavioural_frequency(band, code, law) == pytest.approx(loop.TARGET_HZ, rel=1e-9)
+    assert abs(code - fine) <= 0.5
+    # a law twice as steep puts the lock half as far from fine 128
+    steep = (law[0], law[1], 2 * law[2])
+    steep_code = loop.lock_code(lambda b, f: loop.behavioural_frequency(b, f, steep), band)
+    assert steep_code - 128 == pytest.approx((code - 128) / 2, rel=2e-3)
+
+
+def test_lock_code_out_of_reach_fails():
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(lambda b, f: 0.5 * loop.TARGET_HZ + f, 3)
+
+
+def test_measured_law_through_its_two_points():
+    law = loop.measured_law(7, {(7, 112): 790e6, (7, 144): 822e6})
+    assert law(7, 112) == pytest.approx(790e6) and law(7, 144) == pytest.approx(822e6)
+    assert loop.lock_code(law, 7) == pytest.approx(122.0)
+    with pytest.raises(KeyError):
+        loop.measured_law(8, {(7, 112): 790e6, (7, 144): 822e6})

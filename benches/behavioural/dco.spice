@@ -9,11 +9,11 @@ bfine fine vss v = (v(fine7)>0.9?128:0) + (v(fine6)>0.9?64:0) + (v(fine5)>0.9?32
 + + (v(fine3)>0.9?8:0) + (v(fine2)>0.9?4:0) + (v(fine1)>0.9?2:0) + (v(fine0)>0.9?1:0)
 bfrequency frequency vss v = f_fast / (1 + band_step*v(band)) * (1 + fine_lsb*(v(fine) - 128))
 
-* phase as a unit vector (x, y), parked at -30 degrees while stopped
-cx x vss 1n
-cy y vss 1n
-bx vss x i = v(run) > 0.9 ? 6.2832*v(frequency)*(-v(y) + 0.02*(1 - v(x)*v(x) - v(y)*v(y))*v(x)) : 10*(0.866 - v(x))
-by vss y i = v(run) > 0.9 ? 6.2832*v(frequency)*(v(x) + 0.02*(1 - v(x)*v(x) - v(y)*v(y))*v(y)) : 10*(-0.5 - v(y))
-bout out vss v = 0.9 + 0.9*tanh(20*v(y))
-.ic v(x)=0.866 v(y)=-0.5
+* phase in cycles, integrated from the frequency, so that trap adds no frequency error
+* (a quadrature pair ran about 0.1% slow at 50 steps a cycle); while stopped it is
+* parked 30 degrees before the next rising edge
+cphase phase vss 1n
+bphase vss phase i = v(run) > 0.9 ? v(frequency) : 10*(floor(v(phase) + 0.5833) - 0.0833 - v(phase))
+bout out vss v = 0.9 + 0.9*tanh(20*sin(6.2832*v(phase)))
+.ic v(phase)=-0.0833
 .ends dco
