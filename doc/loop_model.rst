@@ -122,7 +122,7 @@ The random jitter is an estimate. The measured noise sources, scaled to 800 MHz,
 
 For the headrooms the acquisition is run at every N from -40 to 125 C in 5 C steps. Every period in which the counter's gate is high before tracking counts for the counter. The fine search can visit any code of the band that the coarse search chose, so code 255 of that band at that temperature counts for both blocks.
 
-The model's own runs take about 2 minutes of one core at a corner, nearly all of it in the ramps. The block measurement took 35 minutes of CPU at tt (``cpu_seconds`` of the tt dictionary), so the bench is allowed an hour.
+The model's own runs take about 4 minutes of one core at a corner, nearly all of it in the ramps. On the extracted DCO the block measurement took 34 minutes of ngspice at tt, run three processes at a time (development run of the model bench on commit ca63e7d).
 
 Results (model on schematic block measurements). The tt column runs on ``tests/cases/model_tt.json``, which the sign-off tool's run of the bench measured. The ss and ff columns run on dictionaries that ``python3 -m model.blocks --corner ss`` (and ``ff``) measured outside the tool on the standalone headers, which are not kept.
 

@@ -1,0 +1,7 @@
+# CI: the sign-off run overran the landing's two hours
+
+Seen: the CI run of commit 9b43f5e did not finish within its 7,200 s. The models configuration's spec stage alone took 6,042 s, and the faults stage had not ended when the run was stopped.
+
+Cause: the block measurements on the extracted DCO ran four times over for every corner, on one core each. The model bench took 2,550 s of ngspice at tt in one process (2,859 s of wall time), and the loop bench made the same full measurement again beside its two loop runs, 41 CPU minutes a corner, which set its wall time. The fault counter_slip then runs the model bench at all three corners a second time, again in one process each. Of the model bench's time, 1,080 s went to the six restart runs, each of which began with a probe run to find the DCO period at its code.
+
+Fix: the restart runs take their period from the corner's own DCO table (the load check keeps the table within 0.1% of the loaded DCO, and a wrong period fails the run on its feedback count), the model bench runs three ngspice processes at a time, and the loop bench measures only what its noiseless comparison reads, that is the table at the corner's temperature and the detector's offset, since the restart residual comes from its own settling run. Development runs after the change: the model bench at tt took 2,047 s of ngspice and 1,050 s of wall time on a shared machine with the same figures (ramp 1.442 against 1.454 ns, every other row equal), and the loop bench at ff 47.9 CPU minutes, 7.7 of them for the block measurements, in about 22 minutes of wall time.
