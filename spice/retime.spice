@@ -3,11 +3,10 @@
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 
 * clock delay
-* the flops take the rising reference edge about 2.5 ns late, once the controller's codes have settled.
-* The poly resistor's negative temperature coefficient offsets the FETs' slowing at ss and 125 C.
+* the flops take the rising reference edge about 2.5 ns late, once the controller's codes have settled
 xclk_in_nfet clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2 ff on the reference
 xclk_in_pfet clk_n clk vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2 ff on the reference
-xdelay_r clk_n slow_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.8 $ about 15 kohm, with the capacitor 2.2 ns of the delay at tt
+xdelay_r clk_n slow_n vss sky130_fd_pr__res_generic_nd w=0.42 l=49.5 $ about 13.6 kohm, sized with its junction for the former res_xhigh_po's delay at tt; ngspice applies this card's temperature coefficient, not res_xhigh_po's
 xdelay_c slow_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 ff, large beside the restoring gate and the wire
 xrestore_nfet restored slow_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum and lightly loaded, so the slow input's crowbar current stays small
 xrestore_pfet restored slow_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum and lightly loaded, so the slow input's crowbar current stays small
