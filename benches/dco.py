@@ -26,7 +26,7 @@ CODE_PINS = BAND_PINS + FINE_PINS
 
 # edges skipped after run rises, cycles measured after them, least time steps a cycle
 SKIP_EDGES = 3
-MEASURED_CYCLES = 20
+MEASURED_CYCLES = 11
 STEPS_PER_CYCLE = 50
 
 # the transient step and length follow the previous point's period with some margin,

@@ -361,7 +361,7 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
    * - Retiming flops, skew over the 13 outputs and code delay after the
        rising reference edge (not yet in the loop)
      -
-     - 20.3, 24.8 and 25.4 ps; 2.97, 3.42 and 2.40 ns (tt, ss, ff)
+     - 20.3, 24.8 and 27.4 ps; 2.97, 3.50 and 2.47 ns (tt, ss, ff)
      - schematic cell, extracted DCO as load
      - retime
 

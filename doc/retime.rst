@@ -10,7 +10,7 @@ Design
 
 Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The flops take the rising reference edge after a designed delay of about 2.5 ns at the ref pin. The controller sets band and fine on the same rising edge, and its codes must have settled 2.0 ns after it (see Timing below), so the master follows the new code while the delayed clock is low and closes on its rising edge, and the slave passes the code on. Both storage nodes are dynamic and hold for one half period.
 
-The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives a high-resistance poly resistor (``res_xhigh_po``, 0.69 um wide and 4.8 um long, about 15 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The model card gives this resistor a coefficient of about -0.25% per degree, but ngspice does not apply it (the bias resistor note found 21.22 kohm at every temperature from -40 to 125 C for the same device), so the simulated code delays at the corners carry no temperature change of the resistor, while silicon would run about a fifth faster through it at 125 C. The resistor must be changed to one whose coefficient the simulator applies (res_generic_po or res_generic_nd) before the cell goes into the loop (note on the retiming delay resistor).
+The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives an n-diffusion resistor (``res_generic_nd``, 0.42 um wide and 49.5 um long, about 13.6 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The resistor's linear coefficient (+0.14% per degree) is applied by ngspice, unlike that of the high-resistance poly first used, and it spreads less over the corners than a generic poly resistor (+14% at ss and 125 C, -9% at ff and -40 C), so the delayed edge moves least where the controller's margin is thinnest (note on the retiming delay resistor).
 
 The two clock phases come from one node (``clk_y``). ``ck_n`` is driven through an inverter and ``ck`` through an always-on transmission gate, so that the slave's pull-up and pull-down paths open within a few picoseconds of each other. With ``ck`` one inverter later than ``ck_n`` the rising and falling outputs were 58 ps apart at tt.
 
@@ -61,24 +61,20 @@ code_delay_max_ns           largest of those delays
 power_uw                    the cell's own supply, every bit switching every cycle
 ==========================  =====================================================================
 
-Results (schematic of the cell into the extracted DCO, runs ``signoff sim signoff/dufsarclock.toml retime --corner CORNER --out build/sim/retime-CORNER`` on the top level without the cell):
+Results (schematic of the cell into the extracted DCO, runs ``signoff sim signoff/dufsarclock.toml retime --corner CORNER`` on commit e4bb9a0, with the top level still without the cell):
 
 ============================  ==============  ==============  ==============
 Figure                        tt              ss              ff
 ============================  ==============  ==============  ==============
-skew_ps                       20.3            24.8            25.4
-fine_skew_ps                  16.8            12.6            22.4
-code_delay_ns                 2.97            3.42            2.40
-code_delay_max_ns             2.98            3.43            2.41
-power_uw                      126             117             136
-ngspice CPU (s)               62              65              64
+skew_ps                       20.3            24.8            27.4
+fine_skew_ps                  16.8            12.5            24.3
+code_delay_ns                 2.97            3.50            2.47
+code_delay_max_ns             2.98            3.52            2.48
+power_uw                      130             121             140
 ============================  ==============  ==============  ==============
+
+Development runs that delivered the codes later than the bench's 2.0 ns found the latest time at which each corner still takes them: 2.5 ns at tt, 2.9 ns at ss and 2.1 ns at ff (missed at 2.7, 3.1 and 2.2 ns).
 
 On the falling-edge cell the same bench measured 16.4 ps of skew (11.5 ps over the fine bits) and 86.7 uW at tt. The delayed edge costs about 4 ps of skew, which by the bench's 19 ps of period change for 100 ps of skew on the fine MSB is under 1 ps of period, and the scaled band masters and the capacitor cost about 40 uW.
 
-The code delay stays between 2.40 ns (ff) and 3.42 ns (ss), which is a plant ``CODE_DELAY`` of about 1.6 to 2.6 ns and inside the range over which the model kept its ramp rows. The margin for the controller is thinnest at ff, where the delayed edge comes earliest. There the bench's codes at 2.0 ns were still taken at the same edge, but the margin beyond 2.0 ns has not been measured on this version of the cell.
-
-Limitations
------------
-
-The storage nodes are dynamic, so the codes are held only while the reference runs. A stopped reference lets them drift within microseconds. The controller does nothing without the reference, but the DCO's frequency is undefined until the first delayed edge after the reference returns.
+The code delay stays between 2.47 ns (ff) and 3.50 ns (ss), which is a plant ``CODE_DELAY`` of about 1.6 to 2.7 ns and inside the range over which the model kept its ramp rows. The margin for the controller is thinnest at ff, 0.1 ns beyond the 2.0 ns the bench gives it. A timing session on the controller as last routed, read with band and fine constrained to settle 2.0 ns after the edge, put them 3.26 to 3.92 ns after it at the flow's slow corner (worst slack -1.92 ns) and within 1.46 ns at the fast corner (note on the retiming constraint at the slow corner). The cell therefore stays out of the top level until the controller's code outputs or the delay line are changed to close that gap.

@@ -111,8 +111,8 @@ cells (6,297 cells) and an estimated 3.1 mW at 50 MHz at one toggle in ten.
 The retiming flops for band and fine (spice/retime.spice) are built and benched
 beside the loop but are not yet in the top level. Clocked on the rising
 reference edge delayed by a kit RC line, they place the codes at the DCO's
-pins 2.97, 3.42 and 2.40 ns after the edge at tt, ss and ff, with 20.3, 24.8 and
-25.4 ps of skew over the 13 outputs (schematic cell into the extracted DCO,
+pins 2.97, 3.50 and 2.47 ns after the edge at tt, ss and ff, with 20.3, 24.8 and
+27.4 ps of skew over the 13 outputs (schematic cell into the extracted DCO,
 retime bench). The first cell, clocked on the falling edge, added half a period
 of loop latency, and the model's ramps then slipped (doc/retime.rst).
 
@@ -155,7 +155,7 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 
 | Bench | Runs | CPU at one corner |
 |---|---|---|
-| dco | DCO tuning at -40 and 125 C | about 30 minutes |
+| dco | DCO tuning at -40 and 125 C | about 20 minutes |
 | retime | the retiming flops alone into the DCO, skew and code delay | about 2 minutes |
 | dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
 | detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
