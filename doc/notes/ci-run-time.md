@@ -5,3 +5,5 @@ Seen: the CI run of commit 9b43f5e did not finish within its 7,200 s. The models
 Cause: the block measurements on the extracted DCO ran four times over for every corner, on one core each. The model bench took 2,550 s of ngspice at tt in one process (2,859 s of wall time), and the loop bench made the same full measurement again beside its two loop runs, 41 CPU minutes a corner, which set its wall time. The fault counter_slip then runs the model bench at all three corners a second time, again in one process each. Of the model bench's time, 1,080 s went to the six restart runs, each of which began with a probe run to find the DCO period at its code.
 
 Fix: the restart runs take their period from the corner's own DCO table (the load check keeps the table within 0.1% of the loaded DCO, and a wrong period fails the run on its feedback count), the model bench runs three ngspice processes at a time, and the loop bench measures only what its noiseless comparison reads, that is the table at the corner's temperature and the detector's offset, since the restart residual comes from its own settling run. Development runs after the change: the model bench at tt took 2,047 s of ngspice and 1,050 s of wall time on a shared machine with the same figures (ramp 1.442 against 1.454 ns, every other row equal), and the loop bench at ff 47.9 CPU minutes, 7.7 of them for the block measurements, in about 22 minutes of wall time.
+
+The dco bench measured 20 cycles a point at 96 points and two temperatures, about 30 CPU minutes a corner. It now measures 11, the least its in-deck estimate of the next point's period reads, and at ss and ff gave the same figures within 0.2% (fmax 922.4 against 921.9 MHz at ss and -40 C, fmin 371.8 MHz at ff and 125 C unchanged; development runs of the dco bench on commit 3b9b3e3's bench). The configurations of .ci/run now run side by side, so the drawn DCO's sign-off no longer waits in front of the models configuration.
