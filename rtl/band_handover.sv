@@ -32,11 +32,18 @@ module band_handover (
   // a recovery that sees no sign change gives up after this many edges
   localparam logic [6:0] RECOVERY_LIMIT = 7'd64;
 
-  typedef enum logic [1:0] {
+  // least length of the window after a handover, in cycles
+  localparam logic [8:0] WINDOW_LEAST = 9'd64;
+
+  // the divider takes one quotient bit an edge
+  localparam logic [4:0] DIVIDER_BITS = 5'd20;
+
+  typedef enum logic [2:0] {
     QUIET,
     SETTLE,
-    MEASURE,
-    DIVIDE
+    GATHER,
+    AFTER,
+    SCALE
   } learn_t;
 
   logic        up;
@@ -51,24 +58,39 @@ module band_handover (
   logic [7:0]  settle_end;
   logic        raised;
   logic        late_before;
-  logic        turned;
-  logic        measure;
-  logic [7:0]  applied;
-  logic [7:0]  divisor;
-  logic [11:0] settled_from;
+  logic        handed_over;
+  logic        usable;
+  logic        odd;
+  logic [7:0]  table_step;
   logic [11:0] mean_held;
-  logic [14:0] dividend;
+  logic [11:0] mean_before;
+
+  logic [14:0] run_total;
+  logic [6:0]  run_length;
+  logic [14:0] previous_total;
+  logic [6:0]  previous_length;
+  logic [14:0] older_total;
+  logic [6:0]  older_length;
+  logic [1:0]  runs;
+  logic [15:0] window_total;
+  logic [7:0]  window_length;
+  logic [15:0] period_total;
+  logic [7:0]  period_length;
+  logic [15:0] gathered_total;
+  logic [8:0]  gathered_length;
+  logic        window_done;
+
+  logic [19:0] dividend;
+  logic [7:0]  divisor;
   logic [14:0] quotient;
   logic [7:0]  remainder;
-  logic [3:0]  iteration;
+  logic [4:0]  iteration;
+  logic [8:0]  trial_remainder;
 
   logic signed [14:0] mean_shifted;
   logic [11:0]        mean_fraction;
   logic [8:0]         held_rounded;
-  logic signed [13:0] correction;
-  logic signed [14:0] measured;
-  logic [12:0]        measured_step;
-  logic [8:0]         trial_remainder;
+  logic signed [12:0] measured;
 
   logic               recovering;
   logic               run_seen;
@@ -120,38 +142,48 @@ module band_handover (
   end
 
   // mean integral code of the last sixteen cycles in sixteenths of an lsb,
-  // in the band after this edge, so that a reference taken on a handover
-  // edge already holds the step
+  // in the band after this edge, so that a mean held on a handover edge
+  // already holds the step
   assign mean_shifted  = $signed({3'b000, integral, 4'b0000}) + $signed({shift[8], shift[8], shift, 4'b0000})
                        + $signed({{3{distance_sum[11]}}, distance_sum});
   assign mean_fraction = (mean_shifted < 0) ? 12'd0
                        : (mean_shifted > 15'sd4095) ? 12'd4095
                        : mean_shifted[11:0];
 
-  // The mean of the last tracking cycle is held for the wake window and for
-  // the second mean of a step measurement, to keep the sum off those paths.
+  // The mean of the last tracking cycle is held for the wake window, to keep
+  // the sum off that path.
   assign held_rounded = 9'(({1'b0, mean_held} + 13'd8) >> 4);
   assign mean_code    = held_rounded[8] ? 8'd255 : held_rounded[7:0];
 
-  // the mean after a handover must hold no cycle from before it
+  // the window after a handover opens 16 edges after it at the earliest
   assign settle_end = (settle_cycles < 8'd16) ? 8'd16 : settle_cycles;
   assign settling   = learn == SETTLE && timer <= {1'b0, settle_end};
 
-  // A handover comes where the integral turns back from the window limit, so
-  // the second mean is taken where it turns the same way. A sixteen-cycle mean
-  // of the 17 to 20 cycle limit cycle is off by up to an lsb with its phase,
-  // and this way both means are off alike.
-  assign turned  = raised ? (late && !late_before) : (!late && late_before);
-  assign measure = !recovering && timer >= {1'b0, settle_end}
-                && (turned || timer >= {1'b0, settle_end} + 9'd32);
+  // The step is measured from means of the integral code over whole periods
+  // of the limit cycle, which is 17 to 25 cycles long and changes length
+  // after a handover. Two sign runs in a row make one period whichever way
+  // the sign turned. The period before a handover is the last two whole runs,
+  // taken on the edge after it, so that bb_late stays off the sums. A
+  // handover normally comes where the sign turns back from the window limit,
+  // and those runs then end on the handover edge.
+  assign period_total  = {1'b0, older_total} + {1'b0, previous_total};
+  assign period_length = {1'b0, older_length} + {1'b0, previous_length};
 
-  // true step seen by the loop, from the means before and after the handover
-  assign correction = $signed({2'b00, mean_held}) - $signed({2'b00, settled_from});
-  assign measured   = raised ? $signed({3'b000, applied, 4'b0000}) + correction
-                             : $signed({3'b000, applied, 4'b0000}) - correction;
+  // the window after the handover closes on a sign change after an even number of runs
+  assign gathered_total  = window_total + {1'b0, run_total};
+  assign gathered_length = {1'b0, window_length} + {2'b00, run_length};
+  assign window_done     = odd && gathered_length >= WINDOW_LEAST;
 
-  assign measured_step = (measured > 15'sd8191) ? 13'd8191 : measured[12:0];
-  assign trial_remainder = {remainder, dividend[14]};
+  // true step seen by the loop in sixteenths of an lsb, with the mean after the handover in the quotient
+  assign measured = raised ? $signed({1'b0, quotient[11:0]}) - $signed({1'b0, mean_before})
+                           : $signed({1'b0, mean_before}) - $signed({1'b0, quotient[11:0]});
+
+  assign trial_remainder = {remainder, dividend[19]};
+
+  // sum in sixteenths of an lsb plus half the length, so that the quotient is the rounded mean
+  function automatic logic [19:0] sixteenths(input logic [15:0] total, input logic [6:0] half);
+    return {total, 4'b0000} + {13'd0, half};
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -199,6 +231,40 @@ module band_handover (
     end
   end
 
+  // sums of the integral code over the sign run in progress and the two
+  // before it, restarted on the edge after a handover
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_total       <= '0;
+      run_length      <= '0;
+      previous_total  <= '0;
+      previous_length <= '0;
+      older_total     <= '0;
+      older_length    <= '0;
+      runs            <= '0;
+    end else if (!track || handed_over) begin
+      run_total  <= '0;
+      run_length <= '0;
+      runs       <= '0;
+    end else if (flipped) begin
+      older_total     <= previous_total;
+      older_length    <= previous_length;
+      previous_total  <= run_total;
+      previous_length <= run_length;
+      run_total       <= {7'd0, integral};
+      run_length      <= 7'd1;
+      if (runs != 2'd3)
+        runs <= runs + 2'd1;
+    end else if (run_length == 7'd127) begin
+      run_total  <= {7'd0, integral};
+      run_length <= 7'd1;
+      runs       <= '0;
+    end else begin
+      run_total  <= run_total + {7'd0, integral};
+      run_length <= run_length + 7'd1;
+    end
+  end
+
   // Scale learning. A band load while tracking only comes with the edge that
   // leaves tracking, so recovery and learning stop one edge later, when track
   // falls, and only the learned scale of that edge is dropped. This keeps the
@@ -209,11 +275,16 @@ module band_handover (
       timer         <= '0;
       raised        <= 1'b0;
       late_before   <= 1'b0;
-      applied       <= '0;
-      divisor       <= '0;
-      settled_from  <= '0;
+      handed_over   <= 1'b0;
+      usable        <= 1'b0;
+      odd           <= 1'b0;
+      table_step    <= '0;
       mean_held     <= 12'd2048;
+      mean_before   <= '0;
+      window_total  <= '0;
+      window_length <= '0;
       dividend      <= '0;
+      divisor       <= '0;
       quotient      <= '0;
       remainder     <= '0;
       iteration     <= '0;
@@ -221,52 +292,93 @@ module band_handover (
     end else begin
       scale_learn <= 1'b0;
       late_before <= late;
+      handed_over <= track && (up || down);
       if (track)
         mean_held <= mean_fraction;
+
+      // serial divider, shared by both means and the scale
+      if (iteration != 5'd0) begin
+        dividend  <= dividend << 1;
+        iteration <= iteration - 5'd1;
+        if (trial_remainder >= {1'b0, divisor}) begin
+          remainder <= 8'(trial_remainder - {1'b0, divisor});
+          quotient  <= {quotient[13:0], 1'b1};
+        end else begin
+          remainder <= trial_remainder[7:0];
+          quotient  <= {quotient[13:0], 1'b0};
+        end
+      end
+
       if (!track) begin
         learn <= QUIET;
       end else if (up || down) begin
-        learn   <= SETTLE;
-        timer   <= '0;
-        raised  <= up;
-        applied      <= step;
-        divisor      <= entry;
-        settled_from <= mean_fraction;
+        learn      <= SETTLE;
+        timer      <= '0;
+        raised     <= up;
+        table_step <= entry;
       end else begin
         case (learn)
+          // the window after the handover opens on a sign change once the recovery is over
           SETTLE: begin
             timer <= timer + 9'd1;
-            if (measure)
-              learn <= MEASURE;
-          end
-
-          // the mean of the measuring edge is in mean_held by now
-          MEASURE:
-            if (measured > 0 && divisor != 8'd0) begin
-              learn     <= DIVIDE;
-              dividend  <= {measured_step, 2'b00} + {7'b0, divisor[7:1]};
+            if (handed_over) begin
+              usable    <= runs == 2'd3;
+              dividend  <= sixteenths(period_total, period_length[7:1]);
+              divisor   <= period_length;
               quotient  <= '0;
               remainder <= '0;
-              iteration <= '0;
-            end else begin
+              iteration <= DIVIDER_BITS;
+            end else if (timer >= {1'b0, settle_end} && !usable) begin
+              learn <= QUIET;
+            end else if (timer >= {1'b0, settle_end} && flipped && !recovering) begin
+              learn         <= GATHER;
+              odd           <= 1'b0;
+              window_total  <= '0;
+              window_length <= '0;
+            end else if (timer == 9'd511) begin
               learn <= QUIET;
             end
+          end
 
-          DIVIDE: begin
-            dividend  <= dividend << 1;
-            iteration <= iteration + 4'd1;
-            if (trial_remainder >= {1'b0, divisor}) begin
-              remainder <= 8'(trial_remainder - {1'b0, divisor});
-              quotient  <= {quotient[13:0], 1'b1};
-            end else begin
-              remainder <= trial_remainder[7:0];
-              quotient  <= {quotient[13:0], 1'b0};
+          // the divider finished the mean before the handover long ago
+          GATHER:
+            if (run_length == 7'd127 || (flipped && gathered_length[8])) begin
+              learn <= QUIET;
+            end else if (flipped) begin
+              odd           <= !odd;
+              window_total  <= gathered_total;
+              window_length <= gathered_length[7:0];
+              if (window_done) begin
+                learn       <= AFTER;
+                mean_before <= quotient[11:0];
+                dividend    <= sixteenths(gathered_total, gathered_length[7:1]);
+                divisor     <= gathered_length[7:0];
+                quotient    <= '0;
+                remainder   <= '0;
+                iteration   <= DIVIDER_BITS;
+              end
             end
-            if (iteration == 4'd14) begin
+
+          AFTER:
+            if (iteration == 5'd0) begin
+              if (measured > 0 && table_step != 8'd0) begin
+                learn     <= SCALE;
+                dividend  <= {6'd0, measured[11:0], 2'b00} + {13'd0, table_step[7:1]};
+                divisor   <= table_step;
+                quotient  <= '0;
+                remainder <= '0;
+                iteration <= DIVIDER_BITS;
+              end else begin
+                learn <= QUIET;
+              end
+            end
+
+          SCALE:
+            if (iteration == 5'd1) begin
               learn       <= QUIET;
               scale_learn <= !load;
             end
-          end
+
           default: ;
         endcase
       end

@@ -38,7 +38,6 @@ module dufsarclock_ctrl_tb;
 
   integer passed;
   integer failed;
-  integer missed;
   integer ratio_list [3] = '{8, 12, 16};
   real    drift_list [2] = '{0.03, 0.033};
 
@@ -196,17 +195,6 @@ module dufsarclock_ctrl_tb;
     end
   endtask
 
-  // a known failing check, printed and kept, that does not fail the run
-  task automatic listed_miss(input logic ok, input string name, input string reason);
-    if (ok) begin
-      passed = passed + 1;
-      $display("pass  %s", name);
-    end else begin
-      missed = missed + 1;
-      $display("MISS  %s (listed: %s)", name, reason);
-    end
-  endtask
-
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_ref);
     reg_addr  = address;
@@ -282,7 +270,6 @@ module dufsarclock_ctrl_tb;
 
     passed    = 0;
     failed    = 0;
-    missed    = 0;
     rst_n     = 1'b1;
     enable    = 1'b0;
     standby   = 1'b0;
@@ -500,9 +487,8 @@ module dufsarclock_ctrl_tb;
              band, dut.integral, handovers, dut.step_scale / 64.0, expected_scale);
     check(lock && !lock_dropped && band == 5'(locked_band + 1),
           "the handover into band 5 comes after lock and holds it");
-    listed_miss(dut.step_scale / 64.0 - expected_scale < 0.03 && expected_scale - dut.step_scale / 64.0 < 0.03,
-                "step scale learned on a slower handover within 0.03 of the model",
-                "1.297 against 1.261 on the extracted table's 37-lsb step of band 4, about 1.3 lsb of step");
+    check(dut.step_scale / 64.0 - expected_scale < 0.03 && expected_scale - dut.step_scale / 64.0 < 0.03,
+          "step scale learned on a slower handover within 0.03 of the model");
     standby = 1'b1;
     repeat (20) @(negedge clk_ref);
     clear_history();
@@ -637,7 +623,6 @@ module dufsarclock_ctrl_tb;
     check(filter_edges > 2000 && filter_misses == 0,
           "fine is the integral plus s(n) + s(n-1) + s(n-4) on every tracking edge");
 
-    $display("%0d listed misses", missed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end
