@@ -33,10 +33,15 @@ module band_handover (
   localparam logic [6:0] RECOVERY_LIMIT = 7'd64;
 
   // least length of the window after a handover, in cycles
-  localparam logic [8:0] WINDOW_LEAST = 9'd64;
+  localparam logic [7:0] WINDOW_LEAST = 8'd64;
 
   // the divider takes one quotient bit an edge
   localparam logic [4:0] DIVIDER_BITS = 5'd20;
+
+  // sum in sixteenths of an lsb plus half the length, so that the quotient is the rounded mean
+  function automatic logic [19:0] sixteenths(input logic [15:0] total, input logic [6:0] half);
+    return {total, 4'b0000} + {13'd0, half};
+  endfunction
 
   typedef enum logic [2:0] {
     QUIET,
@@ -65,20 +70,20 @@ module band_handover (
   logic [11:0] mean_held;
   logic [11:0] mean_before;
 
-  logic [14:0] run_total;
-  logic [6:0]  run_length;
-  logic [14:0] previous_total;
-  logic [6:0]  previous_length;
-  logic [14:0] older_total;
-  logic [6:0]  older_length;
+  logic [15:0] run_total;
+  logic [7:0]  run_length;
+  logic [13:0] previous_total;
+  logic [5:0]  previous_length;
+  logic [13:0] older_total;
+  logic [5:0]  older_length;
   logic [1:0]  runs;
-  logic [15:0] window_total;
-  logic [7:0]  window_length;
-  logic [15:0] period_total;
-  logic [7:0]  period_length;
-  logic [15:0] gathered_total;
-  logic [8:0]  gathered_length;
-  logic        window_done;
+  logic [14:0] period_total;
+  logic [6:0]  period_length;
+  logic        holding;
+  logic        closing;
+  logic [15:0] mean_total;
+  logic [7:0]  mean_length;
+  logic [19:0] mean_dividend;
 
   logic [19:0] dividend;
   logic [7:0]  divisor;
@@ -169,21 +174,20 @@ module band_handover (
   assign period_total  = {1'b0, older_total} + {1'b0, previous_total};
   assign period_length = {1'b0, older_length} + {1'b0, previous_length};
 
-  // the window after the handover closes on a sign change after an even number of runs
-  assign gathered_total  = window_total + {1'b0, run_total};
-  assign gathered_length = {1'b0, window_length} + {2'b00, run_length};
-  assign window_done     = odd && gathered_length >= WINDOW_LEAST;
+  // The window after the handover is one sum that runs on through sign
+  // changes, and it closes on the one that ends an even number of runs.
+  assign closing = learn == GATHER && odd && run_length >= WINDOW_LEAST;
+  assign holding = learn == GATHER && !closing;
+
+  assign mean_total    = (learn == GATHER) ? run_total : {1'b0, period_total};
+  assign mean_length   = (learn == GATHER) ? run_length : {1'b0, period_length};
+  assign mean_dividend = sixteenths(mean_total, mean_length[7:1]);
 
   // true step seen by the loop in sixteenths of an lsb, with the mean after the handover in the quotient
   assign measured = raised ? $signed({1'b0, quotient[11:0]}) - $signed({1'b0, mean_before})
                            : $signed({1'b0, mean_before}) - $signed({1'b0, quotient[11:0]});
 
   assign trial_remainder = {remainder, dividend[19]};
-
-  // sum in sixteenths of an lsb plus half the length, so that the quotient is the rounded mean
-  function automatic logic [19:0] sixteenths(input logic [15:0] total, input logic [6:0] half);
-    return {total, 4'b0000} + {13'd0, half};
-  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -231,8 +235,10 @@ module band_handover (
     end
   end
 
-  // sums of the integral code over the sign run in progress and the two
-  // before it, restarted on the edge after a handover
+  // Sums of the integral code over the sign run in progress and the two
+  // before it, restarted on the edge after a handover. The runs before a
+  // window are not counted as whole, so that a handover inside the window
+  // learns nothing from them.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run_total       <= '0;
@@ -246,22 +252,24 @@ module band_handover (
       run_total  <= '0;
       run_length <= '0;
       runs       <= '0;
-    end else if (flipped) begin
+    end else if (flipped && !holding) begin
       older_total     <= previous_total;
       older_length    <= previous_length;
-      previous_total  <= run_total;
-      previous_length <= run_length;
-      run_total       <= {7'd0, integral};
-      run_length      <= 7'd1;
+      previous_total  <= run_total[13:0];
+      previous_length <= run_length[5:0];
+      run_total       <= {8'd0, integral};
+      run_length      <= 8'd1;
       if (runs != 2'd3)
         runs <= runs + 2'd1;
-    end else if (run_length == 7'd127) begin
-      run_total  <= {7'd0, integral};
-      run_length <= 7'd1;
+    end else if (run_length == (holding ? 8'd255 : 8'd63)) begin
+      run_total  <= {8'd0, integral};
+      run_length <= 8'd1;
       runs       <= '0;
     end else begin
-      run_total  <= run_total + {7'd0, integral};
-      run_length <= run_length + 7'd1;
+      run_total  <= run_total + {8'd0, integral};
+      run_length <= run_length + 8'd1;
+      if (holding)
+        runs <= '0;
     end
   end
 
@@ -281,8 +289,6 @@ module band_handover (
       table_step    <= '0;
       mean_held     <= 12'd2048;
       mean_before   <= '0;
-      window_total  <= '0;
-      window_length <= '0;
       dividend      <= '0;
       divisor       <= '0;
       quotient      <= '0;
@@ -323,18 +329,16 @@ module band_handover (
             timer <= timer + 9'd1;
             if (handed_over) begin
               usable    <= runs == 2'd3;
-              dividend  <= sixteenths(period_total, period_length[7:1]);
-              divisor   <= period_length;
+              dividend  <= mean_dividend;
+              divisor   <= mean_length;
               quotient  <= '0;
               remainder <= '0;
               iteration <= DIVIDER_BITS;
             end else if (timer >= {1'b0, settle_end} && !usable) begin
               learn <= QUIET;
             end else if (timer >= {1'b0, settle_end} && flipped && !recovering) begin
-              learn         <= GATHER;
-              odd           <= 1'b0;
-              window_total  <= '0;
-              window_length <= '0;
+              learn <= GATHER;
+              odd   <= 1'b0;
             end else if (timer == 9'd511) begin
               learn <= QUIET;
             end
@@ -342,17 +346,15 @@ module band_handover (
 
           // the divider finished the mean before the handover long ago
           GATHER:
-            if (run_length == 7'd127 || (flipped && gathered_length[8])) begin
+            if (run_length == 8'd255) begin
               learn <= QUIET;
             end else if (flipped) begin
-              odd           <= !odd;
-              window_total  <= gathered_total;
-              window_length <= gathered_length[7:0];
-              if (window_done) begin
+              odd <= !odd;
+              if (closing) begin
                 learn       <= AFTER;
                 mean_before <= quotient[11:0];
-                dividend    <= sixteenths(gathered_total, gathered_length[7:1]);
-                divisor     <= gathered_length[7:0];
+                dividend    <= mean_dividend;
+                divisor     <= mean_length;
                 quotient    <= '0;
                 remainder   <= '0;
                 iteration   <= DIVIDER_BITS;
