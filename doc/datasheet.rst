@@ -111,7 +111,7 @@ Address Register    Bits  Field           Reset Meaning
 0x2     lock_rule   4:2   changes_min     1     sign changes needed in sixteen signs
 0x2     lock_rule   9:5   span_max        12    largest position span in sixteen cycles
 0x2     lock_rule   15:10 run_limit       32    same-sign cycles that lose lock
-0x3     handover    7:0   settle_cycles   48    least cycles from a handover to the scale update
+0x3     handover    7:0   settle_cycles   48    least cycles from a handover to its learning window
 0x3     handover    10:8  boost           5     integral gain while a handover recovers
 0x4     override    7:0   override_fine   128   preset and open-loop fine code
 0x4     override    12:8  override_band   16    preset and open-loop band
@@ -204,8 +204,8 @@ the step. The step is the entry of a 32-entry table (``rtl/band_steps.svh``, gen
 scale. Band and fine change at the same edge, and lock is held. After the
 handover the integral moves ``boost`` LSBs a cycle until the first whole sign
 run ends and is then set to that run's midpoint, and the scale is relearned
-from the integral's mean before and after. Nothing moves past band 0 or
-band 31.
+from the integral's means over whole limit-cycle periods before and after.
+Nothing moves past band 0 or band 31.
 
 Error
 ~~~~~
@@ -241,7 +241,7 @@ dev d683ad9  ``signoff sim signoff/dufsarclock.toml BENCH --corner C`` on commit
 model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit
              bd23f30 with one thread, extracted DCO, bias core before its change
 flow         ``python3 flow/flow.py --threads 2`` (the flow bench's command) on the RTL
-             of commit 950fad2
+             of commit 3eacacb
 retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
              on commit 2d25325, schematic cell into the extracted DCO
 ============ ==========================================================================
@@ -343,19 +343,18 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9 and CI 062c701, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
-     - unmet: 1 failure (first_handover's learned step 1.02 LSB off against
-       1.0), 13 passed, 0 unknown bits; 14 passed with the previous handover
-       table
+     - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
+       steps 0.27 and 0.38 LSB off against 1.0
      - RTL
-     - logic bench on commit 2290e97
+     - logic bench on commit 3eacacb
    * - Controller setup slack, 5 % derate
      - at least 0 ns
-     - +0.42 ns at the slow corner, +3.54 ns at the fast one
+     - +0.33 ns at the slow corner, +3.59 ns at the fast one
      - RTL, routed
      - flow
    * - Controller hold slack, route and antenna violations
      - at least 0 ns, none
-     - +0.28 ns (slow), +0.13 ns (fast), 0 and 0
+     - +0.34 ns (slow), +0.16 ns (fast), 0 and 0
      - RTL, routed
      - flow
    * - Retiming flops, skew over the 13 outputs and code delay after the
@@ -485,7 +484,7 @@ counter             0.09 mW    schematic, counter block testbench, counting (bel
                                the gate low)
 detector            0.07 mW    schematic, detector block testbench, 50 MHz reference with a
                                restart
-controller          3.12 mW    flow, typical library at 50 MHz, an estimate at an activity of
+controller          3.53 mW    flow, typical library at 50 MHz, an estimate at an activity of
                                0.1 on every data pin and not from a simulation, on the logic
                                supply and apart from the macro
 =================== ========== ============================================================
@@ -499,7 +498,7 @@ Block       Area                               Source and run
 DCO         203.5 x 283.9 um (57,771 um2)      drawn cell (``layout/dco.tcl``), no DRC error
                                                in the PDK's KLayout deck or Magic's full rules
                                                and an LVS match (CI 062c701)
-controller  58,415 um2 of cells (6,297 cells)  flow, routed on sky130hd in a die of 125,692 um2,
+controller  62,760 um2 of cells (6,579 cells)  flow, routed on sky130hd in a die of 134,696 um2,
                                                timing closed at the slow and fast corners
 =========== ================================== ================================================
 
@@ -537,11 +536,6 @@ These rows of the specification are not met, each with its best figure.
   ill-conditioned.
 * Agreement from eight fine LSBs off: 44.6 % at ff (CI 062c701, bias core
   before its change), and 7.2 % at ss after it (dev d683ad9).
-* Logic bench: the case first_handover learns its first handover's step
-  1.02 LSB off the plant's against 1.0 LSB since the handover table was
-  generated again on the current DCO, because the learning's sixteen-cycle
-  means leave part of the limit cycle in them (logic bench on commit
-  2290e97).
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.
 

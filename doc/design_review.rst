@@ -340,6 +340,7 @@ the item stands in signoff/pending.
        logic bench's case first_handover (band steps 1.45 and 0.8 times
        the table's), which needs the gain of 5 on the extracted DCO's
        uneven table (2.98 ns against 3). With the table generated again
-       for the falling-current bias core that case misses its learned-step
-       limit by 0.02 LSB, and the row logic_failures stands in
-       signoff/pending.
+       for the falling-current bias core that case missed its learned-step
+       limit by 0.02 LSB until the scale was learned over whole limit-cycle
+       periods, and it now passes at 2.85 ns with learned steps 0.27 and
+       0.38 LSB off (logic bench on commit 3eacacb).

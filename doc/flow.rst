@@ -109,8 +109,8 @@ Results
 -------
 
 The figures below come from one run of the flow script on the RTL of commit
-950fad2 (``python3 flow/flow.py --threads 2``, the flow bench's command),
-which took 56.5 minutes of wall time and 91.6 CPU minutes with two threads on a
+3eacacb (``python3 flow/flow.py --threads 2``, the flow bench's command),
+which took 43.8 minutes of wall time and 79.5 CPU minutes with two threads on a
 machine shared with other runs. The slack and violation rows are the
 specification's (routed with no violation, and no negative slack at slow and
 fast corners with a 5 % derate).
@@ -118,16 +118,16 @@ fast corners with a 5 % derate).
 =============================== ============= ===========
 Figure                          Result        Limit
 =============================== ============= ===========
-setup_slack_slow_ns             0.4225        at least 0
-hold_slack_slow_ns              0.2829        at least 0
-setup_slack_fast_ns             3.538         at least 0
-hold_slack_fast_ns              0.1288        at least 0
+setup_slack_slow_ns             0.3341        at least 0
+hold_slack_slow_ns              0.3369        at least 0
+setup_slack_fast_ns             3.589         at least 0
+hold_slack_fast_ns              0.1624        at least 0
 route_violations                0             0
 antenna_violations              0             0
-cell_area_um2                   58,415
-area_um2 (die)                  125,692
-cells                           6,297
-power_mw (tt, 50 MHz)           3.12
+cell_area_um2                   62,760
+area_um2 (die)                  134,696
+cells                           6,579
+power_mw (tt, 50 MHz)           3.53
 =============================== ============= ===========
 
 The first run, on the RTL before commit d946392, failed setup at the slow
@@ -138,6 +138,15 @@ handover's sixteen-cycle sums and the handover's serial divider, and from
 now keeps those sums registered beside the history, starts the divider from
 registered operands, and forms the next state for both signs ahead of
 ``bb_late`` (see the note on the slow-corner setup slack).
+
+The worst setup path at the slow corner runs from the position through the
+lock detector's sums into the learned restart bias. On the RTL of commit
+950fad2 the same flow gave 0.4225 ns of setup slack at the slow corner, 58,415
+um2 of cells (6,297 cells) and 3.12 mW. The scale learning over whole
+limit-cycle periods (commits a50f87c and 3eacacb, see the note on the logic
+bench's first-handover learning) added 4,345 um2. Its registers keep at least
+3.7 ns of setup slack at the slow corner, apart from the learned-scale strobe,
+which takes the band load from the sequencer as before (0.86 ns).
 
 Area is the area of the logic cells (buffers, inverters, flip-flops and gates,
 without fill and tap cells), and ``area_um2`` is the die. ``cells`` counts the

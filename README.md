@@ -63,8 +63,8 @@ signoff/pending and printed by CI.
 | Counter and divider headroom | at least 0% | 70% and 95% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
 | Model against transistors, frequency step | within 20% | 7.2% (ss); 7.8% (tt) and 44.6% (ff) in the CI run of 062c701, missed at ff | settling run of the loop bench against the model |
 | Model against transistors, phase step | within 20% | no figure at ss (the settling run read 0 ns); 223.7% (tt) and 1.9% (ff) in the CI run of 062c701, missed | same runs |
-| Logic bench | no failure, at least 6 passed, no unknown output after reset | 1 failure, 13 passed, 0 unknown bits, missed: first_handover's learned step is 1.02 LSB off against 1.0 (14 passed with the previous handover table) | RTL on Icarus around the loop model, logic bench on commit 2290e97 (doc/notes/logic-first-handover-learning.md) |
-| Flow slack and violations | no negative slack, no violation | setup +0.42 ns at the slow corner and +3.54 ns at the fast one; hold +0.28 and +0.13 ns; 0 route and 0 antenna violations | flow script on the RTL of commit 950fad2, stock OpenROAD flow, 5% derate (doc/flow.rst) |
+| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits; first_handover's learned steps 0.27 and 0.38 LSB off against 1.0 | RTL on Icarus around the loop model, logic bench on commit 3eacacb (doc/notes/logic-first-handover-learning.md) |
+| Flow slack and violations | no negative slack, no violation | setup +0.33 ns at the slow corner and +3.59 ns at the fast one; hold +0.34 and +0.16 ns; 0 route and 0 antenna violations | flow script on the RTL of commit 3eacacb, stock OpenROAD flow, 5% derate (doc/flow.rst) |
 
 The random-jitter estimate is led by the thermal noise of the DCO's fixed part
 and mirrors and raised by the loop's peaking, after three attempts on the
@@ -105,8 +105,8 @@ whole loop on transistors at tt.
 
 The controller closes timing in the stock flow since its sixteen-cycle sums
 are registered beside the history and the next state is formed for both signs
-ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 58,415 um2 of
-cells (6,297 cells) and an estimated 3.1 mW at 50 MHz at one toggle in ten.
+ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 62,760 um2 of
+cells (6,579 cells) and an estimated 3.5 mW at 50 MHz at one toggle in ten.
 
 The retiming flops for band and fine (spice/retime.spice) are built and benched
 beside the loop but are not yet in the top level. Clocked on the rising
