@@ -44,8 +44,10 @@ STOP = READ + 0.5e-9
 TRAN_STEP = 5e-12
 TRAN_MAX = 10e-12
 REPLICA_TOLERANCE = 1e-12
-SKEW_SPAN = 0.5e-9
-BISECTION_STEPS = 10
+# the mismatch samples of a sign-off run fell within -10 to +14 ps, so +-125 ps holds the
+# threshold with room, and eight halvings keep the 1 ps bracket of the former +-500 ps
+SKEW_SPAN = 0.125e-9
+BISECTION_STEPS = 8
 WIDE_SPAN = 2.5e-9
 WIDE_STEPS = 8
 
