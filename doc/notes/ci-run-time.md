@@ -7,3 +7,5 @@ Cause: the block measurements on the extracted DCO ran four times over for every
 Fix: the restart runs take their period from the corner's own DCO table (the load check keeps the table within 0.1% of the loaded DCO, and a wrong period fails the run on its feedback count), the model bench runs three ngspice processes at a time, and the loop bench measures only what its noiseless comparison reads, that is the table at the corner's temperature and the detector's offset, since the restart residual comes from its own settling run. Development runs after the change: the model bench at tt took 2,047 s of ngspice and 1,050 s of wall time on a shared machine with the same figures (ramp 1.442 against 1.454 ns, every other row equal), and the loop bench at ff 47.9 CPU minutes, 7.7 of them for the block measurements, in about 22 minutes of wall time.
 
 The dco bench measured 20 cycles a point at 96 points and two temperatures, about 30 CPU minutes a corner. It now measures 11, the least its in-deck estimate of the next point's period reads, and at ss and ff gave the same figures within 0.2% (fmax 922.4 against 921.9 MHz at ss and -40 C, fmin 371.8 MHz at ff and 125 C unchanged; development runs of the dco bench on commit 3b9b3e3's bench). The configurations of .ci/run now run side by side, so the drawn DCO's sign-off no longer waits in front of the models configuration.
+
+The detector bench runs twenty mismatch samples at each corner, and the fault detector_slip runs them again. Its search started from +-500 ps of skew and took thirteen runs a sample; it now starts from +-125 ps, since the samples of the CI check run fell within -10 to +14 ps, and eight halvings keep the same bracket of 0.98 ps in eleven runs (ss sample 1 gave 7.385 ps before and after, development run on commit 3b9b3e3's successor).
