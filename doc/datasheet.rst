@@ -242,6 +242,8 @@ model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commi
              bd23f30 with one thread, extracted DCO, bias core before its change
 flow         ``python3 flow/flow.py --threads 2`` (the flow bench's command) on the RTL
              of commit 3eacacb
+CI eef89d1   ``.ci/run`` on a clean clone of commit eef89d1 with an empty HOME, a check
+             run outside the landing, extracted DCO with the falling-current bias core
 retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
              on commit 2d25325, schematic cell into the extracted DCO
 ============ ==========================================================================
@@ -305,20 +307,20 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9
    * - Noiseless period jitter in lock, peak to peak, 800 MHz
      - at most 50 ps
-     - 16.3 ps (ss); 31.2 (tt) and 23.0 ps (ff) before the bias change
+     - 21.9 (tt), 19.1 (ss), 24.5 ps (ff)
      - extracted
-     - dev d683ad9 and CI 062c701, loop bench run C
+     - CI eef89d1, loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
-     - locked at ss; at tt and ff before the bias change
+     - locked at tt, ss and ff
      - extracted
-     - dev d683ad9 and CI 062c701, loop bench: settling run on a behavioural
+     - CI eef89d1, loop bench: settling run on a behavioural
        DCO, divider and counter fitted at the corner, and run C on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
      - at most 9 mW
-     - 5.17 mW before the bias change (4.59 mW at ss after it)
+     - 5.39 mW (4.60 mW at ss, 6.45 mW at ff)
      - extracted
-     - CI 062c701 and dev d683ad9, loop bench run C
+     - CI eef89d1, loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -332,15 +334,14 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9
    * - Model against transistors, settling from eight fine LSBs off
      - within 20 %
-     - 7.2 % (ss); 7.8 % (tt) and 44.6 % (ff) before the bias change, unmet
+     - 4.0 % (tt), 2.4 % (ss), 30.6 % (ff), unmet at ff
      - model and extracted
-     - dev d683ad9 and CI 062c701, loop bench run B
+     - CI eef89d1, loop bench run B
    * - Model against transistors, settling after a 500 ps phase step
      - within 20 %
-     - no figure at ss (the settling run read 0 ns); 223.7 % (tt) and 1.9 %
-       (ff) before the bias change, unmet
+     - 99.3 % (tt), 23.0 % (ss), 1.1 % (ff), unmet at tt and ss
      - model and extracted
-     - dev d683ad9 and CI 062c701, loop bench run A
+     - CI eef89d1, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
      - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
@@ -471,7 +472,7 @@ of the loop bench, and each block's own figure from its block testbench at
 =================== ========== ============================================================
 Block               Power      Source and run
 =================== ========== ============================================================
-whole analog macro  5.17 mW    extracted, CI 062c701, loop bench run C (3.90 mW in CI
+whole analog macro  5.39 mW    extracted, CI eef89d1, loop bench run C (3.90 mW in CI
                                b887878 on the schematic DCO)
 DCO                 not        the schematic DCO before layout drew 1.48 mA (2.66 mW) at band
                     measured   4, fine 110 on a development deck. The drawn cell runs its
@@ -529,13 +530,12 @@ These rows of the specification are not met, each with its best figure.
   (model, extracted DCO, dev d683ad9), after three recorded attempts on the
   DCO's starving bias. The thermal noise of the fixed part and the mirrors
   remains, raised by the loop's peaking.
-* Agreement of model and transistors after a 500 ps phase step: 223.7 % apart
-  at tt (CI 062c701), and no settling time from the settling run at ss (dev
-  d683ad9). The step moves the phase error averaged over one limit-cycle
-  period by only 170 to 270 ps against the 200 ps window, so the measure is
-  ill-conditioned.
-* Agreement from eight fine LSBs off: 44.6 % at ff (CI 062c701, bias core
-  before its change), and 7.2 % at ss after it (dev d683ad9).
+* Agreement of model and transistors after a 500 ps phase step: 99.3 % apart
+  at tt and 23.0 % at ss (CI eef89d1). The step moves the phase error averaged
+  over one limit-cycle period by only 170 to 270 ps against the 200 ps window,
+  so the measure is ill-conditioned.
+* Agreement from eight fine LSBs off: 30.6 % at ff (CI eef89d1), 4.0 % at tt
+  and 2.4 % at ss.
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.
 

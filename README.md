@@ -51,18 +51,18 @@ signoff/pending and printed by CI.
 | Fine span in band steps | at least 3 | 4.01 (ss, 125 C) | extracted, same runs |
 | Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt, CI run of b887878 |
 | Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner, CI run of b887878 |
-| Lock, typical corner and every corner | locked | locked at ss; at tt and ff in the CI run of 062c701 | extracted DCO, loop bench (two-run substitute, see below) |
-| Noiseless period jitter in lock | at most 50 ps | 16.3 (ss); 31.2 (tt) and 23.0 ps (ff) in the CI run of 062c701 | extracted DCO, loop bench, run C, every block on transistors, 200 steps a DCO cycle |
-| Power at 800 MHz, tt | at most 9 mW | 5.17 mW (4.59 mW at ss) | extracted DCO, loop bench, run C, analog supply with the output buffer; tt from the CI run of 062c701 |
+| Lock, typical corner and every corner | locked | locked at tt, ss and ff | extracted DCO, loop bench (two-run substitute, see below), CI check run of eef89d1 |
+| Noiseless period jitter in lock | at most 50 ps | 21.9 (tt), 19.1 (ss), 24.5 ps (ff) | extracted DCO, loop bench, run C, every block on transistors, 200 steps a DCO cycle, CI check run of eef89d1 |
+| Power at 800 MHz, tt | at most 9 mW | 5.39 mW (4.60 mW at ss, 6.45 mW at ff) | extracted DCO, loop bench, run C, analog supply with the output buffer, CI check run of eef89d1 |
 | Cold lock | at most 128 cycles | 118 cycles at tt, ss and ff | model, model bench |
 | Relock after 20 C in standby | at most 64 cycles | 54 cycles at tt, ss and ff | model, model bench |
-| Ramp, peak phase error | at most 3 ns | 1.45 ns (tt), 1.45 ns (ss), 2.39 ns (ff) | model, model bench, every N in both directions |
+| Ramp, peak phase error | at most 3 ns | 1.44 ns (tt), 1.43 ns (ss), 2.39 ns (ff) | model, model bench, every N in both directions, development runs on the controller of 49180b6 |
 | Ramp, cycle slips and lock drops | none | none at tt, ss and ff | model, model bench |
-| Integrated random jitter, estimate | at most 15 ps rms | 18.1 (tt), 15.1 (ss), 19.4 ps (ff), missed | model, estimate from .noise and the impulse sensitivity function |
+| Integrated random jitter, estimate | at most 15 ps rms | 18.1 (tt), 15.2 (ss), 19.4 ps (ff), missed | model, estimate from .noise and the impulse sensitivity function |
 | Tracking bandwidth | at most 5 MHz | 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
 | Counter and divider headroom | at least 0% | 70% and 95% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
-| Model against transistors, frequency step | within 20% | 7.2% (ss); 7.8% (tt) and 44.6% (ff) in the CI run of 062c701, missed at ff | settling run of the loop bench against the model |
-| Model against transistors, phase step | within 20% | no figure at ss (the settling run read 0 ns); 223.7% (tt) and 1.9% (ff) in the CI run of 062c701, missed | same runs |
+| Model against transistors, frequency step | within 20% | 4.0% (tt), 2.4% (ss), 30.6% (ff), missed at ff | settling run of the loop bench against the model, CI check run of eef89d1 |
+| Model against transistors, phase step | within 20% | 99.3% (tt), 23.0% (ss), 1.1% (ff), missed at tt and ss | same runs |
 | Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits; first_handover's learned steps 0.27 and 0.38 LSB off against 1.0 | RTL on Icarus around the loop model, logic bench on commit 3eacacb (doc/notes/logic-first-handover-learning.md) |
 | Flow slack and violations | no negative slack, no violation | setup +0.33 ns at the slow corner and +3.59 ns at the fast one; hold +0.34 and +0.16 ns; 0 route and 0 antenna violations | flow script on the RTL of commit 3eacacb, stock OpenROAD flow, 5% derate (doc/flow.rst) |
 
