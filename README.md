@@ -162,7 +162,7 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 | model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 38 minutes in three processes |
 | loop | the DCO table at the corner's temperature and the detector offset, the settling run, run C and the model's rerun | about 48 minutes in three processes |
 | logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
-| flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 90 minutes on two threads |
+| flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 80 minutes, most of it in detailed routing on eight threads |
 
 Run the tests (measurement code, bench figures, loop model, logic bench and the
 controller smoke test):
