@@ -153,8 +153,9 @@ def measure_corner():
         corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         raise ParameterError(f"sign-off environment incomplete: {error}") from None
-    # three ngspice runs at a time, so that a corner's block runs end in about a third of their CPU time
-    parameters = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=3)
+    # six ngspice runs at a time: the sign-off tool runs only two corners of a fault's bench
+    # at once, so the third waits for one of them to end
+    parameters = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=6)
     parameters["generated_by"] = f"benches/model.py under signoff sim, corner {corner}, model.blocks.measure"
     (Path(workdir) / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters
