@@ -5,7 +5,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set synchronous_inputs [get_ports {enable standby n_ratio[*] reg_addr[*] reg_wdata[*] reg_write}]
-set analog_outputs [get_ports {band[*] fine[*] n_div[*] dco_run count_gate count_clear}]
+set code_outputs [get_ports {band[*] fine[*]}]
+set analog_outputs [get_ports {n_div[*] dco_run count_gate count_clear}]
 set tile_outputs [get_ports {lock error reg_rdata[*]}]
 
 # drive and load
@@ -33,7 +34,14 @@ set_input_delay -clock clk_ref -min 0.0 $synchronous_inputs
 # reset asserts asynchronously and is released through the two-flop synchroniser
 set_false_path -from [get_ports rst_n]
 
-# Codes and controls must settle within 5 ns of the edge. A fine trial applies its
+# Band and fine are next codes, which the retiming flops beside the DCO take on
+# the rising edge at the ref pin. They must settle before that edge, and they must
+# hold for 1.0 ns after it, which covers the cell's clock delay and hold time at
+# every corner.
+set_output_delay -clock clk_ref -max 0.0 $code_outputs
+set_output_delay -clock clk_ref -min -1.0 $code_outputs
+
+# Controls must settle within 5 ns of the edge. A fine trial applies its
 # code at one edge and releases the DCO at the next, so the DAC and the band
 # switches need the rest of the period. The restart flop samples dco_run about
 # 0.1 ns before the next edge, so any change after the edge is safe for hold.

@@ -11,10 +11,13 @@ const int STATUS = 6;
 struct Controller {
   std::unique_ptr<VerilatedContext> context;
   std::unique_ptr<Vdufsarclock_ctrl> top;
+  uint64_t codes = 0;
 };
 
-uint64_t outputs(const Vdufsarclock_ctrl &top) {
-  return uint64_t(top.band) | uint64_t(top.fine) << 5 | uint64_t(top.n_div) << 13 |
+// band and fine as the retiming flops hold them, the rest as the controller drives them
+uint64_t outputs(const Controller &controller) {
+  const Vdufsarclock_ctrl &top = *controller.top;
+  return controller.codes | uint64_t(top.n_div) << 13 |
          uint64_t(top.dco_run) << 19 | uint64_t(top.count_gate) << 20 | uint64_t(top.count_clear) << 21 |
          uint64_t(top.lock) << 22 | uint64_t(top.error) << 23 | uint64_t(top.reg_rdata) << 32;
 }
@@ -43,6 +46,7 @@ void *controller_create() {
   // the registers reset on a falling rst_n, which a start at 0 would not give
   top.rst_n = 0;
   top.eval();
+  controller->codes = uint64_t(top.band) | uint64_t(top.fine) << 5;
   return controller;
 }
 
@@ -54,13 +58,14 @@ void controller_destroy(void *handle) {
 
 // levels that hold until changed; rst_n acts at once because the reset is asynchronous
 uint64_t controller_inputs(void *handle, int rst_n, int enable, int standby, int n_ratio) {
-  Vdufsarclock_ctrl &top = *static_cast<Controller *>(handle)->top;
+  Controller &controller = *static_cast<Controller *>(handle);
+  Vdufsarclock_ctrl &top = *controller.top;
   top.rst_n = rst_n;
   top.enable = enable;
   top.standby = standby;
   top.n_ratio = n_ratio;
   top.eval();
-  return outputs(top);
+  return outputs(controller);
 }
 
 // taken at the next rising edge only, and a read before that edge keeps it
@@ -86,16 +91,19 @@ int controller_read(void *handle, int address) {
 // The status register is addressed again before the falling edge's evaluation,
 // so the result carries it without a second call.
 uint64_t controller_edge(void *handle, int bb_late, int count) {
-  Vdufsarclock_ctrl &top = *static_cast<Controller *>(handle)->top;
+  Controller &controller = *static_cast<Controller *>(handle);
+  Vdufsarclock_ctrl &top = *controller.top;
   top.bb_late = bb_late;
   top.count = count;
+  top.eval();
+  controller.codes = uint64_t(top.band) | uint64_t(top.fine) << 5;
   top.clk_ref = 1;
   top.eval();
   top.reg_write = 0;
   top.reg_addr = STATUS;
   top.clk_ref = 0;
   top.eval();
-  return outputs(top);
+  return outputs(controller);
 }
 
 }

@@ -13,6 +13,7 @@ module band_handover (
   input  logic [9:0]        position,
   input  logic signed [11:0] distance_sum,
   output logic [4:0]        band,
+  output logic [4:0]        band_d,
   output logic signed [8:0] shift,
   output logic              settling,
   output logic [1:0][2:0]   gain,
@@ -199,16 +200,23 @@ module band_handover (
     end
   end
 
+  // next band, also taken by the retiming flops beside the dco
+  always_comb begin
+    if (load)
+      band_d = load_band;
+    else if (up)
+      band_d = band + 5'd1;
+    else if (down)
+      band_d = band - 5'd1;
+    else
+      band_d = band;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       band <= 5'd16;
-    end else if (load) begin
-      band <= load_band;
-    end else if (up) begin
-      band <= band + 5'd1;
-    end else if (down) begin
-      band <= band - 5'd1;
-    end
+    else
+      band <= band_d;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

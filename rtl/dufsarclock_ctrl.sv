@@ -82,6 +82,10 @@ module dufsarclock_ctrl (
   logic signed [11:0] distance_sum;
   logic [7:0]        mean_code;
   logic              reset_n;
+  logic [4:0]        band_q;
+  logic [4:0]        band_d;
+  logic [7:0]        fine_q;
+  logic [7:0]        fine_d;
 
   // reset asserts at once and releases two reference edges after rst_n rises
   reset_sync reset_sync (
@@ -91,6 +95,12 @@ module dufsarclock_ctrl (
   );
 
   assign ratio = ratio_override ? ratio_value : n_ratio;
+
+  // Band and fine leave as next codes, and the retiming flops beside the DCO
+  // take them on the rising edge that loads band_q and fine_q here. In reset
+  // they carry the reset codes, as the registers do.
+  assign band = reset_n ? band_d : 5'd16;
+  assign fine = reset_n ? fine_d : 8'd128;
 
   registers registers (
     .clk             (clk_ref),
@@ -107,8 +117,8 @@ module dufsarclock_ctrl (
     .error           (error),
     .codes_valid     (codes_valid),
     .integral        (integral),
-    .band            (band),
-    .fine            (fine),
+    .band            (band_q),
+    .fine            (fine_q),
     .last_count      (last_count),
     .read_data       (reg_rdata),
     .ratio_value     (ratio_value),
@@ -151,7 +161,7 @@ module dufsarclock_ctrl (
     .fine_last         (fine_last),
     .integral          (integral),
     .wake_code         (mean_code),
-    .band              (band),
+    .band              (band_q),
     .lock              (lock),
     .lost              (lost),
     .state_code        (state_code),
@@ -221,7 +231,8 @@ module dufsarclock_ctrl (
     .recenter  (recenter),
     .shift     (shift),
     .integral  (integral),
-    .fine      (fine),
+    .fine      (fine_q),
+    .fine_d    (fine_d),
     .position  (position)
   );
 
@@ -239,7 +250,8 @@ module dufsarclock_ctrl (
     .boost         (boost),
     .position      (position),
     .distance_sum  (distance_sum),
-    .band          (band),
+    .band          (band_q),
+    .band_d        (band_d),
     .shift         (shift),
     .settling      (settling),
     .gain          (gain),

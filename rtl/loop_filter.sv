@@ -11,6 +11,7 @@ module loop_filter (
   input  logic signed [8:0]     shift,
   output logic [7:0]            integral,
   output logic [7:0]            fine,
+  output logic [7:0]            fine_d,
   output logic [9:0]            position
 );
 
@@ -70,6 +71,16 @@ module loop_filter (
     assign position_next[sign] = position + {2'b00, moved_code} - {2'b00, integral};
   end
 
+  // next code, also taken by the retiming flops beside the dco
+  always_comb begin
+    if (load)
+      fine_d = load_code;
+    else if (track)
+      fine_d = fine_next[late];
+    else
+      fine_d = fine;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral <= 8'd128;
@@ -79,13 +90,13 @@ module loop_filter (
       filled   <= '0;
     end else if (load) begin
       integral <= load_code;
-      fine     <= load_code;
+      fine     <= fine_d;
       position <= {2'b00, load_code};
       signs    <= '0;
       filled   <= '0;
     end else if (track) begin
       integral <= integral_next[late];
-      fine     <= fine_next[late];
+      fine     <= fine_d;
       position <= position_next[late];
       signs    <= {signs[2:0], late};
       filled   <= {filled[2:0], 1'b1};

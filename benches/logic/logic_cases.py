@@ -110,9 +110,12 @@ class Loop:
     async def step(self):
         dut = self.dut
         await Timer(5, unit="ns")
+
+        # band and fine are next codes, which the retiming flops take at this edge
+        retimed = {name: value for name, value in self.read().items() if name in ("band", "fine")}
         dut.clk_ref.value = 1
         await Timer(2, unit="ns")
-        out = self.read()
+        out = {**self.read(), **retimed}
 
         # the plant follows the outputs of this edge, and n_div is the ratio it is told
         if out["n_div"]:

@@ -26,6 +26,8 @@ module dufsarclock_ctrl_tb;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic        reg_write;
+  logic [4:0]  band_code;
+  logic [7:0]  fine_code;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic [5:0]  n_div;
@@ -64,8 +66,8 @@ module dufsarclock_ctrl_tb;
     .reg_addr    (reg_addr),
     .reg_wdata   (reg_wdata),
     .reg_write   (reg_write),
-    .band        (band),
-    .fine        (fine),
+    .band        (band_code),
+    .fine        (fine_code),
     .n_div       (n_div),
     .dco_run     (dco_run),
     .count_gate  (count_gate),
@@ -74,6 +76,12 @@ module dufsarclock_ctrl_tb;
     .error       (error),
     .reg_rdata   (reg_rdata)
   );
+
+  // retiming flops beside the dco
+  always_ff @(posedge clk_ref) begin
+    band <= band_code;
+    fine <= fine_code;
+  end
 
   // state history
   logic   saw_coarse;
@@ -291,8 +299,8 @@ module dufsarclock_ctrl_tb;
     rst_n = 1'b0;
     #2;
     // a reduction xor is unknown when any bit is
-    check((^{band, fine, n_div, dco_run, count_gate, count_clear, lock, error, reg_rdata}) !== 1'bx
-          && band == 5'd16 && fine == 8'd128 && !dco_run && !lock && !error,
+    check((^{band_code, fine_code, n_div, dco_run, count_gate, count_clear, lock, error, reg_rdata}) !== 1'bx
+          && band_code == 5'd16 && fine_code == 8'd128 && !dco_run && !lock && !error,
           "reset gives known outputs, band 16, fine 128, dco stopped");
 
     // registers
