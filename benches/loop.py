@@ -24,7 +24,8 @@ PHASE_STEP = 500e-12
 FREQUENCY_STEP_LSB = 8
 EDGE = 100e-12
 BLOCKS = ("bias", "dco", "divider", "counter", "detector", "buffer")
-SUBSTITUTE = ("dco", "divider", "counter", "buffer")
+CELLS = BLOCKS + ("retime",)
+SUBSTITUTE = ("dco", "divider", "counter", "buffer", "retime")
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "cosim" / "dufsarclock_cosim.so"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -160,12 +161,12 @@ def standalone_header(corner, workdir):
 def cell_netlist(blocks, path, transistors=None, dco_law=None):
     """Netlist of the leaf cells, with the named blocks taken from benches/behavioural.
 
-    transistors is a netlist of every leaf cell, such as the sign-off tool's. The
-    cells that a stand-in replaces keep their text under another name, so any
-    subcircuit that they share stays defined.
+    transistors is a netlist of every leaf cell of the top level, such as the
+    sign-off tool's. The cells that a stand-in replaces keep their text under
+    another name, so any subcircuit that they share stays defined.
     """
     if transistors is None:
-        text = [(ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS]
+        text = [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS]
     else:
         text = [Path(transistors).read_text()]
     text = [retire(source, blocks) for source in text]
@@ -374,7 +375,8 @@ def deck(run, header, vdd):
     analog_counts = " ".join(COUNT_NAMES)
     digital_counts = " ".join(f"d_{n}" for n in COUNT_NAMES)
     ratio = [f"n_n{i}" for i in reversed(range(6))]
-    controls = BAND_NAMES + FINE_NAMES + ratio + ["run_n", "gate_n", "clear_n"]
+    codes = BAND_NAMES + FINE_NAMES
+    controls = codes + ratio + ["run_n", "gate_n", "clear_n"]
     bus = " ".join(f"d_{n}" for n in BUS_NAMES)
     rdata = [f"d_rdata{i}" for i in reversed(range(16))]
     ratio_inputs = " ".join("d_high" if b else "d_low" for b in bits(RATIO, 6))
@@ -412,8 +414,13 @@ vhigh high 0 {vdd}
 ainputs [ref reset enable low high late_n {analog_counts} {' '.join(BUS_NAMES)}]
 + [d_ref d_reset d_enable d_low d_high d_late_n {digital_counts} {bus}] to_digital
 actrl [d_ref d_reset d_enable d_low {ratio_inputs} {count_nodes} ~d_late_n {bus}]
-+ [{' '.join('~d_' + n for n in controls)} d_lock d_error {' '.join(rdata)}] controller
++ [{' '.join(('~d_early_' if n in codes else '~d_') + n for n in controls)} d_lock d_error {' '.join(rdata)}] controller
 aoutputs [{' '.join('d_' + n for n in controls)} d_lock] [{' '.join(controls)} lock] to_analog
+
+* the next codes move 1.8 ns after the edge, the routed controller's earliest at
+* the typical corner, once the retiming flops have taken the last ones
+acodes [{' '.join('d_early_' + n for n in codes)}] [{' '.join('d_' + n for n in codes)}] code_leave
+.model code_leave d_buffer(rise_delay=1.5n fall_delay=1.5n)
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model controller d_cosim(simulation="{COSIM}" delay=300p)
@@ -554,6 +561,27 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
     return figures
 
 
+def code_timing(signals, names, vdd, edges):
+    """Largest spread of the pins' changes after one reference edge, and their mean delay from it.
+
+    Each edge owns the changes up to the next edge or half a period, whichever
+    comes first. Either figure is None where no pin changes, and the spread
+    needs two changes after one edge.
+    """
+    changes = [np.concatenate([measure.crossings(*signals[f"v({name})"], vdd / 2, direction)
+                               for direction in ("rising", "falling")]) for name in names]
+    changes = np.sort(np.concatenate(changes))
+    spreads, delays = [], []
+    for edge, following in zip(edges, np.append(edges[1:], np.inf)):
+        owned = changes[(changes >= edge) & (changes < min(following, edge + REFERENCE_PERIOD / 2))]
+        delays += list(owned - edge)
+        if owned.size > 1:
+            spreads.append(owned[-1] - owned[0])
+    spread = float(max(spreads)) if spreads else None
+    delay = float(np.mean(delays)) if delays else None
+    return spread, delay
+
+
 def lock_check_figures(signals, vdd, compared, band, fine):
     """Run C: period jitter and power in lock, the count, and the sign of the correction."""
     release = release_time(signals, vdd)
@@ -596,7 +624,14 @@ def lock_check_figures(signals, vdd, compared, band, fine):
         raise BenchError("the fine code did not move in run C, so the sign of the correction is undecided")
     slope = np.polyfit(codes, periods[tracked], 1)[0]
     right = wrong == 0 and slope < 0 and int(np.count_nonzero(clear)) > 0
-    return {
+
+    # fine code at the dco's pins in the lock interval, and how its bits leave the retiming flops
+    held = dco[(dco >= start) & (dco <= stop)]
+    held_codes = code_at(signals, DCO_FINE_NAMES, vdd, held - CODE_SETTLE, inverted=False)
+    pins = edges(signals, "v(ref)", vdd)
+    pins = pins[(pins >= start - REFERENCE_PERIOD) & (pins + REFERENCE_PERIOD / 2 <= signals["v(ref)"][0][-1])]
+    skew, delay = code_timing(signals, DCO_FINE_NAMES, vdd, pins)
+    figures = {
         "period_jitter_pp_ps": jitter * 1e12,
         "power_mw": power * 1e3,
         "count": count,
@@ -606,7 +641,14 @@ def lock_check_figures(signals, vdd, compared, band, fine):
         "period_per_lsb_fs": float(slope * 1e15),
         "correction_ok": int(right),
         "phase_error_pp_ps": float((errors.max() - errors.min()) * 1e12),
+        "fine_min": int(held_codes.min()),
+        "fine_max": int(held_codes.max()),
     }
+    if skew is not None:
+        figures["fine_skew_ps"] = skew * 1e12
+    if delay is not None:
+        figures["code_delay_ns"] = delay * 1e9
+    return figures
 
 
 def plot(signals, vdd, run, figure, label, span=LIMIT_CYCLE_SPAN, step=None):
@@ -794,7 +836,7 @@ def main():
     parser.add_argument("--model", default="measured", choices=("measured", "design", "none"),
                         help="parameters of the model compared with the settling run")
     args = parser.parse_args()
-    blocks = BLOCKS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
+    blocks = CELLS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         raise BenchError(f"unknown blocks {sorted(unknown)}")

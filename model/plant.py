@@ -5,9 +5,10 @@ import random
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
 
-# band and fine reach the dco at the reference edge, as the top level wires them through the
-# controller's own inverters. A nonzero delay holds the old codes that long into each period, which
-# is how a retiming stage between the controller and the dco is studied
+# The retiming flops put band and fine on the dco's pins about 0.4 ns after the ref pin's rising
+# edge, and so about 0.4 ns ahead of the detector's replica edge, which is the plant's reference
+# edge. The plant applies them at that edge, which leaves out about 0.5 ps of phase an LSB of code
+# step. A nonzero delay holds the old codes that long into each period.
 CODE_DELAY = 0.0
 BANDS = 32
 FINE_MAX = 255

@@ -6,21 +6,11 @@
 + count_n8 count_n7 count_n6 count_n5 count_n4 count_n3 count_n2 count_n1 count_n0
 + late_n clk_out
 
-* controller outputs, through the logic's own inverters
-* inv_2 only where the load is over 20 fF (band4 and band3 switch 48 and 24 bank units)
-xib4 band_n4 vss vss vddl vddl band4 sky130_fd_sc_hd__inv_2
-xib3 band_n3 vss vss vddl vddl band3 sky130_fd_sc_hd__inv_2
-xib2 band_n2 vss vss vddl vddl band2 sky130_fd_sc_hd__inv_1
-xib1 band_n1 vss vss vddl vddl band1 sky130_fd_sc_hd__inv_1
-xib0 band_n0 vss vss vddl vddl band0 sky130_fd_sc_hd__inv_1
-xif7 fine_n7 vss vss vddl vddl fine7 sky130_fd_sc_hd__inv_1
-xif6 fine_n6 vss vss vddl vddl fine6 sky130_fd_sc_hd__inv_1
-xif5 fine_n5 vss vss vddl vddl fine5 sky130_fd_sc_hd__inv_1
-xif4 fine_n4 vss vss vddl vddl fine4 sky130_fd_sc_hd__inv_1
-xif3 fine_n3 vss vss vddl vddl fine3 sky130_fd_sc_hd__inv_1
-xif2 fine_n2 vss vss vddl vddl fine2 sky130_fd_sc_hd__inv_1
-xif1 fine_n1 vss vss vddl vddl fine1 sky130_fd_sc_hd__inv_1
-xif0 fine_n0 vss vss vddl vddl fine0 sky130_fd_sc_hd__inv_1
+* band and fine, retimed beside the dco on the rising reference edge
+xretime vddl vss ref band_n4 band_n3 band_n2 band_n1 band_n0 fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 retime
+
+* other controller outputs, through the logic's own inverters
 xin5 n_n5 vss vss vddl vddl n5 sky130_fd_sc_hd__inv_1
 xin4 n_n4 vss vss vddl vddl n4 sky130_fd_sc_hd__inv_1
 xin3 n_n3 vss vss vddl vddl n3 sky130_fd_sc_hd__inv_1

@@ -115,6 +115,29 @@ def test_lock_check_swapped_sign():
     assert figures["correction_ok"] == 0
 
 
+def test_lock_check_codes_at_the_dco_in_lock():
+    # codes 138 to 136 and back to 140 in the last twelve cycles, each 3 ns after its reference edge
+    signals, *_ = waves.lock_run()
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert (figures["fine_min"], figures["fine_max"]) == (136, 140)
+    assert figures["code_delay_ns"] == pytest.approx(0.5 + waves.DRIVER / NS, abs=0.01)
+    assert figures["fine_skew_ps"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_lock_check_skew_of_one_late_fine_bit():
+    signals, *_ = waves.lock_run()
+    time, value = signals["v(xpll.fine0)"]
+    signals["v(xpll.fine0)"] = (time + 40e-12, value)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["fine_skew_ps"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_code_timing_without_changes():
+    still = waves.dco_pins("xpll.fine", 8, [(8 * waves.PERIOD, 136)], 1e-6)
+    edges = np.arange(10, 20) * waves.PERIOD
+    assert loop.code_timing(still, loop.DCO_FINE_NAMES, waves.VDD, edges) == (None, None)
+
+
 def test_lock_check_leaves_out_a_sign_retimed_after_the_end():
     signals, *_ = waves.lock_run(swapped=True)
     end = 23 * waves.PERIOD + 5e-9
@@ -212,6 +235,26 @@ def test_fitted_law_reproduces_its_points():
     assert (fast, step, lsb) == pytest.approx(law, rel=1e-6)
     with pytest.raises(loop.BenchError):
         loop.fitted_law(6, {k: v for k, v in measured.items() if k[0] == 6})
+
+
+def subcircuits(path):
+    return {line.split()[1] for line in path.read_text().splitlines() if line.lower().startswith(".subckt")}
+
+
+def test_cell_netlist_holds_every_subcircuit_of_the_top_level(tmp_path):
+    top = (ROOT / "spice" / "dufsarclock.spice").read_text().replace("\n+", " ").splitlines()
+    used = {line.split()[-1] for line in top if line.lower().startswith("x") and "sky130_fd_sc_hd" not in line}
+    assert "retime" in used
+    assert used <= subcircuits(loop.cell_netlist((), tmp_path / "cells.spice"))
+    assert used <= subcircuits(loop.cell_netlist(loop.BLOCKS, tmp_path / "behavioural.spice"))
+
+
+def test_settling_netlist_takes_the_retiming_stand_in(tmp_path):
+    transistors = loop.cell_netlist((), tmp_path / "cells.spice")
+    assert ".subckt retime_replaced" not in transistors.read_text()
+    text = loop.cell_netlist(loop.SUBSTITUTE, tmp_path / "settling.spice", transistors).read_text()
+    assert ".subckt retime_replaced" in text and ".subckt dco_replaced" in text
+    assert "d_dff" in text.split(".subckt retime ", 1)[1]
 
 
 # model on the same stimulus

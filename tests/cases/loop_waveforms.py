@@ -7,8 +7,8 @@ PERIOD = 20e-9
 REPLICA = 0.85e-9
 RAMP = 10e-12
 
-# the kit inverters between the controller and the dco's pins
-DRIVER = 0.1e-9
+# the retiming flops between the controller and the dco's pins, about 0.4 ns after the edge
+DRIVER = 0.4e-9
 
 
 def levels(changes, stop, start_level=0.0):
