@@ -84,11 +84,16 @@ output is loaded with 15 fF, a kit inverter and its wire.
      - 5.0 ns
      - 0 ns
      - the tile's logic on the same reference edge
-   * - ``band``, ``fine``, ``n_div``, ``dco_run``, ``count_gate``, ``count_clear`` (out)
+   * - ``band``, ``fine`` (out)
+     - rising
+     - 0 ns
+     - -1.0 ns
+     - next codes, taken by the retiming flops beside the DCO on the rising edge at the ``ref`` pin, so they settle before that edge and hold for 1.0 ns after it
+   * - ``n_div``, ``dco_run``, ``count_gate``, ``count_clear`` (out)
      - rising
      - 15.0 ns
      - 0 ns
-     - settled within 5 ns of the edge, so the DAC and band switches settle before the next edge
+     - settled within 5 ns of the edge, so the divider and the counter's gate settle before the next edge
    * - ``lock``, ``error``, ``reg_rdata`` (out)
      - rising
      - 5.0 ns
@@ -106,32 +111,47 @@ minimum output delay of zero lets every output change as soon as the edge has
 passed. The detector's restart flop samples ``dco_run`` about 0.1 ns before
 the edge at its ``ref`` pin, so such a change is taken at the next edge.
 
+Band and fine are the D side of the controller's code registers, and the
+retiming cell (``spice/retime.spice``) is the register that drives the DCO.
+The minimum output delay of -1.0 ns holds them for 1.0 ns after the edge, which
+covers the cell's clock delay and hold time at every corner (see the retiming
+flops' manual). A first constraint had the cell take the controller's
+registered codes 2.0 ns after the edge, and the routed controller missed it by
+1.92 ns at the slow corner, mostly clock insertion and the set flops' clock to
+output (see the note on the retiming constraint at the slow corner).
+
 Results
 -------
 
-The figures below come from one run of the flow script on the RTL of commit
-3eacacb (``python3 flow/flow.py --threads 2``),
-which took 43.8 minutes of wall time and 79.5 CPU minutes with two threads on a
-machine shared with other runs. A run with four threads on the merged tree of
-commit 0b71018 (``signoff sim`` of the flow bench) gave every figure below
-unchanged, so the thread count does not move the routed result. The slack and violation rows are the
+The figures below come from one run of the flow bench on the RTL of commit
+3b26afa (``signoff sim signoff/dufsarclock.toml flow``, eight threads), on a
+machine shared with one other run. The slack and violation rows are the
 specification's (routed with no violation, and no negative slack at slow and
 fast corners with a 5 % derate).
 
 =============================== ============= ===========
 Figure                          Result        Limit
 =============================== ============= ===========
-setup_slack_slow_ns             0.3341        at least 0
-hold_slack_slow_ns              0.3369        at least 0
-setup_slack_fast_ns             3.589         at least 0
-hold_slack_fast_ns              0.1624        at least 0
+setup_slack_slow_ns             0.5353        at least 0
+hold_slack_slow_ns              0.2371        at least 0
+setup_slack_fast_ns             3.649         at least 0
+hold_slack_fast_ns              0.1072        at least 0
 route_violations                0             0
 antenna_violations              0             0
-cell_area_um2                   62,760
-area_um2 (die)                  134,696
-cells                           6,579
-power_mw (tt, 50 MHz)           3.53
+cell_area_um2                   62,888
+area_um2 (die)                  137,520
+cells                           6,600
+power_mw (tt, 50 MHz)           3.59
 =============================== ============= ===========
+
+The worst setup path at the slow corner now ends at ``band[3]``, which settles
+19.47 ns after the edge. A timing session of the same routed database puts the
+earliest change of any code bit 3.19 ns after the edge at the slow corner, 1.76
+ns at the typical one and 1.17 ns at the fast one (hold slack 0.17 ns). The
+repair after global routing resized 151 cells and added 30 buffers for the code
+outputs and the lock detector's sums. On the RTL of commit 3eacacb, before the
+codes left as next codes, the flow gave 0.3341 ns of setup slack at the slow
+corner and 62,760 um2 of cells.
 
 The first run, on the RTL before commit d946392, failed setup at the slow
 corner by 35.35 ns on 349 endpoints. Its paths were single-cycle paths from
@@ -142,8 +162,8 @@ now keeps those sums registered beside the history, starts the divider from
 registered operands, and forms the next state for both signs ahead of
 ``bb_late`` (see the note on the slow-corner setup slack).
 
-The worst setup path at the slow corner runs from the position through the
-lock detector's sums into the learned restart bias. On the RTL of commit
+Before the code outputs, the worst setup path at the slow corner ran from the
+position through the lock detector's sums into the learned restart bias. On the RTL of commit
 950fad2 the same flow gave 0.4225 ns of setup slack at the slow corner, 58,415
 um2 of cells (6,297 cells) and 3.12 mW. The scale learning over whole
 limit-cycle periods (commits a50f87c and 3eacacb, see the note on the logic
