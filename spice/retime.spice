@@ -2,40 +2,34 @@
 + fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 
-* clock delay
-* the flops take the rising reference edge about 2.5 ns late, once the controller's codes have settled
+* reference input
 xclk_in_nfet clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2 ff on the reference
 xclk_in_pfet clk_n clk vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2 ff on the reference
-xdelay_r clk_n slow_n vss sky130_fd_pr__res_generic_nd w=0.42 l=49.5 $ about 13.6 kohm, sized with its junction for the former res_xhigh_po's delay at tt; ngspice applies this card's temperature coefficient, not res_xhigh_po's
-xdelay_c slow_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 ff, large beside the restoring gate and the wire
-xrestore_nfet restored slow_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum and lightly loaded, so the slow input's crowbar current stays small
-xrestore_pfet restored slow_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum and lightly loaded, so the slow input's crowbar current stays small
-xsharp_nfet late_n restored vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge, since a slow one into clk_y parts the two phases
-xsharp_pfet late_n restored vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens the edge, since a slow one into clk_y parts the two phases
-xlate_nfet late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the same drive into clk_y as the undelayed cell had
-xlate_pfet late late_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the same drive into clk_y as the undelayed cell had
+xclk_buffer_nfet clk_buffered clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clk_y's three units are its only load
+xclk_buffer_pfet clk_buffered clk_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, clk_y's three units are its only load
 
 * clock phases
 * ck_n is driven by an inverter and ck through an always-on transmission gate from the same node,
 * so that both phases of every flop move within a few picoseconds of each other
-xclk_y_nfet clk_y late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3 $ drives ck_n's inverter and all of ck through the gate
-xclk_y_pfet clk_y late vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3 $ drives ck_n's inverter and all of ck through the gate
+xclk_y_nfet clk_y clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3 $ drives ck_n's inverter and all of ck through the gate
+xclk_y_pfet clk_y clk_buffered vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3 $ drives ck_n's inverter and all of ck through the gate
 xck_n_nfet ck_n clk_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ sized with the gate below for equal phase delays
 xck_n_pfet ck_n clk_y vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ sized with the gate below for equal phase delays
 xck_pass_nfet ck vddl clk_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ always on, matches the inverter's delay
 xck_pass_pfet ck vss clk_y vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ always on, matches the inverter's delay
 
-* flops, rising edge of the delayed clock
-* the master follows the code while late is low and the slave passes it at late's rising edge;
-* both are dynamic, which holds for one 10 ns half period, and the output inverter is static
+* flops, rising edge of clk
+* the master follows the code while clk is low and the slave passes it at the rising edge;
+* the master holds while clk is high and the slave while it is low, both dynamic for one
+* 10 ns half period, and the output inverter is static
 * the slave and output of a band flop are repeated in proportion to its load, so that every
 * output leaves within a few picoseconds of the others
 
 * band4
-xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
-xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
-xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
-xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which it must turn between the code settling and the delayed edge
+xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
+xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
+xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
+xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
 xband4_slave_pdata band4_slave_pstack band4_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_pclock band4_slave ck band4_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_nclock band4_slave ck_n band4_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=12 m=12 $ sets clock to output with the inverter below
@@ -44,10 +38,10 @@ xband4_out_nfet band4 band4_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband4_out_pfet band4 band4_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=12 m=12 $ 12 units for 48 bank switches
 
 * band3
-xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
-xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
-xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
-xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which it must turn between the code settling and the delayed edge
+xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
+xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
+xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
+xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
 xband3_slave_pdata band3_slave_pstack band3_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_pclock band3_slave ck band3_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_nclock band3_slave ck_n band3_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ sets clock to output with the inverter below
@@ -56,10 +50,10 @@ xband3_out_nfet band3 band3_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband3_out_pfet band3 band3_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=8 m=8 $ 8 units for 24 bank switches
 
 * band2
-xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
-xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
-xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
-xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which it must turn between the code settling and the delayed edge
+xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
+xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
+xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
+xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
 xband2_slave_pdata band2_slave_pstack band2_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_pclock band2_slave ck band2_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_nclock band2_slave ck_n band2_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ sets clock to output with the inverter below
@@ -68,10 +62,10 @@ xband2_out_nfet band2 band2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband2_out_pfet band2 band2_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=4 m=4 $ 4 units for 12 bank switches
 
 * band1
-xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
 xband1_slave_pdata band1_slave_pstack band1_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_pclock band1_slave ck band1_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_nclock band1_slave ck_n band1_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
@@ -80,10 +74,10 @@ xband1_out_nfet band1 band1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband1_out_pfet band1 band1_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=2 m=2 $ 2 units for 6 bank switches
 
 * band0
-xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
-xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which it must turn between the code settling and the delayed edge
+xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
 xband0_slave_pdata band0_slave_pstack band0_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_pclock band0_slave ck band0_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_nclock band0_slave ck_n band0_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
