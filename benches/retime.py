@@ -20,8 +20,8 @@ FIRST_EDGE = 2e-9
 CYCLES = 4
 STEP = 10e-12
 
-# The controller's next codes change no earlier than this after a rising edge, which the
-# flow's hold constraint on band and fine guarantees, and the flops take them at the next edge.
+# the controller's next codes change no earlier than this after a rising edge, which the
+# flow's hold constraint on band and fine guarantees, and the flops take them at the next edge
 CHANGE = 1e-9
 
 # every bit changes at every edge: fine 127 and 128, band 15 and 16
@@ -37,8 +37,8 @@ RAIL_BAND = 0.1
 # level check just before the next edge, after the slave has held for the low half period
 HELD_CHECK = PERIOD - 0.2e-9
 
-# timing window: one trial run holds every probe, each on its own edge, so the four
-# searches share their runs; setup and hold are each taken in both directions of the code
+# timing window probes, each on its own edge of one trial run, so that the four searches
+# share their runs and setup and hold are each taken in both directions of the code
 PROBES = {
     "setup_up": ("setup", 1),
     "setup_down": ("setup", 2),

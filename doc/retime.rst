@@ -1,29 +1,27 @@
 Retiming flops
 ==============
 
-Band and fine leave the controller just after the rising reference edge, each bit through its own routed path, so the bits reach the DCO at different times. In lock the limit cycle crosses fine codes 127 and 128, where all eight fine bits switch, and a bit that arrives early holds the DAC at a far code for the length of its skew. The retiming cell (``spice/retime.spice``) is meant to sit beside the DCO and take all thirteen bits again on one clock edge, so that they reach the DCO's pins together.
+Band and fine reach the DCO through thirteen routed paths, so without retiming the bits arrive at different times. In lock the limit cycle crosses fine codes 127 and 128, where all eight fine bits switch, and a bit that arrives early holds the DAC at a far code for the length of its skew. The retiming cell (``spice/retime.spice``) sits beside the DCO and is the code register for band and fine. The controller exports its next codes, the D side of its own code register, and the cell's thirteen flops take them on the rising reference edge. The codes therefore reach the DCO's pins together, a fraction of a nanosecond after the edge, with the one edge of latency that the registered codes had.
 
-The cell is built and benched on its own, but it is not in the loop yet. The top level (``spice/dufsarclock.spice``) still drives the DCO's band and fine pins from the controller through kit inverters, neither the loop bench nor the loop model includes the cell, and the plant's ``CODE_DELAY`` is zero. Wiring it in is described under Latency below.
+The cell is built and benched on its own and is not in the loop yet. The top level (``spice/dufsarclock.spice``) still drives the DCO's band and fine pins from the controller's registered codes through kit inverters. Wiring it in is described at the end.
 
 Design
 ------
 
-Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The flops take the rising reference edge after a designed delay of about 2.5 ns at the ref pin. The controller sets band and fine on the same rising edge, and its codes must have settled 2.0 ns after it (see Timing below), so the master follows the new code while the delayed clock is low and closes on its rising edge, and the slave passes the code on. Both storage nodes are dynamic and hold for one half period.
+Each bit is a C2MOS master-slave flop with a static output inverter, ten FETs. The master follows the inverted code while ``clk`` is low and closes at its rising edge, and the slave passes the code on while ``clk`` is high. Both storage nodes are dynamic. The master holds through the high half period and the slave through the low half, 10 ns each.
 
-The delay line is an RC stage. A minimum inverter takes the reference (about 2 fF of load) and drives an n-diffusion resistor (``res_generic_nd``, 0.42 um wide and 49.5 um long, about 13.6 kohm) into a 10 um by 10 um MIM capacitor. A minimum inverter restores the slow edge and drives nothing else, so that its crowbar current stays small, and two more minimum inverters sharpen the edge into ``clk_y``. The resistor's linear coefficient (+0.14% per degree) is applied by ngspice, unlike that of the high-resistance poly first used, and it spreads less over the corners than a generic poly resistor (+14% at ss and 125 C, -9% at ff and -40 C), so the delayed edge moves least where the controller's margin is thinnest (note on the retiming delay resistor).
+The reference enters through a minimum inverter, about 2 fF of load, and a second minimum inverter restores its polarity into ``clk_y``. The two clock phases come from that one node. ``ck_n`` is driven through an inverter and ``ck`` through an always-on transmission gate, so that the slave's pull-up and pull-down paths open within a few picoseconds of each other. With ``ck`` one inverter later than ``ck_n`` the rising and falling outputs were 58 ps apart at tt (note on the retiming clock phases).
 
-The two clock phases come from one node (``clk_y``). ``ck_n`` is driven through an inverter and ``ck`` through an always-on transmission gate, so that the slave's pull-up and pull-down paths open within a few picoseconds of each other. With ``ck`` one inverter later than ``ck_n`` the rising and falling outputs were 58 ps apart at tt.
+The band bits drive 3 to 48 bank switches. The master, slave and output stage of each band flop are scaled in proportion to its load (12, 8, 4, 2 and 2 units for band4 to band0), so that every output leaves at the same time. The scaled masters keep the setup time below zero. A development run of the retime bench at tt with minimum band masters (commit 2cee265 with the masters' multipliers removed, schematic cell into the extracted DCO) measured a setup time of 0.875 ns, and 16.7 ps of skew (12.1 ps over the fine bits) and 80.9 uW with 28 fewer units on the clock phases. Every output carries the same 2 fF route estimate.
 
-The band bits drive 3 to 48 bank switches. The master, slave and output stage of each band flop are scaled in proportion to its load (12, 8, 4, 2 and 2 units for band4 to band0), so that every output leaves at the same time. The master must be scaled as well, because it has only the few hundred picoseconds between the code's settling and the delayed edge to turn the slave's gates. Every output carries the same 2 fF route estimate.
-
-The cell has 144 FETs, one resistor and one capacitor, and runs on ``vddl``. Once in the loop it replaces the thirteen kit inverters that drive the DCO's code pins.
+The cell has 140 FETs and runs on ``vddl``. Once in the loop it replaces the thirteen kit inverters that drive the DCO's code pins.
 
 =========  =========  ==============================================
 Port       Direction  Use
 =========  =========  ==============================================
 clk        in         reference, about 2 fF of load
-band_n4:0  in         controller's band, inverted
-fine_n7:0  in         controller's fine code, inverted
+band_n4:0  in         controller's next band, inverted
+fine_n7:0  in         controller's next fine code, inverted
 band4:0    out        band at the DCO, retimed
 fine7:0    out        fine code at the DCO, retimed
 =========  =========  ==============================================
@@ -31,25 +29,20 @@ fine7:0    out        fine code at the DCO, retimed
 Timing
 ------
 
-The code delay is the time from the rising reference edge at the cell's ``clk`` pin to the 50% crossing at the DCO's pins. It is the delay line, the clock phases and the flops' clock to output. The ramp rows of the loop model (note "Loop model: ramp and jitter rows worse with the retiming latency") held for plant code delays of 0 to 4 ns on the saved tt parameters and broke at 5 ns. The plant counts its delay from the sampling flop's edge, which lies about 0.85 ns after the ref pin at tt, so a code delay of D at the cell is a plant ``CODE_DELAY`` of about D - 0.85 ns.
+The code delay is the time from the rising reference edge at the cell's ``clk`` pin to the 50% crossing at the DCO's pins. It is the clock path and the flops' clock to output, 0.32 to 0.53 ns over the corners (Results below). The loop model's plant applies the codes at the sampling flop's edge (``CODE_DELAY`` zero), which lies about 0.85 ns after the ref pin at tt, so the cell delivers them about 0.45 ns ahead of the model's assumption.
 
-The controller's band and fine must have settled 2.0 ns after the rising edge at the ref pin. This is the controller's own clock insertion, clock to output and the top-level wire, which together take about 1 to 2 ns, and it is not yet a constraint of the flow (today band and fine may settle up to 5 ns after the edge). The bench changes the codes at exactly 2.0 ns and checks that every output takes the code of the same edge, at every corner.
+The next codes must not change inside the cell's timing window around the rising edge. ``setup_ns`` is how long before the edge the inputs must have settled, and ``hold_ns`` is the earliest time after the edge at which they may change again. Both are taken at the input pins' 50% crossings against the ``clk`` pin's, over every input and both directions of change. A negative setup means that the inputs may still settle that long after the edge. In the results below the window is 0.10 to 0.13 ns wide and lies between 0.06 and 0.21 ns after the edge at every corner.
 
-The cell was first built on the falling reference edge. That put the codes half a period less 0.5 ns after the plant's edge (a ``CODE_DELAY`` of 9.5 ns), the loop's latency grew from one period to 1.475, and on the saved tt parameters the ramps slipped 758 cycles with 36 lock drops. The delayed rising edge adds about a tenth of a period instead.
-
-Wiring the cell in
-~~~~~~~~~~~~~~~~~~
-
-The following changes go together:
-
-- In ``spice/dufsarclock.spice`` the thirteen kit inverters ``xib4`` to ``xif0`` are replaced by one instance ``xretime vddl vss ref band_n4 band_n3 band_n2 band_n1 band_n0 fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 retime``, and the cell's deck is included.
-- The plant's ``CODE_DELAY`` is set to the measured code delay at tt less 0.85 ns, that is 2.1 ns.
-- In the flow's constraints band and fine leave the analog outputs' group and get their own maximum output delay of 18.0 ns against ``clk_ref`` (settled 2.0 ns after the edge). The minimum stays 0 ns, because the master is open until the delayed edge.
+The controller's next codes change no earlier than 1.0 ns after the rising edge at the cell's ``clk`` pin, and they settle before the next rising edge. The bench drives the codes with exactly that timing. The 1.0 ns leaves 0.8 ns beyond the worst hold time (ss) for the difference in top-level wire between the reference at the controller and at the cell.
 
 Bench
 -----
 
-``benches/retime.py`` (sign-off bench ``retime``) drives the cell from kit inverters, clocks it from a kit inverter with 100 ps edges, and loads it with the drawn DCO, stopped, and the bias. The code alternates between fine 127 and 128 and band 15 and 16, so every output changes at every rising edge, and each new code reaches the cell's inputs 2.0 ns after the edge. The bench fails when an output changes more than 5 ns after a rising edge or away from one, or holds any level other than the code set at that edge.
+``benches/retime.py`` (sign-off bench ``retime``) drives the cell's inputs from kit inverters, clocks it from a kit inverter with 100 ps edges, and loads it with the drawn DCO, stopped, and the bias. The code alternates between fine 127 and 128 and band 15 and 16, so every output changes at every rising edge. The code that the flops take at rising edge k + 1 reaches the inputs 1.0 ns after edge k.
+
+The first run covers four reference cycles after the first edge. It fails when an output changes more than 1.5 ns after a rising edge or away from one, or holds any level other than the code taken at that edge, or leaves its rail by more than 10% of the supply at the end of the high or the low half period, where the dynamic nodes have held longest. The same run gives the code delay, the skew and the power, and it measures each input driver's delay against the reference driver's.
+
+The timing window comes from further runs to the falling edge after edge 4, each of which holds four probes on their own edges. Setup is probed at edges 1 and 2, with the code settling a chosen time before the edge, and hold at edges 3 and 4, with the next code arriving a chosen time after it. The two edges of each kind change every bit in opposite directions, and the driver delays of the first run place every input's crossing at the chosen offset from the ``clk`` pin's. A probe passes when every output takes its edge's code within 1.5 ns, changes no more than once and stays on its rail until the falling edge. Setup is searched from 1.0 ns after the edge (failing) to 1.0 ns before it (passing), hold from 1.0 ns before the edge (failing) to 1.0 ns after it (passing). A run at each end checks the verdicts, and seven halvings follow, so the four searches take nine runs together and resolve 15.6 ps. Each figure is the measured offset of the worst input at the passing end of its search, and the worse of its two directions. A check that cannot run, such as a missing vector, an input that does not make its change or an end that gives the wrong verdict, fails the bench.
 
 ==========================  =====================================================================
 Figure                      Meaning
@@ -58,23 +51,42 @@ skew_ps                     largest spread of the 13 outputs' delays at one edge
 fine_skew_ps                the same over the fine bits alone
 code_delay_ns               mean delay from the rising edge at the ``clk`` pin to the outputs
 code_delay_max_ns           largest of those delays
+setup_ns                    how long before the edge the inputs must settle, negative after it
+hold_ns                     earliest change of the inputs after the edge that leaves its code intact
 power_uw                    the cell's own supply, every bit switching every cycle
+runs                        ngspice runs of the bench
+cpu_seconds                 their CPU time
 ==========================  =====================================================================
 
-Results (schematic of the cell into the extracted DCO, runs ``signoff sim signoff/dufsarclock.toml retime --corner CORNER`` on commit e4bb9a0, with the top level still without the cell):
+Results
+-------
+
+Schematic of the cell into the extracted DCO, runs ``signoff sim signoff/dufsarclock.toml retime --corner CORNER --out build/signoff/sim-retime-CORNER`` on commit 2cee265:
 
 ============================  ==============  ==============  ==============
 Figure                        tt              ss              ff
 ============================  ==============  ==============  ==============
-skew_ps                       20.3            24.8            27.4
-fine_skew_ps                  16.8            12.5            24.3
-code_delay_ns                 2.97            3.50            2.47
-code_delay_max_ns             2.98            3.52            2.48
-power_uw                      130             121             140
+skew_ps                       20.5            24.6            28.8
+fine_skew_ps                  17.3            12.2            25.8
+code_delay_ns                 0.405           0.526           0.320
+code_delay_max_ns             0.418           0.533           0.338
+setup_ns                      -0.063          -0.078          -0.062
+hold_ns                       0.173           0.204           0.158
+power_uw                      86.6            80.8            93.4
+runs                          10              10              10
+cpu_seconds                   502             518             495
 ============================  ==============  ==============  ==============
 
-Development runs that delivered the codes later than the bench's 2.0 ns found the latest time at which each corner still takes them: 2.5 ns at tt, 2.9 ns at ss and 2.1 ns at ff (missed at 2.7, 3.1 and 2.2 ns).
+The cell on the delayed edge measured 20.3, 24.8 and 27.4 ps of skew and 130, 121 and 140 uW on the same bench (runs on commit e4bb9a0). The skew is nearly unchanged, and without the delay line the power fell by 40 to 47 uW.
 
-On the falling-edge cell the same bench measured 16.4 ps of skew (11.5 ps over the fine bits) and 86.7 uW at tt. The delayed edge costs about 4 ps of skew, which by the bench's 19 ps of period change for 100 ps of skew on the fine MSB is under 1 ps of period, and the scaled band masters and the capacitor cost about 40 uW.
+The cell was first clocked on the falling reference edge, which added half a period of loop latency, and then on the rising edge delayed by an RC line, which needed the controller's registered codes 2.0 ns after the edge. The routed controller could not meet that at the flow's slow corner, and the note on the undelayed edge gives the reason for the present scheme.
 
-The code delay stays between 2.47 ns (ff) and 3.50 ns (ss), which is a plant ``CODE_DELAY`` of about 1.6 to 2.7 ns and inside the range over which the model kept its ramp rows. The margin for the controller is thinnest at ff, 0.1 ns beyond the 2.0 ns the bench gives it. A timing session on the controller as last routed, read with band and fine constrained to settle 2.0 ns after the edge, put them 3.26 to 3.92 ns after it at the flow's slow corner (worst slack -1.92 ns) and within 1.46 ns at the fast corner (note on the retiming constraint at the slow corner). The cell therefore stays out of the top level until the controller's code outputs or the delay line are changed to close that gap.
+Wiring the cell in
+------------------
+
+The following changes go together:
+
+- The controller drives its next band and fine onto the ``band_n`` and ``fine_n`` nets, inverted as now, in place of its registered codes.
+- In ``spice/dufsarclock.spice`` the thirteen kit inverters ``xib4`` to ``xif0`` are replaced by one instance ``xretime vddl vss ref band_n4 band_n3 band_n2 band_n1 band_n0 fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 retime``, and the cell's deck is included.
+- In the flow's constraints band and fine leave the analog outputs' group. Their maximum output delay against ``clk_ref`` becomes 0 ns, settled by the next edge, which the cell's negative setup covers at every corner. Their minimum output delay becomes -1.0 ns, so that they do not change earlier than 1.0 ns after the edge.
+- The plant's ``CODE_DELAY`` stays zero.

@@ -26,10 +26,10 @@ xck_pass_pfet ck vss clk_y vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * output leaves within a few picoseconds of the others
 
 * band4
-xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
-xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
-xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
-xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, so the code's setup before the edge stays short
+xband4_master_pdata band4_master_pstack band_n4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which keeps the setup below zero
+xband4_master_pclock band4_master ck_n band4_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which keeps the setup below zero
+xband4_master_nclock band4_master ck band4_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which keeps the setup below zero
+xband4_master_ndata band4_master_nstack band_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 $ 12 units like the slave, which keeps the setup below zero
 xband4_slave_pdata band4_slave_pstack band4_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_pclock band4_slave ck band4_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=12 m=12 $ sets clock to output with the inverter below
 xband4_slave_nclock band4_slave ck_n band4_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=12 m=12 $ sets clock to output with the inverter below
@@ -38,10 +38,10 @@ xband4_out_nfet band4 band4_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband4_out_pfet band4 band4_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=12 m=12 $ 12 units for 48 bank switches
 
 * band3
-xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
-xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
-xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
-xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, so the code's setup before the edge stays short
+xband3_master_pdata band3_master_pstack band_n3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which keeps the setup below zero
+xband3_master_pclock band3_master ck_n band3_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which keeps the setup below zero
+xband3_master_nclock band3_master ck band3_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which keeps the setup below zero
+xband3_master_ndata band3_master_nstack band_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units like the slave, which keeps the setup below zero
 xband3_slave_pdata band3_slave_pstack band3_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_pclock band3_slave ck band3_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=8 m=8 $ sets clock to output with the inverter below
 xband3_slave_nclock band3_slave ck_n band3_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8 $ sets clock to output with the inverter below
@@ -50,10 +50,10 @@ xband3_out_nfet band3 band3_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband3_out_pfet band3 band3_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=8 m=8 $ 8 units for 24 bank switches
 
 * band2
-xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
-xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
-xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
-xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, so the code's setup before the edge stays short
+xband2_master_pdata band2_master_pstack band_n2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which keeps the setup below zero
+xband2_master_pclock band2_master ck_n band2_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which keeps the setup below zero
+xband2_master_nclock band2_master ck band2_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which keeps the setup below zero
+xband2_master_ndata band2_master_nstack band_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units like the slave, which keeps the setup below zero
 xband2_slave_pdata band2_slave_pstack band2_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_pclock band2_slave ck band2_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=4 m=4 $ sets clock to output with the inverter below
 xband2_slave_nclock band2_slave ck_n band2_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4 $ sets clock to output with the inverter below
@@ -62,10 +62,10 @@ xband2_out_nfet band2 band2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband2_out_pfet band2 band2_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=4 m=4 $ 4 units for 12 bank switches
 
 * band1
-xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband1_master_pdata band1_master_pstack band_n1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband1_master_pclock band1_master ck_n band1_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband1_master_nclock band1_master ck band1_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband1_master_ndata band1_master_nstack band_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
 xband1_slave_pdata band1_slave_pstack band1_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_pclock band1_slave ck band1_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband1_slave_nclock band1_slave ck_n band1_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
@@ -74,10 +74,10 @@ xband1_out_nfet band1 band1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xband1_out_pfet band1 band1_slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=2 m=2 $ 2 units for 6 bank switches
 
 * band0
-xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
-xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, so the code's setup before the edge stays short
+xband0_master_pdata band0_master_pstack band_n0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband0_master_pclock band0_master ck_n band0_master_pstack vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband0_master_nclock band0_master ck band0_master_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
+xband0_master_ndata band0_master_nstack band_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units like the slave, which keeps the setup below zero
 xband0_slave_pdata band0_slave_pstack band0_master vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_pclock band0_slave ck band0_slave_pstack vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=2 m=2 $ sets clock to output with the inverter below
 xband0_slave_nclock band0_slave ck_n band0_slave_nstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ sets clock to output with the inverter below
