@@ -419,7 +419,7 @@ aoutputs [{' '.join('d_' + n for n in controls)} d_lock] [{' '.join(controls)} l
 
 * the next codes move 1.8 ns after the edge, the routed controller's earliest at
 * the typical corner, once the retiming flops have taken the last ones
-acodes [{' '.join('d_early_' + n for n in codes)}] [{' '.join('d_' + n for n in codes)}] code_leave
+{chr(10).join(f'a{n}_leave d_early_{n} d_{n} code_leave' for n in codes)}
 .model code_leave d_buffer(rise_delay=1.5n fall_delay=1.5n)
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

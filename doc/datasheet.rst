@@ -30,6 +30,8 @@ counter     ``spice/counter.spice``      9-bit cycle counter behind a clock gate
 detector    ``spice/detector.spice``     reference buffer, restart flop, replica of the restart
                                          path, sampling flop and retiming flop
 buffer      ``spice/buffer.spice``       four-stage inverter chain for a 150 fF clock root
+retime      ``spice/retime.spice``       thirteen matched flops beside the DCO that take band and
+                                         fine on the rising reference edge
 controller  ``rtl/``                     sequencer, SAR, loop filter, band handover, lock
                                          detector and register block
 =========== ============================ =========================================================
@@ -77,8 +79,8 @@ bb_late         in    1     retimed detector sign, 1 when feedback is late
 reg_addr        in    4     register address
 reg_wdata       in    16    register write data
 reg_write       in    1     write strobe, taken at a rising edge
-band            out   5     DCO band, 0 is the fastest
-fine            out   8     DCO fine code, 255 is the fastest
+band            out   5     next DCO band, 0 is the fastest, taken by the retiming flops
+fine            out   8     next DCO fine code, 255 is the fastest, taken likewise
 n_div           out   6     divider ratio
 dco_run         out   1     run request to the detector's restart flop
 count_gate      out   1     counter gate
@@ -240,12 +242,12 @@ dev d683ad9  ``signoff sim signoff/dufsarclock.toml BENCH --corner C`` on commit
              (dco and model at tt, ss and ff, loop at ss)
 model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit
              bd23f30 with one thread, extracted DCO, bias core before its change
-flow         ``python3 flow/flow.py --threads 2`` (the flow bench's command) on the RTL
-             of commit 3eacacb
+flow         ``signoff sim signoff/dufsarclock.toml flow`` (eight threads) on the RTL
+             of commit 3b26afa
 CI eef89d1   ``.ci/run`` on a clean clone of commit eef89d1 with an empty HOME, a check
              run outside the landing, extracted DCO with the falling-current bias core
 retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
-             on commit 2d25325, schematic cell into the extracted DCO
+             on commit 2cee265, schematic cell into the extracted DCO
 ============ ==========================================================================
 
 .. list-table::
@@ -350,18 +352,20 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - logic bench on commit 3eacacb
    * - Controller setup slack, 5 % derate
      - at least 0 ns
-     - +0.33 ns at the slow corner, +3.59 ns at the fast one
+     - +0.54 ns at the slow corner, +3.65 ns at the fast one
      - RTL, routed
      - flow
    * - Controller hold slack, route and antenna violations
      - at least 0 ns, none
-     - +0.34 ns (slow), +0.16 ns (fast), 0 and 0
+     - +0.24 ns (slow), +0.11 ns (fast), 0 and 0
      - RTL, routed
      - flow
-   * - Retiming flops, skew over the 13 outputs and code delay after the
-       rising reference edge (not yet in the loop)
+   * - Retiming flops, skew over the 13 outputs, code delay after the
+       rising edge at the ref pin, and the window in which the codes must
+       stay still
      -
-     - 20.3, 24.8 and 27.4 ps; 2.97, 3.50 and 2.47 ns (tt, ss, ff)
+     - 20.5, 24.6 and 28.8 ps; 0.41, 0.53 and 0.32 ns; -0.06 to 0.17,
+       -0.08 to 0.20 and -0.06 to 0.16 ns (tt, ss, ff)
      - schematic cell, extracted DCO as load
      - retime
 
@@ -485,7 +489,7 @@ counter             0.09 mW    schematic, counter block testbench, counting (bel
                                the gate low)
 detector            0.07 mW    schematic, detector block testbench, 50 MHz reference with a
                                restart
-controller          3.53 mW    flow, typical library at 50 MHz, an estimate at an activity of
+controller          3.59 mW    flow, typical library at 50 MHz, an estimate at an activity of
                                0.1 on every data pin and not from a simulation, on the logic
                                supply and apart from the macro
 =================== ========== ============================================================
@@ -499,7 +503,7 @@ Block       Area                               Source and run
 DCO         203.5 x 283.9 um (57,771 um2)      drawn cell (``layout/dco.tcl``), no DRC error
                                                in the PDK's KLayout deck or Magic's full rules
                                                and an LVS match (CI 062c701)
-controller  62,760 um2 of cells (6,579 cells)  flow, routed on sky130hd in a die of 134,696 um2,
+controller  62,888 um2 of cells (6,600 cells)  flow, routed on sky130hd in a die of 137,520 um2,
                                                timing closed at the slow and fast corners
 =========== ================================== ================================================
 

@@ -324,3 +324,15 @@ def test_measured_law_through_its_two_points():
     assert loop.lock_code(law, 7) == pytest.approx(122.0)
     with pytest.raises(KeyError):
         loop.measured_law(8, {(7, 112): 790e6, (7, 144): 822e6})
+
+
+def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
+    writes = loop.register_writes(5, 136)
+    run = loop.Run("run C", tmp_path, tmp_path / "cells.spice", 5, 136, writes, 50, loop.release_edge(writes) + 4)
+    text = loop.deck(run, tmp_path / "header.spice", 1.8)
+    controller = " ".join(line for line in text.replace("\n+", " ").splitlines() if line.startswith("actrl"))
+    for name in loop.BAND_NAMES + loop.FINE_NAMES:
+        assert f"~d_early_{name} " in controller
+        assert f"a{name}_leave d_early_{name} d_{name} code_leave" in text
+    assert "~d_run_n " in controller and "d_early_run_n" not in text
+    assert "d_buffer(rise_delay=1.5n fall_delay=1.5n)" in text

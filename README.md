@@ -105,16 +105,18 @@ whole loop on transistors at tt.
 
 The controller closes timing in the stock flow since its sixteen-cycle sums
 are registered beside the history and the next state is formed for both signs
-ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 62,760 um2 of
-cells (6,579 cells) and an estimated 3.5 mW at 50 MHz at one toggle in ten.
+ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 62,888 um2 of
+cells (6,600 cells) and an estimated 3.6 mW at 50 MHz at one toggle in ten
+(flow bench on 3b26afa).
 
-The retiming flops for band and fine (spice/retime.spice) are built and benched
-beside the loop but are not yet in the top level. Clocked on the rising
-reference edge delayed by a kit RC line, they place the codes at the DCO's
-pins 2.97, 3.50 and 2.47 ns after the edge at tt, ss and ff, with 20.3, 24.8 and
-27.4 ps of skew over the 13 outputs (schematic cell into the extracted DCO,
-retime bench). The first cell, clocked on the falling edge, added half a period
-of loop latency, and the model's ramps then slipped (doc/retime.rst).
+Band and fine leave the controller as next codes, and the retiming flops beside
+the DCO (spice/retime.spice) take all thirteen bits on the rising reference
+edge, so they are the register that drives the DCO. The codes reach the DCO's
+pins 0.41, 0.53 and 0.32 ns after the ref pin at tt, ss and ff with 20.5, 24.6
+and 28.8 ps of skew over the 13 outputs, and the cell needs them still from
+0.06 ns before to 0.20 ns after the edge at worst (schematic cell into the
+extracted DCO, retime bench on 2cee265). The flow holds the codes 1.0 ns after
+the edge and settles them before it (doc/retime.rst, doc/flow.rst).
 
 Other figures, not gated: the bias block's current falls 8.3 to 9.0% from -40
 to 125 C at ss, tt and ff, and starts in under 2 us (schematic, bias
@@ -156,7 +158,7 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 | Bench | Runs | CPU at one corner |
 |---|---|---|
 | dco | DCO tuning at -40 and 125 C | about 20 minutes |
-| retime | the retiming flops alone into the DCO, skew and code delay | about 2 minutes |
+| retime | the retiming flops alone into the DCO, skew, code delay and timing window | about 8.5 minutes |
 | dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
 | detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
 | model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 38 minutes in up to six processes |
