@@ -90,6 +90,7 @@ class Run:
     arm_edge: int | None = None
     compared: str = "xpll.xdetector.replica_out"
     top: Path = ROOT / "spice" / "dufsarclock.spice"
+    reference_period: float = REFERENCE_PERIOD
     figures: dict = field(default_factory=dict)
 
 
@@ -108,15 +109,15 @@ def release_edge(writes):
     return enable_edge(writes) + RELEASE_DELAY
 
 
-def edge_time(k, fast_edges):
+def edge_time(k, fast_edges, period=REFERENCE_PERIOD):
     if k <= fast_edges:
         return k * FAST_PERIOD
-    return fast_edges * FAST_PERIOD + (k - fast_edges) * REFERENCE_PERIOD
+    return fast_edges * FAST_PERIOD + (k - fast_edges) * period
 
 
-def half_before(k, fast_edges):
+def half_before(k, fast_edges, period=REFERENCE_PERIOD):
     """Time of the falling reference edge before rising edge k."""
-    return edge_time(k, fast_edges) - (FAST_PERIOD if k <= fast_edges else REFERENCE_PERIOD) / 2
+    return edge_time(k, fast_edges, period) - (FAST_PERIOD if k <= fast_edges else period) / 2
 
 
 def spiceinit(folder):
@@ -322,12 +323,12 @@ def bus_sources(writes, vdd):
     return lines
 
 
-def reference_source(name, node, count, fast_edges, vdd, delay=0.0):
+def reference_source(name, node, count, fast_edges, vdd, delay=0.0, period=REFERENCE_PERIOD):
     # the source drives the inverted reference into a kit inverter
     points = [(0.0, vdd)]
     for k in range(1, count + 1):
-        rise = edge_time(k, fast_edges) + delay
-        fall = half_before(k + 1, fast_edges) + delay
+        rise = edge_time(k, fast_edges, period) + delay
+        fall = half_before(k + 1, fast_edges, period) + delay
         points += [(rise, vdd), (rise + EDGE, 0.0), (fall, 0.0), (fall + EDGE, vdd)]
     return f"{name} {node} 0 {pwl(points)}"
 
@@ -383,10 +384,11 @@ def deck(run, header, vdd):
     top_ports = " ".join(controls) + " " + analog_counts + " late_n clk_out"
     fast = release_edge(run.writes)
     enable_time = half_before(enable_edge(run.writes), fast)
-    stop = edge_time(run.stop_edge, fast) + PHASE_STEP + REFERENCE_PERIOD / 4
-    step = 1 / TARGET_HZ / run.steps
+    stop = edge_time(run.stop_edge, fast, run.reference_period) + PHASE_STEP + run.reference_period / 4
+    step = run.reference_period / RATIO / run.steps
     if run.arm_edge is None:
-        reference = reference_source("vref_source", "ref_n", run.stop_edge + 1, fast, vdd)
+        reference = reference_source("vref_source", "ref_n", run.stop_edge + 1, fast, vdd,
+                                     period=run.reference_period)
     else:
         reference = step_stimulus(run, vdd)
     return f"""dufsarclock closed loop, {run.name}
@@ -582,7 +584,7 @@ def code_timing(signals, names, vdd, edges):
     return spread, delay
 
 
-def lock_check_figures(signals, vdd, compared, band, fine):
+def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERIOD):
     """Run C: period jitter and power in lock, the count, and the sign of the correction."""
     release = release_time(signals, vdd)
     check_preset(signals, vdd, release, band, fine)
@@ -596,7 +598,7 @@ def lock_check_figures(signals, vdd, compared, band, fine):
 
     # lock interval: the last JITTER_CYCLES reference cycles
     stop = reference[-1]
-    start = stop - JITTER_CYCLES * REFERENCE_PERIOD
+    start = stop - JITTER_CYCLES * period
     jitter = measure.period_jitter(dco, start, stop)
     power = -measure.mean_value(*signals["i(vdd)"], start, stop) * vdd
 
@@ -605,11 +607,11 @@ def lock_check_figures(signals, vdd, compared, band, fine):
     closed = closed[closed > release]
     if closed.size == 0:
         raise BenchError("run C ended before the counter's gate closed")
-    count = int(code_at(signals, COUNT_NAMES, vdd, closed[0] + REFERENCE_PERIOD / 2)[0])
+    count = int(code_at(signals, COUNT_NAMES, vdd, closed[0] + period / 2)[0])
 
     # the retimed sign at the next reference edge against the measured phase error,
     # leaving out a last edge whose sign is retimed after the run ends
-    retimed = times + 0.75 * REFERENCE_PERIOD
+    retimed = times + 0.75 * period
     late = code_at(signals, ["late_n"], vdd, retimed) == 1
     clear = (np.abs(errors) > SIGN_DEAD_ZONE) & (retimed <= signals["v(late_n)"][0][-1])
     wrong = int(np.count_nonzero(late[clear] != (errors[clear] > 0)))
@@ -618,7 +620,7 @@ def lock_check_figures(signals, vdd, compared, band, fine):
     # starts: the period must shorten as the code rises
     periods = measure.periods(dco)
     middles = (dco[1:] + dco[:-1]) / 2
-    tracked = middles > release + 2 * REFERENCE_PERIOD
+    tracked = middles > release + 2 * period
     codes = code_at(signals, DCO_FINE_NAMES, vdd, dco[:-1][tracked] - CODE_SETTLE, inverted=False)
     if tracked.sum() < 2 or np.ptp(codes) == 0:
         raise BenchError("the fine code did not move in run C, so the sign of the correction is undecided")
@@ -629,7 +631,7 @@ def lock_check_figures(signals, vdd, compared, band, fine):
     held = dco[(dco >= start) & (dco <= stop)]
     held_codes = code_at(signals, DCO_FINE_NAMES, vdd, held - CODE_SETTLE, inverted=False)
     pins = edges(signals, "v(ref)", vdd)
-    pins = pins[(pins >= start - REFERENCE_PERIOD) & (pins + REFERENCE_PERIOD / 2 <= signals["v(ref)"][0][-1])]
+    pins = pins[(pins >= start - period) & (pins + period / 2 <= signals["v(ref)"][0][-1])]
     skew, delay = code_timing(signals, DCO_FINE_NAMES, vdd, pins)
     figures = {
         "period_jitter_pp_ps": jitter * 1e12,
@@ -643,6 +645,8 @@ def lock_check_figures(signals, vdd, compared, band, fine):
         "phase_error_pp_ps": float((errors.max() - errors.min()) * 1e12),
         "fine_min": int(held_codes.min()),
         "fine_max": int(held_codes.max()),
+        "crosses_127_128": int(held_codes.min() <= 127 < held_codes.max()),
+        "output_mhz": RATIO / period / 1e6,
     }
     if skew is not None:
         figures["fine_skew_ps"] = skew * 1e12
@@ -872,8 +876,11 @@ def main():
     if "dco" in blocks:
         band, fine = choose_codes(behavioural_frequency)
         settling_frequency = behavioural_frequency
+        crossing_band = min(range(32), key=lambda b: abs(behavioural_frequency(b, 128) - TARGET_HZ))
+        crossing_hz = behavioural_frequency(crossing_band, 128)
     else:
         band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
+        crossing_band, crossing_hz = band, measured[(band, 128)]
         settling_frequency = measured_law(band, measured)
         if args.substitute:
             law = fitted_law(band, measured)
@@ -892,13 +899,18 @@ def main():
     parts = args.part_cycles
     settle_fine = fine + FREQUENCY_STEP_LSB
     writes_settling = register_writes(band, settle_fine)
-    writes_lock = register_writes(band, fine)
+
+    # Run C starts at fine 128 in the band nearest the target there, with the reference at
+    # that band's fine-128 frequency over N, so that the limit cycle crosses 127 and 128
+    # where every fine bit switches. The output then lies within half a band step of the
+    # target.
+    writes_lock = register_writes(crossing_band, 128)
     compared = "ref" if "detector" in blocks else "xpll.xdetector.replica_out"
     settling = Run("runs B and A", workdir / "settling", settling_netlist, band, settle_fine, writes_settling,
                    STEPS_SETTLING, release_edge(writes_settling) + 2 * parts + TURN_CYCLES,
                    release_edge(writes_settling) + parts, compared, top)
-    check = Run("run C", workdir / "run_c", netlist, band, fine, writes_lock, STEPS_JITTER,
-                release_edge(writes_lock) + RUN_C_CYCLES, None, compared, top)
+    check = Run("run C", workdir / "run_c", netlist, crossing_band, 128, writes_lock, STEPS_JITTER,
+                release_edge(writes_lock) + RUN_C_CYCLES, None, compared, top, RATIO / crossing_hz)
     chosen = [run for run, key in ((settling, "settling"), (check, "c")) if key in runs]
     usage = os.times()
     started = [(run, *start(run, header, vdd)) for run in chosen]
@@ -937,7 +949,9 @@ def main():
             parameters.cpu_minutes = children / 60 - sum(run.figures["cpu_minutes"] for run in chosen)
             model["cpu_minutes_parameters"] = parameters.cpu_minutes
     if "c" in runs:
-        check.figures |= lock_check_figures(signals[check.name], vdd, compared, band, fine)
+        check.figures |= lock_check_figures(signals[check.name], vdd, compared, check.band, check.fine,
+                                            check.reference_period)
+        check.figures |= {"preset_band": check.band, "preset_fine": check.fine}
     if args.plot and "settling" in runs:
         step = None
         if "step_cycles" in settling.figures:

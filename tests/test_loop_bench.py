@@ -336,3 +336,31 @@ def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
         assert f"a{name}_leave d_early_{name} d_{name} code_leave" in text
     assert "~d_run_n " in controller and "d_early_run_n" not in text
     assert "d_buffer(rise_delay=1.5n fall_delay=1.5n)" in text
+
+
+def test_lock_check_flags_the_127_128_crossing():
+    # codes 136 to 140 stay above the crossing, and 126 to 130 go through it
+    signals, *_ = waves.lock_run()
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    assert figures["crosses_127_128"] == 0
+    assert figures["output_mhz"] == pytest.approx(800.0)
+    signals, *_ = waves.lock_run(fine=126)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 126)
+    assert (figures["fine_min"], figures["fine_max"], figures["crosses_127_128"]) == (126, 130, 1)
+
+
+def test_deck_runs_at_the_run_s_own_reference(tmp_path):
+    writes = loop.register_writes(5, 128)
+    period = loop.RATIO / 806.8e6
+    run = loop.Run("run C", tmp_path, tmp_path / "cells.spice", 5, 128, writes, 200,
+                   loop.release_edge(writes) + 4, None, reference_period=period)
+    text = loop.deck(run, tmp_path / "header.spice", 1.8)
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[1]) == pytest.approx(period / loop.RATIO / 200, rel=1e-3)
+    fast = loop.release_edge(writes)
+    source = next(line for line in text.splitlines() if line.startswith("vref_source"))
+    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    times = numbers[0::2]
+    last_rise = loop.edge_time(run.stop_edge + 1, fast, period)
+    assert any(abs(time - last_rise) < 1e-12 for time in times)
+    assert not any(abs(time - loop.edge_time(run.stop_edge + 1, fast)) < 1e-12 for time in times)
