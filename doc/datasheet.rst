@@ -176,6 +176,14 @@ after 32 cycles of the same sign or two successive counts off 8N, and either
 starts a new acquisition. At lock the restart bias is relearned from the SAR
 result, clamped to plus or minus 8 LSBs.
 
+Band and fine leave the controller as the codes for the next period, and the
+retiming flops beside the DCO take all thirteen bits on the rising reference
+edge. The codes therefore reach the DCO's pins together, 0.3 to 0.5 ns after
+the edge at the ``ref`` pin with under 30 ps of skew, and the DCO sees the
+controller's code registers with no added latency. This matters most in lock,
+where the limit cycle can cross fine codes 127 and 128 and every fine bit
+switches.
+
 Retarget
 ~~~~~~~~
 

@@ -27,7 +27,23 @@ actrl [d_ref d_rst d_en d_low
 +     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 n5 n4 n3 n2 n1 n0 run gate clear
 +      lock err r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] controller
 
-aout [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 n5 n4 n3 n2 n1 n0 run r3 r2 r1 r0]
+* band and fine are next codes, taken by the retiming flops at the rising edge
+ab4_retime b4 d_ref null null b4_retimed null retime_flop
+ab3_retime b3 d_ref null null b3_retimed null retime_flop
+ab2_retime b2 d_ref null null b2_retimed null retime_flop
+ab1_retime b1 d_ref null null b1_retimed null retime_flop
+ab0_retime b0 d_ref null null b0_retimed null retime_flop
+af7_retime f7 d_ref null null f7_retimed null retime_flop
+af6_retime f6 d_ref null null f6_retimed null retime_flop
+af5_retime f5 d_ref null null f5_retimed null retime_flop
+af4_retime f4 d_ref null null f4_retimed null retime_flop
+af3_retime f3 d_ref null null f3_retimed null retime_flop
+af2_retime f2 d_ref null null f2_retimed null retime_flop
+af1_retime f1 d_ref null null f1_retimed null retime_flop
+af0_retime f0 d_ref null null f0_retimed null retime_flop
+.model retime_flop d_dff clk_delay=400p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+
+aout [b4_retimed b3_retimed b2_retimed b1_retimed b0_retimed f7_retimed f6_retimed f5_retimed f4_retimed f3_retimed f2_retimed f1_retimed f0_retimed n5 n4 n3 n2 n1 n0 run r3 r2 r1 r0]
 +    [vb4 vb3 vb2 vb1 vb0 vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0 vn5 vn4 vn3 vn2 vn1 vn0 vrun vr3 vr2 vr1 vr0] logic_out
 
 .control
