@@ -252,6 +252,9 @@ model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commi
              bd23f30 with one thread, extracted DCO, bias core before its change
 flow         ``signoff sim signoff/dufsarclock.toml flow`` (eight threads) on the RTL
              of commit 3b26afa
+dev c415c2f  ``signoff sim signoff/dufsarclock.toml loop --corner C`` on commit c415c2f at
+             tt, ss and ff, extracted DCO, the retiming flops on transistors in run C
+             and as a stand-in in the settling run
 CI eef89d1   ``.ci/run`` on a clean clone of commit eef89d1 with an empty HOME, a check
              run outside the landing, extracted DCO with the falling-current bias core
 retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
@@ -317,20 +320,24 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9
    * - Noiseless period jitter in lock, peak to peak, 800 MHz
      - at most 50 ps
-     - 21.9 (tt), 19.1 (ss), 24.5 ps (ff)
+     - 23.0 (tt), 24.6 (ss), 23.0 ps (ff), with the limit cycle crossing
+       fine codes 127 and 128 through the retiming flops, at 807.2, 782.2
+       and 807.9 MHz
      - extracted
-     - CI eef89d1, loop bench run C
+     - dev c415c2f, loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
      - locked at tt, ss and ff
      - extracted
-     - CI eef89d1, loop bench: settling run on a behavioural
-       DCO, divider and counter fitted at the corner, and run C on transistors
+     - dev c415c2f, loop bench: settling run on a behavioural
+       DCO, divider, counter and retiming flops fitted at the corner, and run C
+       on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
      - at most 9 mW
-     - 5.39 mW (4.60 mW at ss, 6.45 mW at ff)
+     - 5.44 mW at 807.2 MHz (4.50 mW at ss and 782.2 MHz, 6.51 mW at ff
+       and 807.9 MHz)
      - extracted
-     - CI eef89d1, loop bench run C
+     - dev c415c2f, loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -344,14 +351,14 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9
    * - Model against transistors, settling from eight fine LSBs off
      - within 20 %
-     - 4.0 % (tt), 2.4 % (ss), 30.6 % (ff), unmet at ff
+     - 3.3 % (tt), 2.6 % (ss), 34.7 % (ff), unmet at ff
      - model and extracted
-     - CI eef89d1, loop bench run B
+     - dev c415c2f, loop bench run B
    * - Model against transistors, settling after a 500 ps phase step
      - within 20 %
-     - 99.3 % (tt), 23.0 % (ss), 1.1 % (ff), unmet at tt and ss
+     - 52.5 % (tt), 21.4 % (ss), 9.4 % (ff), unmet at tt and ss
      - model and extracted
-     - CI eef89d1, loop bench run A
+     - dev c415c2f, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
      - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
@@ -484,8 +491,8 @@ of the loop bench, and each block's own figure from its block testbench at
 =================== ========== ============================================================
 Block               Power      Source and run
 =================== ========== ============================================================
-whole analog macro  5.39 mW    extracted, CI eef89d1, loop bench run C (3.90 mW in CI
-                               b887878 on the schematic DCO)
+whole analog macro  5.44 mW    extracted, dev c415c2f, loop bench run C at 807.2 MHz (3.90
+                               mW in CI b887878 on the schematic DCO)
 DCO                 not        the schematic DCO before layout drew 1.48 mA (2.66 mW) at band
                     measured   4, fine 110 on a development deck. The drawn cell runs its
                                unit currents 1.52 times higher, and the difference of run C
@@ -497,6 +504,7 @@ counter             0.09 mW    schematic, counter block testbench, counting (bel
                                the gate low)
 detector            0.07 mW    schematic, detector block testbench, 50 MHz reference with a
                                restart
+retiming flops      0.09 mW    schematic, retime bench at tt, every bit switching every cycle
 controller          3.59 mW    flow, typical library at 50 MHz, an estimate at an activity of
                                0.1 on every data pin and not from a simulation, on the logic
                                supply and apart from the macro
@@ -542,22 +550,19 @@ These rows of the specification are not met, each with its best figure.
   (model, extracted DCO, dev d683ad9), after three recorded attempts on the
   DCO's starving bias. The thermal noise of the fixed part and the mirrors
   remains, raised by the loop's peaking.
-* Agreement of model and transistors after a 500 ps phase step: 99.3 % apart
-  at tt and 23.0 % at ss (CI eef89d1). The step moves the phase error averaged
+* Agreement of model and transistors after a 500 ps phase step: 52.5 % apart
+  at tt and 21.4 % at ss (dev c415c2f, 99.3 and 23.0 % in CI eef89d1 before
+  the retiming flops). The step moves the phase error averaged
   over one limit-cycle period by only 170 to 270 ps against the 200 ps window,
   so the measure is ill-conditioned.
-* Agreement from eight fine LSBs off: 30.6 % at ff (CI eef89d1), 4.0 % at tt
-  and 2.4 % at ss.
+* Agreement from eight fine LSBs off: 34.7 % at ff (dev c415c2f, 30.6 % in CI
+  eef89d1), 3.3 % at tt and 2.6 % at ss.
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.
 
 Not yet measured
 ~~~~~~~~~~~~~~~~
 
-* The retiming flops that take band and fine beside the DCO are built and
-  benched alone (see the results table) but are not in the loop, so the
-  period jitter across the 127 to 128 crossing with them is not measured.
-* The loop bench at tt and ff with the bias core after its change.
 * Power of each block inside the loop, and the area of every block but the DCO
   and the controller.
 

@@ -3,7 +3,7 @@ Retiming flops
 
 Band and fine reach the DCO through thirteen routed paths, so without retiming the bits arrive at different times. In lock the limit cycle crosses fine codes 127 and 128, where all eight fine bits switch, and a bit that arrives early holds the DAC at a far code for the length of its skew. The retiming cell (``spice/retime.spice``) sits beside the DCO and is the code register for band and fine. The controller exports its next codes, the D side of its own code register, and the cell's thirteen flops take them on the rising reference edge. The codes therefore reach the DCO's pins together, a fraction of a nanosecond after the edge, with the one edge of latency that the registered codes had.
 
-The cell is built and benched on its own and is not in the loop yet. The top level (``spice/dufsarclock.spice``) still drives the DCO's band and fine pins from the controller's registered codes through kit inverters. Wiring it in is described at the end.
+The top level (``spice/dufsarclock.spice``) holds the cell as ``xretime``, clocked from its ``ref`` pin, between the controller's inverted next codes on ``band_n`` and ``fine_n`` and the DCO's code pins.
 
 Design
 ------
@@ -14,7 +14,7 @@ The reference enters through a minimum inverter, about 2 fF of load, and a secon
 
 The band bits drive 3 to 48 bank switches. The master, slave and output stage of each band flop are scaled in proportion to its load (12, 8, 4, 2 and 2 units for band4 to band0), so that every output leaves at the same time. The scaled masters keep the setup time below zero. A development run of the retime bench at tt with minimum band masters (commit 2cee265 with the masters' multipliers removed, schematic cell into the extracted DCO) measured a setup time of 0.875 ns, and 16.7 ps of skew (12.1 ps over the fine bits) and 80.9 uW with 28 fewer units on the clock phases. Every output carries the same 2 fF route estimate.
 
-The cell has 140 FETs and runs on ``vddl``. Once in the loop it replaces the thirteen kit inverters that drive the DCO's code pins.
+The cell has 140 FETs and runs on ``vddl``. It replaced the thirteen kit inverters that drove the DCO's code pins.
 
 =========  =========  ==============================================
 Port       Direction  Use
@@ -81,12 +81,23 @@ The cell on the delayed edge measured 20.3, 24.8 and 27.4 ps of skew and 130, 12
 
 The cell was first clocked on the falling reference edge, which added half a period of loop latency, and then on the rising edge delayed by an RC line, which needed the controller's registered codes 2.0 ns after the edge. The routed controller could not meet that at the flow's slow corner, and the note on the undelayed edge gives the reason for the present scheme.
 
-Wiring the cell in
-------------------
+In the loop
+-----------
 
-The following changes go together:
+The flow constrains band and fine to settle before the rising edge at the ``clk_ref`` pin (maximum output delay 0 ns) and to hold 1.0 ns after it (minimum output delay -1.0 ns). The routed controller meets both, with the codes settled 19.47 ns after the edge at the slow corner and changing no earlier than 1.17 ns after it at the fast one (flow bench on commit 3b26afa). The loop bench lets the co-simulated controller's codes leave 1.8 ns after the edge, its earliest change at the typical corner.
 
-- The controller drives its next band and fine onto the ``band_n`` and ``fine_n`` nets, inverted as now, in place of its registered codes.
-- In ``spice/dufsarclock.spice`` the thirteen kit inverters ``xib4`` to ``xif0`` are replaced by one instance ``xretime vddl vss ref band_n4 band_n3 band_n2 band_n1 band_n0 fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 retime``, and the cell's deck is included.
-- In the flow's constraints band and fine leave the analog outputs' group. Their maximum output delay against ``clk_ref`` becomes 0 ns, settled by the next edge, which the cell's negative setup covers at every corner. Their minimum output delay becomes -1.0 ns, so that they do not change earlier than 1.0 ns after the edge.
-- The plant's ``CODE_DELAY`` stays zero.
+Run C holds the cell on transistors and locks at fine 128 in the band nearest 800 MHz there, with the reference at that band's fine-128 frequency over N, so that the limit cycle crosses 127 and 128. The settling run uses a stand-in of ``d_dff`` flops with the tt code delay (``benches/behavioural/retime.spice``). Development runs of the loop bench on commit c415c2f (extracted DCO):
+
+============================  ==============  ==============  ==============
+Figure                        tt              ss              ff
+============================  ==============  ==============  ==============
+locked                        1               1               1
+period jitter (ps)            23.0            24.6            23.0
+output (MHz)                  807.2           782.2           807.9
+fine codes in lock            118 to 132      120 to 132      119 to 132
+fine skew at the DCO (ps)     13.4            50.6            21.7
+code delay (ns)               0.41            0.54            0.33
+power (mW)                    5.44            4.50            6.51
+============================  ==============  ==============  ==============
+
+The fine skew in the loop is the largest spread of the fine pins' crossings after one edge, with the DCO running beside the cell.

@@ -92,15 +92,19 @@ DCO and top-level changes of commit b17297d and 57f9513: locked 25 cycles after
 the release, 193,156 accepted points), over the 30 CPU minutes a corner that the
 specification allows for it in CI. The loop bench therefore runs the
 specification's two-run substitute at every corner: a settling run with the
-DCO, divider and counter behavioural and fitted to the DCO runs at that corner
-(bias and detector on transistors), which starts eight fine LSBs off lock (run
-B) and takes a 500 ps reference step at a fixed point of the limit cycle once
-locked (run A); and run C, every block on transistors, started in lock, 14
-reference cycles at 200 steps a DCO cycle, which shows the right count (128 in
-the first window of run C at ss) and corrections of the right sign (no wrong
-sign in 13 judged). At ss the loop bench took 79 CPU minutes: 17.5 for the
-settling run, 18.8 for run C, 1.6 for the DCO runs that find the preset, and 41
-for the model's block measurements on the extracted DCO. `make loop-tt` runs the
+DCO, divider, counter and retiming flops behavioural and fitted to the DCO runs
+at that corner (bias and detector on transistors), which starts eight fine LSBs
+off lock (run B) and takes a 500 ps reference step at a fixed point of the
+limit cycle once locked (run A); and run C, every block on transistors, started
+in lock at fine 128 with the reference at that band's fine-128 frequency over N,
+so that the limit cycle crosses fine codes 127 and 128, 14 reference cycles at
+200 steps a DCO cycle. In development runs of the loop bench on commit c415c2f
+the loop locked at tt, ss and ff, run C held fine 118 to 132 at tt and gave
+23.0, 24.6 and 23.0 ps of period jitter at 807.2, 782.2 and 807.9 MHz and 5.44
+mW at tt, with the right count and no wrong sign. Each corner took about 35 CPU
+minutes: 12 for the settling run, 16 for run C, 1 for the DCO runs that find
+the preset, and 6 for the model's measurements.
+`make loop-tt` runs the
 whole loop on transistors at tt.
 
 The controller closes timing in the stock flow since its sixteen-cycle sums
