@@ -166,14 +166,15 @@ the item stands in signoff/pending.
      - Retime band and fine in matched flops beside the DCO, clocked by the
        buffered reference, and measure period jitter across the 127 to 128
        crossing.
-     - The cell (spice/retime.spice) is built. On the falling reference
-       edge it added half a period of latency and the model's ramps
-       slipped, and a model study at tt kept the ramp rows up to 4 ns of
-       code delay, so it is now clocked on the rising edge delayed by a
-       kit RC line. Its bench gives code delays of 2.97, 3.42 and 2.40 ns
-       and skews of 20.3, 24.8 and 25.4 ps at tt, ss and ff (schematic
-       cell into the extracted DCO). It is not in the loop yet, and the
-       item is listed as pending.
+     - The cell (spice/retime.spice) takes the controller's next codes on
+       the rising reference edge beside the DCO. Clocked on the falling edge
+       it had added half a period of latency, and on a delayed rising edge
+       it needed codes that the routed controller could not deliver at the
+       slow corner. Run C of the loop bench holds it on transistors and
+       crosses fine 127 and 128 in lock: 23.0, 24.6 and 23.0 ps of period
+       jitter at tt, ss and ff against 50 (development runs on c415c2f,
+       extracted DCO). The flow closes the code outputs' constraint (flow
+       bench on 3b26afa).
    * - S5
      - The ramp rows can pass at one N while the first handover drops lock
        at another, or hold no handover at all.

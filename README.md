@@ -166,7 +166,7 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 | dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
 | detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
 | model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 38 minutes in up to six processes |
-| loop | the DCO table at the corner's temperature and the detector offset, the settling run, run C and the model's rerun | about 48 minutes in three processes |
+| loop | the DCO table at the corner's temperature and the detector offset, the settling run, run C and the model's rerun | about 35 minutes in three processes |
 | logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
 | flow | the controller through the stock OpenROAD flow, then one timing session a corner, once | about 80 minutes, most of it in detailed routing on eight threads |
 
