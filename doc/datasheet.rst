@@ -364,7 +364,7 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
        steps 0.27 and 0.38 LSB off against 1.0
      - RTL
-     - logic bench on commit 3eacacb
+     - logic bench on commits 3eacacb and 3b26afa (next-code ports), the same figures
    * - Controller setup slack, 5 % derate
      - at least 0 ns
      - +0.54 ns at the slow corner, +3.65 ns at the fast one
