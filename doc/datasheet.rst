@@ -252,6 +252,8 @@ model tt     ``signoff sim signoff/dufsarclock.toml model --corner tt`` on commi
              bd23f30 with one thread, extracted DCO, bias core before its change
 flow         ``signoff sim signoff/dufsarclock.toml flow`` (eight threads) on the RTL
              of commit 3b26afa
+CI 7a7de38   ``.ci/run`` on a clean clone of commit 7a7de38 with an empty HOME, a check
+             run outside the landing on an idle machine (4,645 s), extracted DCO
 dev c415c2f  ``signoff sim signoff/dufsarclock.toml loop --corner C`` on commit c415c2f at
              tt, ss and ff, extracted DCO, the retiming flops on transistors in run C
              and as a stand-in in the settling run
@@ -324,12 +326,12 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
        fine codes 127 and 128 through the retiming flops, at 807.2, 782.2
        and 807.9 MHz
      - extracted
-     - dev c415c2f, loop bench run C
+     - CI 7a7de38 (dev c415c2f the same), loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
      - locked at tt, ss and ff
      - extracted
-     - dev c415c2f, loop bench: settling run on a behavioural
+     - CI 7a7de38 and dev c415c2f, loop bench: settling run on a behavioural
        DCO, divider, counter and retiming flops fitted at the corner, and run C
        on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
@@ -337,7 +339,7 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - 5.44 mW at 807.2 MHz (4.50 mW at ss and 782.2 MHz, 6.51 mW at ff
        and 807.9 MHz)
      - extracted
-     - dev c415c2f, loop bench run C
+     - CI 7a7de38 (dev c415c2f the same), loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -351,14 +353,14 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - dev d683ad9
    * - Model against transistors, settling from eight fine LSBs off
      - within 20 %
-     - 3.3 % (tt), 2.6 % (ss), 34.7 % (ff), unmet at ff
+     - 3.3 % (tt), 2.6 % (ss), 35.0 % (ff), unmet at ff
      - model and extracted
-     - dev c415c2f, loop bench run B
+     - CI 7a7de38, loop bench run B
    * - Model against transistors, settling after a 500 ps phase step
      - within 20 %
-     - 52.5 % (tt), 21.4 % (ss), 9.4 % (ff), unmet at tt and ss
+     - 52.5 % (tt), 21.4 % (ss), 9.3 % (ff), unmet at tt and ss
      - model and extracted
-     - dev c415c2f, loop bench run A
+     - CI 7a7de38, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
      - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
@@ -551,11 +553,11 @@ These rows of the specification are not met, each with its best figure.
   DCO's starving bias. The thermal noise of the fixed part and the mirrors
   remains, raised by the loop's peaking.
 * Agreement of model and transistors after a 500 ps phase step: 52.5 % apart
-  at tt and 21.4 % at ss (dev c415c2f, 99.3 and 23.0 % in CI eef89d1 before
+  at tt and 21.4 % at ss (CI 7a7de38, 99.3 and 23.0 % in CI eef89d1 before
   the retiming flops). The step moves the phase error averaged
   over one limit-cycle period by only 170 to 270 ps against the 200 ps window,
   so the measure is ill-conditioned.
-* Agreement from eight fine LSBs off: 34.7 % at ff (dev c415c2f, 30.6 % in CI
+* Agreement from eight fine LSBs off: 35.0 % at ff (CI 7a7de38, 30.6 % in CI
   eef89d1), 3.3 % at tt and 2.6 % at ss.
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.

@@ -13,3 +13,5 @@ The detector bench runs twenty mismatch samples at each corner, and the fault de
 A CI check run of commit eef89d1 on a clean clone (with development runs sharing the machine for its last half hour) still took 5,750 s in the spec stage. The flow bench set its end: it started 21 minutes into the stage, after the dco and detector runs, and its detailed routing on two threads (60 of its 80 CPU minutes) ran on long after every other bench had ended. The flow now runs on eight threads. A run with four threads gave the same slack, area and cell count to the last figure as one with two (signoff sim of the flow bench on commit 0b71018).
 
 In the same check run the faults stage began at 20:54 and the fault counter_slip ran its model bench at tt and ss together, but at ff only from 21:12, when ss had ended, while the detector fault ran its samples two at a time. A fault's corners therefore wait for each other, and the model bench's wall time counts twice in that stage. The model bench now runs up to six ngspice processes at a time, so that a corner's measurement ends in about a sixth of its CPU time once the table at its own temperature is in. At tt on a nearly idle machine it took 494 s of wall time for 1,676 s of ngspice, and the model 173 s more, with every figure as before (development run on commit 5584b26).
+
+With the retiming flops in the loop (the retime bench now about 8.5 CPU minutes a corner for its timing window, and run C about 16 CPU minutes), a CI check run of commit 7a7de38 on a clean clone with an empty HOME and an idle machine ended in 4,645 s: the dco configuration passed about 10 minutes in, the spec stage of the models configuration took 2,850 s (the flow bench 34.9 minutes of wall time for 76.6 CPU minutes on eight threads), and the faults stage 1,738 s, most of it the detector fault's 60 samples two at a time.
