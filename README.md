@@ -191,7 +191,7 @@ every configuration.
 |---|---|
 | layout/ | the DCO's drawing script (Magic), the merge of its extracted units and its plot |
 | flow/ | the controller's OpenROAD configuration, constraints and flow bench |
-| spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, retime (not yet in the top level), and the top level dufsarclock |
+| spice/ | one subcircuit a block: dco, bias, divider, counter, detector, buffer, retime, and the top level dufsarclock |
 | rtl/ | controller, one module a file |
 | cosim/ | d_cosim wrapper of the controller |
 | model/ | loop model (plant, the RTL controller through ctypes, rows), block measurements, and the measurement code that the benches share |

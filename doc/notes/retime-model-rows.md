@@ -37,3 +37,5 @@ Study: the model on the saved tt parameters (``python3 benches/model.py --parame
 Every ramp held a handover at delays of 0 to 5 ns. Up to 4 ns the ramps keep no slip and no lock drop, and their worst peak error is no larger than at zero delay. At 5 ns the ramps slip again. The bandwidth falls and the random jitter rises steadily with the delay, by 7.1 ps at 4 ns, and rj_ps and ramp_phase_error_ns are over their limits on these parameters at every delay. Flops on the rising reference edge delayed by about 3 ns at the ref pin (a code delay near 2.5 ns) would keep the ramp rows at tt with some margin to the 5 ns cliff, at a cost of about 3 ps of random jitter. The delay line's spread over the corners has to stay inside that margin, and the study was run at tt only.
 
 Follow-up: the cell now takes the rising reference edge through an RC delay line, with a code delay of 2.97 ns at the cell's clock pin at tt (a plant code delay of about 2.1 ns). The figures per corner are in the retiming flops manual, section Bench. The cell is still out of the loop.
+
+Later: the delay line was dropped. The cell takes the controller's next codes on the undelayed rising edge and puts them on the DCO's pins 0.3 to 0.5 ns after the ref pin, before the detector's replica edge, so the plant's code delay stays zero (note on the retiming flops on the undelayed edge).
