@@ -147,6 +147,14 @@ limits, and only a run whose last line is `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has failed only on items that signoff/pending lists as
 not met or not built yet.
 
+A release run (`signoff run signoff/NAME.toml --release`, which accepts no open
+item) of the drawn DCO's configuration on a clean clone of commit 20c6eae ended
+`SIGNOFF PASS`. The release run of the models configuration on a clean clone of
+commit 7a7de38 ended `SIGNOFF FAIL` after 5,213 s: the lock check and the three
+planted faults passed, and 27 of the 30 specification rows, and the three rows
+of signoff/pending failed (random jitter and the two agreement rows of the loop
+bench).
+
 ## Running
 
 `make all` lints the RTL, builds the co-simulation library of the transistor
