@@ -563,7 +563,7 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
     return figures
 
 
-def code_timing(signals, names, vdd, edges):
+def code_timing(signals, names, vdd, edges, period=REFERENCE_PERIOD):
     """Largest spread of the pins' changes after one reference edge, and their mean delay from it.
 
     Each edge owns the changes up to the next edge or half a period, whichever
@@ -575,7 +575,7 @@ def code_timing(signals, names, vdd, edges):
     changes = np.sort(np.concatenate(changes))
     spreads, delays = [], []
     for edge, following in zip(edges, np.append(edges[1:], np.inf)):
-        owned = changes[(changes >= edge) & (changes < min(following, edge + REFERENCE_PERIOD / 2))]
+        owned = changes[(changes >= edge) & (changes < min(following, edge + period / 2))]
         delays += list(owned - edge)
         if owned.size > 1:
             spreads.append(owned[-1] - owned[0])
@@ -632,7 +632,7 @@ def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERI
     held_codes = code_at(signals, DCO_FINE_NAMES, vdd, held - CODE_SETTLE, inverted=False)
     pins = edges(signals, "v(ref)", vdd)
     pins = pins[(pins >= start - period) & (pins + period / 2 <= signals["v(ref)"][0][-1])]
-    skew, delay = code_timing(signals, DCO_FINE_NAMES, vdd, pins)
+    skew, delay = code_timing(signals, DCO_FINE_NAMES, vdd, pins, period)
     figures = {
         "period_jitter_pp_ps": jitter * 1e12,
         "power_mw": power * 1e3,
@@ -841,7 +841,7 @@ def main():
                         help="parameters of the model compared with the settling run")
     args = parser.parse_args()
     blocks = CELLS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
-    unknown = set(blocks) - set(BLOCKS)
+    unknown = set(blocks) - set(CELLS)
     if unknown:
         raise BenchError(f"unknown blocks {sorted(unknown)}")
 
