@@ -10,6 +10,7 @@ from loop_checks import band_steps, handover_scales, lock_window, unknown_bits
 from model.plant import REFERENCE_HZ, Analog, design_parameters
 
 OUTPUTS = ("band", "fine", "n_div", "dco_run", "count_gate", "count_clear", "lock", "error", "reg_rdata")
+CODES = ("band", "fine")
 FIGURES = Path(os.environ.get("LOGIC_FIGURES", "figures.jsonl"))
 PARAMETERS = os.environ.get("LOGIC_PARAMETERS")
 TABLE = Path(__file__).resolve().parent.parent.parent / "rtl" / "band_steps.svh"
@@ -94,9 +95,9 @@ class Loop:
         self.count_unknowns = False
         self.unknowns = 0
 
-    def read(self):
+    def read(self, names=OUTPUTS):
         values = {}
-        for name in OUTPUTS:
+        for name in names:
             value = getattr(self.dut, name).value
             if self.count_unknowns:
                 self.unknowns += unknown_bits(str(value))
@@ -112,10 +113,10 @@ class Loop:
         await Timer(5, unit="ns")
 
         # band and fine are next codes, which the retiming flops take at this edge
-        retimed = {name: value for name, value in self.read().items() if name in ("band", "fine")}
+        retimed = self.read(CODES)
         dut.clk_ref.value = 1
         await Timer(2, unit="ns")
-        out = {**self.read(), **retimed}
+        out = {**self.read(tuple(name for name in OUTPUTS if name not in CODES)), **retimed}
 
         # the plant follows the outputs of this edge, and n_div is the ratio it is told
         if out["n_div"]:
