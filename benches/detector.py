@@ -371,13 +371,14 @@ def code_sources(name, value, width, vdd):
     return lines
 
 
-def restart_deck(header, netlist, vdd, band, fine, ratio, stop, step, wave):
+def restart_deck(header, netlist, vdd, band, fine, ratio, stop, step, wave, temp_c=None):
     half = vdd / 2
     release_edge = REF_START + REFERENCE_PERIOD
     run = [(0, vdd), (REF_START + RUN_DELAY, vdd), (REF_START + RUN_DELAY + EDGE, 0)]
     lines = [
         "detector restart residual with the dco and divider",
         f".include {header}",
+        *([] if temp_c is None else [f".temp {temp_c:g}"]),
         f".include {KIT_CELLS}",
         f".include {netlist}",
         "",
@@ -451,11 +452,21 @@ def residual_from_edges(reference, release, replica, feedback, dco, ratio, perio
     return float(last - compared[0] - periods * ratio * period), period
 
 
-def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period=None):
+def check_temperature(log, temp_c, deck):
+    seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if not seen:
+        raise BenchError(f"no analysis temperature in the log of {deck}")
+    wrong = [value for value in seen if abs(value - temp_c) > 1e-6]
+    if wrong:
+        raise BenchError(f"{deck} ran at {wrong[0]:g} C, not {temp_c:g} C")
+
+
+def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period=None, temp_c=None):
     """Residual restart latency in s at the fourth feedback edge after a release.
 
     The run stops just after the fourth feedback edge, so it needs the DCO period at the
     code: the caller's (from a frequency table of the same netlist) or else a short first run's.
+    temp_c overrides the header's temperature.
     """
     if not (0 <= band < 32 and 0 <= fine < 256 and 2 <= ratio < 64):
         raise BenchError(f"code out of range: band {band}, fine {fine}, ratio {ratio}")
@@ -472,8 +483,10 @@ def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period=No
     if period is None:
         stop = release_edge + PROBE_SPAN
         wave = f"{name}_probe.txt"
-        run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 10e-12, wave), workdir,
-                    f"{name}_probe")
+        log = run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, 10e-12, wave, temp_c),
+                          workdir, f"{name}_probe")
+        if temp_c is not None:
+            check_temperature(log, temp_c, f"{name}_probe")
         signals = measure.read_wrdata(workdir / wave, RESTART_PROBES)
         dco = measure.crossings(*signals["v(dco_out)"], vdd / 2, "rising")
         if dco.size < 4:
@@ -485,8 +498,10 @@ def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period=No
 
     stop = release_edge + 1.5e-9 + 1.1 * RESTART_PERIODS * ratio * period
     wave = f"{name}.txt"
-    run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, period / STEPS_PER_CYCLE, wave),
-                workdir, name)
+    log = run_ngspice(restart_deck(header, netlist, vdd, band, fine, ratio, stop, period / STEPS_PER_CYCLE, wave,
+                                   temp_c), workdir, name)
+    if temp_c is not None:
+        check_temperature(log, temp_c, name)
     signals = measure.read_wrdata(workdir / wave, RESTART_PROBES)
     edges = {probe: measure.crossings(*signals[probe], vdd / 2, "rising") for probe in RESTART_PROBES}
     release = edges["v(run_local)"]

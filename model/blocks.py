@@ -1046,6 +1046,7 @@ def block_function(key):
 
 
 def restart_points(records, temp_c):
+    """Band, fine code and ratio of each restart run, the codes from the table at temp_c."""
     points = []
     for band in RESTART_BANDS:
         for target, ratio in RESTART_TARGETS:
@@ -1092,11 +1093,17 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1, settling=Fals
     parameters = {"corner": corner, "vdd": float(vdd), "temp_c": float(temp_c)}
     notes = []
 
-    def restart(band, fine, ratio, period):
-        folder = workdir / f"restart_b{band}_f{fine}_n{ratio}"
+    def restart(band, fine, ratio, temperature, period):
+        folder = workdir / f"restart_{temperature:g}C_b{band}_f{fine}_n{ratio}"
         folder.mkdir(parents=True, exist_ok=True)
-        seconds = functions["restart_residual"](header, netlist, folder, vdd, band, fine, ratio, period)
-        return {"band": band, "fine": fine, "ratio": ratio, "seconds": float(seconds)}
+        seconds = functions["restart_residual"](header, netlist, folder, vdd, band, fine, ratio, period,
+                                                temp_c=temperature)
+        return {"band": band, "fine": fine, "ratio": ratio, "temp_c": temperature, "seconds": float(seconds)}
+
+    def restarts(temperature, records):
+        return [pool.submit(restart, band, fine, ratio, temperature,
+                            1 / table_frequency(records, band, fine, temperature))
+                for band, fine, ratio in restart_points(records, temperature)]
 
     def call(key):
         folder = workdir / key
@@ -1124,9 +1131,8 @@ def measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1, settling=Fals
             checked = pool.submit(load_check, runner, header, netlist, found, vdd, temp_c, own)
             noise = pool.submit(phase_noise, runner, header, netlist, found, vdd, temp_c, own)
             if functions["restart_residual"]:
-                residuals = [pool.submit(restart, band, fine, ratio,
-                                         1 / table_frequency(own, band, fine, float(temp_c)))
-                             for band, fine, ratio in restart_points(own, float(temp_c))]
+                for temperature, chain in chains.items():
+                    residuals += restarts(temperature, chain.result())
         parameters["dco"] = [record for temperature in sorted(chains) for record in chains[temperature].result()]
         if residuals:
             parameters["restart_residual"] = [future.result() for future in residuals]

@@ -204,28 +204,45 @@ class Dco:
 
 
 class RestartResidual:
-    """Residual restart latency, linear in band between measured bands.
+    """Residual restart latency, linear in band between measured bands and linear in
+    temperature between measured temperatures, held beyond the outer ones.
 
-    At each measured band the record nearest in ratio, then in fine code, is
-    used.
+    At each measured temperature and band the record nearest in ratio, then in fine
+    code, is used. A record without temp_c was measured at the corner's own temperature.
     """
 
     def __init__(self, records):
-        best = {}
-        for band, fine, ratio, seconds in records:
+        by_temperature = {}
+        for band, fine, ratio, temp_c, seconds in records:
             if abs(seconds) > REFERENCE_PERIOD / 2:
                 raise ParameterError(f"restart_residual: {seconds} s at band {band:g} is over half a reference period")
-            best.setdefault(int(band), []).append((ratio, fine, seconds))
-        self.bands = sorted(best)
-        self.records = best
+            by_temperature.setdefault(temp_c, {}).setdefault(int(band), []).append((ratio, fine, seconds))
+        if not by_temperature:
+            raise ParameterError("restart_residual: no records")
+        self.temperatures = sorted(by_temperature)
+        self.records = [by_temperature[temp_c] for temp_c in self.temperatures]
 
     @classmethod
     def from_parameters(cls, parameters):
-        return cls(_records(parameters, "restart_residual", ("band", "fine", "ratio", "seconds")))
+        rows = _records(parameters, "restart_residual", ("band", "fine", "ratio", "seconds"))
+        records = parameters["restart_residual"]
+        if any("temp_c" not in record for record in records):
+            require(parameters, "temp_c")
+            corner = _number(parameters["temp_c"], "temp_c")
+        temperatures = [_number(record["temp_c"], f"restart_residual[{index}].temp_c") if "temp_c" in record
+                        else corner for index, record in enumerate(records)]
+        return cls([(band, fine, ratio, temp_c, seconds)
+                    for (band, fine, ratio, seconds), temp_c in zip(rows, temperatures)])
 
-    def __call__(self, band, fine, ratio):
-        values = [min(self.records[b], key=lambda r: (abs(r[0] - ratio), abs(r[1] - fine)))[2] for b in self.bands]
-        return _interpolate(self.bands, values, band)
+    @staticmethod
+    def _at(bands, band, fine, ratio):
+        measured = sorted(bands)
+        values = [min(bands[b], key=lambda r: (abs(r[0] - ratio), abs(r[1] - fine)))[2] for b in measured]
+        return _interpolate(measured, values, band)
+
+    def __call__(self, band, fine, ratio, temp_c):
+        values = [self._at(bands, band, fine, ratio) for bands in self.records]
+        return _interpolate(self.temperatures, values, temp_c)
 
 
 def white_jitter(parameters):
@@ -326,7 +343,7 @@ class Analog:
             self.running = True
             self.phase = 0.0
             self.next_fb = self.n
-            start += self.residual(*previous, self.n)
+            start += self.residual(*previous, self.n, self.temp_c)
         elif not self.run_local:
             self.running = False
 

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -221,6 +222,78 @@ def test_restart_points_pick_the_ratio_of_each_target():
     assert [(band, ratio) for band, _, ratio in points] == [(0, 16), (0, 8), (16, 16), (16, 8), (31, 16), (31, 8)]
     # band 0 never slows to 400 MHz, so its slowest code is taken
     assert points[1][1] == 0
+
+
+def scaled_records(scales):
+    """Synthetic tables, each temperature's frequencies scaled."""
+    records = []
+    for temp_c, scale in scales.items():
+        records += [dict(record, hz=scale * record["hz"]) for record in synthetic_records(temp_c)[1]]
+    return records
+
+
+def test_restart_points_take_the_codes_of_their_own_temperature():
+    records = scaled_records({-40.0: 0.85, 125.0: 1.0})
+    cold = blocks.restart_points(records, -40.0)
+    hot = blocks.restart_points(records, 125.0)
+    # band 0 reaches 800 MHz only when cold
+    assert hot[0][1] == 0 and cold[0][1] > 10
+    assert blocks.table_frequency(records, 0, cold[0][1], -40.0) == pytest.approx(800e6, rel=2e-3)
+
+
+def test_measure_runs_the_restart_at_every_table_temperature(tmp_path, monkeypatch):
+    scales = {-40.0: 0.85, 27.0: 0.95, 125.0: 1.0}
+    records = scaled_records(scales)
+    calls = []
+
+    def restart_residual(header, netlist, workdir, vdd, band, fine, ratio, period, temp_c):
+        calls.append((band, fine, ratio, temp_c, period))
+        return 1e-12 * (band + ratio) + 1e-13 * temp_c
+
+    def table_chain(runner, header, netlist, found, vdd, temperature):
+        return [record for record in records if record["temp_c"] == temperature]
+
+    functions = {"restart_residual": restart_residual, "static_offset": lambda *args: (1e-12, 2e-12),
+                 "counter": lambda *args: 1.6e9, "divider": lambda *args: 2e9}
+    monkeypatch.setattr(blocks, "check_netlist", lambda netlist: {})
+    monkeypatch.setattr(blocks, "block_function", functions.get)
+    monkeypatch.setattr(blocks, "table_chain", table_chain)
+    monkeypatch.setattr(blocks, "load_check", lambda *args: 0.0)
+    monkeypatch.setattr(blocks, "phase_noise", lambda *args: {})
+    parameters = blocks.measure(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 1.8, 27.0,
+                                "tt", jobs=3)
+
+    measured = parameters["restart_residual"]
+    assert sorted({record["temp_c"] for record in measured}) == sorted(scales)
+    for temp_c in scales:
+        points = [(r["band"], r["fine"], r["ratio"]) for r in measured if r["temp_c"] == temp_c]
+        assert points == blocks.restart_points(records, temp_c)
+    for band, fine, ratio, temp_c, period in calls:
+        assert period == pytest.approx(1 / blocks.table_frequency(records, band, fine, temp_c))
+    for record in measured:
+        expected = 1e-12 * (record["band"] + record["ratio"]) + 1e-13 * record["temp_c"]
+        assert record["seconds"] == pytest.approx(expected)
+
+
+def test_restart_deck_sets_the_temperature_after_the_header(tmp_path):
+    blocks.block_function("restart_residual")
+    detector = sys.modules["bench_benches_detector"]
+    header = tmp_path / "header.spice"
+    deck = detector.restart_deck(header, tmp_path / "cells.spice", 1.8, 4, 157, 16, 100e-9, 25e-12, "wave.txt",
+                                 125.0).splitlines()
+    assert deck.index(".temp 125") == deck.index(f".include {header}") + 1
+    plain = detector.restart_deck(header, tmp_path / "cells.spice", 1.8, 4, 157, 16, 100e-9, 25e-12, "wave.txt")
+    assert not any(line.startswith(".temp") for line in plain.splitlines())
+
+
+def test_restart_run_at_the_wrong_temperature_fails():
+    blocks.block_function("restart_residual")
+    detector = sys.modules["bench_benches_detector"]
+    detector.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", -40.0, "deck")
+    with pytest.raises(detector.BenchError, match="27"):
+        detector.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", -40.0, "deck")
+    with pytest.raises(detector.BenchError, match="no analysis temperature"):
+        detector.check_temperature("ngspice-45 done\n", -40.0, "deck")
 
 
 # phase

@@ -129,11 +129,80 @@ def test_design_parameters_survive_json():
 # restart residual and white jitter
 
 def test_restart_residual_by_band_then_nearest_ratio():
-    residual = plant.RestartResidual([(0, 128, 16, 100e-12), (0, 128, 8, 300e-12), (20, 128, 16, 200e-12)])
-    assert residual(0, 128, 16) == pytest.approx(100e-12)
-    assert residual(0, 128, 9) == pytest.approx(300e-12)
-    assert residual(10, 128, 16) == pytest.approx(150e-12)
-    assert residual(31, 128, 16) == pytest.approx(200e-12)
+    residual = plant.RestartResidual([(0, 128, 16, 27.0, 100e-12), (0, 128, 8, 27.0, 300e-12),
+                                      (20, 128, 16, 27.0, 200e-12)])
+    assert residual(0, 128, 16, 27.0) == pytest.approx(100e-12)
+    assert residual(0, 128, 9, 27.0) == pytest.approx(300e-12)
+    assert residual(10, 128, 16, 27.0) == pytest.approx(150e-12)
+    assert residual(31, 128, 16, 27.0) == pytest.approx(200e-12)
+
+
+def residual_records(cold=(100e-12, -60e-12), hot=(265e-12, 30e-12)):
+    """Bands 0 and 31 at -40 and 125 C."""
+    return [{"band": band, "fine": 128, "ratio": 16, "temp_c": temp_c, "seconds": seconds}
+            for temp_c, values in ((-40.0, cold), (125.0, hot)) for band, seconds in zip((0, 31), values)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_restart_residual_linear_in_temperature(order):
+    records = residual_records()[::order]
+    residual = plant.RestartResidual.from_parameters(parameters(restart_residual=records))
+    assert residual(0, 128, 16, -40.0) == pytest.approx(100e-12)
+    assert residual(31, 128, 16, 125.0) == pytest.approx(30e-12)
+    # halfway in temperature
+    assert residual(0, 128, 16, 42.5) == pytest.approx(182.5e-12)
+    assert residual(31, 128, 16, 42.5) == pytest.approx(-15e-12)
+    # five sixths of the way in temperature, then band 10 between bands 0 and 31
+    assert residual(10, 128, 16, 97.5) == pytest.approx((21 * 237.5e-12 + 10 * 15e-12) / 31)
+
+
+def test_restart_residual_held_beyond_the_measured_temperatures():
+    residual = plant.RestartResidual.from_parameters(parameters(restart_residual=residual_records()))
+    assert residual(0, 128, 16, -55.0) == pytest.approx(100e-12)
+    assert residual(0, 128, 16, 150.0) == pytest.approx(265e-12)
+
+
+def test_restart_residual_each_temperature_keeps_its_own_bands():
+    records = residual_records() + [{"band": 16, "fine": 128, "ratio": 16, "temp_c": 125.0, "seconds": 200e-12}]
+    residual = plant.RestartResidual.from_parameters(parameters(restart_residual=records))
+    # at -40 C band 16 lies between bands 0 and 31, at 125 C it was measured
+    assert residual(16, 128, 16, -40.0) == pytest.approx(100e-12 - 160e-12 * 16 / 31)
+    assert residual(16, 128, 16, 125.0) == pytest.approx(200e-12)
+
+
+def test_restart_residual_without_temperature_is_the_corner_temperature():
+    records = [{"band": 0, "fine": 128, "ratio": 16, "seconds": 80e-12},
+               {"band": 0, "fine": 128, "ratio": 16, "temp_c": 125.0, "seconds": 200e-12}]
+    residual = plant.RestartResidual.from_parameters(parameters(temp_c=-40.0, restart_residual=records))
+    assert residual(0, 128, 16, -40.0) == pytest.approx(80e-12)
+    assert residual(0, 128, 16, 42.5) == pytest.approx(140e-12)
+    broken = parameters(restart_residual=records)
+    del broken["temp_c"]
+    with pytest.raises(ParameterError, match="temp_c"):
+        plant.RestartResidual.from_parameters(broken)
+
+
+@pytest.mark.parametrize("temp_c", [None, "hot", float("nan"), True])
+def test_restart_residual_garbled_temperature_fails(temp_c):
+    records = residual_records()
+    records[2]["temp_c"] = temp_c
+    with pytest.raises(ParameterError, match=r"restart_residual\[2\]\.temp_c"):
+        Analog(parameters(restart_residual=records), 16)
+
+
+def test_release_follows_the_residual_at_the_loop_temperature():
+    records = [{"band": 4, "fine": 157, "ratio": 16, "temp_c": temp_c, "seconds": seconds}
+               for temp_c, seconds in ((-40.0, 300e-12), (125.0, -30e-12))]
+    first = {}
+    for temp_c in (-40.0, 125.0):
+        analog = Analog(parameters(phase_noise=None, detector_window_s=0.0, restart_residual=records), 16)
+        analog.temp_c = temp_c
+        edges = []
+        for k in range(3):
+            edges += analog.cycle(k, 4, 157, True, False, False)[2]
+        first[temp_c] = edges[0][1] - (16 / analog.dco.frequency(4, 157, temp_c) - REFERENCE_PERIOD)
+    assert first[-40.0] == pytest.approx(300e-12, abs=1e-15)
+    assert first[125.0] == pytest.approx(-30e-12, abs=1e-15)
 
 
 def test_white_jitter_closed_form():
