@@ -23,12 +23,12 @@ xmn_casb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.121
 xmp_dump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ near vbp for the dumped current at mid code
 xmn_dac7 src7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=128 m=128 $ 128 units, binary weight; l=16 holds a unit's spread near 1.5%, so the 127 to 128 step stays positive
 xmn_cas7 dac7 vcas src7 vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 8 units to 1.4 um, l=0.5 so that a cascode's threshold spread cannot starve its units
-xmn_steer7 vbp fine7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, at most 34 uA
+xmn_steer7 vbp fine7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, carries 46 uA at tt and 40 uA at ss
 xmn_dump7 dump off7 dac7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its steering twin
 xmn_dummy7 vbp off7 vbp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the steering switch, cancels its gate charge on vbp
 xmn_dac6 src6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units, binary weight
 xmn_cas6 dac6 vcas src6 vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56 $ 8 units to 1.4 um
-xmn_steer6 vbp fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at most 17 uA
+xmn_steer6 vbp fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries 23 uA at tt and 20 uA at ss
 xmn_dump6 dump off6 dac6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its steering twin
 xmn_dummy6 vbp off6 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the steering switch, cancels its gate charge on vbp
 xmn_dac5 src5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ 32 units, binary weight
