@@ -221,7 +221,7 @@ async def restart_bias(dut):
     learned = last["reg_rdata"] & 0xFF
     learned = learned - 256 if learned > 127 else learned
     plant = loop.plant
-    residual = plant.residual(last["band"], last["fine"], 12)
+    residual = plant.residual(last["band"], last["fine"], 12, plant.temp_c)
     lsb = plant.dco.fine_lsb(last["band"], last["fine"], plant.temp_c)
     expected = residual / (4 / REFERENCE_HZ * lsb)
     case.figures.update(learned_lsb=learned, plant_lsb=round(expected, 2), lock_cycles=took)
