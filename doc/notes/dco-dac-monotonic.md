@@ -48,15 +48,15 @@ The bench prints the least step only. The bit currents and the headroom below co
 | 1 | 2 | 0.72 uA | 0.63 uA |
 | 0 | 1 | 0.36 uA | 0.31 uA |
 
-Bits 7 and 6 carry more than the 34 and 17 uA that their steering switches (0.84 and 0.42 um wide at minimum length) were sized for, and the switches drop 0.19 to 0.33 V. vbp runs from 0.82 V at code 0 to 0.67 V at code 255 at ss, against 0.87 to 0.74 V at tt, and vcas sits at 1.18 to 1.24 V. A steered bit's cascode drain therefore lies well below its gate, and at ss the cascodes of bits 6 and 7 are out of saturation whenever those bits are steered into vbp. The unit array then holds the current with what is left of its own headroom. At code 64, with bit 6 steered into vbp:
+Bits 7 and 6 carry more than the 34 and 17 uA that their steering switches (0.84 and 0.42 um wide at minimum length) were sized for, and the switches drop 0.19 to 0.33 V. vbp runs from 0.82 V at code 0 to 0.67 V at code 255 at ss, against 0.87 to 0.74 V at tt, and vcas sits at 1.18 to 1.24 V. A steered bit's cascode drain therefore lies well below its gate, and at ss the cascodes of bits 6 and 7 sit up to 94 mV below vdsat with mismatch off. The unit array then holds the current with what is left of its own headroom. At code 64, with bit 6 steered into vbp:
 
 | Case | Switch drop | Cascode vds less vdsat | Unit vds less vdsat | Bit 6 current, code 63 to 64 |
 |---|---|---|---|---|
-| tt, no mismatch | 190 mV | 161 mV | 74 mV | no change |
+| tt, no mismatch | 190 mV | 161 mV | 74 mV | 0.000 uA |
 | ss, no mismatch | 258 mV | -57 mV | 60 mV | -0.002 uA |
 | ss, sample 1 | 333 mV | -121 mV | 12 mV | -0.120 uA |
 | ss, sample 7 | 327 mV | -155 mV | 27 mV | -0.132 uA |
 
 In samples 1 and 7 the unit array of bit 6 reaches the edge of saturation, and bit 6 loses about 0.13 uA, or 0.4 LSB, as it is steered into vbp. The 63 to 64 carry compares bit 6 with bits 0 to 5 together, so that step falls to 0.12 and 0.17 LSB in those samples.
 
-The drawn DAC is left as it is, and no device of the netlist changes, because the layout is compared with it by LVS. The row stays at tt, and the ss figure gates nothing. The comments on the steering switches of bits 6 and 7 in spice/dco.spice now give the currents above.
+The DAC is not fixed here, so the failure at ss stands. No device of the netlist changes, because the drawn cell is compared with it by LVS. The row stays at tt, and the ss figure gates nothing. The comments on the steering switches of bits 6 and 7 in spice/dco.spice now give the currents above.

@@ -27,7 +27,7 @@ Schematic, fine code 128, without mismatch. The LSB column divides by 96 ps, the
 | 31 | 16 | -28 ps (-0.3 LSB) | -108 ps (-1.1 LSB) | -26 ps (-0.3 LSB) |
 | 31 | 8 | -7 ps | -145 ps | 20 ps |
 
-The residual depends on N as well as on the band, by up to 183 ps (ss, band 16), because the DCO does not reach its steady period in the first cycles after a restart. It runs fast for about ten cycles, and the floating bottom plates of its bank units settle over tens of cycles (note "DCO design"), so the last N periods before the fourth feedback edge differ from the mean of all 4N. The loop model takes, at each band, the record nearest in N.
+The residual depends on N as well as on the band, by up to 183 ps (ss, band 16), because the DCO does not reach its steady period in the first cycles after a restart. It runs fast for about ten cycles, and the floating bottom plates of its bank units settle over tens of cycles (note "DCO design"), so the last N periods before the fourth feedback edge differ from the mean of all 4N. The loop model takes, at each temperature and band, the record nearest in N.
 
 At the codes that give 800 MHz at tt (band 4 at fine 110, and band 5 at fine 157, with N = 16) the residual is -289 ps and -283 ps, or -3.0 and -2.95 LSB. The reset value of the restart-bias register is therefore -3. The fine SAR ends 3 LSB below the lock code because fb comes early, and the register is subtracted from its result. At the other corners the first SAR result then keeps the difference from tt, up to 2.5 LSB at ss and band 0, until the register is relearned at lock.
 
