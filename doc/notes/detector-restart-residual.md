@@ -44,9 +44,22 @@ Extracted DCO (`make layout`) with the schematics of the other blocks. The figur
 | 31 | 16 | 255 | 249 ps | 157 ps | 102 ps |
 | 31 | 8 | 255 | 278 ps | 169 ps | 99 ps |
 
-From -40 to 125 C the residual falls by 133 to 240 ps, or 1.4 to 2.5 fine LSBs at N = 16, which is as much as it moves over the bands. It is close to linear in temperature at bands 0 and 16, while at band 31 the 27 C value lies up to 37 ps below the straight line from -40 to 125 C. At N = 16 band 16 lies within 4 ps of the line through bands 0 and 31 at 27 and 125 C, but 35 ps below it at -40 C. Where both ratios share a fine code (bands 0 and 31) they differ by up to 33 ps, and at band 16, where the codes differ, by 60 to 167 ps. No point can therefore be left out at the far temperatures without an error of about 30 ps or more, so all six are run at each temperature. A restart run took 16 to 17 s of CPU at N = 8 and 26 to 30 s at N = 16, timed run by run. The 12 runs at -40 and 125 C add about 260 s of CPU at tt, and the tt corner's block measurement took 857 s in all against 542 s on c78366d. The ss and ff corners add six runs each, about 130 s.
+From -40 to 125 C the residual falls by 133 to 240 ps, or 1.4 to 2.5 LSBs, which is as much as it moves over the bands. It is close to linear in temperature at bands 0 and 16, while at band 31 the 27 C value lies up to 37 ps below the straight line from -40 to 125 C. At N = 16 band 16 lies within 4 ps of the line through bands 0 and 31 at 27 and 125 C, but 35 ps below it at -40 C. Where both ratios share a fine code (bands 0 and 31) they differ by up to 33 ps, and at band 16, where the codes differ, by 60 to 167 ps. No point can therefore be left out at the far temperatures without an error of about 30 ps or more, so all six are run at each temperature. A restart run took 16 to 17 s of CPU at N = 8 and 26 to 30 s at N = 16, timed run by run. The 12 runs at -40 and 125 C add about 260 s of CPU at tt, and the tt corner's block measurement took 857 s in all against 542 s on c78366d. The ss and ff corners add six runs each, about 130 s.
 
 The loop model was also run on the saved tt parameters by a short script, which is not kept. The fine search result (the integral when tracking starts) moved by up to 2 LSBs with the new residuals, toward the code that gives the target (at 125 C from 155 to 153 at N = 16, band 6, and from 138 to 136 at N = 8, band 25, against 153.1 and 136.2). Cold lock stayed at 118 reference cycles and relock at 54 at every ratio and temperature, because the lock flag comes a fixed 16 cycles after tracking starts. Shifting every residual by 400 ps either way left both counts unchanged.
+
+The other corners were not run through the model bench. Their residuals at the far temperature come from development runs of `restart_residual` on the code of 8ffb291, with the header, netlist and DCO tables of model bench runs on c78366d, whose own-temperature records fill the other column. The fine codes differ between the columns because each comes from its own temperature's table. Unmarked codes are 0 at band 0 and 255 at bands 16 and 31.
+
+| Band | N | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| 0 | 16 | 214 ps (fine 126) | -116 ps (fine 37) | 56 ps | -116 ps |
+| 0 | 8 | 329 ps | -145 ps | 42 ps | -141 ps |
+| 16 | 16 | 289 ps | 95 ps | 104 ps | -8 ps |
+| 16 | 8 | 302 ps (fine 227) | 135 ps (fine 145) | 225 ps (fine 0) | 26 ps (fine 0) |
+| 31 | 16 | 357 ps | 126 ps | 191 ps | 83 ps |
+| 31 | 8 | 294 ps | 152 ps | 340 ps (fine 49) | 139 ps (fine 40) |
+
+At ss the residual moves by 142 to 474 ps over the range, or up to 4.9 LSBs. In the loop model on these records the fine search result at ss, N = 16 and -40 C moved from 124 to 129 against a target of 125.9, and cold lock and relock again stayed at 118 and 54 cycles at both corners.
 
 ## Starving device
 
