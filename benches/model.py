@@ -12,17 +12,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import linear, plant, rows  # noqa: E402
+from model import linear, noise, plant, rows  # noqa: E402
+from model.noise import EstimateError  # noqa: E402
 from model.plant import ParameterError  # noqa: E402
 from model.rows import RowError  # noqa: E402
 
 ESTIMATE = "estimate from .noise and the impulse sensitivity function"
+INJECTED = (f"part of the output phase error linearly driven by the injected device noise (model, RTL controller, "
+            f"N 16, {noise.CYCLES} reference cycles after lock, seeds {' '.join(map(str, noise.SEEDS))})")
 
 
 class Bench:
     def __init__(self, parameters):
         self.parameters = parameters
         self.failed = []
+        self.states = {}
+        self.injected = {}
 
     def needs(self, row, *keys):
         try:
@@ -91,17 +96,38 @@ class Bench:
         if not self.needs("bandwidth_mhz and rj_ps", "phase_noise"):
             return None
         states = [rows.tracking(self.parameters, temp_c) for temp_c in rows.corner_temperatures(self.parameters)]
+        linearised = {}
         for state in states:
+            self.states[state.temp_c] = state
+            linearised[state.temp_c] = rows.random_jitter(self.parameters, state)
             print(f"in lock at 800 MHz, {state.temp_c:g} C: sigma at the detector {state.sigma_s * 1e12:.0f} ps, "
                   f"fine lsb {state.lsb:.3%}, code swing {state.code_swing}, corner {state.corner_hz / 1e6:.2f} MHz, "
-                  f"peaking {state.peaking_db:.1f} dB, random jitter {rows.random_jitter(self.parameters, state) * 1e12:.2f} "
-                  f"ps ({ESTIMATE})")
+                  f"peaking {state.peaking_db:.1f} dB, random jitter {linearised[state.temp_c] * 1e12:.2f} "
+                  f"ps (linearised, {ESTIMATE})")
         widest = max(states, key=lambda state: state.corner_hz)
         print(f"bandwidth_mhz = {widest.corner_hz / 1e6:.4g}")
         print(f"bandwidth_peaking_db = {max(state.peaking_db for state in states):.3g}")
-        jitters = [rows.random_jitter(self.parameters, state) for state in states]
-        print(f"random jitter, {ESTIMATE}, 100 kHz to 25 MHz at 800 MHz, worst of the temperatures above")
-        print(f"rj_ps = {max(jitters) * 1e12:.4g}")
+
+        started = time.process_time()
+        print(f"random jitter, {INJECTED}, 100 kHz to 25 MHz at 800 MHz")
+        for state in states:
+            result = noise.random_jitter(self.parameters, state.temp_c)
+            self.injected[state.temp_c] = result
+            seeds = " ".join(f"{run.random_s * 1e12:.2f}" for run in result.runs)
+            print(f"  {state.temp_c:g} C: {seeds} ps, mean {result.random_s * 1e12:.2f} ps (standard error "
+                  f"{result.random_error_s * 1e12:.2f} ps), linearised "
+                  f"{linearised[state.temp_c] * 1e12:.2f} ps; in-band total {result.total_s * 1e12:.0f} ps, "
+                  f"noiseless {result.quiet.total_s * 1e12:.0f} ps; limit cycle {result.quiet.swing_s * 1e12:.0f} "
+                  f"ps pp noiseless, {result.swing_s * 1e12:.0f} ps with noise (median over {noise.WINDOW} cycles)")
+        results = self.injected.values()
+        print("worst of the temperatures above, each figure on its own")
+        print(f"rj_ps = {max(result.random_s for result in results) * 1e12:.4g}")
+        print(f"rj_linear_ps = {max(linearised.values()) * 1e12:.4g}")
+        print(f"inband_total_ps = {max(result.total_s for result in results) * 1e12:.4g}")
+        print(f"inband_noiseless_ps = {max(result.quiet.total_s for result in results) * 1e12:.4g}")
+        print(f"limit_cycle_pp_ps = {max(result.quiet.swing_s for result in results) * 1e12:.4g}")
+        print(f"limit_cycle_noisy_pp_ps = {max(result.swing_s for result in results) * 1e12:.4g}")
+        print(f"  injected noise: {time.process_time() - started:.1f} s of CPU")
         return widest
 
     def headroom(self):
@@ -127,7 +153,7 @@ class Bench:
             started = time.process_time()
             try:
                 part()
-            except (RowError, ParameterError) as error:
+            except (RowError, ParameterError, EstimateError) as error:
                 self.refuse(part.__name__, str(error))
             print(f"  {part.__name__.replace('_', ' ')}: {time.process_time() - started:.1f} s of CPU")
         return self.failed
@@ -170,7 +196,7 @@ def load(path):
     return parameters
 
 
-def plot(parameters, state, path):
+def plot(parameters, state, injected, path):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -193,11 +219,24 @@ def plot(parameters, state, path):
                                         state.taps, linear.LATENCY)
         axes.semilogx(frequency, 10 * np.log10(np.abs(shaping(frequency)) ** 2 * total / 2), "k--",
                       label=f"in the loop at {state.temp_c:g} C (linearised)")
+    if injected is not None:
+        # bins averaged over tenths of a decade inside the band, because single bins scatter and can be
+        # negative, and below the band the scatter outgrows the loop's own suppression
+        edges = np.geomspace(rows.JITTER_LOW_HZ, rows.JITTER_HIGH_HZ, 25)
+        centres, levels = [], []
+        for low, high in zip(edges[:-1], edges[1:]):
+            inside = (injected.frequency >= low) & (injected.frequency < high)
+            level = np.mean(injected.linear[inside]) if inside.any() else 0.0
+            if level > 0:
+                centres.append(np.sqrt(low * high))
+                levels.append(level * (2 * np.pi * rows.JITTER_CARRIER_HZ) ** 2 / 2)
+        axes.semilogx(centres, 10 * np.log10(levels), "C3", marker=".", lw=1,
+                      label=f"in the loop at {injected.temp_c:g} C (injected, linearly driven part)")
     axes.axvspan(rows.JITTER_LOW_HZ, rows.JITTER_HIGH_HZ, color="0.92", zorder=0)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
-    axes.set_title(f"DCO phase noise by source, {parameters['corner']} (estimate, generated by benches/model.py)",
-                   fontsize=9)
+    axes.set_title(f"DCO phase noise by source and in the loop, {parameters['corner']} "
+                   f"(estimate, generated by benches/model.py --plot)", fontsize=9)
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -223,15 +262,11 @@ def main(argv=None):
 
     print(f"model bench at corner {parameters['corner']}, {parameters.get('vdd')} V, {parameters['temp_c']:g} C")
     bench = Bench(parameters)
-    state = None
     failed = bench.run()
     if args.plot:
+        own_c = float(parameters["temp_c"])
         try:
-            state = rows.tracking(parameters, float(parameters["temp_c"]))
-        except (RowError, ParameterError):
-            state = None
-        try:
-            plot(parameters, state, args.plot)
+            plot(parameters, bench.states.get(own_c), bench.injected.get(own_c), args.plot)
         except ParameterError as error:
             bench.refuse("plot", str(error))
 

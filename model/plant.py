@@ -2,6 +2,8 @@ import bisect
 import math
 import random
 
+import numpy as np
+
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
 
@@ -228,24 +230,90 @@ class RestartResidual:
         return _interpolate(self.bands, values, band)
 
 
-def white_jitter(parameters):
-    """rms time error that the free-running DCO gathers over one reference period, seconds.
-
-    Sums the white-FM terms a / f^2 of every noise source at the carrier. A
-    phase random walk with one-sided spectrum a / f^2 has a variance of
-    2 pi^2 a t after t, so the time error is sqrt(a T / 2) / f0.
-    """
+def noise_terms(parameters):
+    """Summed white-FM and flicker-FM terms a and b of S_phi = a / f^2 + b / f^3, and their carrier."""
     require(parameters, "phase_noise")
     noise = parameters["phase_noise"]
     try:
         carrier = _number(noise["carrier_hz"], "phase_noise.carrier_hz")
-        white = sum(_number(source["white"], f"phase_noise.sources.{name}.white")
-                    for name, source in noise["sources"].items())
+        sources = noise["sources"]
+        if not isinstance(sources, dict) or not sources:
+            raise ParameterError("phase_noise: no source")
+        white = flicker = 0.0
+        for name, source in sources.items():
+            a = _number(source["white"], f"phase_noise.sources.{name}.white")
+            b = _number(source["flicker"], f"phase_noise.sources.{name}.flicker")
+            if a < 0 or b < 0:
+                raise ParameterError(f"phase_noise.sources.{name}: a negative term")
+            white += a
+            flicker += b
     except (KeyError, TypeError, AttributeError) as error:
         raise ParameterError(f"phase_noise: garbled ({error})") from None
-    if carrier <= 0 or white < 0:
-        raise ParameterError("phase_noise: carrier must be positive and white terms not negative")
+    if carrier <= 0:
+        raise ParameterError("phase_noise: carrier must be positive")
+    return white, flicker, carrier
+
+
+def white_jitter(parameters):
+    """rms time error that the free-running DCO gathers over one reference period from white FM, seconds.
+
+    A phase random walk with one-sided spectrum a / f^2 has a variance of
+    2 pi^2 a t after t, so the time error is sqrt(a T / 2) / f0.
+    """
+    white, _, carrier = noise_terms(parameters)
     return math.sqrt(white * REFERENCE_PERIOD / 2.0) / carrier
+
+
+NOISE_BLOCK = 1 << 16
+
+
+class DcoNoise:
+    """Time error that the free-running DCO adds in each reference period, seconds, positive when late.
+
+    The increments have the one-sided density (2 pi f T)^2 S_x(f) =
+    (T / f0)^2 (a + b / f), where S_x = S_phi / (2 pi f0)^2 is the measured
+    time-error density. White FM is an independent draw a period, so the
+    time error is a random walk, and flicker FM is shaped in frequency over
+    blocks of NOISE_BLOCK periods (or the block given). Time error does not
+    change with the carrier, so no scaling to 800 MHz enters.
+    """
+
+    def __init__(self, parameters, seed=1, block=NOISE_BLOCK):
+        self.white, self.flicker, self.carrier = noise_terms(parameters)
+        if block < 2 or block % 2:
+            raise ValueError("the noise block must be even")
+        self.seed = seed
+        self.block = block
+        self.scale = REFERENCE_PERIOD / self.carrier
+        self.index = None
+        self.values = []
+
+    def density(self, frequency_hz):
+        """One-sided density of the increments, s^2/Hz."""
+        return self.scale ** 2 * (self.white + self.flicker / frequency_hz)
+
+    def generate(self, index):
+        size = self.block
+        generator = np.random.default_rng([self.seed, index])
+        values = generator.standard_normal(size) * self.scale * math.sqrt(self.white / (2.0 * REFERENCE_PERIOD))
+
+        # 1/f by its spectrum; every block is periodic, so flicker FM below 1 / (block T) is left out
+        if self.flicker:
+            frequency = np.arange(1, size // 2 + 1) / (size * REFERENCE_PERIOD)
+            amplitude = np.sqrt(self.scale ** 2 * self.flicker / frequency * size / (2.0 * REFERENCE_PERIOD))
+            spectrum = np.zeros(size // 2 + 1, dtype=complex)
+            spectrum[1:] = amplitude * (generator.standard_normal(size // 2)
+                                        + 1j * generator.standard_normal(size // 2)) / math.sqrt(2.0)
+            spectrum[-1] = amplitude[-1] * generator.standard_normal()
+            values += np.fft.irfft(spectrum, size)
+        return values
+
+    def at(self, k):
+        index = k // self.block
+        if index != self.index:
+            self.values = self.generate(index).tolist()
+            self.index = index
+        return self.values[k - index * self.block]
 
 
 class Analog:
@@ -265,7 +333,7 @@ class Analog:
         self.window_s = _number(parameters["detector_window_s"], "detector_window_s")
         self.counter_max_hz = _optional(parameters, "counter_max_hz")
         self.divider_max_hz = _optional(parameters, "divider_max_hz")
-        self.jitter_s = white_jitter(parameters) if jitter and parameters.get("phase_noise") else 0.0
+        self.noise = DcoNoise(parameters, seed) if jitter and parameters.get("phase_noise") else None
         self.n = n
         self.random = random.Random(seed)
         self.temp_c = _number(parameters.get("temp_c", 27.0), "temp_c")
@@ -341,7 +409,7 @@ class Analog:
                 split = min(max(k * REFERENCE_PERIOD + CODE_DELAY, start), stop)
                 segments = [(start, split, previous), (split, stop, (band, fine))]
             total = stop - start
-            noise = self.random.gauss(0.0, 1.0) if self.jitter_s else 0.0
+            drift = self.noise.at(k) if self.noise else 0.0
             before_period = self.phase
             for begin, end, codes in segments:
                 span = end - begin
@@ -356,11 +424,11 @@ class Analog:
                     self.fastest_counted_hz = frequency
                     if frequency > self.counter_max_hz:
                         self.counter_overruns += 1
-                # the period's one jitter draw is shared by time; a whole period keeps the plain
+                # the period's one noise draw is shared by time; a whole period keeps the plain
                 # product, so results at zero delay repeat bit for bit
                 advance = frequency * span
-                if self.jitter_s:
-                    advance += frequency * self.jitter_s * noise * (span / total)
+                if drift:
+                    advance -= frequency * drift * (span / total)
                 before = self.phase
                 self.phase += advance
                 while self.next_fb <= self.phase:

@@ -258,5 +258,5 @@ def test_code_delay_keeps_the_jitter_of_a_period(monkeypatch):
     slow = analog.dco.frequency(4, 120, analog.temp_c)
     fast = analog.dco.frequency(4, 200, analog.temp_c)
     shift = (slow - fast) * 3e-9
-    assert analog.jitter_s > 0
+    assert analog.noise is not None
     assert advances[1] - advances[0] == pytest.approx(shift, rel=0.05)
