@@ -18,8 +18,6 @@ from model.plant import ParameterError  # noqa: E402
 from model.rows import RowError  # noqa: E402
 
 ESTIMATE = "estimate from .noise and the impulse sensitivity function"
-INJECTED = (f"part of the output phase error linearly driven by the injected device noise (model, RTL controller, "
-            f"N 16, {noise.CYCLES} reference cycles after lock, seeds {' '.join(map(str, noise.SEEDS))})")
 
 
 class Bench:
@@ -109,7 +107,9 @@ class Bench:
         print(f"bandwidth_peaking_db = {max(state.peaking_db for state in states):.3g}")
 
         started = time.process_time()
-        print(f"random jitter, {INJECTED}, 100 kHz to 25 MHz at 800 MHz")
+        print(f"random jitter, part of the output phase error linearly driven by the injected device noise (model, "
+              f"RTL controller, N 16, {noise.CYCLES} reference cycles after lock, seeds "
+              f"{' '.join(map(str, noise.SEEDS))}), 100 kHz to 25 MHz at 800 MHz")
         for state in states:
             result = noise.random_jitter(self.parameters, state.temp_c)
             self.injected[state.temp_c] = result

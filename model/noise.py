@@ -233,8 +233,10 @@ class Injected:
         return np.mean([run.total for run in self.runs], axis=0)
 
 
-def random_jitter(parameters, temp_c, seeds=SEEDS, cycles=CYCLES, n=16):
+def random_jitter(parameters, temp_c, seeds=None, cycles=None, n=16):
     """Mean over seeds of the injected runs at one temperature, with the noiseless limit cycle."""
+    seeds = SEEDS if seeds is None else seeds
+    cycles = CYCLES if cycles is None else cycles
     if not seeds:
         raise ParameterError("no seed for the injected noise")
     terms = DcoNoise(parameters)

@@ -111,7 +111,7 @@ def test_ramp_records_handovers():
 def test_measured_tt_parameters_lock():
     path = Path(__file__).resolve().parent / "cases" / "model_tt.json"
     parameters = json.loads(path.read_text())
-    assert "model.blocks" in parameters["generated_by"]
+    assert "model.blocks" in parameters["generated_by"] and "extracted DCO" in parameters["generated_by"]
     dco = plant.Dco.from_parameters(parameters)
     assert dco.frequency(0, 255, -40.0) > 800e6 > dco.frequency(31, 0, 125.0)
     assert rows.cold_lock(parameters, 16, 27.0) <= 128
