@@ -12,7 +12,7 @@ The reference period is T = 20 ns. Reference edge k lies at kT as the sampling f
 
 DCO. The frequency f(b, c, θ) at band b, fine code c and temperature θ is read from the measured records. At each measured temperature, band b runs at its own fine-128 frequency times the fine law's ratio f(c)/f(128). The ratio is taken from the measured fine-law bands on either side of b, weighted linearly by band, or from the nearest one outside them, and is linear in c between measured codes. Between measured temperatures the frequency is linear in θ, and beyond the outer ones it is extrapolated from the nearest pair. The plant refuses a table in which a band is missing at fine 128, a fine law does not rise, or a band is not slower than the one before it.
 
-The DCO phase φ (in DCO cycles) advances by f T in each reference period, plus a Gaussian term f σ\ :sub:`acc` for the accumulated random jitter. σ\ :sub:`acc` comes from the white-FM terms of the measured noise sources. A phase random walk with the one-sided spectrum a/f\ :sup:`2` gathers a time error of √(aT/2)/f\ :sub:`0` over one period at the carrier f\ :sub:`0`. The divider's feedback edge falls where φ crosses a multiple of N, interpolated within the period. N follows the controller's ``n_div``.
+The DCO phase φ (in DCO cycles) advances by f T in each reference period, less f d(k), where d(k) is the time error that the DCO's device noise adds in period k (see Random jitter). The divider's feedback edge falls where φ crosses a multiple of N, interpolated within the period. N follows the controller's ``n_div``.
 
 Phase error e is the feedback edge time less the nearest reference edge, positive when the feedback is late.
 
@@ -93,7 +93,7 @@ A missing or garbled key raises ``ParameterError``. The plant cannot run without
 Model bench
 -----------
 
-``benches/model.py`` is the sign-off bench ``model``. It calls ``model.blocks.measure`` on the corner's header and netlist, writes the dictionary to ``parameters.json`` in the run folder, and runs the rows below. ``--parameters FILE`` runs the model on a saved dictionary instead, and ``--plot FILE`` writes the phase noise by source (``doc/figures/phase_noise.png``).
+``benches/model.py`` is the sign-off bench ``model``. It calls ``model.blocks.measure`` on the corner's header and netlist, writes the dictionary to ``parameters.json`` in the run folder, and runs the rows below. ``--parameters FILE`` runs the model on a saved dictionary instead, and ``--plot FILE`` writes the phase noise by source and in the loop at the corner's temperature (``doc/figures/phase_noise.png``).
 
 ======================  ======================================================================================
 Figure                  Run
@@ -105,7 +105,8 @@ ramp_phase_error_ns     peak \|e\| through a 10 C/ms ramp over -40 to 125 C (825
 ramp_cycle_slips        feedback edges that skip or repeat a reference edge in the same ramps
 ramp_lock_drops         falls of the lock flag in the same ramps
 bandwidth_mhz           linearised jitter-transfer corner at N 16 with K = √(2/π)/σ, widest of the three temperatures
-rj_ps                   estimate, 100 kHz to 25 MHz at 800 MHz, worst of the three temperatures
+rj_ps                   part of the phase error linearly driven by injected device noise, 100 kHz to 25 MHz at
+                        800 MHz, N 16, mean of three seeds, worst of the three temperatures (see Random jitter)
 counter_headroom_pct    counter's highest frequency over the fastest it counts in a search
 divider_headroom_pct    divider's highest frequency over the fastest the fine search can visit
 ======================  ======================================================================================
@@ -114,15 +115,9 @@ Each ramp writes the handover scale to 1.0 (the restart bias kept) and starts in
 
 σ is the rms phase error at the detector over 4,000 locked cycles, limit cycle and random jitter together, less the detector offset. The fine LSB is taken at the mean integral code of the same cycles.
 
-The random jitter is an estimate. The measured noise sources, scaled to 800 MHz, are shaped by \|1 - H\|\ :sup:`2` of the linearised loop and integrated in log frequency:
-
-.. math::
-
-   \sigma_t = \frac{1}{2\pi f_0} \sqrt{\int_{100\,\mathrm{kHz}}^{25\,\mathrm{MHz}} |1 - H(f)|^2 \, S_\phi(f) \, df}
-
 For the headrooms the acquisition is run at every N from -40 to 125 C in 5 C steps. Every period in which the counter's gate is high before tracking counts for the counter. The fine search can visit any code of the band that the coarse search chose, so code 255 of that band at that temperature counts for both blocks.
 
-The model's own runs take about 4 minutes of one core at a corner, nearly all of it in the ramps. On the extracted DCO the block measurement took 34 minutes of ngspice at tt, run three processes at a time (development run of the model bench on commit ca63e7d).
+The model's own runs take 2 to 2.5 minutes of one core at a corner, of which the ramps take about 1 minute and the injected noise 55 to 85 s. On the extracted DCO the block measurement took 34 minutes of ngspice at tt, run three processes at a time (development run of the model bench on commit ca63e7d).
 
 Results (model on schematic block measurements). The tt column runs on ``tests/cases/model_tt.json``, which the sign-off tool's run of the bench measured. The ss and ff columns run on dictionaries that ``python3 -m model.blocks --corner ss`` (and ``ff``) measured outside the tool on the standalone headers, which are not kept.
 
@@ -135,7 +130,7 @@ ramp_phase_error_ns     3      1.19 (N 13, -40 to 125 C)        9.95 (N 15, 125 
 ramp_cycle_slips        0      0                                27                            0
 ramp_lock_drops         0      0                                1                             0
 bandwidth_mhz           5      4.19 (27 C), peaking 21.1 dB     4.14 (125 C), 20.5 dB         4.13 (125 C), 20.4 dB
-rj_ps (estimate)        15     65.4                             47.1                          73.4
+rj_ps (linearised)      15     65.4                             47.1                          73.4
 counter_headroom_pct    0      134 (2243 against 957 MHz)       67 (1618 against 968 MHz)     220 (3033 against 948 MHz)
 divider_headroom_pct    0      153                              90                            228
 ======================  =====  ===============================  ============================  ===========================
@@ -144,7 +139,76 @@ Cold lock and relock take the same number of cycles at every N and temperature, 
 
 The ramp row fails at ss. The handover table was generated from DCO runs at tt, and at ss the band steps are 8 to 28% longer in fine LSBs than its entries, so the first handover, made before any learning, is short. In the ramps from 125 C down to -40 C the peak phase error reaches 1.7 to 9.9 ns, and at N 15 the loop slips 27 cycles and drops lock once. The table must hold steps that are never short at any corner, because a short step adds to the integral's offset at the handover while a long one cancels it.
 
-The random jitter misses its row at every corner. At tt the starving sources of the DCO dominate: alone, their thermal noise gives 43 ps and their flicker noise 47 ps of the 65 ps (at 27 C), the ring's own devices 11 and 9 ps and the bias 7 ps. The free-running DCO integrates to 185 ps over the band. A first-order high-pass at the same 4.2 MHz would leave 14 ps, so the loop's linearised peaking near the limit-cycle frequency (a factor of 10 on \|1 - H\| at 2.5 MHz) makes up the rest. No setting of the taps brings the estimate under 48 ps (see Loop filter below). The DCO's noise must fall by about 12 dB, or the peaking by a filter that the register does not offer.
+The random jitter in this table is the linearised estimate on that schematic DCO. The row now takes the injected estimate, whose figures on the extracted DCO are given under Random jitter.
+
+Random jitter
+-------------
+
+The random-jitter row is estimated by injecting the DCO's measured device noise into the loop model with the RTL controller. The figure is the part of the output phase error that the noise drives linearly. The limit cycle holds nearly all of the phase error in the band, and noise changes the limit cycle itself, so the total less the noiseless part is no measure of the noise.
+
+Injection. In each reference period k the plant adds a time error d(k) to the DCO, positive when its edges are late. The increments have the one-sided density
+
+.. math::
+
+   S_d(f) = \left(\frac{T}{f_0}\right)^2 \left(a + \frac{b}{f}\right)
+
+where a and b are the sums of the white-FM and flicker-FM terms of the measured sources (S\ :sub:`φ` = a/f\ :sup:`2` + b/f\ :sup:`3` at the carrier f\ :sub:`0` of the noise measurement). The DCO's time error then has the density S\ :sub:`d`/(4 sin\ :sup:`2`\ (πfT)). The white part is an independent Gaussian draw each period, so the time error is a random walk. The flicker part is shaped in frequency from seeded Gaussian draws over a block of periods. A block is periodic, so flicker FM below 1/(block × T) is left out. Ordinary runs use blocks of 65,536 periods (flicker down to 763 Hz), and each injected run uses one block over its whole length. Time error does not change with the carrier, so no scaling to 800 MHz enters. ``jitter=False`` removes the noise.
+
+Estimate. At N 16 and at -40 C, the corner's temperature and 125 C, the loop locks from cold, runs 4,096 more cycles, and records the phase error e(k) at 2\ :sup:`21` + 1 reference edges, once for each of the seeds 1, 2 and 3. The transfer G from the increments of the time error to the increments of e, which is the transfer from the time error to e, is estimated over K = 512 non-overlapping Hann segments of 4,096 cycles (12.2 kHz bins). Its squared magnitude, less the bias that the residual leaves, is multiplied by the injected time-error density and summed over the bins from 100 kHz to 25 MHz, with the cells at the band edges cut:
+
+.. math::
+
+   |\hat G|^2 = \frac{|S_{ed}|^2}{S_{dd}^2} - \frac{S_{ee} - |S_{ed}|^2 / S_{dd}}{(K - 1)\, S_{dd}},
+   \qquad
+   \sigma_t^2 = \sum_{100\,\mathrm{kHz}}^{25\,\mathrm{MHz}} |\hat G|^2 \, \frac{S_d(f)}{4 \sin^2(\pi f T)} \, \Delta f
+
+No bin is clipped at zero. Where the residual is strong a single bin scatters both ways, and a clipped sum reads high (2.6 times on the test signal of ``tests/test_model_noise.py``). rj_ps is the mean over the seeds, worst of the temperatures. The bench prints each seed's figure and the standard error of the mean beside it, because a single run of 2\ :sup:`21` cycles scatters by about 10%. A result that is not positive fails.
+
+These figures print beside rj_ps and gate nothing. Each is the worst of the temperatures.
+
+=========================  ==========================================================================
+Figure                     Contents
+=========================  ==========================================================================
+rj_linear_ps               the linearised estimate below
+inband_total_ps            phase error of the noisy runs from 100 kHz to 25 MHz, limit cycle included,
+                           mean over the seeds
+inband_noiseless_ps        the same for a noiseless run of 16,384 cycles
+limit_cycle_pp_ps          peak-to-peak phase error of the noiseless run, median over windows of 4,000
+                           cycles
+limit_cycle_noisy_pp_ps    the same for the noisy runs, mean over the seeds
+=========================  ==========================================================================
+
+The linearised estimate shapes the measured sources, scaled to 800 MHz, by \|1 - H\|\ :sup:`2` of the loop linearised at the rms phase error σ in lock and integrates them in log frequency:
+
+.. math::
+
+   \sigma_t = \frac{1}{2\pi f_0} \sqrt{\int_{100\,\mathrm{kHz}}^{25\,\mathrm{MHz}} |1 - H(f)|^2 \, S_\phi(f) \, df}
+
+Known answer. A test fixture replaces the relay by a linear detector of gain √(2/π)/σ in a sampled loop with the same filter and latency. On ``tests/cases/model_tt.json`` its injected figure is 19.03 and 15.86 ps at σ of 300 and 450 ps, against 18.92 and 15.80 ps linearised. The 0.5% left is the sampled random walk's aliasing near 25 MHz, which the linearised integral leaves out.
+
+Results (model, on the extracted DCO's parameters that the model bench measured under signoff sim on commit c78366d, no block measured again). Each corner ran ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, with tt on ``tests/cases/model_tt.json`` and ss and ff on the run's own ``parameters.json``. The standard error is that of the mean over the three seeds.
+
+===========  ======  ========  ==========  ========  ==========  ==========  ==========
+Corner       rj ps   standard  linearised  in-band   in-band     limit       limit
+                     error ps  ps          total ps  noiseless   cycle pp    cycle pp
+                                                     ps          ps          with noise
+===========  ======  ========  ==========  ========  ==========  ==========  ==========
+tt, -40 C    26.30   1.20      17.59       368       366         1211        1408
+tt, 27 C     24.69   0.90      18.20       346       345         1170        1333
+tt, 125 C    18.37   1.15      17.86       293       289         984         1130
+ss, -40 C    15.00   0.30      16.21       345       358         1180        1213
+ss, 125 C    23.09   0.46      15.32       262       269         978         1010
+ff, -40 C    33.31   0.69      18.63       364       393         1329        1393
+ff, 125 C    23.19   0.43      19.55       329       326         1108        1276
+===========  ======  ========  ==========  ========  ==========  ==========  ==========
+
+rj_ps is therefore 26.3 ps at tt, 23.1 ps at ss and 33.3 ps at ff, against the specification's 15 ps, and rj_linear_ps is 18.2, 16.2 and 19.6 ps. The injected noise took 83 s of CPU at tt and 55 s at ss and ff, where the corner's temperature is one of the ends.
+
+The injected figure exceeds the linearised one most at the cold end, where the limit cycle is largest. The excess lies around the limit cycle's own frequency. At ff and -40 C (seed 1) the band from 2.5 to 3.15 MHz holds 794 ps\ :sup:`2` of linearly driven power against 107 ps\ :sup:`2` in the linearised loop, and above 3.2 MHz the two agree within the scatter. Noise near the limit-cycle frequency moves the limit cycle itself, a mode that the linearised relay does not have. At ss and -40 C the injected figure is the lower one. The in-band total is the limit cycle's, and noise lowers it by up to 29 ps at the cold end (ff, -40 C) while it widens the peak to peak by up to 200 ps. The figure is not linear in the noise: 7 dB less DCO noise gave 16.0 ps at ff and -40 C, not the 14.9 ps that a linear loop would give.
+
+.. image:: figures/phase_noise.png
+
+The figure comes from ``python3 benches/model.py --parameters tests/cases/model_tt.json --plot doc/figures/phase_noise.png`` on commit cc85fc8 (model, extracted DCO, tt, 27 C). The injected curve averages the bins over tenths of a decade and leaves out negative averages. Below about 1 MHz it lies at the estimator's scatter, above the linearised curve, and that part holds under 2% of the power in the band.
 
 Loop filter
 -----------
@@ -226,9 +290,13 @@ tests/test_model_controller.py    the compiled RTL: reset values, register write
 tests/test_model_rows.py          the rows' arithmetic (lock cycles, slips, headroom, the jitter integral of a
                                   white-FM source through a first-order high-pass against its closed form)
 tests/test_loop_model.py          loop timing, cold lock and wake, the studies and the linear equations
+tests/test_model_noise.py         injected noise against its density (a doubled source, seeds, garbled or silent
+                                  sources), the estimator on a known filter buried in independent noise, the
+                                  linear-detector loop against the linearised figure, an injected run on the RTL
+tests/test_model_bench_noise.py   the bench's jitter figures end to end, each worst taken in both orders
 ================================  ================================================================================
 
 Limitations
 -----------
 
-The DCO's temperature law is linear between the measured temperatures, and the fine law's shape at a band between measured bands is interpolated. The restart residual is measured at the corner's own temperature and used at every temperature. The phase noise is measured at one code near 800 MHz and scaled to 800 MHz for the jitter estimate. The linearised corner rests on the bang-bang gain at the rms phase error in lock, which is only an approximation for a loop whose phase error is a limit cycle. ngspice has no periodic noise analysis, so the random-jitter figure is an estimate from .noise and the impulse sensitivity function and is labelled so wherever it is printed.
+The DCO's temperature law is linear between the measured temperatures, and the fine law's shape at a band between measured bands is interpolated. The restart residual is measured at the corner's own temperature and used at every temperature. The phase noise is measured at one code near 800 MHz. The linearised estimate scales it to 800 MHz, and the injected one needs no scaling, because it injects time error. The linearised corner rests on the bang-bang gain at the rms phase error in lock, which is only an approximation for a loop whose phase error is a limit cycle. ngspice has no periodic noise analysis, so the injected noise is an estimate from .noise and the impulse sensitivity function, and the random-jitter figure is labelled an estimate wherever it is printed. The injected figure scatters by about 10% from seed to seed, and it leaves out flicker FM below about 24 Hz.
