@@ -204,6 +204,8 @@ ff, 125 C    23.19   0.43      19.55       329       326         1108        127
 
 rj_ps is therefore 26.3 ps at tt, 23.1 ps at ss and 33.3 ps at ff, against the specification's 15 ps, and rj_linear_ps is 18.2, 16.2 and 19.6 ps. The injected noise took 83 s of CPU at tt and 55 s at ss and ff, where the corner's temperature is one of the ends.
 
+The bench's own run at tt (``signoff sim signoff/dufsarclock.toml model --corner tt`` on commit 87ad48c, which measured the blocks again) gave rj_ps = 29.17 ps, from 28.76, 30.31 and 28.46 ps at -40 C, and 24.78 and 17.70 ps at 27 C and 125 C. Its DCO frequencies differ from the stored ones in the eleventh digit, and that is enough for the noisy loop to take another path, so the two runs differ by about the seed-to-seed scatter. Every other jitter figure agreed within 1 ps.
+
 The injected figure exceeds the linearised one most at the cold end, where the limit cycle is largest. The excess lies around the limit cycle's own frequency. At ff and -40 C (seed 1) the band from 2.5 to 3.15 MHz holds 794 ps\ :sup:`2` of linearly driven power against 107 ps\ :sup:`2` in the linearised loop, and above 3.2 MHz the two agree within the scatter. Noise near the limit-cycle frequency moves the limit cycle itself, a mode that the linearised relay does not have. At ss and -40 C the injected figure is the lower one. The in-band total is the limit cycle's, and noise lowers it by up to 29 ps at the cold end (ff, -40 C) while it widens the peak to peak by up to 200 ps. The figure is not linear in the noise: 7 dB less DCO noise gave 16.0 ps at ff and -40 C, not the 14.9 ps that a linear loop would give.
 
 .. image:: figures/phase_noise.png

@@ -9,6 +9,7 @@ Fix: none in the model. The figure does not scale with the noise as a linear loo
 Failures met while the estimate was built:
 
 - A single estimate scatters. At 2^21 cycles the three seeds spread by 2 to 4 ps (tt at -40 C: 28.0, 26.9 and 24.0 ps), and eight runs of 2^19 cycles cut from one seed at tt and 125 C gave 15.0 to 30.6 ps. The bench therefore prints every seed and the standard error of their mean, and sums every bin unclipped. Clipping each bin at zero read 2.6 times high on a test signal with a strong residual.
+- The figure is not reproducible beyond its scatter. The bench's own run at tt under signoff sim measured the blocks again with DCO frequencies that differ in the eleventh digit, and gave 29.17 ps at -40 C (28.76, 30.31 and 28.46 ps) against 26.30 ps on the stored parameters, with the same linearised figure. Every run therefore prints its seeds, and a run of 2^22 cycles or six seeds would halve the variance for about 85 s more CPU at tt.
 - Runs of 2^15 and 2^16 cycles on the design noise gave a negative linearly driven power at one temperature. The bench refuses such a result instead of printing it, and its own test runs a hundred times the design noise.
 - The Welch estimate of the 1/f increments reads high in its lowest bins, where the Hann window leaks. The estimate therefore takes the injected density from the generator's own law, and the estimated drive density serves only the transfer.
 - The known-answer loop with a linear detector diverged at σ = 150 ps on the extracted DCO's fine LSB, because a detector gain of √(2/π)/σ below the loop's own σ passes its oscillation condition. The test takes σ of 300 and 450 ps, where it gives 19.03 and 15.86 ps against 18.92 and 15.80 ps linearised.
