@@ -41,6 +41,7 @@ module dufsarclock_ctrl (
 
   // sequencer controls
   logic [3:0] state_code;
+  logic [1:0] error_reason;
   logic       codes_valid;
   logic [8:0] last_count;
   logic       coarse_start;
@@ -115,6 +116,7 @@ module dufsarclock_ctrl (
     .state           (state_code),
     .lock            (lock),
     .error           (error),
+    .error_reason    (error_reason),
     .codes_valid     (codes_valid),
     .integral        (integral),
     .band            (band_q),
@@ -170,6 +172,7 @@ module dufsarclock_ctrl (
     .count_clear       (count_clear),
     .n_div             (n_div),
     .error             (error),
+    .error_reason      (error_reason),
     .codes_valid       (codes_valid),
     .last_count        (last_count),
     .coarse_start      (coarse_start),

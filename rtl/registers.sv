@@ -11,6 +11,7 @@ module registers (
   input  logic [3:0]        state,
   input  logic              lock,
   input  logic              error,
+  input  logic [1:0]        error_reason,
   input  logic              codes_valid,
   input  logic [7:0]        integral,
   input  logic [4:0]        band,
@@ -108,6 +109,8 @@ module registers (
     end
   end
 
+  // Bits 7:6 of the status register carry the error reason while error is
+  // set. Codes-valid is always clear in the error state, so it loses nothing.
   always_comb begin
     case (address)
       CONTROL:     read_data = {7'b0, control};
@@ -116,7 +119,7 @@ module registers (
       HANDOVER:    read_data = {5'b0, handover};
       OVERRIDE:    read_data = {3'b0, override};
       CALIBRATION: read_data = {step_scale, restart_bias};
-      STATUS:      read_data = {integral, 1'b0, codes_valid, error, lock, state};
+      STATUS:      read_data = {integral, error ? error_reason : {1'b0, codes_valid}, error, lock, state};
       CODES:       read_data = {3'b0, band, fine};
       COUNT:       read_data = {7'b0, last_count};
       default:     read_data = '0;

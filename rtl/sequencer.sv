@@ -28,6 +28,7 @@ module sequencer (
   output logic              count_clear,
   output logic [5:0]        n_div,
   output logic              error,
+  output logic [1:0]        error_reason,
   output logic              codes_valid,
   output logic [8:0]        last_count,
   output logic              coarse_start,
@@ -78,6 +79,16 @@ module sequencer (
     TO_ERROR
   } entry_t;
 
+  typedef enum logic [1:0] {
+    NO_ERROR     = 2'd0,
+    END_OF_RANGE = 2'd1,
+    BAD_RATIO    = 2'd2,
+    NO_LOCK      = 2'd3
+  } reason_t;
+
+  // full acquisitions that may time out in a row before the error
+  localparam logic [1:0] LAST_ATTEMPT = 2'd3;
+
   state_t     state;
   state_t     state_n;
   entry_t     entry;
@@ -94,6 +105,11 @@ module sequencer (
   logic       count_gate_n;
   logic       count_clear_n;
   logic       error_n;
+  reason_t    reason;
+  reason_t    reason_n;
+  reason_t    cause;
+  logic [1:0] failures;
+  logic [1:0] failures_n;
   logic       codes_valid_n;
   logic [8:0] last_count_n;
   logic [7:0] pull_in_cycles;
@@ -106,6 +122,7 @@ module sequencer (
   entry_t     idle_exit;
 
   logic              retarget;
+  logic              ratio_valid;
   logic [8:0]        coarse_target;
   logic [8:0]        trial_target;
   logic              trial_off;
@@ -132,6 +149,8 @@ module sequencer (
   endfunction
 
   assign state_code      = state;
+  assign error_reason    = reason;
+  assign ratio_valid     = ratio >= 6'd8 && ratio <= 6'd16;
   assign count_target    = {n_div, 3'b000};
   assign trial_target    = {1'b0, n_div, 2'b00};
   assign retarget        = ratio != n_div;
@@ -186,6 +205,9 @@ module sequencer (
     count_gate_n     = count_gate;
     count_clear_n    = count_clear;
     error_n          = error;
+    reason_n         = reason;
+    cause            = END_OF_RANGE;
+    failures_n       = failures;
     codes_valid_n    = codes_valid && !retarget;
     last_count_n     = last_count;
     pull_in_cycles_n = pull_in_cycles;
@@ -213,12 +235,22 @@ module sequencer (
     else
       idle_exit = TO_INIT;
 
-    // mode changes first. A ratio that n_div has not taken yet is a pending
-    // retarget, and every way out to a running dco goes through stop for it,
-    // because n_div only loads after two low dco_run edges.
+    // mode changes first. A ratio outside 8 to 16 stops the loop in any
+    // state, and its return leaves through stop as idle would. A ratio that
+    // n_div has not taken yet is a pending retarget, and every way out to a
+    // running dco goes through stop for it, because n_div only loads after
+    // two low dco_run edges.
     if (!enable) begin
       if (state != IDLE)
         entry = TO_IDLE;
+    end else if (!ratio_valid) begin
+      if (state != ERROR || reason != BAD_RATIO) begin
+        entry = TO_ERROR;
+        cause = BAD_RATIO;
+      end
+    end else if (state == ERROR && reason == BAD_RATIO) begin
+      entry    = TO_STOP;
+      resume_n = idle_exit;
     end else if (state == IDLE) begin
       if (retarget && idle_exit != TO_STANDBY) begin
         entry    = TO_STOP;
@@ -356,8 +388,13 @@ module sequencer (
               state_n       = LOCKED;
               codes_valid_n = 1'b1;
               sar_pending_n = 1'b0;
+              failures_n    = '0;
+            end else if (pull_in_cycles >= lock_timeout && failures == LAST_ATTEMPT) begin
+              entry = TO_ERROR;
+              cause = NO_LOCK;
             end else if (pull_in_cycles >= lock_timeout) begin
-              entry = TO_INIT;
+              entry      = TO_INIT;
+              failures_n = failures + 2'd1;
             end
           end else if (lost) begin
             entry = TO_INIT;
@@ -392,6 +429,8 @@ module sequencer (
         count_gate_n  = 1'b0;
         count_clear_n = 1'b0;
         error_n       = 1'b0;
+        reason_n      = NO_ERROR;
+        failures_n    = '0;
       end
       TO_STOP: begin
         state_n       = STOP;
@@ -400,6 +439,8 @@ module sequencer (
         count_gate_n  = 1'b0;
         count_clear_n = 1'b0;
         error_n       = 1'b0;
+        reason_n      = NO_ERROR;
+        failures_n    = '0;
         codes_valid_n = 1'b0;
       end
       TO_INIT: begin
@@ -409,6 +450,7 @@ module sequencer (
         count_gate_n  = 1'b0;
         count_clear_n = 1'b0;
         error_n       = 1'b0;
+        reason_n      = NO_ERROR;
         codes_valid_n = 1'b0;
         band_load     = 1'b1;
         band_value    = 5'd16;
@@ -471,6 +513,7 @@ module sequencer (
         count_gate_n  = 1'b0;
         count_clear_n = 1'b0;
         error_n       = 1'b1;
+        reason_n      = cause;
         codes_valid_n = 1'b0;
       end
       default: ;
@@ -489,6 +532,8 @@ module sequencer (
       count_gate     <= 1'b0;
       count_clear    <= 1'b0;
       error          <= 1'b0;
+      reason         <= NO_ERROR;
+      failures       <= '0;
       codes_valid    <= 1'b0;
       last_count     <= '0;
       pull_in_cycles <= '0;
@@ -508,6 +553,8 @@ module sequencer (
       count_gate     <= count_gate_n;
       count_clear    <= count_clear_n;
       error          <= error_n;
+      reason         <= reason_n;
+      failures       <= failures_n;
       codes_valid    <= codes_valid_n;
       last_count     <= last_count_n;
       pull_in_cycles <= pull_in_cycles_n;
@@ -516,8 +563,9 @@ module sequencer (
       run_before     <= dco_run;
       resume         <= resume_n;
 
-      // the divider sees run one edge after dco_run, so n_div moves only after two low cycles
-      if (!dco_run && !run_before)
+      // the divider sees run one edge after dco_run, so n_div moves only after
+      // two low cycles, and it never takes a ratio outside 8 to 16
+      if (!dco_run && !run_before && ratio_valid)
         n_div <= ratio;
     end
   end

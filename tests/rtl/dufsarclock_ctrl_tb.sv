@@ -9,10 +9,21 @@ module dufsarclock_ctrl_tb;
   localparam logic [3:0] CALIBRATION = 4'h5;
   localparam logic [3:0] STATUS      = 4'h6;
 
+  localparam logic [3:0] IDLE    = 4'd0;
   localparam logic [3:0] COARSE  = 4'd3;
   localparam logic [3:0] FINE    = 4'd4;
   localparam logic [3:0] PULL_IN = 4'd6;
   localparam logic [3:0] LOCKED  = 4'd7;
+  localparam logic [3:0] ERROR   = 4'd9;
+
+  // error reasons in status bits 7:6
+  localparam logic [1:0] END_OF_RANGE = 2'd1;
+  localparam logic [1:0] BAD_RATIO    = 2'd2;
+  localparam logic [1:0] NO_LOCK      = 2'd3;
+
+  // lock rules: the default, and one with a span limit of 0 that is never met
+  localparam logic [15:0] RULE_DEFAULT = {6'd32, 5'd12, 3'd1, 2'd1};
+  localparam logic [15:0] RULE_NEVER   = {6'd32, 5'd0, 3'd1, 2'd1};
 
   localparam integer AVERAGE = 38;
 
@@ -41,6 +52,7 @@ module dufsarclock_ctrl_tb;
   integer passed;
   integer failed;
   integer ratio_list [3] = '{8, 12, 16};
+  integer bad_list [5]   = '{7, 17, 0, 32, 63};
   real    drift_list [2] = '{0.03, 0.033};
 
   loop_model model (
@@ -88,6 +100,7 @@ module dufsarclock_ctrl_tb;
   integer coarse_runs;
   logic   in_coarse;
   logic   saw_fine;
+  logic   saw_run;
   logic   lock_dropped;
   logic   locked_before;
   real    worst_phase;
@@ -124,6 +137,8 @@ module dufsarclock_ctrl_tb;
     in_coarse = dut.state_code == COARSE;
     if (dut.state_code == FINE)
       saw_fine = 1'b1;
+    if (dco_run)
+      saw_run = 1'b1;
     if (locked_before && !lock)
       lock_dropped = 1'b1;
     locked_before = lock;
@@ -179,6 +194,7 @@ module dufsarclock_ctrl_tb;
     coarse_runs   = 0;
     in_coarse     = 1'b0;
     saw_fine      = 1'b0;
+    saw_run       = 1'b0;
     lock_dropped  = 1'b0;
     locked_before = lock;
     worst_phase   = 0.0;
@@ -240,6 +256,22 @@ module dufsarclock_ctrl_tb;
       @(posedge clk_ref);
       took = took + 1;
       #1;
+    end
+  endtask
+
+  task automatic wait_error(input integer limit, output integer took);
+    took = 0;
+    while (!error && took < limit) begin
+      @(negedge clk_ref);
+      took = took + 1;
+    end
+  endtask
+
+  task automatic wait_coarse_runs(input integer runs, input integer limit, output integer took);
+    took = 0;
+    while (coarse_runs < runs && !error && took < limit) begin
+      @(negedge clk_ref);
+      took = took + 1;
     end
   endtask
 
@@ -523,48 +555,145 @@ module dufsarclock_ctrl_tb;
     check(lock && coarse_runs == 2 && error_mean < 3.0 && error_mean > -3.0,
           "standby before lock leaves the codes invalid, so wake runs a full acquisition");
 
+    // a lock rule that is never met: three acquisitions time out and start a
+    // fourth, and the fourth time-out raises error
     reset_loop(12);
-    write_register(LOCK_RULE, {6'd32, 5'd0, 3'd1, 2'd1});
+    write_register(LOCK_RULE, RULE_NEVER);
     clear_history();
     @(negedge clk_ref);
     enable = 1'b1;
-    repeat (500) @(negedge clk_ref);
-    $display("      span limit 0: %0d coarse runs in 500 cycles", coarse_runs);
-    check(!lock && coarse_runs == 3 && !dut.codes_valid,
-          "no lock within the pull-in timeout restarts the full acquisition");
-
-    // unreachable ratio, 1.4 GHz against the model's 1.29 GHz at band 0, fine 255
-    reset_loop(28);
-    clear_history();
-    @(negedge clk_ref);
-    enable = 1'b1;
-    took = 0;
-    while (!error && took < 300) begin
-      @(negedge clk_ref);
-      took = took + 1;
-    end
+    wait_coarse_runs(4, 2000, took);
+    $display("      span limit 0: fourth acquisition %0d cycles after enable", took);
+    check(coarse_runs == 4 && !lock && !error && !dut.codes_valid,
+          "three acquisitions without lock start a fourth with error low");
+    wait_error(1000, took);
     repeat (4) @(negedge clk_ref);
-    $display("      N 28: error after %0d cycles, band %0d, fine %0d", took, band, fine);
+    read_register(STATUS, data);
+    $display("      span limit 0: error %0d cycles into the fourth acquisition, status 0x%04h", took, data);
+    check(error && !lock && !dco_run && coarse_runs == 4 && data[7:6] == NO_LOCK && data[5] && data[3:0] == ERROR,
+          "the fourth acquisition without lock raises error with reason 3");
+
+    // the failure count restarts at lock: three failures, a lock, a loss of
+    // lock, and then four more failures before the error
+    reset_loop(12);
+    write_register(LOCK_RULE, RULE_NEVER);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_coarse_runs(4, 2000, took);
+    write_register(LOCK_RULE, RULE_DEFAULT);
+    wait_lock(300, took);
+    check(lock && !error && coarse_runs == 4, "the fourth acquisition locks once the rule can be met");
+    repeat (50) @(negedge clk_ref);
+    write_register(LOCK_RULE, RULE_NEVER);
+    clear_history();
+    model.drift = model.drift - 0.05;
+    wait_error(3000, took);
+    read_register(STATUS, data);
+    $display("      after a lock: error after %0d more acquisitions and %0d cycles", coarse_runs, took);
+    check(error && lock_dropped && coarse_runs == 4 && data[7:6] == NO_LOCK,
+          "after a lock the error needs four more acquisitions without lock");
+
+    // and at a retarget
+    reset_loop(12);
+    write_register(LOCK_RULE, RULE_NEVER);
+    @(negedge clk_ref);
+    enable = 1'b1;
+    clear_history();
+    wait_coarse_runs(4, 2000, took);
+    clear_history();
+    n_ratio = 6'd13;
+    wait_error(3000, took);
+    read_register(STATUS, data);
+    $display("      retarget after three failures: error after %0d more acquisitions", coarse_runs);
+    check(error && coarse_runs == 4 && n_div == 6'd13 && data[7:6] == NO_LOCK,
+          "a retarget restarts the count of acquisitions without lock");
+
+    // ratios outside 8 to 16 raise error on the edge that takes enable, and
+    // neither the dco nor n_div ever sees them
+    foreach (bad_list[i]) begin
+      reset_loop(bad_list[i]);
+      clear_history();
+      @(negedge clk_ref);
+      enable = 1'b1;
+      @(negedge clk_ref);
+      took = error;
+      repeat (300) @(negedge clk_ref);
+      read_register(STATUS, data);
+      $display("      N %0d: error at the first edge %0d, status 0x%04h, n_div %0d", bad_list[i], took, data, n_div);
+      check(took == 1 && error && !lock && !saw_run && !saw_coarse && n_div == 6'd8
+            && data[7:6] == BAD_RATIO && data[5] && data[3:0] == ERROR,
+            $sformatf("N = %0d raises error at once with reason 2 and never runs the dco", bad_list[i]));
+    end
+
+    // the ratio override, out of range and then back in range
+    reset_loop(12);
+    write_register(CONTROL, 16'h0051);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    repeat (20) @(negedge clk_ref);
+    read_register(STATUS, data);
+    check(error && !saw_run && data[7:6] == BAD_RATIO, "a ratio override of 17 raises error with reason 2");
+    write_register(CONTROL, 16'h0000);
+    wait_lock(300, took);
+    $display("      override 17 then n_ratio 12: lock after %0d cycles, n_div %0d", took, n_div);
+    check(lock && !error && n_div == 6'd12 && took <= 140, "a ratio back in range leaves error and locks");
+
+    // a ratio of 17 for one cycle in lock, back to the ratio that n_div holds
+    reset_loop(12);
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_lock(400, took);
+    repeat (50) @(negedge clk_ref);
+    clear_history();
+    n_ratio = 6'd17;
+    @(negedge clk_ref);
+    n_ratio = 6'd12;
+    check(error && !lock && !dco_run && n_div == 6'd12, "N = 17 for one cycle in lock raises error at once");
+    wait_lock(300, took);
+    $display("      one cycle of N 17 in lock: lock again after %0d cycles", took);
+    check(lock && !error && saw_coarse && n_div == 6'd12 && took <= 140,
+          "the ratio's return leaves error through a full acquisition");
+
+    // unreachable ratio: the model 43 % slow, so that N 16 lies 9 % above
+    // band 0 at fine 255
+    reset_loop(16);
+    model.drift = -0.43;
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_error(300, took);
+    repeat (4) @(negedge clk_ref);
+    $display("      N 16 out of reach: error after %0d cycles, band %0d, fine %0d", took, band, fine);
     check(error && !lock && !dco_run && took <= 110, "an unreachable N raises error and stops the loop");
 
     read_register(STATUS, data);
-    check(data[5] == 1'b1 && data[3:0] == 4'd9, "status register shows the error state");
+    check(data[7:6] == END_OF_RANGE && data[5] == 1'b1 && data[3:0] == ERROR,
+          "status register shows the error state with reason 1");
 
-    // tracking pinned at the top of the fastest band. N 26 is 1 % beyond the
-    // model's reach, so the sign stays late and the code climbs to the rail.
-    // From further off the sign aliases and the climb can outlast the check.
-    reset_loop(26);
+    // tracking pinned at the top of the fastest band. With the model 38.5 %
+    // slow, N 16 is 1.2 % beyond its reach, so the sign stays late and the
+    // code climbs to the rail. From further off the sign aliases and the climb
+    // can outlast the check.
+    reset_loop(16);
+    model.drift = -0.385;
     write_register(OVERRIDE, 16'({5'd0, 8'd240}));
     write_register(CONTROL, 16'h0080);
     @(negedge clk_ref);
     enable = 1'b1;
-    took = 0;
-    while (!error && took < 100) begin
-      @(negedge clk_ref);
-      took = took + 1;
-    end
+    wait_error(100, took);
+    read_register(STATUS, data);
     $display("      pinned: error after %0d cycles, integral %0d", took, dut.integral);
-    check(error && !dco_run && dut.integral == 8'd255, "tracking pinned at fine 255 in band 0 raises error");
+    check(error && !dco_run && dut.integral == 8'd255 && data[7:6] == END_OF_RANGE,
+          "tracking pinned at fine 255 in band 0 raises error with reason 1");
+
+    // enable low clears the error and its reason
+    @(negedge clk_ref);
+    enable = 1'b0;
+    repeat (2) @(negedge clk_ref);
+    read_register(STATUS, data);
+    check(!error && data[7:6] == 2'd0 && data[3:0] == IDLE, "enable low clears the error and its reason");
 
     // a retarget hidden in one cycle of enable low or of standby, the new N
     // set as the cycle begins or, for standby, as it ends
