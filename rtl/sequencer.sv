@@ -206,7 +206,7 @@ module sequencer (
     count_clear_n    = count_clear;
     error_n          = error;
     reason_n         = reason;
-    cause            = END_OF_RANGE;
+    cause            = NO_ERROR;
     failures_n       = failures;
     codes_valid_n    = codes_valid && !retarget;
     last_count_n     = last_count;
@@ -341,6 +341,7 @@ module sequencer (
                 entry = TO_INIT;
               end else if (range_end[trial_keep]) begin
                 entry = TO_ERROR;
+                cause = END_OF_RANGE;
               end else begin
                 entry         = TO_TRACK;
                 code_load     = 1'b1;
@@ -382,6 +383,7 @@ module sequencer (
             code_value = override_fine;
           end else if (pinned) begin
             entry = TO_ERROR;
+            cause = END_OF_RANGE;
           end else if (state == PULL_IN) begin
             pull_in_cycles_n = (pull_in_cycles == 8'd255) ? pull_in_cycles : pull_in_cycles + 8'd1;
             if (lock) begin
