@@ -19,8 +19,9 @@ from loop_checks import BenchError, read_figures, read_results, summary  # noqa:
 
 TOP = "dufsarclock_ctrl"
 EXPECTED = ("cold_start", "restart_bias", "retarget", "standby_wake", "temperature_ramp", "first_handover",
-            "unreachable_n", "calibration_fails", "one_cycle_enable_low", "one_cycle_standby", "mode_toggles",
-            "wake_window_edge", "frequency_step", "reset")
+            "unreachable_n", "ratio_out_of_range", "acquisition_retries", "calibration_fails",
+            "one_cycle_enable_low", "one_cycle_standby", "mode_toggles", "wake_window_edge", "frequency_step",
+            "reset")
 
 
 def cpu_seconds():

@@ -25,6 +25,9 @@ OPEN_LOOP = 1 << 8
 # states
 IDLE, STOP, INIT, COARSE, FINE, PRESET, PULL_IN, LOCKED, STANDBY, ERROR, OPEN = range(11)
 
+# error reasons
+NO_ERROR, END_OF_RANGE, BAD_RATIO, NO_LOCK = range(4)
+
 SCALE_ONE = 64
 
 _library = None
@@ -74,10 +77,13 @@ class Outputs:
     state: int
     codes_valid: int
     integral: int
+    reason: int
 
 
 def decode(packed):
+    # status bits 7:6 hold the error reason while the error bit is set, and codes-valid otherwise
     status = packed >> 32
+    failed = status >> 5 & 1
     return Outputs(
         band=packed & 0x1F,
         fine=packed >> 5 & 0xFF,
@@ -88,8 +94,9 @@ def decode(packed):
         lock=packed >> 22 & 1,
         error=packed >> 23 & 1,
         state=status & 0xF,
-        codes_valid=status >> 6 & 1,
+        codes_valid=0 if failed else status >> 6 & 1,
         integral=status >> 8 & 0xFF,
+        reason=status >> 6 & 3 if failed else NO_ERROR,
     )
 
 

@@ -79,6 +79,38 @@ def test_decode_fields():
     assert (outputs.state, outputs.codes_valid, outputs.integral) == (7, 1, 0xAB)
 
 
+def test_decode_error_reason():
+    # bits 7:6 are the reason with the error bit set, and bit 6 is codes-valid without it
+    failed = decode((0x12 << 8 | registers.NO_LOCK << 6 | 1 << 5 | registers.ERROR) << 32 | 1 << 23)
+    assert (failed.error, failed.state, failed.reason, failed.codes_valid) == (1, registers.ERROR, 3, 0)
+    assert failed.integral == 0x12
+    ranged = decode((registers.END_OF_RANGE << 6 | 1 << 5 | registers.ERROR) << 32)
+    assert (ranged.reason, ranged.codes_valid) == (1, 0)
+    valid = decode((1 << 6 | registers.LOCKED) << 32)
+    assert (valid.reason, valid.codes_valid) == (registers.NO_ERROR, 1)
+
+
+@pytest.mark.parametrize("ratio", [7, 17, 0, 63])
+def test_ratio_outside_8_to_16_raises_error_at_once(ratio):
+    # released at N 16, which n_div keeps
+    controller = released()
+    controller.set(n_ratio=ratio, enable=1)
+    outputs = decode(controller.edge(0, 0))
+    assert (outputs.error, outputs.state, outputs.reason, outputs.dco_run) == (1, registers.ERROR, 2, 0)
+    for _ in range(10):
+        outputs = decode(controller.edge(0, 0))
+    assert (outputs.error, outputs.dco_run, outputs.n_div) == (1, 0, 16)
+
+
+@pytest.mark.parametrize("ratio", [8, 16])
+def test_ratio_at_either_limit_starts_acquisition(ratio):
+    controller = released()
+    controller.set(n_ratio=ratio, enable=1)
+    outputs = [decode(controller.edge(0, 0)) for _ in range(8)]
+    assert outputs[-1].state == registers.COARSE and not any(output.error for output in outputs)
+    assert outputs[-1].n_div == ratio
+
+
 def test_ratio_out_of_range_fails():
     with pytest.raises(ControllerError):
         released().set(n_ratio=64)

@@ -34,6 +34,16 @@ STEP_LIMIT_LSB = 1.0
 # the bias is a whole number of lsbs, learned from the middle of a 12-lsb span
 BIAS_LIMIT_LSB = 1.5
 
+# status register: state in bits 3:0, and the error reason in bits 7:6 while error is set
+STATUS = 0x6
+CONTROL = 0x0
+INIT = 2
+ERROR = 9
+END_OF_RANGE, BAD_RATIO, NO_LOCK = 1, 2, 3
+
+# full acquisitions that time out before the error
+ATTEMPTS = 4
+
 
 def parameters():
     if PARAMETERS:
@@ -49,6 +59,22 @@ def stretched(values, factor):
         base = centre[(record["band"], record["temp_c"])]
         records.append(dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor)))
     return dict(values, dco=records)
+
+
+def narrowed(values, factor, temp_c):
+    """The DCO with each band's fine law compressed about code 128 by factor at temp_c alone."""
+    centre = {(record["band"], record["temp_c"]): record["hz"] for record in values["dco"] if record["fine"] == 128}
+    records = []
+    for record in values["dco"]:
+        if record["temp_c"] == temp_c:
+            base = centre[(record["band"], record["temp_c"])]
+            record = dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor))
+        records.append(record)
+    return dict(values, dco=records)
+
+
+def reason(status):
+    return status >> 6 & 3 if status >> 5 & 1 else 0
 
 
 class Stopped:
@@ -78,8 +104,10 @@ class Case:
 class Loop:
     """The controller closed around the plant, one reference period a step."""
 
-    def __init__(self, dut, temp_c=27.0, dco=None, scale=1.0, residual_s=None, seed=1, stretch=1.0):
+    def __init__(self, dut, temp_c=27.0, dco=None, scale=1.0, residual_s=None, seed=1, stretch=1.0, narrow=None):
         values = parameters()
+        if narrow is not None:
+            values = narrowed(values, *narrow)
         if scale != 1.0:
             values = dict(values, dco=[dict(record, hz=record["hz"] * scale) for record in values["dco"]])
         if stretch != 1.0:
@@ -346,18 +374,94 @@ async def first_handover(dut):
 
 @cocotb.test()
 async def unreachable_n(dut):
+    # N of 16 above band 0 at fine 255 of a dco 40 % slow, and N of 8 below
+    # band 31 at fine 0 of one 2.5 times too fast
     case = Case("unreachable_n")
-    for n in (24, 5):
-        loop = Loop(dut)
+    for n, scale in ((16, 0.6), (8, 2.5)):
+        loop = Loop(dut, scale=scale)
         await loop.reset(n)
-        loop.drive(enable=1)
+        loop.drive(enable=1, reg_addr=STATUS)
         took = await loop.until(lambda out: out["error"], 400)
         await loop.run(20)
         last = loop.cycles[-1]
-        case.figures[f"n{n}_error_cycles"] = took
+        name = f"n{n}_dco{round(scale * 100)}_"
+        case.figures.update({f"{name}error_cycles": took, f"{name}reason": reason(last["reg_rdata"])})
         case.check(took is not None, f"N {n}: no error")
         case.check(not any(cycle["lock"] for cycle in loop.cycles), f"N {n}: lock flag set")
         case.check(last["error"] and not last["dco_run"], f"N {n}: error not held or dco running")
+        case.check(reason(last["reg_rdata"]) == END_OF_RANGE, f"N {n}: reason {reason(last['reg_rdata'])}")
+    case.finish()
+
+
+@cocotb.test()
+async def ratio_out_of_range(dut):
+    # every ratio outside 8 to 16 stops the loop on the edge that takes it,
+    # on n_ratio and through the ratio override, and the dco never runs on it
+    case = Case("ratio_out_of_range")
+    for n in (7, 17, 0, 32, 63):
+        loop = Loop(dut)
+        await loop.reset(n)
+        loop.drive(enable=1, reg_addr=STATUS)
+        took = await loop.until(lambda out: out["error"], 400)
+        await loop.run(100)
+        last = loop.cycles[-1]
+        case.figures.update({f"n{n}_error_cycles": took, f"n{n}_reason": reason(last["reg_rdata"])})
+        case.check(took == 1, f"N {n}: error after {took} cycles")
+        case.check(not any(cycle["lock"] or cycle["dco_run"] for cycle in loop.cycles), f"N {n}: dco run or lock")
+        case.check(all(8 <= cycle["n_div"] <= 16 for cycle in loop.cycles), f"N {n}: n_div left 8 to 16")
+        case.check(reason(last["reg_rdata"]) == BAD_RATIO, f"N {n}: reason {reason(last['reg_rdata'])}")
+
+    # 17 through the override, then the override cleared back to N of 12
+    loop = Loop(dut)
+    await loop.reset(12)
+    loop.drive(reg_addr=CONTROL, reg_wdata=0x40 | 17, reg_write=1)
+    await loop.step()
+    loop.drive(reg_write=0, reg_addr=STATUS, enable=1)
+    took = await loop.until(lambda out: out["error"], 400)
+    await loop.run(20)
+    case.figures.update(override17_error_cycles=took, override17_reason=reason(loop.cycles[-1]["reg_rdata"]))
+    case.check(took == 1 and reason(loop.cycles[-1]["reg_rdata"]) == BAD_RATIO, "override 17: no ratio error")
+    loop.drive(reg_addr=CONTROL, reg_wdata=0, reg_write=1)
+    await loop.step()
+    loop.drive(reg_write=0, reg_addr=STATUS)
+    took = await loop.until(lambda out: out["lock"], 400)
+    case.figures["override_cleared_lock_cycles"] = took
+    case.check(took is not None and took <= COLD_LOCK_CYCLES + 4, f"override cleared: lock after {took} cycles")
+    window = await loop.window(12)
+    locked_figures(case, "override_cleared_", window)
+    case.check(window["ok"] and not loop.cycles[-1]["error"], f"override cleared: lock window {window}")
+    case.finish()
+
+
+@cocotb.test()
+async def acquisition_retries(dut):
+    # A fine range twelve times narrower at -40 C leaves N of 16 between two
+    # bands there. Each acquisition then ends at a code whose count is off
+    # 8N, so the lock rule refuses it and pull-in times out, while the sar
+    # ends away from the end bands. The fourth time-out must raise error.
+    case = Case("acquisition_retries")
+    for temp_c in (-40.0, 27.0):
+        loop = Loop(dut, temp_c=temp_c, narrow=(12.0, -40.0))
+        await loop.reset(16)
+        loop.drive(enable=1, reg_addr=STATUS)
+        took = await loop.until(lambda out: out["error"] or out["lock"], 2000)
+        await loop.run(20)
+        states = [cycle["reg_rdata"] & 0xF for cycle in loop.cycles]
+        starts = [k for k in range(1, len(states)) if states[k] == INIT and states[k - 1] != INIT]
+        errors = [k for k, cycle in enumerate(loop.cycles) if cycle["error"]]
+        last = loop.cycles[-1]
+        name = f"{'cold' if temp_c < 0 else 'warm'}_"
+        case.figures.update({f"{name}acquisitions": len(starts), f"{name}cycles": took,
+                             f"{name}error": last["error"], f"{name}reason": reason(last["reg_rdata"])})
+        if temp_c < 0:
+            case.check(len(starts) == ATTEMPTS, f"{len(starts)} acquisitions at -40 C")
+            case.check(errors and starts and errors[0] > starts[-1], "error before the last acquisition started")
+            case.check(last["error"] and not last["dco_run"], "error not held or dco running at -40 C")
+            case.check(reason(last["reg_rdata"]) == NO_LOCK, f"reason {reason(last['reg_rdata'])} at -40 C")
+            case.check(not any(cycle["lock"] for cycle in loop.cycles), "lock flag set at -40 C")
+        else:
+            case.check(took is not None and took <= COLD_LOCK_CYCLES and last["lock"] and not errors,
+                       f"no lock within {took} cycles at 27 C")
     case.finish()
 
 
