@@ -122,7 +122,8 @@ Address Register    Bits  Field           Reset Meaning
 0x6     status      3:0   state           0     state code (read only)
 0x6     status      4     lock            0     lock flag
 0x6     status      5     error           0     error flag
-0x6     status      6     codes_valid     0     stored codes may be used by a wake
+0x6     status      6     codes_valid     0     stored codes may be used by a wake, while error is clear
+0x6     status      7:6   error_reason    0     while error is set: 1 end of range, 2 N outside 8 to 16, 3 four acquisitions without lock
 0x6     status      15:8  integral        128   integral code
 0x7     codes       7:0   fine            128   fine output (read only)
 0x7     codes       12:8  band            16    band output

@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from loop_checks import band_steps, handover_scales, lock_window, unknown_bits
+from loop_checks import band_steps, handover_scales, lock_window, narrowed, reason, unknown_bits
 from model.plant import REFERENCE_HZ, Analog, design_parameters
 
 OUTPUTS = ("band", "fine", "n_div", "dco_run", "count_gate", "count_clear", "lock", "error", "reg_rdata")
@@ -59,22 +59,6 @@ def stretched(values, factor):
         base = centre[(record["band"], record["temp_c"])]
         records.append(dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor)))
     return dict(values, dco=records)
-
-
-def narrowed(values, factor, temp_c):
-    """The DCO with each band's fine law compressed about code 128 by factor at temp_c alone."""
-    centre = {(record["band"], record["temp_c"]): record["hz"] for record in values["dco"] if record["fine"] == 128}
-    records = []
-    for record in values["dco"]:
-        if record["temp_c"] == temp_c:
-            base = centre[(record["band"], record["temp_c"])]
-            record = dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor))
-        records.append(record)
-    return dict(values, dco=records)
-
-
-def reason(status):
-    return status >> 6 & 3 if status >> 5 & 1 else 0
 
 
 class Stopped:

@@ -10,6 +10,23 @@ class BenchError(RuntimeError):
     pass
 
 
+def reason(status):
+    """Error reason from the status register: bits 7:6 while the error bit (5) is set, else 0."""
+    return status >> 6 & 3 if status >> 5 & 1 else 0
+
+
+def narrowed(values, factor, temp_c):
+    """The DCO records with each band's fine law compressed about code 128 by factor at temp_c alone."""
+    centre = {(record["band"], record["temp_c"]): record["hz"] for record in values["dco"] if record["fine"] == 128}
+    records = []
+    for record in values["dco"]:
+        if record["temp_c"] == temp_c:
+            base = centre[(record["band"], record["temp_c"])]
+            record = dict(record, hz=base * (record["hz"] / base) ** (1.0 / factor))
+        records.append(record)
+    return dict(values, dco=records)
+
+
 def slips(edges):
     """Cycle slips in a run of feedback edges given as (nearest reference edge, error) pairs.
 

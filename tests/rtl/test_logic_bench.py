@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-from loop_checks import (BenchError, band_steps, handover_scales, lock_window, read_figures,  # noqa: E402
-                         read_results, slips, summary, unknown_bits)
+from loop_checks import (BenchError, band_steps, handover_scales, lock_window, narrowed,  # noqa: E402
+                         read_figures, read_results, reason, slips, summary, unknown_bits)
 
 N = 12
 TARGET_HZ = N * 50e6
@@ -16,6 +16,42 @@ TARGET_HZ = N * 50e6
 
 def locked(cycles, hz=TARGET_HZ, error_s=0.5e-9, first=100):
     return [{"hz": hz, "edges": [(first + k, error_s if k % 2 else -error_s)]} for k in range(cycles)]
+
+
+# error reason
+
+def test_reason_read_only_with_the_error_bit():
+    assert reason(0x12 << 8 | 3 << 6 | 1 << 5 | 9) == 3
+    assert reason(2 << 6 | 1 << 5 | 9) == 2
+    assert reason(1 << 6 | 1 << 5 | 9) == 1
+    # bit 6 without the error bit is codes-valid
+    assert reason(0xFF << 8 | 1 << 6 | 7) == 0
+    assert reason(3 << 6 | 7) == 0
+
+
+# narrowed fine law
+
+def dco_records():
+    records = []
+    for temp_c in (-40.0, 27.0):
+        for fine, hz in ((0, 400e6), (128, 500e6), (255, 625e6)):
+            records.append({"band": 3, "fine": fine, "temp_c": temp_c, "hz": hz})
+    return {"dco": records, "other": 1}
+
+
+def test_narrowed_at_its_temperature_alone():
+    values = narrowed(dco_records(), 2.0, -40.0)
+    cold = {record["fine"]: record["hz"] for record in values["dco"] if record["temp_c"] == -40.0}
+    warm = {record["fine"]: record["hz"] for record in values["dco"] if record["temp_c"] == 27.0}
+    assert cold[128] == 500e6
+    assert cold[255] == pytest.approx(500e6 * 1.25 ** 0.5)
+    assert cold[0] == pytest.approx(500e6 * 0.8 ** 0.5)
+    assert warm == {0: 400e6, 128: 500e6, 255: 625e6}
+    assert values["other"] == 1
+
+
+def test_narrowed_by_one_changes_nothing():
+    assert narrowed(dco_records(), 1.0, -40.0) == dco_records()
 
 
 # slips
