@@ -123,35 +123,44 @@ output (see the note on the retiming constraint at the slow corner).
 Results
 -------
 
-The figures below come from one run of the flow bench on the RTL of commit
-3b26afa (``signoff sim signoff/dufsarclock.toml flow``, eight threads), on a
-machine shared with one other run. The slack and violation rows are the
-specification's (routed with no violation, and no negative slack at slow and
-fast corners with a 5 % derate).
+The figures below come from one run of the flow script on the RTL of commit
+fa565e9, with the ratio and time-out errors (``python3 flow/flow.py
+--threads 3 --out build/runs/flow``, 24.7 CPU minutes and 10.9 minutes of wall
+time), on a machine shared with other runs. The slack and violation rows are
+the specification's (routed with no violation, and no negative slack at slow
+and fast corners with a 5 % derate).
 
 =============================== ============= ===========
 Figure                          Result        Limit
 =============================== ============= ===========
-setup_slack_slow_ns             0.5353        at least 0
-hold_slack_slow_ns              0.2371        at least 0
-setup_slack_fast_ns             3.649         at least 0
-hold_slack_fast_ns              0.1072        at least 0
+setup_slack_slow_ns             0.3815        at least 0
+hold_slack_slow_ns              0.3364        at least 0
+setup_slack_fast_ns             3.6145        at least 0
+hold_slack_fast_ns              0.1583        at least 0
 route_violations                0             0
 antenna_violations              0             0
-cell_area_um2                   62,888
-area_um2 (die)                  137,520
-cells                           6,600
-power_mw (tt, 50 MHz)           3.59
+cell_area_um2                   63,742
+area_um2 (die)                  139,360
+cells                           6,689
+power_mw (tt, 50 MHz)           3.67
 =============================== ============= ===========
 
-The worst setup path at the slow corner now ends at ``band[3]``, which settles
-19.47 ns after the edge. A timing session of the same routed database puts the
-earliest change of any code bit 3.19 ns after the edge at the slow corner, 1.76
-ns at the typical one and 1.17 ns at the fast one (hold slack 0.17 ns). The
-repair after global routing resized 151 cells and added 30 buffers for the code
-outputs and the lock detector's sums. On the RTL of commit 3eacacb, before the
-codes left as next codes, the flow gave 0.3341 ns of setup slack at the slow
-corner and 62,760 um2 of cells.
+The worst setup path at the slow corner runs from ``count`` through the coarse
+decision and the sequencer's next state to ``band[4]``, which settles 19.62 ns
+after the edge. The repair after global routing resized 137 cells and added
+20 buffers. It left 49 endpoints short of its 0.1 ns margin on the global
+route's parasitics, and the timing sessions on the extracted parasitics give
+the slacks above.
+
+On the RTL of commit 3b26afa, before the error rules, the flow bench (eight
+threads) gave 0.5353 ns of setup slack and 0.2371 ns of hold slack at the slow
+corner, 3.649 and 0.1072 ns at the fast one, 62,888 um2 of cells (6,600 cells)
+and 3.59 mW. Its worst setup path ended at ``band[3]``, which settled 19.47 ns
+after the edge. A timing session of that routed database put the earliest
+change of any code bit 3.19 ns after the edge at the slow corner, 1.76 ns at the
+typical one and 1.17 ns at the fast one (hold slack 0.17 ns). On the RTL of
+commit 3eacacb, before the codes left as next codes, the flow gave 0.3341 ns of
+setup slack at the slow corner and 62,760 um2 of cells.
 
 The first run, on the RTL before commit d946392, failed setup at the slow
 corner by 35.35 ns on 349 endpoints. Its paths were single-cycle paths from
