@@ -6,8 +6,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from loop_checks import band_steps, handover_scales, lock_window, narrowed, reason, unknown_bits
-from model.plant import REFERENCE_HZ, Analog, design_parameters
+from loop_checks import band_steps, handover_scales, lock_window, narrowed, reach_gap, reason, unknown_bits
+from model.plant import REFERENCE_HZ, Analog, Dco, design_parameters
 
 OUTPUTS = ("band", "fine", "n_div", "dco_run", "count_gate", "count_clear", "lock", "error", "reg_rdata")
 CODES = ("band", "fine")
@@ -43,6 +43,9 @@ END_OF_RANGE, BAD_RATIO, NO_LOCK = 1, 2, 3
 
 # full acquisitions that time out before the error
 ATTEMPTS = 4
+
+# how far beyond the DCO's range the unreachable ratios are put
+BEYOND = 1.09
 
 
 def parameters():
@@ -358,18 +361,20 @@ async def first_handover(dut):
 
 @cocotb.test()
 async def unreachable_n(dut):
-    # N of 16 above band 0 at fine 255 of a dco 40 % slow, and N of 8 below
-    # band 31 at fine 0 of one 2.5 times too fast
+    # the DCO scaled so that N of 16 lies 9 % above band 0 at fine 255, and
+    # so that band 31 at fine 0 lies 9 % above N of 8
     case = Case("unreachable_n")
-    for n, scale in ((16, 0.6), (8, 2.5)):
+    dco = Dco.from_parameters(parameters())
+    for n, scale in ((16, 16 * REFERENCE_HZ / (BEYOND * dco.frequency(0, 255, 27.0))),
+                     (8, BEYOND * 8 * REFERENCE_HZ / dco.frequency(31, 0, 27.0))):
         loop = Loop(dut, scale=scale)
         await loop.reset(n)
         loop.drive(enable=1, reg_addr=STATUS)
         took = await loop.until(lambda out: out["error"], 400)
         await loop.run(20)
         last = loop.cycles[-1]
-        name = f"n{n}_dco{round(scale * 100)}_"
-        case.figures.update({f"{name}error_cycles": took, f"{name}reason": reason(last["reg_rdata"])})
+        case.figures.update({f"n{n}_scale": round(scale, 3), f"n{n}_error_cycles": took,
+                             f"n{n}_reason": reason(last["reg_rdata"])})
         case.check(took is not None, f"N {n}: no error")
         case.check(not any(cycle["lock"] for cycle in loop.cycles), f"N {n}: lock flag set")
         case.check(last["error"] and not last["dco_run"], f"N {n}: error not held or dco running")
@@ -419,14 +424,25 @@ async def ratio_out_of_range(dut):
 
 @cocotb.test()
 async def acquisition_retries(dut):
-    # A fine range twelve times narrower at -40 C leaves N of 16 between two
-    # bands there. Each acquisition then ends at a code whose count is off
-    # 8N, so the lock rule refuses it and pull-in times out, while the sar
-    # ends away from the end bands. The fourth time-out must raise error.
+    # A fine range narrowed at -40 C leaves gaps between the bands there, and
+    # N is the ratio of 8 to 16 farthest from any band, at least two counts of
+    # 8N off. Each acquisition then ends at a code whose count is off 8N, so
+    # the lock rule refuses it and pull-in times out, while the sar ends away
+    # from the end bands. The fourth time-out must raise error.
     case = Case("acquisition_retries")
+    for factor in (12.0, 24.0, 48.0, 96.0):
+        narrow = (factor, -40.0)
+        dco = Dco.from_parameters(narrowed(parameters(), *narrow))
+        gaps = {n: reach_gap(dco, -40.0, n) for n in range(8, 17)}
+        n = max((n for n in gaps if gaps[n] is not None), key=lambda n: gaps[n], default=None)
+        if n is not None and gaps[n] > 2.0 / (8 * n):
+            break
+    case.figures.update(narrowed_by=factor, n=n, gap_pct=None if n is None else round(gaps[n] * 100, 2))
+    if not case.check(n is not None and gaps[n] > 2.0 / (8 * n), f"no N of 8 to 16 off every band by 2 counts {gaps}"):
+        case.finish()
     for temp_c in (-40.0, 27.0):
-        loop = Loop(dut, temp_c=temp_c, narrow=(12.0, -40.0))
-        await loop.reset(16)
+        loop = Loop(dut, temp_c=temp_c, narrow=narrow)
+        await loop.reset(n)
         loop.drive(enable=1, reg_addr=STATUS)
         took = await loop.until(lambda out: out["error"] or out["lock"], 2000)
         await loop.run(20)

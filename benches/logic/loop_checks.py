@@ -27,6 +27,20 @@ def narrowed(values, factor, temp_c):
     return dict(values, dco=records)
 
 
+def reach_gap(dco, temp_c, n, bands=32):
+    """Relative distance from N times 50 MHz to the nearest band's fine range at temp_c.
+
+    None where N lies beyond band 0 at fine 255 or band 31 at fine 0, which
+    is the end of the range rather than a gap between bands.
+    """
+    target = n * REFERENCE_HZ
+    spans = [(dco.frequency(band, 0, temp_c), dco.frequency(band, 255, temp_c)) for band in range(bands)]
+    if target > spans[0][1] or target < spans[-1][0]:
+        return None
+    return min(0.0 if low <= target <= high else min(abs(target - low), abs(target - high)) / target
+               for low, high in spans)
+
+
 def slips(edges):
     """Cycle slips in a run of feedback edges given as (nearest reference edge, error) pairs.
 

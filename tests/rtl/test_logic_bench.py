@@ -8,7 +8,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from loop_checks import (BenchError, band_steps, handover_scales, lock_window, narrowed,  # noqa: E402
-                         read_figures, read_results, reason, slips, summary, unknown_bits)
+                         reach_gap, read_figures, read_results, reason, slips, summary, unknown_bits)
 
 N = 12
 TARGET_HZ = N * 50e6
@@ -52,6 +52,30 @@ def test_narrowed_at_its_temperature_alone():
 
 def test_narrowed_by_one_changes_nothing():
     assert narrowed(dco_records(), 1.0, -40.0) == dco_records()
+
+
+# gaps between bands
+
+class BandedDco:
+    """Band b spans 1000 - 100 b MHz at fine 0 to 1020 - 100 b MHz at fine 255, at 0 C."""
+
+    def frequency(self, band, fine, temp_c):
+        assert temp_c == 0.0
+        return (1000e6 - 100e6 * band) + 20e6 * fine / 255
+
+
+def test_reach_gap_inside_a_band_is_zero():
+    assert reach_gap(BandedDco(), 0.0, 20, bands=3) == 0.0
+
+
+def test_reach_gap_between_bands():
+    # 950 MHz lies 30 MHz above band 1 and 50 MHz below band 0
+    assert reach_gap(BandedDco(), 0.0, 19, bands=3) == pytest.approx(30e6 / 950e6)
+
+
+def test_reach_gap_beyond_the_ends_is_none():
+    assert reach_gap(BandedDco(), 0.0, 21, bands=3) is None
+    assert reach_gap(BandedDco(), 0.0, 15, bands=3) is None
 
 
 # slips
