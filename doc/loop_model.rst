@@ -16,7 +16,7 @@ The DCO phase φ (in DCO cycles) advances by f T in each reference period, less 
 
 Phase error e is the feedback edge time less the nearest reference edge, positive when the feedback is late.
 
-Restart. Stopping the DCO freezes φ. The restart flop takes ``dco_run`` at one edge and releases the ring at the next. The release at edge k restarts φ from zero at kT + r, where r is the measured restart residual, so the fourth feedback edge falls at kT + r + 4N/f. r is interpolated linearly in band between the measured bands, and at each measured band the record nearest in ratio, then in fine code, is used.
+Restart. Stopping the DCO freezes φ. The restart flop takes ``dco_run`` at one edge and releases the ring at the next. The release at edge k restarts φ from zero at kT + r, where r is the measured restart residual, so the fourth feedback edge falls at kT + r + 4N/f. r is measured at -40 C, the corner's temperature and 125 C. At each temperature it is interpolated linearly in band between the measured bands, and at each measured band the record nearest in ratio, then in fine code, is used. Between temperatures r is linear in θ, and beyond the outer ones it is held.
 
 Detector. The sampling flop takes the reference level at each feedback edge, shifted by the measured static offset, and returns a random bit when the edge lies inside the measured metastable window. The retiming flop takes that on the falling reference edge, so the sign read at edge k reflects the feedback edge near k-1.
 
@@ -77,9 +77,9 @@ Key                                        Contents
 ``dco``                                    records {band, fine, temp_c, hz}: every band at fine 128 at -40 C, the
                                            corner's temperature and 125 C, and the fine law (codes 0 to 255) at a
                                            few bands at each temperature
-``restart_residual``                       records {band, fine, ratio, seconds}: fourth feedback edge after a
-                                           release, less the release edge as the sampling flop sees it, less 4N DCO
-                                           periods
+``restart_residual``                       records {band, fine, ratio, temp_c, seconds}: fourth feedback edge after
+                                           a release, less the release edge as the sampling flop sees it, less 4N
+                                           DCO periods; a record without temp_c is taken at the corner's temperature
 ``counter_max_hz``, ``divider_max_hz``     highest correct input frequency (the counter's saturation included)
 ``detector_offset_s``                      static offset of the sampling flop, positive when fb must be late
 ``detector_window_s``                      metastable window
@@ -301,4 +301,4 @@ tests/test_model_bench_noise.py   the bench's jitter figures end to end, each wo
 Limitations
 -----------
 
-The DCO's temperature law is linear between the measured temperatures, and the fine law's shape at a band between measured bands is interpolated. The restart residual is measured at the corner's own temperature and used at every temperature. The phase noise is measured at one code near 800 MHz. The linearised estimate scales it to 800 MHz, and the injected one needs no scaling, because it injects time error. The linearised corner rests on the bang-bang gain at the rms phase error in lock, which is only an approximation for a loop whose phase error is a limit cycle. ngspice has no periodic noise analysis, so the injected noise is an estimate from .noise and the impulse sensitivity function, and the random-jitter figure is labelled an estimate wherever it is printed. The injected figure scatters by about 10% from seed to seed, and it leaves out flicker FM below about 24 Hz.
+The DCO's temperature law is linear between the measured temperatures, and the fine law's shape at a band between measured bands is interpolated. The phase noise is measured at one code near 800 MHz. The linearised estimate scales it to 800 MHz, and the injected one needs no scaling, because it injects time error. The linearised corner rests on the bang-bang gain at the rms phase error in lock, which is only an approximation for a loop whose phase error is a limit cycle. ngspice has no periodic noise analysis, so the injected noise is an estimate from .noise and the impulse sensitivity function, and the random-jitter figure is labelled an estimate wherever it is printed. The injected figure scatters by about 10% from seed to seed, and it leaves out flicker FM below about 24 Hz.
