@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import math
 import os
 import subprocess
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import measure, settling  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -334,32 +333,56 @@ def reference_source(name, node, count, fast_edges, vdd, delay=0.0, period=REFER
 
 
 def step_stimulus(run, vdd):
-    """Two references PHASE_STEP apart and the flops that move from the first to the second.
+    """Two references PHASE_STEP apart and the flops that toggle between them by the step plan's rule.
 
-    The select flop is set at the first reference edge after the retimed sign
-    turns from late to early with the lock flag up and the arm level high, so
-    the next reference edge is the first one delayed.
+    Step i fires at the first reference edge, from its arm edge on and after
+    step i - 1, at which the retimed sign has turned from late to early with
+    the lock flag up. Its level then passes through one flop a delay edge,
+    and the last flop toggles the selection a quarter period after its edge,
+    while both references are high.
     """
+    plan = settling.StepPlan(run.arm_edge)
     fast = release_edge(run.writes)
-    arm_time = half_before(run.arm_edge, fast)
     edges = run.stop_edge + 1
-    return f"""* phase step
-{reference_source("vref_early", "ref_early_n", edges, fast, vdd)}
-{reference_source("vref_late", "ref_late_n", edges, fast, vdd, PHASE_STEP)}
-{level_source("varm", "arm", [(arm_time, 1)], vdd)}
-bref ref_n 0 v = v(ref_early_n) + v(select) / {vdd} * (v(ref_late_n) - v(ref_early_n))
-astep_in [arm] [d_arm] to_digital
-aprevious ~d_late_n d_ref null null d_late_previous null step_flop
-aturn [d_lock d_arm d_late_previous d_late_n] d_turn step_and
-aset [d_turn d_selected] d_select_next step_or
-aselect d_select_next d_ref null null d_selected null select_flop
-astep_out [d_selected] [select] to_analog
-.model step_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-.model step_and d_and(rise_delay=10p fall_delay=10p)
-.model step_or d_or(rise_delay=10p fall_delay=10p)
-* the selection moves a quarter period after the edge, while both references are high
-.model select_flop d_dff(clk_delay={REFERENCE_PERIOD / 4:.3e} set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-"""
+    arms = [f"arm{i}" for i in range(len(plan.delays))]
+    lines = [
+        "* phase steps",
+        reference_source("vref_early", "ref_early_n", edges, fast, vdd),
+        reference_source("vref_late", "ref_late_n", edges, fast, vdd, PHASE_STEP),
+        *[level_source(f"v{arm}", arm, [(half_before(plan.arm(i), fast), 1)], vdd) for i, arm in enumerate(arms)],
+        f"bref ref_n 0 v = v(ref_early_n) + v(select) / {vdd} * (v(ref_late_n) - v(ref_early_n))",
+        f"astep_in [{' '.join(arms)}] [{' '.join('d_' + arm for arm in arms)}] to_digital",
+        "aprevious ~d_late_n d_ref null null d_late_previous null step_flop",
+    ]
+    toggles = []
+    for i, delay in enumerate(plan.delays):
+        ready = "d_high" if i == 0 else f"d_fired{i - 1}"
+        lines += [
+            f"aturn{i} [d_lock d_arm{i} d_late_previous d_late_n {ready}] d_turn{i} step_and",
+            f"aset{i} [d_turn{i} d_fired{i}] d_fire{i} step_or",
+            f"afired{i} d_fire{i} d_ref null null d_fired{i} null {'select_flop' if delay == 0 else 'step_flop'}",
+        ]
+        level = f"d_fired{i}"
+        for j in range(delay):
+            lines.append(f"adelay{i}_{j} {level} d_ref null null d_delay{i}_{j} null "
+                         + ("select_flop" if j == delay - 1 else "step_flop"))
+            level = f"d_delay{i}_{j}"
+        toggles.append(level)
+    selected = toggles[0]
+    for i, level in enumerate(toggles[1:]):
+        lines.append(f"aparity{i} [{selected} {level}] d_parity{i} step_xor")
+        selected = f"d_parity{i}"
+    lines += [
+        f"astep_out [{selected}] [select] to_analog",
+        ".model step_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
+        ".model step_and d_and(rise_delay=10p fall_delay=10p)",
+        ".model step_or d_or(rise_delay=10p fall_delay=10p)",
+        ".model step_xor d_xor(rise_delay=10p fall_delay=10p)",
+        "* the selection moves a quarter period after the edge, while both references are high",
+        f".model select_flop d_dff(clk_delay={REFERENCE_PERIOD / 4:.3e} set_delay=10p reset_delay=10p "
+        "rise_delay=10p fall_delay=10p)",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def probes(run):
@@ -515,18 +538,17 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
         figures["lock_flag_cycles"] = float((flag_rises[0] - release) / REFERENCE_PERIOD)
     is_locked = measure.locked(flag_time, flag, times, errors, LOCK_WINDOW, HOLD_CYCLES, threshold=vdd / 2)
 
-    step = None
+    steps = []
     if armed:
-        selected = edges(signals, "v(select)", vdd)
-        later = reference[reference > selected[0]] if selected.size else reference[:0]
-        if later.size:
-            step = float(later[0])
-            figures["step_cycles"] = float((step - release) / REFERENCE_PERIOD)
-        figures["stepped"] = int(step is not None)
-        is_locked = is_locked and step is not None
+        steps = selection_steps(signals, vdd, reference)
+        figures["steps_taken"] = len(steps)
+        figures["stepped"] = int(bool(steps))
+        if steps:
+            figures["step_cycles"] = float((steps[0][0] - release) / REFERENCE_PERIOD)
+        is_locked = is_locked and bool(steps)
 
-    # settling on the phase error averaged over the limit cycle seen in lock before the step
-    before = times < step if step is not None else np.ones(times.size, dtype=bool)
+    # run B up to the first step, on the limit cycle seen in lock before it
+    before = times < steps[0][0] - REFERENCE_PERIOD / 2 if steps else np.ones(times.size, dtype=bool)
     span = None
     if flag_rises.size:
         try:
@@ -534,18 +556,19 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
             figures["limit_cycle_cycles"] = span
         except measure.MeasureError:
             pass
+    pull = settling.pull_in(times[before], errors[before], release)
+    if pull is not None:
+        figures["pull_in_b_ns"] = pull * 1e9
     if span is not None and np.count_nonzero(before) > span:
         figures["mean_peak_b_ps"] = mean_peak(times[before], errors[before], span, release) * 1e12
         settle = measure.settling_time(times[before], errors[before], SETTLE_WINDOW, span, start=release)
         figures["settled_b"] = int(settle is not None)
         if settle is not None:
             figures["settle_b_ns"] = settle * 1e9
-    if span is not None and step is not None and np.count_nonzero(times >= step) > span:
-        figures["mean_peak_a_ps"] = mean_peak(times, errors, span, step) * 1e12
-        settle = measure.settling_time(times, errors, SETTLE_WINDOW, span, start=step)
-        figures["settled_a"] = int(settle is not None)
-        if settle is not None:
-            figures["settle_a_ns"] = settle * 1e9
+
+    # run A, the recovery from each step
+    if span is not None and steps:
+        figures |= settling.step_figures(times, errors, steps, span)
 
     residual = restart_residual(signals, vdd, compared, release, feedback)
     last = errors[-HOLD_CYCLES:]
@@ -690,27 +713,71 @@ def plot(signals, vdd, run, figure, label, span=LIMIT_CYCLE_SPAN, step=None):
 
 # the model on the same stimulus
 
+def selection_steps(signals, vdd, reference):
+    """(time, sign) of each step, the first compared edge after a toggle of the selection and +1 towards the late source."""
+    toggles = sorted([(time, 1) for time in edges(signals, "v(select)", vdd)]
+                     + [(time, -1) for time in edges(signals, "v(select)", vdd, "falling")])
+    steps = []
+    for time, sign in toggles:
+        later = reference[reference > time]
+        if later.size:
+            steps.append((float(later[0]), sign))
+    return steps
+
+
+def step_record(signals, vdd, compared, writes):
+    """The settling run's signs, phase errors and fine codes by reference edge, and its steps, for the model.
+
+    Rising edge k of the reference pin is edge k of the model. The sign taken
+    at an edge is the retimed sign a quarter period before it, the code set at
+    it is read half a period after it, and each feedback edge belongs to the
+    edge whose compared edge is nearest.
+    """
+    release = release_time(signals, vdd)
+    pins = edges(signals, "v(ref)", vdd)
+    reference = edges(signals, f"v({compared})", vdd)
+    feedback = edges(signals, "v(xpll.fb)", vdd)
+    times, errors = measure.phase_errors(reference, feedback[feedback > release])
+    end = signals["v(late_n)"][0][-1]
+    numbered = [(k, pin) for k, pin in enumerate(pins, start=1) if pin + REFERENCE_PERIOD / 2 <= end]
+    late = code_at(signals, ["late_n"], vdd, [pin - REFERENCE_PERIOD / 4 for _, pin in numbered]) == 1
+    codes = code_at(signals, FINE_NAMES, vdd, [pin + REFERENCE_PERIOD / 2 for _, pin in numbered])
+    nearest = np.abs(reference[:, None] - times[None, :]).argmin(axis=0)
+    owner = np.searchsorted(pins, reference[nearest] - REFERENCE_PERIOD / 2) + 1
+    selected = selection_steps(signals, vdd, reference)
+    steps = [(int(np.searchsorted(pins, time - REFERENCE_PERIOD / 2)) + 1, sign) for time, sign in selected]
+    flag_time, flag = signals["v(lock)"]
+    rises = measure.crossings(flag_time, flag, vdd / 2, "rising")
+    rises = rises[rises > release]
+    if not steps or not rises.size:
+        raise BenchError("the settling run took no step in lock, so the model has nothing to restart from")
+    before = (times > rises[0]) & (times < selected[0][0] - REFERENCE_PERIOD / 2)
+    return settling.Record(list(writes), {k: 1 if is_late else -1 for (k, _), is_late in zip(numbered, late)},
+                           {int(k): float(e) for k, e in zip(owner, errors)},
+                           {k: int(code) for (k, _), code in zip(numbered, codes)}, steps,
+                           measure.limit_cycle_span(errors[before]))
+
+
 def model_run(parameters, temp_c, writes, arm_edge, stop_edge):
-    """The loop model driven edge for edge as the settling run, its phase step made by the same rule."""
-    from model.loop import Loop
+    """The loop model driven edge for edge as the settling run, its steps taken by the same rule.
 
-    loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True)
-    step_edge = None
-    for k in range(stop_edge + 1):
-        if k == math.floor(RESET_RELEASE) + 1:
-            loop.set(rst_n=1)
-        if 0 <= k - FIRST_WRITE_EDGE < len(writes):
-            loop.write(*writes[k - FIRST_WRITE_EDGE])
-        if k == enable_edge(writes):
-            loop.set(enable=1)
+    Returns the loop and the (edge, sign) of each step, edge being the first
+    reference edge moved.
+    """
+    return settling.run_model(parameters, temp_c, writes, settling.StepPlan(arm_edge), stop_edge)
 
-        # the bench's flops see the lock flag and sign of edge k - 1 and the sign of edge k
-        turned = loop.signs and loop.signs[-1] > 0 and not loop.bb_late
-        if step_edge is None and k >= arm_edge and loop.locks and loop.locks[-1] and turned:
-            step_edge = k + 1
-            loop.step_reference(PHASE_STEP, step_edge)
-        loop.step()
-    return loop, step_edge
+
+def restarted_figures(parameters, temp_c, record, lock_shift=0.0):
+    """Run A of the model restarted at each step of the settling run from its codes and phase error there.
+
+    The restart holds the settling run's codes, so the model's DCO law is
+    moved by lock_shift fine LSBs, its own lock code less the settling
+    run's, to lock at the same code.
+    """
+    from model.plant import Dco
+
+    law = settling.AlteredDco(Dco.from_parameters(parameters), lock_shift)
+    return settling.model_steps(parameters, temp_c, record, law)
 
 
 def aligned(parameters, residual_s, fine):
@@ -721,23 +788,28 @@ def aligned(parameters, residual_s, fine):
     return parameters | {"restart_residual": records}
 
 
-def model_figures(loop, step_edge, writes):
-    """Settling of the model's runs B and A, measured as the bench measures the transistors."""
+def model_figures(loop, steps, writes, restarted=None):
+    """Runs B and A of the model, measured as the bench measures the transistors.
+
+    Run A's figures are the restarted ones where given, and otherwise the
+    model's own steps by the rule.
+    """
     release = release_edge(writes)
-    edges = np.array(sorted(k for k in loop.phase_error if k > release))
-    errors = np.array([loop.phase_error[k] for k in edges])
-    times = edges * REFERENCE_PERIOD + errors
+    times, errors = settling.model_series(loop, release)
     figures = {"locked": int(bool(loop.lock))}
     if loop.first_lock is None:
         return figures
     figures["lock_flag_cycles"] = loop.first_lock - release
-    step = None if step_edge is None else step_edge * REFERENCE_PERIOD + PHASE_STEP
-    figures["stepped"] = int(step is not None)
-    if step is not None:
-        figures["step_cycles"] = step_edge - release
-    before = times < step if step is not None else np.ones(times.size, dtype=bool)
+    figures["steps_taken"] = len(steps)
+    figures["stepped"] = int(bool(steps))
+    if steps:
+        figures["step_cycles"] = steps[0][0] - release
+    before = times < (steps[0][0] - 0.5) * REFERENCE_PERIOD if steps else np.ones(times.size, dtype=bool)
+    pull = settling.pull_in(times[before], errors[before], release * REFERENCE_PERIOD)
+    if pull is not None:
+        figures["pull_in_b_ns"] = pull * 1e9
     try:
-        span = measure.limit_cycle_span(errors[before & (edges > loop.first_lock)])
+        span = measure.limit_cycle_span(errors[before & (times > loop.first_lock * REFERENCE_PERIOD)])
     except measure.MeasureError:
         return figures
     figures["limit_cycle_cycles"] = span
@@ -748,27 +820,24 @@ def model_figures(loop, step_edge, writes):
         figures["settled_b"] = int(settle is not None)
         if settle is not None:
             figures["settle_b_ns"] = settle * 1e9
-    if step is not None and np.count_nonzero(times >= step) > span:
-        figures["mean_peak_a_ps"] = mean_peak(times, errors, span, step) * 1e12
-        settle = measure.settling_time(times, errors, SETTLE_WINDOW, span, start=step)
-        figures["settled_a"] = int(settle is not None)
-        if settle is not None:
-            figures["settle_a_ns"] = settle * 1e9
+    if restarted is not None:
+        figures |= restarted
+    elif steps:
+        figures |= settling.step_figures(times, errors, [(edge * REFERENCE_PERIOD, sign) for edge, sign in steps], span)
     return figures
 
 
 def agreement(transistors, model):
-    """Model against transistors on settling, in percent of the transistor figure.
+    """Model against transistors in percent of the transistor figure: recovery from the steps and pull-in.
 
-    A transistor figure of 0 (the average never left the window) gives no
-    percentage, and neither does a part that either side did not settle.
+    A part that either side did not give, or a transistor figure of 0, gives
+    no percentage.
     """
     figures = {}
-    for part, name in (("a", "settle_error_phase_pct"), ("b", "settle_error_frequency_pct")):
-        measured = transistors.get(f"settle_{part}_ns")
-        modelled = model.get(f"settle_{part}_ns")
-        if measured is not None and modelled is not None and measured > 0:
-            figures[name] = 100 * abs(modelled - measured) / measured
+    for key, name in (("recovery_a_ns", "settle_error_phase_pct"), ("pull_in_b_ns", "settle_error_frequency_pct")):
+        value = settling.agreement(transistors.get(key), model.get(key))
+        if value is not None:
+            figures[name] = value
     return figures
 
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import loop  # noqa: E402
 import loop_waveforms as waves  # noqa: E402
+from model import settling  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 COMPARED = "xpll.xdetector.replica_out"
@@ -25,12 +26,16 @@ def test_settling_figures_known_answers():
     assert figures["stepped"] == 1
     assert figures["limit_cycle_cycles"] == 18
     assert figures["step_cycles"] == pytest.approx((step - release) / waves.PERIOD)
-    # run B reaches 200 ps 40 cycles after cycle 10, run A 18 cycles after its step
+    # run B reaches 200 ps 40 cycles after cycle 10
     assert figures["settle_b_ns"] == pytest.approx((50 * waves.PERIOD + waves.REPLICA - release) / NS, abs=0.5)
-    assert figures["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
-    # the first whole average after each start is centred 8.5 cycles on
-    assert figures["mean_peak_a_ps"] == pytest.approx(500 * (1 - 8.5 / 30), abs=1)
+    # the first whole average after the start is centred 8.5 cycles on
     assert figures["mean_peak_b_ps"] == pytest.approx(1000 * (1 - 8.5 / 50), abs=1)
+    # run B's error first comes back through zero between cycles 46 and 47, at 759.7 ns
+    assert figures["pull_in_b_ns"] == pytest.approx(759.68, abs=0.05)
+    # the step falls 14.5 cycles into the triangle, whose mean is zero, and its error comes back
+    # through zero 44% of the way from cycle 110 (-66.7 ps) to cycle 111 (+83.3 ps)
+    assert figures["steps_taken"] == 1 and figures["steps_recovered"] == 1
+    assert figures["recovery_a_ns"] == pytest.approx(208.89, abs=0.05)
     assert figures["lock_flag_cycles"] == pytest.approx((62 * waves.PERIOD + 0.4e-9 - release) / waves.PERIOD)
     assert figures["restart_residual_ps"] == pytest.approx(errors[0] * 1e12, abs=0.01)
     assert figures["phase_error_pp_lock_ps"] == pytest.approx(np.ptp(errors[-16:]) * 1e12)
@@ -42,7 +47,7 @@ def test_settling_figures_without_a_step():
     figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
     assert figures["stepped"] == 0
     assert figures["locked"] == 0
-    assert "settle_a_ns" not in figures
+    assert "recovery_a_ns" not in figures and figures["pull_in_b_ns"] > 0
     assert figures["settled_b"] == 1
 
 
@@ -50,7 +55,7 @@ def test_settling_figures_flag_down_at_the_end():
     signals, *_ = waves.settling_run(flag_drop=150)
     figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
     assert figures["locked"] == 0
-    assert figures["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
+    assert figures["recovery_a_ns"] == pytest.approx(208.89, abs=0.05)
 
 
 @pytest.mark.parametrize("band, fine", [(16, 128), (5, 135), (4, 136)])
@@ -259,33 +264,64 @@ def test_settling_netlist_takes_the_retiming_stand_in(tmp_path):
 
 # model on the same stimulus
 
-def test_model_step_follows_the_bench_rule():
+def test_model_numbers_edges_as_the_bench():
+    writes = loop.register_writes(4, 140)
+    assert settling.release_edge(writes) == loop.release_edge(writes)
+    assert (settling.RESET_RELEASE, settling.FIRST_WRITE_EDGE, settling.RATIO) == (
+        loop.RESET_RELEASE, loop.FIRST_WRITE_EDGE, loop.RATIO)
+    assert (settling.PHASE_STEP, settling.FREQUENCY_STEP_LSB) == (loop.PHASE_STEP, loop.FREQUENCY_STEP_LSB)
+
+
+def test_model_steps_follow_the_bench_rule():
     from model.plant import design_parameters
 
     writes = loop.register_writes(4, 140)
     release = loop.release_edge(writes)
     arm = release + loop.PART_CYCLES
-    model, step = loop.model_run(design_parameters(), 27.0, writes, arm, arm + 82)
-    assert step is not None and step > arm
-    assert model.signs[step - 2] == 1 and model.signs[step - 1] == -1
-    assert model.locks[step - 2] == 1
+    plan = settling.StepPlan(arm)
+    model, steps = loop.model_run(design_parameters(), 27.0, writes, arm, plan.stop_edge)
+    assert [sign for _, sign in steps] == list(plan.signs)
+    for (edge, _), delay in zip(steps, plan.delays):
+        turn = edge - 1 - delay
+        assert model.signs[turn - 1] == 1 and model.signs[turn] == -1 and model.locks[turn - 1] == 1
     assert min(model.phase_error) == release + 1
-    figures = loop.model_figures(model, step, writes)
-    assert figures["stepped"] == 1 and figures["step_cycles"] == step - release
+    figures = loop.model_figures(model, steps, writes)
+    assert figures["stepped"] == 1 and figures["step_cycles"] == steps[0][0] - release
+    assert figures["steps_recovered"] == len(plan.delays)
     assert figures["limit_cycle_cycles"] > 4
+    assert figures["pull_in_b_ns"] > 0 and figures["recovery_a_ns"] > 0
+
+
+def test_model_restarted_from_its_own_record_gives_its_own_figure():
+    from model.plant import design_parameters
+
+    writes = loop.register_writes(4, 140)
+    release = loop.release_edge(writes)
+    plan = settling.StepPlan(release + loop.PART_CYCLES)
+    model, steps = loop.model_run(design_parameters(), 27.0, writes, plan.arm_edge, plan.stop_edge)
+    own = loop.model_figures(model, steps, writes)
+    record = settling.record_of(model, writes, steps, own["limit_cycle_cycles"])
+    restarted = loop.restarted_figures(design_parameters(), 27.0, record)
+    assert restarted["recovery_a_ns"] == pytest.approx(own["recovery_a_ns"], rel=0.02)
+    figures = loop.model_figures(model, steps, writes, restarted)
+    assert figures["recovery_a_ns"] == restarted["recovery_a_ns"]
+    # a law that locks one LSB away from the record's runs off its codes
+    moved = loop.restarted_figures(design_parameters(), 27.0, record, lock_shift=1.0)
+    assert moved["recovery_a_ns"] != pytest.approx(own["recovery_a_ns"], rel=0.02)
 
 
 @pytest.mark.parametrize("transistor, model, expected", [(400.0, 460.0, 15.0), (400.0, 340.0, 15.0), (200.0, 500.0, 150.0)])
 def test_agreement_in_either_direction(transistor, model, expected):
-    figures = loop.agreement({"settle_a_ns": transistor, "settle_b_ns": model}, {"settle_a_ns": model, "settle_b_ns": transistor})
+    figures = loop.agreement({"recovery_a_ns": transistor, "pull_in_b_ns": model},
+                             {"recovery_a_ns": model, "pull_in_b_ns": transistor})
     assert figures["settle_error_phase_pct"] == pytest.approx(expected)
     assert figures["settle_error_frequency_pct"] == pytest.approx(100 * abs(transistor - model) / model)
 
 
 def test_agreement_needs_both_sides_and_a_nonzero_transistor_figure():
-    assert loop.agreement({"settle_a_ns": 0.0}, {"settle_a_ns": 0.0}) == {}
-    assert loop.agreement({"settle_a_ns": 300.0}, {}) == {}
-    assert loop.agreement({}, {"settle_b_ns": 300.0}) == {}
+    assert loop.agreement({"recovery_a_ns": 0.0}, {"recovery_a_ns": 0.0}) == {}
+    assert loop.agreement({"recovery_a_ns": 300.0}, {}) == {}
+    assert loop.agreement({}, {"pull_in_b_ns": 300.0}) == {}
 
 
 def test_model_starts_from_the_settling_run_residual():
@@ -336,6 +372,47 @@ def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
         assert f"a{name}_leave d_early_{name} d_{name} code_leave" in text
     assert "~d_run_n " in controller and "d_early_run_n" not in text
     assert "d_buffer(rise_delay=1.5n fall_delay=1.5n)" in text
+
+
+def test_stimulus_takes_every_step_of_the_plan(tmp_path):
+    writes = loop.register_writes(5, 136)
+    arm = loop.release_edge(writes) + loop.PART_CYCLES
+    plan = settling.StepPlan(arm)
+    run = loop.Run("runs B and A", tmp_path, tmp_path / "cells.spice", 5, 136, writes, 50, plan.stop_edge, arm)
+    text = loop.deck(run, tmp_path / "header.spice", 1.8)
+    fast = loop.release_edge(writes)
+    for i, delay in enumerate(plan.delays):
+        ready = "d_high" if i == 0 else f"d_fired{i - 1}"
+        assert f"aturn{i} [d_lock d_arm{i} d_late_previous d_late_n {ready}] d_turn{i} step_and" in text
+        assert sum(line.startswith(f"adelay{i}_") for line in text.splitlines()) == delay
+        last = f"adelay{i}_{delay - 1} " if delay else f"afired{i} "
+        assert next(line for line in text.splitlines() if line.startswith(last)).endswith(" select_flop")
+        arm_time = loop.half_before(plan.arm(i), fast)
+        assert f"{arm_time:.6e} 0 {arm_time + loop.EDGE:.6e} 1.8" in text
+    assert sum(line.startswith("aparity") for line in text.splitlines()) == len(plan.delays) - 1
+    assert f"astep_out [d_parity{len(plan.delays) - 2}] [select] to_analog" in text
+
+
+def test_record_numbers_edges_as_the_model_does():
+    signals, errors, release, step = waves.settling_run()
+    writes = loop.register_writes(5, 136)
+    record = loop.step_record(signals, waves.VDD, COMPARED, writes)
+    # feedback edge of cycle k belongs to reference edge k, whose pin rises at k periods
+    assert record.errors[10] == pytest.approx(errors[0], abs=1e-15)
+    assert record.errors[100] == pytest.approx(errors[90], abs=1e-15)
+    assert record.steps == [(100, 1)]
+    assert record.span == 18
+    # the sign taken at edge k is that of the feedback edge of cycle k - 1
+    assert errors[61] == pytest.approx(-133.3e-12, abs=0.1e-12)
+    assert errors[63] == pytest.approx(133.3e-12, abs=0.1e-12)
+    assert (record.signs[72], record.signs[74]) == (-1, 1)
+    assert record.codes[20] == 132
+
+
+def test_record_needs_a_step():
+    signals, *_ = waves.settling_run(stepped=False)
+    with pytest.raises(loop.BenchError, match="no step"):
+        loop.step_record(signals, waves.VDD, COMPARED, loop.register_writes(5, 136))
 
 
 def test_lock_check_flags_the_127_128_crossing():

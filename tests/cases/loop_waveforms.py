@@ -78,6 +78,9 @@ def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None
         flag.append((flag_drop * PERIOD + 0.4e-9, 0.0))
     signals["v(lock)"] = levels(flag, stop)
     signals["v(select)"] = levels([((step_cycle - 1) * PERIOD + 5e-9, VDD)] if stepped else [], stop)
+    # the retimed sign, low when late, from the falling edge after each feedback edge
+    signals["v(late_n)"] = levels([((k + 0.5) * PERIOD + 1e-9, 0.0 if e > 0 else VDD) for k, e in zip(cycles, errors)],
+                                  stop, VDD)
     signals |= code_pins("band_n", 5, [(8 * PERIOD, band)], stop)
     signals |= code_pins("fine_n", 8, [(8 * PERIOD, fine), (11 * PERIOD, fine - 4)], stop)
     return signals, errors, release, compared[step_cycle - 1]
