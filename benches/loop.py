@@ -730,8 +730,9 @@ def step_record(signals, vdd, compared, writes):
 
     Rising edge k of the reference pin is edge k of the model. The sign taken
     at an edge is the retimed sign a quarter period before it, the code set at
-    it is read half a period after it, and each feedback edge belongs to the
-    edge whose compared edge is nearest.
+    it is read on the DCO's pins half a period after it (the controller's own
+    pins carry the next code), and each feedback edge belongs to the edge
+    whose compared edge is nearest.
     """
     release = release_time(signals, vdd)
     pins = edges(signals, "v(ref)", vdd)
@@ -741,7 +742,7 @@ def step_record(signals, vdd, compared, writes):
     end = signals["v(late_n)"][0][-1]
     numbered = [(k, pin) for k, pin in enumerate(pins, start=1) if pin + REFERENCE_PERIOD / 2 <= end]
     late = code_at(signals, ["late_n"], vdd, [pin - REFERENCE_PERIOD / 4 for _, pin in numbered]) == 1
-    codes = code_at(signals, FINE_NAMES, vdd, [pin + REFERENCE_PERIOD / 2 for _, pin in numbered])
+    codes = code_at(signals, DCO_FINE_NAMES, vdd, [pin + REFERENCE_PERIOD / 2 for _, pin in numbered], inverted=False)
     nearest = np.abs(reference[:, None] - times[None, :]).argmin(axis=0)
     owner = np.searchsorted(pins, reference[nearest] - REFERENCE_PERIOD / 2) + 1
     selected = selection_steps(signals, vdd, reference)

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import controller as registers
-from . import linear, measure, settling
+from . import linear, measure
 from .loop import Loop
-from .plant import Dco, REFERENCE_HZ, REFERENCE_PERIOD
+from .plant import REFERENCE_HZ, REFERENCE_PERIOD
 from . import rows
 from .rows import LOCK_LIMIT, RowError, Tracking, taps_from_register
 
@@ -176,79 +176,3 @@ def filter_rows(parameters, taps):
                       max(ramp.slips for ramp in ramps), max(ramp.lock_drops for ramp in ramps),
                       max(state.corner_hz for state in states), max(state.peaking_db for state in states),
                       max(rows.random_jitter(parameters, state) for state in states))
-
-
-def settling_start(parameters, scale=1.0, offset=settling.FREQUENCY_STEP_LSB):
-    """Band, lock code, DCO law and bus writes of a settling run that starts offset fine LSBs above lock."""
-    temp_c = parameters["temp_c"]
-    dco = Dco.from_parameters(parameters)
-    band, _ = dco.settle_point(settling.RATIO * REFERENCE_HZ, temp_c)
-    lock = dco.code_for(settling.RATIO * REFERENCE_HZ, band, temp_c)
-    start = int(round(lock)) + offset
-    return band, lock, start, [(registers.OVERRIDE, band << 8 | start), (registers.CONTROL, registers.PRESET_MODE)]
-
-
-def step_conditioning(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAYS, hold=settling.HOLD):
-    """Mean step recovery of a model run and of the model restarted from its states on a moved law, in ns.
-
-    The run follows the step rule from eight fine LSBs above lock, with the
-    fine LSB scaled by scale about the lock code. The model is then
-    restarted at each step from the run's codes and phase errors, once on
-    the same law and once on the law moved by shift_lsb. Returns the three
-    figures.
-    """
-    temp_c = parameters["temp_c"]
-    band, lock, start, writes = settling_start(parameters)
-    dco = Dco.from_parameters(parameters)
-    release = settling.release_edge(writes)
-    plan = settling.StepPlan(release + 64, tuple(delays), hold)
-    run, steps = settling.run_model(parameters, temp_c, writes, plan, dco=settling.AlteredDco(dco, 0.0, scale, lock))
-    if len(steps) != len(plan.delays):
-        raise RowError(f"the run took {len(steps)} of {len(plan.delays)} steps")
-    times, errors = settling.model_series(run, release)
-    span = measure.limit_cycle_span(errors[(times > run.first_lock * REFERENCE_PERIOD)
-                                           & (times < steps[0][0] * REFERENCE_PERIOD)])
-    marks = [(edge * REFERENCE_PERIOD, sign) for edge, sign in steps]
-    figures = [settling.step_figures(times, errors, marks, span).get("recovery_a_ns")]
-    record = settling.record_of(run, writes, steps, span)
-    for shift in (0.0, shift_lsb):
-        law = settling.AlteredDco(dco, shift, scale, lock)
-        figures.append(settling.model_steps(parameters, temp_c, record, law).get("recovery_a_ns"))
-    return figures
-
-
-def pull_in_conditioning(parameters, shift_lsb=0.3, scale=1.0):
-    """Pull-in of the model from eight fine LSBs above lock, on the law as run and moved by shift_lsb, in ns."""
-    temp_c = parameters["temp_c"]
-    band, lock, start, writes = settling_start(parameters)
-    dco = Dco.from_parameters(parameters)
-    release = settling.release_edge(writes)
-    plan = settling.StepPlan(release + 64)
-    figures = []
-    for shift in (0.0, shift_lsb):
-        law = settling.AlteredDco(dco, shift, scale, lock)
-        run, _ = settling.run_model(parameters, temp_c, writes, plan, stop_edge=plan.arm_edge, dco=law)
-        times, errors = settling.model_series(run, release)
-        value = settling.pull_in(times, errors, release * REFERENCE_PERIOD)
-        figures.append(None if value is None else value * 1e9)
-    return figures
-
-
-def step_conditioning_unrestarted(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAYS,
-                                  hold=settling.HOLD):
-    """Mean step recovery of two model runs by the step rule from one start, on the law as measured and moved, in ns."""
-    temp_c = parameters["temp_c"]
-    band, lock, start, writes = settling_start(parameters)
-    dco = Dco.from_parameters(parameters)
-    release = settling.release_edge(writes)
-    plan = settling.StepPlan(release + 64, tuple(delays), hold)
-    figures = []
-    for shift in (0.0, shift_lsb):
-        run, steps = settling.run_model(parameters, temp_c, writes, plan,
-                                        dco=settling.AlteredDco(dco, shift, scale, lock))
-        times, errors = settling.model_series(run, release)
-        span = measure.limit_cycle_span(errors[(times > run.first_lock * REFERENCE_PERIOD)
-                                               & (times < steps[0][0] * REFERENCE_PERIOD)])
-        marks = [(edge * REFERENCE_PERIOD, sign) for edge, sign in steps]
-        figures.append(settling.step_figures(times, errors, marks, span).get("recovery_a_ns"))
-    return figures

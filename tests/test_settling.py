@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import plant, settling, studies
+from model import plant, settling, settling_study, studies
 from model.loop import Loop
 from model.measure import MeasureError
 from model.plant import REFERENCE_PERIOD as T
@@ -230,7 +230,7 @@ def test_altered_law_moves_the_lock_code_and_scales_the_lsb(design):
 @pytest.fixture(scope="module")
 def recorded():
     parameters = case("tt")
-    _, _, _, writes = studies.settling_start(parameters)
+    _, _, writes = settling_study.settling_start(parameters)
     plan = settling.StepPlan(settling.release_edge(writes) + 64)
     run, steps = settling.run_model(parameters, parameters["temp_c"], writes, plan)
     return parameters, writes, run, steps
@@ -270,21 +270,11 @@ def test_restart_needs_every_edge(recorded):
 
 # conditioning on the extracted DCO's measured parameters
 
-def worst_move(figures):
-    reference, *moved = figures
-    return max(abs(value - reference) / reference for value in moved)
-
-
-def lsb_scale(parameters, target):
-    band, lock, _, _ = studies.settling_start(parameters)
-    return target / plant.Dco.from_parameters(parameters).fine_lsb(band, lock, parameters["temp_c"])
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_step_recovery_conditioning(corner):
     parameters = case(corner)
     for shift in (0.3, -0.3):
-        own, same, moved = studies.step_conditioning(parameters, shift)
+        own, same, moved = settling_study.recovery_restarted(parameters, shift)
         assert same == pytest.approx(own, rel=0.02)
         assert abs(moved - same) / same < 0.10
 
@@ -292,29 +282,35 @@ def test_step_recovery_conditioning(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_step_recovery_conditioning_at_the_next_lsb(corner):
     parameters = case(corner)
-    scale = lsb_scale(parameters, NEXT_LSB)
+    scale = settling_study.lsb_scale(parameters, NEXT_LSB)
     for shift in (0.3, -0.3):
-        own, same, moved = studies.step_conditioning(parameters, shift, scale)
-        assert abs(moved - same) / same < 0.10
+        assert settling_study.worst_move(settling_study.recovery_restarted(parameters, shift, scale)) < 10
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_step_recovery_sees_a_wrong_loop_gain(corner):
+    parameters = case(corner)
+    for model_scale in (0.8, 1.2):
+        assert settling_study.worst_move(settling_study.recovery_restarted(parameters, model_scale=model_scale)) > 5
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: without the restart from the run's states, the mean recovery "
-                                       "over the four steps moves by up to 12.7% at ss and 26.5% at ff for a 0.3 LSB law "
-                                       "shift (2.8% at tt)")
+                                       "over the four steps moves by up to 12.7% at ss and 26.5% at ff for a 0.3 LSB "
+                                       "law shift (2.8% at tt)")
 def test_step_recovery_conditioning_without_the_restart():
     for corner in CORNERS:
         parameters = case(corner)
         for shift in (0.3, -0.3):
-            assert worst_move(studies.step_conditioning_unrestarted(parameters, shift)) < 0.10
+            assert settling_study.worst_move(settling_study.recovery_unrestarted(parameters, shift)) < 10
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("target", [None, NEXT_LSB])
 def test_pull_in_conditioning(corner, target):
     parameters = case(corner)
-    scale = 1.0 if target is None else lsb_scale(parameters, target)
+    scale = 1.0 if target is None else settling_study.lsb_scale(parameters, target)
     for shift in (0.3, -0.3):
-        assert worst_move(studies.pull_in_conditioning(parameters, shift, scale)) < 0.10
+        assert settling_study.worst_move(settling_study.pull_in(parameters, shift, scale)) < 10
 
 
 # the measured parameters themselves

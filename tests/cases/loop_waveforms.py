@@ -83,6 +83,7 @@ def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None
                                   stop, VDD)
     signals |= code_pins("band_n", 5, [(8 * PERIOD, band)], stop)
     signals |= code_pins("fine_n", 8, [(8 * PERIOD, fine), (11 * PERIOD, fine - 4)], stop)
+    signals |= dco_pins("xpll.fine", 8, [(8 * PERIOD, fine), (11 * PERIOD, fine - 4)], stop)
     return signals, errors, release, compared[step_cycle - 1]
 
 

@@ -1,0 +1,203 @@
+import argparse
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import controller as registers
+from . import measure, settling
+from .plant import Dco, REFERENCE_HZ, REFERENCE_PERIOD
+
+WINDOW = 200e-12
+NEXT_LSB = 0.00075
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def settling_start(parameters, offset=settling.FREQUENCY_STEP_LSB):
+    """Band, lock code and bus writes of a settling run that starts offset fine LSBs above lock."""
+    temp_c = parameters["temp_c"]
+    dco = Dco.from_parameters(parameters)
+    band, _ = dco.settle_point(settling.RATIO * REFERENCE_HZ, temp_c)
+    lock = dco.code_for(settling.RATIO * REFERENCE_HZ, band, temp_c)
+    start = int(round(lock)) + offset
+    return band, lock, [(registers.OVERRIDE, band << 8 | start), (registers.CONTROL, registers.PRESET_MODE)]
+
+
+def law(parameters, shift_lsb=0.0, scale=1.0):
+    """The measured DCO law moved by shift_lsb and its fine LSB scaled by scale about the lock code."""
+    _, lock, _ = settling_start(parameters)
+    return settling.AlteredDco(Dco.from_parameters(parameters), shift_lsb, scale, lock)
+
+
+def lsb_scale(parameters, target):
+    band, lock, _ = settling_start(parameters)
+    return target / Dco.from_parameters(parameters).fine_lsb(band, lock, parameters["temp_c"])
+
+
+def stepped_run(parameters, shift_lsb=0.0, scale=1.0, delays=settling.DELAYS, hold=settling.HOLD):
+    """A model run by the step rule from eight LSBs above lock: the loop, its steps, writes and limit-cycle span."""
+    _, _, writes = settling_start(parameters)
+    release = settling.release_edge(writes)
+    plan = settling.StepPlan(release + 64, tuple(delays), hold)
+    run, steps = settling.run_model(parameters, parameters["temp_c"], writes, plan,
+                                    dco=law(parameters, shift_lsb, scale))
+    if len(steps) != len(plan.delays):
+        raise StudyError(f"the run took {len(steps)} of {len(plan.delays)} steps")
+    times, errors = settling.model_series(run, release)
+    span = measure.limit_cycle_span(errors[(times > run.first_lock * REFERENCE_PERIOD)
+                                           & (times < steps[0][0] * REFERENCE_PERIOD)])
+    return run, steps, writes, span
+
+
+def marks(steps):
+    return [(edge * REFERENCE_PERIOD, sign) for edge, sign in steps]
+
+
+# run A
+
+def recovery_restarted(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAYS, hold=settling.HOLD,
+                       model_scale=None):
+    """Mean recovery of a run and of the model restarted from its states, on the same law and on a moved one, ns.
+
+    model_scale, where given, scales the restarted model's fine LSB instead
+    of the run's, to show what the measure makes of a wrong loop gain.
+    """
+    run, steps, writes, span = stepped_run(parameters, 0.0, scale, delays, hold)
+    times, errors = settling.model_series(run, settling.release_edge(writes))
+    figures = [settling.step_figures(times, errors, marks(steps), span).get("recovery_a_ns")]
+    record = settling.record_of(run, writes, steps, span)
+    restarted = (0.0, shift_lsb) if model_scale is None else (0.0,)
+    for shift in restarted:
+        figures.append(settling.model_steps(parameters, parameters["temp_c"], record,
+                                            law(parameters, shift, scale)).get("recovery_a_ns"))
+    if model_scale is not None:
+        figures.append(settling.model_steps(parameters, parameters["temp_c"], record,
+                                            law(parameters, 0.0, model_scale)).get("recovery_a_ns"))
+    return figures
+
+
+def recovery_unrestarted(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAYS, hold=settling.HOLD):
+    """Mean recovery of two runs by the step rule from one start, on the law as measured and moved, ns."""
+    figures = []
+    for shift in (0.0, shift_lsb):
+        run, steps, writes, span = stepped_run(parameters, shift, scale, delays, hold)
+        times, errors = settling.model_series(run, settling.release_edge(writes))
+        figures.append(settling.step_figures(times, errors, marks(steps), span).get("recovery_a_ns"))
+    return figures
+
+
+def window_single(parameters, shift_lsb=0.3, scale=1.0):
+    """Settling after one step at the first turn, one-period average against 200 ps, on two laws, ns."""
+    figures = []
+    for shift in (0.0, shift_lsb):
+        run, steps, writes, span = stepped_run(parameters, shift, scale, (0,), 64)
+        times, errors = settling.model_series(run, settling.release_edge(writes))
+        value = measure.settling_time(times, errors, WINDOW, span, start=steps[0][0] * REFERENCE_PERIOD)
+        figures.append(None if value is None else value * 1e9)
+    return figures
+
+
+def window_restarted(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAYS, hold=settling.HOLD):
+    """Mean settling over the steps, one-period average against 200 ps, of the model restarted on two laws, ns."""
+    run, steps, writes, span = stepped_run(parameters, 0.0, scale, delays, hold)
+    release = settling.release_edge(writes)
+    times, errors = settling.model_series(run, release)
+    horizon = hold - max(delays) - 16
+    figures = []
+    for shift in (0.0, shift_lsb):
+        series = settling.replay_model(parameters, parameters["temp_c"], writes, run.signs, run.phase_error, steps,
+                                       horizon=horizon, dco=law(parameters, shift, scale))
+        each = []
+        for (edge, _), (after_times, after_errors) in zip(steps, series):
+            keep = times < (edge - 0.5) * REFERENCE_PERIOD
+            joined = np.concatenate([times[keep], after_times]), np.concatenate([errors[keep], after_errors])
+            each.append(measure.settling_time(*joined, WINDOW, span, start=edge * REFERENCE_PERIOD))
+        figures.append(None if None in each else float(np.mean(each)) * 1e9)
+    return figures
+
+
+# run B
+
+def start_runs(parameters, shift_lsb, scale):
+    _, _, writes = settling_start(parameters)
+    release = settling.release_edge(writes)
+    plan = settling.StepPlan(release + 64)
+    for shift in (0.0, shift_lsb):
+        run, _ = settling.run_model(parameters, parameters["temp_c"], writes, plan, stop_edge=plan.arm_edge,
+                                    dco=law(parameters, shift, scale))
+        yield run, release, *settling.model_series(run, release)
+
+
+def pull_in(parameters, shift_lsb=0.3, scale=1.0):
+    """Pull-in from eight fine LSBs above lock on the law as measured and moved, ns."""
+    figures = []
+    for _, release, times, errors in start_runs(parameters, shift_lsb, scale):
+        value = settling.pull_in(times, errors, release * REFERENCE_PERIOD)
+        figures.append(None if value is None else value * 1e9)
+    return figures
+
+
+def window_start(parameters, shift_lsb=0.3, scale=1.0):
+    """Settling from eight fine LSBs above lock, one-period average against 200 ps, on two laws, ns."""
+    figures = []
+    for run, release, times, errors in start_runs(parameters, shift_lsb, scale):
+        span = measure.limit_cycle_span(errors[times > run.first_lock * REFERENCE_PERIOD])
+        value = measure.settling_time(times, errors, WINDOW, span, start=release * REFERENCE_PERIOD)
+        figures.append(None if value is None else value * 1e9)
+    return figures
+
+
+MEASURES = {
+    "one step, one-period average against 200 ps": window_single,
+    "four steps by the rule, mean recovery": recovery_unrestarted,
+    "four steps restarted, one-period average against 200 ps": window_restarted,
+    "four steps restarted, mean recovery": recovery_restarted,
+    "start, one-period average against 200 ps": window_start,
+    "start, pull-in": pull_in,
+}
+
+
+def worst_move(figures):
+    """Change of the last figure (moved law) from the one before it (same law), in percent, None where one is missing."""
+    if None in figures[-2:]:
+        return None
+    if figures[-2] == 0:
+        return 0.0 if figures[-1] == 0 else math.inf
+    return 100 * abs(figures[-1] - figures[-2]) / figures[-2]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="conditioning of the settling measures on the model")
+    parser.add_argument("--corners", default="tt,ss,ff")
+    args = parser.parse_args()
+    started = time.process_time()
+    print("| Measure | Corner | Fine LSB (%) | Figure (ns) | Worst move, 0.3 LSB (%) |")
+    print("|---|---|---|---|---|")
+    for name, function in MEASURES.items():
+        for corner in args.corners.split(","):
+            parameters = json.loads((CASES / f"settling_{corner}.json").read_text())
+            per_lsb = lsb_scale(parameters, 1.0)
+            for scale in (1.0, lsb_scale(parameters, NEXT_LSB)):
+                runs = [function(parameters, shift, scale) for shift in (0.3, -0.3)]
+                moves = [worst_move(figures) for figures in runs]
+                figure = runs[0][-2]
+                move = "never settles" if None in moves else ("from 0" if math.inf in moves else f"{max(moves):.1f}")
+                shown = "none" if figure is None else f"{figure:.1f}"
+                print(f"| {name} | {corner} | {scale / per_lsb * 100:.3f} | {shown} | {move} |")
+    for corner in args.corners.split(","):
+        parameters = json.loads((CASES / f"settling_{corner}.json").read_text())
+        for model_scale in (0.8, 1.2):
+            own, same, other = recovery_restarted(parameters, model_scale=model_scale)
+            print(f"restarted model with {model_scale:g} times the fine LSB, {corner}: {other:.1f} ns against "
+                  f"{same:.1f} ns ({100 * (other - same) / same:+.1f}%)")
+    print(f"cpu seconds: {time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()
