@@ -769,16 +769,21 @@ def model_run(parameters, temp_c, writes, arm_edge, stop_edge):
 
 
 def restarted_figures(parameters, temp_c, record, lock_shift=0.0):
-    """Run A of the model restarted at each step of the settling run from its codes and phase error there.
+    """Runs A and B of the model restarted from the settling run's codes and phase error.
 
-    The restart holds the settling run's codes, so the model's DCO law is
-    moved by lock_shift fine LSBs, its own lock code less the settling
-    run's, to lock at the same code.
+    Run A restarts at each step, run B where the phase error first leaves
+    the pull-off window. The restart holds the settling run's codes, so the
+    model's DCO law is moved by lock_shift fine LSBs, its own lock code less
+    the settling run's, to lock at the same code.
     """
     from model.plant import Dco
 
     law = settling.AlteredDco(Dco.from_parameters(parameters), lock_shift)
-    return settling.model_steps(parameters, temp_c, record, law)
+    figures = settling.model_steps(parameters, temp_c, record, law)
+    pull = settling.model_pull_in(parameters, temp_c, record, law)
+    if pull is not None:
+        figures["pull_in_b_ns"] = pull
+    return figures
 
 
 def aligned(parameters, residual_s, fine):

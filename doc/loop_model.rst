@@ -190,7 +190,71 @@ in lock (raw phase error, last H cycles)    ±1000 ps (limit-cycle peak 653 ps)
 settling (phase error averaged)             ±200 ps, averaged over 18 cycles (one limit-cycle period)
 ==========================================  ==========================================================
 
-A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 6.2 to 32.8 cycles (``python3 -m model``). A comparison with the transistors must therefore start the model from the transistor run's own state and timing.
+A 500 ps step is smaller than the limit cycle's swing, so the settling time depends on where the step falls in the limit cycle and on the random jitter. Applied at the first early sign after a late one, with eight seeds, it settled in 6.2 to 32.8 cycles (``python3 -m model``). The comparison with the transistors therefore uses the measures of the next section for the step, not this window.
+
+Agreement with the transistors
+------------------------------
+
+The loop bench compares the model with its settling run on two figures, each measured by the same code of ``model/settling.py`` on both sides. Both sides start eight fine LSBs above their own lock with the same restart residual, and the model is driven edge for edge as the settling run.
+
+Pull-in (``pull_in_b_ns``, row ``settle_error_frequency_pct``) is the time from the release until the phase error, once it has left ±200 ps, first comes back through zero. The crossing is interpolated between feedback edges. The model is restarted from the settling run's state at the first edge outside ±200 ps, as described below for the steps, because the first errors after the release can lie within the detectors' offsets of zero, and one sign taken the other way there moves the integral by two LSBs.
+
+Step recovery (``recovery_a_ns``, row ``settle_error_phase_pct``) is the mean over the steps of the time from the first moved reference edge until the phase error first comes back through the limit cycle's centre, the mean error over one limit-cycle period before the step. The crossing is interpolated, a step whose error is already past the centre at the first moved edge recovers in 0, and the search ends at the next step or 32 periods on. The settling run takes four steps of 500 ps by the rule of ``StepPlan``:
+
+=====================  ==========================================================================
+Item                   Rule
+=====================  ==========================================================================
+arm edge of step i     arm_edge + 64 i, the settling run's arm edge being 64 cycles after release
+turn                   first edge k from the arm edge on, after step i - 1, at which the sign
+                       taken at k - 1 was late, the sign taken at k is early and the lock flag
+                       set at k - 1 is up
+first moved edge       k + 1 + d\ :sub:`i`, with d = 0, 5, 10, 15
+size                   +500, -500, +500, -500 ps (positive moves the reference later)
+end of the run         last arm edge + 64
+=====================  ==========================================================================
+
+The deck builds each step from one turn flop, a chain of d\ :sub:`i` flops clocked by the reference and a parity gate, and the last flop of the chain toggles the selection between the two references a quarter period after its edge. The places cover 0 to 15 cycles of limit cycles of 17 to 28 cycles.
+
+At each step the model is restarted from the settling run's state. Its controller is driven from reset by the settling run's own retimed signs up to the edge before the step, so it holds the same codes, integral and lock state, and the restart stops with an error when its fine code there differs from the settling run's. Its DCO phase is then set from the settling run's phase error at that edge, the loop is closed and the step is taken. Because the codes are the settling run's, the model's DCO law is moved to lock at the settling run's lock code. A model that runs on its own from the common start reaches each step in another state of its limit cycle, and the recovery turns on that state.
+
+The measures were tested for conditioning with the model alone. A run by the step rule plays the part of the settling run, and each figure is taken again with the DCO law moved by 0.3 fine LSB either way. ``python3 -m model.settling_study`` prints the largest change, in percent, on the extracted DCO's measured parameters (``tests/cases/settling_tt.json``, ``_ss`` and ``_ff``, from the model bench at commit c78366d), at the fine LSB of the lock point (0.127% at tt, 0.095% at ss and 0.142% at ff) and with it scaled to 0.075% about the lock code. A restarted figure is compared with the restarted model on the unmoved law. "Eight steps" takes each of the four places once each way, "from 0" marks a figure of 0 on one law only, and "never settles" an average still outside the window at the next step.
+
+======================================  =============  =============  =============  =============  =============  =============
+Measure                                 tt             ss             ff             tt at 0.075%   ss at 0.075%   ff at 0.075%
+======================================  =============  =============  =============  =============  =============  =============
+one step, average against 200 ps        124.1          118.5          from 0         68.2           45.0           63.6
+eight steps, return of their mean       7.5            6.6            14.0           16.1           12.3           16.2
+eight steps, exponential fit            6.3            11.5           17.6           17.7           13.8           14.3
+four steps, mean recovery               2.8            12.7           26.5           9.8            2.5            10.9
+four restarted, average against 200 ps  never settles  100.0          0.0            never settles  never settles  never settles
+four restarted, mean recovery           0.3            0.2            0.8            0.3            0.4            0.5
+eight restarted, mean recovery          0.3            0.2            0.6            0.2            0.3            0.2
+start, average against 200 ps           104.8          from 0         from 0         100.0          100.0          0.0
+start, pull-in                          3.7            3.5            4.1            3.8            3.5            4.2
+start restarted, pull-in                3.5            3.3            3.5            3.3            3.3            3.4
+======================================  =============  =============  =============  =============  =============  =============
+
+Only the restarted recovery and the two pull-in figures stay under 10% at every corner and both LSBs. The restarted recovery is 120.8, 129.3 and 127.6 ns at tt, ss and ff (135.2, 147.9 and 139.4 ns at 0.075%), and the pull-in 292.9, 307.2 and 281.0 ns. The restarted recovery still sees the loop gain, at about half its error. With the restarted model's fine LSB 0.8 times the run's it rises by 10.5, 11.2 and 8.6%, and with 1.2 times it falls by 8.5, 8.0 and 6.2%. The pull-in hardly sees it (+1.8 to +2.9% and -1.3 to -2.1%), because the start and the integral's walk back are counted in LSBs. Four places were taken rather than eight, which condition as well when restarted, because every step adds 64 cycles to the settling run. The order of the places changes what the figure sees. With the places 5, 0, 10 and 15 the restarted recovery moved by up to 2.0% for the law shifts and by 15 to 31% for a 20% error of the fine LSB, but two of its twelve steps at the three corners recovered in under 10 ns.
+
+The bench's side was checked outside the sign-off tool on behavioural blocks at tt (``python3 benches/loop.py --behavioural all --runs settling --model none --part-cycles 240``, the deck of commit 5a175d1, 3.8 CPU minutes, 691,535 points). The settling run took its four steps from 258 cycles after the release, with a limit cycle of 20 cycles. It recovered in 199.5, 0, 25.4 and 44.7 ns (mean 67.4 ns) and pulled in in 414.5 ns. The model restarted from that run on the behavioural DCO's law gave 197.5, 0, 25.9 and 44.7 ns (67.0 ns) and 413.3 ns. The model run on its own from the same start and restart residual pulled in in 331.8 ns, because the second feedback edge after the release fell 18 ps early and the two detectors took its sign opposite ways. ``tests/cases/settling_record.json`` keeps that run's record for the tests.
+
+=======================================================  ==========================================================================
+Function (``model/settling.py``)                         Use
+=======================================================  ==========================================================================
+``StepPlan(arm_edge)``                                   the step rule, ``stop_edge``, ``steps(signs, locks)`` on a record
+``recoveries(t, e, steps, span)``                        each step's recovery in seconds, or None, steps given as (time, sign)
+``step_figures(t, e, steps, span)``                      ``recovery_a_ns``, ``recovery_aI_ns`` and ``steps_recovered``
+``pull_in(t, e, start)``                                 pull-in in seconds, or None
+``agreement(transistors, model)``                        percent of the transistor figure, or None
+``run_model(parameters, temp_c, writes, plan)``          the model by the rule from the bench's writes, and the edges of its steps
+``Record``, ``record_of(loop, writes, steps, span)``     a run's signs, errors and codes by edge, its steps and span
+``model_steps(parameters, temp_c, record, dco)``         run A figures of the model restarted at the record's steps
+``model_pull_in(parameters, temp_c, record, dco)``       pull-in of the model restarted at the record's pull-off, ns
+``restart(...)``, ``replay_model(...)``                  the model restarted from a record at one edge, or before each step
+``AlteredDco(dco, shift_lsb, scale, centre)``            a DCO law moved in code and with its fine LSB scaled about ``centre``
+=======================================================  ==========================================================================
+
+The bench's side is in ``benches/loop.py``: ``step_stimulus`` builds the steps, ``settling_figures`` measures them, ``step_record`` reads the settling run's record (the sign a quarter period before each reference edge, the code on the DCO's pins half a period after it), and ``restarted_figures`` runs the restarted model.
 
 Measurement library
 -------------------
@@ -226,6 +290,10 @@ tests/test_model_controller.py    the compiled RTL: reset values, register write
 tests/test_model_rows.py          the rows' arithmetic (lock cycles, slips, headroom, the jitter integral of a
                                   white-FM source through a first-order high-pass against its closed form)
 tests/test_loop_model.py          loop timing, cold lock and wake, the studies and the linear equations
+tests/test_settling.py            recovery and pull-in on known answers (a factor of 2, swapped signs, garbled
+                                  input), the step rule, the stepped plant, the restart, conditioning on the
+                                  measured parameters of tt, ss and ff (without the restart as a listed miss), and
+                                  the model restarted from a behavioural settling run of the loop bench
 ================================  ================================================================================
 
 Limitations

@@ -200,7 +200,11 @@ def model_series(loop, release):
 
 
 def _close(loop, error_s):
-    """Puts the plant's feedback edge nearest the coming reference edge error_s off it."""
+    """Sets the DCO phase at the coming edge k as if the feedback edge nearest k fell error_s after k.
+
+    A late edge is still to come in period k and runs on the codes of edge
+    k - 1 here, which moves it by up to about a picosecond for each LSB of code step.
+    """
     analog = loop.analog
     frequency = analog.dco.frequency(loop.bands[-1], loop.codes[-1], analog.temp_c)
     if error_s > 0:
@@ -209,47 +213,57 @@ def _close(loop, error_s):
         analog.phase = analog.next_fb - analog.n - error_s * frequency
 
 
-def replay_model(parameters, temp_c, writes, signs, errors, steps, lead=1, horizon=HORIZON, size_s=PHASE_STEP,
-                 dco=None, codes=None):
-    """The loop model restarted at each step from a recorded run's state.
+def restart(parameters, temp_c, writes, signs, errors, close, stop, step=None, size_s=PHASE_STEP, dco=None,
+            codes=None):
+    """The loop model restarted at edge close from a recorded run's state and run to edge stop.
 
     signs[k] is the recorded run's retimed sign (+1 late) taken at reference
     edge k and errors[k] its phase error at the feedback edge nearest edge k
-    (a dictionary or sequence indexed by edge). For each (edge, sign) step the
-    model's controller is driven from reset by the recorded signs up to edge
-    - lead, so that it holds the recorded run's codes and state, its DCO phase
-    is set from the recorded error at that edge, and the loop is then closed
-    through the step and horizon edges past it. Returns one series of
-    feedback-edge times and phase errors for each step, holding the edges
-    from the step edge on. With codes ({edge: fine code}) the model's fine
-    code at the closing edge must be the recorded one.
+    (a dictionary or sequence indexed by edge). The model's controller is
+    driven from reset by the recorded signs up to edge close, so that it
+    holds the recorded run's codes and state, its DCO phase is set from the
+    recorded error at that edge, and the loop is closed from there, through
+    the (edge, sign) step where given. With codes ({edge: fine code}) the
+    model's fine code at edge close must be the recorded one. Returns the
+    loop.
+    """
+    if close not in errors:
+        raise SettlingError(f"no recorded phase error at edge {close}")
+    loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True, dco=dco)
+    loop.analog.__class__ = SteppedAnalog
+    if step is not None:
+        loop.step_reference(step[1] * size_s, step[0])
+    for k in range(stop + 1):
+        if k == math.floor(RESET_RELEASE) + 1:
+            loop.set(rst_n=1)
+        if 0 <= k - FIRST_WRITE_EDGE < len(writes):
+            loop.write(*writes[k - FIRST_WRITE_EDGE])
+        if k == enable_edge(writes):
+            loop.set(enable=1)
+        if k <= close:
+            loop.bb_late = 1 if signs[k] > 0 else 0
+        if k == close:
+            _close(loop, errors[close])
+            if errors[close] < 0 and close + 1 < len(signs):
+                loop.analog.sample = 1 if signs[close + 1] > 0 else 0
+        loop.step()
+        if k == close and codes is not None and codes.get(close) != loop.codes[-1]:
+            raise SettlingError(f"the model's fine code at edge {close} is {loop.codes[-1]}, "
+                                f"the record's {codes.get(close)}")
+    return loop
+
+
+def replay_model(parameters, temp_c, writes, signs, errors, steps, lead=1, horizon=HORIZON, size_s=PHASE_STEP,
+                 dco=None, codes=None):
+    """The loop model restarted lead edges before each step and run through it.
+
+    Returns one series of feedback-edge times and phase errors for each
+    step, holding the horizon edges from the step edge on.
     """
     series = []
     for edge, sign in steps:
-        close = edge - lead
-        if close not in errors:
-            raise SettlingError(f"no recorded phase error at edge {close}")
-        loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True, dco=dco)
-        loop.analog.__class__ = SteppedAnalog
-        loop.step_reference(sign * size_s, edge)
-        for k in range(edge + horizon + 1):
-            if k == math.floor(RESET_RELEASE) + 1:
-                loop.set(rst_n=1)
-            if 0 <= k - FIRST_WRITE_EDGE < len(writes):
-                loop.write(*writes[k - FIRST_WRITE_EDGE])
-            if k == enable_edge(writes):
-                loop.set(enable=1)
-            if k < close:
-                loop.bb_late = 1 if signs[k] > 0 else 0
-            elif k == close:
-                loop.bb_late = 1 if signs[k] > 0 else 0
-                _close(loop, errors[close])
-                if errors[close] < 0 and close + 1 < len(signs):
-                    loop.analog.sample = 1 if signs[close + 1] > 0 else 0
-            loop.step()
-            if k == close and codes is not None and codes.get(close) != loop.codes[-1]:
-                raise SettlingError(f"the model's fine code at edge {close} is {loop.codes[-1]}, "
-                                    f"the record's {codes.get(close)}")
+        loop = restart(parameters, temp_c, writes, signs, errors, edge - lead, edge + horizon, (edge, sign), size_s,
+                       dco, codes)
         edges = np.array([k for k in range(edge, edge + horizon) if k in loop.phase_error])
         values = np.array([loop.phase_error[k] for k in edges])
         series.append((edges * REFERENCE_PERIOD + values, values))
@@ -371,6 +385,33 @@ def model_steps(parameters, temp_c, record, dco=None, lead=1, horizon=HORIZON):
     if all(value is not None for value in each):
         figures["recovery_a_ns"] = float(np.mean(each)) * 1e9
     return figures
+
+
+def model_pull_in(parameters, temp_c, record, dco=None, window=PULL_OFF):
+    """Pull-in of the model restarted where the record's phase error first leaves +-window, in ns, or None.
+
+    Up to that edge the model holds the record's own state, since an early
+    error near zero gives a sign that either detector may take either way.
+    The model then runs until the record's first step, or 64 edges past the
+    restart without one.
+    """
+    release = release_edge(record.writes)
+    edges = sorted(k for k in record.errors if k > release)
+    off = [k for k in edges if abs(record.errors[k]) > window]
+    if not off:
+        raise SettlingError("the record's phase error never leaves the window after the release")
+    close = off[0]
+    stop = record.steps[0][0] - 1 if record.steps else close + 64
+    missing = [k for k in range(release + 1, close + 1) if k not in record.signs or k not in record.errors]
+    if missing:
+        raise SettlingError(f"the record has no sign or phase error at {len(missing)} edges, the first {missing[0]}")
+    signs = [record.signs.get(k, -1) for k in range(close + 2)]
+    loop = restart(parameters, temp_c, record.writes, signs, record.errors, close, stop, dco=dco, codes=record.codes)
+    joined = [k for k in edges if k < close] + [k for k in sorted(loop.phase_error) if close <= k < stop]
+    errors = np.array([record.errors[k] if k < close else loop.phase_error[k] for k in joined])
+    times = np.array(joined) * REFERENCE_PERIOD + errors
+    value = pull_in(times, errors, release * REFERENCE_PERIOD, window)
+    return None if value is None else value * 1e9
 
 
 def pull_in(times, errors, start, window=PULL_OFF):

@@ -12,6 +12,7 @@ from .plant import Dco, REFERENCE_HZ, REFERENCE_PERIOD
 
 WINDOW = 200e-12
 NEXT_LSB = 0.00075
+PAIRED = (0, 0, 5, 5, 10, 10, 15, 15)
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 
 
@@ -122,6 +123,46 @@ def window_restarted(parameters, shift_lsb=0.3, scale=1.0, delays=settling.DELAY
     return figures
 
 
+def place_mean(parameters, shift_lsb=0.3, scale=1.0, fitted=False):
+    """Eight steps by the rule (each place each way) on two laws: the mean over the steps of the error less its
+    centre, turned so that every step starts positive, and its first return through zero or, fitted, the time
+    constant of an exponential through its first limit-cycle period, ns."""
+    figures = []
+    for shift in (0.0, shift_lsb):
+        run, steps, writes, span = stepped_run(parameters, shift, scale, PAIRED)
+        ends = [next_edge for next_edge, _ in steps[1:]] + [run.k - 1]
+        horizon = min(settling.HORIZON, *(end - edge for (edge, _), end in zip(steps, ends)))
+        responses = []
+        for edge, sign in steps:
+            before = [run.phase_error[k] for k in range(edge - span, edge)]
+            after = np.array([run.phase_error[k] for k in range(edge, edge + horizon)])
+            responses.append(-sign * (after - np.mean(before)))
+        mean = np.mean(responses, axis=0)
+        if fitted:
+            head = mean[:span]
+            decays = []
+            for tau in np.arange(1.0, 40.0, 0.05):
+                shape = np.exp(-np.arange(span) / tau)
+                decays.append((np.sum((head - head @ shape / (shape @ shape) * shape) ** 2), tau))
+            figures.append(min(decays)[1] * REFERENCE_PERIOD * 1e9)
+            continue
+        back = np.nonzero(mean <= 0)[0]
+        if back.size == 0 or back[0] == 0:
+            figures.append(None)
+            continue
+        j = back[0]
+        figures.append((j - 1 + mean[j - 1] / (mean[j - 1] - mean[j])) * REFERENCE_PERIOD * 1e9)
+    return figures
+
+
+def place_fit(parameters, shift_lsb=0.3, scale=1.0):
+    return place_mean(parameters, shift_lsb, scale, fitted=True)
+
+
+def recovery_restarted_paired(parameters, shift_lsb=0.3, scale=1.0):
+    return recovery_restarted(parameters, shift_lsb, scale, PAIRED)
+
+
 # run B
 
 def start_runs(parameters, shift_lsb, scale):
@@ -143,6 +184,24 @@ def pull_in(parameters, shift_lsb=0.3, scale=1.0):
     return figures
 
 
+def pull_in_restarted(parameters, shift_lsb=0.3, scale=1.0, model_scale=None):
+    """Pull-in of a run and of the model restarted from its state at the pull-off, on two laws, ns.
+
+    model_scale, where given, scales the restarted model's fine LSB on the
+    second law instead.
+    """
+    run = None
+    for run, release, times, errors in start_runs(parameters, 0.0, scale):
+        break
+    value = settling.pull_in(times, errors, release * REFERENCE_PERIOD)
+    figures = [None if value is None else value * 1e9]
+    _, _, writes = settling_start(parameters)
+    record = settling.record_of(run, writes, [], 2)
+    for shift, model in ((0.0, scale), (shift_lsb, scale if model_scale is None else model_scale)):
+        figures.append(settling.model_pull_in(parameters, parameters["temp_c"], record, law(parameters, shift, model)))
+    return figures
+
+
 def window_start(parameters, shift_lsb=0.3, scale=1.0):
     """Settling from eight fine LSBs above lock, one-period average against 200 ps, on two laws, ns."""
     figures = []
@@ -155,11 +214,15 @@ def window_start(parameters, shift_lsb=0.3, scale=1.0):
 
 MEASURES = {
     "one step, one-period average against 200 ps": window_single,
+    "eight steps by the rule, return of their mean": place_mean,
+    "eight steps by the rule, exponential fitted to their mean": place_fit,
     "four steps by the rule, mean recovery": recovery_unrestarted,
     "four steps restarted, one-period average against 200 ps": window_restarted,
     "four steps restarted, mean recovery": recovery_restarted,
+    "eight steps restarted, mean recovery": recovery_restarted_paired,
     "start, one-period average against 200 ps": window_start,
     "start, pull-in": pull_in,
+    "start restarted at the pull-off, pull-in": pull_in_restarted,
 }
 
 
@@ -194,8 +257,10 @@ def main():
         parameters = json.loads((CASES / f"settling_{corner}.json").read_text())
         for model_scale in (0.8, 1.2):
             own, same, other = recovery_restarted(parameters, model_scale=model_scale)
-            print(f"restarted model with {model_scale:g} times the fine LSB, {corner}: {other:.1f} ns against "
-                  f"{same:.1f} ns ({100 * (other - same) / same:+.1f}%)")
+            print(f"restarted model with {model_scale:g} times the fine LSB, {corner}: recovery {other:.1f} ns against "
+                  f"{same:.1f} ns ({100 * (other - same) / same:+.1f}%)", end="")
+            same, other = pull_in_restarted(parameters, 0.0, 1.0, model_scale)[1:]
+            print(f", pull-in {other:.1f} ns against {same:.1f} ns ({100 * (other - same) / same:+.1f}%)")
     print(f"cpu seconds: {time.process_time() - started:.1f}")
 
 

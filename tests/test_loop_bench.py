@@ -303,6 +303,7 @@ def test_model_restarted_from_its_own_record_gives_its_own_figure():
     record = settling.record_of(model, writes, steps, own["limit_cycle_cycles"])
     restarted = loop.restarted_figures(design_parameters(), 27.0, record)
     assert restarted["recovery_a_ns"] == pytest.approx(own["recovery_a_ns"], rel=0.02)
+    assert restarted["pull_in_b_ns"] == pytest.approx(own["pull_in_b_ns"], rel=0.02)
     figures = loop.model_figures(model, steps, writes, restarted)
     assert figures["recovery_a_ns"] == restarted["recovery_a_ns"]
     # a law that locks one LSB away from the record's runs off its codes

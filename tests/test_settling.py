@@ -311,6 +311,47 @@ def test_pull_in_conditioning(corner, target):
     scale = 1.0 if target is None else settling_study.lsb_scale(parameters, target)
     for shift in (0.3, -0.3):
         assert settling_study.worst_move(settling_study.pull_in(parameters, shift, scale)) < 10
+        own, same, moved = settling_study.pull_in_restarted(parameters, shift, scale)
+        assert same == pytest.approx(own, rel=0.02)
+        assert abs(moved - same) / same < 0.10
+
+
+# a settling run of the loop bench on behavioural blocks
+
+def behavioural_parameters():
+    """The plant on the behavioural DCO's law, the other blocks at their design values."""
+    parameters = plant.design_parameters()
+    parameters["dco"] = [{"band": band, "fine": fine, "temp_c": temp_c, "hz": 1.44e9 / (1 + 0.10 * band)
+                          * (1 + 0.0012 * (fine - 128))}
+                         for temp_c in (-40.0, 27.0, 125.0) for band in range(32)
+                         for fine in ((*range(0, 256, 32), 255) if band in (0, 8, 16, 24, 31) else (128,))]
+    return parameters
+
+
+def bench_record(edge_shift=0):
+    data = json.loads((CASES / "settling_record.json").read_text())
+    by_edge = {name: {int(k) + (edge_shift if name == "signs" else 0): v for k, v in data[name].items()}
+               for name in ("signs", "errors", "codes")}
+    record = settling.Record([tuple(w) for w in data["writes"]], by_edge["signs"], by_edge["errors"],
+                             by_edge["codes"], [tuple(step) for step in data["steps"]], data["span"])
+    return record, data["figures"]
+
+
+def test_model_restarted_on_the_bench_s_law_repeats_its_figures():
+    record, figures = bench_record()
+    restarted = settling.model_steps(behavioural_parameters(), 27.0, record)
+    for i in range(len(record.steps)):
+        assert restarted[f"recovery_a{i}_ns"] == pytest.approx(figures[f"recovery_a{i}_ns"], abs=3.0)
+    assert restarted["recovery_a_ns"] == pytest.approx(figures["recovery_a_ns"], rel=0.02)
+    pull = settling.model_pull_in(behavioural_parameters(), 27.0, record)
+    assert pull == pytest.approx(figures["pull_in_b_ns"], rel=0.02)
+
+
+@pytest.mark.parametrize("edge_shift", [1, -1])
+def test_signs_one_edge_off_give_other_codes(edge_shift):
+    record, _ = bench_record(edge_shift)
+    with pytest.raises(settling.SettlingError, match="fine code"):
+        settling.model_steps(behavioural_parameters(), 27.0, record)
 
 
 # the measured parameters themselves
