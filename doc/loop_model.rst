@@ -293,7 +293,8 @@ tests/test_loop_model.py          loop timing, cold lock and wake, the studies a
 tests/test_settling.py            recovery and pull-in on known answers (a factor of 2, swapped signs, garbled
                                   input), the step rule, the stepped plant, the restart, conditioning on the
                                   measured parameters of tt, ss and ff (without the restart as a listed miss), and
-                                  the model restarted from a behavioural settling run of the loop bench
+                                  a behavioural settling run of the loop bench: its steps against the rule, and the
+                                  model restarted from it
 ================================  ================================================================================
 
 Limitations

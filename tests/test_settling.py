@@ -347,6 +347,16 @@ def test_model_restarted_on_the_bench_s_law_repeats_its_figures():
     assert pull == pytest.approx(figures["pull_in_b_ns"], rel=0.02)
 
 
+def test_bench_steps_follow_the_plan_s_rule():
+    data = json.loads((CASES / "settling_record.json").read_text())
+    last = max(int(k) for k in data["locks"])
+    signs = [data["signs"].get(str(k), -1) for k in range(last + 1)]
+    locks = [data["locks"].get(str(k), 0) for k in range(last + 1)]
+    steps = settling.StepPlan(data["arm_edge"]).steps(signs, locks)
+    assert steps == [tuple(step) for step in data["steps"]]
+    assert len(steps) == len(settling.DELAYS)
+
+
 @pytest.mark.parametrize("edge_shift", [1, -1])
 def test_signs_one_edge_off_give_other_codes(edge_shift):
     record, _ = bench_record(edge_shift)
