@@ -15,8 +15,9 @@ FIRST_WRITE_EDGE = 5
 RELEASE_DELAY = 2
 
 # places of the steps in reference edges after a late-to-early turn, spread
-# over limit cycles of 17 to 28 cycles
-DELAYS = (0, 5, 10, 15)
+# over limit cycles of 17 to 28 cycles. In this order the model's recovery
+# follows an error of its fine LSB about twice as closely as in 0, 5, 10, 15.
+DELAYS = (5, 0, 10, 15)
 HOLD = 64
 HORIZON = 32
 

@@ -11,6 +11,7 @@ from . import measure, settling
 from .plant import Dco, REFERENCE_HZ, REFERENCE_PERIOD
 
 WINDOW = 200e-12
+WIDE = 400e-12
 NEXT_LSB = 0.00075
 PAIRED = (0, 0, 5, 5, 10, 10, 15, 15)
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
@@ -202,27 +203,32 @@ def pull_in_restarted(parameters, shift_lsb=0.3, scale=1.0, model_scale=None):
     return figures
 
 
-def window_start(parameters, shift_lsb=0.3, scale=1.0):
-    """Settling from eight fine LSBs above lock, one-period average against 200 ps, on two laws, ns."""
+def window_start(parameters, shift_lsb=0.3, scale=1.0, window=WINDOW):
+    """Settling from eight fine LSBs above lock, one-period average against +-window, on two laws, ns."""
     figures = []
     for run, release, times, errors in start_runs(parameters, shift_lsb, scale):
         span = measure.limit_cycle_span(errors[times > run.first_lock * REFERENCE_PERIOD])
-        value = measure.settling_time(times, errors, WINDOW, span, start=release * REFERENCE_PERIOD)
+        value = measure.settling_time(times, errors, window, span, start=release * REFERENCE_PERIOD)
         figures.append(None if value is None else value * 1e9)
     return figures
 
 
+def window_start_wide(parameters, shift_lsb=0.3, scale=1.0):
+    return window_start(parameters, shift_lsb, scale, WIDE)
+
+
 MEASURES = {
-    "one step, one-period average against 200 ps": window_single,
-    "eight steps by the rule, return of their mean": place_mean,
-    "eight steps by the rule, exponential fitted to their mean": place_fit,
-    "four steps by the rule, mean recovery": recovery_unrestarted,
-    "four steps restarted, one-period average against 200 ps": window_restarted,
-    "four steps restarted, mean recovery": recovery_restarted,
-    "eight steps restarted, mean recovery": recovery_restarted_paired,
-    "start, one-period average against 200 ps": window_start,
+    "one step, average against 200 ps": window_single,
+    "eight steps, return of their mean": place_mean,
+    "eight steps, exponential fit": place_fit,
+    "four steps, mean recovery": recovery_unrestarted,
+    "four restarted, average against 200 ps": window_restarted,
+    "four restarted, mean recovery": recovery_restarted,
+    "eight restarted, mean recovery": recovery_restarted_paired,
+    "start, average against 200 ps": window_start,
+    "start, average against 400 ps": window_start_wide,
     "start, pull-in": pull_in,
-    "start restarted at the pull-off, pull-in": pull_in_restarted,
+    "start restarted, pull-in": pull_in_restarted,
 }
 
 
@@ -235,32 +241,60 @@ def worst_move(figures):
     return 100 * abs(figures[-1] - figures[-2]) / figures[-2]
 
 
+def shown(moves):
+    if None in moves:
+        return "never settles"
+    return "from 0" if math.inf in moves else f"{max(moves):.1f}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="conditioning of the settling measures on the model")
     parser.add_argument("--corners", default="tt,ss,ff")
     args = parser.parse_args()
     started = time.process_time()
-    print("| Measure | Corner | Fine LSB (%) | Figure (ns) | Worst move, 0.3 LSB (%) |")
-    print("|---|---|---|---|---|")
+    corners = args.corners.split(",")
+    cases = {corner: json.loads((CASES / f"settling_{corner}.json").read_text()) for corner in corners}
+
+    # largest change for a 0.3 lsb law shift, in percent, as an rst table
+    rows = []
     for name, function in MEASURES.items():
-        for corner in args.corners.split(","):
-            parameters = json.loads((CASES / f"settling_{corner}.json").read_text())
-            per_lsb = lsb_scale(parameters, 1.0)
-            for scale in (1.0, lsb_scale(parameters, NEXT_LSB)):
-                runs = [function(parameters, shift, scale) for shift in (0.3, -0.3)]
-                moves = [worst_move(figures) for figures in runs]
-                figure = runs[0][-2]
-                move = "never settles" if None in moves else ("from 0" if math.inf in moves else f"{max(moves):.1f}")
-                shown = "none" if figure is None else f"{figure:.1f}"
-                print(f"| {name} | {corner} | {scale / per_lsb * 100:.3f} | {shown} | {move} |")
-    for corner in args.corners.split(","):
-        parameters = json.loads((CASES / f"settling_{corner}.json").read_text())
+        cells = [name]
+        for target in (None, NEXT_LSB):
+            for corner in corners:
+                scale = 1.0 if target is None else lsb_scale(cases[corner], target)
+                cells.append(shown([worst_move(function(cases[corner], shift, scale)) for shift in (0.3, -0.3)]))
+        rows.append(cells)
+    header = ["Measure"] + corners + [f"{corner} at {NEXT_LSB * 100:g}%" for corner in corners]
+    widths = [max(len(row[i]) for row in rows + [header]) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    print("  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip())
+    print(rule)
+    for row in rows:
+        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    print(rule)
+
+    for corner in corners:
+        parameters = cases[corner]
+        lsb = 100 / lsb_scale(parameters, 1.0)
+        recovery = [recovery_restarted(parameters, 0.3, scale)[1]
+                    for scale in (1.0, lsb_scale(parameters, NEXT_LSB))]
+        print(f"{corner}: fine LSB {lsb:.3f}%, restarted recovery {recovery[0]:.1f} ns ({recovery[1]:.1f} ns at "
+              f"{NEXT_LSB * 100:g}%), pull-in {pull_in(parameters)[0]:.1f} ns")
         for model_scale in (0.8, 1.2):
-            own, same, other = recovery_restarted(parameters, model_scale=model_scale)
-            print(f"restarted model with {model_scale:g} times the fine LSB, {corner}: recovery {other:.1f} ns against "
+            _, same, other = recovery_restarted(parameters, model_scale=model_scale)
+            print(f"  restarted model with {model_scale:g} times the fine LSB: recovery {other:.1f} ns against "
                   f"{same:.1f} ns ({100 * (other - same) / same:+.1f}%)", end="")
             same, other = pull_in_restarted(parameters, 0.0, 1.0, model_scale)[1:]
             print(f", pull-in {other:.1f} ns against {same:.1f} ns ({100 * (other - same) / same:+.1f}%)")
+        for delays in (settling.DELAYS, (0, 5, 10, 15)):
+            moves = [worst_move(recovery_restarted(parameters, shift, 1.0, delays)) for shift in (0.3, -0.3)]
+            gains = [worst_move(recovery_restarted(parameters, 0.0, 1.0, delays, model_scale=scale)) for scale in (0.8, 1.2)]
+            run, steps, writes, span = stepped_run(parameters, 0.0, 1.0, delays)
+            times, errors = settling.model_series(run, settling.release_edge(writes))
+            each = ", ".join(f"{value * 1e9:.0f}" for value in settling.recoveries(times, errors, marks(steps), span))
+            print(f"  places {delays}: {max(moves):.1f}% for the law shifts, {min(gains):.1f} to {max(gains):.1f}% "
+                  f"for a fine LSB 20% off, steps recovering in {each} ns")
     print(f"cpu seconds: {time.process_time() - started:.1f}")
 
 

@@ -291,12 +291,12 @@ def test_step_recovery_conditioning_at_the_next_lsb(corner):
 def test_step_recovery_sees_a_wrong_loop_gain(corner):
     parameters = case(corner)
     for model_scale in (0.8, 1.2):
-        assert settling_study.worst_move(settling_study.recovery_restarted(parameters, model_scale=model_scale)) > 5
+        assert settling_study.worst_move(settling_study.recovery_restarted(parameters, model_scale=model_scale)) > 10
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: without the restart from the run's states, the mean recovery "
-                                       "over the four steps moves by up to 12.7% at ss and 26.5% at ff for a 0.3 LSB "
-                                       "law shift (2.8% at tt)")
+                                       "over the four steps moves by up to 43.6% at tt, 39.1% at ss and 23.2% at ff "
+                                       "for a 0.3 LSB law shift")
 def test_step_recovery_conditioning_without_the_restart():
     for corner in CORNERS:
         parameters = case(corner)
