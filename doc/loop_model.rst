@@ -208,7 +208,7 @@ arm edge of step i     arm_edge + 64 i, the settling run's arm edge being 64 cyc
 turn                   first edge k from the arm edge on, after step i - 1, at which the sign
                        taken at k - 1 was late, the sign taken at k is early and the lock flag
                        set at k - 1 is up
-first moved edge       k + 1 + d\ :sub:`i`, with d = 0, 5, 10, 15
+first moved edge       k + 1 + d\ :sub:`i`, with d = 5, 0, 10, 15
 size                   +500, -500, +500, -500 ps (positive moves the reference later)
 end of the run         last arm edge + 64
 =====================  ==========================================================================
@@ -219,24 +219,25 @@ At each step the model is restarted from the settling run's state. Its controlle
 
 The measures were tested for conditioning with the model alone. A run by the step rule plays the part of the settling run, and each figure is taken again with the DCO law moved by 0.3 fine LSB either way. ``python3 -m model.settling_study`` prints the largest change, in percent, on the extracted DCO's measured parameters (``tests/cases/settling_tt.json``, ``_ss`` and ``_ff``, from the model bench at commit c78366d), at the fine LSB of the lock point (0.127% at tt, 0.095% at ss and 0.142% at ff) and with it scaled to 0.075% about the lock code. A restarted figure is compared with the restarted model on the unmoved law. "Eight steps" takes each of the four places once each way, "from 0" marks a figure of 0 on one law only, and "never settles" an average still outside the window at the next step.
 
-======================================  =============  =============  =============  =============  =============  =============
-Measure                                 tt             ss             ff             tt at 0.075%   ss at 0.075%   ff at 0.075%
-======================================  =============  =============  =============  =============  =============  =============
-one step, average against 200 ps        124.1          118.5          from 0         68.2           45.0           63.6
-eight steps, return of their mean       7.5            6.6            14.0           16.1           12.3           16.2
-eight steps, exponential fit            6.3            11.5           17.6           17.7           13.8           14.3
-four steps, mean recovery               2.8            12.7           26.5           9.8            2.5            10.9
-four restarted, average against 200 ps  never settles  100.0          0.0            never settles  never settles  never settles
-four restarted, mean recovery           0.3            0.2            0.8            0.3            0.4            0.5
-eight restarted, mean recovery          0.3            0.2            0.6            0.2            0.3            0.2
-start, average against 200 ps           104.8          from 0         from 0         100.0          100.0          0.0
-start, pull-in                          3.7            3.5            4.1            3.8            3.5            4.2
-start restarted, pull-in                3.5            3.3            3.5            3.3            3.3            3.4
-======================================  =============  =============  =============  =============  =============  =============
+======================================  =============  ======  ======  ============  ============  =============
+Measure                                 tt             ss      ff      tt at 0.075%  ss at 0.075%  ff at 0.075%
+======================================  =============  ======  ======  ============  ============  =============
+one step, average against 200 ps        124.1          118.5   from 0  68.2          45.0          63.6
+eight steps, return of their mean       7.5            6.6     14.0    16.1          12.3          16.2
+eight steps, exponential fit            6.3            11.5    17.6    17.7          13.8          14.3
+four steps, mean recovery               43.6           39.1    23.2    12.6          8.8           6.3
+four restarted, average against 200 ps  never settles  45.6    0.0     3.2           50.8          never settles
+four restarted, mean recovery           1.1            0.1     2.0     0.7           0.2           0.4
+eight restarted, mean recovery          0.3            0.2     0.6     0.2           0.3           0.2
+start, average against 200 ps           104.8          from 0  from 0  100.0         100.0         0.0
+start, average against 400 ps           from 0         from 0  0.0     0.0           0.0           0.0
+start, pull-in                          3.7            3.5     4.1     3.8           3.5           4.2
+start restarted, pull-in                3.5            3.3     3.5     3.3           3.3           3.4
+======================================  =============  ======  ======  ============  ============  =============
 
-Only the restarted recovery and the two pull-in figures stay under 10% at every corner and both LSBs. The restarted recovery is 120.8, 129.3 and 127.6 ns at tt, ss and ff (135.2, 147.9 and 139.4 ns at 0.075%), and the pull-in 292.9, 307.2 and 281.0 ns. The restarted recovery still sees the loop gain, at about half its error. With the restarted model's fine LSB 0.8 times the run's it rises by 10.5, 11.2 and 8.6%, and with 1.2 times it falls by 8.5, 8.0 and 6.2%. The pull-in hardly sees it (+1.8 to +2.9% and -1.3 to -2.1%), because the start and the integral's walk back are counted in LSBs. Four places were taken rather than eight, which condition as well when restarted, because every step adds 64 cycles to the settling run. The order of the places changes what the figure sees. With the places 5, 0, 10 and 15 the restarted recovery moved by up to 2.0% for the law shifts and by 15 to 31% for a 20% error of the fine LSB, but two of its twelve steps at the three corners recovered in under 10 ns.
+Only the restarted recovery and the two pull-in figures stay under 10% at every corner and both LSBs. The restarted recovery is 53.7, 66.9 and 40.9 ns at tt, ss and ff (108.0, 88.2 and 92.5 ns at 0.075%), and the pull-in 292.9, 307.2 and 281.0 ns. The restarted recovery follows the loop gain. With the restarted model's fine LSB 0.8 times the run's it rises by 19.9, 21.3 and 31.1%, and with 1.2 times it falls by 15.4, 14.9 and 21.3%. The pull-in hardly sees it (+1.8 to +2.9% and -1.3 to -2.1%), because the start and the integral's walk back are counted in LSBs. The order of the places matters. In the order 0, 5, 10 and 15 the restarted recovery moved by 0.8% at most for the law shifts, but by only 6.2 to 11.2% for the 20% errors of the fine LSB. In the chosen order one step at tt and one at ff recover in under 10 ns. Four places were taken rather than eight (each place each way), which condition as well when restarted, because every step adds 64 cycles to the settling run.
 
-The bench's side was checked outside the sign-off tool on behavioural blocks at tt (``python3 benches/loop.py --behavioural all --runs settling --model none --part-cycles 240``, the deck of commit 5a175d1, 3.8 CPU minutes, 691,535 points). The settling run took its four steps from 258 cycles after the release, with a limit cycle of 20 cycles. It recovered in 199.5, 0, 25.4 and 44.7 ns (mean 67.4 ns) and pulled in in 414.5 ns. The model restarted from that run on the behavioural DCO's law gave 197.5, 0, 25.9 and 44.7 ns (67.0 ns) and 413.3 ns. The model run on its own from the same start and restart residual pulled in in 331.8 ns, because the second feedback edge after the release fell 18 ps early and the two detectors took its sign opposite ways. ``tests/cases/settling_record.json`` keeps that run's record for the tests.
+The bench's side was checked outside the sign-off tool on behavioural blocks at tt (``python3 benches/loop.py --behavioural all --runs settling --model none --part-cycles 240``, on the step plan of commit 49a849d, 3.9 CPU minutes, 691,663 points). The settling run took its four steps from 263 cycles after the release, with a limit cycle of 20 cycles. It recovered in 99.1, 0, 25.2 and 44.8 ns (mean 42.3 ns) and pulled in in 414.5 ns. The model restarted from that run on the behavioural DCO's law gave 98.2, 0, 26.1 and 44.8 ns (42.3 ns) and 413.3 ns. The model run on its own from the same start and restart residual pulled in in 331.8 ns, because the second feedback edge after the release fell 18 ps early and the two detectors took its sign opposite ways. ``tests/cases/settling_record.json`` keeps that run's record for the tests. The same run with the steps at 0, 5, 10 and 15 cycles (deck of commit 5a175d1, 3.8 CPU minutes) gave 67.4 ns on the bench and 67.0 ns restarted.
 
 =======================================================  ==========================================================================
 Function (``model/settling.py``)                         Use

@@ -15,15 +15,14 @@ The settling time on a one-period average against a 200 ps window still turned o
 
 Measures tried in the model: each measure was taken on a model run and again with the DCO law moved by 0.3 fine LSB either way, on the extracted DCO's measured parameters at tt, ss and ff (model bench at commit c78366d, copied into tests/cases/settling_*.json), at the measured fine LSB and at 0.075%. `python3 -m model.settling_study` prints every figure, and the loop model manual (section Agreement with the transistors) holds the table. These are model figures. No transistor run was made for them.
 
-- The one-period average against 200 ps after one step at the turn moved by 45 to 124%, or went from a figure to 0 (ff), and after the start by 100 to 105% or from 0.
+- The one-period average against 200 ps after one step at the turn moved by 45 to 124%, or went from a figure to 0 (ff). From the start it moved by 100 to 105% or went from 0, and against 400 ps it never left the window at most corners.
 - Eight steps by the rule (places 0, 5, 10 and 15 cycles after the turn, each way), on their mean error turned so that every step starts positive, moved by 6.6 to 16.2% on its first return through zero and by 6.3 to 17.7% on an exponential fitted over one limit-cycle period.
-- Four steps by the rule, the mean of each step's recovery through the limit cycle's centre, moved by 2.5 to 26.5%.
-- The same four steps with the model restarted at each step from the run's codes and phase error moved by 0.2 to 0.8%, and eight restarted steps by 0.2 to 0.6%. A one-period average against 200 ps on the restarted model was still outside the window at the next step in four of the six cases and moved by 100% in a fifth.
+- Four steps by the rule (places 5, 0, 10 and 15), the mean of each step's recovery through the limit cycle's centre, moved by 6.3 to 43.6%.
+- The same four steps with the model restarted at each step from the run's codes and phase error moved by 0.1 to 2.0%, and eight restarted steps by 0.2 to 0.6%. A one-period average against 200 ps on the restarted model moved by up to 51% or was still outside the window at the next step.
 - The pull-in from eight LSBs above lock, the time until the phase error comes back through zero after leaving 200 ps, moved by 3.5 to 4.2% without any restart, and by 3.3 to 3.5% with the model restarted where the error first leaves 200 ps.
-- In a settling run of the bench on behavioural blocks outside the sign-off tool at tt (`python3 benches/loop.py --behavioural all --runs settling --model none --part-cycles 240`, the deck of commit 5a175d1, 3.8 CPU minutes), the model run on its own on the behavioural DCO's law pulled in in 331.8 ns against the run's 414.5 ns, because the second feedback edge after the release fell 18 ps early and the two detectors took its sign opposite ways. Restarted at the pull-off, it gave 413.3 ns, and restarted at the four steps a mean recovery of 67.0 ns against the run's 67.4 ns.
+- With the places in the order 0, 5, 10 and 15 the restarted recovery moved by 0.8% at most for the law shifts but by only 6.2 to 11.2% for a fine LSB 20% off in the restarted model. In the order 5, 0, 10 and 15 it moves by 14.9 to 31.1%, while the pull-in moves by 1.3 to 2.9%, because the start and the integral's walk back are counted in LSBs.
+- In a settling run of the bench on behavioural blocks outside the sign-off tool at tt (`python3 benches/loop.py --behavioural all --runs settling --model none --part-cycles 240`, places 5, 0, 10 and 15 as in commit 49a849d, 3.9 CPU minutes), the model run on its own on the behavioural DCO's law pulled in in 331.8 ns against the run's 414.5 ns, because the second feedback edge after the release fell 18 ps early and the two detectors took its sign opposite ways. Restarted at the pull-off it gave 413.3 ns, and restarted at the four steps a mean recovery of 42.3 ns against the run's 42.3 ns (67.0 against 67.4 ns with the places 0, 5, 10 and 15, deck of commit 5a175d1).
 
-Cause of the spread: a 500 ps step is no larger than the limit cycle, so what a step does turns on the state of the limit cycle when it comes. Two runs that start alike but lock 0.3 LSB apart reach every step in different states, and a few places do not average that out. The start eight LSBs off lock is larger than the limit cycle, and its first return through zero comes before the limit cycle takes over.
+Cause of the spread: a 500 ps step is no larger than the limit cycle, so what a step does turns on the state of the limit cycle when it comes. Two runs that start alike but lock 0.3 LSB apart reach every step in different states, and a few places do not average that out. The start eight LSBs off lock is larger than the limit cycle, and its first return through zero comes before the limit cycle takes over, but a sign taken near zero in the first edges after the release can go either way.
 
-Fix: the settling run takes four steps (+500, -500, +500 and -500 ps) at 0, 5, 10 and 15 cycles after a late-to-early turn of the sign, and the model is restarted at each of them from the settling run's state. Its controller replays the run's retimed signs up to the edge before the step and must then hold the run's fine code, and its DCO phase is set from the run's phase error there. agreement_phase_step compares the mean recovery of the four steps. agreement_frequency_step compares the pull-in, with the model restarted the same way at the first edge outside 200 ps, so that both sides share the signs of the first edges after the release. Both measures are tested on known answers and for conditioning in tests/test_settling.py, and the steps without the restart stay in as a listed miss.
-
-The restarted recovery moves by about half the error of the model's phase per LSB (8.6 to 11.2% for a fine LSB 20% short, 6.2 to 8.5% for one 20% long), so a pass of the 20% row allows a larger error of the loop gain than 20%. The pull-in moves by only 1.3 to 2.9% for the same errors, because the start and the integral's walk back are counted in LSBs.
+Fix: the settling run takes four steps (+500, -500, +500 and -500 ps) at 5, 0, 10 and 15 cycles after a late-to-early turn of the sign, and the model is restarted at each of them from the settling run's state. Its controller replays the run's retimed signs up to the edge before the step and must then hold the run's fine code, and its DCO phase is set from the run's phase error there. agreement_phase_step compares the mean recovery of the four steps. agreement_frequency_step compares the pull-in, with the model restarted the same way at the first edge outside 200 ps, so that both sides share the signs of the first edges after the release. Both measures are tested on known answers and for conditioning in tests/test_settling.py, and the steps without the restart stay in as a listed miss. No sign-off run of the loop bench has been made with them yet.
