@@ -171,6 +171,7 @@ def run_model(parameters, temp_c, writes, plan, stop_edge=None, dco=None):
 
     Returns the loop and the (edge, sign) of each step taken.
     """
+    # the loop builds its own plant, which takes the stepped reference by its class
     loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True, dco=dco)
     loop.analog.__class__ = SteppedAnalog
     stop_edge = plan.stop_edge if stop_edge is None else stop_edge
@@ -326,7 +327,10 @@ def recoveries(times, errors, steps, span, horizon=HORIZON):
 
 def step_figures(times, errors, steps, span, horizon=HORIZON):
     """Figures of run A: each step's recovery and their mean over every step, in ns."""
-    each = recoveries(times, errors, steps, span, horizon)
+    return recovery_figures(recoveries(times, errors, steps, span, horizon))
+
+
+def recovery_figures(each):
     figures = {"steps_recovered": sum(value is not None for value in each)}
     for i, value in enumerate(each):
         if value is not None:
@@ -364,6 +368,8 @@ def record_of(loop, writes, steps, span):
 
 def model_steps(parameters, temp_c, record, dco=None, lead=1, horizon=HORIZON):
     """Figures of run A for the model restarted at each step of a record, as step_figures gives them."""
+    if not record.steps:
+        raise SettlingError("the record holds no step")
     first = release_edge(record.writes) + 1
     missing = [k for k in range(first, record.steps[-1][0] + 1) if k not in record.signs or k not in record.errors]
     if missing:
@@ -379,13 +385,7 @@ def model_steps(parameters, temp_c, record, dco=None, lead=1, horizon=HORIZON):
         keep = edges < edge
         joined = (np.concatenate([times[keep], after_times]), np.concatenate([errors[keep], after_errors]))
         each.append(recoveries(*joined, [(edge * REFERENCE_PERIOD, sign)], record.span, horizon)[0])
-    figures = {"steps_recovered": sum(value is not None for value in each)}
-    for i, value in enumerate(each):
-        if value is not None:
-            figures[f"recovery_a{i}_ns"] = value * 1e9
-    if all(value is not None for value in each):
-        figures["recovery_a_ns"] = float(np.mean(each)) * 1e9
-    return figures
+    return recovery_figures(each)
 
 
 def model_pull_in(parameters, temp_c, record, dco=None, window=PULL_OFF):

@@ -191,9 +191,7 @@ def pull_in_restarted(parameters, shift_lsb=0.3, scale=1.0, model_scale=None):
     model_scale, where given, scales the restarted model's fine LSB on the
     second law instead.
     """
-    run = None
-    for run, release, times, errors in start_runs(parameters, 0.0, scale):
-        break
+    run, release, times, errors = next(start_runs(parameters, 0.0, scale))
     value = settling.pull_in(times, errors, release * REFERENCE_PERIOD)
     figures = [None if value is None else value * 1e9]
     _, _, writes = settling_start(parameters)
