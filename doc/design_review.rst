@@ -9,6 +9,9 @@ loop that first locked at the typical corner was then reviewed in three
 parts (analog netlists and benches, controller and model, closed-loop runs),
 from its netlists, RTL, model and benches and from short runs, which gave
 D1 to D14. M1 was found by the model bench once it read the blocks. The
+built loop, with the drawn DCO, was reviewed from a clean-clone CI run, its
+netlists, RTL, model and loop bench, and from runs of the loop model with
+seeded device noise, which gave E1 to E11. The
 table keeps each finding, its fix and what covers it in this
 project today. Where nothing covers a finding yet, the table says so, and
 the item stands in signoff/pending.
@@ -54,10 +57,12 @@ the item stands in signoff/pending.
      - The counter counts during each fine trial, and a count off 4N by
        more than one decides the bit, so an unreachable N drives the SAR to
        its rail and raises the error.
-     - Controller smoke test, case N = 28 (error raised). Logic bench
-       cases unreachable_n (N 24 and 5) and calibration_fails (a DCO that
-       does not oscillate, or runs four times too fast or too slow), each
-       ending in error with no lock.
+     - Controller smoke test, N 16 on a loop model slowed by 43% and by
+       38.5% (error with the end-of-range reason). Logic bench cases
+       unreachable_n (N 16 and N 8 on the plant's own DCO scaled 9% out of
+       reach) and calibration_fails (a DCO that does not oscillate, or runs
+       four times too fast or too slow), each ending in error with no lock.
+       An N outside 8 to 16 is now refused at once (E6).
    * - R4
      - Standby during the first coarse trial, or a change of n_ratio during
        the fine SAR, leaves the loop beyond pull-in.
@@ -345,3 +350,87 @@ the item stands in signoff/pending.
        limit by 0.02 LSB until the scale was learned over whole limit-cycle
        periods, and it now passes at 2.85 ns with learned steps 0.27 and
        0.38 LSB off (logic bench on commit 3eacacb).
+   * - E1
+     - On the extracted DCO one fine LSB at the lock points for N 16 is
+       0.095 to 0.136% of the frequency, 19 to 27 ps of phase a reference
+       cycle, so with the one-LSB integral step the loop settles into a
+       limit cycle of about 1 ns pp. Bandwidth, peaking and the linearised
+       jitter do not depend on the phase per LSB, and the limit cycle is
+       proportional to it.
+     - serious
+     - A DCO whose fine LSB is at most 0.075% at every lock point, and the
+       filter chosen again in the model on it.
+     - Not yet. The model bench now prints the limit cycle's pp with and
+       without device noise (1,211, 1,180 and 1,329 ps noiseless at the
+       cold end at tt, ss and ff on the stored parameters of c78366d), and
+       the fine-LSB row stands in signoff/pending (dco_fine_lsb).
+   * - E2
+     - The random-jitter figure came from the loop linearised at its rms
+       phase error, which leaves out how the noise drives the limit
+       cycle: injected device noise gave 20.1 ps at tt against a
+       linearised 18.1 ps.
+     - serious
+     - rj_ps is the part of the phase error that device noise injected
+       into the RTL-controller model drives linearly (2\ :sup:`21`
+       reference cycles, three seeds, cross-spectrum, no bin clipped). The
+       linearised figure, the in-band total and the limit cycle print
+       beside it.
+     - tests/test_model_noise.py (a linear detector in the same loop
+       against the linearised figure, 19.03 against 18.92 ps; the
+       estimator on a known filter; clipped bins read 2.6 times high), and
+       the model bench: 26.3, 23.1 and 33.3 ps at tt, ss and ff, so
+       random_jitter stays in signoff/pending.
+   * - E6
+     - An N outside the DCO's reach at one temperature end can alias the
+       detector, so that lock is refused and acquisition repeats for ever
+       with the error flag low. N 7 and 17 locked at 350 and 850 MHz with
+       no flag.
+     - serious
+     - An N outside 8 to 16 raises the error at once and never reaches
+       n_div, and the fourth failed acquisition in a row raises it. The
+       reason is read in the status register.
+     - Controller smoke test (N 7, 17, 0, 32 and 63, the override at 17,
+       three and four time-outs) and the logic bench's cases
+       ratio_out_of_range and acquisition_retries (four acquisitions, then
+       the error after 921 cycles, on a DCO that cannot reach N 16 at
+       -40 C), 0 failures in 16.
+   * - E7
+     - At ff and 125 C band 31 at fine 64 gives about 416 MHz against the
+       plan's 380 MHz, so at N 8 the loop locks outside the middle half of
+       the fine range in the last band.
+     - minor
+     - With the DCO's new band plan.
+     - Not yet. The range rows are met (371.8 MHz at band 31 and fine 0).
+   * - E8
+     - The restart residual was measured at the corner's temperature only
+       and used at every temperature.
+     - minor
+     - The residual is measured at -40 C, the corner's temperature and
+       125 C, and the model interpolates it in temperature.
+     - tests/test_model_plant.py and tests/test_model_blocks.py, and the
+       model bench at tt (the residual moves by up to 474 ps over the range
+       at ss; cold lock and relock stay at 118 and 54 cycles).
+   * - E9
+     - The fine DAC's least step was judged at tt only, and bit 7's comment
+       gave 34 uA against 42.7.
+     - minor
+     - One DAC run at ss, 125 C and 1.71 V, recorded in the note on the
+       fine DAC, and the comment mended.
+     - The dac bench at ss: 2 of 20 samples below 0.25 LSB (0.121 LSB at
+       the 63 to 64 carry), listed in signoff/pending (dac_monotonic_ss)
+       for the DCO's redesign.
+   * - E10
+     - tests/cases/model_tt.json held the schematic DCO while the handover
+       table came from the extracted one.
+     - minor
+     - The file is regenerated from the extracted DCO by
+       tests/cases/make_model_tt.py, and the loop and model benches keep
+       the parameters of each run in its folder.
+     - tests/test_model_rows.py (the file is the extracted set).
+   * - E11
+     - Outside the sign-off tool the loop bench builds the DCO from its
+       bare schematic, so ``make loop-tt`` simulates a ring far faster
+       than the drawn one.
+     - serious
+     - The loop bench outside the tool takes the extracted DCO.
+     - Not yet, with the loop on the new DCO.

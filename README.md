@@ -11,15 +11,16 @@ proportional-integral digital filter then tracks. Standby stops the DCO and
 keeps both codes, and a wake reruns only the fine search.
 
 ```
-             +-------------------------- detector --------------------------+
- ref ------->| buffer -> replica -> sampling flop -> retiming flop          |-- bb_late --+
-             |   +----> restart flop <--- dco_run                           |             |
-             +------------------+-------------------------------------------+             v
-                                | run_local                                      +--------------+
- bias -- ibias -->  DCO --------+-> buffer -> clk_out                            |  controller  |<- enable, standby,
-       band, fine ->     |------+-> divider (N, restart) -- fb -> detector       | (reference   |   n_ratio, register bus
-                         +--------> counter (gate, clear) -- count[8:0] -------->|  clock)      |-> lock, error,
-                                                                                 +--------------+   register data
+                 +------------------------ detector ------------------------+
+ ref ----------->| buffer -> replica -> sampling flop -> retiming flop      |-- bb_late ----------+
+                 |   +----> restart flop <--- dco_run                       |                     |
+                 +------------------+---------------------------------------+                     v
+                                    | run_local                                           +--------------+
+ bias -- ibias --> DCO -------------+-> buffer -> clk_out                                 |  controller  |<- enable, standby,
+                   ^  |-------------+-> divider (N, restart) -- fb -> detector            | (reference   |   n_ratio, register bus
+                   |  +---------------> counter (gate, clear) -- count[8:0] ------------->|  clock)      |-> lock, error,
+                   |                                                                      |              |   register data
+                   +-- band, fine -- retiming flops (rising ref edge) <-- next codes -----+--------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices
@@ -28,6 +29,40 @@ the transistor loop through ngspice's d_cosim and Verilator (cosim/). The loop
 model (model/) is a sampled z-domain model in Python whose controller is the RTL
 itself, compiled by Verilator and loaded with ctypes, and whose plant takes every
 parameter from block simulations at the corner (model/blocks.py).
+
+## Integration in a tile
+
+The analog macro (subcircuit `dufsarclock`, spice/dufsarclock.spice) takes
+two supplies and a ground. vdd, 1.8 V plus or minus 5%, feeds the DCO, bias,
+divider, counter, detector and output buffer. vddl feeds the interface
+inverters and the retiming flops, which stand where the controller's cells
+meet the macro, and every bench so far holds it at vdd's level. The controller
+(module `dufsarclock_ctrl`) is a sky130hd block on the tile's 1.8 V logic
+supply, clocked by the 50 MHz reference and timed at the library corners of
+1.60 V and 100 C and 1.95 V and -40 C.
+
+| Signal | Use |
+|---|---|
+| `n_ratio` | N, 8 to 16, taken on a reference edge. A change in any running state stops the DCO for two cycles, loads the divider and starts a full acquisition. Lock and codes-valid stay low until the loop locks at the new N. An N outside 8 to 16 raises `error` on the edge that takes it, and the DCO does not start at it. |
+| `enable` | High starts the acquisition. Low returns to idle and clears `error`. |
+| `standby` | High stops the DCO and keeps both codes. Its fall reruns only a windowed fine search. |
+| `lock` | High once the sign changes, the integral code's span and the last count show lock. Loss of lock starts a new acquisition. |
+| `error` | High, with the loop stopped, when the searches or tracking run out of range in an end band, when N lies outside 8 to 16, or after four acquisitions in a row without lock. The reason is read in status bits 7:6 (doc/controller.rst). |
+
+Times in reference cycles of 20 ns, from the edge that takes the input to the
+lock flag (model, extracted DCO, every N from 8 to 16):
+
+| Event | Time |
+|---|---|
+| Cold lock from `enable` | 118 cycles (2.36 us) |
+| Retarget to a new N | 120 cycles (2.40 us) |
+| Wake after 20 C of drift in standby | 54 cycles (1.08 us) |
+
+Area so far: the drawn DCO is 203.5 by 283.9 um (57,771 um2), and the
+controller has 63,742 um2 of cells (6,689 cells) in a routed die of
+139,360 um2 (flow on commit fa565e9). The bias, divider, counter, detector,
+buffer and retiming flops are not drawn yet, so the macro's total area is not
+known.
 
 ## Results
 
