@@ -3,9 +3,11 @@ import argparse
 import json
 import math
 import os
+import resource
 import subprocess
 import sys
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -42,11 +44,21 @@ RELEASE_DELAY = 2
 # reference cycles of the runs
 PART_CYCLES = 64
 TURN_CYCLES = 18
-JITTER_CYCLES = 12
-RUN_C_CYCLES = 14
+RUN_B_CYCLES = 112
+RUN_A_ARM = 24
+PRESET_SETTLE_CYCLES = 8
 HOLD_CYCLES = 16
 STEPS_SETTLING = 50
 STEPS_JITTER = 200
+
+# Run C covers this many cycles where run B gives no limit-cycle period, the
+# longest seen at any corner (32 at ss).
+LIMIT_CYCLE_COVER = 32
+
+# lock judged on the span-averaged phase error over the last LOCK_SPANS
+# limit-cycle periods, and on the edges counted from the lock flag on
+FREQUENCY_LIMIT_LSB = 0.1
+LOCK_SPANS = 2
 
 # windows from the loop model's limit cycle: raw phase error in lock, and its
 # average over one limit-cycle period for settling (the period is measured in
@@ -92,6 +104,7 @@ class Run:
     top: Path = ROOT / "spice" / "dufsarclock.spice"
     reference_period: float = REFERENCE_PERIOD
     figures: dict = field(default_factory=dict)
+    began: float = 0.0
 
 
 def setting(name):
@@ -496,8 +509,83 @@ def mean_peak(times, errors, span, start):
     return float(np.abs(after).max()) if after.size else 0.0
 
 
-def settling_figures(signals, vdd, compared, band, fine, armed):
-    """Runs B and A of one transient: settling from the release, then from the phase step."""
+def counted_slips(reference, feedback, start):
+    """Feedback edges less reference edges from start to the end, both counted, not paired.
+
+    The count runs between midpoints of reference periods, from the first one
+    after start to the last one, so that a feedback edge within half a period
+    of its reference edge is counted with it. A missing feedback edge gives -1
+    and an extra one +1.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size == 0:
+        raise measure.MeasureError("slips need reference and feedback edges")
+    middles = (reference[1:] + reference[:-1]) / 2
+    middles = middles[middles >= start]
+    if middles.size < 2:
+        raise measure.MeasureError("no whole reference period after the start of the slip count")
+    low, high = middles[0], middles[-1]
+    references = np.count_nonzero((reference >= low) & (reference < high))
+    feedbacks = np.count_nonzero((feedback >= low) & (feedback < high))
+    return int(feedbacks - references)
+
+
+def frequency_error(times, errors, span, lsb):
+    """Frequency error in fine LSBs, positive when fast, from the slope of the span-averaged phase error.
+
+    The average needs at least one whole span of averages, two limit-cycle
+    periods of edges. A feedback edge that arrives later each cycle means a
+    slow DCO, so the sign of the slope is turned.
+    """
+    if not lsb > 0:
+        raise measure.MeasureError(f"the fine LSB must be positive, not {lsb}")
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * span:
+        raise measure.MeasureError(f"{errors.size} phase errors, fewer than two limit-cycle periods of {span}")
+    mean_times, means = measure.averaged(times, errors, span)
+    slope = np.polyfit(mean_times - mean_times[0], means, 1)[0]
+    return float(-slope / lsb)
+
+
+def lock_lsb(frequency, band, code):
+    """Relative frequency step of one fine LSB at a fractional code."""
+    low = min(max(int(math.floor(code)), 0), 254)
+    here = frequency(band, low) + (code - low) * (frequency(band, low + 1) - frequency(band, low))
+    return (frequency(band, low + 1) - frequency(band, low)) / here
+
+
+def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb):
+    """Frequency error over the last LOCK_SPANS limit-cycle periods and slips from the lock flag on.
+
+    Both are judged after the flag's first rise, and either one that cannot be
+    measured leaves its figure out, which fails the lock.
+    """
+    if not lsb > 0:
+        raise BenchError(f"the fine LSB at the lock code must be positive, not {lsb}")
+    figures = {}
+    try:
+        figures["slips"] = counted_slips(reference, feedback, flag_rise)
+    except measure.MeasureError:
+        pass
+    judged = slice(-LOCK_SPANS * span, None)
+    if errors.size >= LOCK_SPANS * span and times[judged][0] > flag_rise:
+        try:
+            figures["frequency_error_lsb"] = frequency_error(times[judged], errors[judged], span, lsb)
+        except measure.MeasureError:
+            pass
+    figures["lock_ok"] = int(figures.get("slips") == 0
+                             and abs(figures.get("frequency_error_lsb", math.inf)) < FREQUENCY_LIMIT_LSB)
+    return figures
+
+
+def settling_figures(signals, vdd, compared, band, fine, armed, lsb, span=None):
+    """Settling from the release (run B) or from the phase step (run A), and the lock decision.
+
+    Run A takes run B's limit-cycle period as span, because it steps before a
+    whole period of its own is seen in lock.
+    """
     release = release_time(signals, vdd)
     check_preset(signals, vdd, release, band, fine)
     reference = edges(signals, f"v({compared})", vdd)
@@ -527,8 +615,7 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
 
     # settling on the phase error averaged over the limit cycle seen in lock before the step
     before = times < step if step is not None else np.ones(times.size, dtype=bool)
-    span = None
-    if flag_rises.size:
+    if span is None and flag_rises.size:
         try:
             span = measure.limit_cycle_span(errors[before & (times > flag_rises[0])])
             figures["limit_cycle_cycles"] = span
@@ -547,6 +634,14 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
         if settle is not None:
             figures["settle_a_ns"] = settle * 1e9
 
+    # lock: flag and band, then frequency and slips from the flag on
+    if flag_rises.size and span is not None:
+        judgement = lock_judgement(times, errors, reference, feedback, flag_rises[0], span, lsb)
+        is_locked = is_locked and bool(judgement["lock_ok"])
+        figures |= judgement
+    else:
+        is_locked = False
+
     residual = restart_residual(signals, vdd, compared, release, feedback)
     last = errors[-HOLD_CYCLES:]
     codes = code_at(signals, FINE_NAMES, vdd, times[-HOLD_CYCLES:])
@@ -558,6 +653,9 @@ def settling_figures(signals, vdd, compared, band, fine, armed):
         "fine_max": int(codes.max()),
         "band": int(code_at(signals, BAND_NAMES, vdd, times[-1])[0]),
     }
+    if span is not None and np.count_nonzero(before) >= span:
+        held = code_at(signals, FINE_NAMES, vdd, times[before][-span:])
+        figures["end_fine_mean"] = float(held.mean())
     if residual is not None:
         figures["restart_residual_ps"] = residual * 1e12
     return figures
@@ -584,8 +682,8 @@ def code_timing(signals, names, vdd, edges, period=REFERENCE_PERIOD):
     return spread, delay
 
 
-def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERIOD):
-    """Run C: period jitter and power in lock, the count, and the sign of the correction."""
+def lock_check_figures(signals, vdd, compared, band, fine, span, lsb):
+    """Run C: period jitter and power over the last limit-cycle period, the count, and the sign of the correction."""
     release = release_time(signals, vdd)
     check_preset(signals, vdd, release, band, fine)
     reference = edges(signals, f"v({compared})", vdd)
@@ -595,12 +693,18 @@ def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERI
     if feedback.size < 3 or dco.size < 3:
         raise BenchError(f"run C has {feedback.size} feedback edges after the release")
     times, errors = measure.phase_errors(reference, feedback)
+    period = REFERENCE_PERIOD
 
-    # lock interval: the last JITTER_CYCLES reference cycles
+    # window: the last limit-cycle period
     stop = reference[-1]
-    start = stop - JITTER_CYCLES * period
+    start = stop - span * period
+    if start <= release + period:
+        raise BenchError(f"run C holds fewer than {span} reference cycles after the release")
     jitter = measure.period_jitter(dco, start, stop)
     power = -measure.mean_value(*signals["i(vdd)"], start, stop) * vdd
+    window = (times >= start) & (times <= stop)
+    slips = counted_slips(reference, feedback, start - period / 2)
+    bounded = bool(np.all(np.abs(errors[window]) <= LOCK_WINDOW))
 
     # count of the first gate window after the release
     closed = edges(signals, "v(xpll.count_gate)", vdd, "falling")
@@ -627,15 +731,20 @@ def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERI
     slope = np.polyfit(codes, periods[tracked], 1)[0]
     right = wrong == 0 and slope < 0 and int(np.count_nonzero(clear)) > 0
 
-    # fine code at the dco's pins in the lock interval, and how its bits leave the retiming flops
+    # fine code at the dco's pins in the window, and how its bits leave the retiming flops
     held = dco[(dco >= start) & (dco <= stop)]
     held_codes = code_at(signals, DCO_FINE_NAMES, vdd, held - CODE_SETTLE, inverted=False)
     pins = edges(signals, "v(ref)", vdd)
     pins = pins[(pins >= start - period) & (pins + period / 2 <= signals["v(ref)"][0][-1])]
     skew, delay = code_timing(signals, DCO_FINE_NAMES, vdd, pins, period)
     figures = {
+        "cycles": int(round((stop - release) / period)),
+        "window_cycles": span,
         "period_jitter_pp_ps": jitter * 1e12,
         "power_mw": power * 1e3,
+        "window_slips": slips,
+        "window_phase_error_pp_ps": float(np.ptp(errors[window]) * 1e12),
+        "in_lock": int(slips == 0 and bounded),
         "count": count,
         "count_ok": int(abs(count - 8 * RATIO) <= COUNT_TOLERANCE),
         "sign_errors": wrong,
@@ -646,12 +755,25 @@ def lock_check_figures(signals, vdd, compared, band, fine, period=REFERENCE_PERI
         "fine_min": int(held_codes.min()),
         "fine_max": int(held_codes.max()),
         "crosses_127_128": int(held_codes.min() <= 127 < held_codes.max()),
-        "output_mhz": RATIO / period / 1e6,
+        "output_mhz": float(RATIO / np.mean(np.diff(reference[reference > release])) / 1e6),
     }
     if skew is not None:
         figures["fine_skew_ps"] = skew * 1e12
     if delay is not None:
         figures["code_delay_ns"] = delay * 1e9
+    try:
+        figures["limit_cycle_cycles"] = measure.limit_cycle_span(errors[times > release + PRESET_SETTLE_CYCLES * period])
+    except measure.MeasureError:
+        pass
+
+    # lock flag and, where the run holds a lock interval, the same judgement as the settling runs
+    flag_time, flag = signals["v(lock)"]
+    rises = measure.crossings(flag_time, flag, vdd / 2, "rising")
+    rises = rises[rises > release]
+    if rises.size:
+        figures["lock_flag_cycles"] = float((rises[0] - release) / period)
+        judgement = lock_judgement(times, errors, reference, feedback, rises[0], span, lsb)
+        figures |= {name: judgement[name] for name in ("slips", "frequency_error_lsb") if name in judgement}
     return figures
 
 
@@ -772,30 +894,55 @@ def agreement(transistors, model):
     return figures
 
 
-class Parameters(threading.Thread):
-    """The model's parameters at the corner, measured from the blocks beside the loop runs."""
+def law_records(law, temp_c):
+    """DCO records of the model that follow the behavioural DCO's law at one temperature."""
+    return [{"band": band, "fine": fine, "temp_c": float(temp_c), "hz": behavioural_frequency(band, fine, law)}
+            for band in range(32) for fine in (0, 64, 128, 192, 255)]
 
-    def __init__(self, source, header, netlist, workdir, vdd, temp_c, corner):
+
+class Parameters(threading.Thread):
+    """The model's parameters at the corner, measured from the blocks beside the loop runs.
+
+    With source fitted the model's DCO is the settling runs' own behavioural
+    DCO, so only the detector's offset and window are simulated.
+    """
+
+    def __init__(self, source, header, netlist, workdir, vdd, temp_c, corner, law=None):
         super().__init__()
-        self.arguments = (source, header, netlist, workdir, vdd, temp_c, corner)
+        self.arguments = (source, header, netlist, workdir, vdd, temp_c, corner, law)
         self.result = None
         self.error = None
         self.cpu_minutes = 0.0
+        self.wall_minutes = 0.0
 
     def run(self):
-        source, header, netlist, workdir, vdd, temp_c, corner = self.arguments
+        source, header, netlist, workdir, vdd, temp_c, corner, law = self.arguments
+        began = time.monotonic()
         try:
+            workdir.mkdir(parents=True, exist_ok=True)
             if source == "design":
                 from model.plant import design_parameters
                 self.result = design_parameters(corner, temp_c)
+            elif source == "fitted":
+                from model.blocks import block_function
+                spiceinit(workdir / "static_offset")
+                offset, window = block_function("static_offset")(header, netlist, workdir / "static_offset", vdd)
+                fast, step, lsb = law
+                self.result = {
+                    "corner": corner, "vdd": float(vdd), "temp_c": float(temp_c),
+                    "dco": law_records(law, temp_c),
+                    "dco_law": {"f_fast_hz": fast, "band_step": step, "fine_lsb": lsb},
+                    "detector_offset_s": float(offset), "detector_window_s": float(window),
+                    "generated_by": "benches/loop.py: the settling runs' fitted DCO law and the detector's "
+                                    "static offset at the corner",
+                }
             else:
                 from model import blocks
-                workdir.mkdir(parents=True, exist_ok=True)
                 spiceinit(workdir)
                 self.result = blocks.measure(header, netlist, workdir, vdd, temp_c, corner, jobs=1, settling=True)
-                (workdir / "parameters.json").write_text(json.dumps(self.result, indent=1, default=str))
         except Exception as error:  # noqa: BLE001  the loop figures stand without the model
             self.error = error
+        self.wall_minutes = (time.monotonic() - began) / 60
 
 
 # runs
@@ -805,6 +952,7 @@ def start(run, header, vdd):
     (run.folder / "loop.cir").write_text(deck(run, header, vdd))
     log = open(run.folder / "loop.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "loop.cir"], stdout=log, stderr=subprocess.STDOUT, cwd=run.folder)
+    run.began = time.monotonic()
     return process, log
 
 
@@ -814,6 +962,7 @@ def finish(run, process, log):
     process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
     run.figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    run.figures["wall_minutes"] = (time.monotonic() - run.began) / 60
     if process.returncode != 0:
         raise BenchError(f"ngspice failed in {run.name}, see {run.folder / 'loop.log'}")
     signals = measure.read_wrdata(run.folder / "loop.txt")
@@ -827,18 +976,62 @@ def report(prefix, figures):
         print(f"{prefix}{name} = {text}")
 
 
+def children_minutes():
+    usage = os.times()
+    return (usage.children_user + usage.children_system) / 60
+
+
+def thread_minutes():
+    usage = resource.getrusage(resource.RUSAGE_THREAD)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def model_side(parameters, temp_c, runs, settling_frequency, own_dco):
+    """Model runs B and A, each from its transistor run's preset writes and restart residual."""
+    from model.plant import Dco
+
+    figures = {}
+    used = None
+    for key, run, signals_figures in runs:
+        residual = signals_figures.get("restart_residual_ps")
+        if residual is None:
+            print(f"loop bench: no model {run.name}, the transistor run gave no restart residual", file=sys.stderr)
+            continue
+        writes, fine = run.writes, run.fine
+        if own_dco:
+            # a measured table interpolates the fine law between bands, so the model starts
+            # as many of its own LSBs off its own lock as the transistor run did
+            model_dco = Dco.from_parameters(parameters)
+            model_lock = lock_code(lambda b, f: model_dco.frequency(b, f, temp_c), run.band)
+            fine = min(255, max(0, int(round(model_lock + run.fine - lock_code(settling_frequency, run.band)))))
+            writes = register_writes(run.band, fine)
+            figures[f"{key}_start_fine"] = fine
+        given = aligned(parameters, residual * 1e-12, fine)
+        arm = run.arm_edge if run.arm_edge is not None else run.stop_edge + 1
+        loop, step_edge = model_run(given, temp_c, writes, arm, run.stop_edge)
+        figures |= {f"{key}_{name}": value for name, value in model_figures(loop, step_edge, writes).items()}
+        if used is None:
+            used = given
+        else:
+            used = used | {f"restart_residual_{key}": given.get("restart_residual")}
+    return figures, used
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks from benches/behavioural in every run, or all")
     parser.add_argument("--substitute", action="store_true",
-                        help="settling run on the behavioural DCO, divider and counter fitted at the corner")
+                        help="runs B and A on the behavioural DCO, divider and counter fitted at the corner")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off tool")
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--part-cycles", type=int, default=PART_CYCLES, help="reference cycles of runs B and A")
-    parser.add_argument("--plot", default=None, help="figure of the settling run, written as PNG")
-    parser.add_argument("--runs", default="settling,c", help="runs to make while developing: settling, c or both")
-    parser.add_argument("--model", default="measured", choices=("measured", "design", "none"),
-                        help="parameters of the model compared with the settling run")
+    parser.add_argument("--b-cycles", type=int, default=RUN_B_CYCLES, help="reference cycles of run B")
+    parser.add_argument("--part-cycles", type=int, default=PART_CYCLES, help="reference cycles of run A after the arm")
+    parser.add_argument("--c-window", type=int, default=None,
+                        help="run C's judged cycles in place of run B's limit-cycle period, while developing")
+    parser.add_argument("--plot", default=None, help="figure of run B, written as PNG")
+    parser.add_argument("--runs", default="b,a,c", help="runs to make while developing: b, a, c; a and c follow b")
+    parser.add_argument("--model", default="fitted", choices=("fitted", "measured", "design", "none"),
+                        help="parameters of the model compared with runs B and A")
     args = parser.parse_args()
     blocks = CELLS if args.behavioural == "all" else tuple(b for b in args.behavioural.split(",") if b)
     unknown = set(blocks) - set(CELLS)
@@ -846,8 +1039,8 @@ def main():
         raise BenchError(f"unknown blocks {sorted(unknown)}")
 
     runs = set(args.runs.split(","))
-    if not runs or runs - {"settling", "c"}:
-        raise BenchError(f"unknown runs {args.runs}")
+    if not runs or runs - {"b", "a", "c"} or "b" not in runs:
+        raise BenchError(f"unknown runs {args.runs}: b, a and c, with b always")
     top = ROOT / "spice" / "dufsarclock.spice"
     if "SIGNOFF_DIR" in os.environ:
         workdir = Path(setting("SIGNOFF_DIR")).resolve()
@@ -856,8 +1049,9 @@ def main():
         vdd = float(setting("SIGNOFF_VDD"))
         corner = setting("SIGNOFF_CORNER")
         temp_c = float(setting("SIGNOFF_TEMP"))
-        if blocks or runs != {"settling", "c"} or args.model != "measured":
-            raise BenchError("the sign-off tool runs every run on the blocks it names")
+        if (blocks or runs != {"b", "a", "c"} or args.model != "fitted" or args.c_window is not None
+                or args.b_cycles != RUN_B_CYCLES or args.part_cycles != PART_CYCLES):
+            raise BenchError("the sign-off tool runs every run, whole, on the blocks it names")
     else:
         corner = args.corner
         temp_c = CORNER_TEMPERATURES[corner]
@@ -869,111 +1063,135 @@ def main():
         top.write_text((ROOT / "spice" / "dufsarclock.spice").read_text())
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run make cosim")
+    began = time.monotonic()
 
     # preset codes
-    usage = os.times()
+    before = children_minutes()
     law = None
     if "dco" in blocks:
-        band, fine = choose_codes(behavioural_frequency)
+        law = (1.44e9, 0.10, 0.0012)
         settling_frequency = behavioural_frequency
-        crossing_band = min(range(32), key=lambda b: abs(behavioural_frequency(b, 128) - TARGET_HZ))
-        crossing_hz = behavioural_frequency(crossing_band, 128)
+        band, fine = choose_codes(behavioural_frequency)
     else:
         band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
-        crossing_band, crossing_hz = band, measured[(band, 128)]
         settling_frequency = measured_law(band, measured)
+        law = fitted_law(band, measured)
         if args.substitute:
-            law = fitted_law(band, measured)
             settling_frequency = lambda b, f: behavioural_frequency(b, f, law)  # noqa: E731
             band, fine = choose_codes(settling_frequency)
-    dco_minutes = (os.times().children_user + os.times().children_system
-                   - usage.children_user - usage.children_system) / 60
+    parts = {"dco": (children_minutes() - before, (time.monotonic() - began) / 60)}
 
-    # run B, then A at the first late-to-early turn after lock; run C in lock
     settling_blocks = tuple(sorted(set(blocks) | set(SUBSTITUTE))) if args.substitute else blocks
     on = "behavioural " + ", ".join(settling_blocks) if settling_blocks else "transistors"
     short = "behavioural DCO and dividers" if args.substitute else ("behavioural" if blocks else "transistors")
     settling_netlist = netlist
     if args.substitute:
         settling_netlist = cell_netlist(settling_blocks, workdir / "settling_cells.spice", netlist, law)
-    parts = args.part_cycles
-    settle_fine = fine + FREQUENCY_STEP_LSB
-    writes_settling = register_writes(band, settle_fine)
-
-    # Run C starts at fine 128 in the band nearest the target there, with the reference at
-    # that band's fine-128 frequency over N, so that the limit cycle crosses 127 and 128
-    # where every fine bit switches. The output then lies within half a band step of the
-    # target.
-    writes_lock = register_writes(crossing_band, 128)
     compared = "ref" if "detector" in blocks else "xpll.xdetector.replica_out"
-    settling = Run("runs B and A", workdir / "settling", settling_netlist, band, settle_fine, writes_settling,
-                   STEPS_SETTLING, release_edge(writes_settling) + 2 * parts + TURN_CYCLES,
-                   release_edge(writes_settling) + parts, compared, top)
-    check = Run("run C", workdir / "run_c", netlist, crossing_band, 128, writes_lock, STEPS_JITTER,
-                release_edge(writes_lock) + RUN_C_CYCLES, None, compared, top, RATIO / crossing_hz)
-    chosen = [run for run, key in ((settling, "settling"), (check, "c")) if key in runs]
-    usage = os.times()
-    started = [(run, *start(run, header, vdd)) for run in chosen]
-    parameters = None
-    if args.model != "none" and "settling" in runs:
-        parameters = Parameters(args.model, header, netlist, workdir / "model", vdd, temp_c, corner)
-        parameters.start()
-    signals = {run.name: finish(run, process, log) for run, process, log in started}
 
-    model = {}
-    if "settling" in runs:
-        settling.figures |= settling_figures(signals[settling.name], vdd, compared, band, settle_fine, armed=True)
+    # the model's parameters beside the runs
+    before = children_minutes()
+    parameters = None
+    if args.model != "none":
+        parameters = Parameters(args.model, header, netlist, workdir / "model", vdd, temp_c, corner, law)
+        parameters.start()
+
+    # run B alone: eight LSBs above the lock code, until locked with its limit cycle measured
+    settle_fine = fine + FREQUENCY_STEP_LSB
+    writes_b = register_writes(band, settle_fine)
+    run_b = Run("run B", workdir / "run_b", settling_netlist, band, settle_fine, writes_b, STEPS_SETTLING,
+                release_edge(writes_b) + args.b_cycles, None, compared, top)
+    signals_b = finish(run_b, *start(run_b, header, vdd))
+    lsb_b = lock_lsb(settling_frequency, band, lock_code(settling_frequency, band))
+    run_b.figures |= settling_figures(signals_b, vdd, compared, band, settle_fine, armed=False, lsb=lsb_b)
+    run_b.figures |= {"lock_lsb_pct": 100 * lsb_b}
+
+    # runs A and C side by side from run B's end: its band, its mean fine code over the
+    # last limit-cycle period, and that period
+    if "end_fine_mean" in run_b.figures and "limit_cycle_cycles" in run_b.figures:
+        end_band, end_fine = run_b.figures["band"], int(round(run_b.figures["end_fine_mean"]))
+        span, from_b = run_b.figures["limit_cycle_cycles"], 1
+    else:
+        print("loop bench: run B gave no end state in lock, so runs A and C start at the fitted lock code "
+              f"and run C covers {LIMIT_CYCLE_COVER} cycles", file=sys.stderr)
+        end_band, end_fine = band, int(round(lock_code(settling_frequency, band)))
+        span, from_b = LIMIT_CYCLE_COVER, 0
+    if args.c_window is not None:
+        span = args.c_window
+    writes_end = register_writes(end_band, end_fine)
+    lsb_end = lock_lsb(settling_frequency, end_band, lock_code(settling_frequency, end_band))
+    arm_a = release_edge(writes_end) + RUN_A_ARM
+    run_a = Run("run A", workdir / "run_a", settling_netlist, end_band, end_fine, writes_end, STEPS_SETTLING,
+                arm_a + TURN_CYCLES + args.part_cycles, arm_a, compared, top)
+    run_c = Run("run C", workdir / "run_c", netlist, end_band, end_fine, writes_end, STEPS_JITTER,
+                release_edge(writes_end) + PRESET_SETTLE_CYCLES + span + 1, None, compared, top)
+    chosen = [run for run, key in ((run_a, "a"), (run_c, "c")) if key in runs]
+    started = [(run, *start(run, header, vdd)) for run in chosen]
+
+    # the model while the transistors run
+    model, used, model_minutes = {}, None, 0.0
     if parameters is not None:
         parameters.join()
-        residual = settling.figures.get("restart_residual_ps")
         if parameters.error is not None:
             print(f"loop bench: no model comparison, the model's parameters failed: {parameters.error}", file=sys.stderr)
-        elif residual is None and args.model == "measured":
-            print("loop bench: no model comparison, the settling run gave no restart residual", file=sys.stderr)
         else:
-            # the model starts as many of its own LSBs off its own lock as the settling run did,
-            # because its table interpolates the fine law between the measured bands
-            from model.plant import Dco
-            model_dco = Dco.from_parameters(parameters.result)
-            model_lock = lock_code(lambda b, f: model_dco.frequency(b, f, temp_c), band)
-            model_fine = int(round(model_lock + settle_fine - lock_code(settling_frequency, band)))
-            model_fine = min(255, max(0, model_fine))
-            writes_model = register_writes(band, model_fine)
-            residual = None if residual is None else residual * 1e-12
-            loop, step_edge = model_run(aligned(parameters.result, residual, model_fine), temp_c, writes_model,
-                                        settling.arm_edge, settling.stop_edge)
-            model = model_figures(loop, step_edge, writes_model)
-            model |= {"lock_fine": round(model_lock, 2), "start_fine": model_fine}
-            # the measurement's own children, less the loop runs reaped in the meantime
-            children = os.times().children_user + os.times().children_system - usage.children_user - usage.children_system
-            parameters.cpu_minutes = children / 60 - sum(run.figures["cpu_minutes"] for run in chosen)
-            model["cpu_minutes_parameters"] = parameters.cpu_minutes
+            (workdir / "model").mkdir(parents=True, exist_ok=True)
+    signals = {}
+    for run, process, log in started:
+        signals[run.name] = finish(run, process, log)
+        if run is run_a:
+            run_a.figures |= settling_figures(signals[run.name], vdd, compared, end_band, end_fine, armed=True,
+                                              lsb=lsb_end, span=span)
+    if parameters is not None and parameters.error is None:
+        used_before = thread_minutes()
+        model_runs = [("b", run_b, run_b.figures)] + ([("a", run_a, run_a.figures)] if "a" in runs else [])
+        model, used = model_side(parameters.result, temp_c, model_runs, settling_frequency,
+                                 args.model != "fitted")
+        model_minutes = thread_minutes() - used_before
+        (workdir / "model" / "parameters.json").write_text(
+            json.dumps(used if used is not None else parameters.result, indent=1, default=str))
     if "c" in runs:
-        check.figures |= lock_check_figures(signals[check.name], vdd, compared, check.band, check.fine,
-                                            check.reference_period)
-        check.figures |= {"preset_band": check.band, "preset_fine": check.fine}
-    if args.plot and "settling" in runs:
-        step = None
-        if "step_cycles" in settling.figures:
-            step = release_time(signals[settling.name], vdd) + settling.figures["step_cycles"] * REFERENCE_PERIOD
-        plot(signals[settling.name], vdd, settling, args.plot,
-             f"runs B and A, {short}, {corner}, N {RATIO} (generated by benches/loop.py)",
-             settling.figures.get("limit_cycle_cycles", LIMIT_CYCLE_SPAN), step)
+        run_c.figures |= lock_check_figures(signals[run_c.name], vdd, compared, end_band, end_fine, span, lsb_end)
+    if parameters is not None:
+        loops = sum(run.figures["cpu_minutes"] for run in [run_b] + chosen)
+        parts["model_parameters"] = (max(0.0, children_minutes() - before - loops), parameters.wall_minutes)
+    parts["run_b"] = (run_b.figures["cpu_minutes"], run_b.figures["wall_minutes"])
+    for run, key in ((run_a, "run_a"), (run_c, "run_c")):
+        if run in chosen:
+            parts[key] = (run.figures["cpu_minutes"], run.figures["wall_minutes"])
+    parts["model_runs"] = (model_minutes, model_minutes)
 
-    print(f"# settling run (B then A): {on}; run C: "
+    if args.plot:
+        plot(signals_b, vdd, run_b, args.plot, f"run B, {short}, {corner}, N {RATIO} (generated by benches/loop.py)",
+             run_b.figures.get("limit_cycle_cycles", LIMIT_CYCLE_SPAN))
+
+    print(f"# runs B and A: {on}; run C: "
           + ("behavioural " + ", ".join(blocks) if blocks else "transistors, output buffer included"))
     figures = {"settling_on_transistors": int(not settling_blocks), "run_c_on_transistors": int(not blocks),
-               "preset_band": band, "preset_fine": fine, "cpu_minutes_dco": round(dco_minutes, 3),
-               "cpu_minutes": dco_minutes + sum(run.figures["cpu_minutes"] for run in chosen)
-               + (parameters.cpu_minutes if parameters is not None else 0.0)}
-    if runs == {"settling", "c"}:
-        locked = settling.figures["locked"] and check.figures["count_ok"] and check.figures["correction_ok"]
-        figures |= {"locked": int(locked), "period_jitter_pp_ps": check.figures["period_jitter_pp_ps"],
-                    "power_mw": check.figures["power_mw"]}
-    figures |= agreement(settling.figures, model)
+               "preset_band": band, "preset_fine": fine, "run_c_band": end_band, "run_c_fine": end_fine,
+               "run_c_from_run_b": from_b, "limit_cycle_cycles": span}
+    for name in ("frequency_error_lsb", "slips"):
+        if name in run_b.figures:
+            figures[name] = run_b.figures[name]
+    if runs == {"b", "a", "c"}:
+        locked = (run_b.figures["locked"] and run_c.figures["count_ok"] and run_c.figures["correction_ok"]
+                  and run_c.figures["in_lock"])
+        figures |= {"locked": int(locked), "period_jitter_pp_ps": run_c.figures["period_jitter_pp_ps"],
+                    "power_mw": run_c.figures["power_mw"], "run_c_cycles": run_c.figures["cycles"]}
+    for part, (cpu, wall) in parts.items():
+        figures[f"cpu_minutes_{part}"] = round(cpu, 3)
+        figures[f"wall_minutes_{part}"] = round(wall, 3)
+    figures["cpu_minutes"] = sum(cpu for cpu, _ in parts.values())
+    figures["wall_minutes"] = (time.monotonic() - began) / 60
+    transistors = {name: run.figures[name] for run, name in ((run_b, "settle_b_ns"), (run_a, "settle_a_ns"))
+                   if name in run.figures}
+    modelled = {name: model[f"{part}_{name}"] for part, name in (("b", "settle_b_ns"), ("a", "settle_a_ns"))
+                if f"{part}_{name}" in model}
+    figures |= agreement(transistors, modelled)
     report("", figures)
-    report("b_a_", settling.figures)
-    report("c_", check.figures)
+    report("b_", run_b.figures)
+    report("a_", run_a.figures)
+    report("c_", run_c.figures)
     report("model_", model)
 
 

@@ -14,13 +14,15 @@ from model.measure import MeasureError  # noqa: E402
 
 COMPARED = "xpll.xdetector.replica_out"
 NS = 1e-9
+LSB = 0.0012
+SPAN = 12
 
 
 # runs B and A
 
 def test_settling_figures_known_answers():
     signals, errors, release, step = waves.settling_run()
-    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
     assert figures["locked"] == 1
     assert figures["stepped"] == 1
     assert figures["limit_cycle_cycles"] == 18
@@ -39,7 +41,7 @@ def test_settling_figures_known_answers():
 
 def test_settling_figures_without_a_step():
     signals, *_ = waves.settling_run(stepped=False)
-    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
     assert figures["stepped"] == 0
     assert figures["locked"] == 0
     assert "settle_a_ns" not in figures
@@ -48,7 +50,7 @@ def test_settling_figures_without_a_step():
 
 def test_settling_figures_flag_down_at_the_end():
     signals, *_ = waves.settling_run(flag_drop=150)
-    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
     assert figures["locked"] == 0
     assert figures["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
 
@@ -57,7 +59,7 @@ def test_settling_figures_flag_down_at_the_end():
 def test_codes_at_release_must_be_the_preset(band, fine):
     signals, *_ = waves.settling_run()
     with pytest.raises(loop.BenchError, match="not the preset"):
-        loop.settling_figures(signals, waves.VDD, COMPARED, band, fine, armed=True)
+        loop.settling_figures(signals, waves.VDD, COMPARED, band, fine, armed=True, lsb=LSB)
 
 
 def test_a_loop_that_dies_gives_locked_zero():
@@ -65,7 +67,7 @@ def test_a_loop_that_dies_gives_locked_zero():
     time, value = signals["v(xpll.fb)"]
     keep = time < 15 * waves.PERIOD
     signals["v(xpll.fb)"] = (time[keep], value[keep])
-    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
     assert figures["locked"] == 0
     assert figures["feedback_edges"] < loop.HOLD_CYCLES
 
@@ -74,21 +76,21 @@ def test_never_released_fails():
     signals, *_ = waves.settling_run()
     signals["v(xpll.run_local)"] = waves.levels([], 3e-6)
     with pytest.raises(loop.BenchError, match="never released"):
-        loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True)
+        loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
 
 
 # run C
 
 def window_jitter(edges, codes, compared):
     stop = compared[-1]
-    start = stop - loop.JITTER_CYCLES * waves.PERIOD
+    start = stop - SPAN * waves.PERIOD
     inside = edges[(edges >= start) & (edges <= stop)]
     return np.ptp(np.diff(inside))
 
 
 def test_lock_check_known_answers():
     signals, edges, codes, compared = waves.lock_run()
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["count"] == 128
     assert figures["count_ok"] == 1
     assert figures["sign_errors"] == 0
@@ -103,14 +105,14 @@ def test_lock_check_known_answers():
 
 def test_lock_check_dco_of_the_wrong_sense():
     signals, *_ = waves.lock_run(sign=-1.0)
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["period_per_lsb_fs"] > 0
     assert figures["correction_ok"] == 0
 
 
 def test_lock_check_swapped_sign():
     signals, *_ = waves.lock_run(swapped=True)
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["sign_errors"] == 14
     assert figures["correction_ok"] == 0
 
@@ -118,7 +120,7 @@ def test_lock_check_swapped_sign():
 def test_lock_check_codes_at_the_dco_in_lock():
     # codes 138 to 136 and back to 140 in the last twelve cycles, each 3 ns after its reference edge
     signals, *_ = waves.lock_run()
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert (figures["fine_min"], figures["fine_max"]) == (136, 140)
     assert figures["code_delay_ns"] == pytest.approx(0.5 + waves.DRIVER / NS, abs=0.01)
     assert figures["fine_skew_ps"] == pytest.approx(0.0, abs=1.0)
@@ -128,7 +130,7 @@ def test_lock_check_skew_of_one_late_fine_bit():
     signals, *_ = waves.lock_run()
     time, value = signals["v(xpll.fine0)"]
     signals["v(xpll.fine0)"] = (time + 40e-12, value)
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["fine_skew_ps"] == pytest.approx(40.0, abs=1.0)
 
 
@@ -146,7 +148,7 @@ def test_lock_check_leaves_out_a_sign_retimed_after_the_end():
             continue
         keep = time < end
         signals[name] = (np.append(time[keep], end), np.append(value[keep], value[keep][-1]))
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["signs_judged"] == 13
     assert figures["sign_errors"] == 13
 
@@ -154,14 +156,14 @@ def test_lock_check_leaves_out_a_sign_retimed_after_the_end():
 @pytest.mark.parametrize("count, ok", [(127, 1), (129, 1), (130, 0), (64, 0), (256, 0)])
 def test_lock_check_count(count, ok):
     signals, *_ = waves.lock_run(count=count)
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["count"] == count
     assert figures["count_ok"] == ok
 
 
 def test_lock_check_power_sign():
     signals, *_ = waves.lock_run(current=-3e-3)
-    assert loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["power_mw"] == pytest.approx(5.4)
+    assert loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)["power_mw"] == pytest.approx(5.4)
 
 
 def test_lock_check_undecided_without_code_movement():
@@ -169,14 +171,14 @@ def test_lock_check_undecided_without_code_movement():
     still = waves.dco_pins("xpll.fine", 8, [(8 * waves.PERIOD, 136)], 1e-6)
     signals |= still
     with pytest.raises(loop.BenchError, match="undecided"):
-        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
 
 
 def test_lock_check_slope_from_the_codes_at_the_dco():
     # where the dco takes a code half a period after the controller's pins, reading those pins
     # pairs half the periods with the next code and cuts the slope; the dco's own pins give it whole
     signals, *_ = waves.lock_run(dco_delay=waves.PERIOD / 2)
-    whole = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["period_per_lsb_fs"]
+    whole = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)["period_per_lsb_fs"]
     assert whole == pytest.approx(-1875, rel=0.05)
     early = waves.dco_pins("xpll.fine", 8, [], 1e-6)
     for bit in range(8):
@@ -184,7 +186,7 @@ def test_lock_check_slope_from_the_codes_at_the_dco():
         time, value = early[f"v(xpll.fine{bit})"]
         early[f"v(xpll.fine{bit})"] = (time, waves.VDD - value)
     signals |= early
-    slope = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)["period_per_lsb_fs"]
+    slope = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)["period_per_lsb_fs"]
     assert -1875 * 0.9 < slope < 0
 
 
@@ -192,14 +194,14 @@ def test_lock_check_missing_dco_pins():
     signals, *_ = waves.lock_run()
     del signals["v(xpll.fine7)"]
     with pytest.raises(KeyError):
-        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
 
 
 def test_lock_check_missing_probe():
     signals, *_ = waves.lock_run()
     del signals["v(xpll.count_gate)"]
     with pytest.raises(KeyError):
-        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
 
 
 def test_garbled_run_file_fails():
@@ -341,11 +343,11 @@ def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
 def test_lock_check_flags_the_127_128_crossing():
     # codes 136 to 140 stay above the crossing, and 126 to 130 go through it
     signals, *_ = waves.lock_run()
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
     assert figures["crosses_127_128"] == 0
     assert figures["output_mhz"] == pytest.approx(800.0)
     signals, *_ = waves.lock_run(fine=126)
-    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 126)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 126, SPAN, LSB)
     assert (figures["fine_min"], figures["fine_max"], figures["crosses_127_128"]) == (126, 130, 1)
 
 
@@ -364,3 +366,201 @@ def test_deck_runs_at_the_run_s_own_reference(tmp_path):
     last_rise = loop.edge_time(run.stop_edge + 1, fast, period)
     assert any(abs(time - last_rise) < 1e-12 for time in times)
     assert not any(abs(time - loop.edge_time(run.stop_edge + 1, fast)) < 1e-12 for time in times)
+
+
+# lock on frequency and slips
+
+def test_counted_slips_clean_missing_and_extra():
+    reference = np.arange(1, 41) * waves.PERIOD
+    feedback = reference + 0.4e-9 * np.sin(np.arange(40))
+    assert loop.counted_slips(reference, feedback, 5 * waves.PERIOD) == 0
+    assert loop.counted_slips(reference, np.delete(feedback, 20), 5 * waves.PERIOD) == -1
+    extra = np.sort(np.append(feedback, 20.4 * waves.PERIOD))
+    assert loop.counted_slips(reference, extra, 5 * waves.PERIOD) == 1
+    # a slip before the start is not counted
+    assert loop.counted_slips(reference, np.delete(feedback, 2), 5 * waves.PERIOD) == 0
+
+
+def test_counted_slips_sees_what_pairing_hides():
+    # a missing edge leaves every nearest-edge phase error unchanged
+    reference = np.arange(1, 41) * waves.PERIOD
+    feedback = reference + 0.3e-9
+    missing = np.delete(feedback, 25)
+    assert np.all(loop.measure.phase_errors(reference, missing)[1] == pytest.approx(0.3e-9))
+    assert loop.counted_slips(reference, missing, 0.0) == -1
+
+
+def test_counted_slips_missing_input_fails():
+    reference = np.arange(1, 41) * waves.PERIOD
+    with pytest.raises(MeasureError):
+        loop.counted_slips(reference, np.array([]), 0.0)
+    with pytest.raises(MeasureError):
+        loop.counted_slips(reference[:1], reference, 0.0)
+    with pytest.raises(MeasureError):
+        loop.counted_slips(reference, reference, 39.8 * waves.PERIOD)
+
+
+@pytest.mark.parametrize("lsbs", [4.0, -4.0, 0.5, -0.05])
+def test_frequency_error_known_answer(lsbs):
+    # a DCO fast by lsbs LSBs brings each feedback edge earlier by lsbs * LSB periods a cycle
+    cycles = np.arange(60)
+    times = cycles * waves.PERIOD
+    errors = waves.triangle(cycles) * 0 + waves.triangle(cycles) - lsbs * LSB * waves.PERIOD * cycles
+    assert loop.frequency_error(times, errors, 18, LSB) == pytest.approx(lsbs, abs=0.01)
+    # the lsb enters once: twice the lsb halves the figure
+    assert loop.frequency_error(times, errors, 18, 2 * LSB) == pytest.approx(lsbs / 2, abs=0.01)
+
+
+def test_frequency_error_of_a_clean_limit_cycle():
+    cycles = np.arange(72)
+    assert abs(loop.frequency_error(cycles * waves.PERIOD, waves.triangle(cycles), 18, LSB)) < 1e-6
+
+
+def test_frequency_error_missing_input_fails():
+    cycles = np.arange(30)
+    with pytest.raises(MeasureError):
+        loop.frequency_error(cycles * waves.PERIOD, waves.triangle(cycles), 18, LSB)
+    with pytest.raises(MeasureError):
+        loop.frequency_error(cycles * waves.PERIOD, waves.triangle(cycles), 10, 0.0)
+    with pytest.raises(MeasureError):
+        loop.frequency_error([], [], 18, LSB)
+
+
+def test_lock_lsb_at_the_lock_code():
+    law = (1.44e9, 0.10, 0.0012)
+    frequency = lambda band, fine: loop.behavioural_frequency(band, fine, law)  # noqa: E731
+    assert loop.lock_lsb(frequency, 8, 128.0) == pytest.approx(0.0012, rel=1e-9)
+    assert loop.lock_lsb(frequency, 8, 138.0) == pytest.approx(0.0012 / (1 + 0.0012 * 10), rel=1e-9)
+
+
+def test_settling_figures_judge_frequency_and_slips():
+    signals, *_ = waves.settling_run()
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["locked"] == 1
+    assert figures["slips"] == 0
+    assert abs(figures["frequency_error_lsb"]) < 0.1
+
+
+@pytest.mark.parametrize("lsbs", [4.0, -4.0])
+def test_settling_figures_four_lsb_of_frequency_error_fail(lsbs):
+    # a DCO slow by lsbs from 36 cycles before the end, the two periods judged
+    signals, *_ = waves.settling_run(drift=lsbs * LSB, drift_cycle=128)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["locked"] == 0
+    assert figures["slips"] == 0
+    assert figures["frequency_error_lsb"] == pytest.approx(-lsbs, rel=0.1)
+
+
+def test_lock_judgement_catches_what_the_flag_and_band_pass():
+    # 4 LSB fast over the last 36 cycles, the phase error swept through the 1 ns band
+    cycles = np.arange(10, 165)
+    times = cycles * waves.PERIOD
+    errors = np.clip(0.9e-9 - 4 * LSB * waves.PERIOD * (cycles - 146), -0.9e-9, 0.9e-9)
+    flag_time, flag = waves.levels([(60 * waves.PERIOD, waves.VDD)], 4e-6)
+    assert loop.measure.locked(flag_time, flag, times, errors, loop.LOCK_WINDOW, loop.HOLD_CYCLES)
+    reference = np.arange(1, 166) * waves.PERIOD
+    figures = loop.lock_judgement(times, errors, reference, times + errors, 60 * waves.PERIOD, 18, LSB)
+    assert figures["lock_ok"] == 0
+    assert figures["frequency_error_lsb"] > 1
+
+
+@pytest.mark.parametrize("slip, count", [("missing", -1), ("extra", 1)])
+def test_settling_figures_one_slipped_edge_fails(slip, count):
+    signals, *_ = waves.settling_run(slip=slip)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["slips"] == count
+    assert figures["locked"] == 0
+
+
+def test_settling_figures_slip_before_the_flag_is_not_counted():
+    signals, *_ = waves.settling_run(slip="missing", slip_cycle=40)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["slips"] == 0
+
+
+def test_settling_figures_lock_missing_input():
+    signals, *_ = waves.settling_run()
+    del signals["v(lock)"]
+    with pytest.raises(KeyError):
+        loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    # a flag that never rises, or a run too short to judge the frequency, fails the lock
+    signals, *_ = waves.settling_run(flag_cycle=400)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["locked"] == 0 and "slips" not in figures
+    signals, *_ = waves.settling_run(flag_cycle=140)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB,
+                                    span=18)
+    assert figures["locked"] == 0 and "frequency_error_lsb" not in figures and figures["slips"] == 0
+    with pytest.raises(loop.BenchError, match="LSB"):
+        loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=0.0, span=18)
+
+
+def test_settling_figures_end_state():
+    # codes 132 from cycle 11 on, so the mean over the last period is 132
+    signals, *_ = waves.settling_run()
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["end_fine_mean"] == pytest.approx(132.0)
+
+
+def test_run_a_takes_run_b_span():
+    # flag at 95 leaves too little lock before the step at 100 for a span of its own
+    signals, *_ = waves.settling_run(flag_cycle=95)
+    alone = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert "settle_a_ns" not in alone
+    given = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB, span=18)
+    assert given["settle_a_ns"] == pytest.approx(18 * waves.PERIOD / NS, abs=0.5)
+
+
+# run C over a limit-cycle period
+
+def test_lock_check_window_follows_the_span():
+    signals, edges, codes, compared = waves.lock_run(last_cycle=41)
+    for span in (8, 24):
+        figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, span, LSB)
+        stop = compared[-1]
+        inside = edges[(edges >= stop - span * waves.PERIOD) & (edges <= stop)]
+        assert figures["window_cycles"] == span
+        assert figures["period_jitter_pp_ps"] == pytest.approx(np.ptp(np.diff(inside)) * 1e12)
+        assert figures["cycles"] == 33
+    with pytest.raises(loop.BenchError, match="fewer than"):
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, 33, LSB)
+
+
+@pytest.mark.parametrize("slip, count", [(None, 0), ("missing", -1), ("extra", 1)])
+def test_lock_check_counts_slips_in_the_window(slip, count):
+    signals, *_ = waves.lock_run(last_cycle=41, slip=slip, slip_cycle=36)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, 16, LSB)
+    assert figures["window_slips"] == count
+    assert figures["in_lock"] == int(count == 0)
+
+
+def test_lock_check_flag_and_lock_interval():
+    signals, *_ = waves.lock_run(last_cycle=41, flag_cycle=18)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, 8, LSB)
+    assert figures["lock_flag_cycles"] == pytest.approx((18 * waves.PERIOD + 0.4e-9 - 9 * waves.PERIOD - 0.3e-9)
+                                                        / waves.PERIOD)
+    assert figures["slips"] == 0
+    # the ++++---- pattern has no drift
+    assert abs(figures["frequency_error_lsb"]) < 0.1
+    signals, *_ = waves.lock_run(last_cycle=41)
+    figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, 8, LSB)
+    assert "lock_flag_cycles" not in figures and "slips" not in figures
+
+
+def test_lock_check_missing_flag_fails():
+    signals, *_ = waves.lock_run()
+    del signals["v(lock)"]
+    with pytest.raises(KeyError):
+        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
+
+
+# the model's DCO
+
+def test_law_records_give_the_behavioural_dco():
+    from model.plant import Dco
+
+    law = (1.5e9, 0.08, 0.0013)
+    dco = Dco.from_parameters({"dco": loop.law_records(law, 27.0)})
+    for band, fine in ((0, 0), (6, 128), (7, 131), (31, 255)):
+        assert dco.frequency(band, fine, 27.0) == pytest.approx(loop.behavioural_frequency(band, fine, law), rel=1e-12)
+    assert dco.fine_lsb(6, 128, 27.0) == pytest.approx(0.0013, rel=1e-9)

@@ -53,18 +53,29 @@ def triangle(k):
     return 0.6e-9 - 1.2e-9 * np.abs(((k + 4.5) % 18) - 9) / 9
 
 
-def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None, stepped=True):
+def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None, stepped=True,
+                 drift=0.0, drift_cycle=None, slip=None, slip_cycle=120):
     """Runs B and A: released at 9.3 periods, a straight-line pull-in over 50
     cycles from +1 ns, and a -500 ps step at step_cycle that decays in a
-    straight line over 30 cycles."""
+    straight line over 30 cycles.
+
+    drift is a relative frequency error of the DCO from drift_cycle on, the
+    lock flag's cycle unless given (the phase error grows by drift periods each
+    cycle, so a positive drift is a slow DCO), and slip "missing" or "extra" takes a feedback edge away at
+    slip_cycle or adds one 7 ns after it."""
     release = 9 * PERIOD + 0.3e-9
     cycles = np.arange(10, step_cycle + 65)
     errors = triangle(cycles) + 1.0e-9 * np.maximum(0.0, 1 - (cycles - 10) / 50)
     if stepped:
         errors -= 0.5e-9 * np.where(cycles >= step_cycle, np.maximum(0.0, 1 - (cycles - step_cycle) / 30), 0.0)
+    errors += drift * PERIOD * np.maximum(0, cycles - (flag_cycle if drift_cycle is None else drift_cycle))
     compared = np.arange(1, cycles[-1] + 2) * PERIOD + REPLICA
     feedback = cycles * PERIOD + REPLICA + errors
     stop = compared[-1] + PERIOD / 2
+    if slip == "missing":
+        feedback = feedback[cycles != slip_cycle]
+    elif slip == "extra":
+        feedback = np.sort(np.append(feedback, slip_cycle * PERIOD + REPLICA + 7e-9))
 
     signals = {
         "v(ref)": clock(np.arange(1, cycles[-1] + 2) * PERIOD, PERIOD / 2, stop),
@@ -83,12 +94,15 @@ def settling_run(band=5, fine=136, step_cycle=100, flag_cycle=62, flag_drop=None
     return signals, errors, release, compared[step_cycle - 1]
 
 
-def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-1.5e-3, dco_delay=DRIVER):
+def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-1.5e-3, dco_delay=DRIVER,
+             last_cycle=23, flag_cycle=None, slip=None, slip_cycle=20):
     """Run C: released in lock, the fine code stepping through a ++++---- pattern
     and the DCO period shortening by lsb for each code step up (sign -1 lengthens it).
-    The DCO takes each code dco_delay after the controller sets it."""
+    The DCO takes each code dco_delay after the controller sets it. The lock flag
+    rises at flag_cycle, and slip "missing" or "extra" takes the feedback edge of
+    slip_cycle away or adds one 7 ns after it."""
     release = 9 * PERIOD + 0.3e-9
-    cycles = np.arange(10, 24)
+    cycles = np.arange(10, last_cycle + 1)
     pattern = np.array([1, 1, 1, 1, -1, -1, -1, -1])
     late = pattern[(cycles - 10) % 8] > 0
     errors = np.where(late, 150e-12, -150e-12)
@@ -98,6 +112,11 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     compared = np.arange(1, cycles[-1] + 2) * PERIOD + REPLICA
     feedback = cycles * PERIOD + REPLICA + errors
     stop = compared[-1] + PERIOD / 2
+    pulses = feedback
+    if slip == "missing":
+        pulses = feedback[cycles != slip_cycle]
+    elif slip == "extra":
+        pulses = np.sort(np.append(feedback, slip_cycle * PERIOD + REPLICA + 7e-9))
 
     # dco edges: the period follows the code in force
     edges = [release + 0.3e-9]
@@ -110,9 +129,10 @@ def lock_run(fine=136, sign=1.0, count=128, swapped=False, lsb=0.0015, current=-
     signals = {
         "v(ref)": clock(np.arange(1, cycles[-1] + 2) * PERIOD, PERIOD / 2, stop),
         "v(xpll.xdetector.replica_out)": clock(compared, PERIOD / 2, stop),
-        "v(xpll.fb)": clock(feedback, 0.6e-9, stop),
+        "v(xpll.fb)": clock(pulses, 0.6e-9, stop),
         "v(xpll.run_local)": levels([(release, VDD)], stop),
         "v(xpll.dco_out)": clock(edges, base / 2, stop),
+        "v(lock)": levels([] if flag_cycle is None else [(flag_cycle * PERIOD + 0.4e-9, VDD)], stop),
         "v(xpll.count_gate)": levels([(10 * PERIOD + 0.4e-9, VDD), (18 * PERIOD + 0.4e-9, 0.0)], stop),
         "i(vdd)": (np.array([0.0, stop]), np.array([current, current])),
     }

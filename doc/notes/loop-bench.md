@@ -1,16 +1,18 @@
 # Loop bench
 
-benches/loop.py closes the whole loop at one corner in ngspice, with the controller co-simulated through d_cosim and Verilator (build/cosim/dufsarclock_cosim.so). It finds the band and fine code for 800 MHz (N 16) from its own DCO runs, the coarse search done as the coarse SAR does it at fine 128 and the fine code interpolated between fines 112 and 144. The controller is then put into preset tracking with those codes through its register bus, released, and left to track. Two ngspice runs are started side by side. The settling run holds runs B and A, and run C starts in lock.
+benches/loop.py closes the whole loop at one corner in ngspice, with the controller co-simulated through d_cosim and Verilator (build/cosim/dufsarclock_cosim.so). It finds the band and fine code for 800 MHz (N 16) from its own DCO runs, the coarse search done as the coarse SAR does it at fine 128 and the fine code interpolated between fines 112 and 144. The controller is put into preset tracking through its register bus, released, and left to track. Three ngspice runs follow. Run B is made alone, from eight fine LSBs off lock until the loop is locked and its limit-cycle period is measured. Runs A and C are then started side by side, both from the state that run B reached.
 
 ## Runs
 
-| Run | Blocks | Preset | Length | Steps a DCO cycle | Gives |
+| Run | Blocks | Preset | Length after the release | Steps a DCO cycle | Gives |
 |---|---|---|---|---|---|
-| B | as chosen below | 8 fine LSBs above the lock code | release to the arm edge, 64 cycles | 50 | settling from a frequency error |
-| A | same transient as B | state at the step | 64 cycles after the step at least | 50 | settling after a 500 ps phase step |
-| C | every block on transistors, output buffer included | lock code | 14 cycles after release | 200 | period jitter, power, count, sign of the correction |
+| B | as chosen below | the preset band, 8 fine LSBs above its lock code | 112 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
+| A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 24 cycles, then the step and 64 cycles | 50 | settling after a 500 ps phase step |
+| C | every block on transistors, retiming flops and output buffer included | as run A | 8 cycles, then run B's limit-cycle period and one cycle more | 200 | period jitter, power, count, sign of the correction, slips |
 
-Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes more than 30 CPU minutes a corner, so the settling run uses the behavioural DCO, divider and counter of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144. Run C is the ten reference cycles on transistors alone, started in lock, that show the right count and a correction of the right sign. `make loop-tt` runs the whole loop on transistors at tt.
+Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes about 58 CPU minutes a corner, so runs B and A use the behavioural DCO, divider, counter and retiming flops of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144.
+
+Run C starts from the band and fine code that run B held in lock, with the 50 MHz reference and N 16, so it runs at 800 MHz. The mean fine code over one whole limit-cycle period is the code at which the loop's mean frequency is the target, so run C starts on its limit cycle and needs only the restart's few cycles to settle. It is judged over the last limit-cycle period that run B measured. Where run B gives no period or no end state in lock, runs A and C start at the fitted law's lock code and run C covers 32 cycles, the longest period seen at any corner.
 
 ## Stimulus
 
@@ -23,43 +25,58 @@ The reference comes from a PWL source with 100 ps edges through a kit inverter. 
 | 7 | enable sampled, preset state entered |
 | 8 | dco_run raised |
 | 9 | DCO and divider released by the detector's restart flop |
-| 9 + 64 | arm level up |
+| 9 + 24 | arm level up (run A) |
 
-Every bit of the register bus is a PWL level that enters the controller through the adc_bridge, like reset and enable, because d_source events are lost when ngspice falls back to a transient operating point (see the note on the register bus). The first write comes three cycles after reset to clear the controller's two-flop reset synchroniser. The bench reads band and fine at the release and fails, with both codes in the message, unless they are the preset.
+Every bit of the register bus is a PWL level that enters the controller through the adc_bridge, like reset and enable, because d_source events are lost when ngspice falls back to a transient operating point (see the note on the register bus). The first write comes three cycles after reset to clear the controller's two-flop reset synchroniser. The bench reads band and fine at the release of every run and fails, with both codes in the message, unless they are the preset.
 
-The phase step is made by the stimulus itself. Two reference sources 500 ps apart are mixed into the inverter's input by a behavioural source under a select level. XSPICE flops clocked by the reference set the select at the first reference edge after the retimed sign turns from late to early, with the lock flag up and the arm level high. The select moves a quarter period after that edge, while both sources are high, so the reference edges stay clean and the next edge is the first one late. The step is therefore applied at the same point of the limit cycle in every run.
+The phase step of run A is made by the stimulus itself. Two reference sources 500 ps apart are mixed into the inverter's input by a behavioural source under a select level. XSPICE flops clocked by the reference set the select at the first reference edge after the retimed sign turns from late to early, with the lock flag up and the arm level high. The select moves a quarter period after that edge, while both sources are high, so the reference edges stay clean and the next edge is the first one late.
+
+## Lock
+
+Phase error is taken between fb and the replica's output (xdetector.replica_out), the two edges that the sampling flop compares, positive when fb is late. The limit-cycle period is measured in lock as twice the mean run of equal signs (model/measure.py, limit_cycle_span).
+
+Run B is locked when all of the following hold:
+
+- the lock flag is up at the end and the last 16 phase errors lie within 1 ns;
+- the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB over the last two periods of the run, which must lie after the flag's first rise;
+- no feedback edge is missing or extra from the flag's first rise to the end.
+
+The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
+
+The top-level `locked` is 1 when run B is locked and run C shows the right count, a correction of the right sign, no slip and a phase error within 1 ns over its window.
 
 ## Figures
 
-Phase error is taken between fb and the replica's output (xdetector.replica_out), the two edges that the sampling flop compares, positive when fb is late. Settling is the time from the start (the release for B, the first delayed edge for A) after which the phase error averaged over one limit-cycle period stays inside 200 ps, interpolated between averages. The period is measured in lock before the step as twice the mean run of equal signs (model/measure.py, limit_cycle_span), so that the average holds no swing of the limit cycle.
+Settling is the time from the start (the release for B, the first delayed edge for A) after which the phase error averaged over one limit-cycle period stays inside 200 ps, interpolated between averages. Run A averages over run B's period, because it steps before it has seen a whole period in lock.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| locked | B, A and C | 1 when the settling run is locked at its end with the step made, and run C shows the right count and sign |
-| period_jitter_pp_ps | C | peak-to-peak DCO period over the last 12 reference cycles |
-| power_mw | C | analog supply over the same cycles, output buffer included |
+| locked | B and C | lock as above |
+| period_jitter_pp_ps | C | peak-to-peak DCO period over the window |
+| power_mw | C | analog supply over the window, output buffer included |
+| limit_cycle_cycles | B | limit-cycle period in lock, in reference cycles, and run C's window |
+| run_c_cycles | C | reference cycles from the release to the last compared edge |
+| frequency_error_lsb, slips | B | lock checks, positive frequency error when fast, positive slips for extra feedback edges |
+| run_c_band, run_c_fine, run_c_from_run_b | A and C | preset of runs A and C, and 1 where it came from run B |
 | settling_on_transistors, run_c_on_transistors | B and A, C | 1 where every block of the run is on transistors |
-| cpu_minutes | all | ngspice CPU time of the DCO runs (cpu_minutes_dco) and of both loop runs, each from its own rusage |
-| b_a_locked | B and A | lock flag up at the end and the last 16 phase errors within 1 ns |
-| b_a_lock_flag_cycles | B | reference cycles from the release to the lock flag |
-| b_a_step_cycles | A | reference cycles from the release to the first delayed edge |
-| b_a_limit_cycle_cycles | B | limit-cycle period in lock, in reference cycles |
-| b_a_settle_b_ns, b_a_settle_a_ns | B, A | settling times, given when the average ends inside the window |
-| b_a_mean_peak_b_ps, b_a_mean_peak_a_ps | B, A | largest averaged phase error after each start |
-| b_a_restart_residual_ps | B | first feedback edge against its compared reference edge, less N DCO periods |
+| cpu_minutes_*, wall_minutes_* | each part | CPU and wall time of the DCO runs, runs B, A and C, the model's parameters and the model runs |
+| cpu_minutes, wall_minutes | all | their sum, and the bench's wall time |
+| b_*, a_* | B, A | settling, lock and restart figures of each run |
+| b_end_fine_mean | B | mean fine code over the last limit-cycle period |
+| c_window_cycles, c_window_slips, c_window_phase_error_pp_ps, c_in_lock | C | the window and its checks |
 | c_count, c_count_ok | C | count of the first gate window after the release, and whether it is 8N within 1 |
-| c_sign_errors | C | retimed signs that disagree with the measured phase error where it exceeds 30 ps |
-| c_period_per_lsb_fs | C | slope of DCO period against fine code, negative for a correction of the right sign |
-| c_correction_ok | C | no sign errors and a negative slope |
+| c_sign_errors, c_period_per_lsb_fs, c_correction_ok | C | retimed signs against the phase error beyond 30 ps, slope of DCO period against fine code, and both right |
+| c_lock_flag_cycles, c_slips, c_frequency_error_lsb | C | the lock flag and, where two periods follow it, the checks of run B |
+| settle_error_phase_pct, settle_error_frequency_pct | A, B and the model | model against transistors, in percent of the transistor figure |
+| model_b_*, model_a_* | model | the model's own figures on each run's stimulus |
 
-| settle_error_phase_pct, settle_error_frequency_pct | A, B and the model | model against the settling run, in percent of the settling run's figure |
-| model_* | model | the model's own lock, step and settling figures |
-
-A loop that does not lock prints its figures with locked = 0. The bench exits non-zero only when a simulation fails, the preset is not taken, or a figure cannot be decided (a run C in which the fine code never moves).
+A loop that does not lock prints its figures with locked = 0. The bench exits non-zero when a simulation fails, the preset is not taken, or a figure cannot be decided (a run C in which the fine code never moves, or one shorter than its window).
 
 ## Model comparison
 
-Beside the two ngspice runs the bench measures the loop model's parameters at the corner with model.blocks.measure, on one core. The model (model.loop.Loop, on the RTL controller) is then driven edge for edge as the settling run was: reset, the same two register writes, enable, and the phase step at the first edge after a late-to-early turn of the sign with the lock flag up and the arm edge passed. Its restart residual is set to the one that the settling run showed, so that both sides start from the same phase. Its phase errors are measured with the same functions of model/measure.py, its limit-cycle period taken from its own run. The measured parameters are kept in the run folder as model/parameters.json. The agreement figures are given only where both sides settled and the transistor figure is above zero, because a percentage of zero means nothing.
+The model (model.loop.Loop, on the RTL controller) takes as its DCO the law of the behavioural DCO that runs B and A simulate, so the same register writes start both sides at the same code. Beside run B the bench measures the one other parameter that a noiseless run needs, the detector's static offset and window (benches/detector.py, static_offset). The model is then driven edge for edge as each transistor run was: reset, the run's own two register writes, enable, and for run A the phase step at the first edge after a late-to-early turn of the sign with the lock flag up and the arm edge passed. Its restart residual is set to the one that each transistor run showed. The parameters used are kept in the run folder as model/parameters.json. `--model measured` measures the DCO table at the corner's temperature instead, as the bench did before.
+
+The agreement figures are given only where both sides settled and the transistor figure is above zero, because a percentage of zero means nothing.
 
 ## Running
 
@@ -70,4 +87,4 @@ make loop-tt
 make loop-behavioural
 ```
 
-The standalone bench writes the models header for its corner and a .spiceinit with the sign-off tool's settings (ng_nomodcheck, ngbehavior=hsa) into every run folder. `--runs settling` or `--runs c` makes one run alone while developing, and `--plot FILE` draws the settling run.
+The standalone bench writes the models header for its corner and a .spiceinit with the sign-off tool's settings (ng_nomodcheck, ngbehavior=hsa) into every run folder. While developing, `--runs b,c` leaves out run A, `--b-cycles` and `--part-cycles` shorten runs B and A, `--c-window` sets run C's judged cycles, and `--plot FILE` draws run B. The sign-off tool refuses all of these.
