@@ -55,8 +55,9 @@ STEPS_JITTER = 200
 # longest seen at any corner (32 at ss).
 LIMIT_CYCLE_COVER = 32
 
-# lock judged on the span-averaged phase error over the last LOCK_SPANS
-# limit-cycle periods, and on the edges counted from the lock flag on
+# lock judged on the slope of the span-averaged phase error and on the edges
+# counted, both from the lock flag on (the slope from the step on in run A),
+# over at least LOCK_SPANS limit-cycle periods
 FREQUENCY_LIMIT_LSB = 0.1
 LOCK_SPANS = 2
 
@@ -556,11 +557,13 @@ def lock_lsb(frequency, band, code):
     return (frequency(band, low + 1) - frequency(band, low)) / here
 
 
-def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb):
-    """Frequency error over the last LOCK_SPANS limit-cycle periods and slips from the lock flag on.
+def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb, steady=None):
+    """Slips from the lock flag on, and the frequency error over the averages that lie wholly after steady.
 
-    Both are judged after the flag's first rise, and either one that cannot be
-    measured leaves its figure out, which fails the lock.
+    steady is the flag's first rise unless given. The slope is taken over the
+    whole interval, because the limit cycle wanders between modes and moves
+    its own average by about 100 ps over a few periods. A figure that cannot
+    be measured is left out, which fails the lock.
     """
     if not lsb > 0:
         raise BenchError(f"the fine LSB at the lock code must be positive, not {lsb}")
@@ -569,12 +572,11 @@ def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb):
         figures["slips"] = counted_slips(reference, feedback, flag_rise)
     except measure.MeasureError:
         pass
-    judged = slice(-LOCK_SPANS * span, None)
-    if errors.size >= LOCK_SPANS * span and times[judged][0] > flag_rise:
-        try:
-            figures["frequency_error_lsb"] = frequency_error(times[judged], errors[judged], span, lsb)
-        except measure.MeasureError:
-            pass
+    steady = flag_rise if steady is None else max(steady, flag_rise)
+    judged = times > steady
+    if np.count_nonzero(judged) >= LOCK_SPANS * span:
+        figures["frequency_error_lsb"] = frequency_error(times[judged], errors[judged], span, lsb)
+        figures["frequency_cycles"] = int(np.count_nonzero(judged))
     figures["lock_ok"] = int(figures.get("slips") == 0
                              and abs(figures.get("frequency_error_lsb", math.inf)) < FREQUENCY_LIMIT_LSB)
     return figures
@@ -636,7 +638,8 @@ def settling_figures(signals, vdd, compared, band, fine, armed, lsb, span=None):
 
     # lock: flag and band, then frequency and slips from the flag on
     if flag_rises.size and span is not None:
-        judgement = lock_judgement(times, errors, reference, feedback, flag_rises[0], span, lsb)
+        steady = None if step is None else step + span * REFERENCE_PERIOD
+        judgement = lock_judgement(times, errors, reference, feedback, flag_rises[0], span, lsb, steady)
         is_locked = is_locked and bool(judgement["lock_ok"])
         figures |= judgement
     else:
@@ -773,7 +776,7 @@ def lock_check_figures(signals, vdd, compared, band, fine, span, lsb):
     if rises.size:
         figures["lock_flag_cycles"] = float((rises[0] - release) / period)
         judgement = lock_judgement(times, errors, reference, feedback, rises[0], span, lsb)
-        figures |= {name: judgement[name] for name in ("slips", "frequency_error_lsb") if name in judgement}
+        figures |= {name: value for name, value in judgement.items() if name != "lock_ok"}
     return figures
 
 
@@ -1116,15 +1119,14 @@ def main():
               f"and run C covers {LIMIT_CYCLE_COVER} cycles", file=sys.stderr)
         end_band, end_fine = band, int(round(lock_code(settling_frequency, band)))
         span, from_b = LIMIT_CYCLE_COVER, 0
-    if args.c_window is not None:
-        span = args.c_window
+    window = span if args.c_window is None else args.c_window
     writes_end = register_writes(end_band, end_fine)
     lsb_end = lock_lsb(settling_frequency, end_band, lock_code(settling_frequency, end_band))
     arm_a = release_edge(writes_end) + RUN_A_ARM
     run_a = Run("run A", workdir / "run_a", settling_netlist, end_band, end_fine, writes_end, STEPS_SETTLING,
                 arm_a + TURN_CYCLES + args.part_cycles, arm_a, compared, top)
     run_c = Run("run C", workdir / "run_c", netlist, end_band, end_fine, writes_end, STEPS_JITTER,
-                release_edge(writes_end) + PRESET_SETTLE_CYCLES + span + 1, None, compared, top)
+                release_edge(writes_end) + PRESET_SETTLE_CYCLES + window + 1, None, compared, top)
     chosen = [run for run, key in ((run_a, "a"), (run_c, "c")) if key in runs]
     started = [(run, *start(run, header, vdd)) for run in chosen]
 
@@ -1151,7 +1153,7 @@ def main():
         (workdir / "model" / "parameters.json").write_text(
             json.dumps(used if used is not None else parameters.result, indent=1, default=str))
     if "c" in runs:
-        run_c.figures |= lock_check_figures(signals[run_c.name], vdd, compared, end_band, end_fine, span, lsb_end)
+        run_c.figures |= lock_check_figures(signals[run_c.name], vdd, compared, end_band, end_fine, window, lsb_end)
     if parameters is not None:
         loops = sum(run.figures["cpu_minutes"] for run in [run_b] + chosen)
         parts["model_parameters"] = (max(0.0, children_minutes() - before - loops), parameters.wall_minutes)
@@ -1179,8 +1181,8 @@ def main():
         figures |= {"locked": int(locked), "period_jitter_pp_ps": run_c.figures["period_jitter_pp_ps"],
                     "power_mw": run_c.figures["power_mw"], "run_c_cycles": run_c.figures["cycles"]}
     for part, (cpu, wall) in parts.items():
-        figures[f"cpu_minutes_{part}"] = round(cpu, 3)
-        figures[f"wall_minutes_{part}"] = round(wall, 3)
+        figures[f"cpu_minutes_{part}"] = round(cpu, 4)
+        figures[f"wall_minutes_{part}"] = round(wall, 4)
     figures["cpu_minutes"] = sum(cpu for cpu, _ in parts.values())
     figures["wall_minutes"] = (time.monotonic() - began) / 60
     transistors = {name: run.figures[name] for run, name in ((run_b, "settle_b_ns"), (run_a, "settle_a_ns"))

@@ -443,25 +443,42 @@ def test_settling_figures_judge_frequency_and_slips():
 
 @pytest.mark.parametrize("lsbs", [4.0, -4.0])
 def test_settling_figures_four_lsb_of_frequency_error_fail(lsbs):
-    # a DCO slow by lsbs from 36 cycles before the end, the two periods judged
-    signals, *_ = waves.settling_run(drift=lsbs * LSB, drift_cycle=128)
-    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    # run B alone, the DCO off by lsbs from the lock flag at cycle 62 to the end at 104; the
+    # drift leaves too few sign changes for a span of its own, and that alone fails the lock
+    signals, *_ = waves.settling_run(step_cycle=40, stepped=False, drift=lsbs * LSB)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=False, lsb=LSB)
+    assert figures["locked"] == 0 and "limit_cycle_cycles" not in figures
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=False, lsb=LSB, span=18)
     assert figures["locked"] == 0
     assert figures["slips"] == 0
-    assert figures["frequency_error_lsb"] == pytest.approx(-lsbs, rel=0.1)
+    assert figures["frequency_error_lsb"] == pytest.approx(-lsbs, rel=0.01)
+    clean, *_ = waves.settling_run(step_cycle=40, stepped=False)
+    figures = loop.settling_figures(clean, waves.VDD, COMPARED, 5, 136, armed=False, lsb=LSB)
+    assert figures["locked"] == 1
+    assert figures["frequency_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["frequency_cycles"] == 104 - 62 + 1
+
+
+def test_settling_figures_judge_frequency_after_the_step():
+    # the step's recovery is not a frequency error: run A judges from one period after it
+    signals, *_ = waves.settling_run()
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=True, lsb=LSB)
+    assert figures["frequency_cycles"] == 164 - 118
+    assert abs(figures["frequency_error_lsb"]) < 0.1
 
 
 def test_lock_judgement_catches_what_the_flag_and_band_pass():
-    # 4 LSB fast over the last 36 cycles, the phase error swept through the 1 ns band
+    # 4 LSB fast from the flag at cycle 128, the last 16 phase errors inside the 1 ns band
     cycles = np.arange(10, 165)
     times = cycles * waves.PERIOD
-    errors = np.clip(0.9e-9 - 4 * LSB * waves.PERIOD * (cycles - 146), -0.9e-9, 0.9e-9)
-    flag_time, flag = waves.levels([(60 * waves.PERIOD, waves.VDD)], 4e-6)
+    errors = 0.9e-9 - 4 * LSB * waves.PERIOD * (np.maximum(cycles, 128) - 148)
+    flag_time, flag = waves.levels([(128 * waves.PERIOD - 1e-9, waves.VDD)], 4e-6)
     assert loop.measure.locked(flag_time, flag, times, errors, loop.LOCK_WINDOW, loop.HOLD_CYCLES)
     reference = np.arange(1, 166) * waves.PERIOD
-    figures = loop.lock_judgement(times, errors, reference, times + errors, 60 * waves.PERIOD, 18, LSB)
+    figures = loop.lock_judgement(times, errors, reference, times + errors, 128 * waves.PERIOD - 1e-9, 18, LSB)
     assert figures["lock_ok"] == 0
-    assert figures["frequency_error_lsb"] > 1
+    assert figures["slips"] == 0
+    assert figures["frequency_error_lsb"] == pytest.approx(4.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("slip, count", [("missing", -1), ("extra", 1)])
