@@ -45,7 +45,7 @@ RELEASE_DELAY = 2
 PART_CYCLES = 64
 TURN_CYCLES = 18
 RUN_B_CYCLES = 112
-RUN_A_ARM = 24
+RUN_A_ARM = 72
 PRESET_SETTLE_CYCLES = 8
 HOLD_CYCLES = 16
 STEPS_SETTLING = 50
@@ -585,8 +585,8 @@ def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb, ste
 def settling_figures(signals, vdd, compared, band, fine, armed, lsb, span=None):
     """Settling from the release (run B) or from the phase step (run A), and the lock decision.
 
-    Run A takes run B's limit-cycle period as span, because it steps before a
-    whole period of its own is seen in lock.
+    Run A takes run B's limit-cycle period as span where it shows no whole
+    period of its own in lock before the step.
     """
     release = release_time(signals, vdd)
     check_preset(signals, vdd, release, band, fine)
@@ -1143,7 +1143,10 @@ def main():
         signals[run.name] = finish(run, process, log)
         if run is run_a:
             run_a.figures |= settling_figures(signals[run.name], vdd, compared, end_band, end_fine, armed=True,
-                                              lsb=lsb_end, span=span)
+                                              lsb=lsb_end)
+            if "limit_cycle_cycles" not in run_a.figures:
+                run_a.figures |= settling_figures(signals[run.name], vdd, compared, end_band, end_fine, armed=True,
+                                                  lsb=lsb_end, span=span)
     if parameters is not None and parameters.error is None:
         used_before = thread_minutes()
         model_runs = [("b", run_b, run_b.figures)] + ([("a", run_a, run_a.figures)] if "a" in runs else [])

@@ -7,7 +7,7 @@ benches/loop.py closes the whole loop at one corner in ngspice, with the control
 | Run | Blocks | Preset | Length after the release | Steps a DCO cycle | Gives |
 |---|---|---|---|---|---|
 | B | as chosen below | the preset band, 8 fine LSBs above its lock code | 112 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
-| A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 24 cycles, then the step and 64 cycles | 50 | settling after a 500 ps phase step |
+| A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 72 cycles, then the step and 64 cycles | 50 | settling after a 500 ps phase step |
 | C | every block on transistors, retiming flops and output buffer included | as run A | 8 cycles, then run B's limit-cycle period and one cycle more | 200 | period jitter, power, count, sign of the correction, slips |
 
 Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes about 58 CPU minutes a corner, so runs B and A use the behavioural DCO, divider, counter and retiming flops of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144.
@@ -25,7 +25,7 @@ The reference comes from a PWL source with 100 ps edges through a kit inverter. 
 | 7 | enable sampled, preset state entered |
 | 8 | dco_run raised |
 | 9 | DCO and divider released by the detector's restart flop |
-| 9 + 24 | arm level up (run A) |
+| 9 + 72 | arm level up (run A) |
 
 Every bit of the register bus is a PWL level that enters the controller through the adc_bridge, like reset and enable, because d_source events are lost when ngspice falls back to a transient operating point (see the note on the register bus). The first write comes three cycles after reset to clear the controller's two-flop reset synchroniser. The bench reads band and fine at the release of every run and fails, with both codes in the message, unless they are the preset.
 
@@ -38,16 +38,16 @@ Phase error is taken between fb and the replica's output (xdetector.replica_out)
 Run B is locked when all of the following hold:
 
 - the lock flag is up at the end and the last 16 phase errors lie within 1 ns;
-- the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB over the last two periods of the run, which must lie after the flag's first rise;
+- the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB, taken over every average that lies wholly after the flag's first rise, of which there must be at least two periods;
 - no feedback edge is missing or extra from the flag's first rise to the end.
 
-The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
+The slope is taken over the whole lock interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
 
 The top-level `locked` is 1 when run B is locked and run C shows the right count, a correction of the right sign, no slip and a phase error within 1 ns over its window.
 
 ## Figures
 
-Settling is the time from the start (the release for B, the first delayed edge for A) after which the phase error averaged over one limit-cycle period stays inside 200 ps, interpolated between averages. Run A averages over run B's period, because it steps before it has seen a whole period in lock.
+Settling is the time from the start (the release for B, the first delayed edge for A) after which the phase error averaged over one limit-cycle period stays inside 200 ps, interpolated between averages. Run A arms 72 cycles after its release, so that it and the model each see more than one and a half limit-cycle periods in lock before the step and measure their own period there. Where run A shows none, it averages over run B's period.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -57,6 +57,7 @@ Settling is the time from the start (the release for B, the first delayed edge f
 | limit_cycle_cycles | B | limit-cycle period in lock, in reference cycles, and run C's window |
 | run_c_cycles | C | reference cycles from the release to the last compared edge |
 | frequency_error_lsb, slips | B | lock checks, positive frequency error when fast, positive slips for extra feedback edges |
+| b_frequency_cycles | B | feedback edges over which the frequency error was taken |
 | run_c_band, run_c_fine, run_c_from_run_b | A and C | preset of runs A and C, and 1 where it came from run B |
 | settling_on_transistors, run_c_on_transistors | B and A, C | 1 where every block of the run is on transistors |
 | cpu_minutes_*, wall_minutes_* | each part | CPU and wall time of the DCO runs, runs B, A and C, the model's parameters and the model runs |
