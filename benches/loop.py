@@ -44,7 +44,7 @@ RELEASE_DELAY = 2
 # reference cycles of the runs
 PART_CYCLES = 64
 TURN_CYCLES = 18
-RUN_B_CYCLES = 112
+RUN_B_CYCLES = 192
 RUN_A_ARM = 72
 PRESET_SETTLE_CYCLES = 8
 HOLD_CYCLES = 16
@@ -55,9 +55,8 @@ STEPS_JITTER = 200
 # longest seen at any corner (32 at ss).
 LIMIT_CYCLE_COVER = 32
 
-# lock judged on the slope of the span-averaged phase error and on the edges
-# counted, both from the lock flag on (the slope from the step on in run A),
-# over at least LOCK_SPANS limit-cycle periods
+# lock judged on the edges counted from the lock flag on, and on the slope of
+# the span-averaged phase error once settled, over at least LOCK_SPANS periods
 FREQUENCY_LIMIT_LSB = 0.1
 LOCK_SPANS = 2
 
@@ -560,10 +559,10 @@ def lock_lsb(frequency, band, code):
 def lock_judgement(times, errors, reference, feedback, flag_rise, span, lsb, steady=None):
     """Slips from the lock flag on, and the frequency error over the averages that lie wholly after steady.
 
-    steady is the flag's first rise unless given. The slope is taken over the
-    whole interval, because the limit cycle wanders between modes and moves
-    its own average by about 100 ps over a few periods. A figure that cannot
-    be measured is left out, which fails the lock.
+    steady is the flag's first rise where not given or earlier. The slope is
+    taken over the whole interval, because the limit cycle wanders between
+    modes and moves its own average by about 100 ps over a few periods. A
+    figure that cannot be measured is left out, which fails the lock.
     """
     if not lsb > 0:
         raise BenchError(f"the fine LSB at the lock code must be positive, not {lsb}")
@@ -637,8 +636,12 @@ def settling_figures(signals, vdd, compared, band, fine, armed, lsb, span=None):
             figures["settle_a_ns"] = settle * 1e9
 
     # lock: flag and band, then frequency and slips from the flag on
+    # the frequency is judged once the average has settled, or from one period after the step,
+    # because a ringing pull-in or a step's recovery is not a frequency error
     if flag_rises.size and span is not None:
         steady = None if step is None else step + span * REFERENCE_PERIOD
+        if step is None and figures.get("settle_b_ns") is not None:
+            steady = release + figures["settle_b_ns"] * 1e-9
         judgement = lock_judgement(times, errors, reference, feedback, flag_rises[0], span, lsb, steady)
         is_locked = is_locked and bool(judgement["lock_ok"])
         figures |= judgement

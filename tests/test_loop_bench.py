@@ -581,3 +581,18 @@ def test_law_records_give_the_behavioural_dco():
     for band, fine in ((0, 0), (6, 128), (7, 131), (31, 255)):
         assert dco.frequency(band, fine, 27.0) == pytest.approx(loop.behavioural_frequency(band, fine, law), rel=1e-12)
     assert dco.fine_lsb(6, 128, 27.0) == pytest.approx(0.0013, rel=1e-9)
+
+
+def test_settling_figures_judge_frequency_once_settled():
+    # the flag at cycle 30 comes during the pull-in, which ends at cycle 60: judged from the
+    # flag the pull-in reads as a fast DCO, judged from the settling time it does not
+    signals, errors, release, _ = waves.settling_run(flag_cycle=30, step_cycle=40, stepped=False)
+    figures = loop.settling_figures(signals, waves.VDD, COMPARED, 5, 136, armed=False, lsb=LSB)
+    settled = release + figures["settle_b_ns"] * NS
+    times = np.arange(10, 105) * waves.PERIOD + waves.REPLICA + errors
+    assert figures["locked"] == 1
+    assert abs(figures["frequency_error_lsb"]) < 0.1
+    assert figures["frequency_cycles"] == np.count_nonzero(times > settled)
+    reference = np.arange(1, 106) * waves.PERIOD + waves.REPLICA
+    early = loop.lock_judgement(times, errors, reference, times, 30 * waves.PERIOD, 18, LSB)
+    assert early["frequency_error_lsb"] > 0.1 and early["lock_ok"] == 0

@@ -6,7 +6,7 @@ benches/loop.py closes the whole loop at one corner in ngspice, with the control
 
 | Run | Blocks | Preset | Length after the release | Steps a DCO cycle | Gives |
 |---|---|---|---|---|---|
-| B | as chosen below | the preset band, 8 fine LSBs above its lock code | 112 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
+| B | as chosen below | the preset band, 8 fine LSBs above its lock code | 192 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
 | A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 72 cycles, then the step and 64 cycles | 50 | settling after a 500 ps phase step |
 | C | every block on transistors, retiming flops and output buffer included | as run A | 8 cycles, then run B's limit-cycle period and one cycle more | 200 | period jitter, power, count, sign of the correction, slips |
 
@@ -38,10 +38,10 @@ Phase error is taken between fb and the replica's output (xdetector.replica_out)
 Run B is locked when all of the following hold:
 
 - the lock flag is up at the end and the last 16 phase errors lie within 1 ns;
-- the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB, taken over every average that lies wholly after the flag's first rise, of which there must be at least two periods;
+- the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB, taken over every average that lies wholly after the settling time (or after the flag's first rise, if that is later or the run never settles), of which there must be at least two periods;
 - no feedback edge is missing or extra from the flag's first rise to the end.
 
-The slope is taken over the whole lock interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
+The slope is taken over the whole settled interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods, and over 45 cycles that alone reads up to 0.4 LSB. A ringing pull-in is not a frequency error either, and at ss the flag rises long before the average settles. Run B is 192 cycles long so that over 100 cycles remain after settling at every corner. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
 
 The top-level `locked` is 1 when run B is locked and run C shows the right count, a correction of the right sign, no slip and a phase error within 1 ns over its window.
 
