@@ -41,7 +41,7 @@ Run B is locked when all of the following hold:
 - the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB, taken over every average that lies wholly after the settling time (or after the flag's first rise, if that is later or the run never settles), of which there must be at least two periods;
 - no feedback edge is missing or extra from the flag's first rise to the end.
 
-The slope is taken over the whole settled interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods, and over 45 cycles that alone reads up to 0.4 LSB. A ringing pull-in is not a frequency error either, and at ss the flag rises long before the average settles. Run B is 192 cycles long so that over 100 cycles remain after settling at every corner. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
+The slope is taken over the whole settled interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods (see the note on the lock decision). A ringing pull-in is not a frequency error either, and at ss the flag rises long before the average settles. Run B is 192 cycles long so that over 100 cycles remain after settling at every corner. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
 
 The top-level `locked` is 1 when run B is locked and run C shows the right count, a correction of the right sign, no slip and a phase error within 1 ns over its window.
 
