@@ -380,6 +380,49 @@ the item stands in signoff/pending.
        estimator on a known filter; clipped bins read 2.6 times high), and
        the model bench: 26.3, 23.1 and 33.3 ps at tt, ss and ff, so
        random_jitter stays in signoff/pending.
+   * - E3
+     - One 500 ps step at one place of a limit cycle about twice its size
+       gave a settling time that moved by tens of percent with a fraction
+       of an LSB of DCO law (27.7, 116.4 and 0 cycles for shifts of 0,
+       0.15 and 0.3 LSB) and was 0 at 2 of 8 step places.
+     - serious
+     - Run A takes four 500 ps steps of alternating sign at four places
+       of the limit cycle. At each step the model is restarted from the
+       settling run's own state (its controller driven by the run's
+       signs, its DCO phase set from the run's phase error), and the
+       figure is the mean time for the phase error to come back through
+       the limit cycle's centre. The start eight LSBs off lock is
+       measured as the pull-in time, the model restarted at the pull-off.
+     - tests/test_settling.py: known answers (a factor of 2, swapped
+       signs, garbled input) and conditioning on the extracted DCO's
+       parameters, a 0.3 LSB law shift moving the figure 1.1, 0.1 and
+       2.0% at tt, ss and ff (3.5, 3.3 and 3.5% for the pull-in); the
+       same measure without the restart moves 43.6, 39.1 and 23.2% and
+       stays in as a listed miss. The loop bench prints both agreement
+       figures with it (README, results).
+   * - E4
+     - Run C judged 11 or 12 reference cycles against limit cycles of 20
+       to 32 cycles, at the start code's own frequency (782.2 MHz at ss).
+     - serious
+     - Run B runs alone, then runs A and C start side by side from its
+       end state (band and mean fine code over its last limit-cycle
+       period) with the 50 MHz reference at N 16. Run C runs 8 cycles to
+       settle, then run B's limit-cycle period and one cycle more, at 200
+       steps a DCO cycle on transistors.
+     - tests/test_loop_bench.py (the window follows the period), and the
+       loop bench: run C of 27 and 28 cycles with an 18 and 19-cycle
+       window at tt and ff (development runs on commit 35548ab).
+   * - E5
+     - The lock decision (the flag and a 1 ns band over 16 cycles) passed
+       4 LSB of frequency error, and nearest-edge pairing hid a slip.
+     - serious
+     - Lock also needs the frequency error from the slope of the
+       period-averaged phase error under 0.1 LSB over the settled
+       interval, and no slip from the flag to the end, with edges
+       counted between reference midpoints.
+     - tests/test_loop_bench.py (4 LSB fails either way, one missing or
+       extra edge fails, missing input fails, a clean lock passes), and
+       the loop bench: -0.006 and 0.001 LSB and no slip at tt and ff.
    * - E6
      - An N outside the DCO's reach at one temperature end can alias the
        detector, so that lock is refused and acquisition repeats for ever
