@@ -7,7 +7,7 @@ benches/loop.py closes the whole loop at one corner in ngspice, with the control
 | Run | Blocks | Preset | Length after the release | Steps a DCO cycle | Gives |
 |---|---|---|---|---|---|
 | B | as chosen below | the preset band, 8 fine LSBs above its lock code | 192 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
-| A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 72 cycles, then the step and 64 cycles | 50 | settling after a 500 ps phase step |
+| A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 72 cycles, then four steps 64 cycles apart (the step plan's stop edge) | 50 | recovery from 500 ps phase steps |
 | C | every block on transistors, retiming flops and output buffer included | as run A | 8 cycles, then run B's limit-cycle period and one cycle more | 200 | period jitter, power, count, sign of the correction, slips |
 
 Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes about 58 CPU minutes a corner, so runs B and A use the behavioural DCO, divider, counter and retiming flops of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144.
@@ -29,7 +29,7 @@ The reference comes from a PWL source with 100 ps edges through a kit inverter. 
 
 Every bit of the register bus is a PWL level that enters the controller through the adc_bridge, like reset and enable, because d_source events are lost when ngspice falls back to a transient operating point (see the note on the register bus). The first write comes three cycles after reset to clear the controller's two-flop reset synchroniser. The bench reads band and fine at the release of every run and fails, with both codes in the message, unless they are the preset.
 
-The phase step of run A is made by the stimulus itself. Two reference sources 500 ps apart are mixed into the inverter's input by a behavioural source under a select level. XSPICE flops clocked by the reference set the select at the first reference edge after the retimed sign turns from late to early, with the lock flag up and the arm level high. The select moves a quarter period after that edge, while both sources are high, so the reference edges stay clean and the next edge is the first one late.
+The phase steps of run A are made by the stimulus itself. Two reference sources 500 ps apart are mixed into the inverter's input by a behavioural source under a select level. For each of the four steps of the plan (model/settling.py, StepPlan), XSPICE flops clocked by the reference wait for the step's arm edge, the lock flag up and a late-to-early turn of the retimed sign, count the step's place (5, 0, 10 and 15 edges after the turn) and toggle the select, so the steps alternate +500 and -500 ps. The select moves a quarter period after its edge, while both sources are high, so the reference edges stay clean.
 
 ## Lock
 
@@ -47,7 +47,7 @@ The top-level `locked` is 1 when run B is locked and run C shows the right count
 
 ## Figures
 
-Settling is the time from the start (the release for B, the first delayed edge for A) after which the phase error averaged over one limit-cycle period stays inside 200 ps, interpolated between averages. Run A arms 72 cycles after its release, so that it and the model each see more than one and a half limit-cycle periods in lock before the step and measure their own period there. Where run A shows none, it averages over run B's period.
+The frequency step is measured as the pull-in time of run B: from the release to the first return of the phase error through zero after it has left 200 ps. The phase step is measured on run A as the mean, over its four steps, of the time from each step until the phase error first comes back through the limit cycle's centre (the mean over one limit-cycle period before the step). Both measures, their known answers and their conditioning are described in the loop model manual (section Agreement) and the note on the phase-step agreement. Run A arms 72 cycles after its release, so that it and the model see more than one limit-cycle period in lock before the first step.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -75,17 +75,8 @@ A loop that does not lock prints its figures with locked = 0. The bench exits no
 
 ## Model comparison
 
-The model (model.loop.Loop, on the RTL controller) takes as its DCO the law of the behavioural DCO that runs B and A simulate, so the same register writes start both sides at the same code. Beside run B the bench measures the one other parameter that a noiseless run needs, the detector's static offset and window (benches/detector.py, static_offset). The model is then driven edge for edge as each transistor run was: reset, the run's own two register writes, enable, and for run A the phase step at the first edge after a late-to-early turn of the sign with the lock flag up and the arm edge passed. Its restart residual is set to the one that each transistor run showed. The parameters used are kept in the run folder as model/parameters.json. `--model measured` measures the DCO table at the corner's temperature instead, as the bench did before.
+The model (model.loop.Loop, on the RTL controller) takes as its DCO the law of the behavioural DCO that runs B and A simulate, so the same register writes start both sides at the same code. Beside run B the bench measures the one other parameter that a noiseless run needs, the detector's static offset and window (benches/detector.py, static_offset). The parameters used are kept in the run folder as model/parameters.json. `--model measured` measures the DCO table at the corner's temperature instead.
 
-The agreement figures are given only where both sides settled and the transistor figure is above zero, because a percentage of zero means nothing.
+For run B the model is driven edge for edge as the run was (reset, the two register writes, enable) and restarted at the pull-off from the run's own state. For run A it is restarted at the edge before each step: its controller is driven from reset by run A's own retimed signs, so it holds the same codes, integral and lock state, and its DCO phase is set from run A's phase error there. The model then takes the same step, and the same code measures both sides.
 
-## Running
-
-```
-signoff sim signoff/dufsarclock.toml loop --corner tt -j 1 --out build/sim/loop-tt
-python3 benches/loop.py --substitute --corner ss
-make loop-tt
-make loop-behavioural
-```
-
-The standalone bench writes the models header for its corner and a .spiceinit with the sign-off tool's settings (ng_nomodcheck, ngbehavior=hsa) into every run folder. While developing, `--runs b,c` leaves out run A, `--b-cycles` and `--part-cycles` shorten runs B and A, `--c-window` sets run C's judged cycles, and `--plot FILE` draws run B. The sign-off tool refuses all of these.
+Note that the settling runs' DCO, divider and counter are the very law the model runs, so the agreement rows compare the model with runs in which only the bias, the detector and the co-simulated controller are transistors or RTL. The transistor DCO enters through the fitted law and through run C, which is not compared with the model.
