@@ -195,16 +195,10 @@ def test_lock_check_slope_from_the_codes_at_the_dco():
     assert -1875 * 0.9 < slope < 0
 
 
-def test_lock_check_missing_dco_pins():
+@pytest.mark.parametrize("probe", ["v(xpll.fine7)", "v(xpll.count_gate)", "v(lock)"])
+def test_lock_check_missing_probe_fails(probe):
     signals, *_ = waves.lock_run()
-    del signals["v(xpll.fine7)"]
-    with pytest.raises(KeyError):
-        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
-
-
-def test_lock_check_missing_probe():
-    signals, *_ = waves.lock_run()
-    del signals["v(xpll.count_gate)"]
+    del signals[probe]
     with pytest.raises(KeyError):
         loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
 
@@ -642,13 +636,6 @@ def test_lock_check_flag_and_lock_interval():
     signals, *_ = waves.lock_run(last_cycle=41)
     figures = loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, 8, LSB)
     assert "lock_flag_cycles" not in figures and "slips" not in figures
-
-
-def test_lock_check_missing_flag_fails():
-    signals, *_ = waves.lock_run()
-    del signals["v(lock)"]
-    with pytest.raises(KeyError):
-        loop.lock_check_figures(signals, waves.VDD, COMPARED, 5, 136, SPAN, LSB)
 
 
 # the model's DCO
