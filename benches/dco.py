@@ -35,6 +35,12 @@ STEP_DIVISOR = 56
 RUN_CYCLES = SKIP_EDGES + MEASURED_CYCLES + 3
 RUN_DELAY = 0.5e-9
 
+# lock targets of N = 8 to 16 at the 50 MHz reference, the fine codes of each band's
+# tuning law, and the half width of the window that measures the fine lsb
+TARGETS_MHZ = [50.0 * n for n in range(8, 17)]
+LAW_FINES = (0, 128, 255)
+LSB_WINDOW = 8
+
 
 class MeasurementError(measure.MeasureError):
     pass
@@ -100,16 +106,22 @@ def read_wave(path):
     return time, voltage, current
 
 
+def frequency(mhz, band, fine):
+    try:
+        value = float(mhz[(band, fine)])
+    except KeyError:
+        raise MeasurementError(f"no frequency for band {band}, fine {fine}") from None
+    except (TypeError, ValueError):
+        raise MeasurementError(f"bad frequency {mhz[(band, fine)]!r} for band {band}, fine {fine}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"bad frequency {value} for band {band}, fine {fine}")
+    return value
+
+
 def tuning_figures(mhz):
     """The four sign-off figures from f(band, fine) in MHz at fine 0, 128 and 255 of every band."""
     def f(band, fine):
-        try:
-            value = float(mhz[(band, fine)])
-        except KeyError:
-            raise MeasurementError(f"no frequency for band {band}, fine {fine}") from None
-        if not np.isfinite(value) or value <= 0:
-            raise MeasurementError(f"bad frequency {value} for band {band}, fine {fine}")
-        return value
+        return frequency(mhz, band, fine)
 
     overlap = []
     span = []
@@ -125,6 +137,106 @@ def tuning_figures(mhz):
         "overlap_min_mhz": min(overlap),
         "fine_span_steps": min(span),
     }
+
+
+# fine lsb at the lock points
+
+def band_law(mhz, band):
+    """f at fine 0, 128 and 255 of one band, which must rise with the code."""
+    law = [frequency(mhz, band, fine) for fine in LAW_FINES]
+    if not law[0] < law[1] < law[2]:
+        raise MeasurementError(f"band {band} does not rise with the fine code: {law}")
+    return law
+
+
+def law_code(law, target):
+    """Fine code of target on the broken line through the band's three points, clamped
+    so that the window around it stays inside the fine range.
+
+    A quadratic through the same points can turn over inside the range where the DAC
+    runs out of headroom, whereas the broken line has one code for every frequency.
+    Its error of a few codes is small against the window it places.
+    """
+    (low, middle, high), (start, centre, end) = law, LAW_FINES
+    if target <= middle:
+        code = start + (centre - start) * (target - low) / (middle - low)
+    else:
+        code = centre + (end - centre) * (target - middle) / (high - middle)
+    return int(min(max(round(code), LSB_WINDOW), FINES - 1 - LSB_WINDOW))
+
+
+def law_frequency(law, code):
+    (low, middle, high), (start, centre, end) = law, LAW_FINES
+    if code <= centre:
+        return low + (middle - low) * (code - start) / (centre - start)
+    return middle + (high - middle) * (code - centre) / (end - centre)
+
+
+def lock_points(mhz, targets=TARGETS_MHZ):
+    """(target, band, fine code) of every lock point, and the targets out of range.
+
+    The coarse search may end on either band that straddles the target at fine 128,
+    so both are lock points. Above band 0 or below band 31 at fine 128 the end band
+    alone reaches the target.
+    """
+    centre = LAW_FINES[1]
+    for band in range(BANDS - 1):
+        if frequency(mhz, band + 1, centre) >= frequency(mhz, band, centre):
+            raise MeasurementError(f"band {band + 1} is not slower than band {band} at fine 128")
+    lowest = frequency(mhz, BANDS - 1, 0)
+    highest = frequency(mhz, 0, FINES - 1)
+
+    locks = []
+    skipped = []
+    for target in targets:
+        if target < lowest or target > highest:
+            skipped.append(target)
+            continue
+        if target > frequency(mhz, 0, centre):
+            bands = [0]
+        elif target <= frequency(mhz, BANDS - 1, centre):
+            bands = [BANDS - 1]
+        else:
+            upper = next(band for band in range(BANDS - 1)
+                         if frequency(mhz, band + 1, centre) < target <= frequency(mhz, band, centre))
+            bands = [upper, upper + 1]
+        for band in bands:
+            locks.append((target, band, law_code(band_law(mhz, band), target)))
+    if not locks:
+        raise MeasurementError(f"no lock point: every target lies outside {lowest:.4g} to {highest:.4g} MHz")
+    return locks, skipped
+
+
+def lsb_points(locks, mhz):
+    """Window points of every lock point, with a period estimate in s for each."""
+    periods = {}
+    for _, band, code in locks:
+        law = band_law(mhz, band)
+        for fine in (code - LSB_WINDOW, code + LSB_WINDOW):
+            periods[(band, fine)] = 1e-6 / law_frequency(law, fine)
+    return periods
+
+
+def fine_lsbs(locks, mhz):
+    """Fine LSB in percent of frequency at each (band, code): the mean step from code - 8
+    to code + 8 over the mean of the two frequencies."""
+    lsbs = {}
+    for _, band, code in locks:
+        low = frequency(mhz, band, code - LSB_WINDOW)
+        high = frequency(mhz, band, code + LSB_WINDOW)
+        if high <= low:
+            raise MeasurementError(f"band {band} does not rise with the fine code around {code}")
+        lsbs[(band, code)] = 100 * (high - low) / (2 * LSB_WINDOW) / ((high + low) / 2)
+    if not lsbs:
+        raise MeasurementError("no lock point to measure the fine LSB at")
+    return lsbs
+
+
+def fine_lsb_pct(locks, mhz):
+    """The largest fine LSB in percent, and the (band, code) where it lies."""
+    lsbs = fine_lsbs(locks, mhz)
+    worst = max(lsbs, key=lsbs.get)
+    return lsbs[worst], worst
 
 
 def signoff_points():
@@ -233,7 +345,7 @@ def run_ngspice(points, header, netlist, workdir, vdd, name, periods=None):
     return [workdir / f"{prefix}{index}.txt" for index in range(len(points))]
 
 
-def measure_points(points, header, netlist, workdir, vdd=1.8):
+def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None):
     """Run every (band, fine) point in one ngspice process; return {point: (MHz, supply uA)}.
 
     A point whose period moved too far from the one before it for the step estimate is
@@ -246,7 +358,7 @@ def measure_points(points, header, netlist, workdir, vdd=1.8):
         raise ValueError("no code points to measure")
     results = {}
     retry = {}
-    files = run_ngspice(ordered, header, netlist, workdir, vdd, "dco_tuning")
+    files = run_ngspice(ordered, header, netlist, workdir, vdd, name, periods)
     for point, path in zip(ordered, files):
         try:
             time, voltage, current = read_wave(path)
@@ -262,7 +374,7 @@ def measure_points(points, header, netlist, workdir, vdd=1.8):
             retry[point] = period
     if retry:
         again = list(retry)
-        files = run_ngspice(again, header, netlist, workdir, vdd, "dco_retry", retry)
+        files = run_ngspice(again, header, netlist, workdir, vdd, f"{name}_retry", retry)
         for point, path in zip(again, files):
             try:
                 hz, amps = measure_wave(*read_wave(path), vdd)
@@ -272,9 +384,10 @@ def measure_points(points, header, netlist, workdir, vdd=1.8):
     return results
 
 
-def measure_frequencies(points, header, netlist, workdir, vdd=1.8):
+def measure_frequencies(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None):
     """Frequency in MHz for each (band, fine)."""
-    return {point: mhz for point, (mhz, _) in measure_points(points, header, netlist, workdir, vdd).items()}
+    results = measure_points(points, header, netlist, workdir, vdd, name, periods)
+    return {point: mhz for point, (mhz, _) in results.items()}
 
 
 def with_bias(netlist, workdir):
@@ -301,10 +414,20 @@ def signoff_main(fmax_only=False):
             return 0
         mhz = measure_frequencies(signoff_points(), header, netlist, workdir, vdd)
         figures = tuning_figures(mhz)
+
+        # second pass, the windows around the lock points that the first left out
+        locks, skipped = lock_points(mhz)
+        for target in skipped:
+            print(f"dco bench: {target:g} MHz is outside the range at this corner, no lock point", file=sys.stderr)
+        periods = {point: period for point, period in lsb_points(locks, mhz).items() if point not in mhz}
+        if periods:
+            mhz.update(measure_frequencies(list(periods), header, netlist, workdir, vdd, "dco_lsb", periods))
+        figures["fine_lsb_pct"], (band, code) = fine_lsb_pct(locks, mhz)
     except MeasurementError as error:
         print(f"dco bench: {error}", file=sys.stderr)
         return 1
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_mhz", "fine_span_steps"):
+    print(f"dco bench: largest fine lsb at band {band}, fine {code}", file=sys.stderr)
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_mhz", "fine_span_steps", "fine_lsb_pct"):
         print(f"{name} = {figures[name]:.4g}")
     return 0
 

@@ -165,6 +165,123 @@ def test_tuning_figures_band_out_of_order_raises():
         dco.tuning_figures(f)
 
 
+# fine lsb at the lock points
+
+def law(f0=1200.0, fixed=500.0, unit=0.1):
+    """f = f0 (fixed + fine) / (fixed + 128) / (1 + unit band) at every code, so the
+    fine lsb at code c is exactly 1 / (fixed + c)."""
+    return {(band, fine): f0 * (fixed + fine) / (fixed + 128) / (1 + unit * band)
+            for band in range(32) for fine in range(256)}
+
+
+def test_lock_points_take_both_straddling_bands():
+    # 800 MHz is band 5 at fine 128 exactly, and band 6 at 628 * 1.6 * 2 / 3 - 500 = 169.9
+    locks, skipped = dco.lock_points(law(), [800.0])
+    assert locks == [(800.0, 5, 128), (800.0, 6, 170)]
+    assert skipped == []
+    locks, _ = dco.lock_points(law(), [780.0])
+    assert [band for _, band, _ in locks] == [5, 6]
+
+
+def test_lock_points_end_bands_alone_and_clamped_codes():
+    locks, _ = dco.lock_points(law(), [1300.0, 1430.0, 250.0, 235.0])
+    # above band 0 or below band 31 at fine 128 only the end band reaches the target
+    assert locks == [(1300.0, 0, 180), (1430.0, 0, 247), (250.0, 31, 36), (235.0, 31, 8)]
+
+
+def test_lock_points_cover_every_n_on_the_default_targets():
+    locks, skipped = dco.lock_points(law())
+    assert skipped == []
+    assert sorted({target for target, _, _ in locks}) == [50.0 * n for n in range(8, 17)]
+    assert all(8 <= code <= 247 for _, _, code in locks)
+
+
+def test_lock_points_skip_a_target_out_of_range():
+    locks, skipped = dco.lock_points(law(), [100.0, 800.0, 2000.0])
+    assert skipped == [100.0, 2000.0]
+    assert [target for target, _, _ in locks] == [800.0, 800.0]
+
+
+def test_lock_points_none_in_range_raises():
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_points(law(), [100.0, 2000.0])
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_points(law(f0=5000.0))
+
+
+def test_lock_points_bad_law_raises():
+    f = law()
+    del f[(5, 128)]
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_points(f, [800.0])
+    f = law()
+    f[(6, 255)] = f[(6, 128)]
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_points(f, [800.0])
+    f = law()
+    f[(9, 128)] = f[(8, 128)] + 1.0
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_points(f, [800.0])
+
+
+def test_lsb_points_window_and_periods():
+    periods = dco.lsb_points([(800.0, 5, 128), (800.0, 6, 170)], law())
+    assert sorted(periods) == [(5, 120), (5, 136), (6, 162), (6, 178)]
+    assert periods[(5, 136)] == pytest.approx(1e-6 / law()[(5, 136)])
+
+
+def test_fine_lsb_known_answer():
+    value, worst = dco.fine_lsb_pct([(800.0, 5, 128)], law())
+    assert worst == (5, 128)
+    assert value == pytest.approx(100 / 628, rel=1e-9)
+    value, _ = dco.fine_lsb_pct([(800.0, 6, 170)], law(fixed=300.0))
+    assert value == pytest.approx(100 / 470, rel=1e-9)
+
+
+def test_fine_lsb_over_the_default_lock_points():
+    locks, _ = dco.lock_points(law())
+    value, (band, code) = dco.fine_lsb_pct(locks, law())
+    # the lowest lock code has the largest lsb
+    assert code == min(code for _, _, code in locks)
+    assert value == pytest.approx(100 / (500 + code), rel=1e-9)
+    assert 0.13 < value < 0.2
+
+
+def test_fine_lsb_worst_in_both_orders():
+    f = law()
+    for (band, code), lsb in (((5, 128), 0.2), ((6, 170), 0.1)):
+        f[(band, code - 8)] = 700.0
+        f[(band, code + 8)] = 700.0 * (1 + 8e-2 * lsb) / (1 - 8e-2 * lsb)
+    for locks in ([(800.0, 5, 128), (800.0, 6, 170)], [(800.0, 6, 170), (800.0, 5, 128)]):
+        value, worst = dco.fine_lsb_pct(locks, f)
+        assert value == pytest.approx(0.2)
+        assert worst == (5, 128)
+
+
+def test_fine_lsb_missing_point_raises():
+    f = law()
+    del f[(5, 136)]
+    with pytest.raises(dco.MeasurementError):
+        dco.fine_lsb_pct([(800.0, 5, 128)], f)
+    with pytest.raises(dco.MeasurementError):
+        dco.fine_lsb_pct([], law())
+
+
+@pytest.mark.parametrize("value", [float("nan"), -5.0, 0.0, "x"])
+def test_fine_lsb_bad_value_raises(value):
+    f = law()
+    f[(5, 120)] = value
+    with pytest.raises(dco.MeasurementError):
+        dco.fine_lsb_pct([(800.0, 5, 128)], f)
+
+
+def test_fine_lsb_falling_window_raises():
+    f = law()
+    f[(5, 120)], f[(5, 136)] = f[(5, 136)], f[(5, 120)]
+    with pytest.raises(dco.MeasurementError):
+        dco.fine_lsb_pct([(800.0, 5, 128)], f)
+
+
 # codes and deck
 
 def test_code_bits_msb_first():
