@@ -262,6 +262,8 @@ CI eef89d1   ``.ci/run`` on a clean clone of commit eef89d1 with an empty HOME, 
              run outside the landing, extracted DCO with the falling-current bias core
 retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, ss and ff
              on commit 2cee265, schematic cell into the extracted DCO
+dev 9fd28cd  ``signoff sim signoff/dufsarclock.toml dco --corner tt`` on commit 9fd28cd,
+             extracted DCO with the falling-current bias core
 ============ ==========================================================================
 
 .. list-table::
@@ -278,6 +280,11 @@ retime       ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, s
      - met at every corner and both temperature ends (table Output range)
      - extracted
      - dev d683ad9
+   * - Fine LSB, largest over the lock points of N 8 to 16
+     - at most 0.075 %
+     - unmet: 0.146 % at -40 C, 0.134 % at 125 C (tt)
+     - extracted
+     - dev 9fd28cd
    * - Fine DAC's least step, codes 64 to 191, 20 mismatch samples at tt
      - at least 0.25 LSB
      - 0.76 to 0.94 LSB (0.78 to 0.96 LSB on the extracted DCO, development
@@ -560,6 +567,11 @@ These rows of the specification are not met, each with its best figure.
   so the measure is ill-conditioned.
 * Agreement from eight fine LSBs off: 35.0 % at ff (CI 7a7de38, 30.6 % in CI
   eef89d1), 3.3 % at tt and 2.6 % at ss.
+* Fine LSB: 0.146 % at tt and -40 C (band 6, fine 101) and 0.134 % at 125 C
+  against 0.075 % (extracted, dev 9fd28cd). The dco bench takes it at each
+  lock point of N 8 to 16, in both bands that straddle the target at fine
+  128, as the mean step from eight codes below to eight codes above the lock
+  code. A finer DCO is being designed (Design review, finding E1).
 * Stretch relock of 48 cycles: 54 cycles (model, at every corner, dev
   d683ad9). The stretch random jitter of 12 ps is missed as above.
 

@@ -86,6 +86,7 @@ signoff/pending and printed by CI.
 | Highest frequency, band 0 fine 255 | at least 800 MHz | 921.9 MHz (ss, -40 C) to 1491 MHz | extracted, same runs |
 | Least overlap of adjacent bands | at least 0 MHz | 73.8 MHz (ss, 125 C) | extracted, same runs |
 | Fine span in band steps | at least 3 | 4.01 (ss, 125 C) | extracted, same runs |
+| Largest fine LSB over the lock points of N 8 to 16 (own row) | at most 0.075% | 0.146% (-40 C), 0.134% (125 C), missed | extracted, dco bench at tt on commit 9fd28cd |
 | Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt, CI run of b887878 |
 | Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner, CI run of b887878 |
 | Lock, typical corner and every corner | locked | locked at tt, ss and ff, frequency error under 0.1 LSB and no slip | settling run on a behavioural DCO, divider, counter and retiming flops fitted to the extracted DCO, run C with every block on transistors; CI check run of 35548ab |
