@@ -127,7 +127,7 @@ proc source_x {column} {expr {$column * $::unit_pitch + 0.145}}
 proc drain_x {column} {expr {$column * $::unit_pitch + 16.435}}
 proc row_y {row} {expr {$row * $::row_pitch}}
 
-set unit_counts {fix 430 ibias 60 src7 128 src6 64 src5 32 src4 16 src3 8 src2 4 src1 2 src0 1 cbp 10}
+set unit_counts {fix 1050 ibias 60 src7 128 src6 64 src5 32 src4 16 src3 8 src2 4 src1 2 src0 1 cbp 10}
 
 # halves: four units each, pure where the count allows, the rest paired up
 set halves {}
@@ -182,6 +182,16 @@ foreach half $halves {
 set placed {}
 foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lappend placed [lindex $item 2]}
 
+# the reference diode's halves sit on the left of their row, so that a row splits its
+# gate strip at most once, ibias on the left and vref on the right
+for {set k 0} {$k < [llength $placed]} {incr k 2} {
+    set left [lindex $placed $k]
+    set right [lindex $placed [expr {$k + 1}]]
+    if {"ibias" in $right && "ibias" ni $left} {
+        set placed [lreplace $placed $k [expr {$k + 1}] $right $left]
+    }
+}
+
 set bus_nets {ibias fix src7 src6 src5 src4 src3 src2 src1 src0 cbp}
 set top_row [expr {$rows - 1}]
 set array_right [expr {$columns * $unit_pitch}]
@@ -217,9 +227,10 @@ foreach x $vss_lines {
 hwire m2 -0.5 [source_x 0] $x 0.6
 hwire m2 $array_top [source_x 0] $x 0.6
 
-# gates: one m1 strip a row over the top contacts. the active units take ibias from a
-# column between the two halves; dummies at the ends of a row and the dummy rows are
-# strapped to vss, so that extraction drops them as shorted devices
+# gates: one m1 strip a row over the top contacts. the reference diode's units take
+# ibias from a column between the two halves and all other active units take vref from
+# a column over the first right-hand unit; dummies at the ends of a row and the dummy
+# rows are strapped to vss, so that extraction drops them as shorted devices
 proc half_order {half side} {
     set dummies [lsearch -all -inline $half dummy]
     set units [lsearch -all -inline -not $half dummy]
@@ -230,6 +241,7 @@ set placed_rows {}
 foreach {left right} $placed {lappend placed_rows [concat [half_order $left 0] [half_order $right 1]]}
 
 set ibias_x [expr {4 * $unit_pitch + 17.29}]
+set vref_x [expr {5 * $unit_pitch + 4.0}]
 set vss_strap_left [source_x 0]
 set vss_strap_right [drain_x [expr {$columns - 1}]]
 proc gate_strip {first last y} {
@@ -250,10 +262,24 @@ for {set row 1} {$row < $top_row} {incr row} {
     set units [lindex $placed_rows [expr {$row - 1}]]
     set first [expr {[lsearch -not $units dummy] + 1}]
     set last [expr {[lindex [lsearch -all -not $units dummy] end] + 1}]
-    set x1 [expr {min($first * $unit_pitch + 0.2, $ibias_x - 0.2)}]
-    set x2 [expr {max($last * $unit_pitch + 16.38, $ibias_x + 0.2)}]
-    r m1 $x1 [expr {$y + 1.1}] $x2 [expr {$y + 1.33}]
-    via via1 $ibias_x [expr {$y + 1.215}]
+    set gates {}
+    foreach side {0 1} {
+        set half [lrange $units [expr {$side * 4}] [expr {$side * 4 + 3}]]
+        if {[lsearch -not $half dummy] < 0} {lappend gates {}} elseif {"ibias" in $half} {lappend gates ibias} else {lappend gates vref}
+    }
+    set x1 [expr {$first * $unit_pitch + 0.2}]
+    set x2 [expr {$last * $unit_pitch + 16.38}]
+    if {[lindex $gates 0] eq "ibias" && [lindex $gates 1] eq "vref"} {
+        r m1 $x1 [expr {$y + 1.1}] [expr {$ibias_x + 0.16}] [expr {$y + 1.33}]
+        r m1 [expr {5 * $unit_pitch + 0.2}] [expr {$y + 1.1}] $x2 [expr {$y + 1.33}]
+        via via1 $ibias_x [expr {$y + 1.215}]
+        via via1 $vref_x [expr {$y + 1.215}]
+    } else {
+        set net [expr {"ibias" in $gates ? "ibias" : "vref"}]
+        set gx [set ${net}_x]
+        r m1 [expr {min($x1, $gx - 0.2)}] [expr {$y + 1.1}] [expr {max($x2, $gx + 0.2)}] [expr {$y + 1.33}]
+        via via1 $gx [expr {$y + 1.215}]
+    }
     gate_strip 0 [expr {$first - 1}] $y
     r m1 [expr {$vss_strap_left - 0.16}] [expr {$y + 1.1}] 1.0 [expr {$y + 1.33}]
     vss_strap $vss_strap_left $y
@@ -264,6 +290,12 @@ for {set row 1} {$row < $top_row} {incr row} {
 vwire m2 $ibias_x [expr {[row_y 1] + 1.215}] [expr {$array_top - 0.7}] 0.32
 via via2 $ibias_x [expr {$array_top - 0.7}]
 vwire m3 $ibias_x [expr {$array_top - 0.7}] [dict get $band ibias] 0.34
+
+# vref hops the top vss line on m3 and crosses the drain band on m2
+vwire m2 $vref_x [expr {[row_y 1] + 1.215}] [expr {$array_top - 0.7}] 0.32
+via via2 $vref_x [expr {$array_top - 0.7}]
+vwire m3 $vref_x [expr {$array_top - 0.7}] [expr {$array_top + 0.85}] 0.34
+via via2 $vref_x [expr {$array_top + 0.85}]
 
 # dummies: drain to the next column's source
 proc tie_dummy {column row} {
@@ -324,10 +356,33 @@ foreach net $bus_nets {
     via via2 [dict get $right_bus $net] $y
 }
 
+# a resistor turned to lie along x, terminals on li at its ends
+proc resistor {name x y l args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name l $l {*}$args guard 0
+    select cell $name
+    rotate 90
+    select cell $name
+    move to ${x}um ${y}um
+}
+
+# reference filter over the drain band, vref end on the vref column, ibias end down to the band
+set band_top [dict get $band cbp]
+set resistor_y [expr {$band_top + 1.0}]
+resistor r_ref [expr {$vref_x - 1.08}] $resistor_y 9
+set y [expr {$resistor_y + 0.175}]
+vwire m2 $vref_x [expr {$array_top + 0.85}] $y 0.32
+via via1 $vref_x $y
+set x [expr {$vref_x + 11.0}]
+via via1 $x $y
+vwire m2 $x $y [dict get $band ibias] 0.32
+via via2 $x [dict get $band ibias]
+
 # steering slices above the array, one a bit, the fixed part's cascode first
 # rows from the bottom: cascodes, steering switches, inverter nfets, inverter pfets
 set slice_width 11.5
-set vcas_y [expr {$band_y + 10 * 0.8 + 1.0}]
+set fix_width 19.0
+set vcas_y [expr {$band_top + 2.6}]
 set cascode_y [expr {$vcas_y + 1.2}]
 set dac_y [expr {$cascode_y + 13.6}]
 set steer_y [expr {$dac_y + 1.5}]
@@ -348,9 +403,9 @@ set slices {fix 7 6 5 4 3 2 1 0}
 set vcas_drops {}
 set vbp_drops {}
 foreach bit $slices s [lsearch -all $slices *] {
-    set xs [expr {$s * $slice_width}]
+    set xs [expr {$s == 0 ? 0 : $fix_width + ($s - 1) * $slice_width}]
     if {$bit eq "fix"} {
-        set cas [fet sky130_fd_pr__nfet_01v8 cas_fix [expr {$xs + 1.0}] $cascode_y 9.41 0.5 8]
+        set cas [fet sky130_fd_pr__nfet_01v8 cas_fix [expr {$xs + 1.0}] $cascode_y 9.1875 0.5 20]
         set source fix
     } else {
         lassign [cascode_size $bit] w nf
@@ -410,10 +465,10 @@ foreach bit $slices s [lsearch -all $slices *] {
     hwire m4 [dict get $lane off] [dict get $n bx] [dict get $p bx]
     dict set fine_pin $bit [list [dict get $p gx] [dict get $lane fine]]
 }
-set slices_right [expr {[llength $slices] * $slice_width}]
+set slices_right [expr {$fix_width + ([llength $slices] - 1) * $slice_width}]
 hwire m4 $vcas_y 0 $slices_right
 hwire m4 [dict get $lane vbp] 0 $slices_right
-hwire m4 [dict get $lane dump] $slice_width $slices_right
+hwire m4 [dict get $lane dump] $fix_width $slices_right
 
 # taps: substrate ring round the nfet rows, well ring round the pfet row
 set nring [list -0.8 [expr {$cascode_y - 0.8}] [expr {$slices_right - 0.3}] [expr {$inverter_y + 2.0}]]
@@ -428,9 +483,10 @@ hwire m4 $vdd_y -0.8 $slices_right
 hwire m4 $vss_y -0.8 $slices_right
 
 # bias devices right of the slices, supply and bias spines at the right edge
-set spine [dict create vbp 190.0 vbn 190.8 vdd 191.6 vss 192.4]
-set bias_x 110.0
+set spine [dict create vbp 200.0 vbn 200.8 vdd 201.6 vss 202.4]
+set bias_x 117.0
 set vbn_y [expr {$cascode_y + 7.0}]
+set vcasd_y [expr {$cascode_y + 8.0}]
 
 proc riser {x y1 y2} {
     via via3 $x $y1
@@ -438,9 +494,9 @@ proc riser {x y1 y2} {
     via via3 $x $y2
 }
 
-set copy_n [fet sky130_fd_pr__nfet_01v8 copy_n $bias_x $cascode_y 4.2 1 12]
-set casb [fet sky130_fd_pr__nfet_01v8 casb [expr {$bias_x + 19.0}] $cascode_y 0.42 4 1]
-set bias_nring [list [expr {$bias_x - 1.5}] [expr {$cascode_y - 0.8}] [expr {$bias_x + 25.0}] [expr {$cascode_y + 6.0}]]
+set copy_n [fet sky130_fd_pr__nfet_01v8 copy_n $bias_x $cascode_y 4.2 2 12]
+set casb [fet sky130_fd_pr__nfet_01v8 casb [expr {$bias_x + 31.0}] $cascode_y 0.42 4 1]
+set bias_nring [list [expr {$bias_x - 1.5}] [expr {$cascode_y - 0.8}] [expr {$bias_x + 37.0}] [expr {$cascode_y + 6.0}]]
 ring ptap {*}$bias_nring
 foreach device [list $copy_n $casb] {
     set x [lindex [dict get $device bx] 0]
@@ -460,22 +516,54 @@ drop $x [dict get $copy_n a] $vbn_y
 drop [dict get $copy_n gx] [dict get $copy_n gy] $vbn_y
 set x [expr {[dict get $casb ax] + 0.55}]
 hwire m2 [dict get $casb a] [dict get $casb ax] $x
-drop $x [dict get $casb a] $vcas_y
-drop [dict get $casb gx] [dict get $casb gy] $vcas_y
+drop $x [dict get $casb a] $vcasd_y
+drop [dict get $casb gx] [dict get $casb gy] $vcasd_y
 hwire m4 $vbn_y [dict get $copy_n gx] [dict get $spine vbn]
 via via3 [dict get $spine vbn] $vbn_y
 
-# pfet mirrors in one well
-set copy_p [fet sky130_fd_pr__pfet_01v8_lvt copy_p $bias_x $inverter_y 3.125 0.5 16]
-set sum [fet sky130_fd_pr__pfet_01v8_lvt sum [expr {$bias_x + 15.0}] $inverter_y 3.125 0.5 3]
-set dump_p [fet sky130_fd_pr__pfet_01v8_lvt dump_p [expr {$bias_x + 20.0}] $inverter_y 3.75 0.5 1]
-set cb [fet sky130_fd_pr__pfet_01v8_lvt cb [expr {$bias_x + 24.0}] $inverter_y 1 1 1]
-set cbcopy [fet sky130_fd_pr__pfet_01v8_lvt cbcopy [expr {$bias_x + 28.0}] $inverter_y 1 1 1]
-set bias_pring [list [expr {$bias_x - 1.5}] [expr {$inverter_y - 0.9}] [expr {$bias_x + 32.0}] [expr {$inverter_y + 5.3}]]
+# pfet mirrors and the band shares in one well, with a gap for the vcas riser
+set riser_x [expr {$bias_x + 47.0}]
+set cap_x [expr {$riser_x - 2.0}]
+set copy_p [fet sky130_fd_pr__pfet_01v8_lvt copy_p $bias_x $inverter_y 2.13 0.5 8]
+set sum [fet sky130_fd_pr__pfet_01v8_lvt sum [expr {$bias_x + 9.0}] $inverter_y 3.125 0.5 6]
+set dump_p [fet sky130_fd_pr__pfet_01v8_lvt dump_p [expr {$bias_x + 17.0}] $inverter_y 3.75 0.5 1]
+set cb [fet sky130_fd_pr__pfet_01v8_lvt cb [expr {$bias_x + 21.0}] $inverter_y 1 1 1]
+set cbcopy [fet sky130_fd_pr__pfet_01v8_lvt cbcopy [expr {$bias_x + 25.0}] $inverter_y 1 1 1]
+set mirrors [list $copy_p $sum $dump_p $cb $cbcopy]
+
+# each band bit's share of the copy in series with its switch, share's drain bus to the
+# switch's lower bus, switch's upper bus to vbn
+set shares {}
+set x [expr {$bias_x + 30.0}]
+foreach bit {4 3 2 1 0} {
+    set fingers [expr {max(1, (1 << $bit) / 2)}]
+    set w [expr {$bit == 0 ? 1.065 : 2.13}]
+    set share [fet sky130_fd_pr__pfet_01v8_lvt share$bit $x $inverter_y $w 0.5 $fingers]
+    set x [expr {[dict get $share x1] + 1.8}]
+    set switch [fet sky130_fd_pr__pfet_01v8 bandsw$bit $x $inverter_y [expr {$bit == 0 ? 2.13 : 4.26}] 0.15 [expr {max(1, (1 << $bit) / 2)}]]
+    set x [expr {[dict get $switch x1] + 2.0}]
+    if {$bit == 4} {set x [expr {$riser_x + 2.0}]}
+    lappend mirrors $share
+    lappend shares $bit $share $switch
+
+    set from [lindex [dict get $share bx] end]
+    set to [lindex [dict get $switch bx] 0]
+    set middle [expr {([dict get $share x1] + [dict get $switch x0]) / 2.0}]
+    hwire m2 [dict get $share b] $from $middle 0.32
+    vwire m2 $middle [dict get $share b] [dict get $switch b] 0.32
+    hwire m2 [dict get $switch b] $middle $to 0.32
+    name share$bit m2 $middle [dict get $share b]
+    drop [dict get $share gx] [dict get $share gy] [dict get $lane vbp]
+    set ax [expr {[lindex [dict get $switch ax] end] + 0.55}]
+    hwire m2 [dict get $switch a] [lindex [dict get $switch ax] end] $ax
+    drop $ax [dict get $switch a] $vbn_y
+}
+set bias_right [expr {[dict get $switch x1] + 1.0}]
+set bias_pring [list [expr {$bias_x - 1.5}] [expr {$inverter_y - 0.9}] $bias_right [expr {$inverter_y + 6.5}]]
 ring ntap {*}$bias_pring
 via via1 [lindex $bias_pring 0] [lindex $bias_pring 3]
 drop [lindex $bias_pring 0] [lindex $bias_pring 3] $vdd_y
-foreach device [list $copy_p $sum $dump_p $cb $cbcopy] {
+foreach device $mirrors {
     foreach x [lrange [dict get $device ax] 1 end] {drop $x [dict get $device a] $vdd_y}
     if {[llength [dict get $device ax]] == 1} {
         set x [expr {[dict get $device ax] + 0.55}]
@@ -489,7 +577,7 @@ drop [dict get $sum gx] [dict get $sum gy] [dict get $lane vbp]
 drop [lindex [dict get $sum bx] end] [dict get $sum b] [dict get $lane vbp]
 drop [dict get $dump_p gx] [dict get $dump_p gy] [dict get $lane dump]
 drop [dict get $dump_p bx] [dict get $dump_p b] [dict get $lane dump]
-drop [dict get $cbcopy bx] [dict get $cbcopy b] $vcas_y
+drop [dict get $cbcopy bx] [dict get $cbcopy b] $vcasd_y
 foreach {x y} [list [dict get $cb gx] [dict get $cb gy] [dict get $cb bx] [dict get $cb b] [dict get $cbcopy gx] [dict get $cbcopy gy]] {
     via via2 $x $y
     vwire m3 $x $y [dict get $band cbp] 0.34
@@ -497,12 +585,25 @@ foreach {x y} [list [dict get $cb gx] [dict get $cb gy] [dict get $cb bx] [dict 
 hwire m4 [dict get $lane vbp] $slices_right [dict get $spine vbp]
 via via3 [dict get $spine vbp] [dict get $lane vbp]
 hwire m4 [dict get $lane dump] $slices_right [dict get $dump_p bx]
-set cap_x 150.0
-hwire m4 $vcas_y $slices_right [expr {$cap_x + 2.5}]
+hwire m4 $vcas_y $slices_right [expr {$riser_x + 0.5}]
 hwire m4 $vdd_y $slices_right [dict get $spine vdd]
 via via3 [dict get $spine vdd] $vdd_y
 hwire m4 $vss_y $slices_right [dict get $spine vss]
 via via3 [dict get $spine vss] $vss_y
+
+# cascode bias filter resistor beside the riser: upper terminal onto the riser, lower one
+# to the vcasd line, which joins the two diodes
+set y [expr {$cascode_y + 10.0}]
+resistor r_vcas [expr {$riser_x - 0.6}] $y 34.33 nx 2 snake 1
+via mcon $riser_x [expr {$y + 1.005}]
+via via1 $riser_x [expr {$y + 1.005}]
+via via2 $riser_x [expr {$y + 1.005}]
+set x [expr {$riser_x + 1.0}]
+via mcon $x [expr {$y + 0.175}]
+via via1 $x [expr {$y + 0.175}]
+hwire m2 [expr {$y + 0.175}] $x [expr {$riser_x - 1.2}] 0.32
+drop [expr {$riser_x - 1.2}] [expr {$y + 0.175}] $vcasd_y
+hwire m4 $vcasd_y [dict get $cbcopy bx] [expr {$riser_x - 1.2}]
 
 # ring: bands and their switches at the bottom, then the mim banks, the nfets of the
 # three stages, and their pfets in one well at the top
@@ -510,9 +611,20 @@ set ring_y [expr {$vss_y + 2.6}]
 foreach b {0 1 2 3 4} {dict set band_line $b [expr {$ring_y + $b * 0.8}]}
 set switch_vss [expr {$ring_y + 4.0}]
 set switch_y [expr {$ring_y + 6.0}]
-set mim_unit 2.2
-set bank_y [expr {$switch_y + 7 * ($mim_unit + 1.6) + 4.8}]
-set bank_top [expr {$bank_y + $mim_unit + 1.9}]
+
+# bank: units a node and unit side a bit
+set bank_counts {1 {4 5 3 3 2 1 1 1 0 0} 2 {4 5 3 3 2 2 1 1 0 0} 3 {4 6 3 2 2 1 1 0 0 1}}
+set mim_units {4 2.39 3 2.39 2 2.43 1 2.41 0 2.76}
+set bank_low [expr {$switch_y + 4.8}]
+set unit_top 0
+dict for {stage counts} $bank_counts {
+    dict for {bit count} $counts {
+        if {$count == 0} continue
+        set u [dict get $mim_units $bit]
+        set unit_top [expr {max($unit_top, ($count - 1) * ($u + 1.6) + $u)}]
+    }
+}
+set bank_top [expr {$bank_low + $unit_top + 1.9}]
 set run_y [expr {$bank_top + 1.0}]
 set sink_vbn [expr {$bank_top + 1.8}]
 set sink_vss [expr {$bank_top + 2.8}]
@@ -524,45 +636,50 @@ set stage_pitch 32.0
 set buffer_x [expr {3 * $stage_pitch + 2.0}]
 set ring_right [expr {$buffer_x + 15.0}]
 
-# cascode bias capacitor in the corner beside the banks, bottom plate to the switch vss line
-set cap_y [expr {$switch_vss + 3.0}]
+# cascode bias capacitor beside the stage devices, between the ring's vss and vbp lines,
+# bottom plate to the vss line
+set cap_y [expr {$bank_top + 5.5}]
 box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_vcas w 30 l 30 nx 1 ny 1
-riser [expr {$cap_x + 2.0}] $vcas_y [expr {$cap_y - 1.6}]
+riser $riser_x $vcas_y [expr {$cap_y - 1.6}]
 r m4 [expr {$cap_x + 1.0}] [expr {$cap_y - 1.8}] [expr {$cap_x + 4.0}] [expr {$cap_y + 0.6}]
-vwire m4 [expr {$cap_x + 31.6}] $switch_vss [expr {$cap_y + 1.0}] 0.48
+vwire m4 [expr {$cap_x + 31.6}] $sink_vss [expr {$cap_y + 1.0}] 0.48
 
-# mim bank of one stage: bits side by side on a common bottom row, tops joined above,
-# bottoms below. the bottoms are aligned so that every bit's switched node has the same
-# short route to its switch; a longer one on the small bits made the band steps uneven
+# mim bank of one stage: one column a bit, every column on a common bottom row, tops
+# joined above, bottoms below. the bottoms are aligned so that every bit's switched node
+# has the same short route to its switch; a longer one on the small bits made the band
+# steps uneven
 proc bank {stage x} {
-    set u $::mim_unit
-    set column [expr {$u + 3.06}]
-    set row [expr {$u + 1.6}]
+    set low $::bank_low
+    set top [expr {$low + $::unit_top}]
     set left [expr {$x + 2.0}]
-    set low [expr {$::bank_y - 7 * $row}]
+    set right $left
     foreach bit {4 3 2 1 0} {
-        lassign [dict get {4 {2 8} 3 {1 8} 2 {1 4} 1 {1 2} 0 {1 1}} $bit] nx ny
-        set px [expr {$left + ($nx - 1) * $column}]
+        set u [dict get $::mim_units $bit]
+        set ny [dict get $::bank_counts $stage $bit]
+        dict set ::column_left $stage $bit $left
+        if {$ny == 0} {
+            set left [expr {$left + $u + 3.06}]
+            continue
+        }
+        set row [expr {$u + 1.6}]
         set py [expr {$low + ($ny - 1) * $row}]
-        box values ${px}um ${py}um ${px}um ${py}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w $u l $u nx $nx ny $ny
+        box values ${left}um ${py}um ${left}um ${py}um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${stage}_$bit w $u l $u nx 1 ny $ny
         for {set j 0} {$j < $ny} {incr j} {
             set y [expr {$py - $j * $row}]
-            r m3 $left $y [expr {$px + $u + 1.86}] [expr {$y + $u + 0.4}]
+            r m3 $left $y [expr {$left + $u + 1.86}] [expr {$y + $u + 0.4}]
         }
-        for {set i 0} {$i < $nx} {incr i} {
-            set ux [expr {$left + $i * $column}]
-            set spine [expr {$ux + 0.2 + $u / 2.0}]
-            r m4 [expr {$ux + 0.395}] [expr {$py + 1.5}] [expr {$ux + $u + 0.005}] [expr {$py + $u + 1.0}]
-            r m4 [expr {$spine - 0.2}] [expr {$py + $u}] [expr {$spine + 0.2}] [expr {$::bank_y + $u + 2.1}]
-            r m4 [expr {$ux + $u + 1.34}] [expr {$low - 1.8}] [expr {$ux + $u + 1.86}] [expr {$low + 1.0}]
-        }
-        r m4 $left [expr {$low - 1.8}] [expr {$px + $u + 1.86}] [expr {$low - 1.4}]
-        dict set ::bottom $stage $bit [list $left [expr {$px + $u + 1.86}] [expr {$low - 1.6}]]
-        set left [expr {$px + $u + 3.06}]
+        set spine [expr {$left + 0.2 + $u / 2.0}]
+        r m4 [expr {$left + 0.395}] [expr {$py + 1.5}] [expr {$left + $u + 0.005}] [expr {$py + $u + 1.0}]
+        r m4 [expr {$spine - 0.2}] [expr {$py + $u}] [expr {$spine + 0.2}] [expr {$top + 2.1}]
+        r m4 [expr {$left + $u + 1.34}] [expr {$low - 1.8}] [expr {$left + $u + 1.86}] [expr {$low + 1.0}]
+        r m4 $left [expr {$low - 1.8}] [expr {$left + $u + 1.86}] [expr {$low - 1.4}]
+        dict set ::bottom $stage $bit [list $left [expr {$left + $u + 1.86}] [expr {$low - 1.6}]]
+        set right [expr {$left + $u + 0.005}]
+        set left [expr {$left + $u + 3.06}]
     }
-    r m4 [expr {$x + 2.395}] [expr {$::bank_y + $u + 1.7}] [expr {$left - 1.2 - 1.855}] [expr {$::bank_y + $u + 2.1}]
+    r m4 [expr {$x + 2.395}] [expr {$top + 1.7}] $right [expr {$top + 2.1}]
 }
 
 proc nearer {target a b} {
@@ -579,9 +696,11 @@ foreach stage {1 2 3} {
     set x [expr {($stage - 1) * $stage_pitch}]
     bank $stage $x
 
-    # band switches
-    foreach {bit sx} {4 2.5 3 12.8 2 18.0 1 23.3 0 28.5} {
-        set sw [fet sky130_fd_pr__nfet_01v8 band${stage}_$bit [expr {$x + $sx}] $switch_y 0.84 0.15 [expr {1 << $bit}]]
+    # band switches, one under each column
+    foreach bit {4 3 2 1 0} {
+        set count [dict get $bank_counts $stage $bit]
+        if {$count == 0} continue
+        set sw [fet sky130_fd_pr__nfet_01v8 band${stage}_$bit [expr {[dict get $column_left $stage $bit] + 0.8}] $switch_y 0.84 0.15 $count]
         lassign [dict get $bottom $stage $bit] left right y
         set middle [expr {($left + $right) / 2.0}]
         set ax [lindex [lsort -command [list nearer $middle] [dict get $sw ax]] 0]
@@ -591,7 +710,7 @@ foreach stage {1 2 3} {
     }
 
     # stage devices
-    set sink [fet sky130_fd_pr__nfet_01v8 sink$stage [expr {$x + 4.0}] $sink_y 3.0 0.5 12]
+    set sink [fet sky130_fd_pr__nfet_01v8 sink$stage [expr {$x + 4.0}] $sink_y 1.5 0.5 12]
     if {$stage == 3} {
         set core_n [fet sky130_fd_pr__nfet_01v8 core_n$stage [expr {$x + 4.0}] [expr {$sink_y + 10.0}] 2.857 0.15 14]
         set run_n [fet sky130_fd_pr__nfet_01v8 run_n [expr {$x + 4.0}] [expr {$sink_y + 5.0}] 2.857 0.15 14]
@@ -717,7 +836,10 @@ set out_x [expr {$buffer_x + 11.3}]
 hwire m4 [dict get $node_line 3] [dict get $gate_spine 3] [expr {$buffer_x - 1.0}]
 
 # lines along the ring
-foreach b {0 1 2 3 4} {hwire m4 [dict get $band_line $b] -1.0 $ring_right}
+foreach {bit share switch} $shares {
+    drop [dict get $switch gx] [dict get $switch gy] [dict get $band_line $bit]
+}
+foreach b {0 1 2 3 4} {hwire m4 [dict get $band_line $b] -1.0 [expr {$bias_right - 1.0}]}
 hwire m4 $switch_vss -1.0 [dict get $spine vss]
 via via3 [dict get $spine vss] $switch_vss
 hwire m4 $run_y [expr {2 * $stage_pitch + 1.0}] [expr {2 * $stage_pitch + 20.0}]
@@ -750,7 +872,8 @@ drop -1.0 [lindex $stage_pring 3] $vdd_ring_y
 
 foreach {net layer x y} [list vbp m4 5.0 [dict get $lane vbp] dump m4 15.0 [dict get $lane dump] \
         vcas m4 5.0 $vcas_y vbn m4 [expr {$bias_x + 20.0}] $vbn_y \
-        cbp m3 5.0 [dict get $band cbp] fix m3 5.0 [dict get $band fix]] {
+        cbp m3 5.0 [dict get $band cbp] fix m3 5.0 [dict get $band fix] \
+        vref m2 $vref_x [expr {$array_top + 1.0}] vcasd m4 [expr {$riser_x - 1.2}] $vcasd_y] {
     name $net $layer $x $y
 }
 

@@ -12,6 +12,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_NODES = 4
+RESISTOR_NODES = 3
 
 
 def logical_lines(text):
@@ -46,6 +47,9 @@ def device_key(fields):
                 if first in values and second in values:
                     values[first], values[second] = values[second], values[first]
         nodes = [drain, gate, source, body]
+    elif "res" in model:
+        if len(nodes) != RESISTOR_NODES:
+            raise ValueError(f"{name}: {len(nodes)} nodes on {model}")
     elif len(nodes) != 2:
         raise ValueError(f"{name}: {len(nodes)} nodes on {model}")
     key = (tuple(nodes), model, tuple(values.items()))
