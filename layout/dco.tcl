@@ -522,19 +522,17 @@ hwire m4 $vbn_y [dict get $copy_n gx] [dict get $spine vbn]
 via via3 [dict get $spine vbn] $vbn_y
 
 # pfet mirrors and the band shares in one well, with a gap for the vcas riser
-set riser_x [expr {$bias_x + 47.0}]
-set cap_x [expr {$riser_x - 2.0}]
-set copy_p [fet sky130_fd_pr__pfet_01v8_lvt copy_p $bias_x $inverter_y 2.13 0.5 8]
-set sum [fet sky130_fd_pr__pfet_01v8_lvt sum [expr {$bias_x + 9.0}] $inverter_y 3.125 0.5 6]
-set dump_p [fet sky130_fd_pr__pfet_01v8_lvt dump_p [expr {$bias_x + 17.0}] $inverter_y 3.75 0.5 1]
-set cb [fet sky130_fd_pr__pfet_01v8_lvt cb [expr {$bias_x + 21.0}] $inverter_y 1 1 1]
-set cbcopy [fet sky130_fd_pr__pfet_01v8_lvt cbcopy [expr {$bias_x + 25.0}] $inverter_y 1 1 1]
+set x $bias_x
+foreach {name w l fingers} {copy_p 2.13 0.5 8 sum 3.125 0.5 6 dump_p 3.75 0.5 1 cb 1 1 1 cbcopy 1 1 1} {
+    set $name [fet sky130_fd_pr__pfet_01v8_lvt $name $x $inverter_y $w $l $fingers]
+    set x [expr {[dict get [set $name] x1] + 2.0}]
+}
 set mirrors [list $copy_p $sum $dump_p $cb $cbcopy]
 
 # each band bit's share of the copy in series with its switch, share's drain bus to the
 # switch's lower bus, switch's upper bus to vbn
 set shares {}
-set x [expr {$bias_x + 30.0}]
+set x [expr {$x + 1.0}]
 foreach bit {4 3 2 1 0} {
     set fingers [expr {max(1, (1 << $bit) / 2)}]
     set w [expr {$bit == 0 ? 1.065 : 2.13}]
@@ -542,7 +540,11 @@ foreach bit {4 3 2 1 0} {
     set x [expr {[dict get $share x1] + 1.8}]
     set switch [fet sky130_fd_pr__pfet_01v8 bandsw$bit $x $inverter_y [expr {$bit == 0 ? 2.13 : 4.26}] 0.15 [expr {max(1, (1 << $bit) / 2)}]]
     set x [expr {[dict get $switch x1] + 2.0}]
-    if {$bit == 4} {set x [expr {$riser_x + 2.0}]}
+    if {$bit == 4} {
+        set riser_x [expr {max($x + 1.8, $bias_x + 40.0)}]
+        set cap_x [expr {$riser_x - 2.0}]
+        set x [expr {$riser_x + 2.0}]
+    }
     lappend mirrors $share
     lappend shares $bit $share $switch
 
@@ -614,7 +616,7 @@ set switch_y [expr {$ring_y + 6.0}]
 
 # bank: units a node and unit side a bit
 set bank_counts {1 {4 5 3 3 2 1 1 1 0 0} 2 {4 5 3 3 2 2 1 1 0 0} 3 {4 6 3 2 2 1 1 0 0 1}}
-set mim_units {4 2.39 3 2.39 2 2.43 1 2.41 0 2.76}
+set mim_units {4 2.27 3 2.27 2 2.31 1 2.29 0 2.62}
 set bank_low [expr {$switch_y + 4.8}]
 set unit_top 0
 dict for {stage counts} $bank_counts {
