@@ -523,7 +523,7 @@ via via3 [dict get $spine vbn] $vbn_y
 
 # pfet mirrors and the band shares in one well, with a gap for the vcas riser
 set x $bias_x
-foreach {name w l fingers} {copy_p 2.13 0.5 8 sum 3.125 0.5 6 dump_p 3.75 0.5 1 cb 1 1 1 cbcopy 1 1 1} {
+foreach {name w l fingers} {copy_p 2.13 0.5 8 sum 3.125 0.5 7 dump_p 3.75 0.5 1 cb 1 1 1 cbcopy 1 1 1} {
     set $name [fet sky130_fd_pr__pfet_01v8_lvt $name $x $inverter_y $w $l $fingers]
     set x [expr {[dict get [set $name] x1] + 2.0}]
 }

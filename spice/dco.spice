@@ -5,7 +5,7 @@ xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 xr_ref ibias vref vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ about 50 kohm into the array's 90 pF of gates, so the bias block's and the diode's noise stops near 35 kHz
 xmn_fix fix vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1050 m=1050 $ 1050 units against the dac's 255 put the lsb near 0.06% and the fine span near 4 band steps
 xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=183.75 l=0.5 nf=20 ad=26.6437 as=29.3081 pd=97.675 ps=107.442 $ same current density as the dac cascodes
-xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 nf=6 ad=2.7188 as=3.625 pd=11.115 ps=14.82 $ 6 of a source's 16 fingers
+xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.875 l=0.5 nf=7 ad=3.625 as=3.625 pd=14.82 ps=14.82 $ 7 of a source's 16 fingers
 xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.04 l=0.5 nf=8 ad=2.4708 as=3.0885 pd=10.84 ps=13.55 $ the share of the sinks' current that no band switches off
 xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=2 nf=12 ad=7.308 as=8.526 pd=28.68 ps=33.46 $ l=2 for flicker, since its noise reaches all three sinks at once
 
