@@ -101,13 +101,13 @@ xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmp_core1 n1 n3 up1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core1 n1 n3 dn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band1_4 cb1_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=5 m=5 $ one a unit
-xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=3 m=3 $ bit 3, spread as bit 4
+xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=3 m=3 $ bit 3, spread as bit 4
 xmn_band1_3 cb1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3 $ one a unit
 xc1_2 n1 cb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 $ bit 2, spread as bit 4
 xmn_band1_2 cb1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
-xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29 $ bit 1 on the first two nodes, trimmed for its extracted wiring
+xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ bit 1 on the first two nodes, trimmed for its extracted wiring
 xmn_band1_1 cb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * stage 2
@@ -115,13 +115,13 @@ xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmp_core2 n2 n1 up2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core2 n2 n1 dn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band2_4 cb2_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=5 m=5 $ one a unit
-xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=3 m=3 $ bit 3, spread as bit 4
+xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=3 m=3 $ bit 3, spread as bit 4
 xmn_band2_3 cb2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3 $ one a unit
 xc2_2 n2 cb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 mult=2 m=2 $ bit 2, spread as bit 4
 xmn_band2_2 cb2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ one a unit
-xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29 $ bit 1 on the first two nodes, trimmed for its extracted wiring
+xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ bit 1 on the first two nodes, trimmed for its extracted wiring
 xmn_band2_1 cb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * stage 3, nand with run
@@ -131,9 +131,9 @@ xmp_run n3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn_core3 n3 n2 x3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_run x3 run dn3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_sink3 dn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=6 m=6 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=6 m=6 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band3_4 cb3_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=6 m=6 $ one a unit
-xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 mult=2 m=2 $ bit 3, spread as bit 4
+xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=2 m=2 $ bit 3, spread as bit 4
 xmn_band3_3 cb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ one a unit
 xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 $ bit 2, spread as bit 4
 xmn_band3_2 cb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
