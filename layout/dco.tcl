@@ -535,7 +535,7 @@ set shares {}
 set x [expr {$x + 1.0}]
 foreach bit {4 3 2 1 0} {
     set fingers [expr {max(1, (1 << $bit) / 2)}]
-    set w [expr {$bit == 0 ? 1.065 : 2.13}]
+    set w [expr {$bit == 0 ? 1.03 : 2.13}]
     set share [fet sky130_fd_pr__pfet_01v8_lvt share$bit $x $inverter_y $w 0.5 $fingers]
     set x [expr {[dict get $share x1] + 1.8}]
     set switch [fet sky130_fd_pr__pfet_01v8 bandsw$bit $x $inverter_y [expr {$bit == 0 ? 2.13 : 4.26}] 0.15 [expr {max(1, (1 << $bit) / 2)}]]

@@ -12,8 +12,8 @@ xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=2 nf=12 ad=7.308 as=8.
 * band share of the sinks' current
 * each band bit cuts a binary share of the copy, so the sinks slow the low bands in steps
 * that grow with the band while the bank's steps shrink, and the band step stays near 4%
-xmp_share0 share0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.065 l=0.5 ad=0.3088 as=0.3088 pd=1.645 ps=1.645 $ half a finger of the copy's 2.13 um
-xmp_bandsw0 vbn band0 share0 vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.15 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ twice its share, off while the band bit is high
+xmp_share0 share0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=1.61 ps=1.61 $ a little under half a finger of the copy's 2.13 um, trimmed so that bit 0 steps like half of bit 1 at the top bands
+xmp_bandsw0 vbn band0 share0 vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.15 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ about twice its share, off while the band bit is high
 xmp_share1 share1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.5 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ 2 half fingers
 xmp_bandsw1 vbn band1 share1 vdd sky130_fd_pr__pfet_01v8 w=4.26 l=0.15 ad=1.2354 as=1.2354 pd=4.84 ps=4.84 $ twice its share, off while the band bit is high
 xmp_share2 share2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.26 l=0.5 nf=2 ad=0.6177 as=1.2354 pd=2.71 ps=5.42 $ 4 half fingers
