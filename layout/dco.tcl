@@ -616,7 +616,7 @@ set switch_y [expr {$ring_y + 6.0}]
 
 # bank: units a node and unit side a bit
 set bank_counts {1 {4 5 3 3 2 1 1 1 0 0} 2 {4 5 3 3 2 2 1 1 0 0} 3 {4 6 3 2 2 1 1 0 0 1}}
-set mim_units {4 2.24 3 2.21 2 2.31 1 2.22 0 2.62}
+set mim_units {4 2.24 3 2.21 2 2.31 1 2.22 0 2.55}
 set bank_low [expr {$switch_y + 4.8}]
 set unit_top 0
 dict for {stage counts} $bank_counts {

@@ -137,7 +137,7 @@ xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=2 m=2 $ bit 3, spre
 xmn_band3_3 cb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ one a unit
 xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 $ bit 2, spread as bit 4
 xmn_band3_2 cb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
-xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62 $ bit 0 on n3 alone, larger for its own wiring share
+xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ bit 0 on n3 alone, larger for its own wiring share
 xmn_band3_0 cb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * output buffer, three stages so that out is low when stopped
