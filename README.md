@@ -58,7 +58,7 @@ lock flag (model, extracted DCO, every N from 8 to 16):
 | Retarget to a new N | 120 cycles (2.40 us) |
 | Wake after 20 C of drift in standby | 54 cycles (1.08 us) |
 
-Area so far: the drawn DCO is 213.5 by 401.4 um (85,713 um2), and the
+Area so far: the drawn DCO is 213.5 by 400.6 um (85,520 um2), and the
 controller has 63,742 um2 of cells (6,689 cells) in a routed die of
 139,360 um2 (flow on commit fa565e9). The bias, divider, counter, detector,
 buffer and retiming flops are not drawn yet, so the macro's total area is not
@@ -109,10 +109,10 @@ and mirrors and raised by the loop's peaking, after three attempts on the
 starving bias (see doc/notes/dco-noise.md). The phase-step agreement is ill-conditioned
 at the 200 ps window (see doc/notes/loop-agreement.md).
 
-The DCO is drawn by layout/dco.tcl (`make layout`). The cell is 213.5 by 401.4 um
-(85,713 um2) with 8,311 fF of wiring, passes DRC in the kit's KLayout deck and
+The DCO is drawn by layout/dco.tcl (`make layout`). The cell is 213.5 by 400.6 um
+(85,520 um2) with 8,306 fF of wiring, passes DRC in the kit's KLayout deck and
 Magic's full rules and matches the schematic in LVS (signoff/dco.toml on
-ccfa164), and its configuration of
+987ac33), and its configuration of
 kind analog (signoff/dco.toml) judges range_high on it at every corner and
 both temperature ends (see doc/notes/dco-layout.md and the layout plot
 doc/figures/dco_layout.png, which layout/plot.py generates from the script's
