@@ -356,7 +356,7 @@ foreach net $bus_nets {
     via via2 [dict get $right_bus $net] $y
 }
 
-# a resistor turned to lie along x, terminals on li at its ends
+# a resistor turned to lie along x, with its terminals on li
 proc resistor {name x y l args} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name l $l {*}$args guard 0

@@ -5,7 +5,7 @@ The schematic of 5b5ca8e was sized on the previous extracted cell. Drawn as it s
 | Commit | Change | Figures on the extracted cell |
 |---|---|---|
 | 059fd10 | every bank unit side 5% smaller (2.27 to 2.62 um) | least fine span at ss and 125 C from 2.73 to 2.91 band steps |
-| 7580072 | xmp_sum from 6 to 7 fingers | band 31, fine 0 at ff and 125 C 390 MHz, band 0, fine 255 at ss and -40 C 835 MHz, least fine span at ss and 125 C 3.08 band steps |
+| 427e3c1 | xmp_sum from 6 to 7 fingers | band 31, fine 0 at ff and 125 C 390 MHz, band 0, fine 255 at ss and -40 C 835 MHz, least fine span at ss and 125 C 3.08 band steps |
 | 003d88a | bit 4 at 2.24 um, bit 3 at 2.21 um, bit 1 at 2.22 um | carries into bands 2, 8 and 16 within 5% of their neighbours at ss and 125 C |
 | 3d4ceea | xmp_share0 from 1.065 to 1.03 um | largest step ratio at ff and 125 C, a bit 0 step at the top, from 1.20 to 1.14 |
 | 987ac33 | bit 0 at 2.55 um | largest step ratio at ss and -40 C from 1.21 to 1.13 |
