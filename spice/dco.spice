@@ -5,15 +5,15 @@ xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 
 xr_ref ibias vref vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ about 50 kohm into the array's 90 pF of gates, so the bias block's and the diode's noise stops near 35 kHz
 xmn_fix fix vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1050 m=1050 $ 1050 units against the dac's 255 put the lsb near 0.06% and the fine span near 4 band steps
 xmn_fixcas vbp vcas fix vss sky130_fd_pr__nfet_01v8 w=183.75 l=0.5 nf=20 ad=26.6437 as=29.3081 pd=97.675 ps=107.442 $ same current density as the dac cascodes
-xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 nf=6 ad=2.7188 as=3.625 pd=11.115 ps=14.82 $ 6 of a source's 16 fingers
+xmp_sum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.875 l=0.5 nf=7 ad=3.625 as=3.625 pd=14.82 ps=14.82 $ 7 of a source's 16 fingers
 xmp_copy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.04 l=0.5 nf=8 ad=2.4708 as=3.0885 pd=10.84 ps=13.55 $ the share of the sinks' current that no band switches off
 xmn_copy vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=2 nf=12 ad=7.308 as=8.526 pd=28.68 ps=33.46 $ l=2 for flicker, since its noise reaches all three sinks at once
 
 * band share of the sinks' current
 * each band bit cuts a binary share of the copy, so the sinks slow the low bands in steps
 * that grow with the band while the bank's steps shrink, and the band step stays near 4%
-xmp_share0 share0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.065 l=0.5 ad=0.3088 as=0.3088 pd=1.645 ps=1.645 $ half a finger of the copy's 2.13 um
-xmp_bandsw0 vbn band0 share0 vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.15 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ twice its share, off while the band bit is high
+xmp_share0 share0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=1.61 ps=1.61 $ a little under half a finger of the copy's 2.13 um, trimmed so that bit 0 steps like half of bit 1 at the top bands
+xmp_bandsw0 vbn band0 share0 vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.15 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ about twice its share, off while the band bit is high
 xmp_share1 share1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.5 ad=0.6177 as=0.6177 pd=2.71 ps=2.71 $ 2 half fingers
 xmp_bandsw1 vbn band1 share1 vdd sky130_fd_pr__pfet_01v8 w=4.26 l=0.15 ad=1.2354 as=1.2354 pd=4.84 ps=4.84 $ twice its share, off while the band bit is high
 xmp_share2 share2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.26 l=0.5 nf=2 ad=0.6177 as=1.2354 pd=2.71 ps=5.42 $ 4 half fingers
@@ -101,13 +101,13 @@ xmp_src1 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmp_core1 n1 n3 up1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core1 n1 n3 dn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink1 dn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc1_4 n1 cb1_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band1_4 cb1_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=5 m=5 $ one a unit
-xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=3 m=3 $ bit 3, spread as bit 4
+xc1_3 n1 cb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=3 m=3 $ bit 3, spread as bit 4
 xmn_band1_3 cb1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3 $ one a unit
-xc1_2 n1 cb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 $ bit 2, spread as bit 4
+xc1_2 n1 cb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 $ bit 2, spread as bit 4
 xmn_band1_2 cb1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
-xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.41 $ bit 1 on the first two nodes, trimmed for its extracted wiring
+xc1_1 n1 cb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ bit 1 on the first two nodes, trimmed for its extracted wiring
 xmn_band1_1 cb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * stage 2
@@ -115,13 +115,13 @@ xmp_src2 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=16 ad=7.25 as
 xmp_core2 n2 n1 up2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ strong switch, high vt cuts crowbar current
 xmn_core2 n2 n1 dn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=6 ad=2.9 as=3.8667 pd=21.74 ps=28.9867 $ strong switch, delay set by the sink
 xmn_sink2 dn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc2_4 n2 cb2_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=5 m=5 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band2_4 cb2_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=5 m=5 $ one a unit
-xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=3 m=3 $ bit 3, spread as bit 4
+xc2_3 n2 cb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=3 m=3 $ bit 3, spread as bit 4
 xmn_band2_3 cb2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=3 m=3 $ one a unit
-xc2_2 n2 cb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 mult=2 m=2 $ bit 2, spread as bit 4
+xc2_2 n2 cb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 mult=2 m=2 $ bit 2, spread as bit 4
 xmn_band2_2 cb2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ one a unit
-xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.41 $ bit 1 on the first two nodes, trimmed for its extracted wiring
+xc2_1 n2 cb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ bit 1 on the first two nodes, trimmed for its extracted wiring
 xmn_band2_1 cb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * stage 3, nand with run
@@ -131,13 +131,13 @@ xmp_run n3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn_core3 n3 n2 x3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_run x3 run dn3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=14 ad=5.8 as=6.6286 pd=44.06 ps=50.3543 $ twice stage 1, two in series
 xmn_sink3 dn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=12.48 ps=14.56 $ half the old width for a higher overdrive and less thermal noise, the copy halved with it
-xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=6 m=6 $ bit 4 spread over the three nodes, 2 um being the least mim
+xc3_4 n3 cb3_4 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 mult=6 m=6 $ bit 4 spread over the three nodes, 2 um being the least mim
 xmn_band3_4 cb3_4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=6 m=6 $ one a unit
-xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 mult=2 m=2 $ bit 3, spread as bit 4
+xc3_3 n3 cb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 mult=2 m=2 $ bit 3, spread as bit 4
 xmn_band3_3 cb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2 $ one a unit
-xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 $ bit 2, spread as bit 4
+xc3_2 n3 cb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31 $ bit 2, spread as bit 4
 xmn_band3_2 cb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
-xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76 $ bit 0 on n3 alone, larger for its own wiring share
+xc3_0 n3 cb3_0 sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ bit 0 on n3 alone, larger for its own wiring share
 xmn_band3_0 cb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one a unit
 
 * output buffer, three stages so that out is low when stopped
