@@ -474,16 +474,20 @@ class Analog:
 def design_parameters(corner="tt", temp_c=27.0):
     """Design defaults for tests, not measured.
 
-    The DCO follows the typical schematic's law (band 0 at fine 128 and 27 C
-    runs at 1017 MHz, band steps of 65 to 18 LSBs, 0.12 % a fine LSB, +0.09 % a
-    degree), and the other blocks take round figures from their notes.
+    The DCO follows the tt tuning of try 22 in the study of the note "DCO: a
+    finer fine LSB with even band steps", an edited extracted netlist (band 0
+    at fine 128 and 27 C runs at 913 MHz, band steps of 46 to 80 LSBs or 3.1
+    to 6.4 %, a fine LSB of 0.058 % at band 0 rising linearly to 0.078 % at
+    band 31). The +0.09 % a degree is the earlier cell's. The other blocks take
+    round figures from their notes. A step is counted in the mean LSB of both
+    bands, as the handover table counts it.
     """
-    steps = [65.2, 59.9, 55.6, 51.8, 48.4, 45.6, 43.0, 40.7, 38.6, 36.9, 35.1, 33.4, 32.3, 30.6, 29.7, 28.5,
-             27.5, 26.6, 25.7, 24.6, 24.1, 23.2, 22.6, 22.0, 21.3, 20.8, 20.2, 19.6, 19.3, 18.7, 18.3]
-    lsb = 0.0012
-    centre = [1017e6]
-    for step in steps:
-        centre.append(centre[-1] / (1.0 + step * lsb))
+    steps = [59.6, 74.2, 58.5, 56.6, 57.4, 63.7, 57.6, 67.8, 56.7, 62.6, 57.1, 45.9, 57.5, 58.3, 58.5, 54.7,
+             56.4, 66.4, 58.1, 54.7, 60.0, 65.5, 62.6, 61.6, 65.8, 71.8, 69.4, 60.0, 73.8, 77.2, 79.6]
+    lsbs = [5.78e-4 + 6.6e-6 * band for band in range(BANDS)]
+    centre = [912.8e6]
+    for band, step in enumerate(steps):
+        centre.append(centre[-1] * (1.0 - step * lsbs[band] / 2) / (1.0 + step * lsbs[band + 1] / 2))
 
     records = []
     temperatures = sorted({-40.0, float(temp_c), 125.0})
@@ -492,7 +496,7 @@ def design_parameters(corner="tt", temp_c=27.0):
         for band in range(BANDS):
             fines = range(0, 256, 32) if band in (0, 8, 16, 24, 31) else (128,)
             for fine in list(fines) + ([FINE_MAX] if band in (0, 8, 16, 24, 31) else []):
-                hz = centre[band] * scale * (1.0 + lsb * (fine - 128))
+                hz = centre[band] * scale * (1.0 + lsbs[band] * (fine - 128))
                 records.append({"band": band, "fine": fine, "temp_c": temperature, "hz": hz})
 
     # 3 ps rms gathered over a reference period at 800 MHz, flicker corner near 1 MHz
@@ -507,7 +511,7 @@ def design_parameters(corner="tt", temp_c=27.0):
         "divider_max_hz": 2.14e9,
         "detector_offset_s": 0.0,
         "detector_window_s": 2e-12,
-        "phase_noise": {"carrier_hz": 800e6, "band": 4, "fine": 157,
+        "phase_noise": {"carrier_hz": 800e6, "band": 4, "fine": 152,
                         "sources": {"ring": {"white": 0.75 * white, "flicker": 0.75 * white * 1e6},
                                     "bias": {"white": 0.25 * white, "flicker": 0.25 * white * 1e6}}},
         "cpu_seconds": 0.0,

@@ -302,8 +302,8 @@ def test_model_restarted_from_its_own_record_gives_its_own_figure():
     assert restarted["pull_in_b_ns"] == pytest.approx(own["pull_in_b_ns"], rel=0.02)
     figures = loop.model_figures(model, steps, writes, restarted)
     assert figures["recovery_a_ns"] == restarted["recovery_a_ns"]
-    # a law that locks one LSB away from the record's runs off its codes
-    moved = loop.restarted_figures(design_parameters(), 27.0, record, lock_shift=1.0)
+    # a law that locks two LSBs (0.12 %) away from the record's runs off its codes
+    moved = loop.restarted_figures(design_parameters(), 27.0, record, lock_shift=2.0)
     assert moved["recovery_a_ns"] != pytest.approx(own["recovery_a_ns"], rel=0.02)
 
 

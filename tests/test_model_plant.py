@@ -295,21 +295,21 @@ def test_new_code_reaches_the_dco_after_the_code_delay(monkeypatch):
     monkeypatch.setattr(plant, "CODE_DELAY", 8e-9)
     parameters = plant.design_parameters()
     analog = Analog(parameters, 16, jitter=False)
-    analog.start(0.0, 4, 120)
-    slow = analog.dco.frequency(4, 120, analog.temp_c)
-    fast = analog.dco.frequency(4, 200, analog.temp_c)
+    analog.start(0.0, 4, 60)
+    slow = analog.dco.frequency(4, 60, analog.temp_c)
+    fast = analog.dco.frequency(4, 220, analog.temp_c)
 
     # a period at the old code, then one in which the code moves
     before = analog.phase
-    analog.cycle(1, 4, 120, 1, 0, 0)
+    analog.cycle(1, 4, 60, 1, 0, 0)
     assert analog.phase - before == pytest.approx(slow * REFERENCE_PERIOD, rel=1e-12)
     before = analog.phase
-    analog.cycle(2, 4, 200, 1, 0, 0)
+    analog.cycle(2, 4, 220, 1, 0, 0)
     expected = slow * 8e-9 + fast * (REFERENCE_PERIOD - 8e-9)
     assert analog.phase - before == pytest.approx(expected, rel=1e-12)
     assert abs(expected - fast * REFERENCE_PERIOD) > 0.5
     before = analog.phase
-    analog.cycle(3, 4, 200, 1, 0, 0)
+    analog.cycle(3, 4, 220, 1, 0, 0)
     assert analog.phase - before == pytest.approx(fast * REFERENCE_PERIOD, rel=1e-12)
 
 

@@ -74,11 +74,11 @@ def test_random_jitter_refuses_garbled_noise():
 def test_handover_start_nearest_the_edge_the_ramp_drives_to():
     dco = plant.Dco.from_parameters(plant.design_parameters())
     band, code = rows.handover_start(dco, 800e6, -40.0, 125.0)
-    assert 70 <= code <= 128
+    assert (band, code) == (2, 143)
     assert dco.code_for(800e6, band - 1, -40.0) < 70
     assert dco.frequency(band, code, -40.0) == pytest.approx(800e6, rel=0.002)
     band, code = rows.handover_start(dco, 800e6, 125.0, -40.0)
-    assert 128 <= code <= 185
+    assert (band, code) == (6, 136)
     assert dco.code_for(800e6, band + 1, 125.0) > 185
 
 

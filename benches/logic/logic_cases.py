@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from loop_checks import band_steps, handover_scales, lock_window, narrowed, reach_gap, reason, unknown_bits
+from loop_checks import band_steps, cooling_for, handover_scales, lock_window, narrowed, reach_gap, reason, unknown_bits
 from model.plant import REFERENCE_HZ, Analog, Dco, design_parameters
 
 OUTPUTS = ("band", "fine", "n_div", "dco_run", "count_gate", "count_clear", "lock", "error", "reg_rdata")
@@ -552,11 +552,11 @@ async def mode_toggles(dut):
 
 @cocotb.test()
 async def wake_window_edge(dut):
-    # a dco 3 % and 3.3 % slower after standby, taken where the fine code is at
-    # the low extreme of its limit cycle, so that the target lies near the top
+    # a dco 25.6 and 28.3 lsbs slower after standby, taken where the fine code is
+    # at the low extreme of its limit cycle, so that the target lies near the top
     # of a window centred on one sample
     case = Case("wake_window_edge")
-    for name, cooling in (("drift_3_", 33.5), ("drift_3_3_", 37.0)):
+    for name, lsbs in (("drift_25_6_", 25.6), ("drift_28_3_", 28.3)):
         loop = Loop(dut)
         took = await loop.cold_lock(9)
         case.check(took is not None, "no lock at N 9")
@@ -567,17 +567,18 @@ async def wake_window_edge(dut):
         await loop.run(20)
         band = loop.cycles[-1]["band"]
         before = loop.plant.dco.frequency(band, round(mean), loop.plant.temp_c)
-        loop.plant.temp_c -= cooling
+        lsb = loop.plant.dco.fine_lsb(band, round(mean), loop.plant.temp_c)
+        loop.plant.temp_c -= cooling_for(loop.plant, band, round(mean), before * (1 + lsb) ** -lsbs)
         after = loop.plant.dco.frequency(band, round(mean), loop.plant.temp_c)
         loop.drive(standby=0)
         took = await loop.until(lambda out: out["lock"], 300)
         drift = round((after / before - 1) * 100, 2)
         case.figures.update({f"{name}fine_mean": round(mean, 1), f"{name}fine_at_standby": fine,
                              f"{name}drift_pct": drift, f"{name}lock_cycles": took})
-        case.check(took is not None and took <= WAKE_LOCK_CYCLES, f"{drift} %: relock after {took} cycles")
+        case.check(took is not None and took <= WAKE_LOCK_CYCLES, f"{lsbs} lsbs ({drift} %): relock after {took} cycles")
         window = await loop.window(9)
         locked_figures(case, name, window)
-        case.check(window["ok"], f"{drift} %: lock window {window}")
+        case.check(window["ok"], f"{lsbs} lsbs ({drift} %): lock window {window}")
     case.finish()
 
 

@@ -15,6 +15,23 @@ def reason(status):
     return status >> 6 & 3 if status >> 5 & 1 else 0
 
 
+def cooling_for(plant, band, fine, target_hz):
+    """Cooling in degrees that brings band and fine down to target_hz, by bisection over 0 to 165 C."""
+    def frequency(cooling):
+        return plant.dco.frequency(band, fine, plant.temp_c - cooling)
+
+    low, high = 0.0, 165.0
+    if not frequency(high) < target_hz < frequency(low):
+        raise BenchError(f"no cooling of 0 to {high:g} C brings band {band} fine {fine} to {target_hz:.4g} Hz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if frequency(middle) > target_hz:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def narrowed(values, factor, temp_c):
     """The DCO records with each band's fine law compressed about code 128 by factor at temp_c alone."""
     centre = {(record["band"], record["temp_c"]): record["hz"] for record in values["dco"] if record["fine"] == 128}

@@ -53,7 +53,7 @@ module dufsarclock_ctrl_tb;
   integer failed;
   integer ratio_list [3] = '{8, 12, 16};
   integer bad_list [5]   = '{7, 17, 0, 32, 63};
-  real    drift_list [2] = '{0.03, 0.033};
+  real    drift_list [2] = '{28.4, 32.0};
 
   loop_model model (
     .clk_ref     (clk_ref),
@@ -278,10 +278,15 @@ module dufsarclock_ctrl_tb;
   function automatic real code_error(input integer ratio);
     real target;
     target = 0.05 * ratio;
-    return $ln(model.frequency_at(band, dut.integral) / target) / $ln(1.0 + model.lsb);
+    return $ln(model.frequency_at(band, dut.integral) / target) / $ln(1.0 + model.band_lsb(band));
   endfunction
 
-  // the integral swings about 11 lsbs in the limit cycle, so the locked
+  // relative frequency change of the given number of fine lsbs in the present band
+  function automatic real lsb_drift(input real lsbs);
+    return $pow(1.0 + model.band_lsb(band), lsbs) - 1.0;
+  endfunction
+
+  // the integral swings about 10 lsbs in the limit cycle, so the locked
   // frequency is taken as its mean over two limit-cycle periods
   task automatic mean_code(input integer ratio, output real error, output real code);
     error = 0.0;
@@ -305,6 +310,7 @@ module dufsarclock_ctrl_tb;
     real        learned_scale;
     real        error_mean;
     real        code_mean;
+    real        standby_mean;
     integer     sar_result;
     integer     start_code;
 
@@ -361,10 +367,10 @@ module dufsarclock_ctrl_tb;
             $sformatf("locked frequency at N = %0d within 3 fine lsbs", ratio));
     end
 
-    // the model restarts 290 ps early, so the sar lands about 2.8 lsbs slow
+    // the model restarts 290 ps early, so the sar lands about 6.5 lsbs slow
     repeat (4) @(negedge clk_ref);
     $display("      restart bias learned at lock: %0d", dut.restart_bias);
-    check(dut.restart_bias >= -4 && dut.restart_bias <= -2, "restart bias relearned at lock, -4 to -2 lsbs");
+    check(dut.restart_bias >= -7 && dut.restart_bias <= -5, "restart bias relearned at lock, -7 to -5 lsbs");
 
     // tracking, then a slow drift through the first handover
     reset_loop(12);
@@ -407,7 +413,7 @@ module dufsarclock_ctrl_tb;
     standby = 1'b1;
     repeat (20) @(negedge clk_ref);
     check(!dco_run && !lock, "standby stops the dco and drops lock");
-    model.drift = model.drift + 0.03;
+    model.drift = model.drift + lsb_drift(23.0);
     clear_history();
     @(negedge clk_ref);
     standby = 1'b0;
@@ -478,8 +484,8 @@ module dufsarclock_ctrl_tb;
     check(lock && took <= 64 && !saw_coarse && !saw_fine && error_mean < 3.0 && error_mean > -3.0,
           "preset tracking locks from eight lsbs off without a sar");
 
-    // wake below the handover window: N 16 in band 4 near fine 110, and the
-    // dco 3 % faster after a standby at code 70. Tracking restarts below 64,
+    // wake below the handover window: N 16 in band 4 near fine 155, and the
+    // dco 23 lsbs faster after a standby at code 70. Tracking restarts below 64,
     // where a handover in pull-in would spoil the relearned bias.
     reset_loop(16);
     clear_history();
@@ -499,7 +505,7 @@ module dufsarclock_ctrl_tb;
     locked_code = dut.integral;
     $display("      fast band: cold lock in band %0d, bias %0d, standby at integral %0d in band %0d",
              locked_band, dut.restart_bias, locked_code, band);
-    model.drift = model.drift + 0.03;
+    model.drift = model.drift + lsb_drift(23.0);
     clear_history();
     @(negedge clk_ref);
     standby = 1'b0;
@@ -656,10 +662,10 @@ module dufsarclock_ctrl_tb;
     check(lock && !error && saw_coarse && n_div == 6'd12 && took <= 140,
           "the ratio's return leaves error through a full acquisition");
 
-    // unreachable ratio: the model 43 % slow, so that N 16 lies 9 % above
-    // band 0 at fine 255
+    // unreachable ratio: the model slowed until N 16 lies 9 % above band 0 at
+    // fine 255
     reset_loop(16);
-    model.drift = -0.43;
+    model.drift = 0.8 / (1.09 * model.frequency_at(0, 255)) - 1.0;
     clear_history();
     @(negedge clk_ref);
     enable = 1'b1;
@@ -672,12 +678,12 @@ module dufsarclock_ctrl_tb;
     check(data[7:6] == END_OF_RANGE && data[5] == 1'b1 && data[3:0] == ERROR,
           "status register shows the error state with reason 1");
 
-    // tracking pinned at the top of the fastest band. With the model 38.5 %
-    // slow, N 16 is 1.2 % beyond its reach, so the sign stays late and the
-    // code climbs to the rail. From further off the sign aliases and the climb
-    // can outlast the check.
+    // tracking pinned at the top of the fastest band. With the model slowed
+    // until N 16 is 1.2 % beyond its reach, the sign stays late and the code
+    // climbs to the rail. From further off the sign aliases and the climb can
+    // outlast the check.
     reset_loop(16);
-    model.drift = -0.385;
+    model.drift = 0.8 / (1.012 * model.frequency_at(0, 255)) - 1.0;
     write_register(OVERRIDE, 16'({5'd0, 8'd240}));
     write_register(CONTROL, 16'h0080);
     @(negedge clk_ref);
@@ -724,9 +730,10 @@ module dufsarclock_ctrl_tb;
                       (trial == 0) ? "enable low" : "standby", (trial == 2) ? "end" : "start"));
     end
 
-    // wakes after 3 % and 3.3 % drift, standby taken at the low extreme of
-    // the swing, where one integral sample would centre the window 5 to 6
-    // lsbs low and put the target at or past its edge
+    // wakes with the target 28.4 and 32 lsbs above the integral at standby,
+    // which is taken at the low extreme of the swing, at least 4 lsbs below
+    // the mean. A window centred on that one sample would put the target at
+    // or past its edge.
     foreach (drift_list[i]) begin
       reset_loop(9);
       @(negedge clk_ref);
@@ -735,25 +742,25 @@ module dufsarclock_ctrl_tb;
       repeat (20) @(negedge clk_ref);
       mean_code(9, error_mean, code_mean);
       took = 0;
-      while (!(dut.integral <= code_mean - 5.0 && bb_late) && took < 200) begin
+      while (!(dut.integral <= code_mean - 4.0 && bb_late) && took < 200) begin
         @(negedge clk_ref);
         took = took + 1;
       end
+      check(took < 200, "standby for the window-edge wake taken at least 4 lsbs below the mean");
       locked_code = dut.integral;
-      start_code  = $rtoi(code_mean + 0.5);
+      standby_mean = code_mean;
       standby = 1'b1;
       repeat (20) @(negedge clk_ref);
-      model.drift = -drift_list[i];
+      model.drift = lsb_drift(standby_mean - locked_code - drift_list[i]);
       clear_history();
       @(negedge clk_ref);
       standby = 1'b0;
       wait_lock(200, took);
       mean_code(9, error_mean, code_mean);
-      $display("      wake at %0.1f %% drift, standby at integral %0d with mean %0d: lock after %0d cycles, %0.2f lsb off",
-               -100.0 * drift_list[i], locked_code, start_code, took, error_mean);
+      $display("      wake %0.1f lsbs above the integral at standby (%0d, mean %0.1f, %0.2f %% drift): lock after %0d cycles, %0.2f lsb off",
+               drift_list[i], locked_code, standby_mean, 100.0 * model.drift, took, error_mean);
       check(lock && took <= 64 && !saw_coarse && error_mean < 3.0 && error_mean > -3.0,
-            $sformatf("wake after %0.1f %% drift from the low extreme of the swing locks within 64 cycles",
-                      -100.0 * drift_list[i]));
+            $sformatf("wake %0.1f lsbs above the low extreme of the swing locks within 64 cycles", drift_list[i]));
     end
 
     $display("      filter: %0d tracking edges, %0d differ", filter_edges, filter_misses);

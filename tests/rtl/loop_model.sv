@@ -15,13 +15,12 @@ module loop_model (
   localparam real PERIOD = 20.0;
   localparam real SETTLE = 0.5;
 
-  // dco fitted to the tt 27 C table of doc/notes/dco-design.md. Band 0 runs
-  // at 1090 MHz and band 31 at 305 MHz at fine 128, which puts the fixed load
-  // at 12 band units. A fine lsb of 0.13 % then gives band steps of 0.96 to
-  // 1.07 times rtl/band_steps.svh and 800 MHz at band 4, fine 110.
-  real top_ghz    = 1.09;
-  real band_units = 12.0;
-  real lsb        = 0.0013;
+  // dco fitted to the tt 27 C tuning of the finer-lsb study's try 22, each band
+  // at its own fine-128 frequency. The fine lsb is 0.93 times the tuning's
+  // (0.0578 % at band 0 and 0.0066 % more each band), so that the band steps
+  // are 6 to 11 % longer than the handover table of that tuning and a step
+  // scale that learned nothing fails the scale checks. 800 MHz falls in band 4
+  // near fine 155.
   real latency    = -0.29;  // restart residual at tt, benches/detector.py --residual
   real drift      = 0.0;
   real drift_rate = 0.0;
@@ -36,14 +35,58 @@ module loop_model (
   integer counted;
   integer cycles;
 
+  function automatic real centre_ghz(input integer band_code);
+    case (band_code)
+      0: return 0.91276;
+      1: return 0.88183;
+      2: return 0.84423;
+      3: return 0.81525;
+      4: return 0.78777;
+      5: return 0.76056;
+      6: return 0.73116;
+      7: return 0.70528;
+      8: return 0.67566;
+      9: return 0.65158;
+      10: return 0.62579;
+      11: return 0.60291;
+      12: return 0.58498;
+      13: return 0.56308;
+      14: return 0.54151;
+      15: return 0.52052;
+      16: return 0.50145;
+      17: return 0.48236;
+      18: return 0.46063;
+      19: return 0.44226;
+      20: return 0.42552;
+      21: return 0.40774;
+      22: return 0.38902;
+      23: return 0.37179;
+      24: return 0.35546;
+      25: return 0.33864;
+      26: return 0.32102;
+      27: return 0.30470;
+      28: return 0.29114;
+      29: return 0.27512;
+      30: return 0.25916;
+      31: return 0.24352;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real band_lsb(input integer band_code);
+    return 0.93 * (5.78e-4 + 6.6e-6 * band_code);
+  endfunction
+
   function automatic real frequency_at(input integer band_code, input integer fine_code);
-    return top_ghz * band_units / (band_units + band_code)
-           * $pow(1.0 + lsb, fine_code - 128.0) * (1.0 + drift);
+    return centre_ghz(band_code) * $pow(1.0 + band_lsb(band_code), fine_code - 128.0) * (1.0 + drift);
   endfunction
 
   // band step in fine lsbs, as the handover table defines it
   function automatic real step_lsbs(input integer band_code);
-    return $ln((band_units + band_code + 1.0) / (band_units + band_code)) / $ln(1.0 + lsb);
+    real slopes;
+    slopes = (frequency_at(band_code, 160) - frequency_at(band_code, 96)
+              + frequency_at(band_code + 1, 160) - frequency_at(band_code + 1, 96)) / 128.0;
+    return (frequency_at(band_code, 128) - frequency_at(band_code + 1, 128)) / slopes;
   endfunction
 
   task automatic advance(input real start, input real duration, input logic reference_high);

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-from loop_checks import (BenchError, band_steps, handover_scales, lock_window, narrowed,  # noqa: E402
+from loop_checks import (BenchError, band_steps, cooling_for, handover_scales, lock_window, narrowed,  # noqa: E402
                          reach_gap, read_figures, read_results, reason, slips, summary, unknown_bits)
 
 N = 12
@@ -222,6 +222,38 @@ def test_handover_out_of_lock_or_cut_short_is_not_judged():
     cycles = handover_run(4, 5, 77)
     cycles[40]["band"] = 6
     assert len(handover_scales(cycles, LinearDco(), N, [50] * 32)) == 0
+
+
+# cooling for a drift
+
+class WarmingDco:
+    """Band b runs at 500 MHz / (1 + b) times (1 + 0.001 (T - 27)), whatever the code."""
+
+    def __init__(self, sign=1.0):
+        self.sign = sign
+
+    def frequency(self, band, fine, temp_c):
+        return 500e6 / (1 + band) * (1 + self.sign * 0.001 * (temp_c - 27.0))
+
+
+class Plant:
+    def __init__(self, dco, temp_c=27.0):
+        self.dco = dco
+        self.temp_c = temp_c
+
+
+def test_cooling_for_a_known_drift():
+    assert cooling_for(Plant(WarmingDco()), 0, 128, 495e6) == pytest.approx(10.0, abs=1e-9)
+    assert cooling_for(Plant(WarmingDco(), 60.0), 1, 128, 250e6 * 1.023) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_cooling_that_cannot_reach_fails():
+    with pytest.raises(BenchError):
+        cooling_for(Plant(WarmingDco()), 0, 128, 505e6)
+    with pytest.raises(BenchError):
+        cooling_for(Plant(WarmingDco()), 0, 128, 400e6)
+    with pytest.raises(BenchError):
+        cooling_for(Plant(WarmingDco(-1.0)), 0, 128, 495e6)
 
 
 # results and figures
