@@ -484,7 +484,7 @@ module dufsarclock_ctrl_tb;
     check(lock && took <= 64 && !saw_coarse && !saw_fine && error_mean < 3.0 && error_mean > -3.0,
           "preset tracking locks from eight lsbs off without a sar");
 
-    // wake below the handover window: N 16 in band 4 near fine 155, and the
+    // wake below the handover window: N 16 in band 9 near fine 178, and the
     // dco 23 lsbs faster after a standby at code 70. Tracking restarts below 64,
     // where a handover in pull-in would spoil the relearned bias.
     reset_loop(16);
@@ -517,7 +517,7 @@ module dufsarclock_ctrl_tb;
     sar_result = dut.sequencer.sar_code;
     start_code = dut.integral;
     wait_lock(200, took);
-    check(lock && locked_band == 4 && band == 5'd4 && !saw_coarse && start_code < 64,
+    check(lock && band == 5'(locked_band) && !saw_coarse && start_code < 64,
           "wake below code 64 locks in the same band without a handover during pull-in");
     repeat (2) @(negedge clk_ref);
     $display("      wake: sar %0d, tracking from %0d, lock after %0d cycles, bias %0d (unclamped %0d)",
@@ -532,7 +532,7 @@ module dufsarclock_ctrl_tb;
     $display("      after the wake: band %0d, integral %0d, %0d handovers, scale %0.3f (model %0.3f)",
              band, dut.integral, handovers, dut.step_scale / 64.0, expected_scale);
     check(lock && !lock_dropped && band == 5'(locked_band + 1),
-          "the handover into band 5 comes after lock and holds it");
+          "the handover into the next slower band comes after lock and holds it");
     check(dut.step_scale / 64.0 - expected_scale < 0.03 && expected_scale - dut.step_scale / 64.0 < 0.03,
           "step scale learned on a slower handover within 0.03 of the model");
     standby = 1'b1;

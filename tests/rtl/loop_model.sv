@@ -15,12 +15,12 @@ module loop_model (
   localparam real PERIOD = 20.0;
   localparam real SETTLE = 0.5;
 
-  // dco fitted to the tt 27 C tuning of the finer-lsb study's try 22, each band
-  // at its own fine-128 frequency. The fine lsb is 0.93 times the tuning's
-  // (0.0578 % at band 0 and 0.0066 % more each band), so that the band steps
-  // are 6 to 11 % longer than the handover table of that tuning and a step
-  // scale that learned nothing fails the scale checks. 800 MHz falls in band 4
-  // near fine 155.
+  // dco fitted to the tt 27 C tuning of the drawn cell's extracted netlist,
+  // each band at its own fine-128 frequency. The fine lsb is 0.93 times the
+  // tuning's (0.0543 % at band 0 and 0.00714 % more each band), so that the
+  // band steps are 6 to 10 % longer than rtl/band_steps.svh and a step scale
+  // that learned nothing fails the scale checks. 800 MHz falls in band 8 near
+  // fine 115.
   real latency    = -0.29;  // restart residual at tt, benches/detector.py --residual
   real drift      = 0.0;
   real drift_rate = 0.0;
@@ -37,44 +37,44 @@ module loop_model (
 
   function automatic real centre_ghz(input integer band_code);
     case (band_code)
-      0: return 0.91276;
-      1: return 0.88183;
-      2: return 0.84423;
-      3: return 0.81525;
-      4: return 0.78777;
-      5: return 0.76056;
-      6: return 0.73116;
-      7: return 0.70528;
-      8: return 0.67566;
-      9: return 0.65158;
-      10: return 0.62579;
-      11: return 0.60291;
-      12: return 0.58498;
-      13: return 0.56308;
-      14: return 0.54151;
-      15: return 0.52052;
-      16: return 0.50145;
-      17: return 0.48236;
-      18: return 0.46063;
-      19: return 0.44226;
-      20: return 0.42552;
-      21: return 0.40774;
-      22: return 0.38902;
-      23: return 0.37179;
-      24: return 0.35546;
-      25: return 0.33864;
-      26: return 0.32102;
-      27: return 0.30470;
-      28: return 0.29114;
-      29: return 0.27512;
-      30: return 0.25916;
-      31: return 0.24352;
+      0: return 1.07145;
+      1: return 1.03623;
+      2: return 0.99998;
+      3: return 0.96583;
+      4: return 0.92978;
+      5: return 0.89815;
+      6: return 0.86855;
+      7: return 0.83770;
+      8: return 0.80589;
+      9: return 0.77739;
+      10: return 0.75099;
+      11: return 0.72328;
+      12: return 0.69659;
+      13: return 0.67065;
+      14: return 0.64795;
+      15: return 0.62268;
+      16: return 0.59680;
+      17: return 0.57451;
+      18: return 0.55104;
+      19: return 0.52922;
+      20: return 0.50520;
+      21: return 0.48447;
+      22: return 0.46383;
+      23: return 0.44354;
+      24: return 0.42422;
+      25: return 0.40469;
+      26: return 0.38519;
+      27: return 0.36607;
+      28: return 0.34588;
+      29: return 0.32747;
+      30: return 0.30952;
+      31: return 0.29142;
       default: return 0.0;
     endcase
   endfunction
 
   function automatic real band_lsb(input integer band_code);
-    return 0.93 * (5.78e-4 + 6.6e-6 * band_code);
+    return 0.93 * (5.43e-4 + 7.14e-6 * band_code);
   endfunction
 
   function automatic real frequency_at(input integer band_code, input integer fine_code);
