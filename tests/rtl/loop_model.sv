@@ -15,13 +15,12 @@ module loop_model (
   localparam real PERIOD = 20.0;
   localparam real SETTLE = 0.5;
 
-  // dco fitted to the tt 27 C table of doc/notes/dco-design.md. Band 0 runs
-  // at 1090 MHz and band 31 at 305 MHz at fine 128, which puts the fixed load
-  // at 12 band units. A fine lsb of 0.13 % then gives band steps of 0.96 to
-  // 1.07 times rtl/band_steps.svh and 800 MHz at band 4, fine 110.
-  real top_ghz    = 1.09;
-  real band_units = 12.0;
-  real lsb        = 0.0013;
+  // dco fitted to the tt 27 C tuning of the drawn cell's extracted netlist,
+  // each band at its own fine-128 frequency. The fine lsb is 0.93 times the
+  // tuning's (0.0543 % at band 0 and 0.00714 % more each band), so that the
+  // band steps are 6 to 10 % longer than rtl/band_steps.svh and a step scale
+  // that learned nothing fails the scale checks. 800 MHz falls in band 8 near
+  // fine 115.
   real latency    = -0.29;  // restart residual at tt, benches/detector.py --residual
   real drift      = 0.0;
   real drift_rate = 0.0;
@@ -36,14 +35,58 @@ module loop_model (
   integer counted;
   integer cycles;
 
+  function automatic real centre_ghz(input integer band_code);
+    case (band_code)
+      0: return 1.07145;
+      1: return 1.03623;
+      2: return 0.99998;
+      3: return 0.96583;
+      4: return 0.92978;
+      5: return 0.89815;
+      6: return 0.86855;
+      7: return 0.83770;
+      8: return 0.80589;
+      9: return 0.77739;
+      10: return 0.75099;
+      11: return 0.72328;
+      12: return 0.69659;
+      13: return 0.67065;
+      14: return 0.64795;
+      15: return 0.62268;
+      16: return 0.59680;
+      17: return 0.57451;
+      18: return 0.55104;
+      19: return 0.52922;
+      20: return 0.50520;
+      21: return 0.48447;
+      22: return 0.46383;
+      23: return 0.44354;
+      24: return 0.42422;
+      25: return 0.40469;
+      26: return 0.38519;
+      27: return 0.36607;
+      28: return 0.34588;
+      29: return 0.32747;
+      30: return 0.30952;
+      31: return 0.29142;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real band_lsb(input integer band_code);
+    return 0.93 * (5.43e-4 + 7.14e-6 * band_code);
+  endfunction
+
   function automatic real frequency_at(input integer band_code, input integer fine_code);
-    return top_ghz * band_units / (band_units + band_code)
-           * $pow(1.0 + lsb, fine_code - 128.0) * (1.0 + drift);
+    return centre_ghz(band_code) * $pow(1.0 + band_lsb(band_code), fine_code - 128.0) * (1.0 + drift);
   endfunction
 
   // band step in fine lsbs, as the handover table defines it
   function automatic real step_lsbs(input integer band_code);
-    return $ln((band_units + band_code + 1.0) / (band_units + band_code)) / $ln(1.0 + lsb);
+    real slopes;
+    slopes = (frequency_at(band_code, 160) - frequency_at(band_code, 96)
+              + frequency_at(band_code + 1, 160) - frequency_at(band_code + 1, 96)) / 128.0;
+    return (frequency_at(band_code, 128) - frequency_at(band_code + 1, 128)) / slopes;
   endfunction
 
   task automatic advance(input real start, input real duration, input logic reference_high);
