@@ -107,7 +107,7 @@ Address Register    Bits  Field           Reset Meaning
 0x0     control     7     preset_mode     0     preset tracking, for benches that start near lock
 0x0     control     8     open_loop       0     codes follow the override register
 0x1     gain        4:0   taps            0x13  proportional terms, bit j adds s(n-j)
-0x1     gain        7:5   window_bits     6     wake window of ``2**window_bits`` codes
+0x1     gain        7:5   window_bits     7     wake window of ``2**window_bits`` codes
 0x1     gain        15:8  lock_timeout    128   pull-in cycles allowed before a new acquisition
 0x2     lock_rule   1:0   count_tolerance 1     allowed count error against 8N
 0x2     lock_rule   4:2   changes_min     1     sign changes needed in sixteen signs
@@ -198,7 +198,7 @@ Standby and wake
 ~~~~~~~~~~~~~~~~
 
 ``standby`` high stops the DCO and keeps band and fine. A wake with
-codes-valid set reruns the fine search over a window of 64 codes centred on
+codes-valid set reruns the fine search over a window of 128 codes centred on
 the mean integral code of the last sixteen tracking cycles plus the restart
 bias, which covers 20 C of drift. A window search that ends on an edge of its
 window, a wake with codes-valid clear, and a pull-in that has not locked

@@ -76,7 +76,7 @@ module registers (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control   <= '0;
-      gain      <= {8'd128, 3'd6, 5'b10011};
+      gain      <= {8'd128, 3'd7, 5'b10011};
       lock_rule <= {6'd32, 5'd12, 3'd1, 2'd1};
       handover  <= {3'd5, 8'd48};
       override  <= {5'd16, 8'd128};

@@ -34,6 +34,21 @@ def test_missing_dco_refuses_every_row(tmp_path, capsys):
         assert f"{row}: not judged" in err
 
 
+def test_failed_part_leaves_the_other_rows(tmp_path, capsys, monkeypatch):
+    def no_start(*args, **kwargs):
+        raise bench.RowError("no band at 400 MHz and 125 C can be made to hand over")
+
+    monkeypatch.setattr(bench.rows, "handover_start", no_start)
+    monkeypatch.setattr(bench.noise, "CYCLES", 1 << 14)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(plant.design_parameters()))
+    assert bench.main(["--parameters", str(path)]) == 0
+    out, err = capsys.readouterr()
+    assert "ramp: no band at 400 MHz" in err and "not judged or failed: ramp" in err
+    assert "ramp_phase_error_ns =" not in out
+    assert "cold_lock_cycles = " in out and "divider_headroom_pct = " in out
+
+
 def test_missing_noise_refuses_bandwidth_and_jitter(capsys):
     parameters = plant.design_parameters()
     parameters["phase_noise"] = None

@@ -348,7 +348,7 @@ module dufsarclock_ctrl_tb;
     check(data == 16'h80c5, "gain register reads back");
     reset_loop(12);
     read_register(GAIN, data);
-    check(data == {8'd128, 3'd6, 5'b10011}, "gain register defaults: taps 0, 1 and 4, window 64, timeout 128");
+    check(data == {8'd128, 3'd7, 5'b10011}, "gain register defaults: taps 0, 1 and 4, window 128, timeout 128");
 
     // cold lock
     foreach (ratio_list[i]) begin
