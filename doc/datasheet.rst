@@ -295,6 +295,10 @@ CI 35548ab    ``.ci/run`` on a clean clone of commit 35548ab with an empty HOME,
               minutes), extracted DCO
 dev 35548ab   ``signoff sim signoff/dufsarclock.toml loop --corner C -j 1`` on commit
               35548ab at tt and ff, side by side on an otherwise quiet machine
+dev 914e434   ``signoff sim signoff/dufsarclock.toml dco --corner C`` on commit 914e434
+              at tt, ss and ff, drawn DCO of 987ac33
+dev a5a4416   ``signoff sim signoff/dufsarclock.toml model --corner C`` on commit a5a4416
+              at tt, ss and ff, drawn DCO of 987ac33, three corners side by side
 model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, on the
               extracted DCO's parameters that the model bench measured under ``signoff
               sim`` on commit c78366d (``tests/cases/model_tt.json`` at tt)
@@ -313,12 +317,13 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - see below
      - met at every corner and both temperature ends (table Output range)
      - extracted
-     - dev d683ad9
+     - dev 914e434
    * - Fine LSB, largest over the lock points of N 8 to 16
      - at most 0.075 %
-     - unmet: 0.146 % at -40 C, 0.134 % at 125 C (tt)
+     - unmet: 0.0785 % at ff and -40 C, 0.0752 % at tt and 125 C, met at ss
+       (0.0718 %); 0.146 % on the cell before (dev 9fd28cd)
      - extracted
-     - dev 9fd28cd
+     - dev 914e434
    * - Fine DAC's least step, codes 64 to 191, 20 mismatch samples at tt
      - at least 0.25 LSB
      - 0.76 to 0.94 LSB (0.78 to 0.96 LSB on the extracted DCO, development
@@ -335,6 +340,141 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - 120 cycles (2.40 us) at every N, from N - 1 and from N + 1
      - model
      - script on the parameters of model tt (Times per N)
+   * - Relock from standby after 20 C of drift
+     - at most 64 cycles (stretch 48)
+     - 54 cycles (1.08 us) at tt, ss and ff, so the stretch row is missed
+     - model
+     - dev d683ad9
+   * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
+     - at most 3 ns
+     - 1.45 (tt), 1.45 (ss), 2.39 ns (ff)
+     - model
+     - dev d683ad9
+   * - Ramp, cycle slips and lock drops
+     - none
+     - none at tt, ss and ff
+     - model
+     - dev d683ad9
+   * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from device
+       noise (.noise and the impulse sensitivity function) injected into the
+       loop model with the RTL controller, 2\ :sup:`21` reference cycles,
+       mean of three seeds, worst of -40 C, the corner's and 125 C
+     - at most 15 ps rms (stretch 12)
+     - unmet: 28.1 (tt), 22.2 (ss), 32.5 ps (ff); the loop linearised at
+       its rms phase error gives 18.2, 16.2 and 19.6 ps (model cc85fc8)
+     - model
+     - CI 35548ab
+   * - Tracking bandwidth, N 16
+     - at most 5 MHz
+     - 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20.4 to 21.1 dB of
+       linearised peaking
+     - model
+     - dev d683ad9
+   * - Noiseless period jitter in lock, peak to peak, 800 MHz
+     - at most 50 ps
+     - 26.8 (tt), 20.6 (ss), 27.0 ps (ff), over one whole limit-cycle
+       period from the state that run B reached in lock, at 200 steps a DCO
+       cycle
+     - extracted
+     - CI 35548ab, loop bench run C
+   * - Lock of the closed loop on transistors
+     - locked at tt and every corner
+     - locked at tt, ss and ff: in run B a frequency error under 0.1 fine
+       LSB and no slip from the lock flag on, in run C the right count, a
+       correction of the right sign and no slip
+     - extracted
+     - CI 35548ab, loop bench: run B on a behavioural DCO, divider, counter
+       and retiming flops fitted to the extracted DCO at the corner, and run
+       C on transistors
+   * - Power at 800 MHz, tt, analog supply with the output buffer
+     - at most 9 mW
+     - 5.39 mW (4.59 mW at ss, 6.45 mW at ff)
+     - extracted
+     - CI 35548ab, loop bench run C
+   * - Detector static offset, worst of 20 mismatch samples
+     - at most 30 ps
+     - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
+     - schematic
+     - CI b887878
+   * - Counter and divider headroom
+     - at least 0 %
+     - 142.9 % and 157.6 % (tt), 70.3 % and 94.6 % (ss), 231.4 % and
+       241.3 % (ff)
+     - model
+     - dev d683ad9
+   * - Model against transistors, frequency step: pull-in time from eight
+       fine LSBs off lock, the model restarted from the run where the phase
+       error first leaves 200 ps
+     - within 20 %
+     - 0.08 % (tt), 0.002 % (ss), 0.21 % (ff)
+     - model and settling run on the fitted law of the extracted DCO
+     - CI 35548ab, loop bench run B
+   * - Model against transistors, phase step: mean recovery of four 500 ps
+       steps at four places of the limit cycle, the model restarted from
+       the run at each step
+     - within 20 %
+     - 0.09 % (tt), 0.23 % (ss), 0.24 % (ff), met on the figure and open in
+       the sign-off tool (Unmet rows)
+     - model and settling run on the fitted law of the extracted DCO
+     - CI 35548ab, loop bench run A
+   * - Logic bench
+     - no failure, no unknown output after reset
+     - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
+       steps 0.27 and 0.38 LSB off against 1.0
+     - RTL
+     - logic bench on commits 3eacacb and 3b26afa (next-code ports), the same figures
+   * - Controller setup slack, 5 % derate
+     - at least 0 ns
+     - +0.38 ns at the slow corner, +3.61 ns at the fast one
+     - RTL, routed
+     - flow fa565e9
+   * - Controller hold slack, route and antenna violations
+     - at least 0 ns, none
+     - +0.34 ns (slow), +0.16 ns (fast), 0 and 0
+     - RTL, routed
+     - flow fa565e9
+   * - Retiming flops, skew over the 13 outputs, code delay after the
+       rising edge at the ref pin, and the window in which the codes must
+       stay still
+     -
+     - 20.5, 24.6 and 28.8 ps; 0.41, 0.53 and 0.32 ns; -0.06 to 0.17,
+       -0.08 to 0.20 and -0.06 to 0.16 ns (tt, ss, ff)
+     - schematic cell, extracted DCO as load
+     - retime
+
+Output range
+~~~~~~~~~~~~
+
+This table holds every figure of the DCO's range, so it is the one place to
+refresh after a change of the DCO. The figures are from the dco bench on the
+drawn DCO of 987ac33, extracted, with the bias block's schematic (dev 914e434).
+The limits are at most 400 MHz at band 31 and fine 0, at least 800 MHz at band
+0 and fine 255, an overlap of at least 0 MHz between adjacent bands, a fine
+span of at least 3 band steps and a fine LSB of at most 0.075 % at the lock
+points of N 8 to 16.
+
+======= =========== =============== ================ ============= ========= =========
+Corner  Temperature Band 31, fine 0 Band 0, fine 255 Least overlap Fine span Fine LSB
+======= =========== =============== ================ ============= ========= =========
+tt      -40 C       235.9 MHz       1086 MHz         36.9 MHz      3.24      0.0746 %
+tt      125 C       291.6 MHz       1161 MHz         41.5 MHz      3.34      0.0752 %
+ss      -40 C       164.5 MHz       838.1 MHz        27.2 MHz      3.24      0.0718 %
+ss      125 C       215.6 MHz       935.3 MHz        31.1 MHz      3.20      0.0694 %
+ff      -40 C       331.4 MHz       1395 MHz         50.6 MHz      3.32      0.0785 %
+ff      125 C       398.9 MHz       1414 MHz         52.3 MHz      3.66      0.0737 %
+======= =========== =============== ================ ============= ========= =========
+
+The range rows are met with little room at both ends: 838.1 MHz at ss and
+-40 C is 4.8 % clear of 800 MHz, and 398.9 MHz at ff and 125 C is 0.3 % clear
+of 400 MHz. Band 0 at fine 191 gives 810 MHz at ss and -40 C and band 31 at
+fine 64 gives 425 MHz at ff and 125 C, against the plan's 840 and 380 MHz
+(trim sweep of 987ac33 outside the sign-off tool, doc/notes/dco-layout-trim.md).
+At ff and 125 C 400 MHz therefore lies at the end of the fine range, N 8 does
+not lock there and the ramp finds no band to start in (model bench on a5a4416),
+which signoff/pending lists. The cell before, drawn at 18e9e95, had 7 % of room
+at both ends with a fine LSB of 0.12 to 0.15 %.
+
+Times per N)
    * - Relock from standby after 20 C of drift
      - at most 64 cycles (stretch 48)
      - 54 cycles (1.08 us) at tt, ss and ff, so the stretch row is missed

@@ -62,3 +62,27 @@ Averaged over 1.2 ns, vbp and vbn now come within 10% of their new level 4.2 ns 
 The spread over the corners at band 0 grew from 204 to 407 ps, and cold lock stays at 118 cycles at every corner.
 
 At 800 MHz (band 4, fine 110, N 16) the detector bench's restart residual at tt is -108 ps, about -1 LSB, against the restart-bias register's reset value of -3.
+
+## The finer DCO (987ac33)
+
+The redesign for the finer fine LSB (see "DCO: a finer fine LSB with even band steps") was also aimed at 4 dB less phase noise at 1 and 10 MHz from 800 MHz. A development script that splits the model bench's own measurement by device named the sources of the cell drawn at 18e9e95. At 10 MHz the leaders were the fixed part's thermal noise (xmn_fix, -119.8 dBc/Hz at tt), xmp_sum (-123.0), xmn_copy (-126.9) and the sinks (about -129 each). At 1 MHz the noise that reaches the ring through ibias led (the bias block's diodes, xmn_in), and after the first changes the small devices of the cascode bias (xmn_casb, xmn_cbref, xmp_cb, xmp_cbcopy, together about -93 dBc/Hz).
+
+| Change | Sources it acts on |
+|---|---|
+| 1050 fixed units, xmp_sum at 7 fingers | the fixed part's and xmp_sum's thermal noise, against 2.3 times the current |
+| xr_ref, about 50 kohm into the array's gates | the bias block and xmn_in, filtered near 35 kHz |
+| xr_vcas, about 400 kohm into xc_vcas | the cascode bias, filtered near 200 kHz |
+| xmn_copy at l=2 | its flicker noise |
+| sinks at half width | their thermal noise, at a higher overdrive |
+
+Free-running L(f) at 800 MHz, dBc/Hz at 1 MHz and 10 MHz, from the model bench's estimate:
+
+| Corner | Cell of 18e9e95 | Cell of 987ac33 | Change |
+|---|---|---|---|
+| tt | -91.1 / -115.3 | -93.5 / -116.7 | -2.5 / -1.4 dB |
+| ss | -92.0 / -115.7 | -94.4 / -116.9 | -2.4 / -1.2 dB |
+| ff | -90.2 / -114.9 | -92.0 / -116.2 | -1.8 / -1.3 dB |
+
+The old cell's tt figures are tests/cases/model_tt.json, its ss and ff figures the development script's, which reproduces the model bench's estimate within 0.1 dB at tt. The new cell's are the model bench under `signoff sim` on a5a4416. By source group on the new cell at tt, at 1 and 10 MHz: starving thermal -99.9 / -119.9, starving flicker -98.8 / -128.8, ring thermal -100.6 / -120.6, ring flicker -99.1 / -129.1, bias -123.0 / -152.9.
+
+The 4 dB was not reached. At 1 MHz the estimate understates the old cell (see "Model: the bias path's noise read low at 1 MHz"): with the simulated density of the proxy groups the old cell gave -86.2 dBc/Hz at tt and the drawn cell of 15f971a -94.3, so at that offset the filters took about 8 dB. At 10 MHz the fixed part and the sinks still lead (-122.7 and about -126 each on the cell of 15f971a at tt), and the ring's own noise (-120.6) is not far below. The next steps are a fixed part at a higher overdrive (longer units) and a higher sink overdrive, and beyond that more ring current, which the 7 mW budget allows only in part.
