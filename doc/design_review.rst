@@ -360,10 +360,15 @@ the item stands in signoff/pending.
      - serious
      - A DCO whose fine LSB is at most 0.075% at every lock point, and the
        filter chosen again in the model on it.
-     - Not yet. The model bench now prints the limit cycle's pp with and
-       without device noise (1,211, 1,180 and 1,329 ps noiseless at the
-       cold end at tt, ss and ff on the stored parameters of c78366d), and
-       the fine-LSB row stands in signoff/pending (dco_fine_lsb).
+     - In part. The drawn DCO of 987ac33 has 1050 fixed units, a band
+       share of the sinks' current and a bank spread over the three nodes
+       (doc/notes/dco-fine-lsb.md). The dco bench's fine_lsb_pct, the
+       largest LSB over the lock points of N 8 to 16, gives 0.0718 % at ss,
+       0.0752 % at tt and 0.0785 % at ff, so the project's row fine_lsb
+       stands in signoff/pending. The model bench gives a noiseless limit
+       cycle of 570, 568 and 697 ps pp at tt, ss and ff (a5a4416), against
+       1,211, 1,180 and 1,329 ps on the cell before. The filter has not
+       been chosen again yet.
    * - E2
      - The random-jitter figure came from the loop linearised at its rms
        phase error, which leaves out how the noise drives the limit
@@ -378,8 +383,11 @@ the item stands in signoff/pending.
      - tests/test_model_noise.py (a linear detector in the same loop
        against the linearised figure, 19.03 against 18.92 ps; the
        estimator on a known filter; clipped bins read 2.6 times high), and
-       the model bench: 26.3, 23.1 and 33.3 ps at tt, ss and ff, so
-       random_jitter stays in signoff/pending.
+       the model bench: 20.1, 21.3 and 23.6 ps at tt, ss and ff on the
+       drawn DCO of 987ac33 (a5a4416; 26.3, 23.1 and 33.3 ps on the cell
+       before), so random_jitter stays in signoff/pending. The DCO's noise
+       fell 1.2 to 2.5 dB of the 4 dB aimed at (doc/notes/dco-noise.md, key
+       dco_noise).
    * - E3
      - One 500 ps step at one place of a limit cycle about twice its size
        gave a settling time that moved by tens of percent with a fraction
@@ -443,7 +451,11 @@ the item stands in signoff/pending.
        the fine range in the last band.
      - minor
      - With the DCO's new band plan.
-     - Not yet. The range rows are met (371.8 MHz at band 31 and fine 0).
+     - Not yet, and worse on the drawn DCO of 987ac33: band 31 at fine 64
+       gives 425 MHz and at fine 0 398.9 MHz, so at ff and 125 C N 8 does
+       not lock and the ramp finds no band to start in (model bench on
+       a5a4416). signoff/pending lists cold_lock, the ramp rows and
+       dco_reach_middle_half.
    * - E8
      - The restart residual was measured at the corner's temperature only
        and used at every temperature.
