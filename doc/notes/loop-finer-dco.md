@@ -18,6 +18,6 @@ The limit cycle fell in proportion to the phase per LSB and is now under the 700
 
 Two figures needed changes around the DCO. The wake window of 64 codes covered 20 C of drift only at the old LSB, and a wake after 20 C of cooling ran into a full acquisition (155 cycles), so the window is now 128 codes by default and the wake takes one more fine bit (60 cycles). The handover table was generated again on the drawn cell, and with the old table the ramp slipped 20 cycles at tt.
 
-Two figures fail at ff. The DCO's range at ff and 125 C ends at 398.9 MHz (band 31, fine 0), so at N 8 the fine search ends on code 0 of band 31 and the loop raises its error, and the ramp finds no band that can start a handover at 400 MHz. The restart residual of the slow bands also grew, to 0.75 to 0.96 ns at band 31 against about 0.1 ns on the cell before, which biases the fine search by several LSBs and stretches cold lock at N 9 to 11 at 125 C to 133 to 138 cycles. Its cause was not isolated. The band shares leave the vbn diode a third of its current at band 31, which slows vbn's recovery from the ring's restart, and that is the first thing to check.
+Two figures fail at ff. The DCO's range at ff and 125 C ends at 398.9 MHz (band 31, fine 0), so at N 8 the fine search ends on code 0 of band 31 and the loop raises its error, and the ramp finds no band that can start a handover at 400 MHz. The restart residual of the slow bands also grew, to 0.75 to 0.96 ns at band 31 against about 0.1 ns on the cell before, which biases the fine search by several LSBs and stretches cold lock at N 9 to 11 at 125 C to 133 to 138 cycles. The band shares cause it. They cut the sinks to a third of their current at band 31, so the ring's falling edges are about three times as slow as its rising ones, and the first edge after a restart is a falling edge of n3. With the shares' switches held on at band 31 the residual at N 16 and tt fell from 821 to 132 ps, while 5 pF more on vbn left it at 833 ps (detector bench's restart_residual on the extracted netlist of 987ac33 with those edits, development runs outside the sign-off tool). A share of the sources' current switched with the sinks', so that both edges slow together, is the fix to try.
 
 The loop bench on transistors ran once on the drawn cell of 15f971a at tt, before the trim: it locked with a frequency error of 0.004 LSB and no slip, and run C gave 12.2 ps of period jitter pp over a whole limit-cycle period (26.8 ps on the cell before) and 5.18 mW (33.6 CPU minutes, 20.8 of wall time).
