@@ -468,7 +468,8 @@ The range rows are met with little room at both ends: 838.1 MHz at ss and
 -40 C is 4.8 % clear of 800 MHz, and 398.9 MHz at ff and 125 C is 0.3 % clear
 of 400 MHz. Band 0 at fine 191 gives 810 MHz at ss and -40 C and band 31 at
 fine 64 gives 425 MHz at ff and 125 C, against the plan's 840 and 380 MHz
-(trim sweep of 987ac33 outside the sign-off tool, doc/notes/dco-layout-trim.md).
+(trim sweep of 987ac33 outside the sign-off tool, note "DCO layout: trim of the
+extracted cell").
 At ff and 125 C 400 MHz therefore lies at the end of the fine range, N 8 does
 not lock there and the ramp finds no band to start in (model bench on a5a4416),
 which signoff/pending lists. The cell before, drawn at 18e9e95, had 7 % of room

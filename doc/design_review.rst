@@ -362,7 +362,7 @@ the item stands in signoff/pending.
        filter chosen again in the model on it.
      - In part. The drawn DCO of 987ac33 has 1050 fixed units, a band
        share of the sinks' current and a bank spread over the three nodes
-       (doc/notes/dco-fine-lsb.md). The dco bench's fine_lsb_pct, the
+       (note "DCO: a finer fine LSB with even band steps"). The dco bench's fine_lsb_pct, the
        largest LSB over the lock points of N 8 to 16, gives 0.0718 % at ss,
        0.0752 % at tt and 0.0785 % at ff, so the project's row fine_lsb
        stands in signoff/pending. The model bench gives a noiseless limit
@@ -386,8 +386,8 @@ the item stands in signoff/pending.
        the model bench: 20.1, 21.3 and 23.6 ps at tt, ss and ff on the
        drawn DCO of 987ac33 (a5a4416; 26.3, 23.1 and 33.3 ps on the cell
        before), so random_jitter stays in signoff/pending. The DCO's noise
-       fell 1.2 to 2.5 dB of the 4 dB aimed at (doc/notes/dco-noise.md, key
-       dco_noise).
+       fell 1.2 to 2.5 dB of the 4 dB aimed at (note "DCO noise: random jitter led by
+       the starving bias", key dco_noise).
    * - E3
      - One 500 ps step at one place of a limit cycle about twice its size
        gave a settling time that moved by tens of percent with a fraction

@@ -2,7 +2,7 @@
 
 The DCO is a three-stage current-starved ring whose third stage is a NAND with run. The band bits switch cap_mim_m3_1 units onto the three ring nodes, each unit to vss by its own nfet, and also switch off binary shares of the pfet copy that sets the sinks' bias, so band 0 is the fastest and band 31 the slowest. The starving current is a fixed part of 1050 units plus an 8-bit binary current DAC, both built of one unit nfet and mirrored from ibias through a 50 kohm filter, so a higher fine code is faster. out is a copy of the NAND's output through three inverters.
 
-The cell drawn at 987ac33 changed the fixed part, the band law, the filters and the sinks for a fine LSB near 0.06% (doc/notes/dco-fine-lsb.md, doc/notes/dco-noise.md, doc/notes/dco-layout-trim.md). The sections below describe the first cell, and their figures are that cell's schematic; spice/dco.spice carries the present sizes with their reasons, and the datasheet's Output range table the drawn cell's range.
+The cell drawn at 987ac33 changed the fixed part, the band law, the filters and the sinks for a fine LSB near 0.06% (see the notes "DCO: a finer fine LSB with even band steps", "DCO noise: random jitter led by the starving bias" and "DCO layout: trim of the extracted cell"). The sections below describe the first cell, and their figures are that cell's schematic; spice/dco.spice carries the present sizes with their reasons, and the datasheet's Output range table the drawn cell's range.
 
 ## Circuit
 
