@@ -50,13 +50,14 @@ supply, clocked by the 50 MHz reference and timed at the library corners of
 | `error` | High, with the loop stopped, when the searches or tracking run out of range in an end band, when N lies outside 8 to 16, or after four acquisitions in a row without lock. The reason is read in status bits 7:6 (doc/controller.rst). |
 
 Times in reference cycles of 20 ns, from the edge that takes the input to the
-lock flag (model, extracted DCO, every N from 8 to 16):
+lock flag (model, drawn DCO of 987ac33, the worst N from 8 to 16 at tt and ss;
+at ff and 125 C N 8 does not lock, see signoff/pending):
 
 | Event | Time |
 |---|---|
-| Cold lock from `enable` | 118 cycles (2.36 us) |
-| Retarget to a new N | 120 cycles (2.40 us) |
-| Wake after 20 C of drift in standby | 54 cycles (1.08 us) |
+| Cold lock from `enable` | 127 cycles (2.54 us) |
+| Retarget to a new N | 120 cycles (2.40 us), measured on the cell before |
+| Wake after 20 C of drift in standby | 60 cycles (1.20 us) |
 
 Area so far: the drawn DCO is 213.5 by 400.6 um (85,520 um2), and the
 controller has 63,742 um2 of cells (6,689 cells) in a routed die of
@@ -66,43 +67,39 @@ known.
 
 ## Results
 
-A CI check run of commit 35548ab (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle 8-core machine) passed in 3,169 s of wall time and 332 CPU minutes: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN with 28 of 30 rows met, the faults caught, and only the items of signoff/pending open. The agreement rows compare the model with settling runs whose DCO, divider and counter are the model's own fitted law, so only the bias, the detector and the co-simulated controller differ between the two sides.
+The DCO was drawn again at 987ac33 for a fine LSB near 0.06 % (third design review, E1). A CI check run of commit 84eeb91 (`.ci/run` on a clean clone with an empty HOME, on a machine where development runs shared the cores for its first quarter hour) took 3,649 s of wall time and 387 CPU minutes, against 332 at 35548ab: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF FAIL on one row, lock_corners at ss and ff, which was then added to signoff/pending with its cause (66a705c); every other failed row was pending and the three faults were caught. The rows below quote that run unless they name another. The CPU time grew with the new cell's restart runs in the model bench and the fine-LSB pass of the dco bench, and has not yet been taken back.
 
 The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
 high resistors and capacitors; ff 1.89 V -40 C with low ones. The DCO is drawn,
 and every bench of the models configuration simulates its extracted netlist
 (capacitance only, parallel units merged); the other analog blocks are
-schematics with junction areas and estimated wire loads. Unless a row names
-another run, its figure comes from a development run of `signoff sim` on commit
-d683ad9 (one bench at one corner, on a machine shared with other runs). The
-loop rows at tt and ff come from the CI run of commit 062c701, on the same drawn
-DCO with the bias core before its change (the bias then held its current flat
-over temperature, with xr_core at l=150). Rows not met or not built are listed in
-signoff/pending and printed by CI.
+schematics with junction areas and estimated wire loads. Rows not met or not
+built are listed in signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| Lowest frequency, band 31 fine 0 | at most 400 MHz | 188.9 to 371.8 MHz (worst ff, 125 C) | extracted, dco bench at tt, ss and ff, -40 and 125 C |
-| Highest frequency, band 0 fine 255 | at least 800 MHz | 921.9 MHz (ss, -40 C) to 1491 MHz | extracted, same runs |
-| Least overlap of adjacent bands | at least 0 MHz | 73.8 MHz (ss, 125 C) | extracted, same runs |
-| Fine span in band steps | at least 3 | 4.01 (ss, 125 C) | extracted, same runs |
-| Largest fine LSB over the lock points of N 8 to 16 (own row) | at most 0.075% | 0.146% (-40 C), 0.134% (125 C), missed | extracted, dco bench at tt on commit 9fd28cd |
-| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.76 to 0.94 LSB | schematic, dac bench, 20 mismatch samples at tt, CI run of b887878 |
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | 164.5 to 398.9 MHz (worst ff, 125 C) | extracted, dco bench at tt, ss and ff, -40 and 125 C |
+| Highest frequency, band 0 fine 255 | at least 800 MHz | 838.1 MHz (ss, -40 C) to 1414 MHz | extracted, same runs |
+| Least overlap of adjacent bands | at least 0 MHz | 27.2 MHz (ss, -40 C) | extracted, same runs |
+| Fine span in band steps | at least 3 | 3.20 (ss, 125 C) | extracted, same runs |
+| Largest fine LSB over the lock points of N 8 to 16 (own row) | at most 0.075% | 0.0785% (ff, -40 C), 0.0752% (tt, 125 C), 0.0718% (ss), missed | extracted, same runs |
+| Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.78 to 0.93 LSB | extracted, dac bench, 20 mismatch samples at tt |
 | Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner, CI run of b887878 |
-| Lock, typical corner and every corner | locked | locked at tt, ss and ff, frequency error under 0.1 LSB and no slip | settling run on a behavioural DCO, divider, counter and retiming flops fitted to the extracted DCO, run C with every block on transistors; CI check run of 35548ab |
-| Noiseless period jitter in lock | at most 50 ps | 26.8 (tt), 20.6 (ss), 27.0 ps (ff) | extracted DCO, loop bench, run C over a whole limit-cycle period at 800 MHz, every block on transistors, 200 steps a DCO cycle, CI check run of 35548ab |
-| Power at 800 MHz, tt | at most 9 mW | 5.39 mW (4.59 mW at ss, 6.45 mW at ff) | extracted DCO, loop bench, run C, analog supply with the output buffer, CI check run of 35548ab |
-| Cold lock | at most 128 cycles | 118 cycles at tt, ss and ff | model, model bench |
-| Relock after 20 C in standby | at most 64 cycles | 54 cycles at tt, ss and ff | model, model bench |
-| Ramp, peak phase error | at most 3 ns | 1.44 ns (tt), 1.43 ns (ss), 2.39 ns (ff) | model, model bench, every N in both directions, development runs on the controller of 49180b6 |
-| Ramp, cycle slips and lock drops | none | none at tt, ss and ff | model, model bench |
-| Integrated random jitter, estimate | at most 15 ps rms | 28.1 (tt), 22.2 (ss), 32.5 ps (ff), missed | model, device noise from .noise and the impulse sensitivity function injected into the loop model, CI check run of 35548ab |
-| Tracking bandwidth | at most 5 MHz | 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
-| Counter and divider headroom | at least 0% | 70% and 95% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
-| Model against transistors, frequency step | within 20% | 0.08% (tt), 0.002% (ss), 0.21% (ff) | pull-in time, settling run (behavioural DCO) against the model restarted from it, CI check run of 35548ab |
-| Model against transistors, phase step | within 20% | 0.09% (tt), 0.23% (ss), 0.24% (ff); open, see signoff/pending | mean recovery of four steps, same runs |
-| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 14 passed, 0 unknown bits; first_handover's learned steps 0.27 and 0.38 LSB off against 1.0 | RTL on Icarus around the loop model, logic bench on commit 3eacacb (doc/notes/logic-first-handover-learning.md) |
-| Flow slack and violations | no negative slack, no violation | setup +0.33 ns at the slow corner and +3.59 ns at the fast one; hold +0.34 and +0.16 ns; 0 route and 0 antenna violations | flow script on the RTL of commit 3eacacb, stock OpenROAD flow, 5% derate (doc/flow.rst) |
+| Lock, typical corner and every corner | locked | locked at tt; at ss and ff run B locked and run C kept the count, the sign and every cycle, but its phase error left the 1 ns window, missed | settling run on a behavioural DCO, divider, counter and retiming flops fitted to the extracted DCO, run C with every block on transistors |
+| Noiseless period jitter in lock | at most 50 ps | 12.7 (tt), 14.3 (ss), 18.0 ps (ff) | extracted DCO, loop bench, run C over a whole limit-cycle period at 800 MHz, every block on transistors, 200 steps a DCO cycle |
+| Power at 800 MHz, tt | at most 9 mW | 4.96 mW (4.31 mW at ss, 5.58 mW at ff) | extracted DCO, loop bench, run C, analog supply with the output buffer |
+| Cold lock | at most 128 cycles | 127 (tt), 124 (ss); at ff and 125 C N 8 does not lock, missed | model, model bench |
+| Relock after 20 C in standby | at most 64 cycles | 60 cycles at tt, ss and ff, with the 128-code wake window | model, model bench |
+| Ramp, peak phase error | at most 3 ns | 0.74 ns (tt), 0.72 ns (ss), not measured at ff (no band at 400 MHz and 125 C can start a handover) | model, model bench |
+| Ramp, cycle slips and lock drops | none | none at tt and ss, not measured at ff | model, model bench |
+| Integrated random jitter, estimate | at most 15 ps rms | 21.0 (tt), 20.6 (ss), 23.5 ps (ff), missed; linearised 14.2, 12.9 and 16.0 ps | model, device noise from .noise and the impulse sensitivity function injected into the loop model |
+| Limit cycle in lock, noiseless, pp (plan's target 700 ps) | none | 570 (tt), 568 (ss), 697 ps (ff); 1,211, 1,180 and 1,329 ps on the cell before | model, model bench |
+| Tracking bandwidth | at most 5 MHz | 4.15 (tt), 4.10 (ss), 4.15 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
+| Counter and divider headroom | at least 0% | 87% and 113% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
+| Model against transistors, frequency step | within 20% | 0.03% (tt), 0.06% (ss), 0.25% (ff) | pull-in time, settling run (behavioural DCO) against the model restarted from it |
+| Model against transistors, phase step | within 20% | 0.12% (tt), 0.35% (ss), 0.10% (ff); open, see signoff/pending | mean recovery of four steps, same runs |
+| Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 16 passed, 0 unknown bits | RTL on Icarus around the loop model, whose design defaults follow the study's try 22 of the finer DCO |
+| Flow slack and violations | no negative slack, no violation | setup +0.43 ns at the slow corner and +3.54 ns at the fast one; hold +0.40 and +0.18 ns; 0 route and 0 antenna violations | flow script on the RTL of this run, stock OpenROAD flow on four threads, 5% derate (doc/flow.rst) |
 
 The random-jitter estimate is led by the thermal noise of the DCO's fixed part
 and mirrors and raised by the loop's peaking, after three attempts on the
