@@ -290,6 +290,9 @@ retime        ``signoff sim signoff/dufsarclock.toml retime --corner C`` at tt, 
               on commit 2cee265, schematic cell into the extracted DCO
 dev 9fd28cd   ``signoff sim signoff/dufsarclock.toml dco --corner tt`` on commit 9fd28cd,
               extracted DCO with the falling-current bias core
+CI 84eeb91    ``.ci/run`` on a clean clone of commit 84eeb91 with an empty HOME, a check
+              run with the drawn DCO of 987ac33 (3,649 s of wall time and 387 CPU
+              minutes, development runs sharing the cores for its first quarter hour)
 CI 35548ab    ``.ci/run`` on a clean clone of commit 35548ab with an empty HOME, a check
               run on an otherwise idle 8-core machine (3,169 s of wall time and 332 CPU
               minutes), extracted DCO
@@ -326,15 +329,16 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - dev 914e434
    * - Fine DAC's least step, codes 64 to 191, 20 mismatch samples at tt
      - at least 0.25 LSB
-     - 0.76 to 0.94 LSB (0.78 to 0.96 LSB on the extracted DCO, development
-       run of the dac bench)
-     - schematic
-     - CI b887878
+     - 0.78 to 0.93 LSB
+     - extracted
+     - CI 84eeb91
    * - Cold lock, every N from 8 to 16
      - at most 128 cycles
-     - 118 cycles (2.36 us) at tt, ss and ff
+     - 127 (tt) and 124 cycles (ss); at ff and 125 C N 8 does not lock and
+       N 9 to 11 take 133 to 138 cycles, unmet (118 at every corner on the
+       cell before)
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Retarget to every N
      -
      - 120 cycles (2.40 us) at every N, from N - 1 and from N + 1
@@ -342,55 +346,59 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - script on the parameters of model tt (Times per N)
    * - Relock from standby after 20 C of drift
      - at most 64 cycles (stretch 48)
-     - 54 cycles (1.08 us) at tt, ss and ff, so the stretch row is missed
+     - 60 cycles (1.20 us) at tt, ss and ff with the 128-code wake window,
+       so the stretch row is missed
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
      - at most 3 ns
-     - 1.45 (tt), 1.45 (ss), 2.39 ns (ff)
+     - 0.74 (tt), 0.72 ns (ss); not measured at ff, where no band at 400 MHz
+       and 125 C can start a handover
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Ramp, cycle slips and lock drops
      - none
-     - none at tt, ss and ff
+     - none at tt and ss, not measured at ff
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from device
        noise (.noise and the impulse sensitivity function) injected into the
        loop model with the RTL controller, 2\ :sup:`21` reference cycles,
        mean of three seeds, worst of -40 C, the corner's and 125 C
      - at most 15 ps rms (stretch 12)
-     - unmet: 28.1 (tt), 22.2 (ss), 32.5 ps (ff); the loop linearised at
-       its rms phase error gives 18.2, 16.2 and 19.6 ps (model cc85fc8)
+     - unmet: 21.0 (tt), 20.6 (ss), 23.5 ps (ff); the loop linearised at
+       its rms phase error gives 14.2, 12.9 and 16.0 ps (28.1, 22.2 and
+       32.5 ps on the cell before, CI 35548ab)
      - model
-     - CI 35548ab
+     - CI 84eeb91
    * - Tracking bandwidth, N 16
      - at most 5 MHz
-     - 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20.4 to 21.1 dB of
+     - 4.15 (tt), 4.10 (ss), 4.15 MHz (ff), with 20.0 to 20.7 dB of
        linearised peaking
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Noiseless period jitter in lock, peak to peak, 800 MHz
      - at most 50 ps
-     - 26.8 (tt), 20.6 (ss), 27.0 ps (ff), over one whole limit-cycle
+     - 12.7 (tt), 14.3 (ss), 18.0 ps (ff), over one whole limit-cycle
        period from the state that run B reached in lock, at 200 steps a DCO
-       cycle
+       cycle (26.8, 20.6 and 27.0 ps on the cell before)
      - extracted
-     - CI 35548ab, loop bench run C
+     - CI 84eeb91, loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
-     - locked at tt, ss and ff: in run B a frequency error under 0.1 fine
-       LSB and no slip from the lock flag on, in run C the right count, a
-       correction of the right sign and no slip
+     - locked at tt; at ss and ff run B locked (frequency error under 0.03
+       fine LSB, no slip) and run C kept the right count, a correction of
+       the right sign and every cycle, but its phase error left the 1 ns
+       window after the release, so the row is unmet there
      - extracted
-     - CI 35548ab, loop bench: run B on a behavioural DCO, divider, counter
+     - CI 84eeb91, loop bench: run B on a behavioural DCO, divider, counter
        and retiming flops fitted to the extracted DCO at the corner, and run
        C on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
      - at most 9 mW
-     - 5.39 mW (4.59 mW at ss, 6.45 mW at ff)
+     - 4.96 mW (4.31 mW at ss, 5.58 mW at ff)
      - extracted
-     - CI 35548ab, loop bench run C
+     - CI 84eeb91, loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -398,31 +406,31 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - CI b887878
    * - Counter and divider headroom
      - at least 0 %
-     - 142.9 % and 157.6 % (tt), 70.3 % and 94.6 % (ss), 231.4 % and
-       241.3 % (ff)
+     - 154.1 % and 179.2 % (tt), 86.6 % and 113.1 % (ss), 194.9 % and
+       254.6 % (ff)
      - model
-     - dev d683ad9
+     - CI 84eeb91
    * - Model against transistors, frequency step: pull-in time from eight
        fine LSBs off lock, the model restarted from the run where the phase
        error first leaves 200 ps
      - within 20 %
-     - 0.08 % (tt), 0.002 % (ss), 0.21 % (ff)
+     - 0.03 % (tt), 0.06 % (ss), 0.25 % (ff)
      - model and settling run on the fitted law of the extracted DCO
-     - CI 35548ab, loop bench run B
+     - CI 84eeb91, loop bench run B
    * - Model against transistors, phase step: mean recovery of four 500 ps
        steps at four places of the limit cycle, the model restarted from
        the run at each step
      - within 20 %
-     - 0.09 % (tt), 0.23 % (ss), 0.24 % (ff), met on the figure and open in
+     - 0.12 % (tt), 0.35 % (ss), 0.10 % (ff), met on the figure and open in
        the sign-off tool (Unmet rows)
      - model and settling run on the fitted law of the extracted DCO
-     - CI 35548ab, loop bench run A
+     - CI 84eeb91, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
-     - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
-       steps 0.27 and 0.38 LSB off against 1.0
+     - 0 failures, 16 passed, 0 unknown bits, on design defaults that follow
+       the study's try 22 of the finer DCO
      - RTL
-     - logic bench on commits 3eacacb and 3b26afa (next-code ports), the same figures
+     - CI 84eeb91
    * - Controller setup slack, 5 % derate
      - at least 0 ns
      - +0.38 ns at the slow corner, +3.61 ns at the fast one
@@ -451,7 +459,9 @@ drawn DCO of 987ac33, extracted, with the bias block's schematic (dev 914e434).
 The limits are at most 400 MHz at band 31 and fine 0, at least 800 MHz at band
 0 and fine 255, an overlap of at least 0 MHz between adjacent bands, a fine
 span of at least 3 band steps and a fine LSB of at most 0.075 % at the lock
-points of N 8 to 16.
+points of N 8 to 16. The fine LSB is taken at each lock point, in both bands
+that straddle the target at fine 128, as the mean step from eight codes below
+to eight codes above the lock code.
 
 ======= =========== =============== ================ ============= ========= =========
 Corner  Temperature Band 31, fine 0 Band 0, fine 255 Least overlap Fine span Fine LSB
@@ -474,138 +484,6 @@ At ff and 125 C 400 MHz therefore lies at the end of the fine range, N 8 does
 not lock there and the ramp finds no band to start in (model bench on a5a4416),
 which signoff/pending lists. The cell before, drawn at 18e9e95, had 7 % of room
 at both ends with a fine LSB of 0.12 to 0.15 %.
-
-Times per N)
-   * - Relock from standby after 20 C of drift
-     - at most 64 cycles (stretch 48)
-     - 54 cycles (1.08 us) at tt, ss and ff, so the stretch row is missed
-     - model
-     - dev d683ad9
-   * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
-     - at most 3 ns
-     - 1.45 (tt), 1.45 (ss), 2.39 ns (ff)
-     - model
-     - dev d683ad9
-   * - Ramp, cycle slips and lock drops
-     - none
-     - none at tt, ss and ff
-     - model
-     - dev d683ad9
-   * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from device
-       noise (.noise and the impulse sensitivity function) injected into the
-       loop model with the RTL controller, 2\ :sup:`21` reference cycles,
-       mean of three seeds, worst of -40 C, the corner's and 125 C
-     - at most 15 ps rms (stretch 12)
-     - unmet: 28.1 (tt), 22.2 (ss), 32.5 ps (ff); the loop linearised at
-       its rms phase error gives 18.2, 16.2 and 19.6 ps (model cc85fc8)
-     - model
-     - CI 35548ab
-   * - Tracking bandwidth, N 16
-     - at most 5 MHz
-     - 4.18 (tt), 4.13 (ss), 4.17 MHz (ff), with 20.4 to 21.1 dB of
-       linearised peaking
-     - model
-     - dev d683ad9
-   * - Noiseless period jitter in lock, peak to peak, 800 MHz
-     - at most 50 ps
-     - 26.8 (tt), 20.6 (ss), 27.0 ps (ff), over one whole limit-cycle
-       period from the state that run B reached in lock, at 200 steps a DCO
-       cycle
-     - extracted
-     - CI 35548ab, loop bench run C
-   * - Lock of the closed loop on transistors
-     - locked at tt and every corner
-     - locked at tt, ss and ff: in run B a frequency error under 0.1 fine
-       LSB and no slip from the lock flag on, in run C the right count, a
-       correction of the right sign and no slip
-     - extracted
-     - CI 35548ab, loop bench: run B on a behavioural DCO, divider, counter
-       and retiming flops fitted to the extracted DCO at the corner, and run
-       C on transistors
-   * - Power at 800 MHz, tt, analog supply with the output buffer
-     - at most 9 mW
-     - 5.39 mW (4.59 mW at ss, 6.45 mW at ff)
-     - extracted
-     - CI 35548ab, loop bench run C
-   * - Detector static offset, worst of 20 mismatch samples
-     - at most 30 ps
-     - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
-     - schematic
-     - CI b887878
-   * - Counter and divider headroom
-     - at least 0 %
-     - 142.9 % and 157.6 % (tt), 70.3 % and 94.6 % (ss), 231.4 % and
-       241.3 % (ff)
-     - model
-     - dev d683ad9
-   * - Model against transistors, frequency step: pull-in time from eight
-       fine LSBs off lock, the model restarted from the run where the phase
-       error first leaves 200 ps
-     - within 20 %
-     - 0.08 % (tt), 0.002 % (ss), 0.21 % (ff)
-     - model and settling run on the fitted law of the extracted DCO
-     - CI 35548ab, loop bench run B
-   * - Model against transistors, phase step: mean recovery of four 500 ps
-       steps at four places of the limit cycle, the model restarted from
-       the run at each step
-     - within 20 %
-     - 0.09 % (tt), 0.23 % (ss), 0.24 % (ff), met on the figure and open in
-       the sign-off tool (Unmet rows)
-     - model and settling run on the fitted law of the extracted DCO
-     - CI 35548ab, loop bench run A
-   * - Logic bench
-     - no failure, no unknown output after reset
-     - 0 failures, 14 passed, 0 unknown bits; first_handover's learned
-       steps 0.27 and 0.38 LSB off against 1.0
-     - RTL
-     - logic bench on commits 3eacacb and 3b26afa (next-code ports), the same figures
-   * - Controller setup slack, 5 % derate
-     - at least 0 ns
-     - +0.38 ns at the slow corner, +3.61 ns at the fast one
-     - RTL, routed
-     - flow fa565e9
-   * - Controller hold slack, route and antenna violations
-     - at least 0 ns, none
-     - +0.34 ns (slow), +0.16 ns (fast), 0 and 0
-     - RTL, routed
-     - flow fa565e9
-   * - Retiming flops, skew over the 13 outputs, code delay after the
-       rising edge at the ref pin, and the window in which the codes must
-       stay still
-     -
-     - 20.5, 24.6 and 28.8 ps; 0.41, 0.53 and 0.32 ns; -0.06 to 0.17,
-       -0.08 to 0.20 and -0.06 to 0.16 ns (tt, ss, ff)
-     - schematic cell, extracted DCO as load
-     - retime
-
-Output range
-~~~~~~~~~~~~
-
-This table holds every figure of the DCO's range, so it is the one place to
-refresh after a change of the DCO. The figures are from the dco bench on the
-extracted DCO with the bias block's schematic (dev d683ad9). The limits are at
-most 400 MHz at band 31 and fine 0, at least 800 MHz at band 0 and fine 255, an
-overlap of at least 0 MHz between adjacent bands, and a fine span of at least 3
-band steps.
-
-======= =========== ================ ================= ============= =========
-Corner  Temperature Band 31, fine 0  Band 0, fine 255  Least overlap Fine span
-======= =========== ================ ================= ============= =========
-tt      -40 C       262.9 MHz        1174 MHz          113.4 MHz     5.37
-tt      125 C       282.9 MHz        1229 MHz          106.4 MHz     4.72
-ss      -40 C       188.9 MHz        921.9 MHz         78.7 MHz      4.77
-ss      125 C       213.3 MHz        997.2 MHz         73.8 MHz      4.01
-ff      -40 C       364.5 MHz        1489 MHz          161.2 MHz     5.96
-ff      125 C       371.8 MHz        1491 MHz          149.3 MHz     5.46
-======= =========== ================ ================= ============= =========
-
-The loop also needs tracking room at both ends, so that a ramp can start
-inside the handover window. Band 0 at fine 185 gives 858.6 MHz at ss and
--40 C, and band 31 at fine 0 gives 371.7 MHz at ff and 125 C, about 7% clear
-of 800 and 400 MHz (study run of the extracted DCO with the bias schematic,
-outside the sign-off tool). With the bias core before its change, band 0
-reached 800 MHz at ss and -40 C only above the middle half of the fine range,
-and the ramp at ss found no band to start in (CI 062c701).
 
 Times per N
 ~~~~~~~~~~~
@@ -747,31 +625,38 @@ These are not rows of the specification.
 Unmet rows
 ~~~~~~~~~~
 
-These rows stay open in the sign-off run, each with its figure.
+These rows and items stay open in the sign-off run, each with its figure
+(signoff/pending holds the full reasons).
 
-* Random jitter: 32.5 ps at worst (ff), 28.1 ps at tt and 22.2 ps at ss,
-  against 15 ps (model, extracted DCO, CI 35548ab; 26.3, 23.1 and 33.3 ps in
-  model cc85fc8, where the linearised loop gives 18.2, 16.2 and 19.6 ps). The
-  excess over the linearised figure lies near the limit cycle's own
-  frequency at the cold end, so a finer fine LSB and a quieter DCO are the
-  fix (Design review, findings E1 and E2).
-* Agreement of model and transistors after a 500 ps phase step: 0.09, 0.23
-  and 0.24 % at tt, ss and ff (CI 35548ab), which meets the row. The sign-off
+* Random jitter: 21.0, 20.6 and 23.5 ps at tt, ss and ff against 15 ps (model,
+  drawn DCO of 987ac33, CI 84eeb91), where the linearised loop gives 14.2,
+  12.9 and 16.0 ps. The filter has not yet been chosen again on the finer
+  DCO, and the DCO's noise fell by less than the 4 dB aimed at.
+* Lock at ss and ff: run C's phase error leaves the 1 ns window after the
+  release, though the count, the sign of the correction and every cycle are
+  right and run B locks (CI 84eeb91).
+* Agreement of model and transistors after a 500 ps phase step: 0.12, 0.35
+  and 0.10 % at tt, ss and ff (CI 84eeb91), which meets the row. The sign-off
   tool reads each out-of-reach record of the row's locked limits as a file
   name and reports "there is no file attempt 1 ...", so the row stays open
   until the locked record is mended.
+* Fine LSB: 0.0785 % at ff and -40 C and 0.0752 % at tt and 125 C against
+  0.075 % (extracted, CI 84eeb91), in the slow bands where 400 MHz lies.
+* Cold lock and the ramp at ff: at 125 C the range ends at 398.9 MHz, so N 8
+  does not lock and the ramp finds no band that can start a handover; N 9 to
+  11 take 133 to 138 cycles there because the slow bands' restart residual
+  grew to 0.75 to 0.96 ns.
 * Fine DAC's least step at ss, 125 C and 1.71 V: 0.121 LSB in 2 of 20
-  mismatch samples against the 0.25 LSB that the row asks at tt, at the carry
-  from code 63 to 64, where the cascodes of bits 6 and 7 leave saturation
-  (schematic, dac bench at ss on commit 8ffb291). The DCO's redesign takes it.
-* Fine LSB: 0.146 % at tt and -40 C (band 6, fine 101) and 0.134 % at 125 C
-  against 0.075 % (extracted, dev 9fd28cd). The dco bench takes it at each
-  lock point of N 8 to 16, in both bands that straddle the target at fine
-  128, as the mean step from eight codes below to eight codes above the lock
-  code. A finer DCO is being designed (Design review, finding E1).
+  mismatch samples on the cell before (dac bench at ss on commit 8ffb291),
+  not run at ss on the drawn DCO of 987ac33.
+* The DCO's phase noise (1.2 to 2.5 dB lower than the cell of 18e9e95 against
+  4 dB), its reach at the middle-half edges (810 and 425 MHz against 840 and
+  380 MHz), its temperature coefficient in the slow bands at ss (0.16 % a
+  degree against 0.15 %), the model's two-term noise fit, and the handover
+  scale's resolution at the new band steps.
 
-The stretch rows are missed as well. Relock takes 54 cycles against 48 (model,
-dev d683ad9), and random jitter is above 12 ps at every corner.
+The stretch rows are missed as well. Relock takes 60 cycles against 48, and
+random jitter is above 12 ps at every corner (CI 84eeb91).
 
 Not yet measured
 ~~~~~~~~~~~~~~~~

@@ -208,8 +208,8 @@ signoff sim signoff/dufsarclock.toml model --corner tt
 | retime | the retiming flops alone into the DCO, skew, code delay and timing window | about 8.5 minutes |
 | dac | fine DAC's least step, one mismatch sample a run | about 12 seconds a sample |
 | detector | static offset by bisection, one mismatch sample a run | about 45 seconds a sample |
-| model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | about 15 minutes of block measurement in up to six processes and 2.5 of model in one, at tt on the extracted DCO |
-| loop | the DCO runs for the preset and the detector offset, run B, then runs A and C side by side, and the model's restarts | 25 to 27 minutes in up to two processes (development runs at tt and ff on commit 35548ab) |
+| model | block measurements, then cold lock, relock, ramps, bandwidth, random jitter and headrooms on the loop model | 20 to 28 minutes: 1,170 to 1,490 s of block measurement in up to six processes and 1.3 to 3.2 minutes of model in one (CI check run of 84eeb91) |
+| loop | the DCO runs for the preset and the detector offset, run B, then runs A and C side by side, and the model's restarts | about 37 minutes in up to two processes (CI check run of 84eeb91) |
 | logic | the controller on Icarus around the loop model (cocotb), once | about 40 seconds |
 | flow | the controller through the stock OpenROAD flow, then one timing session a corner, once, on four threads | about 25 minutes on three threads, most of it in detailed routing (RTL of commit fa565e9) |
 
