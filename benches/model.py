@@ -150,12 +150,15 @@ class Bench:
     PARTS = ("cold_lock", "relock", "ramp", "tracking", "headroom")
 
     def run(self):
+        self.clean = 0
         for part in (getattr(self, name) for name in self.PARTS):
             started = time.process_time()
+            before = len(self.failed)
             try:
                 part()
             except (RowError, ParameterError, EstimateError) as error:
                 self.refuse(part.__name__, str(error))
+            self.clean += len(self.failed) == before
             print(f"  {part.__name__.replace('_', ' ')}: {time.process_time() - started:.1f} s of CPU")
         return self.failed
 
@@ -282,8 +285,7 @@ def main(argv=None):
         print(f"model bench: not judged or failed: {', '.join(failed)}", file=sys.stderr)
     # a part that failed prints no figure, so the sign-off tool fails its rows as not measured;
     # exiting 1 for it would throw away the figures of every other row at the corner
-    parts = len(bench.PARTS) + (1 if args.plot else 0)
-    return 1 if len(failed) >= parts else 0
+    return 0 if bench.clean else 1
 
 
 if __name__ == "__main__":
