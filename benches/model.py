@@ -285,7 +285,7 @@ def main(argv=None):
         print(f"model bench: not judged or failed: {', '.join(failed)}", file=sys.stderr)
     # a part that failed prints no figure, so the sign-off tool fails its rows as not measured;
     # exiting 1 for it would throw away the figures of every other row at the corner
-    return 0 if bench.clean else 1
+    return 0 if bench.clean and "plot" not in failed else 1
 
 
 if __name__ == "__main__":
