@@ -82,11 +82,11 @@ $(BUILD)/layout/dco_extracted.spice: layout/dco.tcl layout/merge.py
 	python3 layout/merge.py $(BUILD)/layout/dco_magic.spice $@
 
 # closed loop, outside the sign-off tool
-loop-behavioural: cosim
+loop-behavioural: cosim layout
 	python3 benches/loop.py --behavioural all
 
 # whole transistor loop at tt, longer than CI allows a corner
-loop-tt: cosim
+loop-tt: cosim layout
 	python3 benches/loop.py --corner tt --plot $(BUILD)/loop/tt-transistors/lock_transient.png
 
 # the project's own tests: measurement code, bench figures and the controller smoke test

@@ -663,3 +663,22 @@ def test_settling_figures_judge_frequency_once_settled():
     reference = np.arange(1, 106) * waves.PERIOD + waves.REPLICA
     early = loop.lock_judgement(times, errors, reference, times, 30 * waves.PERIOD, 18, LSB)
     assert early["frequency_error_lsb"] > 0.1 and early["lock_ok"] == 0
+
+
+def test_outside_sign_off_the_dco_is_the_extracted_netlist(tmp_path, monkeypatch):
+    extracted = tmp_path / "dco_extracted.spice"
+    monkeypatch.setattr(loop, "EXTRACTED_DCO", extracted)
+    with pytest.raises(loop.BenchError, match="make layout"):
+        loop.source_of("dco")
+    extracted.write_text(".subckt dco vdd vss\n.ends dco\n")
+    assert loop.source_of("dco") == extracted
+    assert loop.source_of("divider") == loop.ROOT / "spice" / "divider.spice"
+
+
+def test_cell_netlist_outside_sign_off_takes_the_extracted_dco(tmp_path, monkeypatch):
+    extracted = tmp_path / "dco_extracted.spice"
+    extracted.write_text("* extracted marker\n.subckt dco vdd vss\n.ends dco\n")
+    monkeypatch.setattr(loop, "EXTRACTED_DCO", extracted)
+    text = loop.cell_netlist((), tmp_path / "cells.spice").read_text()
+    assert "* extracted marker" in text
+    assert text.count(".subckt dco ") == 1

@@ -221,7 +221,9 @@ make test
 ```
 
 `make logic` runs the logic bench outside the sign-off tool, `make loop-tt`
-closes the whole loop on transistors at tt (about an hour of one core), and
+closes the whole loop on transistors at tt on the drawn DCO's extracted
+netlist (`make layout`), as the sign-off configuration does, and prints which
+DCO netlist it took (about an hour of one core), and
 `make loop-behavioural` closes it on the behavioural stand-ins of
 benches/behavioural. `python3 benches/band_steps.py` regenerates the
 controller's handover table (rtl/band_steps.svh) from DCO runs at tt. `bash
