@@ -4,7 +4,8 @@ BUILD    := build
 VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
 
 # band 5, fine 100, N 12, pull-in state, then the integral's four-lsb swing plus
-# one lsb each way, because s(n-4) cancels s(n) in the eight-cycle sign pattern
+# one lsb each way, because s(n-4) takes back one of the two lsbs of 2 s(n) in
+# the eight-cycle sign pattern
 COSIM_DEMO_EXPECTED := cosim demo: band 5 fine 100 n_div 12 state 6 fine 97 to 103
 
 .PHONY: all rtl-lint rtl-synth rtl-test cosim cosim-demo loop-behavioural loop-tt test clean layout

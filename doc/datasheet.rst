@@ -106,7 +106,7 @@ Address Register    Bits  Field           Reset Meaning
 0x0     control     6     ratio_override  0     use ratio_value instead of ``n_ratio``
 0x0     control     7     preset_mode     0     preset tracking, for benches that start near lock
 0x0     control     8     open_loop       0     codes follow the override register
-0x1     gain        4:0   taps            0x13  proportional terms, bit j adds s(n-j)
+0x1     gain        4:0   taps            0x11  proportional terms, bit j adds s(n-j)
 0x1     gain        7:5   window_bits     7     wake window of ``2**window_bits`` codes
 0x1     gain        15:8  lock_timeout    128   pull-in cycles allowed before a new acquisition
 0x2     lock_rule   1:0   count_tolerance 1     allowed count error against 8N
@@ -128,10 +128,11 @@ Address Register    Bits  Field           Reset Meaning
 0x7     codes       7:0   fine            128   fine output (read only)
 0x7     codes       12:8  band            16    band output
 0x8     count       8:0   last_count      0     last count read (read only)
+0x9     weight      0     lead_weight     1     s(n) counts two LSBs instead of one
 ======= =========== ===== =============== ===== ====================================================
 
-As whole words the registers reset to 0x0000, 0x80D3, 0x8185, 0x0530, 0x1080 and
-0x40FF at addresses 0x0 to 0x5. The state codes are 0 idle, 1 stop, 2 init,
+As whole words the registers reset to 0x0000, 0x80F1, 0x8185, 0x0530, 0x1080 and
+0x40FF at addresses 0x0 to 0x5, and 0x0001 at 0x9. The state codes are 0 idle, 1 stop, 2 init,
 3 coarse, 4 fine, 5 preset, 6 pull-in, 7 locked, 8 standby, 9 error and
 10 open loop.
 
@@ -166,9 +167,9 @@ Tracking and lock
 ~~~~~~~~~~~~~~~~~
 
 At every cycle the integral code moves one LSB toward the sign, and the fine
-output is the integral code plus s(n) + s(n-1) + s(n-4), where s is +1 for a
-late sign and -1 for an early one. The loop settles into a limit cycle of 17
-to 20 reference cycles in which the fine code swings 16 to 17 LSBs.
+output is the integral code plus 2 s(n) + s(n-4), where s is +1 for a
+late sign and -1 for an early one. On the drawn DCO the loop settles into a
+limit cycle of about 16 reference cycles in which the fine code swings 16 to 17 LSBs.
 
 Lock is flagged when the last count is within 8N plus or minus 1, the sign has
 changed in the last sixteen cycles, and the integral code less every handover

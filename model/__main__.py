@@ -1,7 +1,7 @@
 import argparse
 import json
 
-from . import plant, studies
+from . import plant, rows, studies
 from .plant import REFERENCE_PERIOD
 from .rows import LOCK_LIMIT
 
@@ -36,7 +36,7 @@ def chosen(parameters, temp_c):
     quiet = studies.limit_cycle(parameters, temp_c=temp_c, jitter=False)
     corner, peaking = studies.corner(noisy)
     quiet_corner, _ = studies.corner(quiet)
-    print(f"Chosen filter {studies.describe_taps(studies.CHOSEN_TAPS)}, N 16 at {temp_c:g} C")
+    print(f"Chosen filter {studies.CHOSEN}, N 16 at {temp_c:g} C")
     print(f"  limit cycle without random jitter: period {quiet.period:.1f} cycles, code {quiet.code_swing} LSB pp, "
           f"integral {quiet.integral_swing} LSB pp, phase {ps(quiet.phase_swing_s)} ps pp, |e| {ps(quiet.phase_peak_s)} ps")
     print(f"  period change from the code swing: {studies.period_jitter(quiet) * 1e12:.1f} ps at 800 MHz")
@@ -57,8 +57,24 @@ def settling(parameters, temp_c):
     print()
 
 
+def screen(parameters, filters):
+    print(f"Filters at N 16, corner {parameters['corner']} (bw and peaking at the noisy sigma, lin the linearised "
+          "rj, pp the noiseless limit cycle)")
+    print(f"{'filter':<34} {'temp C':>6} {'bw MHz':>7} {'peak dB':>7} {'lin ps':>6} {'pp ps':>6}")
+    for chosen in filters:
+        for temp_c in rows.corner_temperatures(parameters):
+            try:
+                figures = studies.screen(parameters, temp_c, chosen)
+            except studies.RowError as error:
+                print(f"{str(chosen):<34} {temp_c:6g}  {error}")
+                continue
+            print(f"{str(chosen):<34} {temp_c:6g} {figures.corner_hz / 1e6:7.2f} {figures.peaking_db:7.1f} "
+                  f"{figures.linear_s * 1e12:6.1f} {ps(figures.noiseless_pp_s):>6}")
+    print()
+
+
 def filters(parameters, taps):
-    print("Worst figures of the model bench's rows with the taps written after reset "
+    print("Worst figures of the model bench's rows with the filter written after reset "
           f"(corner {parameters['corner']}, {LOCK_LIMIT} cycles means no lock)")
     print(f"{'taps':<34} {'cold':>5} {'relock':>6} {'ramp ns':>7} {'slips':>5} {'drops':>5} {'bw MHz':>7} "
           f"{'peak dB':>7} {'rj ps':>6}")
@@ -66,20 +82,32 @@ def filters(parameters, taps):
         try:
             figures = studies.filter_rows(parameters, value)
         except studies.RowError as error:
-            print(f"{studies.describe_taps(value):<34} {error}")
+            print(f"{str(studies.as_filter(value)):<34} {error}")
             continue
-        print(f"{studies.describe_taps(value):<34} {figures.cold_lock:5d} {figures.relock:6d} "
+        print(f"{str(figures.filter):<34} {figures.cold_lock:5d} {figures.relock:6d} "
               f"{figures.ramp_peak_s * 1e9:7.2f} {figures.ramp_slips:5d} {figures.ramp_drops:5d} "
               f"{figures.bandwidth_hz / 1e6:7.2f} {figures.peaking_db:7.1f} {figures.rj_s * 1e12:6.1f}")
     print()
+
+
+def parse_filter(text):
+    """Gain-register taps at unit weights, or five weights in LSBs for s(n) to s(n-4)."""
+    try:
+        if "," in text:
+            return studies.Filter(tuple(int(part) for part in text.split(",")))
+        return studies.Filter.of_taps(int(text, 0))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text}: {error}") from None
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model", description="loop model design figures")
     parser.add_argument("--parameters", metavar="JSON", help="parameter dictionary (default: design defaults)")
     parser.add_argument("--quick", action="store_true", help="leave out the filter candidates")
-    parser.add_argument("--rows", metavar="TAPS", type=lambda text: int(text, 0), nargs="+",
-                        help="also run the model bench's rows with these taps (0b01011 for example)")
+    parser.add_argument("--rows", metavar="FILTER", type=parse_filter, nargs="+",
+                        help="also run the model bench's rows on these filters (taps 0b01011 or weights 4,0,0,0,3)")
+    parser.add_argument("--screen", metavar="FILTER", type=parse_filter, nargs="+",
+                        help="bandwidth, linearised jitter and limit cycle of these filters at the three temperatures")
     arguments = parser.parse_args()
 
     if arguments.parameters:
@@ -95,6 +123,8 @@ def main():
         candidates(parameters, temp_c)
     chosen(parameters, temp_c)
     settling(parameters, temp_c)
+    if arguments.screen:
+        screen(parameters, arguments.screen)
     if arguments.rows:
         filters(parameters, arguments.rows)
 

@@ -16,6 +16,7 @@ CALIBRATION = 0x5
 STATUS = 0x6
 CODES = 0x7
 COUNT = 0x8
+WEIGHT = 0x9
 
 # control bits
 RATIO_OVERRIDE = 1 << 6

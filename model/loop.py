@@ -1,6 +1,6 @@
 from . import controller as registers
 from .controller import Controller
-from .plant import REFERENCE_HZ, REFERENCE_PERIOD, Analog
+from .plant import FINE_MAX, REFERENCE_HZ, REFERENCE_PERIOD, Analog
 
 RESET_EDGES = 3
 
@@ -172,4 +172,41 @@ class Loop:
         return self.dco.frequency(band, integral, self.analog.temp_c) / (self.n * REFERENCE_HZ) - 1.0
 
 
-__all__ = ["Loop", "RESET_EDGES", "REFERENCE_HZ", "REFERENCE_PERIOD"]
+class WeightedEdge:
+    """The controller's edge with the proportional sum taken again at other tap weights.
+
+    The RTL's fine code is replaced by its integral plus the weighted sum of the
+    signs, which the wrapper keeps as the loop filter does: shifted in at each
+    tracking edge, and counted as zero from before tracking began. Only the
+    code on the DCO's pins changes, so the lock detector and the handover see
+    the RTL's own state.
+    """
+
+    def __init__(self, edge, weights, packed):
+        self.edge = edge
+        self.weights = tuple(weights)
+        self.state = packed >> 32 & 0xF
+        self.signs = [0, 0, 0, 0]
+        self.filled = [0, 0, 0, 0]
+
+    def proportional(self, late):
+        total = self.weights[0] * (1 if late else -1)
+        for j in range(1, 5):
+            if self.weights[j] and self.filled[j - 1]:
+                total += self.weights[j] * (1 if self.signs[j - 1] else -1)
+        return total
+
+    def __call__(self, handle, late, count):
+        packed = self.edge(handle, late, count)
+        if self.state in (registers.PULL_IN, registers.LOCKED):
+            fine = min(max((packed >> 40 & 0xFF) + self.proportional(late), 0), FINE_MAX)
+            packed = packed & ~(0xFF << 5) | fine << 5
+            self.signs = [late] + self.signs[:3]
+            self.filled = [1] + self.filled[:3]
+        else:
+            self.filled = [0, 0, 0, 0]
+        self.state = packed >> 32 & 0xF
+        return packed
+
+
+__all__ = ["Loop", "RESET_EDGES", "REFERENCE_HZ", "REFERENCE_PERIOD", "WeightedEdge"]

@@ -27,9 +27,9 @@ def corner_temperatures(parameters):
     return sorted({TEMPERATURE_LOW, float(parameters["temp_c"]), TEMPERATURE_HIGH})
 
 
-def taps_from_register(gain):
-    """Proportional taps of the gain register, bit j adding s(n - j)."""
-    return tuple((gain >> j) & 1 for j in range(5))
+def taps_from_register(gain, weight=0):
+    """Proportional weights in LSBs, bit j of the gain register adding s(n - j), s(n) twice with the weight bit."""
+    return tuple((gain >> j & 1) * (2 if j == 0 and weight & 1 else 1) for j in range(5))
 
 
 def lock_cycles(locks, start):
@@ -209,7 +209,7 @@ def tracking(parameters, temp_c, n=16, seed=1, settle=600, span=4000, limit=LOCK
     band = loop.bands[-1]
     mean_code = float(np.mean(loop.integrals[first:]))
     lsb = loop.dco.fine_lsb(band, mean_code, temp_c)
-    taps = taps_from_register(loop.read(registers.GAIN))
+    taps = taps_from_register(loop.read(registers.GAIN), loop.read(registers.WEIGHT))
     gain = linear.detector_gain(sigma)
     corner, peaking = linear.bandwidth(gain, lsb * REFERENCE_PERIOD, taps, linear.LATENCY)
     codes = loop.codes[first:]

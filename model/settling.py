@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure
-from .loop import Loop
+from .loop import Loop, WeightedEdge
 from .plant import Analog, Dco, REFERENCE_PERIOD
 
 PHASE_STEP = 500e-12
@@ -166,7 +166,7 @@ class AlteredDco(Dco):
         return a + (code - low) * (Dco.frequency(self, band, low + 1, temp_c) - a)
 
 
-def run_model(parameters, temp_c, writes, plan, stop_edge=None, dco=None):
+def run_model(parameters, temp_c, writes, plan, stop_edge=None, dco=None, weights=None):
     """The loop model driven edge for edge as the settling run, its steps taken by the plan's rule.
 
     Returns the loop and the (edge, sign) of each step taken.
@@ -174,6 +174,8 @@ def run_model(parameters, temp_c, writes, plan, stop_edge=None, dco=None):
     # the loop builds its own plant, which takes the stepped reference by its class
     loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True, dco=dco)
     loop.analog.__class__ = SteppedAnalog
+    if weights is not None:
+        loop._edge = WeightedEdge(loop.controller.edge_function, weights, loop.packed)
     stop_edge = plan.stop_edge if stop_edge is None else stop_edge
     steps = []
     for k in range(stop_edge + 1):
@@ -216,7 +218,7 @@ def _close(loop, error_s):
 
 
 def restart(parameters, temp_c, writes, signs, errors, close, stop, step=None, size_s=PHASE_STEP, dco=None,
-            codes=None):
+            codes=None, weights=None):
     """The loop model restarted at edge close from a recorded run's state and run to edge stop.
 
     signs[k] is the recorded run's retimed sign (+1 late) taken at reference
@@ -226,13 +228,16 @@ def restart(parameters, temp_c, writes, signs, errors, close, stop, step=None, s
     holds the recorded run's codes and state, its DCO phase is set from the
     recorded error at that edge, and the loop is closed from there, through
     the (edge, sign) step where given. With codes ({edge: fine code}) the
-    model's fine code at edge close must be the recorded one. Returns the
-    loop.
+    model's fine code at edge close must be the recorded one. weights gives
+    the proportional weights of s(n) to s(n-4) of a run made on another
+    filter than the reset one. Returns the loop.
     """
     if close not in errors:
         raise SettlingError(f"no recorded phase error at edge {close}")
     loop = Loop(parameters, RATIO, temp_c=temp_c, jitter=False, hold_reset=True, dco=dco)
     loop.analog.__class__ = SteppedAnalog
+    if weights is not None:
+        loop._edge = WeightedEdge(loop.controller.edge_function, weights, loop.packed)
     if step is not None:
         loop.step_reference(step[1] * size_s, step[0])
     for k in range(stop + 1):
@@ -256,7 +261,7 @@ def restart(parameters, temp_c, writes, signs, errors, close, stop, step=None, s
 
 
 def replay_model(parameters, temp_c, writes, signs, errors, steps, lead=1, horizon=HORIZON, size_s=PHASE_STEP,
-                 dco=None, codes=None):
+                 dco=None, codes=None, weights=None):
     """The loop model restarted lead edges before each step and run through it.
 
     Returns one series of feedback-edge times and phase errors for each
@@ -265,7 +270,7 @@ def replay_model(parameters, temp_c, writes, signs, errors, steps, lead=1, horiz
     series = []
     for edge, sign in steps:
         loop = restart(parameters, temp_c, writes, signs, errors, edge - lead, edge + horizon, (edge, sign), size_s,
-                       dco, codes)
+                       dco, codes, weights)
         edges = np.array([k for k in range(edge, edge + horizon) if k in loop.phase_error])
         values = np.array([loop.phase_error[k] for k in edges])
         series.append((edges * REFERENCE_PERIOD + values, values))
@@ -348,7 +353,8 @@ class Record:
     phase error of the feedback edge nearest each edge, codes the fine code
     set at each edge, and steps the (edge, sign) of each step, edge being the
     first reference edge moved. writes are the run's own register writes and
-    span its limit-cycle period in edges.
+    span its limit-cycle period in edges. weights are the proportional weights
+    of a run made on another filter than the RTL's reset one.
     """
 
     writes: list
@@ -357,6 +363,7 @@ class Record:
     codes: dict
     steps: list
     span: int
+    weights: tuple = None
 
 
 def record_of(loop, writes, steps, span):
@@ -376,7 +383,7 @@ def model_steps(parameters, temp_c, record, dco=None, lead=1, horizon=HORIZON):
         raise SettlingError(f"the record has no sign or phase error at {len(missing)} edges, the first {missing[0]}")
     signs = [record.signs.get(k, -1) for k in range(record.steps[-1][0] + 1)]
     series = replay_model(parameters, temp_c, record.writes, signs, record.errors, record.steps, lead, horizon,
-                          dco=dco, codes=record.codes)
+                          dco=dco, codes=record.codes, weights=record.weights)
     edges = np.array(sorted(k for k in record.errors if k >= first))
     errors = np.array([record.errors[k] for k in edges])
     times = edges * REFERENCE_PERIOD + errors
@@ -407,7 +414,8 @@ def model_pull_in(parameters, temp_c, record, dco=None, window=PULL_OFF):
     if missing:
         raise SettlingError(f"the record has no sign or phase error at {len(missing)} edges, the first {missing[0]}")
     signs = [record.signs.get(k, -1) for k in range(close + 2)]
-    loop = restart(parameters, temp_c, record.writes, signs, record.errors, close, stop, dco=dco, codes=record.codes)
+    loop = restart(parameters, temp_c, record.writes, signs, record.errors, close, stop, dco=dco, codes=record.codes,
+                   weights=record.weights)
     joined = [k for k in edges if k < close] + [k for k in sorted(loop.phase_error) if close <= k < stop]
     errors = np.array([record.errors[k] if k < close else loop.phase_error[k] for k in joined])
     times = np.array(joined) * REFERENCE_PERIOD + errors

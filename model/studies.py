@@ -1,16 +1,17 @@
 from contextlib import contextmanager
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from . import controller as registers
-from . import linear, measure
-from .loop import Loop
+from . import linear, measure, noise, plant
+from .loop import Loop, WeightedEdge
 from .plant import REFERENCE_HZ, REFERENCE_PERIOD
 from . import rows
-from .rows import LOCK_LIMIT, RowError, Tracking, taps_from_register
+from .rows import LOCK_LIMIT, RowError, Tracking
 
-CHOSEN_TAPS = 0b10011
+CHOSEN_TAPS = 0b10001
+CHOSEN_WEIGHTS = (2, 0, 0, 0, 1)
 CANDIDATE_TAPS = [0b00001, 0b00011, 0b00101, 0b01001, 0b10001, 0b00111, 0b01011, 0b10011, 0b10101, 0b11111]
 
 
@@ -18,14 +19,86 @@ def describe_taps(taps):
     return "+".join(f"s(n-{j})" if j else "s(n)" for j in range(5) if taps >> j & 1)
 
 
-def locked_loop(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=True, settle=600):
-    """A loop after a cold lock, with the gain register's taps set before enable."""
-    loop = Loop(parameters, n, seed=seed, temp_c=temp_c, jitter=jitter)
-    gain = loop.read(registers.GAIN)
-    loop.write(registers.GAIN, gain & ~0x1F | taps).step()
+@dataclass(frozen=True)
+class Filter:
+    """Proportional weights in LSBs for s(n) to s(n-4), and the plant's code delay in seconds."""
+
+    weights: tuple
+    code_delay_s: float = 0.0
+
+    def __post_init__(self):
+        if len(self.weights) != 5 or any(w not in range(5) for w in self.weights) or not any(self.weights):
+            raise ValueError(f"weights {self.weights}: five LSB counts of 0 to 4, not all zero")
+        if not 0 <= self.code_delay_s < REFERENCE_PERIOD:
+            raise ValueError(f"code delay {self.code_delay_s} s lies outside one reference period")
+
+    @classmethod
+    def of_taps(cls, taps, code_delay_s=0.0):
+        return cls(rows.taps_from_register(taps), code_delay_s)
+
+    @property
+    def taps(self):
+        return sum(1 << j for j, weight in enumerate(self.weights) if weight)
+
+    @property
+    def lead_weight(self):
+        """The weight register's bit, or None for weights that the RTL cannot take."""
+        if self.weights[0] > 2 or max(self.weights[1:]) > 1:
+            return None
+        return 1 if self.weights[0] == 2 else 0
+
+    @property
+    def latency(self):
+        return 1.0 + self.code_delay_s / REFERENCE_PERIOD
+
+    def __str__(self):
+        terms = []
+        for j, weight in enumerate(self.weights):
+            if weight:
+                term = f"s(n-{j})" if j else "s(n)"
+                terms.append(term if weight == 1 else f"{weight}{term}")
+        text = "+".join(terms)
+        return text if not self.code_delay_s else f"{text} +{self.code_delay_s * 1e9:g} ns"
+
+
+def filtered_loop(chosen, emulate=False):
+    """Loop class with the filter's taps and weight written once reset is released.
+
+    Weights that the weight register cannot take, or every filter with emulate,
+    are applied by WeightedEdge on top of the RTL at unit weights.
+    """
+    emulated = emulate or chosen.lead_weight is None
+    lead = 0 if emulated else chosen.lead_weight
+
+    class Filtered(Loop):
+        def __init__(self, *args, **kwargs):
+            super().__init__(*args, **kwargs)
+            gain = self.read(registers.GAIN)
+            self.write(registers.GAIN, gain & ~0x1F | chosen.taps).step()
+            self.write(registers.WEIGHT, lead).step()
+            if self.read(registers.GAIN) & 0x1F != chosen.taps or self.read(registers.WEIGHT) != lead:
+                raise RowError(f"{chosen}: the gain or weight register did not take the write")
+            if emulated:
+                self._edge = WeightedEdge(self.controller.edge_function, chosen.weights, self.packed)
+
+    return Filtered
+
+
+CHOSEN = Filter(CHOSEN_WEIGHTS)
+
+
+def as_filter(taps):
+    """A Filter as it is, or gain-register taps at unit weights."""
+    return taps if isinstance(taps, Filter) else Filter.of_taps(taps)
+
+
+def locked_loop(parameters, n=16, temp_c=27.0, taps=CHOSEN, seed=1, jitter=True, settle=600):
+    """A loop after a cold lock, with the filter written before enable (taps alone run at unit weights)."""
+    chosen = as_filter(taps)
+    loop = filtered_loop(chosen)(parameters, n, seed=seed, temp_c=temp_c, jitter=jitter)
     loop.enable()
     if not loop.run_until(lambda run: run.lock, LOCK_LIMIT):
-        raise RowError(f"taps {taps:#07b}: N {n} at {temp_c:g} C never locked")
+        raise RowError(f"{chosen}: N {n} at {temp_c:g} C never locked")
     loop.run(settle)
     return loop
 
@@ -41,7 +114,7 @@ def sign_period(signs):
 @dataclass
 class LimitCycle:
     temp_c: float
-    taps: int
+    filter: Filter
     period: float
     code_swing: int
     integral_swing: int
@@ -52,7 +125,7 @@ class LimitCycle:
     locked: bool
 
 
-def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=True, span=3000):
+def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN, seed=1, jitter=True, span=3000):
     loop = locked_loop(parameters, n, temp_c, taps, seed, jitter)
     first = loop.k
     loop.run(span)
@@ -60,20 +133,20 @@ def limit_cycle(parameters, n=16, temp_c=27.0, taps=CHOSEN_TAPS, seed=1, jitter=
     codes = loop.codes[first:]
     integrals = loop.integrals[first:]
     lsb = loop.dco.fine_lsb(loop.bands[-1], float(np.mean(integrals)), temp_c)
-    return LimitCycle(temp_c, taps, sign_period(loop.signs[first:]), max(codes) - min(codes),
+    return LimitCycle(temp_c, as_filter(taps), sign_period(loop.signs[first:]), max(codes) - min(codes),
                       max(integrals) - min(integrals), float(np.ptp(errors)), float(np.max(np.abs(errors))),
                       float(np.sqrt(np.mean(errors ** 2))), lsb, all(loop.locks[first:]))
 
 
 def corner(cycle):
     gain = linear.detector_gain(cycle.sigma_s)
-    return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, taps_from_register(cycle.taps), linear.LATENCY)
+    return linear.bandwidth(gain, cycle.lsb * REFERENCE_PERIOD, cycle.filter.weights, linear.LATENCY)
 
 
 def random_jitter(parameters, cycle):
     """Estimated rms jitter from 100 kHz to 25 MHz at 800 MHz, on the limit cycle's own sigma."""
     corner_hz, peaking = corner(cycle)
-    state = Tracking(cycle.temp_c, cycle.sigma_s, cycle.lsb, taps_from_register(cycle.taps), cycle.code_swing,
+    state = Tracking(cycle.temp_c, cycle.sigma_s, cycle.lsb, cycle.filter.weights, cycle.code_swing,
                      corner_hz, peaking)
     return rows.random_jitter(parameters, state)
 
@@ -118,33 +191,9 @@ def false_lock(parameters, error, n=16, temp_c=27.0, seeds=(1, 2, 3), cycles=200
     return false, flags
 
 
-@contextmanager
-def gain_taps(taps):
-    """model.rows run with the gain register's taps written once reset is released.
-
-    The write takes one reference edge before enable, so a run can end one cycle
-    away from the model bench's (cold lock 119 against 118 at tt on the reset taps).
-    """
-
-    class Tapped(Loop):
-        def __init__(self, *args, **kwargs):
-            super().__init__(*args, **kwargs)
-            gain = self.read(registers.GAIN)
-            self.write(registers.GAIN, gain & ~0x1F | taps).step()
-            if self.read(registers.GAIN) & 0x1F != taps:
-                raise RowError(f"taps {taps:#07b}: the gain register did not take the write")
-
-    kept = rows.Loop
-    rows.Loop = Tapped
-    try:
-        yield
-    finally:
-        rows.Loop = kept
-
-
 @dataclass
 class FilterRows:
-    taps: int
+    filter: Filter
     cold_lock: int
     relock: int
     ramp_peak_s: float
@@ -159,20 +208,71 @@ def worst_cycles(values):
     return max(LOCK_LIMIT if value is None else value for value in values)
 
 
-def filter_rows(parameters, taps):
-    """The model bench's worst figures with other taps in the gain register."""
+def filter_rows(parameters, chosen):
+    """The model bench's worst figures on another filter, written after reset."""
+    chosen = as_filter(chosen)
     temperatures = rows.corner_temperatures(parameters)
-    with gain_taps(taps):
+    with filtered(chosen):
         locks = [rows.cold_lock(parameters, n, temp_c) for temp_c in temperatures for n in rows.RATIOS]
         relocks = [rows.relock(parameters, n, start_c, stop_c)
                    for start_c, stop_c in rows.drift_pairs(parameters) for n in rows.RATIOS]
         ramps = [rows.ramp(parameters, n, start_c, stop_c) for n in rows.RATIOS
                  for start_c, stop_c in ((rows.TEMPERATURE_LOW, rows.TEMPERATURE_HIGH),
                                          (rows.TEMPERATURE_HIGH, rows.TEMPERATURE_LOW))]
-        states = [rows.tracking(parameters, temp_c) for temp_c in temperatures]
-    if any(state.taps != taps_from_register(taps) for state in states):
-        raise RowError(f"taps {taps:#07b}: tracking ran on other taps")
-    return FilterRows(taps, worst_cycles(locks), worst_cycles(relocks), max(ramp.peak_error_s for ramp in ramps),
+    states = [filter_tracking(parameters, temp_c, chosen) for temp_c in temperatures]
+    return FilterRows(chosen, worst_cycles(locks), worst_cycles(relocks), max(ramp.peak_error_s for ramp in ramps),
                       max(ramp.slips for ramp in ramps), max(ramp.lock_drops for ramp in ramps),
                       max(state.corner_hz for state in states), max(state.peaking_db for state in states),
                       max(rows.random_jitter(parameters, state) for state in states))
+
+
+@contextmanager
+def filtered(chosen):
+    """model.rows and model.noise run on the filter, with the plant's code delay set for its latency."""
+    chosen = as_filter(chosen)
+    kept = rows.Loop, noise.Loop, plant.CODE_DELAY, linear.LATENCY
+    rows.Loop = noise.Loop = filtered_loop(chosen)
+    plant.CODE_DELAY = chosen.code_delay_s
+    linear.LATENCY = chosen.latency
+    try:
+        yield
+    finally:
+        rows.Loop, noise.Loop, plant.CODE_DELAY, linear.LATENCY = kept
+
+
+def filter_tracking(parameters, temp_c, chosen):
+    """rows.tracking on the filter, the corner taken on its weights."""
+    chosen = as_filter(chosen)
+    with filtered(chosen):
+        state = rows.tracking(parameters, temp_c)
+        gain = linear.detector_gain(state.sigma_s)
+        corner_hz, peaking = linear.bandwidth(gain, state.lsb * REFERENCE_PERIOD, chosen.weights, chosen.latency)
+    return replace(state, taps=chosen.weights, corner_hz=corner_hz, peaking_db=peaking)
+
+
+@dataclass
+class Screen:
+    filter: Filter
+    temp_c: float
+    corner_hz: float
+    peaking_db: float
+    sigma_s: float
+    code_swing: int
+    linear_s: float
+    noiseless_pp_s: float
+
+
+def screen(parameters, temp_c, chosen):
+    """Bandwidth, peaking, linearised jitter and the noiseless limit cycle of a filter at one temperature."""
+    state = filter_tracking(parameters, temp_c, chosen)
+    linearised = rows.random_jitter(parameters, state)
+    with filtered(chosen):
+        quiet = noise.quiet_run(parameters, temp_c)
+    return Screen(chosen, temp_c, state.corner_hz, state.peaking_db, state.sigma_s, state.code_swing, linearised,
+                  quiet.swing_s)
+
+
+def injected(parameters, temp_c, chosen, seeds=noise.SEEDS, cycles=noise.CYCLES):
+    """Injected random jitter of a filter at one temperature, mean over the seeds."""
+    with filtered(chosen):
+        return noise.random_jitter(parameters, temp_c, seeds, cycles)

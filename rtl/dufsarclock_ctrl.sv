@@ -26,6 +26,7 @@ module dufsarclock_ctrl (
   logic              preset_mode;
   logic              open_loop;
   logic [4:0]        taps;
+  logic              lead_weight;
   logic [2:0]        window_bits;
   logic [7:0]        lock_timeout;
   logic [1:0]        count_tolerance;
@@ -128,6 +129,7 @@ module dufsarclock_ctrl (
     .preset_mode     (preset_mode),
     .open_loop       (open_loop),
     .taps            (taps),
+    .lead_weight     (lead_weight),
     .window_bits     (window_bits),
     .lock_timeout    (lock_timeout),
     .count_tolerance (count_tolerance),
@@ -229,7 +231,8 @@ module dufsarclock_ctrl (
     .load_code (code_value),
     .track     (tracking),
     .late      (bb_late),
-    .taps      (taps),
+    .taps        (taps),
+    .lead_weight (lead_weight),
     .gain      (gain),
     .recenter  (recenter),
     .shift     (shift),

@@ -6,6 +6,7 @@ module loop_filter (
   input  logic                  track,
   input  logic                  late,
   input  logic [4:0]            taps,
+  input  logic                  lead_weight,
   input  logic [1:0][2:0]       gain,
   input  logic [1:0][8:0]       recenter,
   input  logic signed [8:0]     shift,
@@ -30,9 +31,11 @@ module loop_filter (
     return value[7:0];
   endfunction
 
-  function automatic logic signed [3:0] vote(input logic used, input logic sign_late);
+  function automatic logic signed [3:0] vote(input logic used, input logic sign_late, input logic twice);
     if (!used)
       return 4'sd0;
+    if (twice)
+      return sign_late ? 4'sd2 : -4'sd2;
     return sign_late ? 4'sd1 : -4'sd1;
   endfunction
 
@@ -60,10 +63,10 @@ module loop_filter (
     assign shifted    = $signed({3'b000, clamp(stepped)}) + $signed({{2{shift[8]}}, shift});
     assign integral_next[sign] = (shift == 9'sd0) ? moved_code : clamp(shifted);
 
-    // proportional path, tap j takes the sign j cycles back
-    assign proportional = vote(selected[0], sign == 1) + vote(selected[1], signs[0])
-                        + vote(selected[2], signs[1]) + vote(selected[3], signs[2])
-                        + vote(selected[4], signs[3]);
+    // proportional path, tap j takes the sign j cycles back and s(n) counts twice with lead_weight
+    assign proportional = vote(selected[0], sign == 1, lead_weight) + vote(selected[1], signs[0], 1'b0)
+                        + vote(selected[2], signs[1], 1'b0) + vote(selected[3], signs[2], 1'b0)
+                        + vote(selected[4], signs[3], 1'b0);
     assign output_code  = $signed({3'b000, integral_next[sign]}) + {{7{proportional[3]}}, proportional};
     assign fine_next[sign] = clamp(output_code);
 

@@ -23,6 +23,7 @@ module registers (
   output logic              preset_mode,
   output logic              open_loop,
   output logic [4:0]        taps,
+  output logic              lead_weight,
   output logic [2:0]        window_bits,
   output logic [7:0]        lock_timeout,
   output logic [1:0]        count_tolerance,
@@ -46,6 +47,7 @@ module registers (
   localparam logic [3:0] STATUS      = 4'h6;
   localparam logic [3:0] CODES       = 4'h7;
   localparam logic [3:0] COUNT       = 4'h8;
+  localparam logic [3:0] WEIGHT      = 4'h9;
 
   // restart bias at reset, in fine lsbs: the restart residual at tt, -108 ps at
   // the 800 MHz codes (benches/detector.py restart_residual), over 96 ps a lsb at N 16
@@ -76,10 +78,11 @@ module registers (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control   <= '0;
-      gain      <= {8'd128, 3'd7, 5'b10011};
+      gain      <= {8'd128, 3'd7, 5'b10001};
       lock_rule <= {6'd32, 5'd12, 3'd1, 2'd1};
       handover  <= {3'd5, 8'd48};
       override  <= {5'd16, 8'd128};
+      lead_weight <= 1'b1;
     end else if (write) begin
       case (address)
         CONTROL:   control   <= write_data[8:0];
@@ -87,6 +90,7 @@ module registers (
         LOCK_RULE: lock_rule <= write_data;
         HANDOVER:  handover  <= write_data[10:0];
         OVERRIDE:  override  <= write_data[12:0];
+        WEIGHT:    lead_weight <= write_data[0];
         default: ;
       endcase
     end
@@ -122,6 +126,7 @@ module registers (
       STATUS:      read_data = {integral, error ? error_reason : {1'b0, codes_valid}, error, lock, state};
       CODES:       read_data = {3'b0, band, fine};
       COUNT:       read_data = {7'b0, last_count};
+      WEIGHT:      read_data = {15'b0, lead_weight};
       default:     read_data = '0;
     endcase
   end

@@ -60,7 +60,7 @@ def test_cold_lock_and_wake_at_every_ratio_end(parameters):
 def test_limit_cycle_of_the_chosen_filter(parameters):
     cycle = studies.limit_cycle(parameters, jitter=False)
     assert cycle.locked
-    assert cycle.code_swing <= 18
+    assert cycle.code_swing <= 24
     assert cycle.phase_peak_s < 1e-9
     assert 14 <= cycle.period <= 24
 
@@ -127,3 +127,63 @@ def test_codes_at_the_edge_give_one_period_of_latency():
     assert CODE_DELAY == 0
     assert linear.LATENCY == 1
     assert linear.delay(z, linear.LATENCY) == 1 / z
+
+
+# filters beyond the gain register
+
+@pytest.mark.parametrize("weights", [(2, 0, 0, 0, 1), (1, 1, 0, 0, 1), (2, 0, 0, 0, 0)])
+def test_emulated_weights_repeat_the_rtl(parameters, weights):
+    chosen = studies.Filter(weights)
+    emulated = studies.filtered_loop(chosen, emulate=True)(parameters, 16, temp_c=27.0)
+    register = studies.filtered_loop(chosen)(parameters, 16, temp_c=27.0)
+    assert isinstance(emulated._edge, studies.WeightedEdge)
+    assert not isinstance(register._edge, studies.WeightedEdge)
+    emulated.enable().run(1500)
+    register.enable().run(1500)
+    assert register.locks[-1] and emulated.codes == register.codes
+
+
+@pytest.mark.parametrize("weights", [(2, 0, 0, 0, 1), (0, 3, 0, 0, 1), (4, 0, 0, 0, 3)])
+def test_fine_code_adds_the_weighted_signs(parameters, weights):
+    loop = studies.filtered_loop(studies.Filter(weights))(parameters, 16, temp_c=27.0, jitter=False)
+    loop.enable().run(600)
+    assert loop.read(registers.GAIN) & 0x1F == studies.Filter(weights).taps
+    tracking = [k for k in range(5, len(loop.states))
+                if all(state in (registers.PULL_IN, registers.LOCKED) for state in loop.states[k - 5:k + 1])]
+    assert len(tracking) > 300
+    for k in tracking:
+        kick = sum(weight * loop.signs[k - j] for j, weight in enumerate(weights))
+        assert loop.codes[k] == loop.integrals[k] + kick
+
+
+def test_filter_sets_and_restores_the_latency():
+    later = studies.Filter((1, 1, 0, 0, 1), 5e-9)
+    with studies.filtered(later):
+        assert plant.CODE_DELAY == 5e-9
+        assert linear.LATENCY == pytest.approx(1.25)
+    assert plant.CODE_DELAY == 0 and linear.LATENCY == 1
+    assert str(later) == "s(n)+s(n-1)+s(n-4) +5 ns"
+    assert str(studies.Filter((4, 0, 0, 0, 3))) == "4s(n)+3s(n-4)"
+    assert studies.Filter((2, 0, 0, 0, 1)).lead_weight == 1
+    assert studies.Filter((1, 1, 0, 0, 1)).lead_weight == 0
+    assert studies.Filter((3, 0, 0, 0, 1)).lead_weight is None
+    assert studies.Filter((2, 2, 0, 0, 0)).lead_weight is None
+    assert studies.Filter.of_taps(0b10011) == studies.Filter((1, 1, 0, 0, 1))
+
+
+@pytest.mark.parametrize("weights, delay", [((0, 0, 0, 0, 0), 0.0), ((1, 1, 0, 0), 0.0), ((1, -1, 0, 0, 1), 0.0),
+                                            ((1, 0.5, 0, 0, 1), 0.0), ((5, 0, 0, 0, 0), 0.0),
+                                            ((1, 0, 0, 0, 0), -1e-9),
+                                            ((1, 0, 0, 0, 0), 20e-9)])
+def test_filter_refuses_a_garbled_filter(weights, delay):
+    with pytest.raises(ValueError):
+        studies.Filter(weights, delay)
+
+
+def test_later_code_slows_the_limit_cycle(parameters):
+    plain = studies.Filter((2, 0, 0, 0, 0))
+    later = studies.Filter((2, 0, 0, 0, 0), 10e-9)
+    quick = studies.screen(parameters, 27.0, plain)
+    slow = studies.screen(parameters, 27.0, later)
+    assert slow.corner_hz < 0.8 * quick.corner_hz
+    assert slow.noiseless_pp_s > 1.5 * quick.noiseless_pp_s

@@ -1,6 +1,7 @@
 import pytest
 
 from model import controller as registers
+from model import studies
 from model.controller import Controller, ControllerError, decode
 
 
@@ -18,7 +19,8 @@ def test_reset_values():
     assert (outputs.band, outputs.fine) == (16, 128)
     assert outputs.dco_run == outputs.lock == outputs.error == 0
     assert outputs.state == registers.IDLE
-    assert controller.read(registers.GAIN) & 0x1F == 0b10011
+    assert controller.read(registers.GAIN) & 0x1F == studies.CHOSEN_TAPS == studies.CHOSEN.taps
+    assert controller.read(registers.WEIGHT) == studies.CHOSEN.lead_weight == 1
     assert controller.read(registers.OVERRIDE) == (16 << 8) | 128
     assert controller.read(registers.CALIBRATION) >> 8 == registers.SCALE_ONE
     assert controller.read(registers.HANDOVER) == (5 << 8) | 48
@@ -36,6 +38,16 @@ def test_register_write_taken_at_the_next_edge():
     controller.edge(0, 0)
     assert controller.read(registers.GAIN) == 0x8003
     assert controller.read(registers.OVERRIDE) == (5 << 8) | 77
+
+
+def test_weight_register_keeps_one_bit():
+    controller = released()
+    controller.write(registers.WEIGHT, 0xFFFE)
+    controller.edge(0, 0)
+    assert controller.read(registers.WEIGHT) == 0
+    controller.write(registers.WEIGHT, 0x0003)
+    controller.edge(0, 0)
+    assert controller.read(registers.WEIGHT) == 1
 
 
 def test_handover_register_keeps_eleven_bits():

@@ -33,6 +33,9 @@ def test_headroom():
 def test_taps_from_register():
     assert rows.taps_from_register(0x80D3) == (1, 1, 0, 0, 1)
     assert rows.taps_from_register(0b00100) == (0, 0, 1, 0, 0)
+    assert rows.taps_from_register(0b10001, 1) == (2, 0, 0, 0, 1)
+    assert rows.taps_from_register(0b10010, 1) == (0, 1, 0, 0, 1)
+    assert rows.taps_from_register(0b00011, 0) == (1, 1, 0, 0, 0)
 
 
 def test_drift_pairs_stay_in_range():

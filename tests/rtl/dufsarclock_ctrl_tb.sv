@@ -8,6 +8,7 @@ module dufsarclock_ctrl_tb;
   localparam logic [3:0] OVERRIDE    = 4'h4;
   localparam logic [3:0] CALIBRATION = 4'h5;
   localparam logic [3:0] STATUS      = 4'h6;
+  localparam logic [3:0] WEIGHT      = 4'h9;
 
   localparam logic [3:0] IDLE    = 4'd0;
   localparam logic [3:0] COARSE  = 4'd3;
@@ -26,6 +27,9 @@ module dufsarclock_ctrl_tb;
   localparam logic [15:0] RULE_NEVER   = {6'd32, 5'd0, 3'd1, 2'd1};
 
   localparam integer AVERAGE = 38;
+
+  // reset filter 2 s(n) + s(n-4)
+  localparam logic [4:0] TAPS_DEFAULT = 5'b10001;
 
   logic        clk_ref;
   logic        rst_n;
@@ -164,14 +168,14 @@ module dufsarclock_ctrl_tb;
     end
     late_before = bb_late;
 
-    // reference filter, fine = integral + s(n) + s(n-1) + s(n-4)
+    // reference filter, fine = integral + the weighted signs of the selected taps
     is_tracking = dut.state_code == PULL_IN || dut.state_code == LOCKED;
     if (was_tracking && is_tracking) begin
-      expected_fine = dut.integral + (bb_late ? 1 : -1);
-      if (signs_known >= 1)
-        expected_fine = expected_fine + (signs_seen[0] ? 1 : -1);
-      if (signs_known >= 4)
-        expected_fine = expected_fine + (signs_seen[3] ? 1 : -1);
+      expected_fine = dut.integral;
+      for (int j = 0; j < 5; j++)
+        if (dut.taps[j] && signs_known >= j)
+          expected_fine = expected_fine + ((j == 0 ? bb_late : signs_seen[j - 1]) ? 1 : -1)
+                                        * ((j == 0 && dut.lead_weight) ? 2 : 1);
       expected_fine = (expected_fine < 0) ? 0 : (expected_fine > 255) ? 255 : expected_fine;
       filter_edges = filter_edges + 1;
       if (fine != 8'(expected_fine))
@@ -348,7 +352,13 @@ module dufsarclock_ctrl_tb;
     check(data == 16'h80c5, "gain register reads back");
     reset_loop(12);
     read_register(GAIN, data);
-    check(data == {8'd128, 3'd7, 5'b10011}, "gain register defaults: taps 0, 1 and 4, window 128, timeout 128");
+    check(data == {8'd128, 3'd7, TAPS_DEFAULT}, "gain register defaults: the reset taps, window 128, timeout 128");
+    write_register(WEIGHT, 16'hfffe);
+    read_register(WEIGHT, data);
+    check(data == 16'h0000, "weight register keeps bit 0 alone");
+    reset_loop(12);
+    read_register(WEIGHT, data);
+    check(data == 16'h0001, "weight register defaults to s(n) counting twice");
 
     // cold lock
     foreach (ratio_list[i]) begin
@@ -763,9 +773,21 @@ module dufsarclock_ctrl_tb;
             $sformatf("wake %0.1f lsbs above the low extreme of the swing locks within 64 cycles", drift_list[i]));
     end
 
+    // every tap at unit weight
+    reset_loop(12);
+    write_register(GAIN, {8'd128, 3'd7, 5'b11111});
+    write_register(WEIGHT, 16'h0000);
+    clear_history();
+    @(negedge clk_ref);
+    enable = 1'b1;
+    wait_lock(400, took);
+    repeat (200) @(negedge clk_ref);
+    check(lock && !lock_dropped && fine_highest - fine_lowest > 6,
+          "every tap at unit weight locks and swings the fine code");
+
     $display("      filter: %0d tracking edges, %0d differ", filter_edges, filter_misses);
     check(filter_edges > 2000 && filter_misses == 0,
-          "fine is the integral plus s(n) + s(n-1) + s(n-4) on every tracking edge");
+          "fine is the integral plus the selected signs, s(n) twice with lead_weight, on every tracking edge");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
