@@ -65,7 +65,9 @@ def filtered_loop(chosen, emulate=False):
     """Loop class with the filter's taps and weight written once reset is released.
 
     Weights that the weight register cannot take, or every filter with emulate,
-    are applied by WeightedEdge on top of the RTL at unit weights.
+    are applied by WeightedEdge on top of the RTL at unit weights. The writes
+    take two edges before enable, so a cold lock reads two cycles more than on
+    the model bench (128 against 126 at tt on the reset filter).
     """
     emulated = emulate or chosen.lead_weight is None
     lead = 0 if emulated else chosen.lead_weight
