@@ -367,8 +367,11 @@ the item stands in signoff/pending.
        0.0752 % at tt and 0.0785 % at ff, so the project's row fine_lsb
        stands in signoff/pending. The model bench gives a noiseless limit
        cycle of 570, 568 and 697 ps pp at tt, ss and ff (a5a4416), against
-       1,211, 1,180 and 1,329 ps on the cell before. The filter has not
-       been chosen again yet.
+       1,211, 1,180 and 1,329 ps on the cell before. The filter was then
+       chosen again in the model on this DCO's parameters: 2 s(n) + s(n-4),
+       with a noiseless limit cycle of 512, 409 and 496 ps pp and a
+       bandwidth of 4.44, 4.42 and 4.35 MHz (model bench outside the tool
+       on 50d4c9c, note "Loop filter on the drawn finer DCO").
    * - E2
      - The random-jitter figure came from the loop linearised at its rms
        phase error, which leaves out how the noise drives the limit
@@ -387,7 +390,13 @@ the item stands in signoff/pending.
        drawn DCO of 987ac33 (a5a4416; 26.3, 23.1 and 33.3 ps on the cell
        before), so random_jitter stays in signoff/pending. The DCO's noise
        fell 1.2 to 2.5 dB of the 4 dB aimed at (note "DCO noise: random jitter led by
-       the starving bias", key dco_noise).
+       the starving bias", key dco_noise). With the filter chosen again,
+       2 s(n) + s(n-4), it is 18.1, 15.4 and 17.7 ps (50d4c9c). Three
+       attempts on this DCO (unit taps, tap weights, a later code) found
+       no filter within the bandwidth row under 16.0 ps, while the DCO's
+       own noise through an ideal 4.75 MHz loop gives 2 to 3 ps, so the
+       relay's peaking sets the figure (note "Loop filter on the drawn
+       finer DCO").
    * - E3
      - One 500 ps step at one place of a limit cycle about twice its size
        gave a settling time that moved by tens of percent with a fraction
