@@ -243,9 +243,33 @@ def signoff_points():
     return [(band, fine) for band in range(BANDS) for fine in (0, 128, 255)]
 
 
-def build_deck(points, header, netlist, vdd, wave_prefix, periods=None):
-    """periods: known periods in s for some points, which then need no estimate."""
+def bench_fixture(vdd):
+    """Run pin from a kit inverter, and the output loaded as by the divider, counter and buffer inputs.
+
+    Returns the run lines, the load lines and the time at which the ring starts.
+    """
+    run = [
+        f"vrun run_n 0 pulse({vdd} 0 {RUN_DELAY:g} 100p 100p 1 2)",
+        "xirun run_n 0 0 vdd vdd run sky130_fd_sc_hd__inv_2",
+    ]
+    load = [
+        "* divider, counter and buffer inputs",
+        "xload0 out 0 0 vdd vdd load0 sky130_fd_sc_hd__inv_1",
+        "xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1",
+        "xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1",
+        "cw_out out 0 10f",
+    ]
+    return run, load, RUN_DELAY
+
+
+def build_deck(points, header, netlist, vdd, wave_prefix, periods=None, fixture=None, divisor=STEP_DIVISOR):
+    """periods: known periods in s for some points, which then need no estimate.
+
+    fixture gives the run and load lines around the dco and the ring's start, the
+    bench's own where not given.
+    """
     periods = periods or {}
+    run, load, start = fixture or bench_fixture(vdd)
     lines = [
         "dco tuning against band and fine code",
         f".include {header}",
@@ -257,19 +281,14 @@ def build_deck(points, header, netlist, vdd, wave_prefix, periods=None):
         "xbias vdd 0 ibias bias",
         "xdut vdco 0 run ibias " + " ".join(CODE_PINS) + " out dco",
         "",
-        f"vrun run_n 0 pulse({vdd} 0 {RUN_DELAY:g} 100p 100p 1 2)",
-        "xirun run_n 0 0 vdd vdd run sky130_fd_sc_hd__inv_2",
+        *run,
     ]
     for pin in CODE_PINS:
         lines.append(f"vcode_{pin} {pin}_n 0 {vdd}")
         lines.append(f"xi_{pin} {pin}_n 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_2")
     lines += [
         "",
-        "* divider, counter and buffer inputs",
-        "xload0 out 0 0 vdd vdd load0 sky130_fd_sc_hd__inv_1",
-        "xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1",
-        "xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1",
-        "cw_out out 0 10f",
+        *load,
         "",
         ".options method=trap klu",
         ".control",
@@ -298,12 +317,12 @@ def build_deck(points, header, netlist, vdd, wave_prefix, periods=None):
         lines += set_codes(point)
         if point in periods:
             period = periods[point]
-            step = period / STEP_DIVISOR
-            lines.append(f"tran {step:.4g} {period * RUN_CYCLES + RUN_DELAY:.4g} 0 {step:.4g}")
+            step = period / divisor
+            lines.append(f"tran {step:.4g} {period * RUN_CYCLES + start:.4g} 0 {step:.4g}")
         else:
             lines += [
-                f"let step = $period / {STEP_DIVISOR}",
-                f"let stop = $period * {RUN_CYCLES} + {RUN_DELAY:g}",
+                f"let step = $period / {divisor}",
+                f"let stop = $period * {RUN_CYCLES} + {start:g}",
                 "tran $&step $&stop 0 $&step",
             ]
         lines += [
@@ -330,12 +349,13 @@ def rough_period(time, voltage, vdd):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def run_ngspice(points, header, netlist, workdir, vdd, name, periods=None):
+def run_ngspice(points, header, netlist, workdir, vdd, name, periods=None, fixture=None, divisor=STEP_DIVISOR):
     prefix = f"{name}_wave_"
     for old in workdir.glob(prefix + "*.txt"):
         old.unlink()
     deck = workdir / f"{name}.spice"
-    deck.write_text(build_deck(points, Path(header).resolve(), Path(netlist).resolve(), vdd, prefix, periods))
+    deck.write_text(build_deck(points, Path(header).resolve(), Path(netlist).resolve(), vdd, prefix, periods,
+                               fixture, divisor))
     log = workdir / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
@@ -345,7 +365,8 @@ def run_ngspice(points, header, netlist, workdir, vdd, name, periods=None):
     return [workdir / f"{prefix}{index}.txt" for index in range(len(points))]
 
 
-def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None):
+def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None, fixture=None,
+                   divisor=STEP_DIVISOR):
     """Run every (band, fine) point in one ngspice process; return {point: (MHz, supply uA)}.
 
     A point whose period moved too far from the one before it for the step estimate is
@@ -358,7 +379,7 @@ def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning",
         raise ValueError("no code points to measure")
     results = {}
     retry = {}
-    files = run_ngspice(ordered, header, netlist, workdir, vdd, name, periods)
+    files = run_ngspice(ordered, header, netlist, workdir, vdd, name, periods, fixture, divisor)
     for point, path in zip(ordered, files):
         try:
             time, voltage, current = read_wave(path)
@@ -374,7 +395,7 @@ def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning",
             retry[point] = period
     if retry:
         again = list(retry)
-        files = run_ngspice(again, header, netlist, workdir, vdd, f"{name}_retry", retry)
+        files = run_ngspice(again, header, netlist, workdir, vdd, f"{name}_retry", retry, fixture, divisor)
         for point, path in zip(again, files):
             try:
                 hz, amps = measure_wave(*read_wave(path), vdd)
@@ -384,9 +405,10 @@ def measure_points(points, header, netlist, workdir, vdd=1.8, name="dco_tuning",
     return results
 
 
-def measure_frequencies(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None):
+def measure_frequencies(points, header, netlist, workdir, vdd=1.8, name="dco_tuning", periods=None, fixture=None,
+                        divisor=STEP_DIVISOR):
     """Frequency in MHz for each (band, fine)."""
-    results = measure_points(points, header, netlist, workdir, vdd, name, periods)
+    results = measure_points(points, header, netlist, workdir, vdd, name, periods, fixture, divisor)
     return {point: mhz for point, (mhz, _) in results.items()}
 
 

@@ -43,12 +43,20 @@ RELEASE_DELAY = 2
 
 # reference cycles of the runs
 PART_CYCLES = 64
-RUN_B_CYCLES = 192
+RUN_B_CYCLES = 187
 RUN_A_ARM = 72
 PRESET_SETTLE_CYCLES = 8
 HOLD_CYCLES = 16
 STEPS_SETTLING = 50
 STEPS_JITTER = 200
+
+# the dco's law for runs B and A is scaled to the ring with the detector on its run
+# pin: reference edges that clear and release the restart flop, and the largest
+# shift from the dco bench's own deck that the measurement may show
+FIXTURE_CLEAR = 0.2e-9
+FIXTURE_RELEASE = 1.5e-9
+FIXTURE_EDGES = 4
+FIXTURE_SHIFT_LIMIT = 0.03
 
 # Run C covers this many cycles where run B gives no limit-cycle period, the
 # longest seen at any corner (32 at ss).
@@ -244,21 +252,56 @@ def measured_law(band, measured):
     return lambda b, fine: low + (high - low) * (fine - 112) / 32
 
 
+def loop_fixture(vdd):
+    """The dco bench's deck with the dco's run pin driven by the detector's restart flop, as in the loop.
+
+    The first reference edge clears the flop while run_in is low and the next
+    releases the ring. The output keeps the dco bench's load, which moves the
+    ring by under 0.01%.
+    """
+    import dco
+
+    clear, release = FIXTURE_CLEAR, FIXTURE_RELEASE
+    if not clear + EDGE < dco.RUN_DELAY < release - 2 * EDGE:
+        raise BenchError("run_in must rise between the clearing and the releasing reference edge")
+    points = [(0.0, 0.0), (clear, 0.0), (clear + EDGE, vdd), (dco.RUN_DELAY - EDGE, vdd), (dco.RUN_DELAY, 0.0)]
+    for k in range(FIXTURE_EDGES):
+        rise = release + k * REFERENCE_PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REFERENCE_PERIOD / 2, vdd),
+                   (rise + REFERENCE_PERIOD / 2 + EDGE, 0.0)]
+    _, load, _ = dco.bench_fixture(vdd)
+    run = [
+        f"vrun run_n 0 pulse({vdd} 0 {dco.RUN_DELAY:g} 100p 100p 1 2)",
+        "xirun run_n 0 0 vdd vdd run_in sky130_fd_sc_hd__inv_2",
+        f"vreference ref 0 {pwl(points)}",
+        "vfb fb 0 0",
+        "xdetector vdd 0 ref fb run_in late run detector",
+    ]
+    return run, load, release
+
+
 def transistor_codes(header, netlist, workdir, vdd):
-    """Search the bands at fine 128 as the coarse SAR does, then interpolate the fine code."""
+    """Band by the coarse SAR's search at fine 128, then the fine code, on the ring as the loop runs it.
+
+    Every point is measured on the dco bench's deck, and the chosen band at
+    fine 128 once more with the loop's run driver (loop_fixture) and run C's
+    time step. Every point is then scaled by that one's ratio, which must
+    differ from 1 by under FIXTURE_SHIFT_LIMIT. Returns the band, the code,
+    the scaled points and the shift.
+    """
     sys.path.insert(0, str(ROOT / "benches"))
     import dco
 
-    measured = {}
+    searched = {}
 
     def frequencies(points):
-        missing = [point for point in points if point not in measured]
+        missing = [point for point in points if point not in searched]
         if missing:
             folder = workdir / "dco_{}_{}".format(*missing[0])
             spiceinit(folder)
             for point, mhz in dco.measure_frequencies(missing, header, netlist, folder, vdd).items():
-                measured[point] = mhz * 1e6
-        return [measured[point] for point in points]
+                searched[point] = mhz * 1e6
+        return [searched[point] for point in points]
 
     def frequency(band, fine):
         return frequencies([(band, fine)])[0]
@@ -270,13 +313,27 @@ def transistor_codes(header, netlist, workdir, vdd):
             band = trial
     candidates = [b for b in (band, band + 1) if b < 32]
     band = min(candidates, key=lambda b: abs(frequency(b, 128) - TARGET_HZ))
-    low, high = frequencies([(band, 112), (band, 144)])
+    frequencies([(band, 112), (band, 144)])
+
+    # the chosen band in the loop's fixture, at run C's steps a dco cycle
+    folder = workdir / f"dco_loop_{band}_128"
+    spiceinit(folder)
+    point = (band, 128)
+    loop_mhz = dco.measure_frequencies([point], header, netlist, folder, vdd, periods={point: 1 / searched[point]},
+                                       fixture=loop_fixture(vdd), divisor=STEPS_JITTER)[point]
+    shift = loop_mhz * 1e6 / searched[point] - 1
+    if not abs(shift) < FIXTURE_SHIFT_LIMIT:
+        raise BenchError(f"band {band} at fine 128 runs {100 * shift:+.2f}% off the dco bench with the loop's "
+                         "run driver, more than the driver explains")
+    measured = {code: hz * (1 + shift) for code, hz in searched.items()}
+
+    low, high = measured[(band, 112)], measured[(band, 144)]
     if not high > low:
         raise BenchError(f"fine code does not tune band {band}")
     fine = int(round(112 + (TARGET_HZ - low) / (high - low) * 32))
     if not 0 <= fine <= 255:
         raise BenchError(f"no fine code reaches {TARGET_HZ / 1e6:.0f} MHz in band {band}")
-    return band, fine, measured
+    return band, fine, measured, shift
 
 
 def fitted_law(band, measured):
@@ -1159,13 +1216,13 @@ def main():
 
     # preset codes
     before = children_minutes()
-    law = None
+    law, fixture_shift = None, None
     if "dco" in blocks:
         law = (1.44e9, 0.10, 0.0012)
         settling_frequency = behavioural_frequency
         band, fine = choose_codes(behavioural_frequency)
     else:
-        band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
+        band, fine, measured, fixture_shift = transistor_codes(header, netlist, workdir, vdd)
         settling_frequency = measured_law(band, measured)
         law = fitted_law(band, measured)
         if args.substitute:
@@ -1266,6 +1323,8 @@ def main():
     figures = {"settling_on_transistors": int(not settling_blocks), "run_c_on_transistors": int(not blocks),
                "preset_band": band, "preset_fine": fine, "run_c_band": end_band, "run_c_fine": end_fine,
                "run_c_from_run_b": from_b, "limit_cycle_cycles": span}
+    if fixture_shift is not None:
+        figures["dco_fixture_shift_pct"] = 100 * fixture_shift
     for name in ("frequency_error_lsb", "slips"):
         if name in run_b.figures:
             figures[name] = run_b.figures[name]
