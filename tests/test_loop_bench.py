@@ -359,6 +359,111 @@ def test_measured_law_through_its_two_points():
         loop.measured_law(8, {(7, 112): 790e6, (7, 144): 822e6})
 
 
+# dco law on the ring as the loop drives its run pin
+
+BENCH_LAW = (1.5e9, 0.08, 0.0006)
+
+
+def fake_dco(shift, calls, missing=False):
+    """measure_frequencies of a dco on BENCH_LAW, running shift faster with the loop's fixture."""
+    def measure_frequencies(points, header, netlist, folder, vdd, periods=None, fixture=None, divisor=None):
+        calls.append((list(points), fixture is not None, divisor, periods))
+        scale = 1 + shift if fixture is not None else 1
+        if missing and fixture is not None:
+            raise MeasureError("only 3 rising edges, 15 needed")
+        return {(b, f): loop.behavioural_frequency(b, f, BENCH_LAW) * scale / 1e6 for b, f in points}
+    return measure_frequencies
+
+
+def scaled_lock(band, shift):
+    fast, step, lsb = BENCH_LAW
+    middle = fast / (1 + step * band) * (1 + shift)
+    return int(round(128 + (loop.TARGET_HZ / middle - 1) / lsb))
+
+
+@pytest.mark.parametrize("shift", [0.007, -0.007, 0.0])
+def test_transistor_codes_lock_where_the_loop_s_ring_does(tmp_path, monkeypatch, shift):
+    import dco
+
+    calls = []
+    monkeypatch.setattr(dco, "measure_frequencies", fake_dco(shift, calls))
+    band, fine, measured, seen = loop.transistor_codes("header.spice", "cells.spice", tmp_path, 1.8)
+    assert band == 11
+    assert seen == pytest.approx(shift, abs=1e-12)
+    assert fine == scaled_lock(11, shift)
+    if shift > 0:
+        assert fine < scaled_lock(11, 0) - 5
+    elif shift < 0:
+        assert fine > scaled_lock(11, 0) + 5
+    assert measured[(11, 112)] == pytest.approx(loop.behavioural_frequency(11, 112, BENCH_LAW) * (1 + shift))
+    assert loop.fitted_law(11, measured)[1:] == pytest.approx(BENCH_LAW[1:], rel=1e-6)
+
+    fixture_calls = [call for call in calls if call[1]]
+    assert len(fixture_calls) == 1
+    points, _, divisor, periods = fixture_calls[0]
+    assert points == [(11, 128)] and divisor == loop.STEPS_JITTER
+    assert periods[(11, 128)] == pytest.approx(1 / loop.behavioural_frequency(11, 128, BENCH_LAW))
+    assert all(call[2] is None for call in calls if not call[1])
+
+
+def test_transistor_codes_refuse_a_shift_beyond_the_driver(tmp_path, monkeypatch):
+    import dco
+
+    monkeypatch.setattr(dco, "measure_frequencies", fake_dco(0.05, []))
+    with pytest.raises(loop.BenchError, match="off the dco bench"):
+        loop.transistor_codes("header.spice", "cells.spice", tmp_path, 1.8)
+    monkeypatch.setattr(dco, "measure_frequencies", fake_dco(-0.05, []))
+    with pytest.raises(loop.BenchError, match="off the dco bench"):
+        loop.transistor_codes("header.spice", "cells.spice", tmp_path, 1.8)
+
+
+def test_transistor_codes_fail_without_the_loop_fixture_point(tmp_path, monkeypatch):
+    import dco
+
+    monkeypatch.setattr(dco, "measure_frequencies", fake_dco(0.007, [], missing=True))
+    with pytest.raises(MeasureError):
+        loop.transistor_codes("header.spice", "cells.spice", tmp_path, 1.8)
+
+
+def pwl_rises(text, vdd):
+    values = [float(word) for word in text.split("pwl(", 1)[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    return times[1:][(levels[1:] > vdd / 2) & (levels[:-1] <= vdd / 2)]
+
+
+def test_loop_fixture_clears_then_releases_the_restart_flop():
+    import dco
+
+    run, load, start = loop.loop_fixture(1.8)
+    assert "xdetector vdd 0 ref fb run_in late run detector" in run
+    assert not any(line.startswith("x") and line.split()[-2] == "run" and "detector" not in line for line in run)
+    assert load == dco.bench_fixture(1.8)[1]
+    rises = pwl_rises(next(line for line in run if line.startswith("vreference")), 1.8)
+    assert rises[0] < dco.RUN_DELAY < rises[1]
+    assert start == pytest.approx(rises[1] - loop.EDGE)
+    assert np.diff(rises[1:]) == pytest.approx(loop.REFERENCE_PERIOD)
+
+
+def test_loop_fixture_needs_run_in_between_the_edges(monkeypatch):
+    monkeypatch.setattr(loop, "FIXTURE_RELEASE", 0.4e-9)
+    with pytest.raises(loop.BenchError):
+        loop.loop_fixture(1.8)
+
+
+def test_dco_deck_takes_the_loop_fixture():
+    import dco
+
+    fixture = loop.loop_fixture(1.8)
+    deck = dco.build_deck([(3, 128)], "header.spice", "cells.spice", 1.8, "w_", {(3, 128): 1.25e-9}, fixture,
+                          loop.STEPS_JITTER)
+    assert "xdetector vdd 0 ref fb run_in late run detector" in deck
+    assert "xirun run_n 0 0 vdd vdd run_in sky130_fd_sc_hd__inv_2" in deck
+    assert "vdd run sky130_fd_sc_hd__inv_2" not in deck
+    step = 1.25e-9 / loop.STEPS_JITTER
+    assert f"tran {step:.4g} {1.25e-9 * dco.RUN_CYCLES + loop.FIXTURE_RELEASE:.4g} 0 {step:.4g}" in deck
+    assert deck.count("sky130_fd_sc_hd__inv_1") == 3
+
+
 def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
     writes = loop.register_writes(5, 136)
     run = loop.Run("run C", tmp_path, tmp_path / "cells.spice", 5, 136, writes, 50, loop.release_edge(writes) + 4)

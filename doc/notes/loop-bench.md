@@ -1,16 +1,16 @@
 # Loop bench
 
-benches/loop.py closes the whole loop at one corner in ngspice, with the controller co-simulated through d_cosim and Verilator (build/cosim/dufsarclock_cosim.so). It finds the band and fine code for 800 MHz (N 16) from its own DCO runs, the coarse search done as the coarse SAR does it at fine 128 and the fine code interpolated between fines 112 and 144. The controller is put into preset tracking through its register bus, released, and left to track. Three ngspice runs follow. Run B is made alone, from eight fine LSBs off lock until the loop is locked and its limit-cycle period is measured. Runs A and C are then started side by side, both from the state that run B reached.
+benches/loop.py closes the whole loop at one corner in ngspice, with the controller co-simulated through d_cosim and Verilator (build/cosim/dufsarclock_cosim.so). It finds the band and fine code for 800 MHz (N 16) from its own DCO runs, the coarse search done as the coarse SAR does it at fine 128 and the fine code interpolated between fines 112 and 144. These runs use the DCO bench's deck, and the chosen band at fine 128 is run once more with the DCO's run pin driven by the detector's restart flop, as in the loop, at 200 steps a DCO cycle. Every point is scaled by the ratio of the two, printed as dco_fixture_shift_pct, which must lie within 3%. The controller is put into preset tracking through its register bus, released, and left to track. Three ngspice runs follow. Run B is made alone, from eight fine LSBs off lock until the loop is locked and its limit-cycle period is measured. Runs A and C are then started side by side, both from the state that run B reached.
 
 ## Runs
 
 | Run | Blocks | Preset | Length after the release | Steps a DCO cycle | Gives |
 |---|---|---|---|---|---|
-| B | as chosen below | the preset band, 8 fine LSBs above its lock code | 192 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
+| B | as chosen below | the preset band, 8 fine LSBs above its lock code | 187 reference cycles | 50 | settling from a frequency error, limit-cycle period, lock, end state |
 | A | as run B | run B's band and mean fine code over its last limit-cycle period | arm after 72 cycles, then four steps 64 cycles apart (the step plan's stop edge) | 50 | recovery from 500 ps phase steps |
 | C | every block on transistors, retiming flops and output buffer included | as run A | 8 cycles, then run B's limit-cycle period and one cycle more | 200 | period jitter, power, count, sign of the correction, slips |
 
-Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes about 58 CPU minutes a corner, so runs B and A use the behavioural DCO, divider, counter and retiming flops of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144.
+Under the sign-off tool the bench runs with `--substitute`. The whole transistor loop takes about 58 CPU minutes a corner, so runs B and A use the behavioural DCO, divider, counter and retiming flops of benches/behavioural (the output buffer too, which is outside the loop), and the bias and detector stay on transistors. The behavioural DCO is fitted at the corner to the scaled transistor DCO runs that found the preset: its frequency at fine 128 in the preset band and the next band, and its fine LSB from fines 112 and 144. Without the scaling the transistor ring of run C runs 0.7 to 0.9% faster than the fitted law, 13 to 19 fine LSBs (see the note on run C's fast ring).
 
 Run C starts from the band and fine code that run B held in lock, with the 50 MHz reference and N 16, so it runs at 800 MHz. The mean fine code over one whole limit-cycle period is the code at which the loop's mean frequency is the target, so run C starts on its limit cycle and needs only the restart's few cycles to settle. It is judged over the last limit-cycle period that run B measured. Where run B gives no period or no end state in lock, runs A and C start at the fitted law's lock code and run C covers 32 cycles, the longest period seen at any corner.
 
@@ -41,7 +41,7 @@ Run B is locked when all of the following hold:
 - the frequency error, from the slope of a least-squares line through the phase error averaged over one limit-cycle period, is under 0.1 fine LSB, taken over every average that lies wholly after the settling time (or after the flag's first rise, if that is later or the run never settles), of which there must be at least two periods;
 - no feedback edge is missing or extra from the flag's first rise to the end.
 
-The slope is taken over the whole settled interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods (see the note on the lock decision). A ringing pull-in is not a frequency error either, and at ss the flag rises long before the average settles. Run B is 192 cycles long so that over 100 cycles remain after settling at every corner. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
+The slope is taken over the whole settled interval because the limit cycle wanders between modes of different amplitude, which moves its one-period average by about 100 ps over a few periods (see the note on the lock decision). A ringing pull-in is not a frequency error either, and at ss the flag rises long before the average settles. Run B is 187 cycles long so that over 100 cycles remain after settling at every corner. In run A the interval starts one period after the step, because the recovery from a phase step is not a frequency error. The LSB is the fitted law's relative step at the lock code of the band. Slips are found by counting edges, not by pairing them: feedback and reference edges are counted between midpoints of reference periods, and any difference is a slip. Nearest-edge pairing would drop a missing edge without a trace. A check that cannot be made (no flag, fewer than two periods after it) fails the lock.
 
 The top-level `locked` is 1 when run B is locked and run C shows the right count, a correction of the right sign, no slip and a phase error within 1 ns over its window.
 
@@ -59,6 +59,7 @@ The frequency step is measured as the pull-in time of run B: from the release to
 | frequency_error_lsb, slips | B | lock checks, positive frequency error when fast, positive slips for extra feedback edges |
 | b_frequency_cycles | B | feedback edges over which the frequency error was taken |
 | run_c_band, run_c_fine, run_c_from_run_b | A and C | preset of runs A and C, and 1 where it came from run B |
+| dco_fixture_shift_pct | DCO runs | the ring with the detector on its run pin against the DCO bench's deck, at fine 128 of the preset band |
 | settling_on_transistors, run_c_on_transistors | B and A, C | 1 where every block of the run is on transistors |
 | cpu_minutes_*, wall_minutes_* | each part | CPU and wall time of the DCO runs, runs B, A and C, the model's parameters and the model runs |
 | cpu_minutes, wall_minutes | all | their sum, and the bench's wall time |
