@@ -112,6 +112,7 @@ class Run:
     reference_period: float = REFERENCE_PERIOD
     figures: dict = field(default_factory=dict)
     began: float = 0.0
+    retried: bool = False
 
 
 def setting(name):
@@ -1090,18 +1091,38 @@ def start(run, header, vdd):
     (run.folder / "loop.cir").write_text(deck(run, header, vdd))
     log = open(run.folder / "loop.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "loop.cir"], stdout=log, stderr=subprocess.STDOUT, cwd=run.folder)
-    run.began = time.monotonic()
+    run.began = run.began or time.monotonic()
     return process, log
 
 
-def finish(run, process, log):
-    """Waits for one ngspice run and keeps its own CPU time."""
+def wait(process):
+    """Exit code and CPU minutes of one child process."""
     _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    return os.waitstatus_to_exitcode(status), (usage.ru_utime + usage.ru_stime) / 60
+
+
+def finish(run, process, log, header=None, vdd=None):
+    """Waits for one ngspice run and keeps its own CPU time.
+
+    ngspice can stop with "Timestep too small" where two events of the
+    co-simulated and XSPICE parts fall within rounding of each other. Given
+    the header and supply, such a run is made once more with one step more a
+    DCO cycle, its first log kept as loop_first.log, and its CPU and wall time
+    cover both.
+    """
+    process.returncode, minutes = wait(process)
     log.close()
-    run.figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    run.figures["cpu_minutes"] = run.figures.get("cpu_minutes", 0.0) + minutes
     run.figures["wall_minutes"] = (time.monotonic() - run.began) / 60
     if process.returncode != 0:
+        stalled = "Timestep too small" in (run.folder / "loop.log").read_text(errors="replace")
+        if stalled and header is not None and not run.retried:
+            print(f"loop bench: {run.name} stopped on a time step too small, run again with {run.steps + 1} steps "
+                  "a DCO cycle", file=sys.stderr)
+            (run.folder / "loop.log").replace(run.folder / "loop_first.log")
+            run.retried, run.steps = True, run.steps + 1
+            run.figures["retried"] = 1
+            return finish(run, *start(run, header, vdd), header, vdd)
         raise BenchError(f"ngspice failed in {run.name}, see {run.folder / 'loop.log'}")
     signals = measure.read_wrdata(run.folder / "loop.txt")
     run.figures["points"] = int(next(iter(signals.values()))[0].size)
@@ -1250,7 +1271,7 @@ def main():
     writes_b = register_writes(band, settle_fine)
     run_b = Run("run B", workdir / "run_b", settling_netlist, band, settle_fine, writes_b, STEPS_SETTLING,
                 release_edge(writes_b) + args.b_cycles, None, compared, top)
-    signals_b = finish(run_b, *start(run_b, header, vdd))
+    signals_b = finish(run_b, *start(run_b, header, vdd), header, vdd)
     lsb_b = lock_lsb(settling_frequency, band, lock_code(settling_frequency, band))
     run_b.figures |= settling_figures(signals_b, vdd, compared, band, settle_fine, armed=False, lsb=lsb_b)
     run_b.figures |= {"lock_lsb_pct": 100 * lsb_b}
@@ -1286,7 +1307,7 @@ def main():
             (workdir / "model").mkdir(parents=True, exist_ok=True)
     signals = {}
     for run, process, log in started:
-        signals[run.name] = finish(run, process, log)
+        signals[run.name] = finish(run, process, log, header, vdd)
         if run is run_a:
             run_a.figures |= settling_figures(signals[run.name], vdd, compared, end_band, end_fine, armed=True,
                                               lsb=lsb_end)

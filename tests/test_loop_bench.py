@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -462,6 +463,56 @@ def test_dco_deck_takes_the_loop_fixture():
     step = 1.25e-9 / loop.STEPS_JITTER
     assert f"tran {step:.4g} {1.25e-9 * dco.RUN_CYCLES + loop.FIXTURE_RELEASE:.4g} 0 {step:.4g}" in deck
     assert deck.count("sky130_fd_sc_hd__inv_1") == 3
+
+
+# a run that stops on a time step too small
+
+def fake_runs(monkeypatch, folder, outcomes, logs):
+    """start and wait of loop.py that give each outcome (exit code, CPU minutes) and log in turn."""
+    started = []
+
+    def start(run, header, vdd):
+        run.folder.mkdir(parents=True, exist_ok=True)
+        (run.folder / "loop.log").write_text(logs[len(started)])
+        started.append(run.steps)
+        if outcomes[len(started) - 1][0] == 0:
+            (run.folder / "loop.txt").write_text("time v(ref)\n0 0\n1e-9 1.8\n")
+        return SimpleNamespace(returncode=None), open(run.folder / "loop.log", "a")
+
+    outcome = iter(outcomes)
+    monkeypatch.setattr(loop, "start", start)
+    monkeypatch.setattr(loop, "wait", lambda process: next(outcome))
+    return started
+
+
+def stalling_run(folder):
+    return loop.Run("run A", folder, Path("cells.spice"), 3, 117, [], loop.STEPS_SETTLING, 100)
+
+
+def test_run_stopped_on_a_small_time_step_is_made_once_more(tmp_path, monkeypatch):
+    run = stalling_run(tmp_path / "run_a")
+    started = fake_runs(monkeypatch, run.folder, [(1, 9.5), (0, 10.0)],
+                        ["doAnalyses: TRAN:  Timestep too small; time = 6.43918e-06", "done"])
+    signals = loop.finish(run, *loop.start(run, "header.spice", 1.89), "header.spice", 1.89)
+    assert started == [loop.STEPS_SETTLING, loop.STEPS_SETTLING + 1]
+    assert run.figures["cpu_minutes"] == pytest.approx(19.5)
+    assert run.figures["retried"] == 1 and run.figures["points"] == 2
+    assert "Timestep too small" in (run.folder / "loop_first.log").read_text()
+    assert "v(ref)" in signals
+
+
+def test_run_stopped_twice_or_for_another_reason_fails(tmp_path, monkeypatch):
+    run = stalling_run(tmp_path / "twice")
+    stalled = "doAnalyses: TRAN:  Timestep too small; time = 6.43918e-06"
+    fake_runs(monkeypatch, run.folder, [(1, 9.5), (1, 9.5)], [stalled, stalled])
+    with pytest.raises(loop.BenchError):
+        loop.finish(run, *loop.start(run, "header.spice", 1.89), "header.spice", 1.89)
+
+    run = stalling_run(tmp_path / "other")
+    started = fake_runs(monkeypatch, run.folder, [(1, 1.0)], ["Error: no such subcircuit"])
+    with pytest.raises(loop.BenchError):
+        loop.finish(run, *loop.start(run, "header.spice", 1.89), "header.spice", 1.89)
+    assert started == [loop.STEPS_SETTLING]
 
 
 def test_deck_delays_only_the_codes_leaving_the_controller(tmp_path):
