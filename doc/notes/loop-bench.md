@@ -72,7 +72,7 @@ The frequency step is measured as the pull-in time of run B: from the release to
 | settle_error_phase_pct, settle_error_frequency_pct | A, B and the model | model against transistors, in percent of the transistor figure |
 | model_b_*, model_a_* | model | the model's own figures on each run's stimulus |
 
-A loop that does not lock prints its figures with locked = 0. The bench exits non-zero when a simulation fails, the preset is not taken, or a figure cannot be decided (a run C in which the fine code never moves, or one shorter than its window).
+A loop that does not lock prints its figures with locked = 0. A run that ngspice stops with "Timestep too small" is made once more with one step more a DCO cycle, its first log kept as loop_first.log, and prints retried = 1 with the CPU time of both attempts. The bench exits non-zero when a simulation fails, the preset is not taken, or a figure cannot be decided (a run C in which the fine code never moves, or one shorter than its window).
 
 ## Model comparison
 
