@@ -44,12 +44,20 @@ RELEASE_DELAY = 2
 
 # reference cycles of the runs
 PART_CYCLES = 64
-RUN_B_CYCLES = 192
+RUN_B_CYCLES = 187
 RUN_A_ARM = 72
 PRESET_SETTLE_CYCLES = 8
 HOLD_CYCLES = 16
 STEPS_SETTLING = 50
 STEPS_JITTER = 200
+
+# the dco's law for runs B and A is scaled to the ring with the detector on its run
+# pin: reference edges that clear and release the restart flop, and the largest
+# shift from the dco bench's own deck that the measurement may show
+FIXTURE_CLEAR = 0.2e-9
+FIXTURE_RELEASE = 1.5e-9
+FIXTURE_EDGES = 4
+FIXTURE_SHIFT_LIMIT = 0.03
 
 # Run C covers this many cycles where run B gives no limit-cycle period, the
 # longest seen at any corner (32 at ss).
@@ -105,6 +113,7 @@ class Run:
     reference_period: float = REFERENCE_PERIOD
     figures: dict = field(default_factory=dict)
     began: float = 0.0
+    retried: bool = False
 
 
 def setting(name):
@@ -254,21 +263,56 @@ def measured_law(band, measured):
     return lambda b, fine: low + (high - low) * (fine - 112) / 32
 
 
+def loop_fixture(vdd):
+    """The dco bench's deck with the dco's run pin driven by the detector's restart flop, as in the loop.
+
+    The first reference edge clears the flop while run_in is low and the next
+    releases the ring. The output keeps the dco bench's load, which moves the
+    ring by under 0.01%.
+    """
+    import dco
+
+    clear, release = FIXTURE_CLEAR, FIXTURE_RELEASE
+    if not clear + EDGE < dco.RUN_DELAY < release - 2 * EDGE:
+        raise BenchError("run_in must rise between the clearing and the releasing reference edge")
+    points = [(0.0, 0.0), (clear, 0.0), (clear + EDGE, vdd), (dco.RUN_DELAY - EDGE, vdd), (dco.RUN_DELAY, 0.0)]
+    for k in range(FIXTURE_EDGES):
+        rise = release + k * REFERENCE_PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REFERENCE_PERIOD / 2, vdd),
+                   (rise + REFERENCE_PERIOD / 2 + EDGE, 0.0)]
+    _, load, _ = dco.bench_fixture(vdd)
+    run = [
+        f"vrun run_n 0 pulse({vdd} 0 {dco.RUN_DELAY:g} 100p 100p 1 2)",
+        "xirun run_n 0 0 vdd vdd run_in sky130_fd_sc_hd__inv_2",
+        f"vreference ref 0 {pwl(points)}",
+        "vfb fb 0 0",
+        "xdetector vdd 0 ref fb run_in late run detector",
+    ]
+    return run, load, release
+
+
 def transistor_codes(header, netlist, workdir, vdd):
-    """Search the bands at fine 128 as the coarse SAR does, then interpolate the fine code."""
+    """Band by the coarse SAR's search at fine 128, then the fine code, on the ring as the loop runs it.
+
+    Every point is measured on the dco bench's deck, and the chosen band at
+    fine 128 once more with the loop's run driver (loop_fixture) and run C's
+    time step. Every point is then scaled by that one's ratio, which must
+    differ from 1 by under FIXTURE_SHIFT_LIMIT. Returns the band, the code,
+    the scaled points and the shift.
+    """
     sys.path.insert(0, str(ROOT / "benches"))
     import dco
 
-    measured = {}
+    searched = {}
 
     def frequencies(points):
-        missing = [point for point in points if point not in measured]
+        missing = [point for point in points if point not in searched]
         if missing:
             folder = workdir / "dco_{}_{}".format(*missing[0])
             spiceinit(folder)
             for point, mhz in dco.measure_frequencies(missing, header, netlist, folder, vdd).items():
-                measured[point] = mhz * 1e6
-        return [measured[point] for point in points]
+                searched[point] = mhz * 1e6
+        return [searched[point] for point in points]
 
     def frequency(band, fine):
         return frequencies([(band, fine)])[0]
@@ -280,13 +324,27 @@ def transistor_codes(header, netlist, workdir, vdd):
             band = trial
     candidates = [b for b in (band, band + 1) if b < 32]
     band = min(candidates, key=lambda b: abs(frequency(b, 128) - TARGET_HZ))
-    low, high = frequencies([(band, 112), (band, 144)])
+    frequencies([(band, 112), (band, 144)])
+
+    # the chosen band in the loop's fixture, at run C's steps a dco cycle
+    folder = workdir / f"dco_loop_{band}_128"
+    spiceinit(folder)
+    point = (band, 128)
+    loop_mhz = dco.measure_frequencies([point], header, netlist, folder, vdd, periods={point: 1 / searched[point]},
+                                       fixture=loop_fixture(vdd), divisor=STEPS_JITTER)[point]
+    shift = loop_mhz * 1e6 / searched[point] - 1
+    if not abs(shift) < FIXTURE_SHIFT_LIMIT:
+        raise BenchError(f"band {band} at fine 128 runs {100 * shift:+.2f}% off the dco bench with the loop's "
+                         "run driver, more than the driver explains")
+    measured = {code: hz * (1 + shift) for code, hz in searched.items()}
+
+    low, high = measured[(band, 112)], measured[(band, 144)]
     if not high > low:
         raise BenchError(f"fine code does not tune band {band}")
     fine = int(round(112 + (TARGET_HZ - low) / (high - low) * 32))
     if not 0 <= fine <= 255:
         raise BenchError(f"no fine code reaches {TARGET_HZ / 1e6:.0f} MHz in band {band}")
-    return band, fine, measured
+    return band, fine, measured, shift
 
 
 def fitted_law(band, measured):
@@ -1043,18 +1101,38 @@ def start(run, header, vdd):
     (run.folder / "loop.cir").write_text(deck(run, header, vdd))
     log = open(run.folder / "loop.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "loop.cir"], stdout=log, stderr=subprocess.STDOUT, cwd=run.folder)
-    run.began = time.monotonic()
+    run.began = run.began or time.monotonic()
     return process, log
 
 
-def finish(run, process, log):
-    """Waits for one ngspice run and keeps its own CPU time."""
+def wait(process):
+    """Exit code and CPU minutes of one child process."""
     _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    return os.waitstatus_to_exitcode(status), (usage.ru_utime + usage.ru_stime) / 60
+
+
+def finish(run, process, log, header=None, vdd=None):
+    """Waits for one ngspice run and keeps its own CPU time.
+
+    ngspice can stop with "Timestep too small" where two events of the
+    co-simulated and XSPICE parts fall within rounding of each other. Given
+    the header and supply, such a run is made once more with one step more a
+    DCO cycle, its first log kept as loop_first.log, and its CPU and wall time
+    cover both.
+    """
+    process.returncode, minutes = wait(process)
     log.close()
-    run.figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    run.figures["cpu_minutes"] = run.figures.get("cpu_minutes", 0.0) + minutes
     run.figures["wall_minutes"] = (time.monotonic() - run.began) / 60
     if process.returncode != 0:
+        stalled = "Timestep too small" in (run.folder / "loop.log").read_text(errors="replace")
+        if stalled and header is not None and not run.retried:
+            print(f"loop bench: {run.name} stopped on a time step too small, run again with {run.steps + 1} steps "
+                  "a DCO cycle", file=sys.stderr)
+            (run.folder / "loop.log").replace(run.folder / "loop_first.log")
+            run.retried, run.steps = True, run.steps + 1
+            run.figures["retried"] = 1
+            return finish(run, *start(run, header, vdd), header, vdd)
         raise BenchError(f"ngspice failed in {run.name}, see {run.folder / 'loop.log'}")
     signals = measure.read_wrdata(run.folder / "loop.txt")
     run.figures["points"] = int(next(iter(signals.values()))[0].size)
@@ -1172,13 +1250,13 @@ def main():
 
     # preset codes
     before = children_minutes()
-    law = None
+    law, fixture_shift = None, None
     if "dco" in blocks:
         law = (1.44e9, 0.10, 0.0012)
         settling_frequency = behavioural_frequency
         band, fine = choose_codes(behavioural_frequency)
     else:
-        band, fine, measured = transistor_codes(header, netlist, workdir, vdd)
+        band, fine, measured, fixture_shift = transistor_codes(header, netlist, workdir, vdd)
         settling_frequency = measured_law(band, measured)
         law = fitted_law(band, measured)
         if args.substitute:
@@ -1206,7 +1284,7 @@ def main():
     writes_b = register_writes(band, settle_fine)
     run_b = Run("run B", workdir / "run_b", settling_netlist, band, settle_fine, writes_b, STEPS_SETTLING,
                 release_edge(writes_b) + args.b_cycles, None, compared, top)
-    signals_b = finish(run_b, *start(run_b, header, vdd))
+    signals_b = finish(run_b, *start(run_b, header, vdd), header, vdd)
     lsb_b = lock_lsb(settling_frequency, band, lock_code(settling_frequency, band))
     run_b.figures |= settling_figures(signals_b, vdd, compared, band, settle_fine, armed=False, lsb=lsb_b)
     run_b.figures |= {"lock_lsb_pct": 100 * lsb_b}
@@ -1242,7 +1320,7 @@ def main():
             (workdir / "model").mkdir(parents=True, exist_ok=True)
     signals = {}
     for run, process, log in started:
-        signals[run.name] = finish(run, process, log)
+        signals[run.name] = finish(run, process, log, header, vdd)
         if run is run_a:
             run_a.figures |= settling_figures(signals[run.name], vdd, compared, end_band, end_fine, armed=True,
                                               lsb=lsb_end)
@@ -1280,6 +1358,8 @@ def main():
     figures = {"settling_on_transistors": int(not settling_blocks), "run_c_on_transistors": int(not blocks),
                "preset_band": band, "preset_fine": fine, "run_c_band": end_band, "run_c_fine": end_fine,
                "run_c_from_run_b": from_b, "limit_cycle_cycles": span}
+    if fixture_shift is not None:
+        figures["dco_fixture_shift_pct"] = 100 * fixture_shift
     for name in ("frequency_error_lsb", "slips"):
         if name in run_b.figures:
             figures[name] = run_b.figures[name]
