@@ -303,6 +303,12 @@ dev 914e434   ``signoff sim signoff/dufsarclock.toml dco --corner C`` on commit 
               at tt, ss and ff, drawn DCO of 987ac33
 dev a5a4416   ``signoff sim signoff/dufsarclock.toml model --corner C`` on commit a5a4416
               at tt, ss and ff, drawn DCO of 987ac33, three corners side by side
+CI fbe219b    ``.ci/run`` on a clean clone of commit fbe219b with an empty HOME, a check
+              run with the drawn DCO of 987ac33 and the filter 2 s(n) + s(n-4)
+              (wall and CPU time in the README)
+model 50d4c9c ``python3 benches/model.py --parameters FILE`` on commit 50d4c9c at tt, ss
+              and ff, on the parameters that the model bench of the CI check run of
+              66a705c measured on the drawn DCO of 987ac33 (filter scan)
 model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, on the
               extracted DCO's parameters that the model bench measured under ``signoff
               sim`` on commit c78366d (``tests/cases/model_tt.json`` at tt)
@@ -335,11 +341,11 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - CI 84eeb91
    * - Cold lock, every N from 8 to 16
      - at most 128 cycles
-     - 127 (tt) and 124 cycles (ss); at ff and 125 C N 8 does not lock and
+     - 126 (tt) and 124 cycles (ss); at ff and 125 C N 8 does not lock and
        N 9 to 11 take 133 to 138 cycles, unmet (118 at every corner on the
        cell before)
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Retarget to every N
      -
      - 120 cycles (2.40 us) at every N, from N - 1 and from N + 1
@@ -350,56 +356,56 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - 60 cycles (1.20 us) at tt, ss and ff with the 128-code wake window,
        so the stretch row is missed
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
      - at most 3 ns
-     - 0.74 (tt), 0.72 ns (ss); not measured at ff, where no band at 400 MHz
+     - 0.66 (tt), 0.65 ns (ss); not measured at ff, where no band at 400 MHz
        and 125 C can start a handover
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Ramp, cycle slips and lock drops
      - none
      - none at tt and ss, not measured at ff
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Random jitter, 100 kHz to 25 MHz at 800 MHz, estimate from device
        noise (.noise and the impulse sensitivity function) injected into the
        loop model with the RTL controller, 2\ :sup:`21` reference cycles,
        mean of three seeds, worst of -40 C, the corner's and 125 C
      - at most 15 ps rms (stretch 12)
-     - unmet: 21.0 (tt), 20.6 (ss), 23.5 ps (ff); the loop linearised at
-       its rms phase error gives 14.2, 12.9 and 16.0 ps (28.1, 22.2 and
-       32.5 ps on the cell before, CI 35548ab)
+     - unmet: 18.2 (tt), 15.6 (ss), 17.7 ps (ff) with the filter 2 s(n) +
+       s(n-4); the loop linearised at its rms phase error gives 12.8, 12.1
+       and 14.3 ps (21.0, 20.6 and 23.5 ps with the filter before, CI
+       84eeb91; 28.1, 22.2 and 32.5 ps on the cell before, CI 35548ab)
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Tracking bandwidth, N 16
      - at most 5 MHz
-     - 4.15 (tt), 4.10 (ss), 4.15 MHz (ff), with 20.0 to 20.7 dB of
+     - 4.41 (tt), 4.42 (ss), 4.39 MHz (ff), with 20.2 to 20.7 dB of
        linearised peaking
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Noiseless period jitter in lock, peak to peak, 800 MHz
      - at most 50 ps
-     - 12.7 (tt), 14.3 (ss), 18.0 ps (ff), over one whole limit-cycle
+     - 13.6 (tt), 10.8 (ss), 12.8 ps (ff), over one whole limit-cycle
        period from the state that run B reached in lock, at 200 steps a DCO
        cycle (26.8, 20.6 and 27.0 ps on the cell before)
      - extracted
-     - CI 84eeb91, loop bench run C
+     - CI fbe219b, loop bench run C
    * - Lock of the closed loop on transistors
      - locked at tt and every corner
-     - locked at tt; at ss and ff run B locked (frequency error under 0.03
-       fine LSB, no slip) and run C kept the right count, a correction of
-       the right sign and every cycle, but its phase error left the 1 ns
-       window after the release, so the row is unmet there
+     - locked at tt, ss and ff: run B's frequency error under 0.02 fine LSB
+       with no slip, and run C's phase error 423, 293 and 523 ps pp over
+       its whole limit-cycle window of 17, 20 and 17 cycles
      - extracted
-     - CI 84eeb91, loop bench: run B on a behavioural DCO, divider, counter
-       and retiming flops fitted to the extracted DCO at the corner, and run
-       C on transistors
+     - CI fbe219b, loop bench: run B on a behavioural DCO, divider, counter
+       and retiming flops fitted to the extracted DCO at the corner and
+       scaled to the loop's own ring, and run C on transistors
    * - Power at 800 MHz, tt, analog supply with the output buffer
      - at most 9 mW
-     - 4.96 mW (4.31 mW at ss, 5.58 mW at ff)
+     - 4.97 mW (4.31 mW at ss, 5.58 mW at ff)
      - extracted
-     - CI 84eeb91, loop bench run C
+     - CI fbe219b, loop bench run C
    * - Detector static offset, worst of 20 mismatch samples
      - at most 30 ps
      - 7.4 (tt), 14.2 (ss), 9.9 ps (ff)
@@ -410,28 +416,28 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - 154.1 % and 179.2 % (tt), 86.6 % and 113.1 % (ss), 194.9 % and
        254.6 % (ff)
      - model
-     - CI 84eeb91
+     - CI fbe219b
    * - Model against transistors, frequency step: pull-in time from eight
        fine LSBs off lock, the model restarted from the run where the phase
        error first leaves 200 ps
      - within 20 %
-     - 0.03 % (tt), 0.06 % (ss), 0.25 % (ff)
+     - 0.03 % (tt), 0.04 % (ss), 0.23 % (ff)
      - model and settling run on the fitted law of the extracted DCO
-     - CI 84eeb91, loop bench run B
+     - CI fbe219b, loop bench run B
    * - Model against transistors, phase step: mean recovery of four 500 ps
        steps at four places of the limit cycle, the model restarted from
        the run at each step
      - within 20 %
-     - 0.12 % (tt), 0.35 % (ss), 0.10 % (ff), met on the figure and open in
+     - 0.20 % (tt), 0.12 % (ss), 0.10 % (ff), met on the figure and open in
        the sign-off tool (Unmet rows)
      - model and settling run on the fitted law of the extracted DCO
-     - CI 84eeb91, loop bench run A
+     - CI fbe219b, loop bench run A
    * - Logic bench
      - no failure, no unknown output after reset
      - 0 failures, 16 passed, 0 unknown bits, on design defaults that follow
        the study's try 22 of the finer DCO
      - RTL
-     - CI 84eeb91
+     - CI fbe219b
    * - Controller setup slack, 5 % derate
      - at least 0 ns
      - +0.38 ns at the slow corner, +3.61 ns at the fast one
@@ -615,13 +621,13 @@ These are not rows of the specification.
   divider to 2.42 and 1.83 GHz (schematic, block testbenches).
 * The output buffer's duty-cycle distortion is -0.7 to 7.6 ps over the corners
   (schematic, buffer block testbench).
-* In lock the limit cycle lasts 18 reference cycles at tt and 19 at ff
-  (loop bench run B on the fitted law of the extracted DCO, dev 35548ab), and
-  19 at ss (the same bench on commit 4c454d4). Run C takes 27 and 28 cycles
-  at tt and ff, and its window is that period.
-* Without device noise the limit cycle's phase error is 1,211, 1,180 and
-  1,329 ps peak to peak at -40 C at tt, ss and ff, and 984, 978 and 1,108 ps
-  at 125 C. Device noise widens it by up to 200 ps (model cc85fc8).
+* In lock the limit cycle lasts 17, 20 and 17 reference cycles at tt, ss and
+  ff (loop bench run B on the fitted law of the drawn DCO, CI fbe219b). Run C
+  settles 8 cycles and then judges that period.
+* Without device noise the limit cycle's phase error is 513, 409 and 496 ps
+  peak to peak at tt, ss and ff at the worst temperature, against 570, 568
+  and 697 ps with the filter before and 1,211, 1,180 and 1,329 ps on the cell
+  before (model, CI fbe219b). Device noise widens it to 540, 498 and 602 ps.
 
 Unmet rows
 ~~~~~~~~~~
@@ -629,15 +635,23 @@ Unmet rows
 These rows and items stay open in the sign-off run, each with its figure
 (signoff/pending holds the full reasons).
 
-* Random jitter: 21.0, 20.6 and 23.5 ps at tt, ss and ff against 15 ps (model,
-  drawn DCO of 987ac33, CI 84eeb91), where the linearised loop gives 14.2,
-  12.9 and 16.0 ps. The filter has not yet been chosen again on the finer
-  DCO, and the DCO's noise fell by less than the 4 dB aimed at.
-* Lock at ss and ff: run C's phase error leaves the 1 ns window after the
-  release, though the count, the sign of the correction and every cycle are
-  right and run B locks (CI 84eeb91).
-* Agreement of model and transistors after a 500 ps phase step: 0.12, 0.35
-  and 0.10 % at tt, ss and ff (CI 84eeb91), which meets the row. The sign-off
+* Random jitter: 18.2, 15.6 and 17.7 ps at tt, ss and ff against 15 ps (model,
+  drawn DCO of 987ac33, filter 2 s(n) + s(n-4), CI fbe219b), where the
+  linearised loop gives 12.8, 12.1 and 14.3 ps. The filter was chosen again on
+  the finer DCO from a scan of 3,124 proportional paths (loop model document,
+  section Filter on the drawn finer DCO). Within the 5 MHz bandwidth every
+  filter keeps 18 to 21 dB of peaking around its limit cycle, which sets the
+  figure, while the DCO's own noise through an ideal 4.75 MHz loop gives 2 to
+  3 ps. Three attempts on this DCO (unit taps, tap weights, a later code) are
+  recorded in the design note on the filter choice.
+* The DCO bench and the model bench drive the DCO's run pin from a kit
+  inverter, while in the IP the detector's restart flop drives it, and the
+  loop's ring then runs 0.66 to 0.94 % faster. The loop bench scales its
+  fitted law by that ratio, but the output range, the fine LSB and the model's
+  DCO law are still taken on the kit inverter. If the shift holds at 125 C,
+  band 31 at fine 0 at ff moves to about 402.6 MHz, above the 400 MHz end.
+* Agreement of model and transistors after a 500 ps phase step: 0.20, 0.12
+  and 0.10 % at tt, ss and ff (CI fbe219b), which meets the row. The sign-off
   tool reads each out-of-reach record of the row's locked limits as a file
   name and reports "there is no file attempt 1 ...", so the row stays open
   until the locked record is mended.
@@ -657,7 +671,7 @@ These rows and items stay open in the sign-off run, each with its figure
   scale's resolution at the new band steps.
 
 The stretch rows are missed as well. Relock takes 60 cycles against 48, and
-random jitter is above 12 ps at every corner (CI 84eeb91).
+random jitter is above 12 ps at every corner (CI fbe219b).
 
 Not yet measured
 ~~~~~~~~~~~~~~~~

@@ -426,9 +426,14 @@ the item stands in signoff/pending.
        period) with the 50 MHz reference at N 16. Run C runs 8 cycles to
        settle, then run B's limit-cycle period and one cycle more, at 200
        steps a DCO cycle on transistors.
-     - tests/test_loop_bench.py (the window follows the period), and the
-       loop bench: run C of 27 and 28 cycles with an 18 and 19-cycle
-       window at tt and ff (development runs on commit 35548ab).
+     - tests/test_loop_bench.py (the window follows the period, the
+       fitted law scaled to the loop's own ring), and the loop bench: run
+       C locked over windows of 17, 20 and 17 cycles at tt, ss and ff with
+       423, 293 and 523 ps pp (``signoff sim`` on f99be24). On the drawn
+       DCO run C had first left the 1 ns window at ss and ff, because the
+       fitted law came from DCO runs whose run pin a kit inverter drove,
+       and the loop's ring ran 0.66 to 0.94 % faster (note "Loop bench:
+       run C's ring faster than the fitted DCO").
    * - E5
      - The lock decision (the flag and a 1 ns band over 16 cycles) passed
        4 LSB of frequency error, and nearest-edge pairing hid a slip.
@@ -496,5 +501,8 @@ the item stands in signoff/pending.
        bare schematic, so ``make loop-tt`` simulates a ring far faster
        than the drawn one.
      - serious
-     - The loop bench outside the tool takes the extracted DCO.
-     - Not yet, with the loop on the new DCO.
+     - The loop bench outside the tool takes the extracted DCO
+       (``make layout``) and prints which netlist it took.
+     - tests/test_loop_bench.py (outside the tool the DCO is the extracted
+       netlist, and a missing one fails), and one ``make loop-tt`` on the
+       drawn DCO (README, results).
