@@ -359,7 +359,7 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - CI fbe219b
    * - Ramp of 10 C/ms over -40 to 125 C, peak phase error
      - at most 3 ns
-     - 0.66 (tt), 0.65 ns (ss); not measured at ff, where no band at 400 MHz
+     - 0.73 (tt), 0.67 ns (ss); not measured at ff, where no band at 400 MHz
        and 125 C can start a handover
      - model
      - CI fbe219b
@@ -373,15 +373,15 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
        loop model with the RTL controller, 2\ :sup:`21` reference cycles,
        mean of three seeds, worst of -40 C, the corner's and 125 C
      - at most 15 ps rms (stretch 12)
-     - unmet: 18.2 (tt), 15.6 (ss), 17.7 ps (ff) with the filter 2 s(n) +
+     - unmet: 18.3 (tt), 15.7 (ss), 17.8 ps (ff) with the filter 2 s(n) +
        s(n-4); the loop linearised at its rms phase error gives 12.8, 12.1
-       and 14.3 ps (21.0, 20.6 and 23.5 ps with the filter before, CI
+       and 14.1 ps (21.0, 20.6 and 23.5 ps with the filter before, CI
        84eeb91; 28.1, 22.2 and 32.5 ps on the cell before, CI 35548ab)
      - model
      - CI fbe219b
    * - Tracking bandwidth, N 16
      - at most 5 MHz
-     - 4.41 (tt), 4.42 (ss), 4.39 MHz (ff), with 20.2 to 20.7 dB of
+     - 4.40 (tt), 4.42 (ss), 4.35 MHz (ff), with 19.9 to 20.7 dB of
        linearised peaking
      - model
      - CI fbe219b
@@ -440,14 +440,14 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - CI fbe219b
    * - Controller setup slack, 5 % derate
      - at least 0 ns
-     - +0.38 ns at the slow corner, +3.61 ns at the fast one
+     - +0.56 ns at the slow corner, +3.57 ns at the fast one
      - RTL, routed
-     - flow fa565e9
+     - CI fbe219b, flow bench
    * - Controller hold slack, route and antenna violations
      - at least 0 ns, none
-     - +0.34 ns (slow), +0.16 ns (fast), 0 and 0
+     - +0.32 ns (slow), +0.13 ns (fast), 0 and 0
      - RTL, routed
-     - flow fa565e9
+     - CI fbe219b, flow bench
    * - Retiming flops, skew over the 13 outputs, code delay after the
        rising edge at the ref pin, and the window in which the codes must
        stay still
@@ -585,7 +585,7 @@ counter             0.09 mW    schematic, counter block testbench, counting (bel
 detector            0.07 mW    schematic, detector block testbench, 50 MHz reference with a
                                restart
 retiming flops      0.09 mW    schematic, retime bench at tt, every bit switching every cycle
-controller          3.67 mW    flow fa565e9, typical library at 50 MHz, an estimate at an
+controller          3.51 mW    CI fbe219b flow bench, typical library at 50 MHz, an estimate at an
                                activity of 0.1 on every data pin and not from a simulation, on
                                the logic supply and apart from the macro
 =================== ========== ============================================================
@@ -599,8 +599,8 @@ Block       Area                               Source and run
 DCO         213.5 x 400.6 um (85,520 um2)      drawn cell (``layout/dco.tcl``), no DRC error
                                                in the PDK's KLayout deck or Magic's full rules
                                                and an LVS match (``signoff/dco.toml``, 987ac33)
-controller  63,742 um2 of cells (6,689 cells)  flow fa565e9, routed on sky130hd in a die of
-                                               139,360 um2, timing closed at the slow and fast
+controller  64,667 um2 of cells (6,835 cells)  CI fbe219b flow bench, routed on sky130hd in a
+                                               die of 140,993 um2, timing closed at the slow and fast
                                                corners
 =========== ================================== ================================================
 
@@ -627,7 +627,7 @@ These are not rows of the specification.
 * Without device noise the limit cycle's phase error is 513, 409 and 496 ps
   peak to peak at tt, ss and ff at the worst temperature, against 570, 568
   and 697 ps with the filter before and 1,211, 1,180 and 1,329 ps on the cell
-  before (model, CI fbe219b). Device noise widens it to 540, 498 and 602 ps.
+  before (model, CI fbe219b). Device noise widens it to 541, 499 and 601 ps.
 
 Unmet rows
 ~~~~~~~~~~
@@ -635,9 +635,9 @@ Unmet rows
 These rows and items stay open in the sign-off run, each with its figure
 (signoff/pending holds the full reasons).
 
-* Random jitter: 18.2, 15.6 and 17.7 ps at tt, ss and ff against 15 ps (model,
+* Random jitter: 18.3, 15.7 and 17.8 ps at tt, ss and ff against 15 ps (model,
   drawn DCO of 987ac33, filter 2 s(n) + s(n-4), CI fbe219b), where the
-  linearised loop gives 12.8, 12.1 and 14.3 ps. The filter was chosen again on
+  linearised loop gives 12.8, 12.1 and 14.1 ps. The filter was chosen again on
   the finer DCO from a scan of 3,124 proportional paths (loop model document,
   section Filter on the drawn finer DCO). Within the 5 MHz bandwidth every
   filter keeps 18 to 21 dB of peaking around its limit cycle, which sets the
@@ -691,11 +691,11 @@ Figures
 .. figure:: figures/lock_transient.png
 
    Phase error, fine code and lock flag of the whole loop on transistors at
-   tt, N 16, started eight fine LSBs off lock and then given a 500 ps
-   reference step. Schematic blocks of the one development run of the whole
-   transistor loop (design note "Loop runs", section Whole transistor loop at
-   tt), before the DCO was drawn. Generated by ``python3 benches/loop.py
-   --corner tt --plot`` (``make loop-tt``).
+   tt, N 16, run B of ``make loop-tt`` on commit 8d2cbc0: the drawn DCO's
+   extracted netlist with the other blocks on their schematics, the filter
+   2 s(n) + s(n-4), started at fine 124, 21 LSBs above the ring's own lock
+   code. Generated by the plot function of ``benches/loop.py`` from run B's
+   output, because run A of that run had not ended (README, results).
 
 .. figure:: figures/phase_noise.png
 

@@ -50,12 +50,13 @@ supply, clocked by the 50 MHz reference and timed at the library corners of
 | `error` | High, with the loop stopped, when the searches or tracking run out of range in an end band, when N lies outside 8 to 16, or after four acquisitions in a row without lock. The reason is read in status bits 7:6 (doc/controller.rst). |
 
 Times in reference cycles of 20 ns, from the edge that takes the input to the
-lock flag (model, drawn DCO of 987ac33, the worst N from 8 to 16 at tt and ss;
-at ff and 125 C N 8 does not lock, see signoff/pending):
+lock flag (model, drawn DCO of 987ac33, filter 2 s(n) + s(n-4), the worst N
+from 8 to 16 at tt and ss; at ff and 125 C N 8 does not lock, see
+signoff/pending):
 
 | Event | Time |
 |---|---|
-| Cold lock from `enable` | 127 cycles (2.54 us) |
+| Cold lock from `enable` | 126 cycles (2.52 us) |
 | Retarget to a new N | 120 cycles (2.40 us), measured on the cell before |
 | Wake after 20 C of drift in standby | 60 cycles (1.20 us) |
 
@@ -67,7 +68,9 @@ known.
 
 ## Results
 
-The DCO was drawn again at 987ac33 for a fine LSB near 0.06 % (third design review, E1). A CI check run of commit 84eeb91 (`.ci/run` on a clean clone with an empty HOME, on a machine where development runs shared the cores for its first quarter hour) took 3,649 s of wall time and 387 CPU minutes, against 332 at 35548ab: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF FAIL on one row, lock_corners at ss and ff, which was then added to signoff/pending with its cause (66a705c); every other failed row was pending and the three faults were caught. The rows below quote that run unless they name another. The CPU time grew with the new cell's restart runs in the model bench and the fine-LSB pass of the dco bench, and has not yet been taken back.
+The DCO was drawn again at 987ac33 for a fine LSB near 0.06 % (third design review, E1), and the tracking filter was then chosen again on it in the loop model (2 s(n) + s(n-4)). A CI check run of commit fbe219b (`.ci/run` on a clean clone with an empty HOME) passed in 3,699 s of wall time and 366 CPU minutes, with one core also running `make loop-tt`: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with every failed row pending, the closed loop locked on transistors at tt, ss and ff, and the three faults caught. The rows below quote that run unless they name another.
+
+Release. `signoff run signoff/NAME.toml --release` ran on a clean clone of commit c47cc16 (the filter merged, before the run C fix of f99be24), both configurations side by side with development runs on the same cores (4,553 s of wall time and 365 CPU minutes). The drawn DCO's configuration ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL: at that commit run C's phase error left the 1 ns window at every corner, so lock_typical and lock_corners failed, and the pending rows that a release may not leave open failed with them. It was not run again on fbe219b, where the CI check run shows the lock rows met and the same pending rows open, so a release would still fail on them.
 
 The corners are those of the locked limits: tt 1.8 V 27 C; ss 1.71 V 125 C with
 high resistors and capacitors; ff 1.89 V -40 C with low ones. The DCO is drawn,
@@ -85,25 +88,31 @@ built are listed in signoff/pending and printed by CI.
 | Largest fine LSB over the lock points of N 8 to 16 (own row) | at most 0.075% | 0.0785% (ff, -40 C), 0.0752% (tt, 125 C), 0.0718% (ss), missed | extracted, same runs |
 | Fine DAC's least step, codes 64 to 191 (own row) | at least 0.25 LSB | 0.78 to 0.93 LSB | extracted, dac bench, 20 mismatch samples at tt |
 | Detector static offset | at most 30 ps | 7.4 (tt), 14.2 (ss), 9.9 ps (ff) | schematic, detector bench, worst of 20 mismatch samples at each corner, CI run of b887878 |
-| Lock, typical corner and every corner | locked | locked at tt; at ss and ff run B locked and run C kept the count, the sign and every cycle, but its phase error left the 1 ns window, missed | settling run on a behavioural DCO, divider, counter and retiming flops fitted to the extracted DCO, run C with every block on transistors |
-| Noiseless period jitter in lock | at most 50 ps | 12.7 (tt), 14.3 (ss), 18.0 ps (ff) | extracted DCO, loop bench, run C over a whole limit-cycle period at 800 MHz, every block on transistors, 200 steps a DCO cycle |
-| Power at 800 MHz, tt | at most 9 mW | 4.96 mW (4.31 mW at ss, 5.58 mW at ff) | extracted DCO, loop bench, run C, analog supply with the output buffer |
-| Cold lock | at most 128 cycles | 127 (tt), 124 (ss); at ff and 125 C N 8 does not lock, missed | model, model bench |
+| Lock, typical corner and every corner | locked | locked at tt, ss and ff; run C's phase error 423, 293 and 523 ps pp over its whole limit-cycle window | settling run on a behavioural DCO, divider, counter and retiming flops fitted to the extracted DCO and scaled to the loop's own ring, run C with every block on transistors |
+| Noiseless period jitter in lock | at most 50 ps | 13.6 (tt), 10.8 (ss), 12.8 ps (ff) | extracted DCO, loop bench, run C over a whole limit-cycle period at 800 MHz, every block on transistors, 200 steps a DCO cycle |
+| Power at 800 MHz, tt | at most 9 mW | 4.97 mW (4.31 mW at ss, 5.58 mW at ff) | extracted DCO, loop bench, run C, analog supply with the output buffer |
+| Cold lock | at most 128 cycles | 126 (tt), 124 (ss); at ff and 125 C N 8 does not lock, missed | model, model bench |
 | Relock after 20 C in standby | at most 64 cycles | 60 cycles at tt, ss and ff, with the 128-code wake window | model, model bench |
-| Ramp, peak phase error | at most 3 ns | 0.74 ns (tt), 0.72 ns (ss), not measured at ff (no band at 400 MHz and 125 C can start a handover) | model, model bench |
+| Ramp, peak phase error | at most 3 ns | 0.73 ns (tt), 0.67 ns (ss), not measured at ff (no band at 400 MHz and 125 C can start a handover) | model, model bench |
 | Ramp, cycle slips and lock drops | none | none at tt and ss, not measured at ff | model, model bench |
-| Integrated random jitter, estimate | at most 15 ps rms | 21.0 (tt), 20.6 (ss), 23.5 ps (ff), missed; linearised 14.2, 12.9 and 16.0 ps | model, device noise from .noise and the impulse sensitivity function injected into the loop model |
-| Limit cycle in lock, noiseless, pp (plan's target 700 ps) | none | 570 (tt), 568 (ss), 697 ps (ff); 1,211, 1,180 and 1,329 ps on the cell before | model, model bench |
-| Tracking bandwidth | at most 5 MHz | 4.15 (tt), 4.10 (ss), 4.15 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
+| Integrated random jitter, estimate | at most 15 ps rms | 18.3 (tt), 15.7 (ss), 17.8 ps (ff), missed; linearised 12.8, 12.1 and 14.1 ps | model, device noise from .noise and the impulse sensitivity function injected into the loop model |
+| Limit cycle in lock, noiseless, pp (plan's target 700 ps) | none | 513 (tt), 409 (ss), 496 ps (ff); 570, 568 and 697 ps with the filter before | model, model bench |
+| Tracking bandwidth | at most 5 MHz | 4.40 (tt), 4.42 (ss), 4.35 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
 | Counter and divider headroom | at least 0% | 87% and 113% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
-| Model against transistors, frequency step | within 20% | 0.03% (tt), 0.06% (ss), 0.25% (ff) | pull-in time, settling run (behavioural DCO) against the model restarted from it |
-| Model against transistors, phase step | within 20% | 0.12% (tt), 0.35% (ss), 0.10% (ff); open, see signoff/pending | mean recovery of four steps, same runs |
+| Model against transistors, frequency step | within 20% | 0.03% (tt), 0.04% (ss), 0.23% (ff) | pull-in time, settling run (behavioural DCO) against the model restarted from it |
+| Model against transistors, phase step | within 20% | 0.20% (tt), 0.12% (ss), 0.10% (ff); open, see signoff/pending | mean recovery of four steps, same runs |
 | Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 16 passed, 0 unknown bits | RTL on Icarus around the loop model, whose design defaults follow the study's try 22 of the finer DCO |
-| Flow slack and violations | no negative slack, no violation | setup +0.43 ns at the slow corner and +3.54 ns at the fast one; hold +0.40 and +0.18 ns; 0 route and 0 antenna violations | flow script on the RTL of this run, stock OpenROAD flow on four threads, 5% derate (doc/flow.rst) |
+| Flow slack and violations | no negative slack, no violation | setup +0.56 ns at the slow corner and +3.57 ns at the fast one; hold +0.32 and +0.13 ns; 0 route and 0 antenna violations | flow script on the RTL of this run, stock OpenROAD flow on four threads, 5% derate (doc/flow.rst) |
 
-The random-jitter estimate is led by the thermal noise of the DCO's fixed part
-and mirrors and raised by the loop's peaking, after three attempts on the
-starving bias (see doc/notes/dco-noise.md). The phase-step agreement is ill-conditioned
+The tracking filter was chosen again on the drawn DCO from a scan of 3,124
+proportional paths in the loop model (doc/loop_model.rst, section Filter on
+the drawn finer DCO): 2 s(n) + s(n-4), written by the gain register's taps and
+the new weight register at reset. The random-jitter estimate is set by the
+loop's 18 to 21 dB of peaking around its limit cycle, which every filter
+within the 5 MHz bandwidth keeps; the DCO's own noise through an ideal 4.75
+MHz loop would give 2 to 3 ps. Three attempts on this DCO (unit taps, tap
+weights, a later code) are in doc/notes/loop-filter-choice.md, and the row is
+proposed as out of reach for the filter alone. The phase-step agreement is ill-conditioned
 at the 200 ps window (see doc/notes/loop-agreement.md).
 
 The DCO is drawn by layout/dco.tcl (`make layout`). The cell is 213.5 by 400.6 um
@@ -121,32 +130,35 @@ band 0 at fine 185 at 858.6 MHz at ss and -40 C and band 31 at fine 0 at
 371.7 MHz at ff and 125 C, about 7% clear of both ends (see
 doc/notes/dco-ramp-top-band.md and doc/notes/dco-bias-temperature-study.md).
 
-The whole loop on transistors, with the controller co-simulated, takes about
-58 CPU minutes at tt (one settling run on the blocks of the evening before the
-DCO and top-level changes of commit b17297d and 57f9513: locked 25 cycles after
-the release, 193,156 accepted points), over the 30 CPU minutes a corner that the
-specification allows for it in CI. The loop bench therefore runs the
-specification's two-run substitute at every corner: a settling run with the
-DCO, divider, counter and retiming flops behavioural and fitted to the DCO runs
-at that corner (bias and detector on transistors), which starts eight fine LSBs
-off lock (run B) and takes a 500 ps reference step at a fixed point of the
-limit cycle once locked (run A); and run C, every block on transistors, started
-in lock at fine 128 with the reference at that band's fine-128 frequency over N,
-so that the limit cycle crosses fine codes 127 and 128, 14 reference cycles at
-200 steps a DCO cycle. In development runs of the loop bench on commit c415c2f
-the loop locked at tt, ss and ff, run C held fine 118 to 132 at tt and gave
-23.0, 24.6 and 23.0 ps of period jitter at 807.2, 782.2 and 807.9 MHz and 5.44
-mW at tt, with the right count and no wrong sign. Each corner took about 35 CPU
-minutes: 12 for the settling run, 16 for run C, 1 for the DCO runs that find
-the preset, and 6 for the model's measurements.
-`make loop-tt` runs the
-whole loop on transistors at tt.
+The whole loop on transistors, with the controller co-simulated, takes longer
+than the 30 CPU minutes a corner that the specification allows for it in CI, so
+the loop bench runs the specification's two-run substitute at every corner: a
+settling run with the DCO, divider, counter and retiming flops behavioural and
+fitted to the DCO runs at that corner, scaled to the loop's own ring (bias and
+detector on transistors), which starts eight fine LSBs off lock (run B) and
+takes four 500 ps reference steps at four places of the limit cycle once locked
+(run A); and run C, every block on transistors, which starts from run B's band
+and mean fine code with the 50 MHz reference at N 16 and judges one whole
+limit-cycle period at 200 steps a DCO cycle.
+
+`make loop-tt` runs all three on transistors at tt. It ran once on the drawn
+DCO, on commit 8d2cbc0 with the filter 2 s(n) + s(n-4), taking the extracted
+netlist (E11). Run B locked 39 reference cycles after the release from fine
+124, 21 LSBs above the ring's own lock code, with no slip and a frequency error
+of 0.05 LSB; its phase error rang down from -1.7 ns over about 3.5 us to the
+limit cycle (doc/figures/lock_transient.png). Run C locked over a 30-cycle
+window with 460 ps pp of phase error, the right count (128) and correction
+sign, 12.8 ps of period jitter and 4.97 mW. Run A, the four phase steps on
+transistors, had not ended when the session closed, so the run gave no
+agreement figures; its CPU time is given below once it ends or is stopped. The figures of runs B and C were taken
+from their outputs by the loop bench's own measurement functions (settling and
+lock check), because the bench prints its figures only after run A.
 
 The controller closes timing in the stock flow since its sixteen-cycle sums
 are registered beside the history and the next state is formed for both signs
-ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 62,888 um2 of
-cells (6,600 cells) and an estimated 3.6 mW at 50 MHz at one toggle in ten
-(flow bench on 3b26afa).
+ahead of bb_late (see doc/controller.rst and doc/flow.rst). It has 64,667 um2 of
+cells (6,835 cells) and an estimated 3.5 mW at 50 MHz at one toggle in ten
+(flow bench of the CI check run of fbe219b).
 
 Band and fine leave the controller as next codes, and the retiming flops beside
 the DCO (spice/retime.spice) take all thirteen bits on the rising reference
@@ -164,10 +176,10 @@ temperature study). With it the DCO's change per degree at band 16 and fine
 inside the plan's 0.15%. The counter counts and saturates correctly to 2.28 GHz
 at tt and 1.61 GHz at ss, and the divider divides correctly to 2.42 and 1.83 GHz
 (schematic, highest_frequency of benches/blocks/counter.py and divider.py). The
-tuning curves at tt are in doc/figures/dco_tuning.png, the lock transient of
-the whole transistor loop in doc/figures/lock_transient.png and the phase noise
-by source at 800 MHz in doc/figures/phase_noise.png (an estimate); all three
-were made before the DCO was drawn. The datasheet (doc/datasheet.rst) gives
+tuning curves at tt are in doc/figures/dco_tuning.png and the phase noise by
+source at 800 MHz in doc/figures/phase_noise.png (an estimate), both made
+before the DCO was drawn, and the lock transient of the whole transistor loop on
+the drawn DCO in doc/figures/lock_transient.png. The datasheet (doc/datasheet.rst) gives
 ports, registers, operation and every figure with its source.
 
 ## Tools
