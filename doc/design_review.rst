@@ -505,4 +505,5 @@ the item stands in signoff/pending.
        (``make layout``) and prints which netlist it took.
      - tests/test_loop_bench.py (outside the tool the DCO is the extracted
        netlist, and a missing one fails), and one ``make loop-tt`` on the
-       drawn DCO (README, results).
+       drawn DCO (commit 8d2cbc0): locked at tt, 12.8 ps of period jitter,
+       4.97 mW, 153 CPU minutes (README, results).

@@ -143,16 +143,19 @@ limit-cycle period at 200 steps a DCO cycle.
 
 `make loop-tt` runs all three on transistors at tt. It ran once on the drawn
 DCO, on commit 8d2cbc0 with the filter 2 s(n) + s(n-4), taking the extracted
-netlist (E11). Run B locked 39 reference cycles after the release from fine
-124, 21 LSBs above the ring's own lock code, with no slip and a frequency error
-of 0.05 LSB; its phase error rang down from -1.7 ns over about 3.5 us to the
-limit cycle (doc/figures/lock_transient.png). Run C locked over a 30-cycle
-window with 460 ps pp of phase error, the right count (128) and correction
-sign, 12.8 ps of period jitter and 4.97 mW. Run A, the four phase steps on
-transistors, had not ended when the session closed, so the run gave no
-agreement figures; its CPU time is given below once it ends or is stopped. The figures of runs B and C were taken
-from their outputs by the loop bench's own measurement functions (settling and
-lock check), because the bench prints its figures only after run A.
+netlist (E11), and locked. Run B locked 39 reference cycles after the release
+from fine 124, 21 LSBs above the ring's own lock code, with no slip and a
+frequency error of 0.05 LSB, and its phase error rang down from -1.7 ns over
+about 3.5 us to the limit cycle (doc/figures/lock_transient.png). Run A
+recovered from its four 500 ps steps in 125 ns on average with no slip. Run C
+locked over a 30-cycle window with 460 ps pp of phase error, the right count
+(128) and correction sign, 12.8 ps of period jitter and 4.97 mW. Against the
+model the whole transistor run gave 78.7 % on the phase step and 51.2 % on the
+frequency step, far outside the 20 % of the agreement rows, which the sign-off
+run takes from the substitute runs; the difference was not analysed in this
+run. It took 153 CPU minutes (run B 50, run A 83, run C 18) and 161 minutes of
+wall time, on cores shared with the release runs, the CI check run and
+development runs.
 
 The controller closes timing in the stock flow since its sixteen-cycle sums
 are registered beside the history and the next state is formed for both signs
