@@ -661,6 +661,10 @@ These rows and items stay open in the sign-off run, each with its figure
   does not lock and the ramp finds no band that can start a handover; N 9 to
   11 take 133 to 138 cycles there because the slow bands' restart residual
   grew to 0.75 to 0.96 ns.
+* The whole transistor loop at tt (``make loop-tt`` on 8d2cbc0) locked, but
+  the model's settling differed from it by 78.7 % after the phase steps and
+  51.2 % on the pull-in, against the 0.20 and 0.03 % of the substitute runs
+  that the agreement rows judge. It is not analysed yet.
 * Fine DAC's least step at ss, 125 C and 1.71 V: 0.121 LSB in 2 of 20
   mismatch samples on the cell before (dac bench at ss on commit 8ffb291),
   not run at ss on the drawn DCO of 987ac33.
