@@ -73,7 +73,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(TABLE))
     parser.add_argument("--workdir", default="build/band_steps")
-    parser.add_argument("--netlist", help="dco and bias subcircuits, by default from spice/")
+    parser.add_argument("--netlist", help="dco and bias subcircuits, by default the drawn dco's extraction "
+                        "(make layout) and spice/bias.spice")
     parser.add_argument("--workers", type=int, default=1, help="ngspice processes at once")
     args = parser.parse_args(argv)
     try:

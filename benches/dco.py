@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+EXTRACTED_DCO = ROOT / "build" / "layout" / "dco_extracted.spice"
 STD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BANDS = 32
@@ -470,6 +471,15 @@ def typical_header(path):
     Path(path).write_text("\n".join(lines))
 
 
+def cell_source(cell):
+    """A cell's netlist outside the sign-off tool: the drawn dco's extraction, as sign-off simulates it."""
+    if cell != "dco":
+        return ROOT / "spice" / f"{cell}.spice"
+    if not EXTRACTED_DCO.exists():
+        raise MeasurementError(f"{EXTRACTED_DCO} is missing: run make layout")
+    return EXTRACTED_DCO
+
+
 def typical_setup(workdir, netlist=None):
     """Header, ngspice settings and cells for a run at tt, 27 C outside the sign-off tool."""
     workdir = Path(workdir)
@@ -482,7 +492,7 @@ def typical_setup(workdir, netlist=None):
                                         "set numdgt=10\nset ngbehavior=hsa\n")
     if netlist is None:
         netlist = workdir / "cells.spice"
-        netlist.write_text((ROOT / "spice/dco.spice").read_text() + (ROOT / "spice/bias.spice").read_text())
+        netlist.write_text(cell_source("dco").read_text() + cell_source("bias").read_text())
     return header, netlist
 
 
@@ -546,7 +556,8 @@ def draw_tuning(mhz, figure):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", metavar="PNG", help="write the tuning curves at tt, 27 C")
-    parser.add_argument("--netlist", help="dco and bias subcircuits, by default from spice/")
+    parser.add_argument("--netlist", help="dco and bias subcircuits, by default the drawn dco's extraction "
+                        "(make layout) and spice/bias.spice")
     parser.add_argument("--workdir", default="build/dco_plot")
     parser.add_argument("--workers", type=int, default=1, help="ngspice processes at once")
     parser.add_argument("--fmax", action="store_true", help="band 0 at the top fine code only")

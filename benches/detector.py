@@ -576,7 +576,10 @@ def corner_header(path, process, res, cap, rescap, temp, vdd, seed=None):
 
 
 def standalone_netlist(path, cells):
-    Path(path).write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in cells))
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco
+
+    Path(path).write_text("\n".join(dco.cell_source(cell).read_text() for cell in cells))
     return Path(path)
 
 

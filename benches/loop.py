@@ -31,7 +31,6 @@ SUBSTITUTE = ("dco", "divider", "counter", "buffer", "retime")
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "cosim" / "dufsarclock_cosim.so"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-EXTRACTED_DCO = ROOT / "build" / "layout" / "dco_extracted.spice"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 # reference edges of the stimulus. The reference runs at FAST_PERIOD up to the
@@ -207,12 +206,14 @@ def cell_netlist(blocks, path, transistors=None, dco_law=None):
 
 
 def source_of(cell):
-    """A cell's netlist outside the sign-off tool: the drawn dco's extraction, as sign-off simulates it."""
-    if cell != "dco":
-        return ROOT / "spice" / f"{cell}.spice"
-    if not EXTRACTED_DCO.exists():
-        raise BenchError(f"{EXTRACTED_DCO} is missing: run make layout")
-    return EXTRACTED_DCO
+    """A cell's netlist outside the sign-off tool, as the dco bench gives it."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco
+
+    try:
+        return dco.cell_source(cell)
+    except dco.MeasurementError as error:
+        raise BenchError(str(error)) from None
 
 
 def retire(text, blocks):

@@ -502,7 +502,9 @@ the item stands in signoff/pending.
        than the drawn one.
      - serious
      - The loop bench outside the tool takes the extracted DCO
-       (``make layout``) and prints which netlist it took.
+       (``make layout``) and prints which netlist it took. The dco,
+       detector, band-step and model block runs outside the tool take it
+       from the same place (``cell_source`` of benches/dco.py).
      - tests/test_loop_bench.py (outside the tool the DCO is the extracted
        netlist, and a missing one fails), and one ``make loop-tt`` on the
        drawn DCO (commit 8d2cbc0): locked at tt, 12.8 ps of period jitter,

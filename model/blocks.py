@@ -1065,7 +1065,7 @@ def standalone(corner, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     header, vdd = loop.standalone_header(corner, workdir)
     netlist = workdir / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text()
+    netlist.write_text("\n".join(loop.source_of(cell).read_text()
                                  for cell in ("bias", "dco", "divider", "counter", "detector", "buffer")))
     temp_c = float(re.search(r"^\.temp\s+(\S+)", header.read_text(), re.MULTILINE)[1])
     return header, netlist, vdd, temp_c

@@ -823,7 +823,7 @@ def test_settling_figures_judge_frequency_once_settled():
 
 def test_outside_sign_off_the_dco_is_the_extracted_netlist(tmp_path, monkeypatch):
     extracted = tmp_path / "dco_extracted.spice"
-    monkeypatch.setattr(loop, "EXTRACTED_DCO", extracted)
+    monkeypatch.setattr("dco.EXTRACTED_DCO", extracted)
     with pytest.raises(loop.BenchError, match="make layout"):
         loop.source_of("dco")
     extracted.write_text(".subckt dco vdd vss\n.ends dco\n")
@@ -834,7 +834,7 @@ def test_outside_sign_off_the_dco_is_the_extracted_netlist(tmp_path, monkeypatch
 def test_cell_netlist_outside_sign_off_takes_the_extracted_dco(tmp_path, monkeypatch):
     extracted = tmp_path / "dco_extracted.spice"
     extracted.write_text("* extracted marker\n.subckt dco vdd vss\n.ends dco\n")
-    monkeypatch.setattr(loop, "EXTRACTED_DCO", extracted)
+    monkeypatch.setattr("dco.EXTRACTED_DCO", extracted)
     text = loop.cell_netlist((), tmp_path / "cells.spice").read_text()
     assert "* extracted marker" in text
     assert text.count(".subckt dco ") == 1
