@@ -86,6 +86,12 @@ $(BUILD)/layout/dco_extracted.spice: layout/dco.tcl layout/merge.py
 loop-behavioural: cosim layout
 	python3 benches/loop.py --behavioural all
 
+# least wait from power-up to enable, at every corner and temperature end, about
+# 13 CPU minutes; it judges no row and CI does not run it
+.PHONY: startup
+startup: layout
+	python3 benches/startup.py --workers 7
+
 # whole transistor loop at tt, longer than CI allows a corner
 loop-tt: cosim layout
 	python3 benches/loop.py --corner tt --plot $(BUILD)/loop/tt-transistors/lock_transient.png
