@@ -159,6 +159,15 @@ same four periods differs from 4N by more than one, in which case the count
 decides. The restart-bias register is subtracted from the result, which is
 loaded as the integral code, and pull-in starts with the DCO still running.
 
+Assert enable no sooner than 25 us after vdd and vddl are within range, while
+the DCO's mirror gate vref settles through xr_ref. An acquisition started
+earlier searches on a DCO that is still slow and speeds up under the codes it
+found. With vref held below its settled value, the worst of bands 0, 16 and 31
+at fine 128 runs 1 % slow at 0.17 to 0.32 % below it over the corners and
+temperature ends, and after a 10 ns supply ramp from 0 V vref comes within
+that deviation and stays there 18.8 to 23.5 us later, slowest at ss and 125 C
+(extracted DCO with the bias schematic, startup fe233c1).
+
 The coarse search ends at cycle 52 and the fine search at cycle 101, and the
 lock flag can rise at cycle 118 at the earliest. The acquisition has a fixed
 length, so cold lock takes the same number of cycles at every N.
@@ -312,6 +321,10 @@ model 50d4c9c ``python3 benches/model.py --parameters FILE`` on commit 50d4c9c a
 model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, on the
               extracted DCO's parameters that the model bench measured under ``signoff
               sim`` on commit c78366d (``tests/cases/model_tt.json`` at tt)
+startup       ``make startup`` (``python3 benches/startup.py --workers 7``) on a clean
+fe233c1       clone of commit fe233c1: the bias schematic into the stopped, extracted
+              DCO from 0 V, at tt, ss and ff, each at -40 and 125 C, and tt at 27 C
+              (13.5 CPU minutes, 2 minutes of wall time)
 ============= ==========================================================================
 
 .. list-table::
@@ -325,7 +338,9 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
      - Run
    * - Output range, band overlap, fine span
      - see below
-     - met at every corner and both temperature ends (table Output range)
+     - high end, overlap and span met at every corner and both temperature
+       ends; low end missed at ff and 125 C on the macro's own run driver,
+       met on the dco bench's kit inverter (table Output range)
      - extracted
      - dev 914e434
    * - Fine LSB, largest over the lock points of N 8 to 16
@@ -428,8 +443,7 @@ model cc85fc8 ``python3 benches/model.py --parameters FILE`` on commit cc85fc8, 
        steps at four places of the limit cycle, the model restarted from
        the run at each step
      - within 20 %
-     - 0.20 % (tt), 0.12 % (ss), 0.10 % (ff), met on the figure and open in
-       the sign-off tool (Unmet rows)
+     - 0.20 % (tt), 0.12 % (ss), 0.10 % (ff)
      - model and settling run on the fitted law of the extracted DCO
      - CI fbe219b, loop bench run A
    * - Logic bench
@@ -481,16 +495,22 @@ ff      -40 C       331.4 MHz       1395 MHz         50.6 MHz      3.32      0.0
 ff      125 C       398.9 MHz       1414 MHz         52.3 MHz      3.66      0.0737 %
 ======= =========== =============== ================ ============= ========= =========
 
-The range rows are met with little room at both ends: 838.1 MHz at ss and
--40 C is 4.8 % clear of 800 MHz, and 398.9 MHz at ff and 125 C is 0.3 % clear
-of 400 MHz. Band 0 at fine 191 gives 810 MHz at ss and -40 C and band 31 at
-fine 64 gives 425 MHz at ff and 125 C, against the plan's 840 and 380 MHz
-(trim sweep of 987ac33 outside the sign-off tool, note "DCO layout: trim of the
-extracted cell").
-At ff and 125 C 400 MHz therefore lies at the end of the fine range, N 8 does
-not lock there and the ramp finds no band to start in (model bench on a5a4416),
-which signoff/pending lists. The cell before, drawn at 18e9e95, had 7 % of room
-at both ends with a fine LSB of 0.12 to 0.15 %.
+The range's high end is met: 838.1 MHz at ss and -40 C is 4.8 % clear of
+800 MHz. The low end is missed at ff and 125 C. The table's 398.9 MHz there is
+taken with a kit inverter on the DCO's run pin, as the dco bench drives it, so
+the sign-off row range_low passes on it. In the macro the detector's restart
+flop drives the run pin, and with it band 31 at fine 0 runs above 400 MHz at
+ff and 125 C: the loop bench measured the ring 0.94 % faster on that driver at
+ff and -40 C, which puts it at about 402.6 MHz (an estimate, signoff/pending,
+key dco_run_driver). N 8 then lies outside the macro's range there. Band 0 at
+fine 191 gives 810 MHz at ss and -40 C and band 31 at fine 64 gives 425 MHz at
+ff and 125 C, against the plan's 840 and 380 MHz (trim sweep of 987ac33
+outside the sign-off tool, note "DCO layout: trim of the extracted cell").
+In the model bench's DCO table, taken on the kit inverter, 400 MHz lies at the
+end of the fine range at ff and 125 C, N 8 does not lock there and the ramp
+finds no band to start in (model bench on a5a4416), which signoff/pending
+lists. The cell before, drawn at 18e9e95, had 7 % of room at both ends with a
+fine LSB of 0.12 to 0.15 %.
 
 Times per N
 ~~~~~~~~~~~
@@ -644,22 +664,21 @@ These rows and items stay open in the sign-off run, each with its figure
   figure, while the DCO's own noise through an ideal 4.75 MHz loop gives 2 to
   3 ps. Three attempts on this DCO (unit taps, tap weights, a later code) are
   recorded in the design note on the filter choice.
-* The DCO bench and the model bench drive the DCO's run pin from a kit
-  inverter, while in the IP the detector's restart flop drives it, and the
-  loop's ring then runs 0.66 to 0.94 % faster. The loop bench scales its
-  fitted law by that ratio, but the output range, the fine LSB and the model's
-  DCO law are still taken on the kit inverter. If the shift holds at 125 C,
-  band 31 at fine 0 at ff moves to about 402.6 MHz, above the 400 MHz end.
-* Agreement of model and transistors after a 500 ps phase step: 0.20, 0.12
-  and 0.10 % at tt, ss and ff (CI fbe219b), which meets the row. The sign-off
-  tool reads each out-of-reach record of the row's locked limits as a file
-  name and reports "there is no file attempt 1 ...", so the row stays open
-  until the locked record is mended.
+* Output range, low end: missed at ff and 125 C in the macro. The detector's
+  restart flop drives the DCO's run pin there, and the ring runs 0.66, 0.72
+  and 0.94 % faster at tt, ss and ff than with the kit inverter on which the
+  dco bench and the model bench take the output range, the fine LSB and the
+  model's DCO law. Band 31 at fine 0 at ff and 125 C runs above 400 MHz, at
+  about 402.6 MHz by that shift (an estimate), where the dco bench gives
+  398.9 MHz and the sign-off row range_low passes (signoff/pending, key
+  dco_run_driver). The loop bench scales its fitted law by the shift.
 * Fine LSB: 0.0785 % at ff and -40 C and 0.0752 % at tt and 125 C against
   0.075 % (extracted, CI 84eeb91), in the slow bands where 400 MHz lies.
-* Cold lock and the ramp at ff: at 125 C the range ends at 398.9 MHz, so N 8
-  does not lock and the ramp finds no band that can start a handover; N 9 to
-  11 take 133 to 138 cycles there because the slow bands' restart residual
+* Cold lock and the ramp at ff: at 125 C the model bench's DCO table, taken
+  on the dco bench's kit-inverter run driver, ends at 398.9 MHz, so N 8 does
+  not lock and the ramp finds no band that can start a handover; on the
+  macro's own run driver the range ends above 400 MHz there. N 9 to 11 take
+  133 to 138 cycles at ff and 125 C because the slow bands' restart residual
   grew to 0.75 to 0.96 ns.
 * The whole transistor loop at tt (``make loop-tt`` on 8d2cbc0) locked, but
   the model's settling differed from it by 78.7 % after the phase steps and

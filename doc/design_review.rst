@@ -509,3 +509,9 @@ the item stands in signoff/pending.
        netlist, and a missing one fails), and one ``make loop-tt`` on the
        drawn DCO (commit 8d2cbc0): locked at tt, 12.8 ps of period jitter,
        4.97 mW, 153 CPU minutes (README, results).
+   * - F1, F8
+     - Documents read the low end as met at ff and 125 C and gave no enable
+       wait.
+     - minor
+     - Datasheet and README state the miss and a 25 us wait.
+     - benches/startup.py, 23.5 us at ss, 125 C; F1 and F8 otherwise open.

@@ -3,7 +3,7 @@
 * core
 xn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vth, w/l 1
 xn_degen pgate ngate rtop vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt at w/l 2.5, its vth step outweighs the overdrive step, so ibias falls 9% from -40 to 125 c against the ring's own rise
-xr_core rtop vss vss sky130_fd_pr__res_generic_nd w=1 l=96.6 $ 11.4k, sets the drawn ring 7% clear of 800 mhz at ss and -40 c and of 400 mhz at ff and 125 c
+xr_core rtop vss vss sky130_fd_pr__res_generic_nd w=1 l=96.6 $ 11.4k, sets the core's current and with it the drawn ring's range ends (datasheet, output range)
 xp_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ lvt for headroom at 1.71 v, long for supply rejection
 xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ same as xp_diode
 xp_out ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ 1:1 copy, long for compliance up to 1.1 v

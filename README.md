@@ -81,7 +81,7 @@ built are listed in signoff/pending and printed by CI.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| Lowest frequency, band 31 fine 0 | at most 400 MHz | 164.5 to 398.9 MHz (worst ff, 125 C) | extracted, dco bench at tt, ss and ff, -40 and 125 C |
+| Lowest frequency, band 31 fine 0 | at most 400 MHz | missed at ff and 125 C on the macro's own run driver (about 402.6 MHz, an estimate from the loop bench's ring shift of 0.94% at ff); 164.5 to 398.9 MHz on the dco bench's kit-inverter run driver, on which range_low passes | extracted, dco bench at tt, ss and ff, -40 and 125 C; signoff/pending, key dco_run_driver |
 | Highest frequency, band 0 fine 255 | at least 800 MHz | 838.1 MHz (ss, -40 C) to 1414 MHz | extracted, same runs |
 | Least overlap of adjacent bands | at least 0 MHz | 27.2 MHz (ss, -40 C) | extracted, same runs |
 | Fine span in band steps | at least 3 | 3.20 (ss, 125 C) | extracted, same runs |
@@ -100,7 +100,7 @@ built are listed in signoff/pending and printed by CI.
 | Tracking bandwidth | at most 5 MHz | 4.40 (tt), 4.42 (ss), 4.35 MHz (ff), with 20 to 21 dB of peaking | model, model bench |
 | Counter and divider headroom | at least 0% | 87% and 113% at ss, more elsewhere | model, model bench, from each block's highest correct frequency |
 | Model against transistors, frequency step | within 20% | 0.03% (tt), 0.04% (ss), 0.23% (ff) | pull-in time, settling run (behavioural DCO) against the model restarted from it |
-| Model against transistors, phase step | within 20% | 0.20% (tt), 0.12% (ss), 0.10% (ff); open, see signoff/pending | mean recovery of four steps, same runs |
+| Model against transistors, phase step | within 20% | 0.20% (tt), 0.12% (ss), 0.10% (ff) | mean recovery of four steps, same runs |
 | Logic bench | no failure, at least 6 passed, no unknown output after reset | 0 failures, 16 passed, 0 unknown bits | RTL on Icarus around the loop model, whose design defaults follow the study's try 22 of the finer DCO |
 | Flow slack and violations | no negative slack, no violation | setup +0.56 ns at the slow corner and +3.57 ns at the fast one; hold +0.32 and +0.13 ns; 0 route and 0 antenna violations | flow script on the RTL of this run, stock OpenROAD flow on four threads, 5% derate (doc/flow.rst) |
 
@@ -124,11 +124,12 @@ both temperature ends (see doc/notes/dco-layout.md and the layout plot
 doc/figures/dco_layout.png, which layout/plot.py generates from the script's
 GDS). On the extracted ring the range held only about 3% of margin at each end,
 and at ss and -40 C band 0 left the loop no tracking room above 800 MHz, so the
-ramp found no band to start in (CI run of 062c701). The bias core now gives a
-current that falls 9% from -40 to 125 C against the ring's own rise, which puts
-band 0 at fine 185 at 858.6 MHz at ss and -40 C and band 31 at fine 0 at
-371.7 MHz at ff and 125 C, about 7% clear of both ends (see
+ramp found no band to start in (CI run of 062c701). The bias core was then
+changed to give a current that falls 9% from -40 to 125 C against the ring's
+own rise, which put the cell before (18e9e95) about 7% clear of both ends (see
 doc/notes/dco-ramp-top-band.md and doc/notes/dco-bias-temperature-study.md).
+The cell of 987ac33 keeps 4.8% at the high end and misses the low end at ff and
+125 C on the macro's own run driver (datasheet, Output range).
 
 The whole loop on transistors, with the controller co-simulated, takes longer
 than the 30 CPU minutes a corner that the specification allows for it in CI, so
@@ -174,9 +175,14 @@ the edge and settles them before it (doc/retime.rst, doc/flow.rst).
 
 Other figures, not gated: the bias block's current falls 8.3 to 9.0% from -40
 to 125 C at ss, tt and ff, and starts in under 2 us (schematic, bias
-temperature study). With it the DCO's change per degree at band 16 and fine
-128 is 0.062% at ss, 0.036% at tt and 0.006% at ff (extracted DCO, same study),
-inside the plan's 0.15%. The counter counts and saturates correctly to 2.28 GHz
+temperature study). Assert enable no sooner than 25 us after vdd and vddl are
+within range, while the DCO's mirror gate settles through xr_ref: after a
+10 ns supply ramp from 0 V it takes up to 23.5 us (ss, 125 C) to come within
+the deviation that holds bands 0, 16 and 31 at fine 128 within 1% of their
+settled frequency (start-up bench, `make startup`, on a clean clone of commit
+fe233c1, extracted DCO with the bias schematic). With the bias block the DCO's
+change per degree at band 16 and fine 128 is 0.062% at ss, 0.036% at tt and
+0.006% at ff (extracted DCO, bias temperature study), inside the plan's 0.15%. The counter counts and saturates correctly to 2.28 GHz
 at tt and 1.61 GHz at ss, and the divider divides correctly to 2.42 and 1.83 GHz
 (schematic, highest_frequency of benches/blocks/counter.py and divider.py). The
 tuning curves at tt are in doc/figures/dco_tuning.png and the phase noise by
@@ -235,7 +241,9 @@ controller smoke test):
 make test
 ```
 
-`make logic` runs the logic bench outside the sign-off tool, `make loop-tt`
+`make logic` runs the logic bench outside the sign-off tool, `make startup`
+gives the least wait from power-up to enable at every corner and both
+temperature ends (about 13.5 CPU minutes on seven cores, no row), `make loop-tt`
 closes the whole loop on transistors at tt on the drawn DCO's extracted
 netlist (`make layout`), as the sign-off configuration does, and prints which
 DCO netlist it took (about an hour of one core), and
@@ -255,7 +263,7 @@ every configuration.
 | rtl/ | controller, one module a file |
 | cosim/ | d_cosim wrapper of the controller |
 | model/ | loop model (plant, the RTL controller through ctypes, rows), block measurements, and the measurement code that the benches share |
-| benches/ | sign-off benches (dco, dac, retime, detector, model, loop, logic), block development benches, behavioural stand-ins |
+| benches/ | sign-off benches (dco, dac, retime, detector, model, loop, logic), the start-up bench, block development benches, behavioural stand-ins |
 | signoff/ | sign-off configurations (the models one and the drawn DCO's), locked limits and the pending list |
 | doc/ | datasheet, controller, loop model, retiming flops, flow, design review, design notes, figures |
 | tests/ | tests of the measurement code and benches, the controller smoke test, test inputs (cases) and planted faults (faults) |
