@@ -68,7 +68,7 @@ known.
 
 ## Results
 
-The DCO was drawn again at 987ac33 for a fine LSB near 0.06 % (third design review, E1), and the tracking filter was then chosen again on it in the loop model (2 s(n) + s(n-4)). A CI check run of commit fbe219b (`.ci/run` on a clean clone with an empty HOME) passed in 3,699 s of wall time and 366 CPU minutes, with one core also running `make loop-tt`: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with every failed row pending, the closed loop locked on transistors at tt, ss and ff, and the three faults caught. The rows below quote that run unless they name another.
+The DCO was drawn again at 987ac33 for a fine LSB near 0.06 % (third design review, E1), and the tracking filter was then chosen again on it in the loop model (2 s(n) + s(n-4)). A CI check run of commit fbe219b (`.ci/run` on a clean clone with an empty HOME) passed in 3,699 s of wall time and 366 CPU minutes, with one core also running `make loop-tt`: the drawn DCO's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with every failed row pending, the closed loop locked on transistors at tt, ss and ff, and the three faults caught. The rows below quote that run unless they name another. A CI check run of commit 696eef8 (the locked limits of the fourth review copied, the start-up bench added outside CI, and these documents; since fbe219b no circuit has changed, no bench's sign-off path has changed, and of the limits only the locked phase-step row) passed in 4,500 s of wall time and 478 CPU minutes on an otherwise idle machine: dco SIGNOFF PASS, models SIGNOFF OPEN with 25 of 31 spec items passed, the phase-step agreement now among them, and the three faults caught. Its figures equal fbe219b's to the digits quoted but for random jitter (17.89, 15.57 and 17.89 ps at tt, ss and ff) and the ramp's peak phase error (0.69 and 0.66 ns at tt and ss); the cause of that run-to-run difference is not analysed.
 
 Release. `signoff run signoff/NAME.toml --release` ran on a clean clone of commit c47cc16 (the filter merged, before the run C fix of f99be24), both configurations side by side with development runs on the same cores (4,553 s of wall time and 365 CPU minutes). The drawn DCO's configuration ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL: at that commit run C's phase error left the 1 ns window at every corner, so lock_typical and lock_corners failed, and the pending rows that a release may not leave open failed with them. It was not run again on fbe219b, where the CI check run shows the lock rows met and the same pending rows open, so a release would still fail on them.
 
