@@ -19,7 +19,6 @@ after which vref stays inside that deviation, taken alike on both sides.
 
 import argparse
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,7 +41,6 @@ DEVIATIONS = [0.0, 0.001, 0.002, 0.003, 0.004, 0.006, 0.01]
 RAMP = 10e-9
 STOP = 100e-6
 MAX_STEP = 50e-9
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # the corners at their own temperatures, then at the other temperature ends
 CONDITIONS = [("tt", 27), ("ss", 125), ("ff", -40), ("tt", -40), ("tt", 125), ("ss", -40), ("ff", 125)]
@@ -138,16 +136,11 @@ def power_up_deck(header, cells, vdd, wave):
 
 
 def run_deck(folder, name, text):
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                    stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0 or measure.failed_log(text):
-        raise BenchError(f"ngspice failed, see {log}")
-    return text
+    """The detector bench's ngspice run (its settings, exit and log checks), and an error line fails too."""
+    log = detector.run_ngspice(text, folder, name)
+    if measure.failed_log(log):
+        raise BenchError(f"ngspice reported an error, see {folder / name}.log")
+    return log
 
 
 def operating_vref(log):
@@ -172,11 +165,9 @@ def held_bias(folder, volts):
 def condition(corner, temp, workdir):
     folder = Path(workdir) / f"{corner}_{temp:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     header = folder / "header.spice"
     vdd = header_for(corner, temp, header)
-    cells = folder / "cells.spice"
-    cells.write_text(dco.cell_source("dco").read_text() + dco.cell_source("bias").read_text())
+    cells = detector.standalone_netlist(folder / "cells.spice", ["dco", "bias"])
 
     log = run_deck(folder, "power_up", power_up_deck(header.resolve(), cells.resolve(), vdd, "vref.txt"))
     detector.check_temperature(log, temp, "power_up.spice")
@@ -187,7 +178,7 @@ def condition(corner, temp, workdir):
     for index, deviation in enumerate(DEVIATIONS):
         part = folder / f"held{index}"
         part.mkdir(exist_ok=True)
-        (part / ".spiceinit").write_text(SPICEINIT)
+        (part / ".spiceinit").write_text(detector.SPICEINIT)
         netlist = held_bias(part, final * (1 - deviation))
         results = dco.measure_frequencies(CODES, header.resolve(), netlist, part, vdd)
         mhz.append([results[code] for code in CODES])
@@ -235,6 +226,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, dco.MeasurementError, OSError) as error:
+    except (BenchError, detector.BenchError, measure.MeasureError, dco.MeasurementError, OSError) as error:
         print(f"startup bench: {error}", file=sys.stderr)
         sys.exit(1)
